@@ -1,0 +1,52 @@
+# Mostrel: the main job is the closed loop at the typical corner with its lock-transient plot.
+SHELL := /bin/bash
+VENV := .venv
+PY := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+export TMPDIR := /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all loop check unit signoff pending tables plots clean
+
+all: loop
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# MAIN JOB
+loop: $(VENV)/ready
+	rm -rf build/loop_tt
+	signoff sim signoff/mostrel.toml loop --corner tt --out build/loop_tt -j 1
+	$(PY) scripts/plot_lock.py build/loop_tt/spec/loop/tt/lock_transient.npz doc/lock_transient_tt.png
+
+# TESTS
+check: $(VENV)/ready
+	$(MAKE) unit
+	$(MAKE) signoff
+	$(MAKE) pending
+
+unit: $(VENV)/ready
+	$(PY) -m pytest -q tests
+
+signoff: $(VENV)/ready
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending: open rows and parts not built yet"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# GENERATED FILES
+tables: $(VENV)/ready
+	$(PY) scripts/kit_tables.py
+
+plots: $(VENV)/ready
+	$(PY) scripts/plot_tuning.py
+
+clean:
+	rm -rf build
