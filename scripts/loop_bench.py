@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -19,55 +18,78 @@ TARGET_HZ = 3.2e9
 LOCK_DEG = 10.0
 LOCK_PPM = 100.0
 WIDE_ERROR = 1e-9
-SLICE = 30e-9
 STEP = "6p"
+RAMP = 1e-9
+DIVIDER_START = 10e-9
+PRESET_END = 12e-9
+SLICE_START = 15e-9
+SLICE_END = 45e-9
 CHUNK = 50e-9
 FIRST_CHECK = 400e-9
 LONGEST = 3.0e-6
+REF_DIVIDER_DELAY = 80e-12
+NEVER = 1.0
 
-# Preset codes for the run: the band that the search picks for 3.2 GHz at each corner, and VCTRL
-# near its lock value there. They stand in for the logic's band search, which is not in this run.
-PRESETS = {"tt": (5, 0.60), "slow": (6, 0.60), "fast": (4, 0.60)}
-WATCHED = ["ref200", "fb200", "cfg_clk", "fb100", "narrow", "s", "clk_out_p", "clk_out_n",
-           "xdut.vctrl", "xdut.xlsi.va", "vdd33", "vdd12"]
+# Preset band for 3.2 GHz at each corner, from the ring bench's tuning curves. It stands in for
+# the logic's band search, which is not in this run.
+BANDS = {"tt": 5, "slow": 7, "fast": 2}
+
+WATCHED = ["v(cfg_clk)", "v(fb100)", "v(narrow)", "v(clk_out_p)", "v(clk_out_n)", "v(xdut.vctrl)", "v(vdd33)", "v(vdd12)",
+           "v33#branch", "v12#branch", "v(xdut.ref200)", "v(fb200)"]
+PORTS = ["vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst",
+         "wpfd_rst", "preset", "clr", "force_w", "force_n", "pgood_n", "narrow", "fb200", "fb100"]
+
+
+KIT_CELL = re.compile(r"sg13g2_\w+$", re.I)
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def deck(root, header, netlist, corner, release, ref_delay, band, vctrl):
-    """The bench around the top level. Only the reference delay and the release time differ between the two passes."""
+def pwl_release(time_s, vdd):
+    """A logic level held high until time_s, then low with a 50 ps edge."""
+    return f"[ 0 {vdd} {time_s:.6e} {vdd} {time_s + 50e-12:.6e} 0 ]"
+
+
+def deck(root, header, netlist, corner, band, saves, initial, ramp=True):
     bits = [(band >> k) & 1 for k in range(3)]
-    release_ns = release * 1e9
     return f"""* Mostrel loop bench, {corner}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/mostrel.spice"
 
 * SUPPLIES
-V33 vdd33 0 {{vdd33}}
-V12 vdd12 0 {{vdd}}
+* The run starts from initial conditions: the operating points of the supply blocks and of the
+* oscillator group, each solved on its own, because the whole netlist's operating point does not
+* converge. The other nodes start from 0 V and settle in the first nanoseconds.
+V33 vdd33 0 {f"PWL(0 0 {RAMP:.3e} {{vdd33}})" if ramp else "{vdd33}"}
+V12 vdd12 0 {f"PWL(0 0 {RAMP:.3e} {{vdd}})" if ramp else "{vdd}"}
 
-* REFERENCE, 400 MHz through 50 ohm
-Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay * 1e9:.6f}n 50p 50p 1.2n 2.5n)
+* REFERENCE, 400 MHz through 50 ohm, started once the feedback phase is known
+Vref ref_src 0 PULSE(0 {{vdd}} {NEVER} 50p 50p 1.2n 2.5n)
 Rref ref_src ref_clk 50
 
 * PRESET CODES, N = 32
+* VCTRL starts at VMID through the preset switch, and the divide-by-6/7/8 starts in reset, as
+* the logic leaves them after the band search.
 Vsel0 sel0 0 0
 Vsel1 sel1 0 {{vdd}}
-Vb0 b0 0 {bits[0]}*{{vdd}}
-Vb1 b1 0 {bits[1]}*{{vdd}}
-Vb2 b2 0 {bits[2]}*{{vdd}}
-Vdivrst divrst 0 0
-Vpreset preset 0 0
+Vb0 b0 0 {{{bits[0]}*vdd}}
+Vb1 b1 0 {{{bits[1]}*vdd}}
+Vb2 b2 0 {{{bits[2]}*vdd}}
+Vdivrst divrst_src 0 PWL(0 {{vdd}} {DIVIDER_START:.4e} {{vdd}} {DIVIDER_START + 50e-12:.6e} 0)
+Rdivrst divrst_src divrst 50
+Vpreset preset_src 0 PWL(0 {{vdd}} {PRESET_END:.4e} {{vdd}} {PRESET_END + 50e-12:.6e} 0)
+Rpreset preset_src preset 50
 Vfw force_w 0 0
 Vfn force_n 0 0
 
-* RELEASE: the wide PFD, the indicator and the mode latch start together
-Vwrst wrst_src 0 PWL(0 {{vdd}} {release_ns:.4f}n {{vdd}} {release_ns + 0.05:.4f}n 0)
+* RELEASE
+* The wide PFD, the indicator and the mode latch start together, on a time set during the run.
+Vwrst wrst_src 0 PWL(0 {{vdd}} {NEVER} {{vdd}} {NEVER + 1e-9} 0)
 Rwrst wrst_src wpfd_rst 50
-Vclr clr_src 0 PWL(0 {{vdd}} {release_ns:.4f}n {{vdd}} {release_ns + 0.05:.4f}n 0)
+Vclr clr_src 0 PWL(0 {{vdd}} {NEVER} {{vdd}} {NEVER + 1e-9} 0)
 Rclr clr_src clr 50
 
 xdut vdd33 vdd12 0 ref_clk clk_out_p clk_out_n cfg_clk sel0 sel1 b0 b1 b2 divrst wpfd_rst preset clr
@@ -77,26 +99,82 @@ xdut vdd33 vdd12 0 ref_clk clk_out_p clk_out_n cfg_clk sel0 sel1 b0 b1 b2 divrst
 Cop clk_out_p 0 100f
 Con clk_out_n 0 100f
 Cpg pgood_n 0 5f
-Ccfg cfg_clk 0 5f
 
-.ic v(xdut.vctrl)={vctrl} v(xdut.xlf.cz)={vctrl}
 .options method=trap
+{".save " + " ".join(saves) if saves else ""}
+{initial}
+.end
 """
 
 
-def ngspice_pipe(path, log):
-    return subprocess.Popen(["ngspice", "-p", str(path)], stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT,
-                            text=True, cwd=path.parent)
+# Blocks whose operating point is solved on its own, with what stands in for their neighbours.
+GROUPS = {
+    "supply": (["xbg", "xbias", "xldo"], ""),
+    "oscillator": (["xring", "xbuf", "xdiv2"], """Vstand_vreg VREG VSS 2.5
+Vstand_vctrl VCTRL VSS 0.6
+Istand_ring VSS IB_RING 20u
+Istand_div VSS IB_DIV 20u
+Istand_buf VSS IB_BUF 20u
+"""),
+}
+GROUP_NODES = {
+    "supply": re.compile(r"xdut\.(x(bg|bias|ldo)\.|vbg$|vmid$|vreg$)"),
+    "oscillator": re.compile(r"xdut\.(x(ring|buf|div2)\.|ring_[pn]$|div_[pn]$|ib_(ring|div|buf)$)"),
+}
+
+
+def group_top(root, names, stand_ins):
+    """The top level with only some blocks, and stand-ins for what they need from the others."""
+    kept = []
+    for line in (root / "spice/mostrel.spice").read_text().split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX" and words[0].lower() not in names:
+            continue
+        kept.append(stand_ins + line if line.lower().startswith(".ends") else line)
+    return "\n".join(kept)
+
+
+def initial_conditions(root, folder, header, netlist, corner, band):
+    """.ic lines from each group's own operating point."""
+    lines = []
+    for group, (names, stand_ins) in GROUPS.items():
+        top = folder / f"top_{group}.spice"
+        top.write_text(group_top(root, names, stand_ins))
+        text = deck(root, header, netlist, corner, band, [], "", ramp=False).replace(f'"{root}/spice/mostrel.spice"', f'"{top}"')
+        nodes = folder / f"op_{group}.txt"
+        path = folder / f"op_{group}.cir"
+        path.write_text(text.replace("\n.end\n", f"\n.control\nop\nwrnodev {nodes}\n.endc\n.end\n"))
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=1800)
+        (folder / f"op_{group}.log").write_text(done.stdout + done.stderr)
+        found = re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", nodes.read_text()) if nodes.exists() else []
+        if done.returncode or not found or re.search(r"(?im)^error|dc solution failed", done.stdout + done.stderr) or any(
+                "nan" in value.lower() for _, value in found):
+            raise BenchError(f"the {group} group's operating point did not converge; see {path.with_suffix('.log')}")
+        lines += [f".ic v({node}) = {value}" for node, value in found if GROUP_NODES[group].match(node)]
+    if not lines:
+        raise BenchError("no initial conditions came from the groups")
+    return "\n".join(lines)
 
 
 class Session:
-    """ngspice in pipe mode, so that the transient can stop, be measured and resume."""
+    """ngspice in pipe mode, so that the transient can stop, be measured, be changed and resume."""
 
     def __init__(self, path):
         self.log_path = path.with_suffix(".log")
         self.log = open(self.log_path, "w")
-        self.process = ngspice_pipe(path, self.log)
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, text=True, cwd=path.parent)
         self.count = 0
+        self.seen = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
 
     def send(self, commands, limit_s):
         self.count += 1
@@ -105,118 +183,130 @@ class Session:
         self.process.stdin.flush()
         start = time.time()
         while True:
-            text = self.log_path.read_text(errors="replace")
+            with open(self.log_path, "rb") as handle:
+                handle.seek(self.seen)
+                raw = handle.read()
+            text = raw.decode(errors="replace")
             if re.search(rf"(?m)^{marker}\s*$", text):
                 break
+            if "Run Spice anyway" in text:
+                raise BenchError(f"ngspice could not expand the netlist; see {self.log_path}")
             if self.process.poll() is not None:
                 raise BenchError(f"ngspice ended early; see {self.log_path}")
             if time.time() - start > limit_s:
                 raise BenchError(f"ngspice took over {limit_s:.0f} s; see {self.log_path}")
-            time.sleep(0.2)
-        if errors := re.findall(r"(?im)^.*(?:error|timestep too small|singular matrix|aborted).*$", text):
+            time.sleep(0.5)
+        self.seen += len(raw)
+        if errors := re.findall(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted).*$", text):
             raise BenchError(f"ngspice: {errors[0].strip()}; see {self.log_path}")
         return text
 
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        except (BrokenPipeError, subprocess.TimeoutExpired):
-            self.process.kill()
-        self.log.close()
+    def run_to(self, stop, first=False):
+        if first:
+            return self.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"stop when time > {stop:.6e}",
+                              f"tran {STEP} {LONGEST:.6e} uic"], 3600)
+        return self.send(["delete all", f"stop when time > {stop:.6e}", "resume"], 3600)
 
+    def cpu_s(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
-def wrdata(path, names):
-    return [f"wrdata {path} " + " ".join(f"v({name})" if "." in name or name in WATCHED else name for name in names)]
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    def quit(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait(timeout=120)
 
 
 def main():
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    corner = os.environ["SIGNOFF_CORNER"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    band, vctrl = PRESETS.get(corner, PRESETS["tt"])
-    signals = ["ref200", "fb200", "cfg_clk", "fb100", "narrow", "clk_out_p", "clk_out_n", "xdut.vctrl", "vdd33", "vdd12"]
-    currents = ["v33#branch", "v12#branch"]
+    band = BANDS[corner]
 
-    # device ratings, over the whole run
+    # device ratings over the whole run, start-up included
     text = Path(netlist).read_text() + "\n" + (root / "spice/mostrel.spice").read_text()
-    found = netflat.devices(netflat.parse(text), "mostrel", "xdut", [
-        "vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst",
-        "wpfd_rst", "preset", "clr", "force_w", "force_n", "pgood_n", "narrow", "fb200", "fb100"])
+    # Kit standard cells are rated by the kit and are not opened.
+    found = netflat.devices(netflat.parse(text), "mostrel", "xdut", PORTS, closed=KIT_CELL)
     rating_lines, rating_nodes, lv_count, hbt_count = netflat.rating_measures(found)
-    saves = sorted({*signals, *rating_nodes} - {"0"})
+    saves = sorted({*(name for name in WATCHED if name.startswith("v(")), *(f"v({node})" for node in rating_nodes),
+                    *(name for name in WATCHED if "#" in name)})
 
-    # pass 1: the timing slice, with the wide PFD held, to find the phase of fb200
-    slice_path = folder / "slice.cir"
-    slice_path.write_text(deck(root, header, netlist, corner, 1.0, 0.3e-9, band, vctrl) + "\n".join(
-        [".save " + " ".join(f"v({name})" for name in saves), *(f".save {name}" for name in currents)]) + "\n.end\n")
-    session = Session(slice_path)
-    cpu = child_cpu()
-    session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"tran {STEP} {SLICE}"], 3600)
-    session.send(wrdata(folder / "slice.dat", ["ref200", "fb200"]), 600)
-    session.close()
-    slice_cpu = child_cpu() - cpu
-    data = lockmeas.read_wrdata(folder / "slice.dat", ["v(ref200)", "v(fb200)"])
-    steps = data["time"].size
-    ref_edges = lockmeas.crossings(data["time"], data["v(ref200)"], vdd / 2)
-    fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > 12e-9]
-    ref_edges = ref_edges[ref_edges > 2e-9]
-    if fb_edges.size < 2 or ref_edges.size < 2:
-        raise BenchError(f"the slice shows {fb_edges.size} fb200 and {ref_edges.size} ref200 edges after start-up")
-    target = fb_edges[0] + 5e-9 * np.ceil((22e-9 - fb_edges[0]) / 5e-9) - WIDE_ERROR
-    shift = (target - ref_edges[0]) % 5e-9
-    release = target - 2e-9
+    initial = initial_conditions(root, folder, header, netlist, corner, band)
+    # VCTRL and Cz start at VMID, and the ring gets a kick so that it starts at once.
+    initial = re.sub(r"(?m)^\.ic v\(xdut\.ring_p\) = (\S+)", lambda m: f".ic v(xdut.ring_p) = {float(m[1]) + 0.15:.6f}", initial)
+    initial += "\n.ic v(xdut.vctrl) = 0.6 v(xdut.xlf.nz) = 0.6"
+    path = folder / "loop.cir"
+    path.write_text(deck(root, header, netlist, corner, band, saves, initial, ramp=False))
+    data_path = folder / "loop.dat"
+    with Session(path) as session:
 
-    # pass 2: the lock run, in chunks, until the last ten reference cycles hold
-    run_path = folder / "loop.cir"
-    run_path.write_text(deck(root, header, netlist, corner, release, 0.3e-9 + shift, band, vctrl) + "\n".join(
-        [".save " + " ".join(f"v({name})" for name in saves), *(f".save {name}" for name in currents)]) + "\n.end\n")
-    session = Session(run_path)
-    cpu = child_cpu()
-    stop = release + FIRST_CHECK
-    session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"stop when time > {stop:.6e}",
-                  f"tran {STEP} {LONGEST:.6e}"], 3600)
-    names = ["v(cfg_clk)", "v(fb100)", "v(narrow)", "v(clk_out_p)", "v(clk_out_n)", "v(xdut.vctrl)", "v(vdd33)", "v(vdd12)",
-             "v33#branch", "v12#branch", "v(ref200)", "v(fb200)"]
-    figures = None
-    while True:
-        session.send([f"wrdata {folder / 'loop.dat'} " + " ".join(names)], 600)
-        data = lockmeas.read_wrdata(folder / "loop.dat", names)
-        figures = measure(data, vdd)
-        if figures["locked"] or stop >= LONGEST - 1e-12:
-            break
-        stop = min(stop + CHUNK, LONGEST)
-        session.send(["delete all", f"stop when time > {stop:.6e}", "resume"], 3600)
-    log = session.send(rating_lines or ["echo no devices"], 1800)
-    session.close()
-    loop_cpu = child_cpu() - cpu
+        # power-up and the timing slice
+        session.run_to(SLICE_START, first=True)
+        cpu_start = session.cpu_s()
+        session.send([f"wrdata {data_path} v(fb200)"], 600)
+        rows_start = lockmeas.read_wrdata(data_path, ["v(fb200)"])["time"].size
+        session.run_to(SLICE_END)
+        slice_cpu = session.cpu_s() - cpu_start
+        session.send([f"wrdata {data_path} v(fb200) v(xdut.ref200)"], 600)
+        data = lockmeas.read_wrdata(data_path, ["v(fb200)", "v(xdut.ref200)"])
+        slice_rate = (data["time"].size - rows_start) / max(slice_cpu, 1e-3)
+
+        # the reference starts so that its 200 MHz edge leads a feedback edge by 1 ns
+        fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
+        fb_edges = fb_edges[fb_edges > SLICE_START]
+        if fb_edges.size < 3:
+            raise BenchError(f"the feedback divider gave {fb_edges.size} edges in the slice")
+        period = float(np.mean(np.diff(fb_edges)))
+        count = int(np.ceil((SLICE_END + 15e-9 - fb_edges[-1]) / period))
+        target = fb_edges[-1] + count * period
+        ref200_high = data["v(xdut.ref200)"][-1] > vdd / 2
+        first_rise = target - WIDE_ERROR - REF_DIVIDER_DELAY - 2.5e-9 * ref200_high
+        start = first_rise - 5e-9 * np.floor((first_rise - SLICE_END - 1e-9) / 5e-9)
+        release = target - WIDE_ERROR - 2e-9
+        session.send([f"alter @vref[pulse] = [ 0 {vdd} {start:.6e} 50p 50p 1.2n 2.5n ]",
+                      f"alter @vwrst[pwl] = {pwl_release(release, vdd)}", f"alter @vclr[pwl] = {pwl_release(release, vdd)}"], 600)
+
+        # the lock run, in chunks, until the last ten reference cycles hold
+        stop = release + FIRST_CHECK
+        session.run_to(stop)
+        while True:
+            session.send([f"wrdata {data_path} " + " ".join(WATCHED)], 600)
+            data = lockmeas.read_wrdata(data_path, WATCHED)
+            figures = measure(data, vdd)
+            if figures["locked"] or stop >= LONGEST - 1e-12:
+                break
+            stop = min(stop + CHUNK, LONGEST)
+            session.run_to(stop)
+        cpu = session.cpu_s()
+        log = session.send(rating_lines or ["echo no devices"], 1800)
+        session.quit()
     lv_max, vce_max = netflat.read_ratings(log, lv_count, hbt_count)
 
-    print(f"slice_steps_per_s = {steps / max(slice_cpu, 1e-3):.1f}")
-    print(f"wide_error_ns = {abs(WIDE_ERROR) * 1e9:.3f}")
-    if figures["narrow_s"] is None:
-        raise BenchError("the loop never moved to narrow mode")
-    print(f"narrow_start_us = {(figures['narrow_s'] - release) * 1e6:.4f}")
-    print(f"lock_deg = {figures['lock_deg']:.4f}")
-    print(f"lock_ppm = {figures['lock_ppm']:.4g}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
+    ref_edges = lockmeas.crossings(data["time"], data["v(xdut.ref200)"], vdd / 2)
+    fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
+    first = ref_edges[ref_edges > release][0]
+    opening = lockmeas.phase_errors([first], fb_edges)[0]
+    np.savez_compressed(folder / "lock_transient.npz", time=data["time"], vctrl=data["v(xdut.vctrl)"],
+                        narrow=data["v(narrow)"], ref=data["v(cfg_clk)"], fb=data["v(fb100)"], release=release)
+
+    print(f"slice_steps_per_s = {slice_rate:.1f}")
+    print(f"wide_error_ns = {abs(opening) * 1e9:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
     print(f"run_us = {(data['time'][-1] - release) * 1e6:.4f}")
-    print(f"cpu_s = {loop_cpu + slice_cpu:.1f}")
     if lv_max is not None:
         print(f"lv_vmax_v = {lv_max:.4f}")
     if vce_max is not None:
         print(f"hbt_vce_max_v = {vce_max:.4f}")
-    np.savez_compressed(folder / "lock_transient.npz", time=data["time"], vctrl=data["v(xdut.vctrl)"], narrow=data["v(narrow)"],
-                        ref=data["v(cfg_clk)"], fb=data["v(fb100)"], release=release)
+    if figures["narrow_s"] is None:
+        raise BenchError("the loop never moved to narrow mode")
+    print(f"narrow_start_us = {(figures['narrow_s'] - release) * 1e6:.4f}")
+    if not np.isfinite(figures["lock_deg"]):
+        raise BenchError("narrow mode began, but the last ten reference cycles could not be measured")
+    print(f"lock_deg = {figures['lock_deg']:.4f}")
+    print(f"lock_ppm = {figures['lock_ppm']:.4g}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
 
 
 def measure(data, vdd):
@@ -243,6 +333,6 @@ def measure(data, vdd):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, lockmeas.MeasureError, netflat.NetlistError, KeyError, OSError) as error:
+    except (BenchError, lockmeas.MeasureError, netflat.NetlistError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,8 +48,9 @@ def parse(text):
     return found
 
 
-def devices(subcircuits, top, instance, nodes):
-    """Every lv MOS and HBT below one instance of `top`, as (kind, path, {terminal: node})."""
+def devices(subcircuits, top, instance, nodes, closed=None):
+    """Every lv MOS and HBT below one instance of `top`, as (kind, path, {terminal: node}).
+    Subcircuits whose name matches `closed` are not opened."""
     if top.lower() not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
     ports, body = subcircuits[top.lower()]
@@ -74,8 +75,8 @@ def devices(subcircuits, top, instance, nodes):
             if len(inner) < 3:
                 raise NetlistError(f"{path}: an HBT takes c b e")
             found.append(("hbt", path, dict(zip("cbe", map(node, inner[:3])))))
-        elif cell in subcircuits:
-            found += devices(subcircuits, cell, path, [node(one) for one in inner])
+        elif cell in subcircuits and not (closed and closed.match(cell)):
+            found += devices(subcircuits, cell, path, [node(one) for one in inner], closed)
     return found
 
 

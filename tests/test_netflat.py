@@ -56,3 +56,9 @@ def test_bad_netlists_fail():
         netflat.devices(netflat.parse(NETLIST), "top", "xdut", ["a", "y"])
     with pytest.raises(netflat.NetlistError):
         netflat.devices(netflat.parse(NETLIST), "nothere", "xdut", [])
+
+
+def test_closed_cells_are_not_opened():
+    import re
+    found = netflat.devices(netflat.parse(NETLIST), "top", "xdut", ["a", "y", "vdd", "0"], closed=re.compile("stage$"))
+    assert found == []

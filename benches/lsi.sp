@@ -1,0 +1,57 @@
+Lock-status indicator on the wide PFD at 0 ps, 60 ps and 1 ns of error
+
+vsup vdd 0 {vdd}
+vrst rst 0 0
+vclr clr_s 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
+rclr clr_s clr 50
+
+* REFERENCE AND FEEDBACK
+* 200 MHz through 50 ohm, feedback in step, 60 ps late and 1 ns late
+vref ref_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+vfb0 fb0_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+vfb60 fb60_s 0 pulse(0 {vdd} 1.06n 50p 50p 2.45n 5n)
+vfb1n fb1n_s 0 pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
+rref ref_s ref 50
+rfb0 fb0_s fb0 50
+rfb60 fb60_s fb60 50
+rfb1n fb1n_s fb1n 50
+
+* BIAS
+* IB_LSI is VBG over rppd in the bias block, so it follows the corner's rppd sheet resistance.
+ib0 0 ib0 {20u*260/rsh_rppd}
+ib60 0 ib60 {20u*260/rsh_rppd}
+ib1n 0 ib1n {20u*260/rsh_rppd}
+
+* WIDE PFD AND INDICATOR
+xpfd0 vdd 0 ref fb0 rst up0 upb0 dn0 dnb0 pfd
+xlsi0 vdd 0 up0 dn0 ib0 clr s0 lsi
+xpfd60 vdd 0 ref fb60 rst up60 upb60 dn60 dnb60 pfd
+xlsi60 vdd 0 up60 dn60 ib60 clr s60 lsi
+xpfd1n vdd 0 ref fb1n rst up1n upb1n dn1n dnb1n pfd
+xlsi1n vdd 0 up1n dn1n ib1n clr s1n lsi
+
+* LOADS
+* The wide pump's input gates, with EN high, and the mode_ctl latch input on S
+xlu0 lu0 up0 vdd vdd 0 sg13g2_nand2_2
+xlub0 lub0 upb0 0 vdd 0 sg13g2_nor2_2
+xld0 ld0 dnb0 0 vdd 0 sg13g2_nor2_2
+xldb0 ldb0 dn0 vdd vdd 0 sg13g2_nand2_2
+xlu60 lu60 up60 vdd vdd 0 sg13g2_nand2_2
+xlub60 lub60 upb60 0 vdd 0 sg13g2_nor2_2
+xld60 ld60 dnb60 0 vdd 0 sg13g2_nor2_2
+xldb60 ldb60 dn60 vdd vdd 0 sg13g2_nand2_2
+xlu1n lu1n up1n vdd vdd 0 sg13g2_nand2_2
+xlub1n lub1n upb1n 0 vdd 0 sg13g2_nor2_2
+xld1n ld1n dnb1n 0 vdd 0 sg13g2_nor2_2
+xldb1n ldb1n dn1n vdd vdd 0 sg13g2_nand2_2
+xls0 ls0 vdd s0 vdd vdd 0 sg13g2_dlhrq_1
+xls60 ls60 vdd s60 vdd vdd 0 sg13g2_dlhrq_1
+xls1n ls1n vdd s1n vdd vdd 0 sg13g2_dlhrq_1
+
+.tran 0.1n 0.66u
+.control
+set filetype=binary
+run
+write lsi.raw
+.endc
+.end

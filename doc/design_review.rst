@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before the first circuits were drawn, by reviewers who had only the
+requirements and the plan, and the plan was then fixed. A second reading of the plan and the
+specification added the cases R2-1 to R2-3. Each finding keeps its failing case, its severity, the
+fix, and the test or run that covers it. The last column says whether that test runs now or waits
+for a part that is not built yet (the corners in CI, the model or the logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-1
+     - 12% bands span 2.0 to 3.75 GHz at tt, so the top band ends near 3.16 GHz at ss and 125 C
+       and the bottom band starts near 2.44 GHz at ff and -40 C.
+     - blocks the coverage rows
+     - 19% bands at an 8.8% step, about 2.15 to 1 overall, with wire loads in the schematic.
+     - ring bench, rows ring_cover_low, ring_cover_high, ring_band_overlap at tt, slow and fast,
+       each at -40 and 125 C. Runs in CI.
+   * - DR-2
+     - A 12% band averages Kvco/f of 0.19 per volt, and with Kvco 25% low the narrow bandwidth
+       falls to 2.2 MHz.
+     - blocks bw_narrow
+     - Kvco/f near 0.29 per volt over the whole window, pumps at 65 and 340 uA.
+     - ring bench prints kvco_f_min and kvco_f_max over every band at 0.3, 0.6 and 0.9 V. Runs in
+       CI. The bandwidth rows wait for the model.
+   * - DR-3
+     - With a ratio of 3.5 the sampled wide bandwidth reaches 19.3 to 20.9 MHz.
+     - risks bw_wide
+     - Ratio 3.25 (Rs 4.0 kohm, wide pump 340 uA). The model delivers pump charge at the edge.
+     - model bench, rows bw_wide and bw_wide_ratio. Waits for the model.
+   * - DR-4
+     - A count tie between two bands can keep the band whose window misses the target.
+     - risks relock
+     - Recount the last two bands over 64 cycles and keep the nearer, the lower on a tie.
+     - logic bench cases near band edges and midway. Waits for the logic.
+   * - DR-5
+     - With 12% bands, drift after calibration runs VCTRL out of its window before 125 C.
+     - risks lock in use
+     - 8.8% steps and the recount leave 4% for drift, and a PTAT share in the ring's bias.
+     - ring bench prints half_window_min_pct at each corner and temperature (see R2-3). The
+       calibrate-cold, hold-hot run waits for the model.
+   * - DR-6
+     - The pass device's gate capacitance limits the regulator's loop gain at 20 MHz, giving
+       11 to 16 ps of deterministic jitter.
+     - blocks dj
+     - 1 nF of cap_cmim on VREG with the pass gate tied to VDD33 at high frequency, a cascoded
+       tail bank, bias lines filtered near 100 kHz.
+     - ldo bench prints psrr_20mhz_db, ring bench prints pushing_mhz_per_v. Both run in CI. The
+       ldo_ring bench (row dj) is not built yet.
+   * - DR-7
+     - cml2cmos was rated at exactly 1.6 GHz at slow, and a dropped edge reads as a slow ring.
+     - risks relock and lock at slow
+     - Every divider after the ring works to the ring's top frequency plus 10%, and the
+       divide-by-6/7/8 is released on a ref200 edge.
+     - chain bench prints ring_per_fb, which must be 16, at each corner and temperature. Runs in
+       CI.
+   * - DR-8
+     - The narrow PFD holds a stale UP while its divide-by-2 is in reset, and the handover slips
+       a cycle.
+     - risks lock and run time
+     - mode_ctl holds the narrow PFD with the divide-by-2 and releases both on one falling edge
+       of ref200 while ref100 is low.
+     - handover bench prints up_first_ns at four phases. The loop bench shows the handover in a
+       closed loop. Both run in CI.
+   * - DR-9
+     - A lost reference freezes LOCK high while the ring runs 15% low.
+     - wrong status
+     - A watchdog clocked by fb100 clears LOCK after 8 fb100 cycles without a ref100 toggle.
+     - logic bench case. Waits for the logic.
+   * - DR-10
+     - An opening response plus a separate step takes the loop bench past 30 minutes a corner.
+     - risks the lock rows by time-out
+     - Compare the model on the run's own opening response, end the run once ten cycles hold,
+       and time a slice of the full netlist first.
+     - the loop bench's first pass is a 30 ns slice, and prints slice_steps_per_s at every
+       corner. Runs in CI.
+   * - DR-11
+     - A target in the outer half of an end band never changes the sign of the count.
+     - risks relock at slow and fast
+     - Keep the end band, set OVF_LOW or OVF_HIGH and go on to lock. CAL_FAIL only 20 us after
+       the search.
+     - logic bench cases with band 7 at 2.94 to 3.3 GHz and topping out at 3.1 GHz. Waits for the
+       logic.
+   * - DR-12
+     - At zero error the PFD's own reset pulse sits too close to a 10% threshold, and at slow the
+       loop can stay in wide mode.
+     - risks lock at slow
+     - Threshold at 20% of the period (ratio 4), pull-down from a bias copy.
+     - lsi bench prints the delay to S at 0 and 60 ps of error. Runs in CI.
+   * - DR-13
+     - An sg13_lv tail device from the ring's tail node to VSS sees 1.45 to 1.75 V.
+     - breaks the lv rating
+     - VCTRL drives an lv NMOS with rppd degeneration under an npn13G2 cascode, and the band
+       bank is built the same way.
+     - ring bench prints lv_vmax_v and hbt_vce_max_v at every corner. Runs in CI.
+   * - DR-14
+     - An ordinary npn13G2 current copy on VDD33 sits near Vce 2.4 V, in avalanche.
+     - risks dj
+     - On VDD33 every npn13G2 is diode-connected or under an sg13_hv cascode.
+     - bandgap and ldo benches print hbt_vce_max_v, including a 0 V start-up ramp. Run in CI.
+   * - DR-15
+     - No listed device can take the CML divider's 2.35 V common mode into 1.2 V CMOS at both
+       temperature ends.
+     - risks the chain
+     - A coupling capacitor into a self-biased lv receiver, or a follower and an rppd drop.
+     - cml2cmos bench prints the receiver's input common mode and the duty at 1.6 and 2.0 GHz.
+       Runs in CI.
+   * - DR-16
+     - Power good swings to 2.5 to 3.5 V into 1.2 V cells.
+     - device rating
+     - An sg13_hv open drain against a VDD12 pull-up.
+     - ldo bench prints the highest PGOOD_N voltage over a VDD33 ramp. Runs in CI.
+   * - DR-17
+     - A CML stage with rppd loads has a delay near 0.69 RL C whatever its current, so tail
+       current barely tunes it.
+     - blocks every ring and bandwidth row
+     - A load whose resistance falls with current.
+     - ring bench tuning curves and Kvco/f. Runs in CI.
+   * - DR-18
+     - An lv NMOS switch gated from 1.14 V barely conducts at VCTRL of 0.9 V, and the
+       wide/narrow ratio falls to 2.8.
+     - risks bw_wide_ratio
+     - Keep every switch on VCTRL under 5% of Rs at every corner.
+     - loop_filter bench prints rs_switch_max_ohm. Runs in CI.
+   * - R2-1
+     - With VDD33 absent an active-high power good reads high through its pull-up, so the
+       sequencer searches with a dead ring and ends in OVF_HIGH and CAL_FAIL.
+     - start-up fails
+     - Power good is active low (PGOOD_N): the pull-down conducts only while VREG is good. The
+       sequencer returns to waiting whenever PGOOD_N rises.
+     - ldo bench prints pgood_n_vdd33_off_v with VDD33 at 0 V. Runs in CI. The logic case with
+       VDD33 late waits for the logic.
+   * - R2-2
+     - In lock, counted fb200 edges coincide with the lock detector's window edges, so a
+       locked loop can count 127 or 129 and drop LOCK.
+     - false loss of lock
+     - Count on fb200's falling edge, 2 ns or more from the window boundaries for every N, and
+       bound the skew between the fb200 and ref100 paths.
+     - logic bench with jittered, aligned edges. Waits for the logic.
+   * - R2-3
+     - At the least Kvco the half-window is about 6.5%, so a band locked 5.1% from VMID at
+       -40 C runs VCTRL out of the window with 4% of drift at 125 C.
+     - lock lost in use
+     - Require a half-window on each side above 5.1% plus the band's measured drift.
+     - ring bench prints half_window_min_pct. The drift from -40 to 125 C needs both ends in one
+       comparison, which waits for the model.

@@ -1,0 +1,68 @@
+.subckt cp_narrow VDD12 VSS IB_CPN EN UP UPB DN DNB OUT
+
+* BIAS
+* 20 uA in, four 5 uA fingers
+xmbias IB_CPN IB_CPN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ unit finger 1u/1u, 2x min L for the mirror
+xmtn tailn IB_CPN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA tail, amplifier n pairs
+xmtn2 tailn2 IB_CPN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA tail, buffer n pair
+xmpb0 pbias IB_CPN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA into the p tail diode
+xmpbd pbias pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ p tail diode
+xmtp tailp pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA tail, amplifier p pair
+xmtp2 tailp2 pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA tail, buffer p pair
+
+* MAIN SOURCE AND SINK
+xmsink nn IB_CPN VSS VSS sg13_lv_nmos w=13u l=1u ng=13 $ 13 fingers for 65 uA
+xmsrc np vbp VDD12 VDD12 sg13_lv_pmos w=52u l=1u ng=13 $ wide for 0.2 V of headroom at OUT 0.9 V
+Cw_np np VSS 4f $ 40 um Metal2
+Cw_nn nn VSS 4f $ 40 um Metal2
+
+* STEERING SWITCHES
+xmupo np upon OUT VDD12 sg13_lv_pmos w=4u l=0.13u ng=2 $ small for low charge injection
+xmupd np upd dummy VDD12 sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the output switch
+xmdno OUT dnon nn VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ half the p switch, for equal overlap charge
+xmdnd dummy dnd nn VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the output switch
+Cw_out OUT VSS 6f $ 60 um Metal3
+
+* REPLICA
+* Four fingers of each main device, switches held on, node rep held at OUT
+xmsinkr nnr IB_CPN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ 4/13 of the sink
+xmsrcr npr vbp VDD12 VDD12 sg13_lv_pmos w=16u l=1u ng=4 $ 4/13 of the source
+xmupr npr VSS rep VDD12 sg13_lv_pmos w=1.23u l=0.13u ng=1 $ 4/13 of the output switch
+xmdnr rep VDD12 nnr VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 $ 4/13 of the output switch
+xcmil vbp rep cap_cmim w=14u l=14u $ Miller, 0.3 pF
+
+* REPLICA AMPLIFIER
+* Sets vbp so that the replica balances with rep at OUT. Two 5T stages share vbp, so one of
+* them works anywhere in 0.3 to 0.9 V. The Miller capacitor splits the poles of vbp and rep.
+xman1 an1 rep tailn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ 5 uA pair, weak inversion for gain
+xman2 vbp OUT tailn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xman1
+xmal1 an1 an1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ long load for gain
+xmal2 vbp an1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ matches xmal1
+xmap1 ap1 rep tailp VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ 5 uA pair, takes OUT below 0.55 V
+xmap2 vbp OUT tailp VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xmap1
+xmapl1 ap1 ap1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ long load for gain
+xmapl2 vbp ap1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matches xmapl1
+Cw_vbp vbp VSS 5f $ 50 um Metal2
+
+* DUMMY BUFFER
+* Holds dummy at OUT, so the steered branch sees no step when it returns
+xmbn1 bn1 OUT tailn2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ n pair as in the replica amplifier
+xmbn2 dummy dummy tailn2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xmbn1
+xmbl1 bn1 bn1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ long load for gain
+xmbl2 dummy bn1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ matches xmbl1
+xmbp1 bp1 OUT tailp2 VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ p pair as in the replica amplifier
+xmbp2 dummy dummy tailp2 VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xmbp1
+xmbpl1 bp1 bp1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ long load for gain
+xmbpl2 dummy bp1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matches xmbpl1
+Cw_dummy dummy VSS 4f $ 40 um Metal2
+
+* SWITCH DRIVE
+* Both output switches follow UP and DN, which leave the PFD with equal delays; UPB and DNB come
+* later, from the other flip-flop output. Each dummy switch opens only after its output switch closes.
+xupon upon UP EN VDD12 VSS sg13g2_nand2_2
+xupd upd upon VDD12 VSS sg13g2_inv_1
+xdnx dnx DN EN VDD12 VSS sg13g2_nand2_1
+xdnon dnon dnx VDD12 VSS sg13g2_inv_2
+xdnd dnd dnon VDD12 VSS sg13g2_inv_1
+
+.ends cp_narrow

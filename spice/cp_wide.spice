@@ -1,0 +1,69 @@
+.subckt cp_wide VDD12 VSS IB_CPW EN UP UPB DN DNB OUT
+
+* BIAS
+* 20 uA in, four 5 uA fingers
+xmbias IB_CPW IB_CPW VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ unit finger 1u/1u, 2x min L for the mirror
+xmtn tailn IB_CPW VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA tail, amplifier n pairs
+xmtn2 tailn2 IB_CPW VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA tail, buffer n pair
+xmpb0 pbias IB_CPW VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA into the p tail diode
+xmpbd pbias pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ p tail diode
+xmtp tailp pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA tail, amplifier p pair
+xmtp2 tailp2 pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA tail, buffer p pair
+
+* MAIN SOURCE AND SINK
+xmsink nn IB_CPW VSS VSS sg13_lv_nmos w=68u l=1u ng=68 $ 68 fingers for 340 uA
+xmsrc np vbp VDD12 VDD12 sg13_lv_pmos w=272u l=1u ng=68 $ wide for 0.2 V of headroom at OUT 0.9 V
+Cw_np np VSS 10f $ 100 um Metal2
+Cw_nn nn VSS 10f $ 100 um Metal2
+
+* STEERING SWITCHES
+xmupo np upon OUT VDD12 sg13_lv_pmos w=20u l=0.13u ng=10 $ small for low charge injection
+xmupd np upd dummy VDD12 sg13_lv_pmos w=20u l=0.13u ng=10 $ same as the output switch
+xmdno OUT dnon nn VSS sg13_lv_nmos w=10u l=0.13u ng=5 $ half the p switch, for equal overlap charge
+xmdnd dummy dnd nn VSS sg13_lv_nmos w=10u l=0.13u ng=5 $ same as the output switch
+Cw_out OUT VSS 6f $ 60 um Metal3
+
+* REPLICA
+* A quarter of each main device, switches held on, node rep held at OUT
+xmsinkr nnr IB_CPW VSS VSS sg13_lv_nmos w=17u l=1u ng=17 $ quarter of the sink
+xmsrcr npr vbp VDD12 VDD12 sg13_lv_pmos w=68u l=1u ng=17 $ quarter of the source
+xmupr npr VSS rep VDD12 sg13_lv_pmos w=5u l=0.13u ng=2 $ quarter of the output switch
+xmdnr rep VDD12 nnr VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 $ quarter of the output switch
+xcmil vbp rep cap_cmim w=20u l=20u $ Miller, 0.6 pF against 2.7 pF on vbp
+
+* REPLICA AMPLIFIER
+* Sets vbp so that the replica balances with rep at OUT. Two 5T stages share vbp, so one of
+* them works anywhere in 0.3 to 0.9 V. The Miller capacitor splits the poles of vbp and rep.
+xman1 an1 rep tailn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ 5 uA pair, weak inversion for gain
+xman2 vbp OUT tailn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xman1
+xmal1 an1 an1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ long load for gain
+xmal2 vbp an1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ matches xmal1
+xmap1 ap1 rep tailp VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ 5 uA pair, takes OUT below 0.55 V
+xmap2 vbp OUT tailp VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xmap1
+xmapl1 ap1 ap1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ long load for gain
+xmapl2 vbp ap1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matches xmapl1
+Cw_vbp vbp VSS 5f $ 50 um Metal2
+
+* DUMMY BUFFER
+* Holds dummy at OUT, so the steered branch sees no step when it returns
+xmbn1 bn1 OUT tailn2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ n pair as in the replica amplifier
+xmbn2 dummy dummy tailn2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xmbn1
+xmbl1 bn1 bn1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ long load for gain
+xmbl2 dummy bn1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ matches xmbl1
+xmbp1 bp1 OUT tailp2 VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ p pair as in the replica amplifier
+xmbp2 dummy dummy tailp2 VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xmbp1
+xmbpl1 bp1 bp1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ long load for gain
+xmbpl2 dummy bp1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matches xmbpl1
+Cw_dummy dummy VSS 4f $ 40 um Metal2
+xcdummy dummy VSS cap_cmim w=26u l=26u $ 1 pF holds dummy through the up and down skew
+
+* SWITCH DRIVE
+* Both output switches follow UP and DN, which leave the PFD with equal delays; UPB and DNB come
+* later, from the other flip-flop output. Each dummy switch opens only after its output switch closes.
+xupon upon UP EN VDD12 VSS sg13g2_nand2_2
+xupd upd upon VDD12 VSS sg13g2_inv_2
+xdnx dnx DN EN VDD12 VSS sg13g2_nand2_2
+xdnon dnon dnx VDD12 VSS sg13g2_inv_2
+xdnd dnd dnon VDD12 VSS sg13g2_inv_2
+
+.ends cp_wide

@@ -1,0 +1,217 @@
+import itertools
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+import control_post  # noqa: E402
+
+VDD = 1.2
+STEP = 1e-12
+
+
+def timeline(stop):
+    return np.arange(0, stop, STEP)
+
+
+def pulse(time, rise, fall, edge=20e-12):
+    """A trapezoid from 0 to VDD whose half-level crossings are at rise and fall."""
+    up = np.clip((time - rise) / edge + 0.5, 0, 1)
+    down = np.clip((time - fall) / edge + 0.5, 0, 1)
+    return VDD * (up - down)
+
+
+def step(time, at, rising=True, edge=20e-12):
+    level = np.clip((time - at) / edge + 0.5, 0, 1)
+    return VDD * (level if rising else 1 - level)
+
+
+def waves_of(time, **nodes):
+    found = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    found.update({f"v({name})": values for name, values in nodes.items()})
+    return found
+
+
+# PFD
+
+def pfd_waves(up_width, dn_width, lead_width):
+    time = timeline(40e-9)
+    return waves_of(time, up0=pulse(time, 22e-9, 22e-9 + up_width), dn0=pulse(time, 22e-9, 22e-9 + dn_width),
+                    up1=pulse(time, 22e-9, 22e-9 + lead_width))
+
+
+def test_pfd_reset_pulse_and_lead():
+    figures = control_post.pfd_figures(pfd_waves(200e-12, 180e-12, 1.2e-9))
+    assert figures["pfd_reset_ps"] == pytest.approx(200, abs=1)
+    assert figures["pfd_up_1ns_ns"] == pytest.approx(1.2, abs=0.002)
+
+
+@pytest.mark.parametrize("up_width, dn_width", [(200e-12, 260e-12), (260e-12, 200e-12)])
+def test_pfd_takes_the_wider_of_up_and_dn(up_width, dn_width):
+    assert control_post.pfd_figures(pfd_waves(up_width, dn_width, 1.2e-9))["pfd_reset_ps"] == pytest.approx(260, abs=1)
+
+
+def test_pfd_skips_pulses_before_settling():
+    waves = pfd_waves(200e-12, 200e-12, 1.2e-9)
+    time = waves["time"]
+    waves["v(up0)"] = waves["v(up0)"] + pulse(time, 5e-9, 8e-9)
+    assert control_post.pfd_figures(waves)["pfd_reset_ps"] == pytest.approx(200, abs=1)
+
+
+def test_pfd_pulse_that_never_ends_fails():
+    waves = pfd_waves(200e-12, 200e-12, 1.2e-9)
+    waves["v(up0)"] = step(waves["time"], 22e-9)
+    with pytest.raises(control_post.BadWave):
+        control_post.pfd_figures(waves)
+
+
+def test_missing_node_fails():
+    waves = pfd_waves(200e-12, 200e-12, 1.2e-9)
+    del waves["v(dn0)"]
+    with pytest.raises(control_post.BadWave):
+        control_post.pfd_figures(waves)
+
+
+def test_supply_that_is_no_rail_fails():
+    waves = pfd_waves(200e-12, 200e-12, 1.2e-9)
+    waves["v(vdd)"] = waves["v(vdd)"] * 0
+    with pytest.raises(control_post.BadWave):
+        control_post.pfd_figures(waves)
+
+
+# LSI
+
+def lsi_waves(rise_0, rise_60, stray):
+    time = np.linspace(0, 0.75e-6, 750001)
+    edge = 50e-12
+    return waves_of(time, clr=step(time, 30e-9, rising=False, edge=edge), s0=step(time, rise_0, edge=edge),
+                    s60=step(time, rise_60, edge=edge), s1n=stray * np.exp(-((time - 0.3e-6) / 20e-9) ** 2))
+
+
+def test_lsi_delays_from_clear():
+    figures = control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1))
+    assert figures["lsi_delay_0ps_us"] == pytest.approx(0.40, abs=1e-3)
+    assert figures["lsi_delay_60ps_us"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["s_with_1ns_error_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_lsi_indicator_that_never_switches_fails():
+    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
+    waves["v(s60)"] = np.zeros_like(waves["time"])
+    with pytest.raises(control_post.BadWave):
+        control_post.lsi_figures(waves)
+
+
+def test_lsi_s_before_clear_is_not_counted():
+    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
+    waves["v(s1n)"] = waves["v(s1n)"] + pulse(waves["time"], 5e-9, 10e-9)
+    assert control_post.lsi_figures(waves)["s_with_1ns_error_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+# HANDOVER
+
+def handover_waves(widths):
+    time = timeline(80e-9)
+    nodes = {"clr": step(time, 10e-9, rising=False)}
+    for index, width in enumerate(widths):
+        release = 40e-9 + 2.5e-9 * index
+        nodes[f"fbrst{index}"] = step(time, release, rising=False)
+        stale = pulse(time, 20e-9, 35e-9)  # a held UP before the release must be ignored
+        nodes[f"upn{index}"] = stale + pulse(time, release + 2.5e-9, release + 2.5e-9 + width) + pulse(time, release + 12.5e-9, release + 12.7e-9)
+    return waves_of(time, **nodes)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.2e-9, 0.25e-9, 0.3e-9, 2e-9]))[::5])
+def test_handover_takes_the_widest_first_up(order):
+    assert control_post.handover_figures(handover_waves(order))["up_first_ns"] == pytest.approx(2.0, abs=0.002)
+
+
+def test_handover_counts_an_up_still_high_at_release():
+    waves = handover_waves([0.2e-9] * 4)
+    time = waves["time"]
+    waves["v(upn1)"] = pulse(time, 30e-9, 42.5e-9 + 3e-9)  # release of instance 1 at 42.5 ns
+    assert control_post.handover_figures(waves)["up_first_ns"] == pytest.approx(3.0, abs=0.002)
+
+
+def test_handover_without_release_fails():
+    waves = handover_waves([0.2e-9] * 4)
+    waves["v(fbrst2)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(control_post.BadWave):
+        control_post.handover_figures(waves)
+
+
+# RATINGS AND FILES
+
+CELLS = """
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends
+.subckt block VDD VSS A Y
+XM1 mid A VSS VSS sg13_lv_nmos w=1u l=0.13u
+xi Y mid VDD VSS sg13g2_inv_1
+.ends
+"""
+DECK = "* title\nvsup vdd 0 1.2\nxb vdd 0 a y block\n.control\nrun\n.endc\n"
+
+
+def rating_folder(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(DECK)
+    return tmp_path
+
+
+def test_lv_vmax_reads_own_devices_and_kit_pins(tmp_path):
+    time = timeline(1e-9)
+    waves = waves_of(time, a=np.full_like(time, 0.6), y=np.full_like(time, 1.1), **{"xb.mid": pulse(time, 0.3e-9, 0.6e-9) * 1.1})
+    waves["v(xb.xi.inner)"] = np.full_like(time, 5.0)  # inside the kit cell, so left to the kit
+    assert control_post.lv_vmax(rating_folder(tmp_path), waves) == pytest.approx(1.32, abs=1e-6)
+
+
+def test_lv_vmax_missing_node_fails(tmp_path):
+    time = timeline(1e-9)
+    with pytest.raises(control_post.BadWave):
+        control_post.lv_vmax(rating_folder(tmp_path), waves_of(time, a=time * 0))
+
+
+def write_raw(path, waves):
+    names = list(waves)
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(waves['time'])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.stack([waves[name] for name in names], axis=1).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def run_main(folder, bench="pfd"):
+    return subprocess.run([sys.executable, str(SCRIPTS / "control_post.py"), bench], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def test_main_prints_figures(tmp_path):
+    waves = pfd_waves(200e-12, 180e-12, 1.2e-9)
+    time = waves["time"]
+    waves |= {"v(a)": np.full_like(time, 0.6), "v(y)": np.full_like(time, 1.1), "v(xb.mid)": np.full_like(time, 0.2)}
+    write_raw(rating_folder(tmp_path) / "pfd.raw", waves)
+    done = run_main(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(printed["pfd_reset_ps"]) == pytest.approx(200, abs=1)
+    assert float(printed["lv_vmax_v"]) == pytest.approx(1.1, abs=1e-6)
+
+
+def test_main_truncated_raw_fails(tmp_path):
+    write_raw(rating_folder(tmp_path) / "pfd.raw", pfd_waves(200e-12, 180e-12, 1.2e-9))
+    raw = tmp_path / "pfd.raw"
+    raw.write_bytes(raw.read_bytes()[:-1000])
+    done = run_main(tmp_path)
+    assert done.returncode != 0 and "pfd_reset_ps" not in done.stdout
+
+
+def test_main_missing_raw_and_unknown_bench_fail(tmp_path):
+    assert run_main(rating_folder(tmp_path)).returncode != 0
+    assert run_main(tmp_path, "ring").returncode != 0

@@ -1,0 +1,165 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import ring_post  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "ring_post.py")
+TIME = np.arange(3e-9, 8e-9, 4e-12)
+
+
+def band_frequency(band, vctrl, vreg=2.5):
+    return 2.0e9 * 1.09 ** band * np.exp(0.29 * (vctrl - 0.3)) * (1 + 0.001 * (vreg - 2.5))
+
+
+def write_block(handle, names, columns):
+    handle.write(" ".join(["time"] + names) + "\n")
+    for row in np.column_stack([TIME] + columns):
+        handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def write_bench(folder, frequency=band_frequency, divide=2.0, swing=0.38, lv=1.17, hbt=1.40):
+    runs = [(band, vctrl, 2.5) for band in range(8) for vctrl in ring_post.SWEEP_VCTRL]
+    runs.append((7, 1.1, 2.5))
+    pushed = int(np.argmin([abs(frequency(band, 0.6) - 3.2e9) for band in range(8)]))
+    runs += [(pushed, 0.6, 2.45), (pushed, 0.6, 2.55)]
+    with open(os.path.join(folder, "ring_waves.txt"), "w") as waves, \
+            open(os.path.join(folder, "ring_divider.txt"), "w") as divider:
+        for band, vctrl, vreg in runs:
+            ring = frequency(band, vctrl, vreg)
+            labels = [np.full_like(TIME, value) for value in (band, vctrl, vreg)]
+            write_block(waves, ["bandcol", "vctrlcol", "vregcol", "d"],
+                        labels + [0.5 * np.sin(2 * np.pi * ring * TIME + 0.3)])
+            write_block(divider, ["bandcol", "vctrlcol", "vregcol", "swingcol", "dd"],
+                        labels + [np.full_like(TIME, swing),
+                                  0.4 * np.sin(2 * np.pi * ring / divide * TIME + 1.1)])
+    with open(os.path.join(folder, "ring_ratings.txt"), "w") as handle:
+        write_block(handle, ["lvcol", "hbtcol"], [np.full_like(TIME, lv), np.full_like(TIME, hbt)])
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split("=")
+        values[name.strip()] = float(value)
+    return result.returncode, values
+
+
+def test_frequency_of_a_known_sine():
+    signal = np.sin(2 * np.pi * 2.5e9 * TIME + 0.7)
+    assert ring_post.frequency(TIME, signal) == pytest.approx(2.5e9, rel=1e-3)
+
+
+def test_flat_signal_is_refused():
+    with pytest.raises(ring_post.BenchError):
+        ring_post.frequency(TIME, 0.01 * np.sin(2 * np.pi * 2.5e9 * TIME))
+
+
+def test_figures_of_a_known_ring(tmp_path):
+    write_bench(tmp_path)
+    code, values = run_script(tmp_path)
+    assert code == 0
+    assert values["cover_lo_ghz"] == pytest.approx(2.0, rel=2e-3)
+    assert values["cover_hi_ghz"] == pytest.approx(2.0 * 1.09 ** 7 * np.exp(0.29 * 0.6), rel=2e-3)
+    assert values["kvco_f_min"] == pytest.approx((1 - np.exp(-0.29 * 0.15)) / 0.15, rel=1e-2)
+    assert values["kvco_f_max"] == pytest.approx((np.exp(0.29 * 0.15) - 1) / 0.15, rel=1e-2)
+    band_width = np.exp(0.29 * 0.6) - 1
+    assert values["overlap_pct"] == pytest.approx(100 * (band_width - 0.09) / band_width, rel=1e-2)
+    assert values["top_ghz"] == pytest.approx(2.0 * 1.09 ** 7 * np.exp(0.29 * 0.8), rel=2e-3)
+    assert values["pushing_mhz_per_v"] == pytest.approx(3.2e9 * 1e-3 / 1e6, rel=0.2)
+    assert values["half_window_min_pct"] == pytest.approx(100 * (1 - np.exp(-0.29 * 0.3)), rel=1e-2)
+    assert values["divider_error_pct"] < 0.5
+    assert values["buf_swing_mv"] == pytest.approx(380)
+    assert values["lv_vmax_v"] == pytest.approx(1.17)
+    assert values["hbt_vce_max_v"] == pytest.approx(1.40)
+
+
+def test_divider_that_does_not_halve(tmp_path):
+    write_bench(tmp_path, divide=3.0)
+    code, values = run_script(tmp_path)
+    assert code == 0
+    assert values["divider_error_pct"] > 30
+
+
+@pytest.mark.parametrize("narrow", [0, 5])
+def test_least_overlap_in_either_position(narrow):
+    table = np.array([[1.00, 1.05, 1.10, 1.15, 1.20] for _ in range(8)])
+    table *= np.array([1.1 ** band for band in range(8)])[:, None]
+    table[narrow + 1] *= 1.05
+    overlaps = []
+    for band in range(7):
+        low = max(table[band].min(), table[band + 1].min())
+        high = min(table[band].max(), table[band + 1].max())
+        width = min(np.ptp(table[band]), np.ptp(table[band + 1]))
+        overlaps.append(100 * (high - low) / width)
+    assert ring_post.least_overlap(table) == pytest.approx(min(overlaps))
+    assert min(overlaps) < sorted(overlaps)[1]
+
+
+@pytest.mark.parametrize("steep", [0, 7])
+def test_gain_extremes_in_either_band(steep):
+    vctrl = np.array(ring_post.SWEEP_VCTRL)
+    table = np.array([2e9 * 1.09 ** band * np.exp(0.29 * vctrl) for band in range(8)])
+    table[steep] = 2e9 * 1.09 ** steep * np.exp(0.40 * vctrl)
+    gains = ring_post.gain_per_volt(table)
+    assert gains.max() == pytest.approx(gains[steep].max())
+    assert gains.max() > 0.38
+    assert gains.min() < 0.3
+
+
+def test_gap_between_bands_is_found():
+    table = np.array([[1.00, 1.05, 1.10, 1.15, 1.20] for _ in range(8)])
+    table *= np.array([1.1 ** band for band in range(8)])[:, None]
+    table[4:] *= 1.5
+    assert ring_post.least_overlap(table) < 0
+    low, high = ring_post.covered_range(table * 2.8e9 / table[2, 2])
+    assert low < 2.8e9 < high
+    assert high < table[7].max() * 2.8e9 / table[2, 2]
+
+
+def test_missing_file_fails(tmp_path):
+    write_bench(tmp_path)
+    os.remove(tmp_path / "ring_ratings.txt")
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_garbled_row_fails(tmp_path):
+    write_bench(tmp_path)
+    with open(tmp_path / "ring_waves.txt", "a") as handle:
+        handle.write("1.0e-9 3 0.6 nonsense 0.1\n")
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_missing_band_fails(tmp_path):
+    write_bench(tmp_path)
+    text = open(tmp_path / "ring_waves.txt").read().split("time")
+    kept = [block for block in text if block and not block.split("\n")[1].split()[1].startswith("3.0")]
+    with open(tmp_path / "ring_waves.txt", "w") as handle:
+        handle.write("".join("time" + block for block in kept))
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_pushing_band_far_from_target_fails(tmp_path):
+    write_bench(tmp_path)
+    text = open(tmp_path / "ring_waves.txt").read()
+    pushed = int(np.argmin([abs(band_frequency(band, 0.6) - 3.2e9) for band in range(8)]))
+    far = (pushed + 3) % 8
+    text = text.replace(f"{pushed:.8e} 6.00000000e-01 2.45000000e+00", f"{far:.8e} 6.00000000e-01 2.45000000e+00")
+    text = text.replace(f"{pushed:.8e} 6.00000000e-01 2.55000000e+00", f"{far:.8e} 6.00000000e-01 2.55000000e+00")
+    with open(tmp_path / "ring_waves.txt", "w") as handle:
+        handle.write(text)
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}

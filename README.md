@@ -1,0 +1,68 @@
+# Mostrel
+
+Mostrel is a 2.4 to 3.2 GHz clock PLL with its own low-dropout regulator, on IHP SG13G2, for the
+PHY of a wide stacked-memory interface. A three-stage differential HBT ring runs from a regulated
+2.5 V rail and is tuned by a voltage-controlled tail and an eight-band tail bank. The loop uses
+dual-loop adaptive bandwidth: a wide loop at 200 MHz pulls the ring in, and a lock-status
+indicator then hands the loop once to a narrow loop at 100 MHz, which sets the jitter and the
+spur. A band search in logic picks the band before each lock.
+
+```
+ REF_CLK 400M --[div2]-- ref200 --> PFD wide --> CP wide --+--> lsi --> mode_ctl
+                  |                                        |              | NARROW, WIDE, FBRST
+                  +--[div2]-- ref100 --> PFD narrow --> CP narrow --+      v
+                                             ^                      +--> loop filter (Rz, Rs switch, Cz, Cp, preset)
+                                  fb100 [div2, aligned]                     | VCTRL
+                                             ^                              v
+                       fb200 <-- [div 6/7/8] <-- [CML to CMOS] <-- [CML div2] <-- ring (8 bands) --> [CML buffer] --> CLK_OUT
+ VDD33 --> bandgap --> bias (currents, VMID)      VDD33 --> ldo --> VREG 2.5 V (ring, CML), PGOOD_N
+```
+
+Every analog block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the
+gm/ID and delay tables in tables/. spice/mostrel.spice joins them. The pins of every block are in
+doc/blocks.md, the design review's findings and their tests in doc/design_review.rst, and the
+failures met on the way in doc/failures.md.
+
+## Results
+
+Every figure below is from a schematic run of the named bench (`signoff sim signoff/mostrel.toml
+BENCH --corner C`), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 V, 125 C) and fast
+(ff, 1.26 V, 3.465 V, -40 C). No figure comes from the model or from an extracted layout yet.
+
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| Ring range, GHz (at 27 C, 125 C and -40 C) | 1.90 to 3.95 | 1.59 to 3.25 | 2.27 to 4.76 | ring |
+| Band overlap, % of a band | 34.8 | 29.3 | 41.5 | ring |
+| Kvco/f over every band, per volt | 0.218 to 0.366 | 0.225 to 0.335 | 0.243 to 0.412 | ring |
+| 3.2 GHz channel | band 5, VCTRL 0.57 V | band 7 | band 2 | ring |
+| Pushing on VREG, MHz/V | 61 | 39 | 55 | ring |
+| Ring edges per fb200 edge at N = 32, top band, VCTRL 1.1 V | 16 | 16 | 16 | chain |
+| PFD reset pulse, ps | 213 | 285 | 166 | pfd |
+| Indicator delay at 0 ps of error, us | 0.48 | 0.51 | 0.36 | lsi |
+| First UP after the handover, ns | 0.22 | 0.29 | 0.17 | handover |
+| Pump up/down mismatch, narrow / wide, % | 0.76 / 0.47 | 1.10 / 0.43 | 1.40 / 1.60 | cp |
+| Rs switch on-resistance, ohm | 83 | 135 | 55 | loop_filter |
+| Static phase error, ps (no mismatch) | 18.2 | 20.9 | 9.4 | pfdcp |
+| VREG at 20 mA, V | 2.501 | 2.514 | 2.494 | ldo |
+| Regulator PSRR at 20 MHz, dB | 23.7 | 23.7 | 21.1 | ldo |
+| VBG, V | 1.044 | 1.050 | 1.041 | bandgap |
+
+The closed loop (bench `loop`) does not run yet: the operating point of the whole netlist does
+not converge, and signoff/pending says so. The model, the logic, its flow, the drawn ring and the
+datasheet are not built yet, and signoff/pending lists them too.
+
+## Set-up and use
+
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with venv, and
+`signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make          # main job: the closed loop at tt, and its lock-transient plot
+make check    # the test command: unit tests, signoff run on each configuration, the open list
+```
+
+`make tables` regenerates the kit tables and `make plots` the ring's tuning curves. CI runs
+`bash .ci/run`, which calls `make check`.

@@ -1,0 +1,108 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures come from schematic runs of the
+block's own bench or of a trial deck, at the corner named.
+
+## Ring, cml_div2, cml_buf
+
+- Diode-connected npn13G2 across each load clamped the common mode, left the stage gain near 1
+  and saturated the pair, and Kvco/f fell to 0.07 to 0.26 per volt. We moved to a latch-share
+  cell.
+- A cross-coupled pair sharing the tail latched or tuned backwards (Kvco/f -0.2 to -0.7). The
+  latch now has its own fixed tail, and its share of the current sets the delay.
+- A hard diode clamp across the loads gave Kvco/f of 0.53 to 0.58 per volt at 125 C. The clamp is
+  now a diode in series with 450 ohm of rppd.
+- The ring sat at its balanced operating point in transient. Benches kick it once at start-up.
+- With the VCTRL device's drain at 0.3 V its current flattened above VCTRL 0.6 V. The cascode
+  emitters now sit near 0.63 V, which keeps the device linear up to 0.9 V.
+- A 6/2 um hv PMOS mirror pulled its node to 0.04 V. It is now 40/1 um.
+- The low bands stepped 18% apart (12% overlap at -40 C), because the latch makes the low bands
+  step further. The base unit now has weight 4.5 with more of the VCTRL share, and the band units
+  1.1, 2.8 and 6.2.
+- The ring bench ran past its time limit at 6 to 7 minutes a corner and temperature. It now has
+  shorter transients and minutes = 20.
+- The pushing measurement picked the neighbouring band by its crossing count. The post script now
+  accepts that band.
+- cml_div2's clock followers reach Vce 1.66 to 1.84 V in the top bands when cold, where the ring
+  swings about 1 V single-ended. Collector rppd and plain rppd tails brought cml_buf under the
+  rating, but the followers are still over it (listed in signoff/pending).
+
+## Dividers and cml2cmos
+
+- The divide-by-6 counted 7 at slow and 2.75 GHz, because a feedback gate with three PMOS in
+  series made d1 180 ps late. A transmission-gate mux now takes the latch node straight to d1.
+- The TSPC latch node glitched low every cycle at slow. The evaluate stack is now 2 um and the
+  output stack 0.6 um.
+- A wider evaluate NMOS coupled y's fall back into the floating x node and stopped the discharge
+  (divide-by-8 counted 9). The input PMOS is now 2.5 um and the evaluate NMOS 1.5 um.
+- The transient operating point failed with cml2cmos clocking a divider, because the
+  self-biased receiver has no defined DC state in that loop. The benches ramp the rails from 0 V.
+- HBT emitter followers in cml2cmos reached Vce 1.69 to 1.80 V. They are now sg13_hv NMOS
+  followers.
+- A 0.5 ns VREG step pushed the receiver input to 1.4 V through the coupling capacitor. VREG
+  must rise slower than about 0.1 V/ns, which the regulator does, and the bench ramps it over
+  20 ns.
+- A cross-coupled pair between the receiver paths added hysteresis, and at slow, 2.0 GHz and
+  0.25 V of swing the output stopped. It was removed.
+- At ss and -40 C the first receiver inverter sat near its threshold and the chain counted no
+  edges. The first stage is now three times wider, with 25 kohm of feedback and 150 fF of
+  coupling.
+
+## PFD, lsi, mode_ctl
+
+- The PFD's reset pulse was 474 ps at tt with one kit delay gate, because the kit flip-flop takes
+  about 285 ps from RESET_B to its output. UP and DN are now gated by the reset signal, and the
+  flip-flops only follow.
+- A reset delay of gates alone varied 1.96 times from fast to slow against a 2 to 1 window. An
+  rppd and cap_cmim delay now carries about half of the pulse (1.71 times).
+- The reset NAND, fed two simultaneous sharp edges, reached 1.40 V at fast, and its stack node
+  sat at -0.3 V. The RC now sits on each NAND input, with cap_cmim on Q.
+- The lsi NOR's stack node bootstrapped to 1.38 V when UP and DN rose together. It is now a
+  ratioed NOR with no series stack.
+- The lsi delay was 0.537 us at tt with 2.6 pF and 8% over the floor at fast with 1.9 pF. 2.2 pF
+  centres it.
+
+## Pumps and loop filter
+
+- The pump's NMOS sink alone changed by 14% over VCTRL 0.3 to 0.9 V at L = 1 um. A replica branch
+  and its amplifier now set the PMOS source to match (0.4 to 1.6% at every corner).
+- Driving the DN switch from DNB, which comes from the flip-flop's other output 31 ps after DN,
+  gave 34 to 38 ps of static phase error. Both output switches are now driven from UP and DN
+  (9 to 21 ps).
+- An lv transmission gate for Rs gave 630 ohm at slow and -40 C. The switches are now sg13_hv
+  NMOS driven from VREG through a level shifter (71 to 135 ohm).
+- The Rs switch injected 1.5 to 3.4 mV into VCTRL when WIDE fell. Half-size dummies on both sides
+  cut that to under 0.8 mV.
+- The static-phase-error bench slipped a cycle at start. It now holds RST over the first edge.
+- cp_wide showed a -38 ps equivalent offset from 341 mV of ripple on its dummy node. A 1 pF
+  capacitor on the dummy brought it to -29.5 ps, which the wide loop hands over to the narrow one.
+- The preset switch reached Cz only through Rz, a 450 ns time constant against the 0.15 us that
+  the relock budget gives the preset. A second switch now presets Cz directly.
+
+## Bandgap, bias, ldo
+
+- With R1 on the diode side, the bandgap core latched at high current with its PMOS mirror out of
+  saturation. R1 now sits under the non-diode NMOS.
+- VBG varied by 2.2% (one sigma) with mismatch, because the kit gives every npn13G2 instance its
+  own area spread whatever its Nx. Q1 and Q3 are now 8 instances and Q2 is 24, with larger core
+  MOS (0.66%).
+- The bandgap's start-up sensed VBG, which sits at one Vbe even with the core nearly off, and at
+  fast and -40 C the kick fired late and drove VBG to -0.7 V. It now senses a copy of the core
+  current.
+- The bias amplifier's output had to rise above its own tail node, which put 45 mV of offset on
+  the reference at slow. A narrow input pair and a wide pass NMOS cut it to 3 to 5 mV.
+- With a 33 pF Miller capacitor the regulator dipped to 2.0 V on a 2 to 4 mA step. It is now
+  16 pF.
+- PSRR was 19.9 dB at 20 MHz at fast. 5.4 pF of cap_cmim from the pass gate to VDD33 raised it to
+  21 dB.
+
+## Closing the loop
+
+- The first behavioural trial never handed over, because the stand-in indicator's clamp also
+  stopped its discharge at the top rail. Charge and discharge now clamp separately.
+- The full transistor netlist's operating point does not converge (an HBT's temperature limiter
+  receives NaN in the first iterations), with or without the preset closed. Removing any one block
+  does not cure it, and neither do rshunt, gmin or nodesets. The loop bench therefore ramps both
+  rails from 0 V with uic, holds the divide-by-6/7/8 in reset and presets VCTRL during the ramp.
+- A trial deck with transistor PFDs, pumps, filter, bias and regulator around a behavioural ring
+  ran at 53 steps a second, because each PSP103 device takes about 8 us of load time an iteration.
