@@ -79,8 +79,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - risks the lock rows by time-out
      - Compare the model on the run's own opening response, end the run once ten cycles hold,
        and time a slice of the full netlist first.
-     - the loop bench's first pass is a 30 ns slice, and prints slice_steps_per_s at every
-       corner. Runs in CI.
+     - the loop bench times a 30 ns slice and prints slice_steps_per_s at every corner, once the
+       loop runs. A 20 ns batch slice of the full netlist at tt gave 46 steps a second, so the
+       two-run substitute is needed, and it is not built yet.
    * - DR-11
      - A target in the outer half of an end band never changes the sign of the count.
      - risks relock at slow and fast
@@ -149,5 +150,7 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        -40 C runs VCTRL out of the window with 4% of drift at 125 C.
      - lock lost in use
      - Require a half-window on each side above 5.1% plus the band's measured drift.
-     - ring bench prints half_window_min_pct. The drift from -40 to 125 C needs both ends in one
-       comparison, which waits for the model.
+     - ring bench prints half_window_min_pct (row ring_half_window, least 7.3% at the nominal
+       temperatures). At slow and -40 C bands 0 and 4 to 7 fall short of 5.1% plus their drift
+       (5.0 to 6.9% against up to 7.0%), so the case holds for the plan and stays open. The
+       comparison across both temperature ends waits for the model.

@@ -18,8 +18,7 @@ TARGET_HZ = 3.2e9
 LOCK_DEG = 10.0
 LOCK_PPM = 100.0
 WIDE_ERROR = 1e-9
-STEP = "6p"
-RAMP = 1e-9
+STEP = "10p"
 DIVIDER_START = 10e-9
 PRESET_END = 12e-9
 SLICE_START = 15e-9
@@ -52,7 +51,7 @@ def pwl_release(time_s, vdd):
     return f"[ 0 {vdd} {time_s:.6e} {vdd} {time_s + 50e-12:.6e} 0 ]"
 
 
-def deck(root, header, netlist, corner, band, saves, initial, ramp=True):
+def deck(root, header, netlist, corner, band, saves, initial):
     bits = [(band >> k) & 1 for k in range(3)]
     return f"""* Mostrel loop bench, {corner}
 .include "{header}"
@@ -60,11 +59,10 @@ def deck(root, header, netlist, corner, band, saves, initial, ramp=True):
 .include "{root}/spice/mostrel.spice"
 
 * SUPPLIES
-* The run starts from initial conditions: the operating points of the supply blocks and of the
-* oscillator group, each solved on its own, because the whole netlist's operating point does not
-* converge. The other nodes start from 0 V and settle in the first nanoseconds.
-V33 vdd33 0 {f"PWL(0 0 {RAMP:.3e} {{vdd33}})" if ramp else "{vdd33}"}
-V12 vdd12 0 {f"PWL(0 0 {RAMP:.3e} {{vdd}})" if ramp else "{vdd}"}
+* The whole netlist's operating point does not converge from scratch. Each group of blocks is
+* solved on its own first, and the operating point here starts from their node voltages (.ic).
+V33 vdd33 0 {{vdd33}}
+V12 vdd12 0 {{vdd}}
 
 * REFERENCE, 400 MHz through 50 ohm, started once the feedback phase is known
 Vref ref_src 0 PULSE(0 {{vdd}} {NEVER} 50p 50p 1.2n 2.5n)
@@ -107,20 +105,34 @@ Cpg pgood_n 0 5f
 """
 
 
-# Blocks whose operating point is solved on its own, with what stands in for their neighbours.
+# Blocks whose operating point is solved on its own, with sources standing in for the nets that
+# other groups drive, and the net names that each group owns.
+SUPPLY_STAND_INS = "Vstand_vreg VREG VSS 2.5\nVstand_vmid VMID VSS 0.6\n"
 GROUPS = {
-    "supply": (["xbg", "xbias", "xldo"], ""),
-    "oscillator": (["xring", "xbuf", "xdiv2"], """Vstand_vreg VREG VSS 2.5
-Vstand_vctrl VCTRL VSS 0.6
-Istand_ring VSS IB_RING 20u
-Istand_div VSS IB_DIV 20u
-Istand_buf VSS IB_BUF 20u
-"""),
+    "supply": (["xbg", "xbias", "xldo"], "", ["vbg", "vmid", "vreg", "pgood_n", "ib_ring", "ib_div", "ib_buf", "ib_c2c",
+                                               "ib_cpn", "ib_cpw", "ib_lsi"]),
+    "oscillator": (["xring", "xbuf", "xdiv2"], SUPPLY_STAND_INS + "Vstand_vctrl VCTRL VSS 0.6\nIstand_ring VSS IB_RING 20u\n"
+                   "Istand_div VSS IB_DIV 20u\nIstand_buf VSS IB_BUF 20u\n", ["ring_p", "ring_n", "div_p", "div_n"]),
+    "dividers": (["xc2c", "xdiv8", "xfb2", "xref2", "xref4"], SUPPLY_STAND_INS + "Istand_c2c VSS IB_C2C 20u\n"
+                 "Vstand_fbrst FBRST VSS {vdd}\n", ["ref200", "cfg_clk", "fb1600", "fb200", "fb100"]),
+    "pumps": (["xcpw", "xcpn", "xlf"], SUPPLY_STAND_INS + "Istand_cpn VSS IB_CPN 20u\nIstand_cpw VSS IB_CPW 20u\n"
+              "Vstand_wide WIDE VSS {vdd}\nVstand_narrow NARROW VSS 0\nVstand_upw UPW VSS 0\nVstand_upwb UPWB VSS {vdd}\n"
+              "Vstand_dnw DNW VSS 0\nVstand_dnwb DNWB VSS {vdd}\nVstand_upn UPN VSS 0\nVstand_upnb UPNB VSS {vdd}\n"
+              "Vstand_dnn DNN VSS 0\nVstand_dnnb DNNB VSS {vdd}\n", ["vctrl"]),
+    # The PFDs and mode_ctl take their inputs from the other groups' values.
+    "pfds": (["xpfdw", "xpfdn"], "", ["upw", "upwb", "dnw", "dnwb", "upn", "upnb", "dnn", "dnnb"]),
+    "indicator": (["xlsi"], "Istand_lsi VSS IB_LSI 20u\nVstand_upw UPW VSS 0\nVstand_dnw DNW VSS 0\n", ["s"]),
+    "mode": (["xmode"], "", ["narrow", "wide", "fbrst"]),
 }
-GROUP_NODES = {
-    "supply": re.compile(r"xdut\.(x(bg|bias|ldo)\.|vbg$|vmid$|vreg$)"),
-    "oscillator": re.compile(r"xdut\.(x(ring|buf|div2)\.|ring_[pn]$|div_[pn]$|ib_(ring|div|buf)$)"),
-}
+
+
+def owned(group, node):
+    """Whether a node's operating point is taken from this group's own run."""
+    names, _, nets = GROUPS[group]
+    if not node.startswith("xdut."):
+        return False
+    inner = node[len("xdut."):]
+    return inner.split(".")[0] in names if "." in inner else inner in nets
 
 
 def group_top(root, names, stand_ins):
@@ -137,20 +149,26 @@ def group_top(root, names, stand_ins):
 def initial_conditions(root, folder, header, netlist, corner, band):
     """.ic lines from each group's own operating point."""
     lines = []
-    for group, (names, stand_ins) in GROUPS.items():
+    for group, (names, stand_ins, _) in GROUPS.items():
         top = folder / f"top_{group}.spice"
         top.write_text(group_top(root, names, stand_ins))
-        text = deck(root, header, netlist, corner, band, [], "", ramp=False).replace(f'"{root}/spice/mostrel.spice"', f'"{top}"')
+        text = deck(root, header, netlist, corner, band, [], "").replace(f'"{root}/spice/mostrel.spice"', f'"{top}"')
         nodes = folder / f"op_{group}.txt"
         path = folder / f"op_{group}.cir"
-        path.write_text(text.replace("\n.end\n", f"\n.control\nop\nwrnodev {nodes}\n.endc\n.end\n"))
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=1800)
-        (folder / f"op_{group}.log").write_text(done.stdout + done.stderr)
-        found = re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", nodes.read_text()) if nodes.exists() else []
-        if done.returncode or not found or re.search(r"(?im)^error|dc solution failed", done.stdout + done.stderr) or any(
-                "nan" in value.lower() for _, value in found):
-            raise BenchError(f"the {group} group's operating point did not converge; see {path.with_suffix('.log')}")
-        lines += [f".ic v({node}) = {value}" for node, value in found if GROUP_NODES[group].match(node)]
+        # The kit-cell groups converge with some settings and not others, and these runs only give
+        # starting values, so each setting is tried in turn.
+        for attempt, options in enumerate(["", ".options gmin=1e-10", ".options rshunt=1e9"]):
+            nodes.unlink(missing_ok=True)
+            path.write_text(text.replace("\n.end\n", f"\n{options}\n.control\nop\nwrnodev {nodes}\n.endc\n.end\n"))
+            done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=1800)
+            path.with_suffix(f".{attempt}.log").write_text(done.stdout + done.stderr)
+            found = re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", nodes.read_text()) if nodes.exists() else []
+            if not (done.returncode or not found or re.search(r"(?im)^error|dc solution failed", done.stdout + done.stderr) or any(
+                    "nan" in value.lower() for _, value in found)):
+                break
+        else:
+            raise BenchError(f"the {group} group's operating point did not converge; see {path.with_suffix('.*.log')}")
+        lines += [f".ic v({node}) = {value}" for node, value in found if owned(group, node)]
     if not lines:
         raise BenchError("no initial conditions came from the groups")
     return "\n".join(lines)
@@ -204,7 +222,7 @@ class Session:
     def run_to(self, stop, first=False):
         if first:
             return self.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"stop when time > {stop:.6e}",
-                              f"tran {STEP} {LONGEST:.6e} uic"], 3600)
+                              f"tran {STEP} {LONGEST:.6e}"], 3600)
         return self.send(["delete all", f"stop when time > {stop:.6e}", "resume"], 3600)
 
     def cpu_s(self):
@@ -235,10 +253,10 @@ def main():
 
     initial = initial_conditions(root, folder, header, netlist, corner, band)
     # VCTRL and Cz start at VMID, and the ring gets a kick so that it starts at once.
-    initial = re.sub(r"(?m)^\.ic v\(xdut\.ring_p\) = (\S+)", lambda m: f".ic v(xdut.ring_p) = {float(m[1]) + 0.15:.6f}", initial)
+    initial = re.sub(r"(?m)^\.ic v\(xdut\.ring_p\) = (\S+)", lambda m: f".ic v(xdut.ring_p) = {float(m[1]) + 0.03:.6f}", initial)
     initial += "\n.ic v(xdut.vctrl) = 0.6 v(xdut.xlf.nz) = 0.6"
     path = folder / "loop.cir"
-    path.write_text(deck(root, header, netlist, corner, band, saves, initial, ramp=False))
+    path.write_text(deck(root, header, netlist, corner, band, saves, initial))
     data_path = folder / "loop.dat"
     with Session(path) as session:
 

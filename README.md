@@ -19,9 +19,10 @@ spur. A band search in logic picks the band before each lock.
 ```
 
 Every analog block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the
-gm/ID and delay tables in tables/. spice/mostrel.spice joins them. The pins of every block are in
-doc/blocks.md, the design review's findings and their tests in doc/design_review.rst, and the
-failures met on the way in doc/failures.md.
+gm/ID and delay tables in tables/. spice/mostrel.spice joins them. The notes under doc/ give the
+pins of every block (Blocks and their pins), the design review's findings and their tests (Design
+review), the failures met on the way (Design failures) and how the closed loop is run (Loop bench
+notes).
 
 ## Results
 
@@ -47,9 +48,13 @@ BENCH --corner C`), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 
 | Regulator PSRR at 20 MHz, dB | 23.7 | 23.7 | 21.1 | ldo |
 | VBG, V | 1.044 | 1.050 | 1.041 | bandgap |
 
-The closed loop (bench `loop`) does not run yet: the operating point of the whole netlist does
-not converge, and signoff/pending says so. The model, the logic, its flow, the drawn ring and the
-datasheet are not built yet, and signoff/pending lists them too.
+The closed loop on transistors (bench `loop`) does not run yet, because the operating point of
+the whole netlist does not converge (Design failures, Closing the loop). Its rows, lock at tt
+among them, stay open in signoff/pending. A behavioural trial of the same loop handed over to
+narrow mode at 0.53 us and locked (Loop bench notes). Rows still missed by the blocks are listed
+there too: band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt), cml_div2's
+follower Vce (up to 1.84 V) and the lv rating of fast CMOS edges and TSPC nodes. The model, the
+logic, its flow, the drawn ring and the datasheet are not built yet.
 
 ## Set-up and use
 

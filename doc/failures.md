@@ -100,9 +100,16 @@ block's own bench or of a trial deck, at the corner named.
 
 - The first behavioural trial never handed over, because the stand-in indicator's clamp also
   stopped its discharge at the top rail. Charge and discharge now clamp separately.
-- The full transistor netlist's operating point does not converge (an HBT's temperature limiter
-  receives NaN in the first iterations), with or without the preset closed. Removing any one block
-  does not cure it, and neither do rshunt, gmin or nodesets. The loop bench therefore ramps both
-  rails from 0 V with uic, holds the divide-by-6/7/8 in reset and presets VCTRL during the ramp.
+- The full transistor netlist's operating point does not converge at tt, with or without the
+  preset closed. Removing any one block does not cure it, and neither do rshunt, gmin, nodesets
+  or turning off the HBTs' self-heating. Each group of blocks (supply, oscillator, dividers, pumps
+  and filter, PFDs, indicator, mode_ctl) does converge on its own, the kit-cell groups only with a
+  larger gmin or rshunt. The loop bench therefore starts its operating point from the groups'
+  node voltages (.ic). An `op` from those values converged in one trial, but the transient's own
+  operating point from the same values did not, and converging depends on small changes such as
+  the size of the ring's start-up kick. Starting the run with uic instead fails at the first time
+  point on the bandgap's HBTs, whose internal nodes have no initial condition, and a power-up ramp
+  from 0 V needs microseconds for the bandgap and regulator to start. The closed loop has not run
+  on transistors yet, and signoff/pending lists its rows.
 - A trial deck with transistor PFDs, pumps, filter, bias and regulator around a behavioural ring
   ran at 53 steps a second, because each PSP103 device takes about 8 us of load time an iteration.
