@@ -11,50 +11,50 @@ XM2 pg ng eb VSS sg13_hv_nmos w=40u l=16u ng=4 $ same as M1
 * own 10% area spread whatever its size. Q2 carries 24 times the emitters of Q1, which also
 * lowers the gain R2/R1 that the core's offsets see.
 XQ1_0 ea ea VSS VSS npn13G2 Nx=1 $ unit emitters, diode
-XQ1_1 ea ea VSS VSS npn13G2 Nx=1
-XQ1_2 ea ea VSS VSS npn13G2 Nx=1
-XQ1_3 ea ea VSS VSS npn13G2 Nx=1
-XQ1_4 ea ea VSS VSS npn13G2 Nx=1
-XQ1_5 ea ea VSS VSS npn13G2 Nx=1
-XQ1_6 ea ea VSS VSS npn13G2 Nx=1
-XQ1_7 ea ea VSS VSS npn13G2 Nx=1
+XQ1_1 ea ea VSS VSS npn13G2 Nx=1 $ unit 1 of Q1, one instance each for matching
+XQ1_2 ea ea VSS VSS npn13G2 Nx=1 $ unit 2 of Q1, one instance each for matching
+XQ1_3 ea ea VSS VSS npn13G2 Nx=1 $ unit 3 of Q1, one instance each for matching
+XQ1_4 ea ea VSS VSS npn13G2 Nx=1 $ unit 4 of Q1, one instance each for matching
+XQ1_5 ea ea VSS VSS npn13G2 Nx=1 $ unit 5 of Q1, one instance each for matching
+XQ1_6 ea ea VSS VSS npn13G2 Nx=1 $ unit 6 of Q1, one instance each for matching
+XQ1_7 ea ea VSS VSS npn13G2 Nx=1 $ unit 7 of Q1, one instance each for matching
 XR1 eb rb VSS rppd w=1u l=31u b=0 $ VT ln24 over R1 sets 10 uA
 XQ2_0 rb rb VSS VSS npn13G2 Nx=8 $ 24 times the emitters of Q1, diode
-XQ2_1 rb rb VSS VSS npn13G2 Nx=8
-XQ2_2 rb rb VSS VSS npn13G2 Nx=8
-XQ2_3 rb rb VSS VSS npn13G2 Nx=8
-XQ2_4 rb rb VSS VSS npn13G2 Nx=8
-XQ2_5 rb rb VSS VSS npn13G2 Nx=8
-XQ2_6 rb rb VSS VSS npn13G2 Nx=8
-XQ2_7 rb rb VSS VSS npn13G2 Nx=8
-XQ2_8 rb rb VSS VSS npn13G2 Nx=8
-XQ2_9 rb rb VSS VSS npn13G2 Nx=8
-XQ2_10 rb rb VSS VSS npn13G2 Nx=8
-XQ2_11 rb rb VSS VSS npn13G2 Nx=8
-XQ2_12 rb rb VSS VSS npn13G2 Nx=8
-XQ2_13 rb rb VSS VSS npn13G2 Nx=8
-XQ2_14 rb rb VSS VSS npn13G2 Nx=8
-XQ2_15 rb rb VSS VSS npn13G2 Nx=8
-XQ2_16 rb rb VSS VSS npn13G2 Nx=8
-XQ2_17 rb rb VSS VSS npn13G2 Nx=8
-XQ2_18 rb rb VSS VSS npn13G2 Nx=8
-XQ2_19 rb rb VSS VSS npn13G2 Nx=8
-XQ2_20 rb rb VSS VSS npn13G2 Nx=8
-XQ2_21 rb rb VSS VSS npn13G2 Nx=8
-XQ2_22 rb rb VSS VSS npn13G2 Nx=8
-XQ2_23 rb rb VSS VSS npn13G2 Nx=8
+XQ2_1 rb rb VSS VSS npn13G2 Nx=8 $ unit 1 of Q2, one instance each for matching
+XQ2_2 rb rb VSS VSS npn13G2 Nx=8 $ unit 2 of Q2, one instance each for matching
+XQ2_3 rb rb VSS VSS npn13G2 Nx=8 $ unit 3 of Q2, one instance each for matching
+XQ2_4 rb rb VSS VSS npn13G2 Nx=8 $ unit 4 of Q2, one instance each for matching
+XQ2_5 rb rb VSS VSS npn13G2 Nx=8 $ unit 5 of Q2, one instance each for matching
+XQ2_6 rb rb VSS VSS npn13G2 Nx=8 $ unit 6 of Q2, one instance each for matching
+XQ2_7 rb rb VSS VSS npn13G2 Nx=8 $ unit 7 of Q2, one instance each for matching
+XQ2_8 rb rb VSS VSS npn13G2 Nx=8 $ unit 8 of Q2, one instance each for matching
+XQ2_9 rb rb VSS VSS npn13G2 Nx=8 $ unit 9 of Q2, one instance each for matching
+XQ2_10 rb rb VSS VSS npn13G2 Nx=8 $ unit 10 of Q2, one instance each for matching
+XQ2_11 rb rb VSS VSS npn13G2 Nx=8 $ unit 11 of Q2, one instance each for matching
+XQ2_12 rb rb VSS VSS npn13G2 Nx=8 $ unit 12 of Q2, one instance each for matching
+XQ2_13 rb rb VSS VSS npn13G2 Nx=8 $ unit 13 of Q2, one instance each for matching
+XQ2_14 rb rb VSS VSS npn13G2 Nx=8 $ unit 14 of Q2, one instance each for matching
+XQ2_15 rb rb VSS VSS npn13G2 Nx=8 $ unit 15 of Q2, one instance each for matching
+XQ2_16 rb rb VSS VSS npn13G2 Nx=8 $ unit 16 of Q2, one instance each for matching
+XQ2_17 rb rb VSS VSS npn13G2 Nx=8 $ unit 17 of Q2, one instance each for matching
+XQ2_18 rb rb VSS VSS npn13G2 Nx=8 $ unit 18 of Q2, one instance each for matching
+XQ2_19 rb rb VSS VSS npn13G2 Nx=8 $ unit 19 of Q2, one instance each for matching
+XQ2_20 rb rb VSS VSS npn13G2 Nx=8 $ unit 20 of Q2, one instance each for matching
+XQ2_21 rb rb VSS VSS npn13G2 Nx=8 $ unit 21 of Q2, one instance each for matching
+XQ2_22 rb rb VSS VSS npn13G2 Nx=8 $ unit 22 of Q2, one instance each for matching
+XQ2_23 rb rb VSS VSS npn13G2 Nx=8 $ unit 23 of Q2, one instance each for matching
 
 * OUTPUT
 XM5 VBG pg VDD33 VDD33 sg13_hv_pmos w=80u l=16u ng=8 $ copy of the core current
 XR2 VBG rc VSS rppd w=1u l=137u b=0 $ PTAT drop cancels the Vbe slope
 XQ3_0 rc rc VSS VSS npn13G2 Nx=1 $ Vbe term, diode
-XQ3_1 rc rc VSS VSS npn13G2 Nx=1
-XQ3_2 rc rc VSS VSS npn13G2 Nx=1
-XQ3_3 rc rc VSS VSS npn13G2 Nx=1
-XQ3_4 rc rc VSS VSS npn13G2 Nx=1
-XQ3_5 rc rc VSS VSS npn13G2 Nx=1
-XQ3_6 rc rc VSS VSS npn13G2 Nx=1
-XQ3_7 rc rc VSS VSS npn13G2 Nx=1
+XQ3_1 rc rc VSS VSS npn13G2 Nx=1 $ unit 1 of Q3, one instance each for matching
+XQ3_2 rc rc VSS VSS npn13G2 Nx=1 $ unit 2 of Q3, one instance each for matching
+XQ3_3 rc rc VSS VSS npn13G2 Nx=1 $ unit 3 of Q3, one instance each for matching
+XQ3_4 rc rc VSS VSS npn13G2 Nx=1 $ unit 4 of Q3, one instance each for matching
+XQ3_5 rc rc VSS VSS npn13G2 Nx=1 $ unit 5 of Q3, one instance each for matching
+XQ3_6 rc rc VSS VSS npn13G2 Nx=1 $ unit 6 of Q3, one instance each for matching
+XQ3_7 rc rc VSS VSS npn13G2 Nx=1 $ unit 7 of Q3, one instance each for matching
 
 * START-UP
 * M9 copies the core current into S against the weak M6. Until the core runs near its current,

@@ -22,7 +22,7 @@ xrl0n VREG out1p VSS rppd w=0.85u l=0.85u b=0 $ 340 ohm
 xqd0p VREG VREG cd0p VSS npn13G2 Nx=1 $ soft clamp on the top bands' swing
 xqd0n VREG VREG cd0n VSS npn13G2 Nx=1 $ soft clamp
 xrcd0p cd0p out1n VSS rppd w=0.5u l=0.9u b=0 $ softens the clamp, so Kvco/f stays flat at 125 C
-xrcd0n cd0n out1p VSS rppd w=0.5u l=0.9u b=0
+xrcd0n cd0n out1p VSS rppd w=0.5u l=0.9u b=0 $ same as its p side
 xql0p out1n out1p latch0 VSS npn13G2 Nx=2 $ latch, slows the stage as the input current falls
 xql0n out1p out1n latch0 VSS npn13G2 Nx=2 $ latch
 xqls0 latch0 stack latche0 VSS npn13G2 Nx=2 $ latch tail, outside the band bank
@@ -66,7 +66,7 @@ xrl1n VREG out2p VSS rppd w=0.85u l=0.85u b=0 $ 340 ohm
 xqd1p VREG VREG cd1p VSS npn13G2 Nx=1 $ soft clamp on the top bands' swing
 xqd1n VREG VREG cd1n VSS npn13G2 Nx=1 $ soft clamp
 xrcd1p cd1p out2n VSS rppd w=0.5u l=0.9u b=0 $ softens the clamp, so Kvco/f stays flat at 125 C
-xrcd1n cd1n out2p VSS rppd w=0.5u l=0.9u b=0
+xrcd1n cd1n out2p VSS rppd w=0.5u l=0.9u b=0 $ same as its p side
 xql1p out2n out2p latch1 VSS npn13G2 Nx=2 $ latch, slows the stage as the input current falls
 xql1n out2p out2n latch1 VSS npn13G2 Nx=2 $ latch
 xqls1 latch1 stack latche1 VSS npn13G2 Nx=2 $ latch tail, outside the band bank
@@ -107,7 +107,7 @@ xrl2n VREG OUTN VSS rppd w=0.85u l=0.85u b=0 $ 340 ohm
 xqd2p VREG VREG cd2p VSS npn13G2 Nx=1 $ soft clamp on the top bands' swing
 xqd2n VREG VREG cd2n VSS npn13G2 Nx=1 $ soft clamp
 xrcd2p cd2p OUTP VSS rppd w=0.5u l=0.9u b=0 $ softens the clamp, so Kvco/f stays flat at 125 C
-xrcd2n cd2n OUTN VSS rppd w=0.5u l=0.9u b=0
+xrcd2n cd2n OUTN VSS rppd w=0.5u l=0.9u b=0 $ same as its p side
 xql2p OUTP OUTN latch2 VSS npn13G2 Nx=2 $ latch, slows the stage as the input current falls
 xql2n OUTN OUTP latch2 VSS npn13G2 Nx=2 $ latch
 xqls2 latch2 stack latche2 VSS npn13G2 Nx=2 $ latch tail, outside the band bank
