@@ -1,4 +1,4 @@
-.subckt bias VDD33 VSS VBG VMID IB_RING IB_DIV IB_BUF IB_C2C IB_CPN IB_CPW IB_LSI
+.subckt bias VDD33 VSS VBG PRESET VMID IB_RING IB_DIV IB_BUF IB_C2C IB_CPN IB_CPW IB_LSI
 
 * AMPLIFIER BIAS
 * A follower from VBG sets about 10 uA for both amplifier tails. Its value follows Vth, which
@@ -26,6 +26,10 @@ XMrc vbp vcp vra VDD33 sg13_hv_pmos w=40u l=1u ng=4 $ cascode, wide for a low Vs
 XRb vbp vcp VDD33 rppd w=1u l=76u b=0 $ 20 kohm, cascode bias
 Cw_vbp vbp VSS 40f $ 400 um Metal2 along the copies
 Cw_vcp vcp VSS 40f $ 400 um Metal2 along the copies
+* The copies' drains couple the GHz blocks back onto these gate lines. Without the decoupling
+* the ring's copy sagged and the ring ran 3% slow at slow.
+XCvbp vbp VDD33 cap_cmim w=58u l=58u $ 5 pF, about 100 ns with Rb
+XCvcp vcp VDD33 cap_cmim w=58u l=58u $ 5 pF, as XCvbp
 
 * CURRENT COPIES
 XMo1 o1 vbp VDD33 VDD33 sg13_hv_pmos w=20u l=2u ng=2 $ ring, 1:1
@@ -49,15 +53,38 @@ XMc8 mref vcp o8 VDD33 sg13_hv_pmos w=40u l=1u ng=4 $ cascode
 XRmid mref VSS VSS rppd w=1u l=115u b=0 $ ratio to Rref puts VMID at 0.6 V
 
 * VMID BUFFER
-* Class A: the pull-up source gives 1.3 mA and the NMOS takes what the load does not, so the
-* buffer sources and sinks 1 mA.
-XMb1 bx tb VDD33 VDD33 sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA tail
-XMb2 bd VMID bx VDD33 sg13_hv_pmos w=10u l=1u ng=1 $ input pair, feedback side
-XMb3 bo mref bx VDD33 sg13_hv_pmos w=10u l=1u ng=1 $ input pair, reference side
-XMb4 bd bd VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ load mirror
-XMb5 bo bd VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ load mirror
-XMb6 VMID bo VSS VSS sg13_hv_nmos w=100u l=0.5u ng=10 $ 1.3 mA pull-down
-XMb7 pu vbp VDD33 VDD33 sg13_hv_pmos w=1300u l=2u ng=130 $ 65 copies of 20 uA
-XMb8 VMID vcp pu VDD33 sg13_hv_pmos w=2600u l=1u ng=130 $ cascode
-XCc bo VMID cap_cmim w=30u l=30u $ Miller, 1.35 pF
+* VMID serves only the loop filter's preset switches, so the buffer runs only while PRESET is
+* high and VMID floats otherwise. Its tail and pull-up mirror a local diode that the enable
+* switches feed, so none of the shared bias lines sees the buffer start or stop.
+
+* ENABLE
+* PRESET is a 1.2 V level and drives hv gates directly. idle is its inverse at the VDD33 level.
+XMe1 idle PRESET VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ holds idle under 0.1 V against 0.5 mA at 1.14 V of gate drive, slow and hot
+XMe3 idle hold VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ as XMe1, on a delayed PRESET
+* The delayed copy keeps the buffer on for a few ns after PRESET falls, until the preset switches
+* have opened. Released at once, the buffer would pull VCTRL down by a further 5 mV at slow.
+XRd PRESET hold VSS rppd w=1u l=190u b=0 $ 49 kohm, delays PRESET into XMe3
+XCd hold VSS cap_cmim w=8u l=8u $ 0.1 pF, about 8 ns with the XMe3 gate
+XRe buffer_gate idle VSS rppd w=1u l=17.5u b=0 $ 4.6 kohm, 0.5 mA through the local diode
+XMe2 buffer_gate buffer_gate VDD33 VDD33 sg13_hv_pmos w=160u l=0.5u ng=16 $ local diode, 1/5 of the pull-up
+XRh buffer_gate VDD33 VSS rppd w=1u l=190u b=0 $ 50 kohm, holds the diode off while PRESET is low
+
+* AMPLIFIER
+XMb1 bx buffer_gate VDD33 VDD33 sg13_hv_pmos w=40u l=0.5u ng=4 $ 125 uA tail, slews the Miller cap in a few ns
+XMb2 bd VMID bx VDD33 sg13_hv_pmos w=20u l=1u ng=2 $ input pair, feedback side
+XMb3 bo mref bx VDD33 sg13_hv_pmos w=20u l=1u ng=2 $ input pair, reference side
+XMb4 bd bd VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1 $ load mirror at the pull-down's current density, so bd matches bo
+XMb5 bo bd VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1 $ load mirror
+XCc bo miller cap_cmim w=18u l=18u $ Miller, 0.5 pF
+XRc miller VMID VSS rppd w=1u l=30u b=0 $ 7.8 kohm, zero near 40 MHz for the pole of Cz behind the switch
+* While PRESET is low the pull-down's gate is tied to VMID, so the Miller cap starts from 0 V
+* rather than from wherever VMID has drifted.
+XMb8 bo idle VMID VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ tie, small as it carries no current
+
+* OUTPUT
+* Class A while enabled: the pull-up gives 2.5 mA and the NMOS takes what the load does not, so
+* the buffer sources and sinks the 1.5 mA that Cz draws through the switches when it starts
+* 0.3 V from VMID.
+XMb6 VMID bo VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 $ pull-down, 4 mA with bo at 1.1 V
+XMb7 VMID buffer_gate VDD33 VDD33 sg13_hv_pmos w=800u l=0.5u ng=80 $ 2.5 mA pull-up, 5 copies of the diode
 .ends bias

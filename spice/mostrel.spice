@@ -6,7 +6,7 @@
 
 * SUPPLY AND BIAS
 xbg VDD33 VSS VBG bandgap
-xbias VDD33 VSS VBG VMID IB_RING IB_DIV IB_BUF IB_C2C IB_CPN IB_CPW IB_LSI bias
+xbias VDD33 VSS VBG PRESET VMID IB_RING IB_DIV IB_BUF IB_C2C IB_CPN IB_CPW IB_LSI bias
 xldo VDD33 VDD12 VSS VBG VREG PGOOD_N ldo
 
 * REFERENCE DIVIDERS

@@ -26,7 +26,7 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
 | Cell | Pins |
 |---|---|
 | bandgap | VDD33 VSS VBG |
-| bias | VDD33 VSS VBG VMID IB_RING IB_DIV IB_BUF IB_C2C IB_CPN IB_CPW IB_LSI |
+| bias | VDD33 VSS VBG PRESET VMID IB_RING IB_DIV IB_BUF IB_C2C IB_CPN IB_CPW IB_LSI |
 | ldo | VDD33 VDD12 VSS VBG VREG PGOOD_N |
 | ring | VREG VSS VCTRL B0 B1 B2 IB_RING OUTP OUTN |
 | cml_div2 | VREG VSS IB_DIV INP INN OUTP OUTN |
@@ -44,7 +44,9 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
 ## Pin behaviour
 
 - bandgap: VBG near 1.2 V, starting from a 0 V ramp of VDD33.
-- bias: VMID is 0.6 V with under 300 ohm of output resistance, for the VCTRL preset.
+- bias: VMID is 0.6 V with under 300 ohm of output resistance, for the VCTRL preset. Its
+  buffer runs only while PRESET is high and settles within 50 ns of the rising edge. With
+  PRESET low the buffer draws under 0.1 uA and VMID floats.
 - ldo: VREG is 2.5 V at up to 20 mA. PGOOD_N is an sg13_hv open drain with an rppd
   pull-up to VDD12. It pulls low only while VREG is within its window, so a missing VDD33
   reads as not good.
@@ -57,7 +59,9 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
 - cp_narrow (65 uA) and cp_wide (340 uA): OUT sources while UP is high and sinks while DN
   is high, only while EN is high. With EN low the output is high impedance.
 - loop_filter: Rz 9 kohm in series with Cz 50 pF, and Cp 1.25 pF, from VCTRL to VSS. WIDE
-  puts Rs 4.0 kohm across Rz. PRESET ties VCTRL to VMID.
+  puts Rs 4.0 kohm across Rz, through a switch on the Cz side of Rs, so that the charge it
+  releases at the handover lands on Cz (under 2.1 mV on VCTRL). PRESET ties VCTRL and the Cz
+  node to VMID.
 - lsi: S rises once the wide PFD's pulses have stayed short for 0.3 to 0.6 us. CLR holds S
   low and resets the capacitor high.
 - mode_ctl: latches S, and raises NARROW on the next falling edge of REF200 while REF100
