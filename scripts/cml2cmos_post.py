@@ -18,6 +18,11 @@ SIGNALS = ([f"out_{case}" for case in CASES] + [f"ap_{case}" for case in CASES]
 SETTLED = 30e-9
 
 
+def time_mean(time, values):
+    """Mean over time: ngspice writes its own uneven steps, dense around every edge."""
+    return np.trapezoid(values, time) / (time[-1] - time[0])
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     time, wave = edges.read_wrdata(os.path.join(run, "c2c_wave.txt"), SIGNALS)
@@ -34,13 +39,13 @@ def main():
         print(f"case {case}: duty {min(case_duties):.2f} to {max(case_duties):.2f} %", file=sys.stderr)
         duties += case_duties
         for side in ("ap", "an"):
-            print(f"c2c_vin_cm_v = {np.mean(wave[f'{side}_{case}'][settled]):.3f}")
+            print(f"c2c_vin_cm_v = {time_mean(time, wave[f'{side}_{case}'][settled]):.3f}")
     print(f"duty_min_pct = {min(duties):.2f}")
     print(f"duty_max_pct = {max(duties):.2f}")
 
     # SUPPLY CURRENTS
-    print(f"ivreg_ma = {-np.mean(wave['ivreg_b'][settled]) * 1e3:.3f}")
-    print(f"ivdd12_ma = {-np.mean(wave['ivdd_b'][settled]) * 1e3:.3f}")
+    print(f"ivreg_ma = {-time_mean(time, wave['ivreg_b'][settled]) * 1e3:.3f}")
+    print(f"ivdd12_ma = {-time_mean(time, wave['ivdd_b'][settled]) * 1e3:.3f}")
 
     # RATINGS
     found = ratings.run_devices(run, only=["cml2cmos"])

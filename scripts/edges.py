@@ -10,7 +10,11 @@ def read_wrdata(path, names):
     signal. A header row of vector names (wr_vecnames) is skipped.
     """
     with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
+        text = handle.read()
+    # a cut inside the last number can leave a shorter number that still reads
+    if text and not text.endswith("\n"):
+        raise ValueError(f"{path}: data cut short")
+    rows = [line.split() for line in text.splitlines() if line.strip()]
     if rows and not _is_number(rows[0][0]):
         rows = rows[1:]
     if not rows:

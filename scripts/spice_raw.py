@@ -38,6 +38,9 @@ def read_raw(path):
         data = np.frombuffer(blob, dtype="<f8", count=size, offset=start)
         data = data.reshape(count_points, count_vars)
     else:
+        # a cut inside the last number can leave a shorter number that still reads
+        if not blob.endswith(b"\n"):
+            raise ValueError(f"{path}: data cut short")
         tokens = blob[start:].decode("latin-1").split()
         values = [float(token) for index, token in enumerate(tokens)
                   if not (index % (count_vars + 1) == 0)]
