@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before the first circuits were drawn, by reviewers who had only the
 requirements and the plan, and the plan was then fixed. A second reading of the plan and the
-specification added the cases R2-1 to R2-3. Each finding keeps its failing case, its severity, the
+specification added the cases R2-1 to R2-3, and a review of the first loop added FL-1 to FL-14.
+The loop filter's Rs switch then moved to the Cz side of Rs (Design failures, Pumps and loop
+filter). That change was reviewed the same way, by reading and hand calculation against the
+requirements and the changed plan, and gave CR-1 and CR-2. Each finding keeps its failing case, its severity, the
 fix, and the test or run that covers it. The last column says whether that test runs now or waits
 for a part that is not built yet (the corners in CI, the model or the logic).
 
@@ -79,9 +82,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - risks the lock rows by time-out
      - Compare the model on the run's own opening response, end the run once ten cycles hold,
        and time a slice of the full netlist first.
-     - the loop bench times a 30 ns slice and prints slice_steps_per_s at every corner, once the
-       loop runs. A 20 ns batch slice of the full netlist at tt gave 46 steps a second, so the
-       two-run substitute is needed, and it is not built yet.
+     - A 20 ns slice of the full netlist ran at 18 to 46 steps a second at tt, slow and fast, so
+       every corner uses the two-run substitute (FL-2). The loop bench prints the settling run's
+       steps a second and the CPU time of both runs. Runs in CI.
    * - DR-11
      - A target in the outer half of an end band never changes the sign of the count.
      - risks relock at slow and fast
@@ -154,3 +157,99 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        temperatures). At slow and -40 C bands 0 and 4 to 7 fall short of 5.1% plus their drift
        (5.0 to 6.9% against up to 7.0%), so the case holds for the plan and stays open. The
        comparison across both temperature ends waits for the model.
+   * - FL-1
+     - The whole netlist has no operating point, and the loop bench stopped on "timestep too
+       small".
+     - blocks every loop row
+     - A power-up run from 0 V (every source a 2 us ramp, uic), its node voltages written, and
+       every later run started from them as .ic, including the inner node of each cap_cmim.
+     - loop bench at tt, slow and fast. Runs in CI.
+   * - FL-2
+     - The full transistor lock takes 1.2 to 3 hours a corner.
+     - blocks the lock rows in CI
+     - The two runs of the specification at every corner: a settling run with the ring and
+       dividers up to fb200 as one d_osc fitted at that corner, and ten reference cycles with
+       every block in transistors. The full lock at tt is the make target loop-full.
+     - loop bench rows lock_tt_phase, lock_tt_freq, lock_phase, lock_freq and the
+       loop_transistor rows. Run in CI. loop-full runs outside CI.
+   * - FL-3
+     - At slow band 7 reaches 3.2 GHz only near VCTRL of 0.87 V.
+     - blocks lock and drift margin at slow
+     - Re-centre the bands on the extracted ring.
+     - ring_half_window at both temperature ends. Waits for the ring's second pass.
+   * - FL-4
+     - At slow and -40 C VCTRL from 0.3 to 0.45 V moves the ring by 1.9%.
+     - blocks bw_narrow when cold
+     - Lower the VCTRL device's threshold share.
+     - ring_kvco_f_min at both temperature ends. Waits for the ring's second pass.
+   * - FL-5
+     - Kvco/f of 0.412 per volt at fast puts the narrow bandwidth near its ceiling.
+     - risks bw_narrow and bw_wide
+     - Cut the base unit's VCTRL share. The model carries the ring's VCTRL capacitance.
+     - ring_kvco_f_max (listed), the model's bandwidth rows. The loop bench prints the VCTRL
+       load it measures (fit_vctrl_load_ff). Waits for the ring's second pass and the model.
+   * - FL-6
+     - npn13G2 Vce reaches 1.78 to 1.84 V when cold.
+     - breaks the rating
+     - Lower the swing or shift the level.
+     - ring and chain rating rows at both temperature ends (listed). Waits for the ring's second
+       pass.
+   * - FL-7
+     - While WPFD_RST holds the wide PFD the indicator sees a quiet PFD and hands over.
+     - breaks relock
+     - CLR stays high until WPFD_RST has fallen, plus 50 ns.
+     - lsi bench case with WPFD_RST held, and a logic case. Waits for the logic. The loop bench
+       releases both together.
+   * - FL-8
+     - FORCE_N raises NARROW at once, 180 degrees from the aligned handover.
+     - 180 degree error at every override
+     - Take the overrides through the aligned path.
+     - handover bench cases with FORCE_N and FORCE_W. Not built yet. The transistor run uses
+       FORCE_N and sets its own phase, so it does not rely on the alignment.
+   * - FL-9
+     - A band step dips VREG by 87 to 110 mV and recovers in 0.2 to 0.3 us.
+     - risks relock and the ratings
+     - More first-stage current or a smaller Miller capacitor.
+     - ldo load-step rows. Not built yet.
+   * - FL-10
+     - CFG_CLK feeds the narrow PFD and is also an output pin.
+     - risks jitter and the handover rule
+     - Keep ref100 internal and buffer the pin.
+     - handover bench with the pin loaded. Not built yet.
+   * - FL-11
+     - Power had no figure, and the VMID buffer draws 1.3 mA at all times.
+     - power row unmeasured
+     - Power from the transistor run in lock; the VMID buffer is biased only while PRESET is
+       asserted.
+     - loop bench row power (transistor run), and the bias bench rows bias_buffer_off,
+       bias_vmid_settle and bias_vmid_preset. Run in CI.
+   * - FL-12
+     - Benches load blocks with stand-ins.
+     - figures not those of the loop
+     - Load each block with its next stage.
+     - the same rows, rerun. Not done yet.
+   * - FL-13
+     - Four post scripts have no known-answer tests.
+     - wrong figures pass
+     - A known answer, both orders and a garbled input for each.
+     - unit tests. Not done yet.
+   * - FL-14
+     - div_fmax prints the top of its chirp.
+     - figure not a limit
+     - Chirp past the fastest divider and print the top as a bound.
+     - tspc_fmax rows. Not done yet.
+   * - CR-1
+     - The description of the changed filter had the hold switch open before the Cz dummy turned
+       on, and both dummies turn off together. The netlist opens the hold switch only after the
+       Cz dummy's gate has risen, and turns that dummy off last.
+     - none, either order leaves only the hold switch's own charge
+     - The order is written as built, in the filter's netlist and in Blocks and their pins.
+     - loop_filter bench rows loop_filter_kick_fall and loop_filter_kick_rise (1.2 to 2.0 mV).
+       Run in CI. A check of the gate order itself is not built.
+   * - CR-2
+     - The filter now takes VREG and holds sg13_hv switches and gate logic on it. VREG reaches
+       VCTRL through the two dummies in narrow mode, about 0.9% of its ripple at 20 MHz, which is
+       about 55 uV and 0.12 ps for 6 mV on VREG.
+     - none for dj (0.12 ps of 8 ps)
+     - Blocks and their pins names VREG for the filter. The coupling is stated here.
+     - An AC run of the filter bench from VREG to VCTRL in narrow mode. Not built.

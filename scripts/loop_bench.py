@@ -1,9 +1,11 @@
-"""Closed-loop lock run of the whole transistor PLL at one corner (command bench `loop`)."""
+"""Closed loop of Mostrel at one corner (command bench `loop`)."""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -11,168 +13,185 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeas  # noqa: E402
+import loopfit  # noqa: E402
 import netflat  # noqa: E402
 
 REF_PERIOD = 10e-9
+REF_CLK_PERIOD = 2.5e-9
 TARGET_HZ = 3.2e9
+FB200_RATIO = 16
 LOCK_DEG = 10.0
 LOCK_PPM = 100.0
 WIDE_ERROR = 1e-9
-STEP = "10p"
-DIVIDER_START = 10e-9
-PRESET_END = 12e-9
-SLICE_START = 15e-9
-SLICE_END = 45e-9
-CHUNK = 50e-9
-FIRST_CHECK = 400e-9
-LONGEST = 3.0e-6
-REF_DIVIDER_DELAY = 80e-12
+NARROW_ERROR = 200e-12
 NEVER = 1.0
 
 # Preset band for 3.2 GHz at each corner, from the ring bench's tuning curves. It stands in for
-# the logic's band search, which is not in this run.
+# the logic's band search, which is not in these runs.
 BANDS = {"tt": 5, "slow": 7, "fast": 2}
+POWER_UP_S = {"tt": 15e-6, "slow": 20e-6, "fast": 15e-6}
 
-WATCHED = ["v(cfg_clk)", "v(fb100)", "v(narrow)", "v(clk_out_p)", "v(clk_out_n)", "v(xdut.vctrl)", "v(vdd33)", "v(vdd12)",
-           "v33#branch", "v12#branch", "v(xdut.ref200)", "v(fb200)"]
-PORTS = ["vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst",
-         "wpfd_rst", "preset", "clr", "force_w", "force_n", "pgood_n", "narrow", "fb200", "fb100"]
+# FITTING RUN
+FIT_START = 6e-9
+FIT_LEVELS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
+FIT_HOLD = 6e-9
+FIT_SETTLE = 2e-9
+FIT_STEP = "5p"
 
+# SETTLING RUN
+SETTLE_STEP = "50p"
+PRESET_END = 12e-9
+SLICE_START = 15e-9
+SLICE_END = 45e-9
+FIRST_CHECK = 400e-9
+CHUNK = 100e-9
+LONGEST = 3.0e-6
+
+# TRANSISTOR RUN
+# 50 steps a ring cycle at 3.2 GHz
+TRANSISTOR_STEP = "6.25p"
+DIVIDER_RELEASE = 1e-9
+PHASE_FIND = 20e-9
+CYCLES = 10
+PROBE_REFERENCE = 5e-9
+PROBE_FORCE = 30e-9
+PROBE_WINDOW = (15e-9, 30e-9)
+PROBE_END = 40e-9
 
 KIT_CELL = re.compile(r"sg13g2_\w+$", re.I)
+PORTS = ["vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst",
+         "wpfd_rst", "preset", "clr", "force_w", "force_n", "pgood_n", "narrow", "fb200", "fb100"]
+LOGIC_INPUTS = ["ref_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst", "wpfd_rst", "preset", "clr", "force_w", "force_n"]
+OUTPUTS = ["clk_out_p", "clk_out_n", "cfg_clk", "pgood_n", "narrow", "fb200", "fb100"]
+SUPPLY_CURRENTS = ["v33#branch", "v12#branch"]
+
+# Blocks that each run leaves out of the top level
+OSCILLATOR = ["xring", "xbuf", "xdiv2", "xc2c", "xdiv8"]
+LOOP_ONLY = ["xldo", "xpfdw", "xcpw", "xlsi", "xpfdn", "xcpn", "xmode", "xlf"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def pwl_release(time_s, vdd):
-    """A logic level held high until time_s, then low with a 50 ps edge."""
-    return f"[ 0 {vdd} {time_s:.6e} {vdd} {time_s + 50e-12:.6e} 0 ]"
+# DECKS
+
+def levels(corner, vdd_expr="{vdd}"):
+    """Steady levels of the bench sources from the preset codes, N = 32."""
+    band = BANDS[corner]
+    found = {"vdd33": "{vdd33}", "vdd12": "{vdd}", "ref_clk": "0", "sel0": "0", "sel1": vdd_expr, "divrst": vdd_expr,
+             "wpfd_rst": vdd_expr, "preset": vdd_expr, "clr": vdd_expr, "force_w": "0", "force_n": "0"}
+    for bit in range(3):
+        found[f"b{bit}"] = vdd_expr if (band >> bit) & 1 else "0"
+    return found
 
 
-def deck(root, header, netlist, corner, band, saves, initial):
-    bits = [(band >> k) & 1 for k in range(3)]
-    return f"""* Mostrel loop bench, {corner}
+def ramped(steady):
+    """Every source rising from 0 V over 2 us."""
+    return {node: "0" if level == "0" else f"PWL(0 0 2u {level})" for node, level in steady.items()}
+
+
+def held_until(time_s, high, low):
+    return f"PWL(0 {high} {time_s:.12e} {high} {time_s + 50e-12:.12e} {low})"
+
+
+def sources(waves):
+    lines = [f"V33 vdd33 0 {waves['vdd33']}", f"V12 vdd12 0 {waves['vdd12']}"]
+    for node in LOGIC_INPUTS:
+        lines += [f"V{node} {node}_src 0 {waves[node]}", f"R{node} {node}_src {node} 50"]
+    return "\n".join(lines)
+
+
+def bench(title, header, netlist, top, waves, body):
+    return f"""* {title}
 .include "{header}"
 .include "{netlist}"
-.include "{root}/spice/mostrel.spice"
+.include "{top}"
 
-* SUPPLIES
-* The whole netlist's operating point does not converge from scratch. Each group of blocks is
-* solved on its own first, and the operating point here starts from their node voltages (.ic).
-V33 vdd33 0 {{vdd33}}
-V12 vdd12 0 {{vdd}}
-
-* REFERENCE, 400 MHz through 50 ohm, started once the feedback phase is known
-Vref ref_src 0 PULSE(0 {{vdd}} {NEVER} 50p 50p 1.2n 2.5n)
-Rref ref_src ref_clk 50
-
-* PRESET CODES, N = 32
-* VCTRL starts at VMID through the preset switch, and the divide-by-6/7/8 starts in reset, as
-* the logic leaves them after the band search.
-Vsel0 sel0 0 0
-Vsel1 sel1 0 {{vdd}}
-Vb0 b0 0 {{{bits[0]}*vdd}}
-Vb1 b1 0 {{{bits[1]}*vdd}}
-Vb2 b2 0 {{{bits[2]}*vdd}}
-Vdivrst divrst_src 0 PWL(0 {{vdd}} {DIVIDER_START:.4e} {{vdd}} {DIVIDER_START + 50e-12:.6e} 0)
-Rdivrst divrst_src divrst 50
-Vpreset preset_src 0 PWL(0 {{vdd}} {PRESET_END:.4e} {{vdd}} {PRESET_END + 50e-12:.6e} 0)
-Rpreset preset_src preset 50
-Vfw force_w 0 0
-Vfn force_n 0 0
-
-* RELEASE
-* The wide PFD, the indicator and the mode latch start together, on a time set during the run.
-Vwrst wrst_src 0 PWL(0 {{vdd}} {NEVER} {{vdd}} {NEVER + 1e-9} 0)
-Rwrst wrst_src wpfd_rst 50
-Vclr clr_src 0 PWL(0 {{vdd}} {NEVER} {{vdd}} {NEVER + 1e-9} 0)
-Rclr clr_src clr 50
+* SUPPLIES AND LOGIC INPUTS
+{sources(waves)}
 
 xdut vdd33 vdd12 0 ref_clk clk_out_p clk_out_n cfg_clk sel0 sel1 b0 b1 b2 divrst wpfd_rst preset clr
 + force_w force_n pgood_n narrow fb200 fb100 mostrel
 
-* LOADS
-Cop clk_out_p 0 100f
-Con clk_out_n 0 100f
-Cpg pgood_n 0 5f
-
+{body}
 .options method=trap
-{".save " + " ".join(saves) if saves else ""}
-{initial}
 .end
 """
 
 
-# Blocks whose operating point is solved on its own, with sources standing in for the nets that
-# other groups drive, and the net names that each group owns.
-SUPPLY_STAND_INS = "Vstand_vreg VREG VSS 2.5\nVstand_vmid VMID VSS 0.6\n"
-GROUPS = {
-    "supply": (["xbg", "xbias", "xldo"], "", ["vbg", "vmid", "vreg", "pgood_n", "ib_ring", "ib_div", "ib_buf", "ib_c2c",
-                                               "ib_cpn", "ib_cpw", "ib_lsi"]),
-    "oscillator": (["xring", "xbuf", "xdiv2"], SUPPLY_STAND_INS + "Vstand_vctrl VCTRL VSS 0.6\nIstand_ring VSS IB_RING 20u\n"
-                   "Istand_div VSS IB_DIV 20u\nIstand_buf VSS IB_BUF 20u\n", ["ring_p", "ring_n", "div_p", "div_n"]),
-    "dividers": (["xc2c", "xdiv8", "xfb2", "xref2", "xref4"], SUPPLY_STAND_INS + "Istand_c2c VSS IB_C2C 20u\n"
-                 "Vstand_fbrst FBRST VSS {vdd}\n", ["ref200", "cfg_clk", "fb1600", "fb200", "fb100"]),
-    "pumps": (["xcpw", "xcpn", "xlf"], SUPPLY_STAND_INS + "Istand_cpn VSS IB_CPN 20u\nIstand_cpw VSS IB_CPW 20u\n"
-              "Vstand_wide WIDE VSS {vdd}\nVstand_narrow NARROW VSS 0\nVstand_upw UPW VSS 0\nVstand_upwb UPWB VSS {vdd}\n"
-              "Vstand_dnw DNW VSS 0\nVstand_dnwb DNWB VSS {vdd}\nVstand_upn UPN VSS 0\nVstand_upnb UPNB VSS {vdd}\n"
-              "Vstand_dnn DNN VSS 0\nVstand_dnnb DNNB VSS {vdd}\n", ["vctrl"]),
-    # The PFDs and mode_ctl take their inputs from the other groups' values.
-    "pfds": (["xpfdw", "xpfdn"], "", ["upw", "upwb", "dnw", "dnwb", "upn", "upnb", "dnn", "dnnb"]),
-    "indicator": (["xlsi"], "Istand_lsi VSS IB_LSI 20u\nVstand_upw UPW VSS 0\nVstand_dnw DNW VSS 0\n", ["s"]),
-    "mode": (["xmode"], "", ["narrow", "wide", "fbrst"]),
-}
-
-
-def owned(group, node):
-    """Whether a node's operating point is taken from this group's own run."""
-    names, _, nets = GROUPS[group]
-    if not node.startswith("xdut."):
-        return False
-    inner = node[len("xdut."):]
-    return inner.split(".")[0] in names if "." in inner else inner in nets
-
-
-def group_top(root, names, stand_ins):
-    """The top level with only some blocks, and stand-ins for what they need from the others."""
+def trimmed_top(root, dropped, stand_ins, dropped_nets=()):
+    """The top level less some blocks, with stand-ins for what the others need from them."""
     kept = []
     for line in (root / "spice/mostrel.spice").read_text().split("\n"):
         words = line.split()
-        if words and words[0][0] in "xX" and words[0].lower() not in names:
+        if words and words[0][0] in "xX" and words[0].lower() in dropped:
             continue
-        kept.append(stand_ins + line if line.lower().startswith(".ends") else line)
+        if words and words[0][0] in "cC" and len(words) > 1 and words[1].lower() in dropped_nets:
+            continue
+        kept.append(stand_ins + "\n" + line if line.lower().startswith(".ends") else line)
     return "\n".join(kept)
 
 
-def initial_conditions(root, folder, header, netlist, corner, band):
-    """.ic lines from each group's own operating point."""
-    lines = []
-    for group, (names, stand_ins, _) in GROUPS.items():
-        top = folder / f"top_{group}.spice"
-        top.write_text(group_top(root, names, stand_ins))
-        text = deck(root, header, netlist, corner, band, [], "").replace(f'"{root}/spice/mostrel.spice"', f'"{top}"')
-        nodes = folder / f"op_{group}.txt"
-        path = folder / f"op_{group}.cir"
-        # The kit-cell groups converge with some settings and not others, and these runs only give
-        # starting values, so each setting is tried in turn.
-        for attempt, options in enumerate(["", ".options gmin=1e-10", ".options rshunt=1e9"]):
-            nodes.unlink(missing_ok=True)
-            path.write_text(text.replace("\n.end\n", f"\n{options}\n.control\nop\nwrnodev {nodes}\n.endc\n.end\n"))
-            done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=1800)
-            path.with_suffix(f".{attempt}.log").write_text(done.stdout + done.stderr)
-            found = re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", nodes.read_text()) if nodes.exists() else []
-            if not (done.returncode or not found or re.search(r"(?im)^error|dc solution failed", done.stdout + done.stderr) or any(
-                    "nan" in value.lower() for _, value in found)):
-                break
-        else:
-            raise BenchError(f"the {group} group's operating point did not converge; see {path.with_suffix('.*.log')}")
-        lines += [f".ic v({node}) = {value}" for node, value in found if owned(group, node)]
-    if not lines:
-        raise BenchError("no initial conditions came from the groups")
-    return "\n".join(lines)
+def top_nets(text):
+    """Net names used by the elements of the top level, lower case."""
+    nets, inside = set(), False
+    for line in text.split("\n"):
+        words = re.sub(r"\s\$.*", "", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            nets.update(word.lower() for word in words[2:])
+            inside = True
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nets.update(word.lower() for word in words[1:-1] if "=" not in word)
+        elif inside and words[0][0] in "cCrRvViIaA":
+            nets.update(word.lower().strip("[]") for word in words[1:3])
+    return nets
 
+
+def read_nodes(path):
+    """Node voltages that wrnodev wrote, by node name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no power-up state: {error}") from None
+    found = {node.lower(): float(value) for node, value in re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", text)}
+    if not found or any(not np.isfinite(value) for value in found.values()):
+        raise BenchError(f"{path}: no node voltages, or one that is not finite")
+    return found
+
+
+def initial_conditions(nodes, dropped, nets, overrides=None):
+    """.ic lines for the nodes inside the top level that a run keeps, and its outputs."""
+    values = {}
+    for node, value in nodes.items():
+        if node.startswith("xdut."):
+            inner = node[len("xdut."):]
+            if "." in inner:
+                if inner.split(".")[0] in dropped:
+                    continue
+            elif inner not in nets:
+                continue
+        elif node not in OUTPUTS:
+            continue
+        values[node] = value
+    for node, value in (overrides or {}).items():
+        if node not in values:
+            raise BenchError(f"no power-up voltage for {node}")
+        values[node] = value
+    return "\n".join(f".ic v({node}) = {value:.6g}" for node, value in values.items())
+
+
+def kick(nodes):
+    """30 mV on one ring output, and on the inner node of its delay capacitor, so that the ring
+    leaves its balanced state at once."""
+    return {node: nodes[node] + 0.03 for node in ("xdut.ring_p", "xdut.xring.xcl2p.1")}
+
+
+# NGSPICE
 
 class Session:
     """ngspice in pipe mode, so that the transient can stop, be measured, be changed and resume."""
@@ -219,11 +238,16 @@ class Session:
             raise BenchError(f"ngspice: {errors[0].strip()}; see {self.log_path}")
         return text
 
-    def run_to(self, stop, first=False):
-        if first:
-            return self.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"stop when time > {stop:.6e}",
-                              f"tran {STEP} {LONGEST:.6e}"], 3600)
-        return self.send(["delete all", f"stop when time > {stop:.6e}", "resume"], 3600)
+    def start(self, step, stop, longest, limit_s=3600):
+        return self.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"stop when time > {stop:.6e}",
+                          f"tran {step} {longest:.6e}"], limit_s)
+
+    def run_to(self, stop, limit_s=3600):
+        return self.send(["delete all", f"stop when time > {stop:.6e}", "resume"], limit_s)
+
+    def waves(self, path, names):
+        self.send([f"wrdata {path} " + " ".join(names)], 600)
+        return lockmeas.read_wrdata(path, names)
 
     def cpu_s(self):
         fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
@@ -235,100 +259,240 @@ class Session:
         self.process.wait(timeout=120)
 
 
-def main():
-    root = Path.cwd().resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    band = BANDS[corner]
+def batch(path, limit_s):
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent, timeout=limit_s)
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    if done.returncode or re.search(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted)", log):
+        raise BenchError(f"ngspice failed on {path.name}; see {path.with_suffix('.log')}")
+    return log
 
-    # device ratings over the whole run, start-up included
-    text = Path(netlist).read_text() + "\n" + (root / "spice/mostrel.spice").read_text()
-    # Kit standard cells are rated by the kit and are not opened.
-    found = netflat.devices(netflat.parse(text), "mostrel", "xdut", PORTS, closed=KIT_CELL)
-    rating_lines, rating_nodes, lv_count, hbt_count = netflat.rating_measures(found)
-    saves = sorted({*(name for name in WATCHED if name.startswith("v(")), *(f"v({node})" for node in rating_nodes),
-                    *(name for name in WATCHED if "#" in name)})
 
-    initial = initial_conditions(root, folder, header, netlist, corner, band)
-    # VCTRL and Cz start at VMID, and the ring gets a kick so that it starts at once.
-    initial = re.sub(r"(?m)^\.ic v\(xdut\.ring_p\) = (\S+)", lambda m: f".ic v(xdut.ring_p) = {float(m[1]) + 0.03:.6f}", initial)
-    initial += "\n.ic v(xdut.vctrl) = 0.6 v(xdut.xlf.nz) = 0.6"
-    path = folder / "loop.cir"
-    path.write_text(deck(root, header, netlist, corner, band, saves, initial))
-    data_path = folder / "loop.dat"
+# POWER-UP
+
+def power_up(context):
+    """Every source from 0 V, so that the later runs start from a state the whole netlist reached."""
+    folder, corner = context["folder"], context["corner"]
+    top = context["root"] / "spice/mostrel.spice"
+    stop = POWER_UP_S[corner]
+    nodes = folder / "power_up_nodes.txt"
+    body = f"""* LOADS
+Cop clk_out_p 0 100f
+Con clk_out_n 0 100f
+Cpg pgood_n 0 5f
+
+.control
+tran 5n {stop:.6e} 0 5n uic
+wrnodev {nodes}
+.endc"""
+    path = folder / "power_up.cir"
+    path.write_text(bench(f"Mostrel power-up, {corner}", context["header"], context["netlist"], top, ramped(levels(corner)), body))
+    batch(path, 1800)
+    found = read_nodes(nodes)
+    if found.get("pgood_n", context["vdd"]) > context["vdd"] / 2:
+        raise BenchError(f"the regulator had not reported power good after {stop * 1e6:.0f} us of power-up")
+    return found
+
+
+# FITTING RUN
+
+def fit(context, nodes):
+    """The ring's frequency against VCTRL in the preset band, and the dividers' delays."""
+    folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
+    vreg = nodes["xdut.vreg"]
+    steps = [FIT_START + k * FIT_HOLD for k in range(len(FIT_LEVELS))]
+    points = ["0 0.6"]
+    for start, level in zip(steps, FIT_LEVELS):
+        points.append(f"{start:.4e} {points[-1].split()[-1]} {start + 100e-12:.6e} {level}")
+    stop = steps[-1] + FIT_HOLD
+    stand_ins = (f"* FITTING STAND-INS\nVfit_vreg VREG VSS {vreg:.6g}\nVfit_vctrl VCTRL VSS PWL({' '.join(points)})\n"
+                 "Vfit_fbrst FBRST VSS 0")
+    text = trimmed_top(context["root"], LOOP_ONLY, stand_ins, dropped_nets=("upw", "dnw"))
+    top = folder / "top_fit.spice"
+    top.write_text(text)
+    initial = initial_conditions(nodes, LOOP_ONLY, top_nets(text), kick(nodes))
+    waves = levels(corner)
+    waves.update(ref_clk=f"PULSE(0 {{vdd}} 1n 50p 50p 1.2n {REF_CLK_PERIOD:.4e})", divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0))
+    names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.div_p)", "v(xdut.div_n)", "v(xdut.fb1600)", "v(fb200)", "v(fb100)",
+             "v(xdut.ref200)", "v(cfg_clk)", "v(xdut.vctrl)", "v.xdut.vfit_vctrl#branch", "v.xdut.vfit_vreg#branch"]
+    data_path = folder / "fit.dat"
+    body = f"""* LOADS
+Cop clk_out_p 0 100f
+Con clk_out_n 0 100f
+Rpg pgood_n 0 10k
+Rnarrow narrow 0 10k
+{initial}
+.save {' '.join(names)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran {FIT_STEP} {stop:.6e}
+wrdata {data_path} {' '.join(names)}
+.endc"""
+    path = folder / "fit.cir"
+    path.write_text(bench(f"Mostrel loop fit, {corner}", context["header"], context["netlist"], top, waves, body))
+    batch(path, 1800)
+    data = lockmeas.read_wrdata(data_path, names)
+    t = data["time"]
+
+    ring = lockmeas.crossings(t, data["v(xdut.ring_p)"] - data["v(xdut.ring_n)"], 0.0)
+    frequency = np.array([loopfit.window_frequency(ring, start + FIT_SETTLE, start + FIT_HOLD) for start in steps])
+    vctrl, table = loopfit.tuning_table(FIT_LEVELS, frequency / FB200_RATIO)
+    curve = (vctrl[1:-1], table[1:-1] * FB200_RATIO)
+    try:
+        v32 = loopfit.control_for(TARGET_HZ, *curve)
+    except lockmeas.MeasureError as error:
+        raise BenchError(f"band {BANDS[corner]} cannot reach 3.2 GHz: {error}") from None
+
+    div = data["v(xdut.div_p)"] - data["v(xdut.div_n)"]
+    div_edges = np.sort(np.concatenate([lockmeas.crossings(t, div, 0.0), lockmeas.crossings(t, div, 0.0, rising=False)]))
+    fb1600 = lockmeas.crossings(t, data["v(xdut.fb1600)"], vdd / 2)
+    fb200 = lockmeas.crossings(t, data["v(fb200)"], vdd / 2)
+    settled = FIT_START
+    chain = (np.median(loopfit.cause_delays(ring, div_edges[div_edges > settled]))
+             + np.median(loopfit.cause_delays(div_edges, fb1600[fb1600 > settled]))
+             + np.median(loopfit.cause_delays(fb1600, fb200[fb200 > settled])))
+    rise = np.median(loopfit.rise_times(t, data["v(fb200)"], 0.1 * vdd, 0.9 * vdd)) / 0.8
+    fall = np.median(loopfit.rise_times(t, -data["v(fb200)"], -0.9 * vdd, -0.1 * vdd)) / 0.8
+
+    ref_starts = 1e-9 + REF_CLK_PERIOD * np.arange(int(stop / REF_CLK_PERIOD) + 1)
+    ref200 = lockmeas.crossings(t, data["v(xdut.ref200)"], vdd / 2)
+    ref100 = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
+    fb100 = lockmeas.crossings(t, data["v(fb100)"], vdd / 2)
+
+    # charge into VCTRL and current from VREG, held levels inside 0.3 to 0.9 V
+    capacitance = loopfit.step_capacitance(t, -data["v.xdut.vfit_vctrl#branch"], steps, [0.6] + FIT_LEVELS)
+    window = [k for k, level in enumerate(FIT_LEVELS) if 0.3 <= level <= 0.9]
+    osc_current = []
+    for start in steps:
+        inside = (t >= start + FIT_SETTLE) & (t <= start + FIT_HOLD)
+        osc_current.append(float(np.mean(-data["v.xdut.vfit_vreg#branch"][inside])))
+
+    return {
+        "frequency": frequency, "vctrl_table": vctrl, "fb200_table": table, "vctrl_32": v32,
+        "chain_s": float(chain), "fb200_rise_s": float(rise), "fb200_fall_s": float(fall),
+        "ref200_delay_s": float(np.median(loopfit.cause_delays(ref_starts, ref200))),
+        "ref100_delay_s": float(np.median(loopfit.cause_delays(ref200, ref100))),
+        "fb100_delay_s": float(np.median(loopfit.cause_delays(fb200, fb100))),
+        "vctrl_load_f": float(np.median(capacitance[window])),
+        "osc_current_a": float(np.interp(v32, FIT_LEVELS, osc_current)),
+        "kvco_f": float(np.interp(v32, curve[0], np.gradient(curve[1], curve[0])) / TARGET_HZ),
+    }
+
+
+# SETTLING RUN
+
+def settling_deck(context, nodes, fitted, full=False):
+    """Behavioural ring and dividers up to fb200 and every other block in transistors, or the
+    whole netlist in transistors for the full run."""
+    folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
+    if full:
+        dropped, text = [], (context["root"] / "spice/mostrel.spice").read_text()
+        overrides = kick(nodes)
+    else:
+        cntl = " ".join(f"{value:.4f}" for value in fitted["vctrl_table"])
+        freq = " ".join(f"{value:.6e}" for value in fitted["fb200_table"])
+        stand_ins = f"""* BEHAVIOURAL RING AND DIVIDERS
+* One phase integrator from VCTRL to fb200, fitted to the transistor ring and dividers at this
+* corner, with their delay and fb200's edges. The ring's VCTRL input, VREG current and bias
+* loads stay as measured.
+aosc VCTRL fb200_d ring_fit
+.model ring_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0
++ rise_delay={fitted['chain_s']:.4e} fall_delay={fitted['chain_s']:.4e})
+adac [fb200_d] [FB200] fb200_edges
+.model fb200_edges dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={fitted['fb200_rise_s']:.4e}
++ t_fall={fitted['fb200_fall_s']:.4e} input_load=1e-15)
+Cstand_vctrl VCTRL VSS {fitted['vctrl_load_f']:.4e}
+Istand_vreg VREG VSS {fitted['osc_current_a']:.4e}
+Vstand_ib_ring IB_RING VSS {nodes['xdut.ib_ring']:.6g}
+Vstand_ib_div IB_DIV VSS {nodes['xdut.ib_div']:.6g}
+Vstand_ib_buf IB_BUF VSS {nodes['xdut.ib_buf']:.6g}
+Vstand_ib_c2c IB_C2C VSS {nodes['xdut.ib_c2c']:.6g}"""
+        dropped = OSCILLATOR
+        text = trimmed_top(context["root"], OSCILLATOR, stand_ins, dropped_nets=("ring_p", "ring_n"))
+        overrides = {}
+    top = folder / ("top_full.spice" if full else "top_settle.spice")
+    top.write_text(text)
+    initial = initial_conditions(nodes, dropped, top_nets(text), overrides)
+    waves = levels(corner)
+    waves.update(ref_clk=f"PULSE(0 {{vdd}} {NEVER} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
+                 divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset=held_until(PRESET_END, "{vdd}", 0),
+                 wpfd_rst=held_until(NEVER, "{vdd}", 0), clr=held_until(NEVER, "{vdd}", 0))
+    loads = "Cop clk_out_p 0 100f\nCon clk_out_n 0 100f" if full else "Rop clk_out_p 0 10k\nRon clk_out_n 0 10k"
+    body = f"* LOADS\n{loads}\nCpg pgood_n 0 5f\n\n{initial}\n.save {' '.join(settle_watched(full))}"
+    name = "full" if full else "settle"
+    path = folder / f"{name}.cir"
+    path.write_text(bench(f"Mostrel {name} run, {corner}", context["header"], context["netlist"], top, waves, body))
+    return path
+
+
+def settle_watched(full):
+    watched = ["v(cfg_clk)", "v(fb100)", "v(fb200)", "v(narrow)", "v(xdut.vctrl)", "v(xdut.ref200)", "v(xdut.xlf.nz)"]
+    if full:
+        watched += ["v(clk_out_p)", "v(clk_out_n)", "v(vdd33)", "v(vdd12)", *SUPPLY_CURRENTS]
+    return watched
+
+
+def settle(context, nodes, fitted, full=False):
+    """From preset codes in wide mode with 1 ns of error at the wide PFD, through the handover,
+    until the last ten reference cycles hold."""
+    folder, vdd = context["folder"], context["vdd"]
+    path = settling_deck(context, nodes, fitted, full)
+    step = TRANSISTOR_STEP if full else SETTLE_STEP
+    watched = settle_watched(full)
+    data_path = folder / f"{path.stem}.dat"
     with Session(path) as session:
 
-        # power-up and the timing slice
-        session.run_to(SLICE_START, first=True)
+        # preset and the feedback phase
+        session.start(step, SLICE_START, LONGEST)
         cpu_start = session.cpu_s()
-        session.send([f"wrdata {data_path} v(fb200)"], 600)
-        rows_start = lockmeas.read_wrdata(data_path, ["v(fb200)"])["time"].size
+        rows_start = session.waves(data_path, ["v(fb200)"])["time"].size
         session.run_to(SLICE_END)
         slice_cpu = session.cpu_s() - cpu_start
-        session.send([f"wrdata {data_path} v(fb200) v(xdut.ref200)"], 600)
-        data = lockmeas.read_wrdata(data_path, ["v(fb200)", "v(xdut.ref200)"])
+        data = session.waves(data_path, ["v(fb200)", "v(xdut.ref200)"])
         slice_rate = (data["time"].size - rows_start) / max(slice_cpu, 1e-3)
 
         # the reference starts so that its 200 MHz edge leads a feedback edge by 1 ns
         fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
         fb_edges = fb_edges[fb_edges > SLICE_START]
         if fb_edges.size < 3:
-            raise BenchError(f"the feedback divider gave {fb_edges.size} edges in the slice")
+            raise BenchError(f"the feedback path gave {fb_edges.size} fb200 edges in the slice")
         period = float(np.mean(np.diff(fb_edges)))
         count = int(np.ceil((SLICE_END + 15e-9 - fb_edges[-1]) / period))
         target = fb_edges[-1] + count * period
         ref200_high = data["v(xdut.ref200)"][-1] > vdd / 2
-        first_rise = target - WIDE_ERROR - REF_DIVIDER_DELAY - 2.5e-9 * ref200_high
-        start = first_rise - 5e-9 * np.floor((first_rise - SLICE_END - 1e-9) / 5e-9)
+        first_rise = target - WIDE_ERROR - fitted["ref200_delay_s"] - REF_CLK_PERIOD * ref200_high
+        start = first_rise - 2 * REF_CLK_PERIOD * np.floor((first_rise - SLICE_END - 1e-9) / (2 * REF_CLK_PERIOD))
         release = target - WIDE_ERROR - 2e-9
-        session.send([f"alter @vref[pulse] = [ 0 {vdd} {start:.6e} 50p 50p 1.2n 2.5n ]",
-                      f"alter @vwrst[pwl] = {pwl_release(release, vdd)}", f"alter @vclr[pwl] = {pwl_release(release, vdd)}"], 600)
+        session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]",
+                      f"alter @vwpfd_rst[pwl] = [ 0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0 ]",
+                      f"alter @vclr[pwl] = [ 0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0 ]"], 600)
 
-        # the lock run, in chunks, until the last ten reference cycles hold
+        # chunks until the last ten reference cycles hold
         stop = release + FIRST_CHECK
         session.run_to(stop)
         while True:
-            session.send([f"wrdata {data_path} " + " ".join(WATCHED)], 600)
-            data = lockmeas.read_wrdata(data_path, WATCHED)
-            figures = measure(data, vdd)
+            data = session.waves(data_path, watched)
+            figures = settled_figures(data, vdd, full)
             if figures["locked"] or stop >= LONGEST - 1e-12:
                 break
             stop = min(stop + CHUNK, LONGEST)
             session.run_to(stop)
         cpu = session.cpu_s()
-        log = session.send(rating_lines or ["echo no devices"], 1800)
         session.quit()
-    lv_max, vce_max = netflat.read_ratings(log, lv_count, hbt_count)
 
     ref_edges = lockmeas.crossings(data["time"], data["v(xdut.ref200)"], vdd / 2)
     fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
-    first = ref_edges[ref_edges > release][0]
-    opening = lockmeas.phase_errors([first], fb_edges)[0]
-    np.savez_compressed(folder / "lock_transient.npz", time=data["time"], vctrl=data["v(xdut.vctrl)"],
-                        narrow=data["v(narrow)"], ref=data["v(cfg_clk)"], fb=data["v(fb100)"], release=release)
-
-    print(f"slice_steps_per_s = {slice_rate:.1f}")
-    print(f"wide_error_ns = {abs(opening) * 1e9:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"run_us = {(data['time'][-1] - release) * 1e6:.4f}")
-    if lv_max is not None:
-        print(f"lv_vmax_v = {lv_max:.4f}")
-    if vce_max is not None:
-        print(f"hbt_vce_max_v = {vce_max:.4f}")
-    if figures["narrow_s"] is None:
-        raise BenchError("the loop never moved to narrow mode")
-    print(f"narrow_start_us = {(figures['narrow_s'] - release) * 1e6:.4f}")
-    if not np.isfinite(figures["lock_deg"]):
-        raise BenchError("narrow mode began, but the last ten reference cycles could not be measured")
-    print(f"lock_deg = {figures['lock_deg']:.4f}")
-    print(f"lock_ppm = {figures['lock_ppm']:.4g}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
+    opening = lockmeas.phase_errors([ref_edges[ref_edges > release][0]], fb_edges)[0]
+    figures.update(release_s=release, opening_s=opening, cpu_s=cpu, slice_rate=slice_rate, end_s=float(data["time"][-1]))
+    return figures, data
 
 
-def measure(data, vdd):
-    """Lock figures over the last ten reference cycles, once the loop is in narrow mode."""
+def settled_figures(data, vdd, full):
+    """Lock figures over the last ten reference cycles, once the loop is in narrow mode. The mean
+    frequency comes from CLK_OUT in the full run and from fb200 in the settling run."""
     t = data["time"]
     narrow = lockmeas.crossings(t, data["v(narrow)"], vdd / 2)
     result = {"narrow_s": float(narrow[0]) if narrow.size else None, "locked": False, "lock_deg": float("nan"),
@@ -336,16 +500,272 @@ def measure(data, vdd):
     if narrow.size == 0:
         return result
     after = t >= narrow[0]
+    if full:
+        out_p, out_n, target = data["v(clk_out_p)"][after], data["v(clk_out_n)"][after], TARGET_HZ
+    else:
+        out_p, out_n, target = data["v(fb200)"][after], np.full(np.count_nonzero(after), vdd / 2), TARGET_HZ / FB200_RATIO
     try:
-        lock = lockmeas.lock_figures(t[after], data["v(cfg_clk)"][after], data["v(fb100)"][after], data["v(clk_out_p)"][after],
-                                     data["v(clk_out_n)"][after], TARGET_HZ, REF_PERIOD, level=vdd / 2)
+        lock = lockmeas.lock_figures(t[after], data["v(cfg_clk)"][after], data["v(fb100)"][after], out_p, out_n, target,
+                                     REF_PERIOD, cycles=CYCLES, level=vdd / 2)
     except lockmeas.MeasureError:
         return result
-    power = lockmeas.mean_power(t, [(data["v(vdd33)"], -data["v33#branch"]), (data["v(vdd12)"], -data["v12#branch"])],
-                                lock["window_start_s"], lock["window_end_s"])
-    result.update(lock_deg=lock["lock_deg"], lock_ppm=lock["lock_ppm"], power_mw=power * 1e3,
+    if full:
+        power = lockmeas.mean_power(t, [(data["v(vdd33)"], -data["v33#branch"]), (data["v(vdd12)"], -data["v12#branch"])],
+                                    lock["window_start_s"], lock["window_end_s"])
+        result["power_mw"] = power * 1e3
+    result.update(lock_deg=lock["lock_deg"], lock_ppm=lock["lock_ppm"],
                   locked=lock["lock_deg"] <= LOCK_DEG and lock["lock_ppm"] <= LOCK_PPM)
     return result
+
+
+# TRANSISTOR RUN
+
+def transistor_deck(context, nodes, vctrl, waves, name, tail=""):
+    """The whole netlist from the power-up state, with VCTRL and the Cz node at `vctrl`."""
+    folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
+    top = context["root"] / "spice/mostrel.spice"
+
+    # The filter's preset shifter starts in its released state, so that it does not pull VCTRL
+    # back to VMID during the first nanoseconds. Each cap_cmim has an inner node behind 55 mohm,
+    # which must move with the node it loads.
+    overrides = {"xdut.vctrl": vctrl, "xdut.xlf.xcp.1": vctrl, "xdut.xlf.nz": vctrl, "xdut.xlf.xcz.1": vctrl,
+                 "xdut.xlf.ns": vctrl,
+                 **kick(nodes),
+                 "xdut.xlf.presetn": vdd, "xdut.xlf.preseti": 0.0, "xdut.xlf.preseth": 0.0,
+                 "xdut.xlf.presethn": nodes["xdut.vreg"]}
+    initial = initial_conditions(nodes, [], top_nets(top.read_text()), overrides)
+    body = f"* LOADS\nCop clk_out_p 0 100f\nCon clk_out_n 0 100f\nCpg pgood_n 0 5f\n\n{initial}\n{tail}"
+    path = folder / f"{name}.cir"
+    path.write_text(bench(f"Mostrel {name} run, {corner}", context["header"], context["netlist"], top, waves, body))
+    return path
+
+
+def probe(context, nodes, fitted):
+    """A short run of the whole netlist at the fitted VCTRL, for the ring's frequency in the loop and
+    the dividers' delays with their real loads."""
+    folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
+    waves = levels(corner)
+    waves.update(ref_clk=f"PULSE(0 {{vdd}} {PROBE_REFERENCE:.4e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
+                 divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(PROBE_FORCE, 0, "{vdd}"))
+    names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.ref200)", "v(cfg_clk)", "v(fb200)", "v(fb100)"]
+    data_path = folder / "probe.dat"
+    tail = f""".save {' '.join(names)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran {TRANSISTOR_STEP} {PROBE_END:.4e}
+wrdata {data_path} {' '.join(names)}
+.endc"""
+    batch(transistor_deck(context, nodes, fitted["vctrl_32"], waves, "probe", tail), 1800)
+    data = lockmeas.read_wrdata(data_path, names)
+    t = data["time"]
+    ring = lockmeas.crossings(t, data["v(xdut.ring_p)"] - data["v(xdut.ring_n)"], 0.0)
+    frequency = loopfit.window_frequency(ring, PROBE_WINDOW[0], PROBE_WINDOW[1])
+    if not np.isfinite(frequency):
+        raise BenchError("the ring did not run in the probe run")
+    # The first edges out of idle dividers come sooner than later ones (90 ps sooner at slow), so
+    # the transistor run takes the first ones, from the same idle state.
+    ref100 = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
+    fb200 = lockmeas.crossings(t, data["v(fb200)"], vdd / 2)
+    fb100 = lockmeas.crossings(t, data["v(fb100)"], vdd / 2)
+    ref100, fb100 = ref100[ref100 > PROBE_REFERENCE], fb100[fb100 > PROBE_FORCE]
+    if ref100.size == 0 or fb100.size == 0:
+        raise BenchError("the probe run gave no ref100 or no fb100 edge")
+    return {
+        "frequency": frequency,
+        "vctrl": fitted["vctrl_32"] - (frequency - TARGET_HZ) / (fitted["kvco_f"] * TARGET_HZ),
+        "ref100_first_s": float(ref100[0] - PROBE_REFERENCE),
+        "fb100_first_s": float(loopfit.cause_delays(fb200, fb100[:1])[0]),
+    }
+
+
+def transistor(context, nodes, fitted):
+    """Ten reference cycles on transistors, started in narrow mode where the ring gives 3.2 GHz with
+    200 ps of phase error at the narrow PFD."""
+    folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
+    text = (context["root"] / "spice/mostrel.spice").read_text()
+
+    # The ring runs slightly off its fitted frequency inside the loop, so a probe run of the whole
+    # netlist sets the starting VCTRL and the dividers' delays.
+    probed = probe(context, nodes, fitted)
+    waves = levels(corner)
+    waves.update(ref_clk=f"PULSE(0 {{vdd}} {NEVER} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
+                 divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(NEVER, 0, "{vdd}"))
+    path = transistor_deck(context, nodes, probed["vctrl"], waves, "transistor")
+
+    found = netflat.devices(netflat.parse(Path(context["netlist"]).read_text() + "\n" + text), "mostrel", "xdut", PORTS,
+                            closed=KIT_CELL)
+    rating_lines, rating_nodes, lv_count, hbt_count = netflat.rating_measures(found)
+    watched = ["v(cfg_clk)", "v(fb100)", "v(fb200)", "v(narrow)", "v(xdut.vctrl)", "v(xdut.xlf.nz)", "v(xdut.ring_p)",
+               "v(xdut.ring_n)", "v(clk_out_p)", "v(clk_out_n)", "v(vdd33)", "v(vdd12)", "v(xdut.ref200)", *SUPPLY_CURRENTS]
+    saves = sorted({*watched, *(f"v({node})" for node in rating_nodes)})
+    path.write_text(path.read_text().replace("\n.options method=trap", "\n.save " + " ".join(saves) + "\n.options method=trap"))
+    data_path = folder / "transistor.dat"
+    with Session(path) as session:
+
+        # the ring starts, and the feedback phase is found with both PFDs held
+        session.start(TRANSISTOR_STEP, PHASE_FIND, 1e-6)
+        data = session.waves(data_path, ["v(fb200)"])
+        rises = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
+        falls = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2, rising=False)
+        rises, falls = rises[rises > PHASE_FIND / 2], falls[falls > PHASE_FIND / 2]
+        if rises.size < 2 or falls.size < 1:
+            raise BenchError(f"the ring gave {rises.size} fb200 edges in its first {PHASE_FIND * 1e9:.0f} ns")
+        period = float(np.mean(np.diff(rises)))
+
+        # FORCE_N releases the feedback divide-by-2 while fb200 is low, so fb100 rises with the
+        # next fb200 edge, and ref100 is set to lead it by 200 ps.
+        for count in range(1, 40):
+            force = falls[-1] + count * period + 0.4e-9
+            fb100_rise = falls[-1] + count * period + (rises[-1] - falls[-1]) % period + probed["fb100_first_s"]
+            ref100_rise = fb100_rise - NARROW_ERROR
+            start = ref100_rise - probed["ref100_first_s"]
+            if start > PHASE_FIND + 1e-9 and force > PHASE_FIND + 1e-9:
+                break
+        end = ref100_rise + CYCLES * REF_PERIOD + 1.5e-9
+        session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]",
+                      f"alter @vforce_n[pwl] = [ 0 0 {force:.6e} 0 {force + 50e-12:.6e} {vdd} ]"], 600)
+        session.run_to(end)
+        cpu = session.cpu_s()
+        data = session.waves(data_path, watched)
+        log = session.send(rating_lines or ["echo no devices"], 1800)
+        session.quit()
+    lv_max, vce_max = netflat.read_ratings(log, lv_count, hbt_count)
+
+    t = data["time"]
+    ref_edges = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > start][:CYCLES + 1]
+    fb_edges = lockmeas.crossings(t, data["v(fb100)"], vdd / 2)
+    if ref_edges.size < CYCLES + 1 or fb_edges.size < CYCLES + 1:
+        raise BenchError(f"the transistor run gave {ref_edges.size} ref100 and {fb_edges.size} fb100 edges")
+    errors = lockmeas.phase_errors(ref_edges, fb_edges)
+    fb_window = fb_edges[(fb_edges > ref_edges[0] - REF_PERIOD / 2) & (fb_edges < ref_edges[-1] + REF_PERIOD / 2)]
+    ring_edges = lockmeas.crossings(t, data["v(xdut.ring_p)"] - data["v(xdut.ring_n)"], 0.0)
+    counts = loopfit.edge_counts(ring_edges, fb_window)
+    nz_start, nz_end = np.interp([ref_edges[0], ref_edges[-1]], t, data["v(xdut.xlf.nz)"])
+    power = lockmeas.mean_power(t, [(data["v(vdd33)"], -data["v33#branch"]), (data["v(vdd12)"], -data["v12#branch"])],
+                                ref_edges[0], ref_edges[-1])
+    return {
+        "errors": errors, "count_min": int(counts.min()), "count_max": int(counts.max()),
+        "correction_mv": loopfit.correction(errors, nz_start, nz_end) * 1e3,
+        "lock_deg": float(np.max(np.abs(errors)) / REF_PERIOD * 360.0), "power_mw": power * 1e3,
+        "lv_max": lv_max, "vce_max": vce_max, "cpu_s": cpu, "start_s": float(ref_edges[0]),
+        "probe_ghz": probed["frequency"] / 1e9, "vctrl": probed["vctrl"],
+    }, data
+
+
+# MAIN
+
+def context_from_environment(root):
+    return {"root": root, "folder": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ["SIGNOFF_CORNER"],
+            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+
+def parallel(jobs):
+    """Runs the jobs on threads, each driving its own ngspice, and returns their results in order."""
+    results, errors = [None] * len(jobs), [None] * len(jobs)
+
+    def work(index, job):
+        try:
+            results[index] = job()
+        except Exception as error:  # handed back to the main thread
+            errors[index] = error
+
+    threads = [threading.Thread(target=work, args=(index, job)) for index, job in enumerate(jobs)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for error in errors:
+        if error is not None:
+            raise error
+    return results
+
+
+def substitute(context):
+    corner = context["corner"]
+    nodes = power_up(context)
+    fitted = fit(context, nodes)
+    (settled, settle_data), (tran, tran_data) = parallel([lambda: settle(context, nodes, fitted),
+                                                          lambda: transistor(context, nodes, fitted)])
+    np.savez_compressed(context["folder"] / "lock_transient.npz", corner=corner,
+                        settle_time=settle_data["time"], settle_vctrl=settle_data["v(xdut.vctrl)"],
+                        settle_narrow=settle_data["v(narrow)"], settle_ref=settle_data["v(cfg_clk)"],
+                        settle_fb=settle_data["v(fb100)"], release=settled["release_s"],
+                        tran_time=tran_data["time"], tran_vctrl=tran_data["v(xdut.vctrl)"], tran_nz=tran_data["v(xdut.xlf.nz)"],
+                        tran_ref=tran_data["v(cfg_clk)"], tran_fb=tran_data["v(fb100)"], tran_start=tran["start_s"])
+
+    # FIT
+    print(f"fit_vctrl_32_v = {fitted['vctrl_32']:.4f}")
+    print(f"fit_kvco_f_per_v = {fitted['kvco_f']:.4f}")
+    print(f"fit_chain_delay_ps = {fitted['chain_s'] * 1e12:.1f}")
+    print(f"fit_vctrl_load_ff = {fitted['vctrl_load_f'] * 1e15:.1f}")
+    print(f"fit_osc_current_ma = {fitted['osc_current_a'] * 1e3:.3f}")
+
+    # SETTLING RUN
+    print(f"settle_steps_per_s = {settled['slice_rate']:.1f}")
+    print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
+    print(f"wide_error_ns = {abs(settled['opening_s']) * 1e9:.3f}")
+    print(f"settle_run_us = {(settled['end_s'] - settled['release_s']) * 1e6:.4f}")
+
+    # TRANSISTOR RUN
+    print(f"tr_probe_ghz = {tran['probe_ghz']:.5f}")
+    print(f"tr_vctrl_v = {tran['vctrl']:.4f}")
+    print(f"tr_cpu_s = {tran['cpu_s']:.1f}")
+    print(f"tr_opening_ps = {abs(tran['errors'][0]) * 1e12:.1f}")
+    print(f"tr_count_min = {tran['count_min']}")
+    print(f"tr_count_max = {tran['count_max']}")
+    print(f"tr_correction_mv = {tran['correction_mv']:.4f}")
+    print(f"tr_lock_deg = {tran['lock_deg']:.4f}")
+    print(f"power_mw = {tran['power_mw']:.3f}")
+    if tran["lv_max"] is not None:
+        print(f"lv_vmax_v = {tran['lv_max']:.4f}")
+    if tran["vce_max"] is not None:
+        print(f"hbt_vce_max_v = {tran['vce_max']:.4f}")
+
+    # lock figures of the settling run
+    if settled["narrow_s"] is None:
+        raise BenchError("the settling run never moved to narrow mode")
+    print(f"narrow_start_us = {(settled['narrow_s'] - settled['release_s']) * 1e6:.4f}")
+    if not np.isfinite(settled["lock_deg"]):
+        raise BenchError("narrow mode began, but the last ten reference cycles of the settling run could not be measured")
+    print(f"lock_deg = {settled['lock_deg']:.4f}")
+    print(f"lock_ppm = {settled['lock_ppm']:.4g}")
+
+
+def full_lock(context):
+    """The whole loop in transistors through the handover, outside CI."""
+    nodes = power_up(context)
+    fitted = fit(context, nodes)
+    settled, data = settle(context, nodes, fitted, full=True)
+    np.savez_compressed(context["folder"] / "lock_transient_full.npz", corner=context["corner"], settle_time=data["time"],
+                        settle_vctrl=data["v(xdut.vctrl)"], settle_narrow=data["v(narrow)"], settle_ref=data["v(cfg_clk)"],
+                        settle_fb=data["v(fb100)"], release=settled["release_s"])
+    print(f"full_cpu_s = {settled['cpu_s']:.1f}")
+    print(f"full_steps_per_s = {settled['slice_rate']:.1f}")
+    print(f"wide_error_ns = {abs(settled['opening_s']) * 1e9:.3f}")
+    print(f"run_us = {(settled['end_s'] - settled['release_s']) * 1e6:.4f}")
+    if settled["narrow_s"] is None:
+        raise BenchError("the full run never moved to narrow mode")
+    print(f"narrow_start_us = {(settled['narrow_s'] - settled['release_s']) * 1e6:.4f}")
+    if not np.isfinite(settled["lock_deg"]):
+        raise BenchError("narrow mode began, but the last ten reference cycles could not be measured")
+    print(f"lock_deg = {settled['lock_deg']:.4f}")
+    print(f"lock_ppm = {settled['lock_ppm']:.4g}")
+    print(f"power_mw = {settled['power_mw']:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--full", action="store_true", help="the whole loop in transistors, hours a corner")
+    arguments = parser.parse_args()
+    context = context_from_environment(Path.cwd().resolve())
+    if arguments.full:
+        full_lock(context)
+    else:
+        substitute(context)
 
 
 if __name__ == "__main__":

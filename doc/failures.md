@@ -78,6 +78,18 @@ block's own bench or of a trial deck, at the corner named.
   capacitor on the dummy brought it to -29.5 ps, which the wide loop hands over to the narrow one.
 - The preset switch reached Cz only through Rz, a 450 ns time constant against the 0.15 us that
   the relock budget gives the preset. A second switch now presets Cz directly.
+- The Rs switch moved VCTRL by 58, 46 and 71 mV at tt, slow and fast when WIDE fell, and by 28 to
+  43 mV when it rose (loop_filter bench, schematic, VCTRL floating near 0.6 V with 0.33 pF of ring
+  load). The switch sat on the VCTRL side of Rs, so its channel charge landed on Cp. A late dummy
+  gate made it worse, but ideal gates with no skew still left 37 mV at tt, because the switch
+  releases its charge above threshold before the dummies form theirs. The switch now sits on the
+  Cz side of Rs, a 3 um hold switch keeps ns on Cz until the main switch and its dummy have
+  settled, and a 32 um dummy on nz returns Cz to its old level. Small hv logic on VREG orders the
+  gates. The kick is now 1.7 to 2.0 mV when WIDE falls and 1.2 to 1.4 mV when it rises, and the
+  switch's on-resistance 50 to 125 ohm (same bench).
+- With the kick case in the bench, the lv rating at fast reads 1.303 V, from the shifter's
+  coupling onto widei. The old block gives the same, but its figure came from the operating
+  point alone. The block's operating point now needs gmin or source stepping.
 
 ## Bandgap, bias, ldo
 
@@ -95,6 +107,27 @@ block's own bench or of a trial deck, at the corner named.
   16 pF.
 - PSRR was 19.9 dB at 20 MHz at fast. 5.4 pF of cap_cmim from the pass gate to VDD33 raised it to
   21 dB.
+- The VMID buffer is now biased only while PRESET is high. The first cut settled in 94 ns at tt
+  and 128 ns at slow (bias bench, schematic). While off, VMID drifted to 1.2 V and the Miller
+  capacitor kept that charge, so when the preset switches pulled VMID to VCTRL the pull-down gate
+  went below ground and the tail took tens of ns to slew it back. The pull-down gate is now tied
+  to VMID while off, with a 125 uA tail, a 7.8 kohm zero resistor and a 2.5 mA pull-up, and VMID
+  settles in 24, 33 and 17 ns at tt, slow and fast.
+- Released straight from PRESET, the buffer switched off about 2 ns before the preset switches
+  opened at slow and pulled VCTRL down 7.9 mV, against 2.6 mV for the switches alone (a reduced
+  copy of the bias bench, schematic). A second enable NMOS, fed through 49 kohm and 0.1 pF, now
+  holds the buffer on for a few ns, and the step is 3.4 mV at slow.
+- With the loop filter as its load, the bias bench at fast found no operating point, because VREG
+  was a fixed 2.5 V while VDD33 started at 0 V, so the preset switches were on into an unpowered
+  buffer. VREG now ramps with VDD33.
+- The buffer draws 3.5 nA at tt, 21 nA at slow and 2.8 nA at fast with PRESET low (bias bench,
+  schematic), against 1.32 mA at all times before.
+- Once the old buffer's two large PMOS were gone from the shared gate lines (vbp, vcp), the loop
+  bench's fitting run at slow found band 7 topping out at 3.17 GHz instead of 3.27 GHz, and
+  could not reach 3.2 GHz. The copies' drains couple the GHz blocks back onto those lines, and
+  without the gates' capacitance IB_RING sagged by 8 mV and the ring's cascode base by 130 mV.
+  5 pF of cap_cmim from each line to VDD33 restored 3.26 GHz (a rerun of the same fitting deck,
+  schematic).
 
 ## Closing the loop
 
@@ -113,3 +146,25 @@ block's own bench or of a trial deck, at the corner named.
   on transistors yet, and signoff/pending lists its rows.
 - A trial deck with transistor PFDs, pumps, filter, bias and regulator around a behavioural ring
   ran at 53 steps a second, because each PSP103 device takes about 8 us of load time an iteration.
+- The loop bench now starts from a power-up run from 0 V (every source a 2 us ramp, uic, 15 us, 20
+  us at slow), which reached power good at tt, slow and fast in 52 to 70 s. Starting the next run
+  from its node voltages with uic failed at the first time point at tt, on a NaN in the
+  self-heating of a bandgap npn13G2, because the devices' inner nodes start at 0 V. Without uic,
+  the operating point is solved with every node held at its power-up voltage, and it converges.
+- The transistor run set VCTRL and the Cz node by .ic, but the ring ran 0.47% fast at tt and the
+  phase error slid from +209 to -236 ps over ten cycles. Each cap_cmim has an inner node behind
+  55 mohm, still at VMID, which pulled both nodes back at the first time step. The run now sets the
+  inner nodes of Cz and Cp too, and the ring's kick goes on the inner node of its delay capacitor.
+- With the fitted VCTRL the transistor run at slow still ran 0.7% fast (3.22 GHz against 3.2) and
+  ended 15.5 degrees off. At VCTRL near 0.97 V the ring in the whole netlist does not match the
+  fitting run's ring, whose VCTRL is an ideal source. A 40 ns probe run of the whole netlist now
+  measures the ring's frequency at the fitted VCTRL and the dividers' delays, and the transistor
+  run starts from the corrected VCTRL.
+- In the transistor run at tt the error first grew from 212 to 250 ps. When WIDE fell, VCTRL
+  dipped 54 mV for a few nanoseconds: the Rs switch's shifter pulls its gate down in about 1.5 ns
+  but raises the dummies' gate only afterwards, through its weak PMOS, so the switch's charge
+  reaches VCTRL before the dummies take it back (a tt run of the filter without pumps, schematic).
+  The switch now sits on the Cz side of Rs (Pumps and loop filter).
+- The first settling run at a 20 ps maximum step ran 150 ns in 135 s at tt, which would put a
+  2 us lock near 30 minutes. At 100 ps it took 119 s, with fewer but harder steps. The run uses
+  50 ps, and ends as soon as the last ten reference cycles hold.
