@@ -232,7 +232,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - Four post scripts have no known-answer tests.
      - wrong figures pass
      - A known answer, both orders and a garbled input for each.
-     - unit tests. Not done yet.
+     - unit tests of chain_post, cml2cmos_post, tspc_post, div_fmax_post, ring_post, spice_raw
+       and edges. Each of the eleven plants, applied to a copy, fails at least one of them. Run
+       in CI. They also found three faults, now mended (Design failures, Measurement scripts).
    * - FL-14
      - div_fmax prints the top of its chirp.
      - figure not a limit

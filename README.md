@@ -27,8 +27,11 @@ notes).
 ## Results
 
 Every figure below is from a schematic run of the named bench (`signoff sim signoff/mostrel.toml
-BENCH --corner C`), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 V, 125 C) and fast
-(ff, 1.26 V, 3.465 V, -40 C). No figure comes from the model or from an extracted layout yet.
+BENCH --corner C`, and for the loop and the filter `signoff run signoff/mostrel.toml` on commit
+ff1b246), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 V, 125 C) and fast (ff,
+1.26 V, 3.465 V, -40 C). The loop's settling run has a behavioural ring and dividers fitted at
+each corner, and its transistor run has every block in transistors. No figure comes from the
+model or from an extracted layout yet.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -42,19 +45,29 @@ BENCH --corner C`), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 
 | Indicator delay at 0 ps of error, us | 0.48 | 0.51 | 0.36 | lsi |
 | First UP after the handover, ns | 0.22 | 0.29 | 0.17 | handover |
 | Pump up/down mismatch, narrow / wide, % | 0.76 / 0.47 | 1.10 / 0.43 | 1.40 / 1.60 | cp |
-| Rs switch on-resistance, ohm | 83 | 135 | 55 | loop_filter |
+| Rs switch on-resistance, ohm | 76 | 125 | 50 | loop_filter |
+| VCTRL kick at the handover, mV | 1.80 | 2.02 | 1.69 | loop_filter |
 | Static phase error, ps (no mismatch) | 18.2 | 20.9 | 9.4 | pfdcp |
 | VREG at 20 mA, V | 2.501 | 2.514 | 2.494 | ldo |
 | Regulator PSRR at 20 MHz, dB | 23.7 | 23.7 | 21.1 | ldo |
 | VBG, V | 1.044 | 1.050 | 1.041 | bandgap |
+| Loop, settling run: narrow mode begins after release, us | 0.43 | 0.82 | 0.35 | loop |
+| Loop, settling run: phase error over the last ten cycles, deg | 0.10 | 2.69 | 0.24 | loop |
+| Loop, settling run: frequency error, ppm | 19.8 | 22.2 | 13.3 | loop |
+| Loop, transistor run: ring cycles in every fb100 period | 32 | 32 | 32 | loop |
+| Loop, transistor run: opening and worst phase error, deg | 7.25 | 7.91 | 7.24 | loop |
+| Loop, transistor run: Cz movement against the error, mV | 3.03 | 2.12 | 2.19 | loop |
+| Power in lock (transistor run), mW | 48.4 | 43.7 | 49.7 | loop |
 
-The closed loop on transistors (bench `loop`) does not run yet, because the operating point of
-the whole netlist does not converge (Design failures, Closing the loop). Its rows, lock at tt
-among them, stay open in signoff/pending. A behavioural trial of the same loop handed over to
-narrow mode at 0.53 us and locked (Loop bench notes). Rows still missed by the blocks are listed
-there too: band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt), cml_div2's
-follower Vce (up to 1.84 V) and the lv rating of fast CMOS edges and TSPC nodes. The model, the
-logic, its flow, the drawn ring and the datasheet are not built yet.
+The closed loop runs at every corner as the two runs that the specification allows in place of
+a full transistor lock (Loop bench notes). The settling run hands over to narrow mode by itself
+and locks at every corner, and the ten transistor cycles count 32 ring cycles every fb100 period
+and correct with the right sign. The lock plot is doc/lock_transient_tt.png.
+
+Rows still missed are listed in signoff/pending: the lv rating of the TSPC dividers' dynamic
+nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt) and
+cml_div2's follower Vce (up to 1.84 V). The model, the logic, its flow, the drawn ring and the
+datasheet are not built yet.
 
 ## Set-up and use
 
@@ -69,5 +82,6 @@ make          # main job: the closed loop at tt, and its lock-transient plot
 make check    # the test command: unit tests, signoff run on each configuration, the open list
 ```
 
-`make tables` regenerates the kit tables and `make plots` the ring's tuning curves. CI runs
-`bash .ci/run`, which calls `make check`.
+`make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make
+loop-full` runs the whole loop in transistors at tt through the handover, which takes hours and
+stays outside CI. CI runs `bash .ci/run`, which calls `make check`.

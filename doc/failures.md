@@ -165,6 +165,20 @@ block's own bench or of a trial deck, at the corner named.
   but raises the dummies' gate only afterwards, through its weak PMOS, so the switch's charge
   reaches VCTRL before the dummies take it back (a tt run of the filter without pumps, schematic).
   The switch now sits on the Cz side of Rs (Pumps and loop filter).
+- With the kick gone, the transistor run at slow still opened at 308 ps instead of 200 ps and
+  reached 11.1 degrees. The first ref100 edge out of the idle reference dividers came 90 ps
+  sooner than the steady edges whose median the probe run had measured. The probe run now
+  measures the first edges from the same idle state, and the run at slow opened at 220 ps and
+  stayed within 7.9 degrees (a rerun of the transistor run alone, schematic).
 - The first settling run at a 20 ps maximum step ran 150 ns in 135 s at tt, which would put a
   2 us lock near 30 minutes. At 100 ps it took 119 s, with fewer but harder steps. The run uses
   50 ps, and ends as soon as the last ten reference cycles hold.
+
+## Measurement scripts
+
+- cml2cmos_post averaged the supply currents and the input common mode over samples, but ngspice
+  packs its steps around every edge, so switching spikes counted far too much (1.51 mA printed
+  for a test waveform of 1.16 mA). It now averages over time.
+- A wrdata or ASCII raw file cut inside its last number could still read, with the last value
+  shortened (4.000e-01 read as 4.0). edges and spice_raw now refuse data that does not end in a
+  newline.

@@ -1,46 +1,89 @@
 # Loop bench notes
 
-The loop bench (`scripts/loop_bench.py`, bench `loop`) runs the whole transistor PLL through
-spice/mostrel.spice at N = 32, from the preset band for 3.2 GHz, with VCTRL preset to VMID and
-the divide-by-6/7/8 held in reset at the start. It keeps ngspice open in pipe mode, so the run can
-stop, be measured and resume:
+The whole transistor loop takes 1.2 to 3 hours a corner at the ring's time step (timing runs of
+the first loop, below), so the loop
+bench (`scripts/loop_bench.py`, bench `loop`) runs the two runs that the specification allows in
+its place, at tt, slow and fast. Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at
+the corner it prints, and through spice/mostrel.spice. The full transistor lock is the make
+target `loop-full`, outside CI.
 
-1. Each group of blocks (supply, oscillator, dividers, pumps and filter, PFDs, indicator,
-   mode_ctl) gets its own operating point, with sources standing in for the nets that other groups
-   drive. The whole netlist's operating point does not converge from scratch, so the main run's
-   operating point starts from these node voltages (.ic). The ring gets a 30 mV kick.
-2. The first 45 ns run with the reference held low. The last 30 ns of them are the timing slice
-   of the full netlist (slice_steps_per_s).
-3. The reference is started so that a ref200 edge leads an fb200 edge by 1 ns, and the wide PFD,
-   the indicator and the mode latch are released just before it.
-4. From 0.4 us after the release the run is checked every 50 ns, and it ends once narrow mode has
-   begun and the last ten reference cycles are within 10 degrees and 100 ppm, or at 3 us.
+## Runs
 
-It prints lock_deg, lock_ppm, power_mw (both supplies over the same ten cycles), lv_vmax_v and
-hbt_vce_max_v over the whole run (our own cells' devices; kit standard cells are rated by the kit
-and are not opened), narrow_start_us, wide_error_ns, run_us and cpu_s. The maximum time step is
-10 ps, about 31 steps a cycle at 3.2 GHz. The lock figures are loop figures, set by the phase
-detector, so the ring's numerical frequency error is corrected by the loop itself.
+1. Power-up. Every bench source rises from 0 V over 2 us, with uic, for 15 us (20 us at slow),
+   in the whole netlist. The regulator must report power good by the end. ngspice writes every
+   node voltage (wrnodev), and every later run solves its operating point with each node held at
+   its power-up voltage (.ic without uic). The whole netlist has no operating point of its own.
+2. Fitting run. The ring, cml_buf, cml_div2, cml2cmos, the divide-by-6/7/8 (set to 8), the three
+   divide-by-2 stages, the bandgap and the bias run with VREG held at its power-up value and VCTRL
+   stepped from 0.2 to 1.1 V in 6 ns steps, in the preset band for 3.2 GHz. It gives the ring's
+   tuning curve, the VCTRL where it gives 3.2 GHz, the ring-to-fb200 delay, fb200's edges, the
+   charge that VCTRL takes per volt (the ring's VCTRL load) and the current that the oscillator
+   blocks draw from VREG.
+3. Settling run. The ring and the dividers up to fb200 become one XSPICE d_osc, driven by VCTRL
+   and running at fb200's frequency from the fitted table, with the fitted delay, a dac_bridge
+   with fb200's measured edges, the ring's VCTRL load as a capacitor and its VREG current as a
+   load. No GHz waveform is left. The bandgap, bias, regulator, reference dividers, feedback
+   divide-by-2, both PFDs and pumps, the filter, the indicator and mode_ctl stay transistors. The
+   run starts from the preset codes with VCTRL preset to VMID until 12 ns, sets 1 ns of error at
+   the wide PFD, releases the wide PFD and the indicator, and runs until the indicator has
+   handed the loop to narrow mode by itself and the last ten reference cycles are within 10
+   degrees and 100 ppm. lock_deg, lock_ppm and narrow_start_us come from this run.
+4. Probe run. 40 ns of the whole netlist at the fitted VCTRL, for the ring's frequency inside the
+   loop and the dividers' delays with their real loads. The ring runs up to 0.7% off its fitted
+   frequency here, so the transistor run starts from the VCTRL that the probe corrects.
+5. Transistor run. Every block in transistors, from the power-up state with VCTRL and the Cz node
+   at the probe's VCTRL and the preset released. FORCE_N moves the loop to narrow mode while
+   fb200 is low, and the reference starts so that ref100 leads the first fb100 edge by 200 ps.
+   Ten reference cycles follow, at 6.25 ps (50 steps a ring cycle at 3.2 GHz). It prints the ring
+   cycles in every fb100 period (tr_count_min, tr_count_max, exactly 32 at N = 32), the movement
+   of the Cz node against the opening error (tr_correction_mv, positive when the correction has
+   the right sign), the largest phase error over the ten cycles (tr_lock_deg), power_mw over the
+   same cycles, and lv_vmax_v and hbt_vce_max_v over the whole run.
+
+The settling run and the probe and transistor runs go on two ngspice processes side by side,
+one thread each. The mean frequency of the settling run comes from fb200, since it has no ring.
+
+## Figures
+
+These come from `signoff run signoff/mostrel.toml` on commit ff1b246, on a clean clone, all
+schematic. The settling run's ring and dividers are the behavioural stand-in fitted at that corner.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Fit: VCTRL for 3.2 GHz in the preset band, V | 0.582 (band 5) | 0.973 (band 7) | 0.598 (band 2) |
+| Fit: Kvco/f there, per volt | 0.301 | 0.207 | 0.370 |
+| Fit: ring to fb200 delay, ps | 544 | 703 | 439 |
+| Fit: the ring's VCTRL load, fF | 327 | 352 | 286 |
+| Fit: oscillator blocks' VREG current, mA | 12.8 | 13.4 | 12.2 |
+| Settling run: opening error at the wide PFD, ns | 0.984 | 0.975 | 0.990 |
+| Settling run: narrow mode begins after release, us | 0.430 | 0.815 | 0.350 |
+| Settling run: largest phase error, last ten cycles, deg | 0.10 | 2.69 | 0.24 |
+| Settling run: frequency error, ppm | 19.8 | 22.2 | 13.3 |
+| Settling run: CPU time, s | 728 | 941 | 676 |
+| Settling run: steps a second in its slice | 60 | 62 | 79 |
+| Probe run: ring at the fitted VCTRL, GHz | 3.1989 | 3.2286 | 3.1892 |
+| Transistor run: starting VCTRL, V | 0.584 | 0.930 | 0.608 |
+| Transistor run: opening error at the narrow PFD, ps | 201 | 220 | 201 |
+| Transistor run: ring cycles per fb100 period | 32 to 32 | 32 to 32 | 32 to 32 |
+| Transistor run: Cz movement against the error, mV | 3.03 | 2.12 | 2.19 |
+| Transistor run: largest phase error, deg | 7.25 | 7.91 | 7.24 |
+| Transistor run: power, mW | 48.4 | 43.7 | 49.7 |
+| Transistor run: largest lv voltage, V | 1.50 | 1.41 | 1.57 |
+| Transistor run: largest npn13G2 Vce, V | 1.38 | 1.40 | 1.32 |
+| Transistor run: CPU time, s | 658 | 667 | 770 |
+
+The largest phase error of the transistor run is its opening error in every case, and the
+error then falls, to 46 ps at tt and 28 ps at fast. At slow, where Kvco/f is lowest, it dips
+to 146 ps, climbs back to 215 ps and ends at 212 ps while Cz rises. The lv figure comes from the TSPC
+dividers' dynamic nodes and is listed in signoff/pending. The whole loop bench took about 20
+minutes a corner, with the three corners side by side beside the other benches.
 
 ## Timing of the full netlist
 
 | Run | Netlist | Steps a second |
 |---|---|---|
-| 20 ns batch slice at tt, 6 ps step, all blocks in transistors | 4,152 equations, 7.4 ms of device load an iteration, 2.4 iterations a step | 46 |
-| trial with a behavioural ring and the other blocks in transistors, tt | 2,197 equations | 53 |
+| 20 ns batch slice at tt, 6 ps step, every block in transistors | 4,152 equations, 7.4 ms of device load an iteration, 2.4 iterations a step | 46 alone, 18 to 26 beside other runs |
+| settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | printed as settle_steps_per_s |
 
-Both were run on this machine with one ngspice thread, with other simulations running beside them.
-The slow and fast corners have not been timed yet. At 46 steps a second every corner is under the
-250 steps a second at which the plan has the two-run substitute take the full run's place, so the
-full run at tt takes about 40 minutes at the 10 ps step, and the substitute, which is not built yet,
-is what the slow and fast corners need.
-
-## Behavioural trial
-
-Before the transistor blocks existed, a trial deck of our own (kept outside spice/ and the
-configuration) closed the loop on XSPICE stand-ins: a d_osc ring of Kvco/f 0.29 per volt,
-toggle-flip-flop dividers, PFDs with a 200 ps reset, ideal pumps of 65 and 340 uA, the plan's
-filter, and an indicator charging 3 pF at 20 uA and discharging at 5 uA. From a 1 ns wide error
-it handed over to narrow mode at 0.53 us and held the narrow phase error under 12 ps from 0.6 us.
-A second trial put the transistor PFDs, pumps, filter, bias and regulator around the behavioural
-ring, and ran at 53 steps a second.
+The first row is the first loop's own timing run. At under 250 steps a second at every corner,
+the two runs take the full run's place everywhere.
