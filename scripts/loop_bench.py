@@ -259,6 +259,17 @@ class Session:
         self.process.wait(timeout=120)
 
 
+def batch_transient(step, stop, data_path, names):
+    return f""".save {' '.join(names)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran {step} {stop:.6e}
+wrdata {data_path} {' '.join(names)}
+.endc"""
+
+
 def batch(path, limit_s):
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent, timeout=limit_s)
     log = done.stdout + done.stderr
@@ -322,15 +333,7 @@ Con clk_out_n 0 100f
 Rpg pgood_n 0 10k
 Rnarrow narrow 0 10k
 {initial}
-.save {' '.join(names)}
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran {FIT_STEP} {stop:.6e}
-wrdata {data_path} {' '.join(names)}
-.endc"""
+{batch_transient(FIT_STEP, stop, data_path, names)}"""
     path = folder / "fit.cir"
     path.write_text(bench(f"Mostrel loop fit, {corner}", context["header"], context["netlist"], top, waves, body))
     batch(path, 1800)
@@ -549,14 +552,7 @@ def probe(context, nodes, fitted):
                  divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(PROBE_FORCE, 0, "{vdd}"))
     names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.ref200)", "v(cfg_clk)", "v(fb200)", "v(fb100)"]
     data_path = folder / "probe.dat"
-    tail = f""".save {' '.join(names)}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran {TRANSISTOR_STEP} {PROBE_END:.4e}
-wrdata {data_path} {' '.join(names)}
-.endc"""
+    tail = batch_transient(TRANSISTOR_STEP, PROBE_END, data_path, names)
     batch(transistor_deck(context, nodes, fitted["vctrl_32"], waves, "probe", tail), 1800)
     data = lockmeas.read_wrdata(data_path, names)
     t = data["time"]
@@ -726,11 +722,15 @@ def substitute(context):
         print(f"hbt_vce_max_v = {tran['vce_max']:.4f}")
 
     # lock figures of the settling run
+    print_lock(settled, "settling run")
+
+
+def print_lock(settled, run):
     if settled["narrow_s"] is None:
-        raise BenchError("the settling run never moved to narrow mode")
+        raise BenchError(f"the {run} never moved to narrow mode")
     print(f"narrow_start_us = {(settled['narrow_s'] - settled['release_s']) * 1e6:.4f}")
     if not np.isfinite(settled["lock_deg"]):
-        raise BenchError("narrow mode began, but the last ten reference cycles of the settling run could not be measured")
+        raise BenchError(f"narrow mode began, but the last ten reference cycles of the {run} could not be measured")
     print(f"lock_deg = {settled['lock_deg']:.4f}")
     print(f"lock_ppm = {settled['lock_ppm']:.4g}")
 
@@ -747,13 +747,7 @@ def full_lock(context):
     print(f"full_steps_per_s = {settled['slice_rate']:.1f}")
     print(f"wide_error_ns = {abs(settled['opening_s']) * 1e9:.3f}")
     print(f"run_us = {(settled['end_s'] - settled['release_s']) * 1e6:.4f}")
-    if settled["narrow_s"] is None:
-        raise BenchError("the full run never moved to narrow mode")
-    print(f"narrow_start_us = {(settled['narrow_s'] - settled['release_s']) * 1e6:.4f}")
-    if not np.isfinite(settled["lock_deg"]):
-        raise BenchError("narrow mode began, but the last ten reference cycles could not be measured")
-    print(f"lock_deg = {settled['lock_deg']:.4f}")
-    print(f"lock_ppm = {settled['lock_ppm']:.4g}")
+    print_lock(settled, "full run")
     print(f"power_mw = {settled['power_mw']:.3f}")
 
 

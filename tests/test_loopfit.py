@@ -155,3 +155,16 @@ def test_settled_figures_need_narrow_mode_and_ten_cycles():
     assert figures["lock_deg"] == pytest.approx(3.6, abs=0.1)
     data["v(narrow)"] = 1.2 * (time > 350e-9)
     assert not loop_bench.settled_figures(data, 1.2, False)["locked"]
+
+
+def test_print_lock_refuses_a_run_that_never_handed_over(capsys):
+    settled = {"narrow_s": None, "release_s": 0.0, "lock_deg": float("nan"), "lock_ppm": float("nan")}
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.print_lock(settled, "settling run")
+    settled.update(narrow_s=0.5e-6)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.print_lock(settled, "settling run")
+    settled.update(release_s=0.1e-6, lock_deg=0.25, lock_ppm=12.5)
+    loop_bench.print_lock(settled, "settling run")
+    printed = capsys.readouterr().out
+    assert "narrow_start_us = 0.4000" in printed and "lock_deg = 0.2500" in printed and "lock_ppm = 12.5" in printed
