@@ -62,7 +62,9 @@ model or from an extracted layout yet.
 The closed loop runs at every corner as the two runs that the specification allows in place of
 a full transistor lock (Loop bench notes). The settling run hands over to narrow mode by itself
 and locks at every corner, and the ten transistor cycles count 32 ring cycles every fb100 period
-and correct with the right sign. The lock plot is doc/lock_transient_tt.png.
+and correct with the right sign. The lock plot is doc/lock_transient_tt.png. The whole loop in
+transistors at tt (`make loop-full`, outside CI) also handed over by itself, 0.425 us after the
+release, and locked within 0.16 degrees and 37 ppm (doc/lock_transient_full_tt.png).
 
 Rows still missed are listed in signoff/pending: the lv rating of the TSPC dividers' dynamic
 nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt) and

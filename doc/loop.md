@@ -78,12 +78,23 @@ to 146 ps, climbs back to 215 ps and ends at 212 ps while Cz rises. The lv figur
 dividers' dynamic nodes and is listed in signoff/pending. The whole loop bench took about 20
 minutes a corner, with the three corners side by side beside the other benches.
 
+## Full transistor lock at tt
+
+`make loop-full` ran the whole loop in transistors at tt, on the netlist of commit 6c1fc9a, from
+the same power-up and the same 1 ns of error at the wide PFD as the settling run, at 6.25 ps.
+The indicator handed the loop to narrow mode 0.425 us after the release (0.430 us in the
+settling run), and the last ten reference cycles ended 0.70 us after the release within 0.16
+degrees and 37 ppm, measured at CLK_OUT. Power over those cycles was 48.8 mW, the opening error
+0.974 ns, and the run took 3,348 s of CPU at 51.5 steps a second in its slice. The plot is
+doc/lock_transient_full_tt.png.
+
 ## Timing of the full netlist
 
 | Run | Netlist | Steps a second |
 |---|---|---|
 | 20 ns batch slice at tt, 6 ps step, every block in transistors | 4,152 equations, 7.4 ms of device load an iteration, 2.4 iterations a step | 46 alone, 18 to 26 beside other runs |
-| settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | printed as settle_steps_per_s |
+| settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | 60 to 79 (figures above) |
+| full run slice at tt, 6.25 ps step (`make loop-full`) | every block in transistors | 51.5 |
 
 The first row is the first loop's own timing run. At under 250 steps a second at every corner,
 the two runs take the full run's place everywhere.
