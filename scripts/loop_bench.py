@@ -318,7 +318,7 @@ def fit(context, nodes):
     stop = steps[-1] + FIT_HOLD
     stand_ins = (f"* FITTING STAND-INS\nVfit_vreg VREG VSS {vreg:.6g}\nVfit_vctrl VCTRL VSS PWL({' '.join(points)})\n"
                  "Vfit_fbrst FBRST VSS 0")
-    text = trimmed_top(context["root"], LOOP_ONLY, stand_ins, dropped_nets=("upw", "dnw"))
+    text = trimmed_top(context["root"], LOOP_ONLY, stand_ins, dropped_nets=("upw", "dnw", "upn", "dnn", "wide", "s"))
     top = folder / "top_fit.spice"
     top.write_text(text)
     initial = initial_conditions(nodes, LOOP_ONLY, top_nets(text), kick(nodes))

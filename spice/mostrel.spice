@@ -48,4 +48,20 @@ Cw_fb200 FB200 VSS 15f $ 150 um Metal2, divider to wide PFD
 Cw_fb100 FB100 VSS 10f $ 100 um Metal2
 Cw_updn_w UPW VSS 10f $ 100 um Metal2, wide PFD to pump and lsi
 Cw_dndn_w DNW VSS 10f $ 100 um Metal2
+Cw_upn UPN VSS 10f $ 100 um Metal2, narrow PFD to pump
+Cw_dnn DNN VSS 10f $ 100 um Metal2
+Cw_narrow NARROW VSS 15f $ 150 um Metal2, mode_ctl to the narrow pump and the pin
+Cw_wide WIDE VSS 20f $ 200 um Metal2, mode_ctl to the wide pump and the Rs switch
+Cw_fbrst FBRST VSS 15f $ 150 um Metal2, mode_ctl to the feedback divide-by-2 and narrow PFD
+Cw_s S VSS 5f $ 50 um Metal2, indicator to mode_ctl
+Cw_preset PRESET VSS 20f $ 200 um Metal2, to the filter's preset and the VMID buffer
+Cw_vmid VMID VSS 20f $ 200 um Metal2, VMID buffer to the preset switches
+Cw_vbg VBG VSS 20f $ 200 um Metal2, bandgap to bias and regulator
+Cw_ib_ring IB_RING VSS 30f $ 300 um Metal2, bias to the ring
+Cw_ib_div IB_DIV VSS 30f $ 300 um Metal2
+Cw_ib_buf IB_BUF VSS 30f $ 300 um Metal2
+Cw_ib_c2c IB_C2C VSS 30f $ 300 um Metal2
+Cw_ib_cpn IB_CPN VSS 20f $ 200 um Metal2, bias to the pumps
+Cw_ib_cpw IB_CPW VSS 20f $ 200 um Metal2
+Cw_ib_lsi IB_LSI VSS 20f $ 200 um Metal2, bias to the indicator
 .ends mostrel
