@@ -28,7 +28,7 @@ notes).
 
 Every figure below is from a schematic run of the named bench (`signoff sim signoff/mostrel.toml
 BENCH --corner C`, and for the loop and the filter `signoff run signoff/mostrel.toml` on commit
-ff1b246), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 V, 125 C) and fast (ff,
+3de0538), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 V, 125 C) and fast (ff,
 1.26 V, 3.465 V, -40 C). The loop's settling run has a behavioural ring and dividers fitted at
 each corner, and its transistor run has every block in transistors. No figure comes from the
 model or from an extracted layout yet.
@@ -52,19 +52,20 @@ model or from an extracted layout yet.
 | Regulator PSRR at 20 MHz, dB | 23.7 | 23.7 | 21.1 | ldo |
 | VBG, V | 1.044 | 1.050 | 1.041 | bandgap |
 | Loop, settling run: narrow mode begins after release, us | 0.43 | 0.82 | 0.35 | loop |
-| Loop, settling run: phase error over the last ten cycles, deg | 0.10 | 2.69 | 0.24 | loop |
-| Loop, settling run: frequency error, ppm | 19.8 | 22.2 | 13.3 | loop |
+| Loop, settling run: phase error over the last ten cycles, deg | 0.35 | 2.56 | 0.34 | loop |
+| Loop, settling run: frequency error, ppm | 28.1 | 34.8 | 13.4 | loop |
 | Loop, transistor run: ring cycles in every fb100 period | 32 | 32 | 32 | loop |
-| Loop, transistor run: opening and worst phase error, deg | 7.25 | 7.91 | 7.24 | loop |
-| Loop, transistor run: Cz movement against the error, mV | 3.03 | 2.12 | 2.19 | loop |
-| Power in lock (transistor run), mW | 48.4 | 43.7 | 49.7 | loop |
+| Loop, transistor run: opening and worst phase error, deg | 7.25 | 7.90 | 7.24 | loop |
+| Loop, transistor run: Cz movement against the error, mV | 3.04 | 2.07 | 2.35 | loop |
+| Power in lock (transistor run), mW | 48.4 | 43.7 | 49.8 | loop |
 
 The closed loop runs at every corner as the two runs that the specification allows in place of
 a full transistor lock (Loop bench notes). The settling run hands over to narrow mode by itself
 and locks at every corner, and the ten transistor cycles count 32 ring cycles every fb100 period
 and correct with the right sign. The lock plot is doc/lock_transient_tt.png. The whole loop in
-transistors at tt (`make loop-full`, outside CI) also handed over by itself, 0.425 us after the
-release, and locked within 0.16 degrees and 37 ppm (doc/lock_transient_full_tt.png).
+transistors at tt (`make loop-full`, outside CI, on the netlist of commit 6c1fc9a, before the
+top level's last wire loads) also handed over by itself, 0.425 us after the release, and locked
+within 0.16 degrees and 37 ppm (doc/lock_transient_full_tt.png).
 
 Rows still missed are listed in signoff/pending: the lv rating of the TSPC dividers' dynamic
 nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt) and

@@ -45,43 +45,47 @@ one thread each. The mean frequency of the settling run comes from fb200, since 
 
 ## Figures
 
-These come from `signoff run signoff/mostrel.toml` on commit ff1b246, on a clean clone, all
+These come from `signoff run signoff/mostrel.toml` on commit 3de0538, on a clean clone, all
 schematic. The settling run's ring and dividers are the behavioural stand-in fitted at that corner.
+The lock plot doc/lock_transient_tt.png comes from the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Fit: VCTRL for 3.2 GHz in the preset band, V | 0.582 (band 5) | 0.973 (band 7) | 0.598 (band 2) |
+| Fit: VCTRL for 3.2 GHz in the preset band, V | 0.583 (band 5) | 0.973 (band 7) | 0.599 (band 2) |
 | Fit: Kvco/f there, per volt | 0.301 | 0.207 | 0.370 |
-| Fit: ring to fb200 delay, ps | 544 | 703 | 439 |
-| Fit: the ring's VCTRL load, fF | 327 | 352 | 286 |
-| Fit: oscillator blocks' VREG current, mA | 12.8 | 13.4 | 12.2 |
-| Settling run: opening error at the wide PFD, ns | 0.984 | 0.975 | 0.990 |
+| Fit: ring to fb200 delay, ps | 544 | 702 | 439 |
+| Fit: the ring's VCTRL load, fF | 328 | 352 | 286 |
+| Fit: oscillator blocks' VREG current, mA | 12.9 | 13.4 | 12.2 |
+| Settling run: opening error at the wide PFD, ns | 0.983 | 0.974 | 0.990 |
 | Settling run: narrow mode begins after release, us | 0.430 | 0.815 | 0.350 |
-| Settling run: largest phase error, last ten cycles, deg | 0.10 | 2.69 | 0.24 |
-| Settling run: frequency error, ppm | 19.8 | 22.2 | 13.3 |
-| Settling run: CPU time, s | 728 | 941 | 676 |
-| Settling run: steps a second in its slice | 60 | 62 | 79 |
-| Probe run: ring at the fitted VCTRL, GHz | 3.1989 | 3.2286 | 3.1892 |
+| Settling run: largest phase error, last ten cycles, deg | 0.35 | 2.56 | 0.34 |
+| Settling run: frequency error, ppm | 28.1 | 34.8 | 13.4 |
+| Settling run: CPU time, s | 454 | 663 | 440 |
+| Settling run: steps a second in its slice | 101 | 83 | 94 |
+| Probe run: ring at the fitted VCTRL, GHz | 3.1989 | 3.2282 | 3.1895 |
 | Transistor run: starting VCTRL, V | 0.584 | 0.930 | 0.608 |
 | Transistor run: opening error at the narrow PFD, ps | 201 | 220 | 201 |
 | Transistor run: ring cycles per fb100 period | 32 to 32 | 32 to 32 | 32 to 32 |
-| Transistor run: Cz movement against the error, mV | 3.03 | 2.12 | 2.19 |
-| Transistor run: largest phase error, deg | 7.25 | 7.91 | 7.24 |
-| Transistor run: power, mW | 48.4 | 43.7 | 49.7 |
+| Transistor run: Cz movement against the error, mV | 3.04 | 2.07 | 2.35 |
+| Transistor run: largest phase error, deg | 7.25 | 7.90 | 7.24 |
+| Transistor run: power, mW | 48.4 | 43.7 | 49.8 |
 | Transistor run: largest lv voltage, V | 1.50 | 1.41 | 1.57 |
 | Transistor run: largest npn13G2 Vce, V | 1.38 | 1.40 | 1.32 |
-| Transistor run: CPU time, s | 658 | 667 | 770 |
+| Transistor run: CPU time, s | 426 | 459 | 578 |
 
 The largest phase error of the transistor run is its opening error in every case, and the
-error then falls, to 46 ps at tt and 28 ps at fast. At slow, where Kvco/f is lowest, it dips
-to 146 ps, climbs back to 215 ps and ends at 212 ps while Cz rises. The lv figure comes from the TSPC
-dividers' dynamic nodes and is listed in signoff/pending. The whole loop bench took about 20
-minutes a corner, with the three corners side by side beside the other benches.
+error then falls, to 45 ps at tt and 28 ps at fast. At slow, where Kvco/f is lowest, it dips
+to 145 ps, climbs back to 206 ps and ends at 201 ps while Cz rises. The lv figure comes from the
+TSPC dividers' dynamic nodes and is listed in signoff/pending. The whole loop bench took about
+15 to 20 minutes a corner, with the three corners side by side beside the other benches. The
+CPU times vary by about half between runs with the machine's load: the same netlist without the
+top level's last wire loads (commit ff1b246) took 941 s for the settling run at slow.
 
 ## Full transistor lock at tt
 
-`make loop-full` ran the whole loop in transistors at tt, on the netlist of commit 6c1fc9a, from
-the same power-up and the same 1 ns of error at the wide PFD as the settling run, at 6.25 ps.
+`make loop-full` ran the whole loop in transistors at tt, on the netlist of commit 6c1fc9a
+(before the top level's last wire loads), from the same power-up and the same 1 ns of error at
+the wide PFD as the settling run, at 6.25 ps.
 The indicator handed the loop to narrow mode 0.425 us after the release (0.430 us in the
 settling run), and the last ten reference cycles ended 0.70 us after the release within 0.16
 degrees and 37 ppm, measured at CLK_OUT. Power over those cycles was 48.8 mW, the opening error
@@ -93,7 +97,7 @@ doc/lock_transient_full_tt.png.
 | Run | Netlist | Steps a second |
 |---|---|---|
 | 20 ns batch slice at tt, 6 ps step, every block in transistors | 4,152 equations, 7.4 ms of device load an iteration, 2.4 iterations a step | 46 alone, 18 to 26 beside other runs |
-| settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | 60 to 79 (figures above) |
+| settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | 83 to 101 (figures above) |
 | full run slice at tt, 6.25 ps step (`make loop-full`) | every block in transistors | 51.5 |
 
 The first row is the first loop's own timing run. At under 250 steps a second at every corner,
