@@ -1,9 +1,17 @@
-Lock-status indicator on the wide PFD at 0 ps, 60 ps and 1 ns of error
+Lock-status indicator on the wide PFD at 0 ps, 60 ps and 1 ns of error, and with the PFD held
 
 vsup vdd 0 {vdd}
 vrst rst 0 0
 vclr clr_s 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
 rclr clr_s clr 50
+
+* HELD PFD
+* The fourth case holds its PFD in reset for 0.6 us, longer than the indicator's delay, with CLR
+* high. WPFD_RST falls between a feedback edge and the next reference edge, and CLR 50 ns later.
+vwrst wpfd_rst_s 0 pwl(0 {vdd} 603.5n {vdd} 603.55n 0)
+rwrst wpfd_rst_s wpfd_rst 50
+vclrh clr_held_s 0 pwl(0 {vdd} 653.5n {vdd} 653.55n 0)
+rclrh clr_held_s clr_held 50
 
 * REFERENCE AND FEEDBACK
 * 200 MHz through 50 ohm, feedback in step, 60 ps late and 1 ns late
@@ -21,6 +29,7 @@ rfb1n fb1n_s fb1n 50
 ib0 0 ib0 {20u*260/rsh_rppd}
 ib60 0 ib60 {20u*260/rsh_rppd}
 ib1n 0 ib1n {20u*260/rsh_rppd}
+ibh 0 ibh {20u*260/rsh_rppd}
 
 * WIDE PFD AND INDICATOR
 xpfd0 vdd 0 ref fb0 rst up0 upb0 dn0 dnb0 pfd
@@ -29,6 +38,8 @@ xpfd60 vdd 0 ref fb60 rst up60 upb60 dn60 dnb60 pfd
 xlsi60 vdd 0 up60 dn60 ib60 clr s60 lsi
 xpfd1n vdd 0 ref fb1n rst up1n upb1n dn1n dnb1n pfd
 xlsi1n vdd 0 up1n dn1n ib1n clr s1n lsi
+xpfdh vdd 0 ref fb1n wpfd_rst uph upbh dnh dnbh pfd
+xlsih vdd 0 uph dnh ibh clr_held s_held lsi
 
 * LOADS
 * The wide pump's input gates, with EN high, and the mode_ctl latch input on S
@@ -44,11 +55,16 @@ xlu1n lu1n up1n vdd vdd 0 sg13g2_nand2_2
 xlub1n lub1n upb1n 0 vdd 0 sg13g2_nor2_2
 xld1n ld1n dnb1n 0 vdd 0 sg13g2_nor2_2
 xldb1n ldb1n dn1n vdd vdd 0 sg13g2_nand2_2
+xluh luh uph vdd vdd 0 sg13g2_nand2_2
+xlubh lubh upbh 0 vdd 0 sg13g2_nor2_2
+xldh ldh dnbh 0 vdd 0 sg13g2_nor2_2
+xldbh ldbh dnh vdd vdd 0 sg13g2_nand2_2
 xls0 ls0 vdd s0 vdd vdd 0 sg13g2_dlhrq_1
 xls60 ls60 vdd s60 vdd vdd 0 sg13g2_dlhrq_1
 xls1n ls1n vdd s1n vdd vdd 0 sg13g2_dlhrq_1
+xlsh lsh vdd s_held vdd vdd 0 sg13g2_dlhrq_1
 
-.tran 0.1n 0.66u
+.tran 0.1n 1.26u
 .control
 set filetype=binary
 run

@@ -113,8 +113,9 @@ def pfd_figures(waves, settle=20e-9):
     return {"pfd_reset_ps": max(widths["up0"], widths["dn0"]) * 1e12, "pfd_up_1ns_ns": widths["up1"] * 1e9}
 
 
-def lsi_figures(waves):
-    """Time from CLR falling to S rising at 0 and 60 ps of error, and the highest S at 1 ns of error."""
+def lsi_figures(waves, order=50e-9, window=0.6e-6):
+    """Time from CLR falling to S rising at 0 and 60 ps of error, the highest S at 1 ns of error, and
+    the highest S of the held case while its CLR is high and in the window after CLR falls."""
     time, half = waves["time"], supply_level(waves) / 2
     release = first_edge(time, wave(waves, "clr"), half, False, 0)
     figures = {}
@@ -122,24 +123,65 @@ def lsi_figures(waves):
         figures[name] = (first_edge(time, wave(waves, node), half, True, release) - release) * 1e6
     late = time > release
     figures["s_with_1ns_error_v"] = float(wave(waves, "s1n")[late].max())
+
+    # held case
+    held = first_edge(time, wave(waves, "wpfd_rst"), half, False, 0)
+    cleared = first_edge(time, wave(waves, "clr_held"), half, False, 0)
+    if cleared - held < 0.9 * order:
+        raise BadWave(f"the held case releases CLR {(cleared - held) * 1e9:.3g} ns after WPFD_RST, "
+                      f"under {order * 1e9:.3g} ns")
+    if time[-1] < cleared + window:
+        raise BadWave(f"the run ends {(cleared + window - time[-1]) * 1e9:.3g} ns before the held case's window")
+    s_held = wave(waves, "s_held")
+    figures["s_held_clr_v"] = float(s_held[time <= cleared].max())
+    figures["s_after_release_v"] = float(s_held[(time > cleared) & (time <= cleared + window)].max())
     return figures
 
 
+def first_up(time, up, half, start):
+    """Width of the first UP pulse of a narrow PFD released at start."""
+    if np.interp(start, time, up) > half:
+        # A stale UP still high at the release counts from the release on.
+        return first_edge(time, up, half, False, start) - start
+    rise, fall = first_pulse(time, up, half, start)
+    return fall - rise
+
+
 def handover_figures(waves, phases=4):
-    """The widest first UP pulse of the narrow PFD after FBRST falls, over the instances."""
+    """The widest first UP pulse of the narrow PFD after FBRST falls, for the handover by S, by
+    FORCE_N and by FORCE_W falling, and the slowest fall of NARROW once FORCE_W rises."""
     time, half = waves["time"], supply_level(waves) / 2
     release = first_edge(time, wave(waves, "clr"), half, False, 0)
+
+    # handover by S
     widths = []
     for index in range(phases):
         start = first_edge(time, wave(waves, f"fbrst{index}"), half, False, release)
-        up = wave(waves, f"upn{index}")
-        if np.interp(start, time, up) > half:
-            # A stale UP still high at the release counts from the release on.
-            widths.append(first_edge(time, up, half, False, start) - start)
-        else:
-            rise, fall = first_pulse(time, up, half, start)
-            widths.append(fall - rise)
-    return {"up_first_ns": max(widths) * 1e9}
+        widths.append(first_up(time, wave(waves, f"upn{index}"), half, start))
+    figures = {"up_first_ns": max(widths) * 1e9}
+
+    # handover by an override, counted from the override's own edge
+    for name, group, rising in (("up_first_force_n_ns", "fn", True), ("up_first_force_w_ns", "fw", False)):
+        widths = []
+        for index in range(phases):
+            event = first_edge(time, wave(waves, f"{group}{index}"), half, rising, release)
+            fbrst = wave(waves, f"fbrst_{group}{index}")
+            if np.interp(event, time, fbrst) < half:
+                raise BadWave(f"instance {group}{index} was narrow before its override at {event * 1e9:.4g} ns")
+            start = first_edge(time, fbrst, half, False, event)
+            widths.append(first_up(time, wave(waves, f"upn_{group}{index}"), half, start))
+        figures[name] = max(widths) * 1e9
+
+    # FORCE_W taking narrow instances wide
+    force = first_edge(time, wave(waves, "fwa"), half, True, release)
+    delays = []
+    for node in [f"narrow{index}" for index in range(phases)] + [f"narrow_fn{index}" for index in range(phases)]:
+        narrow = wave(waves, node)
+        if np.interp(force, time, narrow) < half:
+            raise BadWave(f"{node} was not narrow when FORCE_W rose at {force * 1e9:.4g} ns")
+        delays.append(first_edge(time, narrow, half, False, force) - force)
+    figures["force_w_wide_ns"] = max(delays) * 1e9
+    return figures
 
 
 BENCHES = {"pfd": pfd_figures, "lsi": lsi_figures, "handover": handover_figures}

@@ -1,29 +1,39 @@
 .subckt mode_ctl VDD12 VSS S REF200 REF100 CLR FORCE_W FORCE_N NARROW WIDE FBRST
 
-* CLEAR AND CLOCKS
-xclrb clr_b CLR VDD12 VSS sg13g2_inv_1 $ smallest, three reset pins
+* CLOCKS
 xref200b ref200_b REF200 VDD12 VSS sg13g2_inv_1 $ smallest, light load on REF200
 xref100b ref100_b REF100 VDD12 VSS sg13g2_inv_1 $ smallest, light load on REF100
 
+* CLEAR
+* FORCE_N overrides CLR, and FORCE_W overrides both, so xsync is cleared by FORCE_W or by CLR
+* while FORCE_N is low. Two small NOR gates give that from clr_b.
+xclrb clr_b CLR VDD12 VSS sg13g2_inv_1 $ smallest, latch reset and one gate input
+xclrn clr_only clr_b FORCE_N VDD12 VSS sg13g2_nor2_1
+xrstb rst_b clr_only FORCE_W VDD12 VSS sg13g2_nor2_1
+
 * LOCK LATCH
-* A level latch, so S already high when CLR falls is still taken
+* A level latch, so S already high when CLR falls is still taken. FORCE_W leaves it set, so a
+* latch set under FORCE_W hands over once FORCE_W falls.
 xseen s_seen VDD12 S clr_b VDD12 VSS sg13g2_dlhrq_1
 
-* HANDOVER
-* Both flip-flops run on the falling edge of REF200. The first one resynchronises s_seen, the
-* second sets only while REF100 is low and then holds itself.
-xsync s_sync ref200_b s_seen clr_b VDD12 VSS sg13g2_dfrbpq_1
-xnext nar_d s_sync ref100_b nar VDD12 VSS sg13g2_a21o_1
-xnar nar ref200_b nar_d clr_b VDD12 VSS sg13g2_dfrbpq_1
+* REQUEST
+xreq req s_seen FORCE_N VDD12 VSS sg13g2_or2_1 $ smallest, one flip-flop input
 
-* OVERRIDES
-* FORCE_W wins over FORCE_N
-xany any_b FORCE_N nar VDD12 VSS sg13g2_nor2_1
-xmode narrow_i FORCE_W any_b VDD12 VSS sg13g2_nor2_1
+* HANDOVER
+* Both flip-flops run on the falling edge of REF200. The first one resynchronises the request,
+* the second sets only while REF100 is low and then holds itself. FORCE_N and a falling FORCE_W
+* take the same path as S, so NARROW rises only at the aligned instant.
+xsync s_sync ref200_b req rst_b VDD12 VSS sg13g2_dfrbpq_1
+xnext nar_d s_sync ref100_b nar VDD12 VSS sg13g2_a21o_1
+
+* s_sync clears xnar, so the loop goes wide one REF200 edge after the request is gone, and at once
+* when rst_b clears s_sync, because going wide needs no alignment. s_sync releases xnar just after
+* a clock edge at which nar_d is still low, so that edge can't set it.
+xnar nar ref200_b nar_d s_sync VDD12 VSS sg13g2_dfrbpq_1
 
 * OUTPUTS
-xnarrow NARROW narrow_i VDD12 VSS sg13g2_buf_2 $ drives the narrow pump enable across the block
-xwide WIDE narrow_i VDD12 VSS sg13g2_inv_2 $ wide pump enable and the Rs switch
-xfbrst FBRST narrow_i VDD12 VSS sg13g2_inv_2 $ divider and narrow PFD resets
-Cw_narrow_i narrow_i VSS 2f $ 20 um Metal1
+xnarrow NARROW nar VDD12 VSS sg13g2_buf_2 $ drives the narrow pump enable across the block
+xwide WIDE nar VDD12 VSS sg13g2_inv_2 $ wide pump enable and the Rs switch
+xfbrst FBRST nar VDD12 VSS sg13g2_inv_2 $ divider and narrow PFD resets
+Cw_nar nar VSS 2f $ 20 um Metal1
 .ends

@@ -85,11 +85,18 @@ def test_supply_that_is_no_rail_fails():
 
 # LSI
 
-def lsi_waves(rise_0, rise_60, stray):
-    time = np.linspace(0, 0.75e-6, 750001)
+def bump(time, at, height, width=20e-9):
+    return height * np.exp(-((time - at) / width) ** 2)
+
+
+def lsi_waves(rise_0, rise_60, stray, held=0.05, after=0.1, wpfd_fall=0.6035e-6, clr_fall=0.6535e-6, stop=1.3e-6):
+    time = np.linspace(0, stop, round(stop / STEP) + 1)
     edge = 50e-12
+    s_held = bump(time, 0.3e-6, held) + bump(time, clr_fall + 0.3e-6, after) + bump(time, clr_fall + 0.65e-6, 1.0)
     return waves_of(time, clr=step(time, 30e-9, rising=False, edge=edge), s0=step(time, rise_0, edge=edge),
-                    s60=step(time, rise_60, edge=edge), s1n=stray * np.exp(-((time - 0.3e-6) / 20e-9) ** 2))
+                    s60=step(time, rise_60, edge=edge), s1n=bump(time, 0.3e-6, stray),
+                    wpfd_rst=step(time, wpfd_fall, rising=False, edge=edge),
+                    clr_held=step(time, clr_fall, rising=False, edge=edge), s_held=s_held)
 
 
 def test_lsi_delays_from_clear():
@@ -112,35 +119,143 @@ def test_lsi_s_before_clear_is_not_counted():
     assert control_post.lsi_figures(waves)["s_with_1ns_error_v"] == pytest.approx(0.1, abs=1e-3)
 
 
+@pytest.mark.parametrize("held, after", [(0.05, 0.2), (0.2, 0.05)])
+def test_lsi_held_case_before_and_after_release(held, after):
+    figures = control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, held, after))
+    assert figures["s_held_clr_v"] == pytest.approx(held, abs=1e-3)
+    assert figures["s_after_release_v"] == pytest.approx(after, abs=1e-3)
+
+
+def test_lsi_held_case_window_edges():
+    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
+    time = waves["time"]
+    # S rising in the 50 ns between the two releases belongs to the held figure, and S that rises
+    # just after the 0.6 us window to neither
+    waves["v(s_held)"] = waves["v(s_held)"] + bump(time, 0.63e-6, 0.7, 5e-9) + bump(time, 1.2635e-6, 0.9, 2e-9)
+    figures = control_post.lsi_figures(waves)
+    assert figures["s_held_clr_v"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["s_after_release_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_lsi_held_case_released_together_fails():
+    with pytest.raises(control_post.BadWave, match="releases CLR"):
+        control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, clr_fall=0.6035e-6))
+
+
+def test_lsi_held_case_released_in_the_wrong_order_fails():
+    with pytest.raises(control_post.BadWave):
+        control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, wpfd_fall=0.6535e-6, clr_fall=0.6035e-6))
+
+
+def test_lsi_run_that_ends_inside_the_window_fails():
+    with pytest.raises(control_post.BadWave, match="run ends"):
+        control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, stop=1.1e-6))
+
+
+def test_lsi_missing_held_case_fails():
+    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
+    del waves["v(s_held)"]
+    with pytest.raises(control_post.BadWave):
+        control_post.lsi_figures(waves)
+
+
 # HANDOVER
 
-def handover_waves(widths):
-    time = timeline(80e-9)
-    nodes = {"clr": step(time, 10e-9, rising=False)}
-    for index, width in enumerate(widths):
-        release = 40e-9 + 2.5e-9 * index
-        nodes[f"fbrst{index}"] = step(time, release, rising=False)
-        stale = pulse(time, 20e-9, 35e-9)  # a held UP before the release must be ignored
-        nodes[f"upn{index}"] = stale + pulse(time, release + 2.5e-9, release + 2.5e-9 + width) + pulse(time, release + 12.5e-9, release + 12.7e-9)
+RELEASE = {"": 40e-9, "_fn": 45e-9, "_fw": 47e-9}
+WIDE_AT = 95e-9
+
+
+def handover_waves(widths, force_n=(0.2e-9,) * 4, force_w=(0.2e-9,) * 4, wide=(1e-9,) * 8):
+    """Three groups of four narrow PFDs, released 2.5 ns apart. FORCE_N rises and FORCE_W falls
+    10 ns before each release of their groups, and FORCE_W rises on the first eight at 95 ns."""
+    time = timeline(110e-9)
+    nodes = {"clr": step(time, 10e-9, rising=False), "fwa": step(time, WIDE_AT)}
+    for group, group_widths in (("", widths), ("_fn", force_n), ("_fw", force_w)):
+        for index, width in enumerate(group_widths):
+            release = RELEASE[group] + 2.5e-9 * index
+            narrow = step(time, release)
+            if group != "_fw":
+                narrow = narrow - VDD + step(time, WIDE_AT + wide[index + (4 if group else 0)], rising=False)
+            else:
+                nodes[f"fw{index}"] = step(time, release - 10e-9, rising=False)
+            if group == "_fn":
+                nodes[f"fn{index}"] = step(time, release - 10e-9)
+            nodes[f"narrow{group}{index}"] = narrow
+            nodes[f"fbrst{group}{index}"] = VDD - narrow
+            stale = pulse(time, 15e-9, 25e-9)  # a held UP before the release must be ignored
+            nodes[f"upn{group}{index}"] = (stale + pulse(time, release + 2.5e-9, release + 2.5e-9 + width)
+                                           + pulse(time, release + 12.5e-9, release + 12.7e-9))
     return waves_of(time, **nodes)
+
+
+def test_handover_figures_of_each_group():
+    figures = control_post.handover_figures(handover_waves([0.3e-9] * 4, [0.4e-9] * 4, [0.45e-9] * 4,
+                                                           [1e-9] * 4 + [1.5e-9] * 4))
+    assert figures["up_first_ns"] == pytest.approx(0.3, abs=0.002)
+    assert figures["up_first_force_n_ns"] == pytest.approx(0.4, abs=0.002)
+    assert figures["up_first_force_w_ns"] == pytest.approx(0.45, abs=0.002)
+    assert figures["force_w_wide_ns"] == pytest.approx(1.5, abs=0.002)
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations([0.2e-9, 0.25e-9, 0.3e-9, 2e-9]))[::5])
 def test_handover_takes_the_widest_first_up(order):
-    assert control_post.handover_figures(handover_waves(order))["up_first_ns"] == pytest.approx(2.0, abs=0.002)
+    figures = control_post.handover_figures(handover_waves(order, order[::-1], order[1:] + order[:1]))
+    assert figures["up_first_ns"] == pytest.approx(2.0, abs=0.002)
+    assert figures["up_first_force_n_ns"] == pytest.approx(2.0, abs=0.002)
+    assert figures["up_first_force_w_ns"] == pytest.approx(2.0, abs=0.002)
+
+
+@pytest.mark.parametrize("slow", [0, 7])
+def test_handover_takes_the_slowest_fall_of_narrow(slow):
+    wide = [0.8e-9] * 8
+    wide[slow] = 3e-9
+    assert control_post.handover_figures(handover_waves([0.2e-9] * 4, wide=wide))["force_w_wide_ns"] == pytest.approx(3.0, abs=0.002)
 
 
 def test_handover_counts_an_up_still_high_at_release():
     waves = handover_waves([0.2e-9] * 4)
     time = waves["time"]
     waves["v(upn1)"] = pulse(time, 30e-9, 42.5e-9 + 3e-9)  # release of instance 1 at 42.5 ns
-    assert control_post.handover_figures(waves)["up_first_ns"] == pytest.approx(3.0, abs=0.002)
+    waves["v(upn_fw2)"] = pulse(time, 45e-9, 52e-9 + 1e-9)  # release of fw2 at 52 ns
+    figures = control_post.handover_figures(waves)
+    assert figures["up_first_ns"] == pytest.approx(3.0, abs=0.002)
+    assert figures["up_first_force_w_ns"] == pytest.approx(1.0, abs=0.002)
 
 
 def test_handover_without_release_fails():
     waves = handover_waves([0.2e-9] * 4)
     waves["v(fbrst2)"] = np.full_like(waves["time"], VDD)
     with pytest.raises(control_post.BadWave):
+        control_post.handover_figures(waves)
+
+
+@pytest.mark.parametrize("group", ["_fn", "_fw"])
+def test_handover_narrow_before_its_override_fails(group):
+    waves = handover_waves([0.2e-9] * 4)
+    time = waves["time"]
+    waves[f"v(fbrst{group}1)"] = step(time, 30e-9, rising=False)
+    with pytest.raises(control_post.BadWave, match="before its override"):
+        control_post.handover_figures(waves)
+
+
+def test_handover_override_that_never_comes_fails():
+    waves = handover_waves([0.2e-9] * 4)
+    waves["v(fn3)"] = np.zeros_like(waves["time"])
+    with pytest.raises(control_post.BadWave):
+        control_post.handover_figures(waves)
+
+
+def test_handover_narrow_that_stays_on_fails():
+    waves = handover_waves([0.2e-9] * 4)
+    waves["v(narrow_fn0)"] = step(waves["time"], 45e-9)
+    with pytest.raises(control_post.BadWave):
+        control_post.handover_figures(waves)
+
+
+def test_handover_not_narrow_when_forced_wide_fails():
+    waves = handover_waves([0.2e-9] * 4)
+    waves["v(narrow2)"] = np.zeros_like(waves["time"])
+    with pytest.raises(control_post.BadWave, match="not narrow"):
         control_post.handover_figures(waves)
 
 
