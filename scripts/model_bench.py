@@ -1,0 +1,723 @@
+"""Sampled loop model of Mostrel at one corner, fed by block runs made here (command bench `model`)."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+from model import loop, measure  # noqa: E402
+from model.params import LoopParams, save_params  # noqa: E402
+from model.relock import relock_time  # noqa: E402
+
+CHANNELS = (24, 28, 32)
+BANDS = 8
+COLD_C, HOT_C = -40.0, 125.0
+BW_WINDOW_MHZ = (2.5, 5.5)
+JOBS = 2
+RJ_CORNERS = ("slow",)  # the specification sets random jitter at the slow corner
+
+# RING STAIRCASE
+RING_START = 4e-9
+RING_HOLD = 3e-9
+RING_WINDOW = 2e-9
+RING_LEVELS = [0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.1]
+PUSH_BAND = 4
+
+# The ring's operating point can stall in its reference HBT, and which bands and temperatures
+# fail moves with gmin and with the starting VCTRL (at tt, bands 1 and 2 at 27 C failed at both
+# gmin 1e-12 and 1e-10 from 0.6 V). A failed deck is run again from these (VCTRL, gmin) pairs in
+# turn; VCTRL reaches the first step before anything is measured.
+# Starting VCTRL, gmin and whether the divide-by-6/7/8 is in place. Its dynamic nodes have no
+# operating point of their own, so the last tries put 12 fF for its clock gates in its place.
+RING_RETRIES = [(0.3, None, True), (0.9, None, True), (0.6, 1e-11, True), (0.3, 1e-11, True), (0.6, 1e-10, True),
+                (0.9, 1e-10, True), (0.6, None, False), (0.3, None, False), (0.6, 1e-11, False)]
+PUSH_VREG = (2.45, 2.55)
+
+# PUMP SWEEP
+PUMP_POINTS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+
+# PUMP CHARGE PER COMPARISON
+# The charge grows more slowly than the error, so the table spans the loop's errors and its
+# smallest step gives the small-signal gain.
+CHARGE_ERRORS = {"narrow": [-500e-12, -200e-12, -50e-12, 0.0, 50e-12, 200e-12, 500e-12],
+                 "wide": [-2000e-12, -500e-12, -150e-12, 0.0, 150e-12, 500e-12, 2000e-12]}
+CHARGE_PERIOD = {"narrow": 10e-9, "wide": 5e-9}
+CHARGE_EDGE = 3  # the comparison integrated, after the PFDs have settled
+CHARGE_START = 3e-9  # after the earliest feedback edge, 2 ns ahead
+
+# INDICATOR
+LSI_CLEAR = 30e-9
+LSI_ERROR = 250e-12
+LSI_STOP = 0.95e-6
+WIDE_PERIOD = 5e-9
+
+# REGULATOR
+LDO_STEP = 0.2e-6
+LDO_STOP = 1.5e-6
+
+# Bias currents stand for the bias block's copies, VBG over rppd, so they follow the corner's rppd
+BIAS = "{20u*260/rsh_rppd}"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+def deck(title, context, body, header=None):
+    return f"""* {title}
+.include "{header or context['header']}"
+.include "{context['netlist']}"
+
+{body}
+.options method=trap
+.end
+"""
+
+
+def band_bits(band, high="{vdd}"):
+    return [high if (band >> bit) & 1 else "0" for bit in range(3)]
+
+
+def staircase(levels, start, hold, first=0.6):
+    points = [f"0 {first}"]
+    for k, level in enumerate(levels):
+        at = start + k * hold
+        points.append(f"{at - 100e-12:.4e} {points[-1].split()[-1]} {at:.4e} {level}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def ring_deck(context, band, header, data, push, first=0.6, gmin=None, divider=True):
+    """The ring with its real loads (cml_div2 into cml2cmos into the divide-by-6/7/8, and cml_buf
+    into 100 fF), VCTRL stepped through RING_LEVELS in one transient."""
+    levels = list(RING_LEVELS)
+    vreg_wave = "2.5"
+    stop = RING_START + len(levels) * RING_HOLD
+    if push:
+        levels += [0.6, 0.6]
+        start = RING_START + len(RING_LEVELS) * RING_HOLD
+        vreg_wave = (f"PWL(0 2.5 {start - 100e-12:.4e} 2.5 {start:.4e} {PUSH_VREG[0]} "
+                     f"{start + RING_HOLD - 100e-12:.4e} {PUSH_VREG[0]} {start + RING_HOLD:.4e} {PUSH_VREG[1]})")
+        stop = RING_START + len(levels) * RING_HOLD
+    b0, b1, b2 = band_bits(band)
+    body = f"""* SUPPLIES AND BIAS
+Vreg vreg 0 {vreg_wave}
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {staircase(levels, RING_START, RING_HOLD, first)}
+Vb0 b0 0 {b0}
+Vb1 b1 0 {b1}
+Vb2 b2 0 {b2}
+Iring 0 ib_ring {BIAS}
+Idiv 0 ib_div {BIAS}
+Ibuf 0 ib_buf {BIAS}
+Ic2c 0 ib_c2c {BIAS}
+
+* RING AND ITS LOADS
+xring vreg 0 vctrl b0 b1 b2 ib_ring ringp ringn ring
+xdiv vreg 0 ib_div ringp ringn divp divn cml_div2
+xc2c vreg vdd 0 ib_c2c divp divn fb1600 cml2cmos
+{"xdiv8 vdd 0 fb1600 0 0 vdd fb200 tspc_div678" if divider else "Cdiv8 fb1600 0 12f $ the divider's clock gates"}
+xbuf vreg 0 ib_buf ringp ringn bufp bufn cml_buf
+Cw_ringp ringp 0 8f $ 80 um Metal3, as at the top level
+Cw_ringn ringn 0 8f
+Cbufp bufp 0 100f
+Cbufn bufn 0 100f
+Ikick ringp 0 pulse(0 1m 0.1n 20p 20p 100p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran 5p {stop:.4e} 0 5p
+let d = v(ringp) - v(ringn)
+wrdata {data} d
+.endc"""
+    ends = [RING_START + (k + 1) * RING_HOLD for k in range(len(levels))]
+    text = deck(f"Ring tuning staircase, band {band}", context, body, header)
+    if gmin is not None:
+        text = text.replace(".options method=trap\n", f".options method=trap gmin={gmin}\n")
+    return text, ends
+
+
+def pump_deck(context, data):
+    """Pump currents against OUT from dc sweeps, each pump loaded by the filter."""
+    pumps = []
+    for cell, mode in (("cp_narrow", "n"), ("cp_wide", "w")):
+        for side in ("up", "dn"):
+            name = f"{mode}{side}"
+            up, dn = ("{vdd}", "0") if side == "up" else ("0", "{vdd}")
+            pumps.append(f"""I{name} 0 ib_{name} {BIAS}
+V{name}_up {name}_ups 0 {up}
+R{name}_up {name}_ups {name}_upi 50
+V{name}_upb {name}_upbs 0 {dn}
+R{name}_upb {name}_upbs {name}_upbi 50
+V{name}_dn {name}_dns 0 {dn}
+R{name}_dn {name}_dns {name}_dni 50
+V{name}_dnb {name}_dnbs 0 {up}
+R{name}_dnb {name}_dnbs {name}_dnbi 50
+Vo_{name} out_{name} 0 0.6
+x{name} vdd 0 ib_{name} vdd {name}_upi {name}_upbi {name}_dni {name}_dnbi out_{name} {cell}
+xlf_{name} vdd vreg 0 out_{name} vmid 0 0 loop_filter""")
+    sweeps = "\n".join(f"dc vo_{name} 0 1.2 0.02\nwrdata {data}_{name}.dat i(vo_{name})"
+                        for name in ("nup", "ndn", "wup", "wdn"))
+    body = f"""* SUPPLIES
+Vdd vdd 0 {{vdd}}
+Vreg vreg 0 2.5
+Vmid vmid 0 0.6
+
+* PUMPS
+{chr(10).join(pumps)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{sweeps}
+.endc"""
+    return deck("Pump currents against VCTRL", context, body)
+
+
+def charge_deck(context, mode):
+    """Net charge of one comparison into VCTRL held at 0.6 V, at each error of CHARGE_ERRORS, for
+    the PFD and pump pair of `mode` at its own reference rate. Written to charge_MODE.dat."""
+    cell = {"narrow": "cp_narrow", "wide": "cp_wide"}[mode]
+    data = f"charge_{mode}.dat"
+    period = CHARGE_PERIOD[mode]
+    high = period / 2 - 50e-12
+    start = CHARGE_START + CHARGE_EDGE * period - period / 2
+    cases, measures, names = [], [], []
+    for index, error in enumerate(CHARGE_ERRORS[mode]):
+        name = f"{mode[0]}{index}"
+        names.append(name)
+        cases.append(f"""Vr{name} r{name}_s 0 pulse(0 {{vdd}} {CHARGE_START:.4e} 50p 50p {high:.4e} {period:.4e})
+Rr{name} r{name}_s r{name} 50
+Vf{name} f{name}_s 0 pulse(0 {{vdd}} {CHARGE_START + error:.4e} 50p 50p {high:.4e} {period:.4e})
+Rf{name} f{name}_s f{name} 50
+I{name} 0 ib{name} {BIAS}
+xpfd{name} vdd 0 r{name} f{name} 0 up{name} upb{name} dn{name} dnb{name} pfd
+xcp{name} vdd 0 ib{name} vdd up{name} upb{name} dn{name} dnb{name} o{name} {cell}
+Vo{name} o{name} 0 0.6""")
+        measures.append(f"meas tran q_{name} integ i(vo{name}) from={start:.4e} to={start + period:.4e}")
+    stop = CHARGE_START + (CHARGE_EDGE + 1) * period
+    body = f"""* SUPPLY
+Vdd vdd 0 {{vdd}}
+
+* PFD AND PUMP PAIRS
+{chr(10).join(cases)}
+
+* The pulses at the smallest errors are 50 ps wider than the reset pulse, so the step stays at
+* 5 ps: at 20 ps the narrow pair's charge for 50 ps moved by 13%.
+.control
+tran 5p {stop:.4e} 0 5p
+{chr(10).join(measures)}
+echo "charges" > {data}
+{chr(10).join(f'echo "q_{name} $&q_{name}" >> {data}' for name in names)}
+.endc"""
+    return deck(f"Pump charge per comparison, {mode}", context, body)
+
+
+def filter_deck(context, data):
+    """The filter's admittance at VCTRL 0.6 V in narrow and wide mode."""
+    body = f"""* SUPPLIES
+Vdd vdd 0 {{vdd}}
+Vreg vreg 0 2.5
+Vmid vmid 0 0.6
+
+* FILTER
+Vf vf 0 dc 0.6 ac 1
+Vnarrow wide_n 0 0
+Vwide wide_w 0 {{vdd}}
+xlfn vdd vreg 0 vf vmid wide_n 0 loop_filter
+Vfw vfw 0 dc 0.6 ac 1
+xlfw vdd vreg 0 vfw vmid wide_w 0 loop_filter
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+ac dec 10 1k 10g
+let yr = -real(i(vf))
+let yi = -imag(i(vf))
+let wr = -real(i(vfw))
+let wi = -imag(i(vfw))
+wrdata {data} yr yi wr wi
+.endc"""
+    return deck("Loop filter admittance", context, body)
+
+
+def ring_load_deck(context, data):
+    """The ring's VCTRL load by ac at 0.6 V, in the middle band."""
+    b0, b1, b2 = band_bits(4)
+    body = f"""* SUPPLIES AND BIAS
+Vreg vreg 0 2.5
+Vdd vdd 0 {{vdd}}
+Vrc vctrl 0 dc 0.6 ac 1
+Vb0 b0 0 {b0}
+Vb1 b1 0 {b1}
+Vb2 b2 0 {b2}
+Iring 0 ib_ring {BIAS}
+xring vreg 0 vctrl b0 b1 b2 ib_ring ringp ringn ring
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+ac dec 10 1meg 100meg
+let ci = -imag(i(vrc))
+wrdata {data} ci
+.endc"""
+    return deck("The ring's VCTRL load", context, body)
+
+
+def lsi_deck(context, data):
+    """The wide PFD and the indicator, in step and with the feedback LSI_ERROR late, CLR falling
+    at LSI_CLEAR; the PFD outputs are loaded by the wide pump's input gates."""
+    cases = []
+    for name, delay in (("q", 0.0), ("e", LSI_ERROR)):
+        cases.append(f"""Vfb{name} fb{name}_s 0 pulse(0 {{vdd}} {1e-9 + delay:.4e} 50p 50p 2.45n 5n)
+Rfb{name} fb{name}_s fb{name} 50
+Ib{name} 0 ib{name} {BIAS}
+xpfd{name} vdd 0 ref fb{name} 0 up{name} upb{name} dn{name} dnb{name} pfd
+xlsi{name} vdd 0 up{name} dn{name} ib{name} clr s{name} lsi
+xlu{name} lu{name} up{name} vdd vdd 0 sg13g2_nand2_2
+xlub{name} lub{name} upb{name} 0 vdd 0 sg13g2_nor2_2
+xld{name} ld{name} dnb{name} 0 vdd 0 sg13g2_nor2_2
+xldb{name} ldb{name} dn{name} vdd vdd 0 sg13g2_nand2_2
+xls{name} ls{name} vdd s{name} vdd vdd 0 sg13g2_dlhrq_1""")
+    body = f"""* SUPPLY, CLEAR AND REFERENCE
+Vdd vdd 0 {{vdd}}
+Vclr clr_s 0 pwl(0 {{vdd}} {LSI_CLEAR:.4e} {{vdd}} {LSI_CLEAR + 50e-12:.4e} 0)
+Rclr clr_s clr 50
+Vref ref_s 0 pulse(0 {{vdd}} 1n 50p 50p 2.45n 5n)
+Rref ref_s ref 50
+
+* PFD AND INDICATOR
+{chr(10).join(cases)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 10p {LSI_STOP:.4e} 0 100p
+wrdata {data} v(upq) v(sq) v(se)
+.endc"""
+    return deck("Indicator delay and the wide PFD's reset pulse", context, body)
+
+
+def ldo_deck(context, data):
+    """The regulator from the bandgap, into current sinks built like the ring's tails, with one
+    band's step (about 1.1 mA on 12 mA) at LDO_STEP. VMID comes from the bias block with PRESET high."""
+    groups = [("a", 2, "vdd"), ("b", 6, "vdd"), ("c", 4, "vdd"), ("d", 1, "gband")]
+    tails = []
+    for name, units, gate in groups:
+        tails.append(f"""xq{name}d vreg vreg t{name} 0 npn13G2 Nx={units}
+xq{name}c t{name} stack e{name} 0 npn13G2 Nx={units}
+xr{name} e{name} s{name} 0 rppd w={1.1 * units:.2f}u l=1.6u b=0
+xm{name} s{name} {gate} 0 0 sg13_lv_nmos w={5 * units}u l=0.13u ng={2 * units}
+Cw_t{name} t{name} 0 5f $ 50 um Metal2""")
+    body = f"""* SUPPLIES
+V33 vdd33 0 {{vdd33}}
+Vdd vdd 0 {{vdd}}
+
+* BANDGAP, BIAS AND REGULATOR
+xbg vdd33 0 vbg bandgap
+xbias vdd33 0 vbg vdd vmid ib_ring ib_div ib_buf ib_c2c ib_cpn ib_cpw ib_lsi bias
+xldo vdd33 vdd 0 vbg vreg pgood_n ldo
+Cw_vreg vreg 0 0.5p $ supply grid over the blocks
+Rpg vdd pgood_n 100k
+Rib1 ib_ring 0 10k
+Rib2 ib_div 0 10k
+Rib3 ib_buf 0 10k
+Rib4 ib_c2c 0 10k
+Rib5 ib_cpn 0 10k
+Rib6 ib_cpw 0 10k
+Rib7 ib_lsi 0 10k
+
+* TAILS
+Vstack stack 0 1.45 $ the ring's cascode base line
+{chr(10).join(tails)}
+Vband gband_s 0 pwl(0 0 {LDO_STEP:.4e} 0 {LDO_STEP + 50e-12:.4e} {{vdd}})
+Rband gband_s gband 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+op
+print v(vmid)
+tran 0.5n {LDO_STOP:.4e} 0 1n
+wrdata {data} v(vreg)
+.endc"""
+    return deck("Regulator recovery after a band step", context, body)
+
+
+# RUNS
+def temperature_header(context, temp_c):
+    path = context["folder"] / f"header_{temp_c:+.0f}.spice"
+    text = context["header_text"]
+    if not re.search(r"(?im)^\.temp\s", text):
+        raise BenchError("the corner's header has no .temp line")
+    path.write_text(re.sub(r"(?im)^\.temp\s.*$", f".temp {temp_c:g}", text))
+    return path
+
+
+def run(path, limit_s=1800, variants=()):
+    """One ngspice run; where its operating point fails, the next of `variants` (deck texts)."""
+    for attempt, text in enumerate([None, *variants]):
+        if text is not None:
+            path = path.with_name(f"{path.stem.split('_try')[0]}_try{attempt}.cir")
+            path.write_text(text)
+        try:
+            return run_once(path, limit_s)
+        except BenchError:
+            if "op failed" not in path.with_suffix(".log").read_text():
+                raise
+    raise BenchError(f"no operating point for {path.name} in {len(variants) + 1} tries")
+
+
+def run_once(path, limit_s):
+    started = time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=path.parent,
+                              timeout=limit_s)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice took over {limit_s} s on {path.name}") from None
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    if done.returncode or re.search(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted)", log):
+        raise BenchError(f"ngspice failed on {path.name}; see {path.with_suffix('.log')}")
+    return log, time.time() - started
+
+
+def read_columns(path, names):
+    try:
+        return measure.read_table(path, names)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def measure_ring(context, temps):
+    jobs = []
+    for temp_c in temps:
+        header = temperature_header(context, temp_c)
+        for band in range(BANDS):
+            push = band == PUSH_BAND and temp_c == context["temp"]
+            data = f"ring_{temp_c:+.0f}_{band}.dat"
+            text, ends = ring_deck(context, band, header, data, push)
+            path = context["folder"] / f"ring_{temp_c:+.0f}_{band}.cir"
+            path.write_text(text)
+            variants = [ring_deck(context, band, header, data, push, first, gmin, divider)[0]
+                        for first, gmin, divider in RING_RETRIES]
+            jobs.append((temp_c, band, push, path, data, ends, variants))
+    return jobs
+
+
+def ring_result(context, job):
+    temp_c, band, push, path, data, ends, _ = job
+    columns = read_columns(context["folder"] / data, ["d"])
+    try:
+        frequencies = measure.staircase_frequencies(columns["scale"], columns["d"], ends, RING_WINDOW)
+    except measure.MeasureError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    table = frequencies[:len(RING_LEVELS)]
+    pushing = None
+    if push:
+        low, high = frequencies[len(RING_LEVELS):]
+        pushing = (high - low) / (PUSH_VREG[1] - PUSH_VREG[0])
+    return temp_c, band, table, pushing
+
+
+def pump_results(folder):
+    pumps = {}
+    for name in ("nup", "ndn", "wup", "wdn"):
+        columns = read_columns(folder / f"pumps_{name}.dat", [f"i(vo_{name})"])
+        pumps[name] = (columns["scale"], columns[f"i(vo_{name})"])
+    return pumps
+
+
+def filter_results(folder):
+    columns = read_columns(folder / "filter.dat", ["yr", "yi", "wr", "wi"])
+    return {"narrow": (columns["scale"], columns["yr"] + 1j * columns["yi"]),
+            "wide": (columns["scale"], columns["wr"] + 1j * columns["wi"])}
+
+
+def charge_results(folder):
+    """Net charge of one comparison at each error of CHARGE_ERRORS, by mode. Charge into VCTRL
+    reads positive on the holding source, so it must rise with the error."""
+    tables = {}
+    for mode, errors in CHARGE_ERRORS.items():
+        path = folder / f"charge_{mode}.dat"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise BenchError(f"{path}: {error}") from None
+        found = dict(re.findall(r"(?m)^(q_[nw]\d)\s+(\S+)\s*$", text))
+        try:
+            charges = np.array([float(found[f"q_{mode[0]}{index}"]) for index in range(len(errors))])
+        except (KeyError, ValueError):
+            raise BenchError(f"{path}: the {mode} charges were not all measured") from None
+        if np.any(np.diff(charges) <= 0):
+            raise BenchError(f"{path}: the {mode} pump's charge does not rise with the error")
+        tables[mode] = (np.array(errors), charges)
+    return tables
+
+
+def small_signal(table):
+    """Up and down charge per second of error over the table's smallest steps either side of zero."""
+    errors, charges = table
+    zero = int(np.flatnonzero(errors == 0.0)[0])
+    up = (charges[zero + 1] - charges[zero]) / errors[zero + 1]
+    down = (charges[zero] - charges[zero - 1]) / -errors[zero - 1]
+    return up, down
+
+
+def small_results(folder):
+    columns = read_columns(folder / "ring_load.dat", ["ci"])
+    nearest = int(np.argmin(np.abs(columns["scale"] - 10e6)))
+    return (pump_results(folder), filter_results(folder), float(columns["ci"][nearest]), float(columns["scale"][nearest]),
+            charge_results(folder))
+
+
+def lsi_results(folder):
+    columns = read_columns(folder / "lsi.dat", ["v(upq)", "v(sq)", "v(se)"])
+    time_s, level = columns["scale"], 0.5 * float(np.max(columns["v(upq)"]))
+    reset = measure.pulse_width(time_s, columns["v(upq)"], level, LSI_CLEAR)
+    quiet = measure.first_rise(time_s, columns["v(sq)"], level, LSI_CLEAR) - LSI_CLEAR
+    late = measure.first_rise(time_s, columns["v(se)"], level, LSI_CLEAR) - LSI_CLEAR
+    threshold = measure.indicator_threshold(WIDE_PERIOD, reset, LSI_ERROR, quiet, late)
+    return reset, quiet, late, threshold
+
+
+def ldo_results(folder, log):
+    columns = read_columns(folder / "ldo.dat", ["v(vreg)"])
+    dip, recovery = measure.recovery(columns["scale"], columns["v(vreg)"], LDO_STEP)
+    found = re.search(r"(?im)^v\(vmid\)\s*=\s*(\S+)", log)
+    if not found:
+        raise BenchError("the ldo run printed no VMID")
+    return dip, recovery, float(found.group(1))
+
+
+# MODEL FIGURES
+def pump_and_filter(pumps, admittance, charges):
+    """LoopParams fields from the pump sweeps, each scaled to the small-signal charge per second
+    of error at 0.6 V, the charge tables and the filter's admittance."""
+    currents = {name: measure.pump_points(v, i, PUMP_POINTS) for name, (v, i) in pumps.items()}
+    middle = PUMP_POINTS.index(0.6)
+    for mode in ("narrow", "wide"):
+        for side, gain in zip(("up", "dn"), small_signal(charges[mode])):
+            name = f"{mode[0]}{side}"
+            currents[name] = np.asarray(currents[name]) * gain / currents[name][middle]
+    high = min(measure.compliance(*pumps["nup"], 0.6, True), measure.compliance(*pumps["wup"], 0.6, True))
+    low = max(measure.compliance(*pumps["ndn"], 0.6, False), measure.compliance(*pumps["wdn"], 0.6, False))
+
+    cp, rz, cz = measure.fit_filter(*admittance["narrow"])
+    _, r_wide, _ = measure.fit_filter(*admittance["wide"])
+    rs = 1 / (1 / r_wide - 1 / rz)
+    return dict(vctrl_points_v=PUMP_POINTS,
+                icp_narrow_up_a=currents["nup"], icp_narrow_dn_a=currents["ndn"],
+                icp_wide_up_a=currents["wup"], icp_wide_dn_a=currents["wdn"],
+                rz_ohm=rz, rs_ohm=rs, rs_switch_ohm=0.0, cz_f=cz, cp_f=cp,
+                vctrl_low_v=low, vctrl_high_v=high,
+                charge_narrow_error_s=charges["narrow"][0], charge_narrow_c=charges["narrow"][1],
+                charge_wide_error_s=charges["wide"][0], charge_wide_c=charges["wide"][1])
+
+
+def build_params(context, ring, small, lsi, ldo):
+    pumps, admittance, ring_imag, ring_f, charges = small
+    reset, lsi_quiet, _, threshold = lsi
+    dip, recovery, vmid = ldo
+
+    tables = {temp_c: np.zeros((BANDS, len(RING_LEVELS))) for temp_c in {t for t, *_ in ring}}
+    pushing = None
+    for temp_c, band, table, push in ring:
+        tables[temp_c][band] = table
+        pushing = push if push is not None else pushing
+    return LoopParams(
+        corner=context["corner"], ref_hz=100e6,
+        **pump_and_filter(pumps, admittance, charges),
+        pfd_reset_s=reset,
+        c_ring_f=measure.gate_capacitance(ring_f, ring_imag),
+        vmid_v=vmid, preset_tau_s=30e-9,
+        temp_c=context["temp"], temp_cold_c=COLD_C, temp_hot_c=HOT_C,
+        ring_vctrl_v=RING_LEVELS, ring_hz=tables[context["temp"]],
+        ring_hz_cold=tables[COLD_C], ring_hz_hot=tables[HOT_C],
+        pushing_hz_per_v=pushing,
+        lsi_delay_s=lsi_quiet, lsi_threshold_s=threshold, ldo_recovery_s=recovery, ldo_dip_v=dip,
+        source=f"model bench at {context['corner']}: pumps, filter, ring load, indicator, regulator and ring "
+               f"at {context['temp']:g}, {COLD_C:g} and {HOT_C:g} C")
+
+
+def loop_figures(params):
+    """Lock point, bandwidths and peaking of every channel at each temperature table."""
+    rows = []
+    for which in ("nominal", "cold", "hot"):
+        for n in CHANNELS:
+            band, vctrl, gain, overflow = loop.channel(params, n, which)
+            narrow, peak = loop.bandwidth(params, n=n, band=band, mode="narrow", vctrl=vctrl, table=which)
+            wide, wide_peak = loop.bandwidth(params, n=n, band=band, mode="wide", vctrl=vctrl, table=which)
+            rows.append(dict(table=which, n=n, band=band, vctrl=vctrl, kvco=gain, overflow=overflow,
+                             narrow=narrow, peak=peak, wide=wide, wide_peak=wide_peak))
+    return rows
+
+
+def drift(params, calibrated, held):
+    """VCTRL that holds each channel after the band search at one temperature end, on the other."""
+    found = []
+    for n in CHANNELS:
+        band, _, _, _ = loop.channel(params, n, calibrated)
+        found.append((n, band, loop.lock_point(params, n, band, held)))
+    return found
+
+
+def report(params, rows, relock, first, cold_to_hot, hot_to_cold):
+    lines = []
+    for row in rows:
+        lines.append(f"bw_narrow_mhz = {row['narrow'] / 1e6:.4f}")
+    narrow = [row["narrow"] / 1e6 for row in rows]
+    lines.append(f"bw_narrow_min_mhz = {min(narrow):.4f}")
+    lines.append(f"bw_narrow_max_mhz = {max(narrow):.4f}")
+    lines.append(f"bw_narrow_worst_mhz = {measure.farthest_from_window(narrow, *BW_WINDOW_MHZ):.4f}")
+    for row in rows:
+        lines.append(f"peaking_narrow_db = {max(row['peak'], 0.0):.4f}")
+    for row in rows:
+        lines.append(f"bw_ratio = {row['wide'] / row['narrow']:.4f}")
+    for row in rows:
+        lines.append(f"bw_wide_mhz = {row['wide'] / 1e6:.4f}")
+    for row in rows:
+        if row["table"] == "nominal":
+            n = row["n"]
+            lines.append(f"band_n{n} = {row['band']}")
+            lines.append(f"vctrl_n{n}_v = {row['vctrl']:.4f}")
+            lines.append(f"kvco_n{n}_mhz_per_v = {row['kvco'] / 1e6:.2f}")
+            lines.append(f"kvco_f_n{n}_per_v = {row['kvco'] / (n * params.ref_hz):.4f}")
+    for _, _, v in cold_to_hot:
+        lines.append(f"vctrl_drift_cold_to_hot_v = {v:.4f}")
+    for _, _, v in hot_to_cold:
+        lines.append(f"vctrl_drift_hot_to_cold_v = {v:.4f}")
+    lines.append(f"relock_us = {relock:.4f}")
+    lines.append(f"first_lock_us = {first:.4f}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-params", type=Path, help="also write the measured parameters here")
+    args = parser.parse_args()
+
+    try:
+        context = dict(header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                       folder=Path(os.environ["SIGNOFF_DIR"]), corner=os.environ["SIGNOFF_CORNER"])
+        context["header_text"] = context["header"].read_text()
+        context["netlist"].read_text()
+        temp = re.search(r"(?im)^\.temp\s+(\S+)", context["header_text"])
+        context["temp"] = float(temp.group(1)) if temp else float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, OSError) as error:
+        sys.exit(f"model bench: no signoff context ({error})")
+    folder = context["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    try:
+        # DECKS
+        small = [folder / "pumps.cir", folder / "filter.cir", folder / "ring_load.cir", folder / "charge_narrow.cir",
+                 folder / "charge_wide.cir"]
+        small[0].write_text(pump_deck(context, "pumps"))
+        small[1].write_text(filter_deck(context, "filter.dat"))
+        small[2].write_text(ring_load_deck(context, "ring_load.dat"))
+        small[3].write_text(charge_deck(context, "narrow"))
+        small[4].write_text(charge_deck(context, "wide"))
+        lsi = folder / "lsi.cir"
+        lsi.write_text(lsi_deck(context, "lsi.dat"))
+        ldo = folder / "ldo.cir"
+        ldo.write_text(ldo_deck(context, "ldo.dat"))
+        temps = sorted({context["temp"], COLD_C, HOT_C})
+        ring_jobs = measure_ring(context, temps)
+
+        # TWO NGSPICE PROCESSES
+        paths = [lsi, ldo, *small] + [job[3] for job in ring_jobs]
+        variants = [()] * (len(paths) - len(ring_jobs)) + [job[6] for job in ring_jobs]
+        with ThreadPoolExecutor(JOBS) as pool:
+            done = list(pool.map(lambda path, tries: run(path, variants=tries), paths, variants))
+        cpu = sum(seconds for _, seconds in done)
+        logs = dict(zip(paths, (log for log, _ in done)))
+
+        # BLOCK FIGURES
+        ring = [ring_result(context, job) for job in ring_jobs]
+        small_found = small_results(folder)
+        lsi_found = lsi_results(folder)
+        ldo_found = ldo_results(folder, logs[ldo])
+        params = build_params(context, ring, small_found, lsi_found, ldo_found)
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"model bench: {error}")
+
+    header = (f"Generated by scripts/model_bench.py (bench model) at {context['corner']} from its own block runs.\n"
+              "Do not edit. model/tt_params.toml is this file from a tt run (make model-params).")
+    save_params(params, folder / "params.toml", header=header)
+    if args.write_params:
+        save_params(params, args.write_params, header=header)
+
+    # MODEL
+    try:
+        rows = loop_figures(params)
+        relock, first = relock_time(params)
+    except (loop.LoopError, RuntimeError, ValueError) as error:
+        sys.exit(f"model bench: {error}")
+    relock_us = relock.relock_s * 1e6
+    if not math.isfinite(relock_us):
+        # No lock within the plant run's 30 us, so the run's whole length stands as the figure
+        relock_us = 30.0
+        print("model bench: no relock within 30 us; relock_us printed as 30", file=sys.stderr)
+    first_us = first.relock_s * 1e6
+    lines = report(params, rows, relock_us, first_us, drift(params, "cold", "hot"), drift(params, "hot", "cold"))
+
+    # BLOCK FIGURES FOR THE RECORD
+    reset, quiet, late, threshold = lsi_found
+    dip, recovery, vmid = ldo_found
+    lines += [f"pfd_reset_ps = {reset * 1e12:.1f}", f"lsi_delay_us = {quiet * 1e6:.4f}",
+              f"lsi_threshold_ns = {threshold * 1e9:.4f}", f"ldo_band_dip_mv = {dip * 1e3:.2f}",
+              f"ldo_band_recovery_ns = {recovery * 1e9:.1f}", f"vmid_v = {vmid:.4f}",
+              f"icp_narrow_ua = {params.pump('narrow', 0.6)[0] * 1e6:.2f}",
+              f"icp_wide_ua = {params.pump('wide', 0.6)[0] * 1e6:.2f}",
+              f"rz_kohm = {params.rz_ohm / 1e3:.3f}", f"rs_kohm = {params.rs_ohm / 1e3:.3f}",
+              f"cz_pf = {params.cz_f * 1e12:.3f}", f"cp_pf = {params.cp_f * 1e12:.4f}",
+              f"c_ring_pf = {params.c_ring_f * 1e12:.4f}",
+              f"pushing_mhz_per_v = {params.pushing_hz_per_v / 1e6:.1f}",
+              f"block_spice_s = {cpu:.0f}"]
+
+    # RANDOM JITTER
+    failed = False
+    try:
+        from model import noise as noise_model
+    except ImportError:
+        noise_model = None
+        print("model bench: model/noise.py is not there; rj_ps not printed", file=sys.stderr)
+    if noise_model is not None and context["corner"] not in RJ_CORNERS:
+        print(f"model bench: random jitter is judged at {', '.join(RJ_CORNERS)} only; rj_ps not printed at "
+              f"{context['corner']}", file=sys.stderr)
+    elif noise_model is not None:
+        try:
+            result = noise_model.rj_estimate(params, header=context["header"], netlist=context["netlist"],
+                                             workdir=folder / "noise", corner=context["corner"])
+            lines.append(f"rj_ps = {result['rj_ps']:.4f}")
+        except Exception as error:  # the estimate's own runs; any failure voids rj_ps
+            print(f"model bench: random-jitter estimate failed: {error}", file=sys.stderr)
+            failed = True
+    lines.append(f"bench_wall_s = {time.time() - started:.0f}")
+
+    print("\n".join(lines))
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,248 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+from model import loop, measure  # noqa: E402
+from model.params import nominal_params  # noqa: E402
+
+
+# TABLES
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_table_by_name(tmp_path):
+    path = write(tmp_path / "t.dat", " v-sweep  i(vo_nup)  i(vo_ndn)\n 0.0 1e-6 2e-6\n 0.1 3e-6 4e-6\n")
+    columns = measure.read_table(path, ["i(vo_ndn)"])
+    assert columns["scale"] == pytest.approx([0.0, 0.1])
+    assert columns["i(vo_ndn)"] == pytest.approx([2e-6, 4e-6])
+
+
+@pytest.mark.parametrize("text", [
+    " time d\n 0 1\n 1 2",
+    " time d\n 0 1\n 1 x\n",
+    " time d\n 0 1 3\n 1 2 3\n",
+    " time e\n 0 1\n 1 2\n",
+    " time d\n 0 1\n",
+    "",
+])
+def test_read_table_garbled(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "t.dat", text), ["d"])
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.dat", ["d"])
+
+
+# RING
+def test_staircase_frequencies_known_answer():
+    time = np.arange(0, 9e-9, 1e-12)
+    frequency = np.where(time < 3e-9, 3.0e9, np.where(time < 6e-9, 3.3e9, 2.6e9))
+    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
+    found = measure.staircase_frequencies(time, np.sin(phase), [3e-9, 6e-9, 9e-9], 2e-9)
+    assert found == pytest.approx([3.0e9, 3.3e9, 2.6e9], rel=2e-3)
+
+
+def test_staircase_too_few_cycles():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_frequencies(time, np.sin(2 * np.pi * 0.6e9 * time), [3e-9], 2e-9)
+
+
+def test_gate_capacitance_known_answer():
+    assert measure.gate_capacitance(10e6, 2 * math.pi * 10e6 * 0.3e-12) == pytest.approx(0.3e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_capacitance(10e6, -1e-6)
+
+
+# PUMPS
+def pump_sweep():
+    v = np.linspace(0, 1.2, 61)
+    up = 65e-6 * np.clip((1.15 - v) / 0.1, 0, 1)
+    down = -60e-6 * np.clip(v / 0.1, 0, 1)
+    return v, up, down
+
+
+def test_pump_points_and_compliance():
+    v, up, down = pump_sweep()
+    assert measure.pump_points(v, up, [0.3, 0.9]) == pytest.approx([65e-6, 65e-6])
+    assert measure.pump_points(v, down, [0.6]) == pytest.approx([60e-6])
+    assert measure.compliance(v, up, 0.6, True) == pytest.approx(1.10, abs=1e-3)
+    assert measure.compliance(v, down, 0.6, False) == pytest.approx(0.05, abs=1e-3)
+    assert measure.compliance(v, np.full(v.size, 1e-5), 0.6, True) == pytest.approx(1.2)
+
+
+def test_pump_sweep_garbled():
+    v, up, _ = pump_sweep()
+    with pytest.raises(measure.MeasureError):
+        measure.pump_points(v[::-1], up, [0.6])
+    with pytest.raises(measure.MeasureError):
+        measure.pump_points(v[:10], up[:10], [0.3, 0.9])
+
+
+# INDICATOR
+def pulses(width, period=5e-9, count=8):
+    time = np.arange(0, period * count, 5e-12)
+    return time, np.where((time % period) < width, 1.2, 0.0)
+
+
+def test_pulse_width_known_answer():
+    time, up = pulses(215e-12)
+    assert measure.pulse_width(time, up, 0.6, 0.0) == pytest.approx(215e-12, abs=6e-12)
+    time, up = pulses(430e-12)
+    assert measure.pulse_width(time, up, 0.6, 0.0) == pytest.approx(430e-12, abs=6e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_width(time, np.zeros(time.size), 0.6, 0.0)
+
+
+def test_first_rise_after():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = np.where(time > 0.45e-6, 1.2, 0.0)
+    assert measure.first_rise(time, signal, 0.6, 30e-9) == pytest.approx(0.45e-6, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, signal, 0.6, 0.5e-6)
+
+
+def test_indicator_threshold_known_answer():
+    period, reset, ratio = 5e-9, 0.2e-9, 4.0
+
+    def delay(width):
+        return 1e-6 / (period - (1 + ratio) * width)
+
+    threshold = measure.indicator_threshold(period, reset, 0.3e-9, delay(reset), delay(reset + 0.3e-9))
+    assert threshold == pytest.approx(period / (1 + ratio), rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.indicator_threshold(period, reset, 0.3e-9, delay(reset + 0.3e-9), delay(reset))
+
+
+# REGULATOR
+def test_recovery_known_answer():
+    time = np.linspace(0, 1.5e-6, 30001)
+    tau = 80e-9
+    vreg = 2.5 - np.where(time >= 0.2e-6, 0.08 * np.exp(-(time - 0.2e-6) / tau), 0.0)
+    dip, recovery = measure.recovery(time, vreg, 0.2e-6)
+    assert dip == pytest.approx(0.08, rel=0.01)
+    assert recovery == pytest.approx(tau * math.log(20), rel=0.01)
+    overshoot = 2.5 + (2.5 - vreg)
+    dip, _ = measure.recovery(time, overshoot, 0.2e-6)
+    assert dip == pytest.approx(-0.08, rel=0.01)
+
+
+def test_recovery_never_settles():
+    time = np.linspace(0, 1e-6, 1001)
+    vreg = 2.5 - np.where(time >= 0.2e-6, 0.08 * np.cos((time - 0.2e-6) * 2e7), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery(time, vreg, 0.2e-6)
+
+
+# FILTER
+def test_fit_filter_known_answer():
+    f = np.geomspace(1e3, 1e10, 71)
+    s = 2j * np.pi * f
+    y = s * 1.3e-12 + 1 / (9e3 + 1 / (s * 50e-12))
+    assert measure.fit_filter(f, y) == pytest.approx((1.3e-12, 9e3, 50e-12), rel=1e-3)
+    y = s * 1.3e-12 + 1 / (2.8e3 + 1 / (s * 50e-12))
+    assert measure.fit_filter(f, y)[1] == pytest.approx(2.8e3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_filter(f, -s * 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_filter(f, y * np.where(f > 1e8, np.nan, 1))
+
+
+# WORST FIGURES
+def test_farthest_from_window_both_orders():
+    assert measure.farthest_from_window([3.0, 5.4], 2.5, 5.5) == 5.4
+    assert measure.farthest_from_window([5.4, 3.0], 2.5, 5.5) == 5.4
+    assert measure.farthest_from_window([2.4, 5.45], 2.5, 5.5) == 2.4
+    assert measure.farthest_from_window([5.45, 2.4], 2.5, 5.5) == 2.4
+    assert measure.farthest_from_window([6.0, 2.4], 2.5, 5.5) == 6.0
+    with pytest.raises(measure.MeasureError):
+        measure.farthest_from_window([], 2.5, 5.5)
+    with pytest.raises(measure.MeasureError):
+        measure.farthest_from_window([float("nan")], 2.5, 5.5)
+
+
+# BENCH FIGURES
+def test_drift_moves_vctrl_the_right_way():
+    params = nominal_params()
+    cold_to_hot = model_bench.drift(params, "cold", "hot")
+    hot_to_cold = model_bench.drift(params, "hot", "cold")
+    for (n, band, v_hot), (_, _, v_cold) in zip(cold_to_hot, hot_to_cold):
+        at_cold = loop.lock_point(params, n, band, "cold")
+        assert v_hot > at_cold
+    assert all(0.3 < v < 0.9 for _, _, v in cold_to_hot + hot_to_cold)
+
+
+def test_report_prints_every_channel_and_table():
+    params = nominal_params()
+    rows = model_bench.loop_figures(params)
+    lines = model_bench.report(params, rows, 2.0, 4.0, [(32, 5, 0.6)], [(32, 5, 0.62)])
+    names = [line.split(" = ")[0] for line in lines]
+    assert names.count("bw_narrow_mhz") == 9 and names.count("bw_ratio") == 9
+    assert "relock_us = 2.0000" in lines
+    values = [float(line.split(" = ")[1]) for line in lines if line.startswith("bw_narrow_mhz")]
+    assert all(3.0 < v < 4.5 for v in values)
+
+
+def test_staircase_holds_each_level():
+    wave = model_bench.staircase([0.3, 0.4, 0.9], 4e-9, 3e-9, first=0.6)
+    values = [float(x) for x in wave[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    for at, level in [(2e-9, 0.6), (5.5e-9, 0.3), (8.5e-9, 0.4), (12e-9, 0.9), (9.85e-9, 0.4)]:
+        assert np.interp(at, times, levels) == pytest.approx(level)
+
+
+def write_charges(folder, values):
+    for mode in ("narrow", "wide"):
+        lines = ["charges"] + [f"q_{name} {value:.6e}" for name, value in values.items() if name[0] == mode[0]]
+        (folder / f"charge_{mode}.dat").write_text("\n".join(lines) + "\n")
+
+
+NARROW_CHARGES = [-30e-15, -13.5e-15, -3.7e-15, -0.5e-15, 2.75e-15, 9.1e-15, 25e-15]
+WIDE_CHARGES = [-500e-15, -146e-15, -68e-15, -18e-15, 39e-15, 142e-15, 480e-15]
+
+
+def charges(narrow=NARROW_CHARGES, wide=WIDE_CHARGES):
+    values = {f"n{k}": q for k, q in enumerate(narrow)}
+    values.update({f"w{k}": q for k, q in enumerate(wide)})
+    return values
+
+
+def test_charge_results_known_answer(tmp_path):
+    write_charges(tmp_path, charges())
+    tables = model_bench.charge_results(tmp_path)
+    assert tables["narrow"][0] == pytest.approx([-500e-12, -200e-12, -50e-12, 0.0, 50e-12, 200e-12, 500e-12])
+    assert tables["narrow"][1] == pytest.approx(NARROW_CHARGES)
+    up, down = model_bench.small_signal(tables["narrow"])
+    assert up == pytest.approx(65e-6)
+    assert down == pytest.approx(64e-6)
+    up, down = model_bench.small_signal(tables["wide"])
+    assert up == pytest.approx(380e-6)
+    assert down == pytest.approx(50e-15 / 150e-12)
+
+
+def test_charge_results_reversed_sign_fails(tmp_path):
+    write_charges(tmp_path, charges(narrow=[-q for q in NARROW_CHARGES]))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_results(tmp_path)
+
+
+def test_charge_results_missing_value_fails(tmp_path):
+    values = charges()
+    del values["w6"]
+    write_charges(tmp_path, values)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_results(tmp_path)
+    (tmp_path / "charge_narrow.dat").unlink()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_results(tmp_path)

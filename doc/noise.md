@@ -1,0 +1,171 @@
+# Random-jitter estimate
+
+Random jitter is judged at the slow corner, from 10 kHz to 40 MHz, against the specification's
+8 ps rms (6 ps stretch). ngspice has no periodic noise analysis and its devices are silent in
+transient, so the figure is an estimate: device noise comes from .noise at frozen bias points,
+the ring's response to it from charge kicks in a transient, and the loop's shaping from the
+sampled loop model. No figure on this page is a measured or simulated jitter of a running
+loop.
+
+The model bench calls `model.noise.rj_estimate(params, header=..., netlist=..., workdir=...,
+corner=...)` with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints its total as
+`rj_ps`. The function runs its own decks in `workdir`, two ngspice processes at a time, and
+takes about 4 minutes at slow. Any failed run, missing file or unread line raises, and the
+bench then prints no `rj_ps`. `model.noise.plot_phase_noise` draws the result by source.
+
+## The ring
+
+### Deck
+
+The ring is a copy of the `ring` cell with its inner outputs (out1p to out2n) and the tail
+bias line (stack) brought out as ports. It drives cml_div2 into cml2cmos and cml_buf into
+100 fF each side, with the top level's wire loads on its outputs and on VCTRL. The
+divide-by-6/7/8 is left out because its dynamic nodes have no DC operating point, and a
+12 fF capacitor stands for its clock gates on the converter's output. VREG (2.5 V) and the
+20 uA bias currents are bench sources. Their noise is counted separately below.
+
+The band and VCTRL come from `model.loop.channel` for N = 32: the band that the search picks
+and the VCTRL where that band gives 3.2 GHz in the ring bench's table. A 6 ns start-up run
+then trims VCTRL by one secant step when the ring misses 3.2 GHz by more than 5 MHz, because
+this deck loads the divider with cml2cmos where the ring bench has a capacitor.
+
+### Impulse sensitivity
+
+One transient carries 32 charge kicks, one every four cycles from 3 ns. Each is a triangular
+current pulse 10 ps wide into one ring output, the six outputs in turn. The phase of each kick
+in its own node's cycle is planned from the start-up run in steps of 7/24 of a cycle, so the
+24 kicks of 2 fC cover 24 distinct phases and each node gets four of them spread over its
+cycle. The first eight are each followed, four cycles later, by a 4 fC kick at the same phase
+for the linearity check. A second transient with the same sources at zero charge keeps the
+same time points.
+
+The phase step of a kick is the change in the lag of ring_p minus ring_n's rising crossings
+between the two runs, from the last cycle before the kick to the last cycle before the next
+one, where the step has settled. Divided by the charge it gives the node's sensitivity in
+rad/C against the kick's phase in its node's own cycle, measured on the kicked run. The three
+stages are alike, so the 24 kicks are pooled into one sensitivity function, fitted with six
+harmonics. The impulse sensitivity function (ISF) is this sensitivity times q_max, which we
+take as the node capacitance times the single-ended peak-to-peak swing.
+
+### Noise currents over the cycle
+
+At 8 points over the first half of the last cycle of the run without kicks, every ring output
+and the stack line are held by sources at their sampled voltages, and the other nodes find
+their own operating point. A current-controlled source of 1 V/A senses each held current, and
+.noise (1 kHz to 1 GHz) gives the noise current into p, into n and into p minus n for each
+stage. This is the current that the stage's own devices, its tail and the next stage's inputs
+put into the node, with no loop around the ring. The second half of the cycle is the first
+with p and n swapped. The level at 200 MHz is taken as white, and the excess over it as
+low-frequency noise.
+
+Where an operating point fails (the npn13G2 self-heating can turn NaN while Newton searches),
+the point moves by a quarter of a step and runs once more. A second failure stops the estimate.
+
+The free-running ring's phase noise is found as follows, with g the sensitivity in rad/C and S
+the single-sided current densities.
+
+- White noise gives L(f) = sum over stages of mean over the cycle of (g_p^2 S_p + g_n^2 S_n +
+  2 g_p g_n C_pn) / (2 (2 pi f)^2), with C_pn = (S_p + S_n - S_d) / 2.
+- Low-frequency noise gives L(f) = sum over nodes of (mean over the cycle of g sqrt(S_excess))^2
+  / (2 (2 pi f)^2). This is the Gamma_dc form with a modulation that never changes sign.
+
+The white form is L = Gamma_rms^2 (i_n^2/df) / (2 q_max^2 (2 pi f)^2) for cyclostationary noise
+(A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE
+Journal of Solid-State Circuits, 1998), written in the sensitivity, so q_max drops out.
+
+## Other sources
+
+| Source | How it is found |
+|---|---|
+| Tail bias line | .noise of the stack node with the bandgap, bias and regulator in place and the ring's outputs held at their cycle means, times the ring's gain from stack, from two runs with stack held 10 mV each way |
+| Regulator | .noise of VREG from the same deck (regulator with the ring and a resistor for the other 8 mA of VREG load), times the ring's pushing from two runs with VREG 25 mV each way |
+| Rz | 4kTRz, carried to VCTRL by Cp plus the ring's gate capacitance against Rz and Cz, times Kvco |
+| Narrow pump | .noise of cp_narrow's output current with UP and DN on, OUT held at the lock VCTRL and its bias from the bias block, seen only during the reset pulse (its share of the 10 ns period), referred to the input by 2 pi / Icp |
+| Reference path and feedback dividers | per-edge jitter of one kit inverter transition (sg13g2_inv_1 between two of its kind, 10 fF of wire), from the noise current at its switching point over the current that moves the node, times the square root of the transitions in each path (10 and 15) |
+
+The pump's output noise is gated by the reset pulse, so its low-frequency part passes by the
+duty squared and the white floor by the duty. Edge jitter is white and sampled at 100 MHz.
+
+## Loop shaping
+
+`model.loop.closed_loop` gives h_ref and h_vco of the sampled narrow loop at the lock band and
+VCTRL. The ring, tail bias line, regulator and Rz are shaped by |h_vco|^2, and the pump,
+reference and feedback edges, as phase at the PFD, by |32 h_ref|^2. Each L(f) is integrated
+from 10 kHz to 40 MHz as 2 times the integral of L, and the rms phase becomes time at 3.2 GHz.
+The total is the integral of the sum.
+
+## Results
+
+These are estimates from the schematic netlists with their wire loads, shaped by the model.
+The slow column comes from one run of `.venv/bin/python -m model.noise PARAMS --header HEADER
+--netlist NETLIST --workdir build/noise_work/final --corner slow --plot
+doc/phase_noise_slow.png` on the working tree of commit 691b65b, with model/noise.py as
+described here. HEADER is the ring bench's header at slow (ss, 1.14 V, 3.135 V, 125 C) and
+NETLIST the loop bench's cell netlist, whose cells match that commit. PARAMS holds the pump
+currents, filter values, ring VCTRL load, PFD reset pulse and regulator figures from the model
+bench's own runs at slow, with the ring table from the ring bench at slow, because the model
+bench's ring runs did not complete at slow in that run. The whole estimate took 3.7 minutes.
+The tt column comes from the same command at tt, with model/tt_params.toml and the loop
+bench's tt header.
+
+| Source | slow, ps rms | tt, ps rms |
+|---|---|---|
+| Tail bias line (stack) | 3.93 | 0.14 |
+| Ring devices | 1.52 | 1.71 |
+| Rz | 0.57 | 0.43 |
+| Narrow pump | 0.56 | 0.55 |
+| Regulator | 0.18 | 0.19 |
+| Feedback dividers | 0.11 | 0.05 |
+| Reference path | 0.09 | 0.04 |
+| Total | 4.30 | 1.86 |
+
+The total at slow is 4.30 ps against the specification's 8 ps and the stretch 6 ps.
+
+| Intermediate figure at slow | Value |
+|---|---|
+| Band and VCTRL of the estimate | band 7, 0.876 V (the ring bench's table gives 0.853 V) |
+| Ring in the deck | 3.199 GHz |
+| Node capacitance and swing (ring_p) | 294 fF, 0.557 V peak-to-peak |
+| Gamma_rms and Gamma_dc | 0.90 and -0.12 |
+| Kicks: 4 fC against 2 fC, rms difference | 3.9% of the rms sensitivity |
+| Kicks: scatter about the six-harmonic fit | 6.6% |
+| Free-running ring, L(1 MHz) | -91.6 dBc/Hz (white alone -91.6 dBc/Hz) |
+| Gain from the stack line | 0.99 GHz/V |
+| Pushing on VREG with stack held | -71 MHz/V |
+| Stack line noise at 10 kHz, 1 MHz, 100 MHz | 276, 109, 14 nV/rtHz |
+| VREG noise at 10 kHz, 1 MHz, 100 MHz | 571, 81, 0.2 nV/rtHz |
+| Narrow pump current noise with both switches on, at 10 kHz, 1 MHz, 100 MHz | 67, 12, 7.8 pA/rtHz |
+| Narrow pump current and noise duty | 58.6 uA, 2.98% |
+| One inverter transition, rms | 0.084 ps |
+
+The tail bias line sets most of the total at slow. Its noise comes mainly from the ring's
+20 uA copy in the bias block (XMo1), the bias reference mirror and the ring's own hv PMOS mirror
+(xpdiode, xpcopy), which the tenfold copy carries onto the stack node. The node's 2.4 pF filter
+corners near 20 MHz, well above the narrow loop's 4.6 MHz, so the noise reaches every tail
+within the band that counts. The stack noise is much the same at tt (114 nV/rtHz at 1 MHz), but
+there the ring's gain from the stack line is -32 MHz/V in band 5 at 0.583 V, against 0.99 GHz/V
+in band 7 at 0.876 V at slow. A filter on the stack line below about 1 MHz, or quieter mirrors,
+would bring the slow total close to the ring's own 1.5 ps.
+
+The plot of L(f) by source is doc/phase_noise_slow.png, from the same run.
+
+## Not modelled
+
+- The reference clock is taken as clean.
+- Only narrow-mode lock is estimated. The slow corner was run at 125 C alone, with no mismatch.
+- The ring's bias points hold every output, so the inner nodes take their DC value at each
+  point rather than their state in the cycle.
+- Correlation between stages (a base resistance that feeds two stages) and between the p and n
+  sides of the low-frequency noise is not carried.
+- The ring decks use ideal 20 uA bias currents and an ideal VREG. Their noise enters only
+  through the tail bias line and the pushing, each as a frequency modulation below the ring's
+  rate. With the bias block in place the stack line sits at 1.235 V against 1.296 V with the
+  ideal current, and the gains are taken at the latter.
+- VREG noise reaches the ring directly and through the stack line's mirror. The two parts are
+  added as if independent.
+- The TSPC dividers, the kit flip-flops and the CML divider are not simulated edge by edge. Their
+  jitter is the inverter transition's times a count of transitions.
+- The pump's noise while both switches are off, the flicker noise of Rz and the noise of Cz, Cp
+  and the Rs switch are left out.
+- The netlists are schematics with estimated wire loads. Nothing here comes from an extracted
+  layout.
