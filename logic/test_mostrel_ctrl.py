@@ -1,0 +1,386 @@
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from checks import AlignedFeedback, expected_bands, scaled_table
+from harness import (BAND, CTRL, LAST_COUNT, STATE_PRESET, STATE_RUN, STATE_SEARCH, STATUS,
+                     DirectFeedback, Loop, ctrl_word, expect)
+from model.params import load_params
+
+ROOT = Path(os.environ.get("MOSTREL_ROOT", Path(__file__).resolve().parents[1]))
+PARAMS = load_params(ROOT / "model" / "tt_params.toml")
+SEL_CODE = {24: 0, 28: 1, 32: 2}
+STATE_WAIT = 0
+STATE_FINE = (3, 4)
+
+
+def locked(loop):
+    return loop.pin("LOCK") == 1
+
+
+def in_search(loop):
+    return loop.state == STATE_SEARCH
+
+
+async def start(dut, params=PARAMS, n=24, ctrl=None, pgood=True, source=None):
+    """Reset, configure with the regulator still down, then report power good."""
+    loop = Loop(dut)
+    await loop.start(params, n=24, pgood=False, source=source)
+    if n != 24 or ctrl is not None:
+        await loop.write(CTRL, ctrl if ctrl is not None else ctrl_word(n))
+    if pgood:
+        loop.pgood(True)
+    loop.t_start = loop.now_us()
+    return loop
+
+
+async def lock_within(loop, limit_us, what):
+    t0 = loop.now_us()
+    ok = await loop.run_us(limit_us, until=locked)
+    expect(ok, f"{what}: no LOCK within {limit_us} us")
+    return loop.now_us() - t0
+
+
+def log_timeline(loop, label):
+    """Pin changes and window counts, in us from power good."""
+    names = ("PRESET", "DIVRST", "WPFD_RST", "CLR", "NARROW", "LOCK")
+    events = [f"{name} {level} at {loop.at_us(t) - loop.t_start:.2f}"
+              for t, name, level in loop.changes
+              if name in names and loop.at_us(t) > loop.t_start]
+    windows = [f"band {band} {count} at {loop.at_us(t) - loop.t_start:.2f}"
+               for t, state, band, count in loop.windows]
+    loop.log.info("%s timeline: %s", label, "; ".join(events))
+    loop.log.info("%s windows: %s", label, "; ".join(windows))
+
+
+async def finish(loop):
+    gaps = loop.check_order()
+    loop.log.info("CLR after WPFD_RST, ns: %s",
+                  [None if g is None else round(g * 1e-6, 1) for g in gaps])
+
+
+# COLD START
+async def cold_start(dut, n):
+    loop = await start(dut, n=n)
+    took = await lock_within(loop, 10, f"cold start at N = {n}")
+    expect(loop.n == n, f"SEL gives N = {loop.n}")
+    bands = expected_bands(PARAMS, n)
+    expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
+    flags = await loop.status()
+    expect(flags["NARROW"], "LOCK came before the handover to narrow mode")
+    expect(not (flags["OVF_LOW"] or flags["OVF_HIGH"] or flags["CAL_FAIL"]), f"flags {flags}")
+    await loop.run_us(2)
+    expect(loop.pin("LOCK") and not loop.pin("LOSS_OF_LOCK"), "LOCK did not hold")
+    log_timeline(loop, f"cold start N = {n}")
+    loop.log.info("LOCK %.2f us after power good, band %d", took, loop.band)
+    await finish(loop)
+
+
+@cocotb.test()
+async def cold_start_n24(dut):
+    await cold_start(dut, 24)
+
+
+@cocotb.test()
+async def cold_start_n28(dut):
+    await cold_start(dut, 28)
+
+
+@cocotb.test()
+async def cold_start_n32(dut):
+    await cold_start(dut, 32)
+
+
+# RELOCK
+async def relock(dut, n_from, n_to):
+    loop = await start(dut, n=n_from)
+    await lock_within(loop, 10, f"first lock at N = {n_from}")
+    await loop.write(CTRL, ctrl_word(n_to))
+    expect(not loop.pin("LOCK"), "LOCK stayed high after the N write")
+    expect(loop.n == n_to, f"SEL gives N = {loop.n}")
+    took = await lock_within(loop, 10, f"relock to N = {n_to}")
+    bands = expected_bands(PARAMS, n_to)
+    expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
+    expect(not loop.pin("LOSS_OF_LOCK"), "a deliberate relock set LOSS_OF_LOCK")
+    loop.log.info("relock %d to %d: LOCK %.2f us after the write, band %d", n_from, n_to, took,
+                  loop.band)
+    await finish(loop)
+
+
+@cocotb.test()
+async def relock_24_to_32(dut):
+    await relock(dut, 24, 32)
+
+
+@cocotb.test()
+async def relock_32_to_24(dut):
+    await relock(dut, 32, 24)
+
+
+# TIES
+def tie_params(lower):
+    """Ring table with N = 32 midway between bands `lower` and `lower + 1`: at VMID they give
+    exactly 123 and 133 fb200 edges in 64 ref100 cycles, 5 counts either side of 128."""
+    window = 64 / PARAMS.ref_hz
+    vmid = [float(PARAMS.ring(band)(PARAMS.vmid_v)) for band in range(PARAMS.bands)]
+    factors = np.full(PARAMS.bands, 123 * 16 / window / vmid[lower])
+    factors[lower + 1] = 133 * 16 / window / vmid[lower + 1]
+    return scaled_table(PARAMS, factors)
+
+
+async def tie(dut, lower):
+    params = tie_params(lower)
+    loop = await start(dut, params=params, n=32)
+    await lock_within(loop, 10, "tie")
+    fine = [count for _, state, _, count in loop.windows if state in STATE_FINE]
+    expect(sorted(fine) == [123, 133], f"final comparison counted {fine}, not a tie")
+    expect(loop.band == lower, f"band {loop.band} kept, the lower band is {lower}")
+    expect((await loop.read(LAST_COUNT)) == fine[-1], "LAST_COUNT is not the last count")
+    await finish(loop)
+
+
+@cocotb.test()
+async def tie_searching_down(dut):
+    await tie(dut, 2)
+
+
+@cocotb.test()
+async def tie_searching_up(dut):
+    await tie(dut, 5)
+
+
+def offset_params(band, offset):
+    """Ring table scaled so that 3.2 GHz lies `offset` above band `band` at VMID."""
+    scale = 3.2e9 / (1 + offset) / float(PARAMS.ring(band)(PARAMS.vmid_v))
+    return scaled_table(PARAMS, np.full(PARAMS.bands, scale))
+
+
+@cocotb.test()
+async def targets_near_band_centres(dut):
+    """N = 32 placed 1.6% and 6% either side of a band's VMID frequency, below and above the
+    starting band: the search must keep the band with the nearer final count."""
+    misses = []
+    for band in (2, 5):
+        for offset in (0.016, 0.06, -0.016, -0.06):
+            params = offset_params(band, offset)
+            loop = await start(dut, params=params, n=32)
+            ok = await loop.run_us(10, until=locked)
+            want = expected_bands(params, 32)
+            loop.log.info("band %d %+.1f%%: kept band %d, nearer bands %s, LOCK %s", band,
+                          100 * offset, loop.band, sorted(want), ok)
+            if not ok or loop.band not in want:
+                misses.append((band, offset, loop.band, sorted(want), ok))
+            await finish(loop)
+    expect(not misses, f"(band, offset, kept, nearer, locked): {misses}")
+
+
+# BAND 7 AND BEYOND
+def band7_params(frequency_hz, vctrl):
+    """Ring table scaled so that band 7 gives frequency_hz at vctrl."""
+    scale = frequency_hz / float(PARAMS.ring(7)(vctrl))
+    return scaled_table(PARAMS, np.full(PARAMS.bands, scale))
+
+
+@cocotb.test()
+async def overflow_high_still_locks(dut):
+    loop = await start(dut, params=band7_params(3.2e9, 0.74), n=32)
+    await lock_within(loop, 10, "N = 32 in the upper half of band 7")
+    flags = await loop.status()
+    expect(loop.band == 7 and flags["OVF_HIGH"] and not flags["OVF_LOW"], f"band {loop.band}, {flags}")
+    await loop.run_us(21)
+    flags = await loop.status()
+    expect(not flags["CAL_FAIL"] and flags["LOCK"], f"after 21 us: {flags}")
+    await finish(loop)
+
+
+@cocotb.test()
+async def overflow_low_still_locks(dut):
+    scale = 2.4e9 / float(PARAMS.ring(0)(0.45))
+    loop = await start(dut, params=scaled_table(PARAMS, np.full(PARAMS.bands, scale)), n=24)
+    await lock_within(loop, 10, "N = 24 in the lower half of band 0")
+    flags = await loop.status()
+    expect(loop.band == 0 and flags["OVF_LOW"] and not flags["OVF_HIGH"], f"band {loop.band}, {flags}")
+    await finish(loop)
+
+
+@cocotb.test()
+async def calibration_fails_beyond_band7(dut):
+    loop = await start(dut, params=band7_params(3.1e9, 1.1), n=32)
+    ok = await loop.run_us(6, until=lambda l: l.pin("PRESET") == 0)
+    expect(ok, "the search did not end")
+    search_end = loop.now_us()
+    expect(loop.band == 7, f"band {loop.band}")
+    ok = await loop.run_us(20.5, until=lambda l: l.pin("CAL_FAIL") == 1)
+    expect(ok, "no CAL_FAIL within 20.5 us of the search")
+    after = loop.now_us() - search_end
+    expect(19.9 <= after <= 20.1, f"CAL_FAIL {after:.3f} us after the search")
+    flags = await loop.status()
+    expect(flags["OVF_HIGH"] and not flags["LOCK"], f"{flags}")
+    expect(loop.first_change("LOCK", 1) is None, "LOCK was asserted")
+    loop.log.info("CAL_FAIL %.3f us after the search ended", after)
+    await finish(loop)
+
+
+# LOST REFERENCE
+@cocotb.test()
+async def reference_lost_and_restored(dut):
+    loop = await start(dut, n=32, ctrl=ctrl_word(32, auto_relock=True))
+    await lock_within(loop, 10, "first lock")
+    loop.reference(False)
+    stop = loop.now_us()
+    fb100_before = loop.fb100_edges
+    ok = await loop.run(40, until=lambda l: not l.pin("LOCK") and l.pin("LOSS_OF_LOCK"))
+    expect(ok, "LOCK still high 400 ns after the reference stopped")
+    cycles = loop.fb100_edges - fb100_before
+    expect(cycles <= 16, f"watchdog took {cycles} fb100 cycles")
+    loop.log.info("watchdog: %d fb100 cycles, %.3f us", cycles, loop.now_us() - stop)
+    ok = await loop.run(60, until=lambda l: l.pin("LOCK") or not l.pin("LOSS_OF_LOCK"))
+    expect(not ok, "LOCK or LOSS_OF_LOCK changed while the reference was lost")
+    loop.reference(True)
+    await lock_within(loop, 12, "relock after the reference returned")
+    expect(loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK was not sticky")
+    await loop.write(STATUS, 0x02)
+    expect(not loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not clear on a write of 1")
+    await finish(loop)
+
+
+# REGULATOR LATE
+@cocotb.test()
+async def vdd33_late(dut):
+    loop = await start(dut, pgood=False)
+    await loop.run_us(3)
+    safe = all(loop.pin(name) for name in ("PRESET", "CLR", "WPFD_RST", "DIVRST"))
+    expect(safe and loop.state == STATE_WAIT, "the sequencer moved before power good")
+    expect(loop.first_change("WPFD_RST", 0) is None, "WPFD_RST fell before power good")
+    flags = await loop.status()
+    expect(flags["BUSY"] and not flags["PGOOD"], f"{flags}")
+
+    loop.pgood(True)
+    expect(await loop.run_us(2, until=in_search), "no search after power good")
+    await loop.run(40)
+    loop.pgood(False)
+    await loop.run(6)
+    safe = all(loop.pin(name) for name in ("PRESET", "CLR", "WPFD_RST", "DIVRST"))
+    expect(safe and loop.state == STATE_WAIT, "PGOOD_N rising mid-search did not stop the sequence")
+    await loop.run_us(2)
+    expect(loop.state == STATE_WAIT, "the sequencer left the wait without power good")
+
+    loop.pgood(True)
+    await lock_within(loop, 10, "lock after the late regulator")
+    expect(loop.band in expected_bands(PARAMS, 24), f"band {loop.band}")
+    await finish(loop)
+
+
+# LOCK WINDOW
+@cocotb.test()
+async def lock_window_jittered_edges(dut):
+    """fb200 driven by the bench on the ref200 grid with +-100 ps of jitter on every edge, at
+    the three duties of fb200: every lock window must count exactly 128."""
+    for high_ns in (2.5, 5 * 3 / 7, 5 * 4 / 7):
+        generator = AlignedFeedback(int(high_ns * 1e6), 100_000, seed=7)
+        loop = Loop(dut)
+        await loop.start(source=DirectFeedback(generator), pgood=False)
+        await loop.write(CTRL, ctrl_word(24, band_man=True))
+        loop.pgood(True)
+        await loop.run_us(8)
+        counts = [count for _, state, _, count in loop.windows if state == STATE_RUN]
+        expect(len(counts) >= 8, f"only {len(counts)} lock windows")
+        expect(all(count == 128 for count in counts), f"high {high_ns:.3f} ns: counts {counts}")
+        expect(loop.pin("LOCK") and loop.first_change("LOSS_OF_LOCK", 1) is None,
+               f"high {high_ns:.3f} ns: LOCK {loop.pin('LOCK')}")
+        loop.log.info("high %.3f ns: %d windows of 128", high_ns, len(counts))
+        await finish(loop)
+
+
+# RESET AND WRITES MID-SEQUENCE
+@cocotb.test()
+async def reset_mid_search(dut):
+    loop = await start(dut, n=32)
+    expect(await loop.run_us(2, until=in_search), "no search")
+    await loop.run(30)
+    dut.RST_N.value = 0
+    await loop.run(3)
+    expected = {"PRESET": 1, "CLR": 1, "WPFD_RST": 1, "DIVRST": 1, "LOCK": 0,
+                "LOSS_OF_LOCK": 0, "CAL_FAIL": 0, "FORCE_W": 0, "FORCE_N": 0}
+    wrong = {name: loop.pin(name) for name, level in expected.items() if loop.pin(name) != level}
+    expect(not wrong, f"in reset: {wrong}")
+    expect(loop.n == 24 and loop.band == 4, f"in reset: N = {loop.n}, band {loop.band}")
+    dut.RST_N.value = 1
+    await lock_within(loop, 10, "lock after the reset")
+    expect(loop.n == 24 and loop.band in expected_bands(PARAMS, 24), f"N {loop.n}, band {loop.band}")
+    await finish(loop)
+
+
+@cocotb.test()
+async def writes_mid_search(dut):
+    loop = await start(dut, n=24)
+    expect(await loop.run_us(2, until=in_search), "no search")
+    await loop.run(20)
+    await loop.write(CTRL, ctrl_word(24, start=True))
+    expect(loop.state == STATE_PRESET, f"START mid-search left state {loop.state}")
+    expect(((await loop.read(CTRL)) >> 2) & 1 == 0, "START did not clear itself")
+
+    expect(await loop.run_us(2, until=in_search), "no search after START")
+    await loop.run(20)
+    await loop.write(CTRL, ctrl_word(32))
+    expect(loop.state == STATE_PRESET and loop.n == 32, "the N write did not restart the sequence")
+    await lock_within(loop, 10, "lock after the N write")
+    expect(loop.band in expected_bands(PARAMS, 32), f"band {loop.band}")
+    await finish(loop)
+
+
+@cocotb.test()
+async def manual_band_skips_search(dut):
+    loop = Loop(dut)
+    await loop.start(PARAMS, pgood=False)
+    await loop.write(BAND, 5)
+    await loop.write(CTRL, ctrl_word(32, band_man=True))
+    loop.pgood(True)
+    await lock_within(loop, 10, "lock in the manual band")
+    searched = [window for window in loop.windows if window[1] != STATE_RUN]
+    expect(not searched, f"search windows ran: {searched}")
+    expect(loop.band == 5 and (await loop.read(BAND)) == 5, f"band {loop.band}")
+    await finish(loop)
+
+
+# OVERRIDES
+@cocotb.test()
+async def mode_overrides(dut):
+    loop = await start(dut, n=32)
+    await lock_within(loop, 10, "first lock")
+    for mode, force_w, force_n, narrow in ((1, 1, 0, 0), (2, 0, 1, 1), (3, 1, 1, 0), (0, 0, 0, 1)):
+        await loop.write(CTRL, ctrl_word(32, mode_ovr=mode))
+        await loop.run(4)
+        expect((loop.pin("FORCE_W"), loop.pin("FORCE_N")) == (force_w, force_n),
+               f"MODE_OVR {mode}: FORCE_W {loop.pin('FORCE_W')} FORCE_N {loop.pin('FORCE_N')}")
+        expect(loop.source.narrow == narrow, f"MODE_OVR {mode}: NARROW {loop.source.narrow}")
+        expect(((await loop.read(CTRL)) >> 3) & 3 == mode, f"MODE_OVR {mode} does not read back")
+        expect(loop.state == STATE_RUN, f"MODE_OVR {mode} started a relock")
+    await finish(loop)
+
+
+@cocotb.test()
+async def reserved_n_refused(dut):
+    loop = await start(dut, n=28)
+    await lock_within(loop, 10, "first lock")
+    await loop.write(CTRL, ctrl_word(n_code=3))
+    expect(loop.n == 28, f"SEL gives N = {loop.n}")
+    expect((await loop.read(CTRL)) & 3 == SEL_CODE[28], "N_SEL does not read back 28")
+    await loop.run_us(2)
+    expect(loop.state == STATE_RUN and loop.pin("LOCK"), "the refused write disturbed the lock")
+    await finish(loop)
+
+
+# CLR AFTER WPFD_RST
+@cocotb.test()
+async def clear_order_every_relock(dut):
+    loop = await start(dut, n=24)
+    await lock_within(loop, 10, "cold start")
+    for word in (ctrl_word(24, start=True), ctrl_word(28), ctrl_word(32)):
+        await loop.write(CTRL, word)
+        await lock_within(loop, 10, f"relock after writing {word:#04x}")
+    gaps = loop.check_order()
+    expect(len(gaps) == 4 and None not in gaps, f"gaps {gaps}")
+    loop.log.info("CLR fell %s ns after WPFD_RST", [round(g * 1e-6, 1) for g in gaps])

@@ -1,0 +1,191 @@
+# Control logic
+
+mostrel_ctrl (rtl/mostrel_ctrl.sv) runs on ref100, which leaves the analog core as CFG_CLK. It
+holds the start-up sequencer, the band search, the lock detector, the reference watchdog and
+the register block. Two small islands run on the feedback clocks: the fb200 counter on the
+falling edge of FB200, and the watchdog on the rising edge of FB100. RST_N clears every flop
+asynchronously, and its release reaches the ref100 domain through two flops. The feedback
+islands are reset by single ref100 flops (count_run and watchdog_run), which RST_N clears too.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CFG_CLK | input | ref100, 100 MHz |
+| RST_N | input | asynchronous reset, active low |
+| CFG_WE, CFG_ADDR[1:0], CFG_WDATA[7:0] | input | register write, taken on the rising edge of CFG_CLK |
+| CFG_RDATA[7:0] | output | register read, combinational from CFG_ADDR |
+| LOCK, LOSS_OF_LOCK, CAL_FAIL | output | status |
+| SEL1, SEL0 | output | N select: 00 for 24, 01 for 28, 10 for 32 |
+| B2, B1, B0 | output | ring band, 0 the slowest |
+| DIVRST | output | holds the divide-by-6/7/8 |
+| WPFD_RST | output | holds the wide PFD |
+| PRESET | output | ties VCTRL and the Cz node to VMID |
+| CLR | output | resets the indicator and the mode latch, so the loop is wide |
+| FORCE_W, FORCE_N | output | mode override into mode_ctl |
+| PGOOD_N | input | regulator power good, active low |
+| NARROW | input | mode_ctl's mode, read in STATUS only |
+| FB200, FB100 | input | feedback clocks |
+
+## Sequencer
+
+The sequencer waits while PGOOD_N is high and goes back to waiting whenever it rises, from any
+state. Power good, a write of a new N or a write of START begins the relock sequence below, and
+a START during a relock restarts it. The analog controls are decoded from the state and
+registered once more, so every pin changes one ref100 cycle after its state and never glitches.
+
+| State | PRESET | CLR | WPFD_RST | DIVRST | Length |
+|---|---|---|---|---|---|
+| WAIT | 1 | 1 | 1 | 1 | until power good |
+| PRESET | 1 | 1 | 1 | 0 | 15 cycles |
+| SEARCH, FINE_CURRENT, FINE_PREVIOUS, FINAL_SETTLE | 1 | 1 | 1 | 0 | search |
+| ALIGN | 0 | 1 | 1 | 1 | 2 cycles |
+| HOLD | 0 | 1 | 0 | 0 | 8 cycles |
+| RUN | 0 | 0 | 0 | 0 | lock detection |
+
+DIVRST and WPFD_RST fall on the same ref100 edge, which is also a ref200 edge, so the
+divide-by-6/7/8 restarts in step with the reference as the wide loop starts. CLR falls 80 ns
+later. The indicator reads a held wide PFD as quiet, so CLR must stay high until the wide PFD
+runs (at least 50 ns after WPFD_RST falls), or the loop would go narrow before it had pulled in.
+PRESET holds VCTRL at VMID for the whole search and is released one cycle before the wide PFD.
+
+## Band search
+
+A band's speed is measured by counting fb200 edges over a window of ref100 cycles with the
+ring at VMID. Every window begins with 6 cycles in which the counter is cleared, which are
+also the regulator's settling time after a band step. The count is read 6 cycles after the
+window closes.
+
+- The search starts in band 4 and counts over 16 cycles (32 on target).
+- A count above 32 steps one band down, a count below steps one band up. The direction is set
+  by the first count, and the search goes on until the count reaches or crosses 32.
+- The last two bands are then counted again over 64 cycles (128 on target). The band whose
+  count lies nearer 128 is kept, and a tie keeps the lower band.
+- A first count of exactly 32 keeps band 4 without the final comparison.
+- Reaching band 0 or band 7 with the same sign keeps that band, sets OVF_LOW or OVF_HIGH and
+  goes on to lock, because the target can still lie in the outer half of the end band.
+- With BAND_MAN set, the manual band is used and the search is skipped.
+
+CAL_FAIL is set when LOCK has not been asserted 20 us after the search ends (2000 ref100
+cycles from ALIGN). A new relock clears CAL_FAIL, OVF_LOW and OVF_HIGH.
+
+## Lock detector and the fb200 crossing
+
+In RUN the same window engine counts fb200 over windows of 64 cycles, with 14 cycles between
+windows. LOCK is asserted after two windows in a row with exactly 128 counts. A later window
+that misses by one count or more clears LOCK and sets LOSS_OF_LOCK, which stays set until a 1
+is written to its STATUS bit. With AUTO_RELOCK set, a loss of lock starts a relock.
+
+The counter counts falling edges of fb200. The window enable leaves a ref100 flop just after
+a rising ref100 edge and passes two flops on the falling edge of fb200. At lock, fb200 rises on
+the rising edges of ref200, and its falling edge sits 2.5 ns later at N = 24 and 32, and
+2.14 ns or 2.86 ns later at N = 28 (duty 3/7 or 4/7). Every sample of the enable is therefore
+at least 2.14 ns away from its change, and the count in a window of W cycles is exactly 2W.
+The second flop only gives a metastable sample a full fb200 period while the search runs with
+fb200 unaligned, where a count may be off by one.
+
+The count returns to ref100 as a gray code through two flops and is read 6 cycles after the
+window closes. The last increment comes at most three fb200 periods after the enable falls, so
+the code is stable by then, and a read during an increment would be off by one at most.
+
+## Reference watchdog
+
+A lost reference stops ref100 and would freeze LOCK high. The watchdog runs on fb100, which
+keeps running in narrow mode while the ring drifts. A ref100 flop toggles every second cycle
+and is synchronised into the fb100 domain. When it has not changed for 8 fb100 cycles, the
+watchdog flag drives LOCK low and LOSS_OF_LOCK high at the pins at once. Once ref100 runs
+again, the ref100 side sets the sticky LOSS_OF_LOCK, clears the watchdog and starts a relock
+if AUTO_RELOCK is set.
+
+fb100 is held while the loop is wide (mode_ctl holds the feedback divide-by-2), so the watchdog
+cannot see a lost reference in wide mode, FORCE_W included. LOCK does not need narrow mode, and
+it can be asserted while the loop is held wide.
+
+## Registers
+
+| Address | Name | Bits |
+|---|---|---|
+| 0 | CTRL | 1:0 N_SEL (0, 1, 2 for N = 24, 28, 32), 2 START (reads 0), 4:3 MODE_OVR, 5 BAND_MAN, 6 AUTO_RELOCK |
+| 1 | BAND | 2:0 band in use (read), manual band (write) |
+| 2 | STATUS | 0 LOCK, 1 LOSS_OF_LOCK (write 1 to clear), 2 CAL_FAIL, 3 OVF_LOW, 4 OVF_HIGH, 5 NARROW, 6 PGOOD, 7 BUSY |
+| 3 | LAST_COUNT | count of the last search window, 16 or 64 cycles |
+
+Every CTRL field and the manual band reset to 0 (N = 24, override off, search on, no
+automatic relock), and the band in use resets to 4. N_SEL value 3
+is refused and the old N kept, while the other CTRL fields of that write still apply. Only a
+write that changes N, or one that sets START, begins a relock. MODE_OVR bit 3 drives FORCE_W and
+bit 4 drives FORCE_N, and mode_ctl lets FORCE_W win when both are set. Both pins change just
+after a rising edge of ref100, and bringing the handover onto a falling edge of ref200 is left
+to mode_ctl (design review, FL-8). A write to BAND takes
+effect at the next relock with BAND_MAN set. BUSY is high outside RUN.
+
+## Relock timeline
+
+Cold start at N = 32, from the logic bench's run at tt (`signoff sim signoff/mostrel.toml
+logic`, the command of `make logic`): the RTL in Icarus with its loops closed around the model's
+plant and model/tt_params.toml. Times are from the moment
+PGOOD_N falls.
+
+| Event | Time, us |
+|---|---|
+| power good seen, PRESET state, divider runs | 0.04 |
+| band 4 counts 31 of 32 | 0.47 |
+| band 5 counts 32 of 32 | 0.77 |
+| final comparison, band 5 counts 129 and band 4 counts 123 of 128 | 1.55, 2.33 |
+| search ends, PRESET falls, divider held | 2.41 |
+| divider and wide PFD released | 2.43 |
+| CLR falls | 2.51 |
+| NARROW rises | 3.00 |
+| LOCK | 4.06 |
+
+The search ended at 2.41 us at N = 28 too, and at 3.01 us at N = 24, which needs three steps
+from band 4 (LOCK at 4.66 us). A relock from 24 to 32 reached LOCK 4.03 us after the write, and
+one from 32 to 24 after 4.63 us.
+
+## Bench
+
+The cocotb bench (logic/test_mostrel_ctrl.py, cocotb 2.1 with Icarus 13) closes the loops
+around model.plant.Plant with model/tt_params.toml. At every rising edge of ref100 it reads the
+logic's pins, passes them to the plant, advances the plant by one reference period and drives
+the fb200 and fb100 edges that it returns onto FB200 and FB100 at their times, at 1 fs
+resolution. Its own CFG_CLK rises at k x 10 ns, as the plant assumes. Cases that need a target
+between bands or beyond band 7 scale the ring table in a copy of the parameters. Every case also
+checks that CLR fell at least 50 ns after each fall of WPFD_RST.
+
+The reset test (logic/reset_tb.sv) drives every input to a known level with all three clocks
+running, asserts RST_N for five cycles and releases it, and counts the output bits that are x
+or z from the assertion on, over all four register addresses, before and after power good.
+
+scripts/logic_bench.py runs both as the command bench `logic` and prints logic.cases,
+logic.failures and logic.reset_unknowns. The results below are from the run named above
+(20 cases, 0 failures, 0 unknown outputs, 48 s of simulation).
+
+| Case | Drives | Expected | Result |
+|---|---|---|---|
+| cold_start_n24, n28, n32 | power good at each N | LOCK within 10 us, a band within one count of the nearest, no flags | pass, LOCK at 4.66, 4.06, 4.06 us |
+| relock_24_to_32, relock_32_to_24 | N write in lock | LOCK drops, relocks within 10 us, no LOSS_OF_LOCK | pass, 4.03 and 4.63 us |
+| tie_searching_down, tie_searching_up | N = 32 midway between bands 2 and 3, and 5 and 6 (123 and 133 counts) | the lower band, LOCK, LAST_COUNT the last count | pass |
+| targets_near_band_centres | N = 32 at 1.6% and 6% either side of band 2 and band 5 | a band whose count lies within one count of the nearest, LOCK | pass, 8 of 8 |
+| overflow_high_still_locks | band 7 gives 3.2 GHz at 0.74 V | OVF_HIGH, band 7, LOCK, no CAL_FAIL after 21 us | pass |
+| overflow_low_still_locks | band 0 gives 2.4 GHz at 0.45 V | OVF_LOW, band 0, LOCK | pass |
+| calibration_fails_beyond_band7 | band 7 tops out at 3.1 GHz, N = 32 | OVF_HIGH, no LOCK, CAL_FAIL 19.9 to 20.1 us after the search | pass, 19.994 us |
+| reference_lost_and_restored | reference stopped in lock, then restarted, AUTO_RELOCK | LOCK low and LOSS_OF_LOCK high within 16 fb100 cycles, relock, LOSS_OF_LOCK sticky until written | pass, 10 fb100 cycles |
+| vdd33_late | PGOOD_N high 3 us, then rising again mid-search | waits with every control asserted, stops mid-search, locks once good | pass |
+| lock_window_jittered_edges | FB200 driven on the ref200 grid, +-100 ps on every edge, high for 2.5, 2.14 and 2.86 ns | every lock window counts 128, LOCK, no LOSS_OF_LOCK | pass, 9 windows each |
+| reset_mid_search | RST_N during the search | reset values on every pin, then LOCK at N = 24 | pass |
+| writes_mid_search | START, then N = 32, during the search | each restarts the sequence, START clears itself, LOCK at N = 32 | pass |
+| manual_band_skips_search | BAND_MAN with band 5 | no search window, band 5, LOCK | pass |
+| mode_overrides | MODE_OVR 1, 2, 3, 0 in lock | FORCE_W and FORCE_N follow, NARROW follows with FORCE_W winning, no relock | pass |
+| reserved_n_refused | N_SEL 3 in lock at N = 28 | N kept, reads back 28, lock undisturbed | pass |
+| clear_order_every_relock | cold start, START, N = 28, N = 32 | four releases, CLR 50 ns or more after WPFD_RST | pass, 80 ns each |
+
+The fault tests/faults/band_search_wrong_way.patch swaps the step direction. Applied to a copy
+of the project and run with the same bench, it made 15 of the 20 cases fail.
+
+## Open points
+
+- The count phase of the search is not swept. The cases take whatever phase the plant gives.
+- The bench runs at tt only, from the model's parameters. Slow and fast wait for parameter
+  sets from the model bench at those corners.
+- A band step that changes more than one band bit can pass through an intermediate code for the
+  skew between the B pins.
