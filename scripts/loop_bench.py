@@ -12,9 +12,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import lockmeas  # noqa: E402
 import loopfit  # noqa: E402
+import model_bench  # noqa: E402
+import modelmatch  # noqa: E402
 import netflat  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model import measure as model_measure  # noqa: E402
+from model.params import LoopParams  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_CLK_PERIOD = 2.5e-9
@@ -29,7 +35,8 @@ NEVER = 1.0
 # Preset band for 3.2 GHz at each corner, from the ring bench's tuning curves. It stands in for
 # the logic's band search, which is not in these runs.
 BANDS = {"tt": 5, "slow": 7, "fast": 2}
-POWER_UP_S = {"tt": 15e-6, "slow": 20e-6, "fast": 15e-6}
+POWER_UP_S = {"tt": 15e-6, "slow": 15e-6, "fast": 15e-6}
+POWER_UP_STEPS = ["5n", "8n", "10n", "6n"]
 
 # FITTING RUN
 FIT_START = 6e-9
@@ -40,6 +47,7 @@ FIT_STEP = "5p"
 
 # SETTLING RUN
 SETTLE_STEP = "50p"
+CLEAR_HOLD = 80e-9  # the logic holds CLR eight ref100 cycles after WPFD_RST falls
 PRESET_END = 12e-9
 SLICE_START = 15e-9
 SLICE_END = 45e-9
@@ -51,12 +59,14 @@ LONGEST = 3.0e-6
 # 50 steps a ring cycle at 3.2 GHz
 TRANSISTOR_STEP = "6.25p"
 DIVIDER_RELEASE = 1e-9
-PHASE_FIND = 20e-9
+PHASE_FIND = 40e-9  # the ring settles within about 25 ns of the start at slow
 CYCLES = 10
 PROBE_REFERENCE = 5e-9
 PROBE_FORCE = 30e-9
 PROBE_WINDOW = (15e-9, 30e-9)
-PROBE_END = 40e-9
+PROBE_END = 55e-9
+FORCE_LEAD = 15e-9  # the reference dividers' first edges come early, so they settle first
+RELEASE_SPAN = 20e-9
 
 KIT_CELL = re.compile(r"sg13g2_\w+$", re.I)
 PORTS = ["vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst",
@@ -282,23 +292,38 @@ def batch(path, limit_s):
 # POWER-UP
 
 def power_up(context):
-    """Every source from 0 V, so that the later runs start from a state the whole netlist reached."""
+    """Every source from 0 V, so that the later runs start from a state the whole netlist reached.
+
+    An npn13G2's self-heating can turn NaN on one time grid and not on another, so a failed run
+    is tried again on other grids. At slow, once the ring runs, it failed on grids of 3, 4 and 5 ns
+    and passed on 6, 8 and 10 ns."""
     folder, corner = context["folder"], context["corner"]
     top = context["root"] / "spice/mostrel.spice"
     stop = POWER_UP_S[corner]
     nodes = folder / "power_up_nodes.txt"
-    body = f"""* LOADS
+    failures = []
+    for step in POWER_UP_STEPS:
+        body = f"""* LOADS
 Cop clk_out_p 0 100f
 Con clk_out_n 0 100f
 Cpg pgood_n 0 5f
 
 .control
-tran 5n {stop:.6e} 0 5n uic
+tran {step} {stop:.6e} 0 {step} uic
 wrnodev {nodes}
 .endc"""
-    path = folder / "power_up.cir"
-    path.write_text(bench(f"Mostrel power-up, {corner}", context["header"], context["netlist"], top, ramped(levels(corner)), body))
-    batch(path, 1800)
+        path = folder / f"power_up_{step}.cir"
+        path.write_text(bench(f"Mostrel power-up, {corner}", context["header"], context["netlist"], top,
+                              ramped(levels(corner)), body))
+        try:
+            batch(path, 1800)
+            break
+        except BenchError as error:
+            failures.append(str(error))
+    else:
+        raise BenchError("every power-up run failed: " + "; ".join(failures))
+    if failures:
+        print(f"loop bench: power-up passed on a {step} grid after: {'; '.join(failures)}", file=sys.stderr)
     found = read_nodes(nodes)
     if found.get("pgood_n", context["vdd"]) > context["vdd"] / 2:
         raise BenchError(f"the regulator had not reported power good after {stop * 1e6:.0f} us of power-up")
@@ -471,7 +496,8 @@ def settle(context, nodes, fitted, full=False):
         release = target - WIDE_ERROR - 2e-9
         session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]",
                       f"alter @vwpfd_rst[pwl] = [ 0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0 ]",
-                      f"alter @vclr[pwl] = [ 0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0 ]"], 600)
+                      f"alter @vclr[pwl] = [ 0 {vdd} {release + CLEAR_HOLD:.6e} {vdd} {release + CLEAR_HOLD + 50e-12:.6e} 0 ]"],
+                     600)
 
         # chunks until the last ten reference cycles hold
         stop = release + FIRST_CHECK
@@ -550,7 +576,7 @@ def probe(context, nodes, fitted):
     waves = levels(corner)
     waves.update(ref_clk=f"PULSE(0 {{vdd}} {PROBE_REFERENCE:.4e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
                  divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(PROBE_FORCE, 0, "{vdd}"))
-    names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.ref200)", "v(cfg_clk)", "v(fb200)", "v(fb100)"]
+    names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.ref200)", "v(cfg_clk)", "v(fb200)", "v(fb100)", "v(narrow)"]
     data_path = folder / "probe.dat"
     tail = batch_transient(TRANSISTOR_STEP, PROBE_END, data_path, names)
     batch(transistor_deck(context, nodes, fitted["vctrl_32"], waves, "probe", tail), 1800)
@@ -560,18 +586,25 @@ def probe(context, nodes, fitted):
     frequency = loopfit.window_frequency(ring, PROBE_WINDOW[0], PROBE_WINDOW[1])
     if not np.isfinite(frequency):
         raise BenchError("the ring did not run in the probe run")
-    # The first edges out of idle dividers come sooner than later ones (90 ps sooner at slow), so
-    # the transistor run takes the first ones, from the same idle state.
+    # mode_ctl releases the feedback divide-by-2 on a falling ref200 edge, with ref200 and ref100
+    # running by then. fb100's first edge out of the idle divider comes sooner than later ones (90
+    # ps at slow), so the transistor run takes that first delay and ref200's steady phase.
+    ref200 = lockmeas.crossings(t, data["v(xdut.ref200)"], vdd / 2)
     ref100 = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
     fb200 = lockmeas.crossings(t, data["v(fb200)"], vdd / 2)
     fb100 = lockmeas.crossings(t, data["v(fb100)"], vdd / 2)
-    ref100, fb100 = ref100[ref100 > PROBE_REFERENCE], fb100[fb100 > PROBE_FORCE]
-    if ref100.size == 0 or fb100.size == 0:
-        raise BenchError("the probe run gave no ref100 or no fb100 edge")
+    narrow = lockmeas.crossings(t, data["v(narrow)"], vdd / 2)
+    steady = ref200[ref200 > PROBE_REFERENCE + 4 * REF_CLK_PERIOD]
+    if steady.size < 3 or narrow.size == 0:
+        raise BenchError(f"the probe run gave {steady.size} steady ref200 edges and {narrow.size} handovers")
+    fb100 = fb100[fb100 > narrow[0]]
+    if fb100.size == 0 or ref100.size == 0:
+        raise BenchError("the probe run gave no fb100 edge after the handover, or no ref100 edge")
     return {
         "frequency": frequency,
         "vctrl": fitted["vctrl_32"] - (frequency - TARGET_HZ) / (fitted["kvco_f"] * TARGET_HZ),
-        "ref100_first_s": float(ref100[0] - PROBE_REFERENCE),
+        "ref200_offset_s": float(np.median(loopfit.reference_offsets(steady, PROBE_REFERENCE, 2 * REF_CLK_PERIOD))),
+        "ref100_delay_s": float(np.median(loopfit.cause_delays(ref200, ref100[ref100 > steady[0]]))),
         "fb100_first_s": float(loopfit.cause_delays(fb200, fb100[:1])[0]),
     }
 
@@ -604,22 +637,29 @@ def transistor(context, nodes, fitted):
         session.start(TRANSISTOR_STEP, PHASE_FIND, 1e-6)
         data = session.waves(data_path, ["v(fb200)"])
         rises = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
-        falls = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2, rising=False)
-        rises, falls = rises[rises > PHASE_FIND / 2], falls[falls > PHASE_FIND / 2]
-        if rises.size < 2 or falls.size < 1:
-            raise BenchError(f"the ring gave {rises.size} fb200 edges in its first {PHASE_FIND * 1e9:.0f} ns")
+        rises = rises[rises > PHASE_FIND - 12e-9]
+        if rises.size < 2:
+            raise BenchError(f"the ring gave {rises.size} fb200 edges in the last 12 ns of its first {PHASE_FIND * 1e9:.0f} ns")
         period = float(np.mean(np.diff(rises)))
 
-        # FORCE_N releases the feedback divide-by-2 while fb200 is low, so fb100 rises with the
-        # next fb200 edge, and ref100 is set to lead it by 200 ps.
-        for count in range(1, 40):
-            force = falls[-1] + count * period + 0.4e-9
-            fb100_rise = falls[-1] + count * period + (rises[-1] - falls[-1]) % period + probed["fb100_first_s"]
-            ref100_rise = fb100_rise - NARROW_ERROR
-            start = ref100_rise - probed["ref100_first_s"]
-            if start > PHASE_FIND + 1e-9 and force > PHASE_FIND + 1e-9:
-                break
-        end = ref100_rise + CYCLES * REF_PERIOD + 1.5e-9
+        # The reference starts so that each ref200 rise leads fb200's by as much as makes ref100
+        # lead the first fb100 edge by 200 ps. FORCE_N is then taken on a falling ref200 edge, and
+        # mode_ctl releases the feedback divide-by-2 on a later one while ref100 is low, so ref100
+        # and fb100 rise on the next ref200 and fb200 edges.
+        lead = probed["fb100_first_s"] - probed["ref100_delay_s"] - NARROW_ERROR
+        start = rises[-1] + lead - probed["ref200_offset_s"]
+        start += period * np.ceil((PHASE_FIND + 1e-9 - start) / period)
+
+        # fb200's period is not exactly ref200's, so the two are lined up where narrow mode is
+        # expected to begin, not where the reference starts
+        ref200_period = 2 * REF_CLK_PERIOD
+        expected = start + FORCE_LEAD + 2 * ref200_period
+        fb200_there = rises[-1] + period * np.round((expected - rises[-1]) / period)
+        ref200_there = start + probed["ref200_offset_s"] + ref200_period * np.round(
+            (expected - start - probed["ref200_offset_s"]) / ref200_period)
+        start += np.mod(fb200_there + lead - ref200_there + ref200_period / 2, ref200_period) - ref200_period / 2
+        force = start + FORCE_LEAD
+        end = force + RELEASE_SPAN + CYCLES * REF_PERIOD + 1.5e-9
         session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]",
                       f"alter @vforce_n[pwl] = [ 0 0 {force:.6e} 0 {force + 50e-12:.6e} {vdd} ]"], 600)
         session.run_to(end)
@@ -630,8 +670,11 @@ def transistor(context, nodes, fitted):
     lv_max, vce_max = netflat.read_ratings(log, lv_count, hbt_count)
 
     t = data["time"]
+    narrow = lockmeas.crossings(t, data["v(narrow)"], vdd / 2)
+    if narrow.size == 0:
+        raise BenchError("FORCE_N never moved the transistor run to narrow mode")
     ref_edges = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > start][:CYCLES + 1]
+    ref_edges = ref_edges[ref_edges > narrow[0]][:CYCLES + 1]
     fb_edges = lockmeas.crossings(t, data["v(fb100)"], vdd / 2)
     if ref_edges.size < CYCLES + 1 or fb_edges.size < CYCLES + 1:
         raise BenchError(f"the transistor run gave {ref_edges.size} ref100 and {fb_edges.size} fb100 edges")
@@ -639,6 +682,8 @@ def transistor(context, nodes, fitted):
     fb_window = fb_edges[(fb_edges > ref_edges[0] - REF_PERIOD / 2) & (fb_edges < ref_edges[-1] + REF_PERIOD / 2)]
     ring_edges = lockmeas.crossings(t, data["v(xdut.ring_p)"] - data["v(xdut.ring_n)"], 0.0)
     counts = loopfit.edge_counts(ring_edges, fb_window)
+    start_hz = loopfit.window_frequency(ring_edges, ref_edges[0] - REF_PERIOD, ref_edges[0])
+    start_vctrl, start_nz = np.interp(ref_edges[0], t, data["v(xdut.vctrl)"]), np.interp(ref_edges[0], t, data["v(xdut.xlf.nz)"])
     nz_start, nz_end = np.interp([ref_edges[0], ref_edges[-1]], t, data["v(xdut.xlf.nz)"])
     power = lockmeas.mean_power(t, [(data["v(vdd33)"], -data["v33#branch"]), (data["v(vdd12)"], -data["v12#branch"])],
                                 ref_edges[0], ref_edges[-1])
@@ -648,7 +693,83 @@ def transistor(context, nodes, fitted):
         "lock_deg": float(np.max(np.abs(errors)) / REF_PERIOD * 360.0), "power_mw": power * 1e3,
         "lv_max": lv_max, "vce_max": vce_max, "cpu_s": cpu, "start_s": float(ref_edges[0]),
         "probe_ghz": probed["frequency"] / 1e9, "vctrl": probed["vctrl"],
+        "start_hz": start_hz, "start_vctrl": float(start_vctrl), "start_nz": float(start_nz),
     }, data
+
+
+# MODEL
+
+def model_blocks(context):
+    """The model bench's pump, charge, filter and PFD runs at this corner, into a folder of their
+    own, two at a time."""
+    folder = context["folder"] / "model"
+    folder.mkdir(exist_ok=True)
+    model_context = {"header": Path(context["header"]), "netlist": Path(context["netlist"]), "folder": folder,
+                     "corner": context["corner"]}
+    decks = {"pumps.cir": model_bench.pump_deck(model_context, "pumps"),
+             "filter.cir": model_bench.filter_deck(model_context, "filter.dat"),
+             "charge_narrow.cir": model_bench.charge_deck(model_context, "narrow"),
+             "charge_wide.cir": model_bench.charge_deck(model_context, "wide"),
+             "lsi.cir": model_bench.lsi_deck(model_context, "lsi.dat")}
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+    try:
+        done = parallel([lambda name=name: model_bench.run(folder / name) for name in ("lsi.cir", "charge_narrow.cir")])
+        done += parallel([lambda name=name: model_bench.run(folder / name)
+                          for name in ("charge_wide.cir", "pumps.cir", "filter.cir")])
+    except model_bench.BenchError as error:
+        raise BenchError(f"model block run: {error}") from None
+    cpu = sum(seconds for _, seconds in done)
+    try:
+        parts = model_bench.pump_and_filter(model_bench.pump_results(folder), model_bench.filter_results(folder),
+                                            model_bench.charge_results(folder))
+        reset = model_bench.lsi_results(folder)[0]
+    except (model_bench.BenchError, model_measure.MeasureError) as error:
+        raise BenchError(f"model block figures: {error}") from None
+    return {"parts": parts, "pfd_reset_s": reset, "cpu_s": cpu}
+
+
+def model_params(context, blocks, fitted, nodes):
+    """The sampled loop's parameters at this corner. Its ring is the fitting run's band alone."""
+    vctrl, table = fitted["vctrl_table"][1:-1], fitted["fb200_table"][1:-1] * FB200_RATIO
+    return LoopParams(corner=context["corner"], ref_hz=1 / REF_PERIOD, **blocks["parts"], pfd_reset_s=blocks["pfd_reset_s"],
+                      c_ring_f=fitted["vctrl_load_f"], vmid_v=nodes["xdut.vmid"], ring_vctrl_v=vctrl,
+                      ring_hz=[table], source=f"loop bench at {context['corner']}: pumps, filter and PFD from the model "
+                      f"bench's decks, the ring from the fitting run in band {BANDS[context['corner']]}")
+
+
+def model_match(params, settled, settle_data, tran, vdd):
+    """The model's response to each run's opening error, against the run, in % of that error."""
+    # The run's ring can sit a few MHz off the fitted curve, so the model starts where its ring
+    # gives the frequency that the run's ring has over the cycle before the first narrow edge.
+    if not np.isfinite(tran["start_hz"]):
+        raise lockmeas.MeasureError("the transistor run's ring frequency before its first narrow edge")
+    start = params.ring(0).control_for(tran["start_hz"])
+    errors = np.asarray(tran["errors"], float)
+    modelled = model_loop.response(params, n=32, band=0, mode="narrow", vctrl=start,
+                                   vz=start - (tran["start_vctrl"] - tran["start_nz"]),
+                                   phase_error_s=errors[0], cycles=errors.size)
+    transistor_pct = modelmatch.match_pct(modelled.phase_error_s, errors, errors[0])
+
+    # Settling run: wide from the release to the handover, then narrow to the end
+    t = settle_data["time"]
+    release, handover = settled["release_s"], settled["narrow_s"]
+    wide = modelmatch.mode_errors(t, settle_data["v(xdut.ref200)"], settle_data["v(fb200)"], release, handover, vdd / 2)
+    narrow = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"], handover, t[-1], vdd / 2)
+    first = lockmeas.crossings(t, settle_data["v(xdut.ref200)"], vdd / 2)
+    first = first[first > release][0]
+    vctrl0, vz0 = np.interp(first, t, settle_data["v(xdut.vctrl)"]), np.interp(first, t, settle_data["v(xdut.xlf.nz)"])
+    wide_model = model_loop.response(params, n=32, band=0, mode="wide", vctrl=vctrl0, vz=vz0, phase_error_s=wide[0],
+                                     cycles=wide.size + 1)
+    narrow_model = model_loop.response(params, n=32, band=0, mode="narrow", vctrl=wide_model.vctrl[-1],
+                                       vz=wide_model.vz[-1], phase_error_s=wide_model.phase_error_s[-1],
+                                       cycles=narrow.size)
+    settle_pct = modelmatch.match_pct(np.concatenate([wide_model.phase_error_s[:-1], narrow_model.phase_error_s]),
+                                      np.concatenate([wide, narrow]), wide[0])
+    return {"transistor_pct": transistor_pct, "settle_pct": settle_pct,
+            "tran_model": modelled.phase_error_s, "settle_model": np.concatenate([wide_model.phase_error_s[:-1],
+                                                                                  narrow_model.phase_error_s]),
+            "settle_measured": np.concatenate([wide, narrow])}
 
 
 # MAIN
@@ -682,16 +803,25 @@ def parallel(jobs):
 
 def substitute(context):
     corner = context["corner"]
-    nodes = power_up(context)
+    nodes, blocks = parallel([lambda: power_up(context), lambda: model_blocks(context)])
     fitted = fit(context, nodes)
     (settled, settle_data), (tran, tran_data) = parallel([lambda: settle(context, nodes, fitted),
                                                           lambda: transistor(context, nodes, fitted)])
+    if settled["narrow_s"] is None:
+        raise BenchError("the settling run never moved to narrow mode")
+    params = model_params(context, blocks, fitted, nodes)
+    try:
+        matched = model_match(params, settled, settle_data, tran, context["vdd"])
+    except (lockmeas.MeasureError, model_loop.LoopError, ValueError) as error:
+        raise BenchError(f"model comparison: {error}") from None
     np.savez_compressed(context["folder"] / "lock_transient.npz", corner=corner,
                         settle_time=settle_data["time"], settle_vctrl=settle_data["v(xdut.vctrl)"],
                         settle_narrow=settle_data["v(narrow)"], settle_ref=settle_data["v(cfg_clk)"],
                         settle_fb=settle_data["v(fb100)"], release=settled["release_s"],
                         tran_time=tran_data["time"], tran_vctrl=tran_data["v(xdut.vctrl)"], tran_nz=tran_data["v(xdut.xlf.nz)"],
-                        tran_ref=tran_data["v(cfg_clk)"], tran_fb=tran_data["v(fb100)"], tran_start=tran["start_s"])
+                        tran_ref=tran_data["v(cfg_clk)"], tran_fb=tran_data["v(fb100)"], tran_start=tran["start_s"],
+                        tran_errors=tran["errors"], tran_model=matched["tran_model"],
+                        settle_errors=matched["settle_measured"], settle_model=matched["settle_model"])
 
     # FIT
     print(f"fit_vctrl_32_v = {fitted['vctrl_32']:.4f}")
@@ -720,6 +850,12 @@ def substitute(context):
         print(f"lv_vmax_v = {tran['lv_max']:.4f}")
     if tran["vce_max"] is not None:
         print(f"hbt_vce_max_v = {tran['vce_max']:.4f}")
+
+    # MODEL AGAINST BOTH RUNS
+    print(f"model_blocks_cpu_s = {blocks['cpu_s']:.1f}")
+    print(f"model_err_transistor_pct = {matched['transistor_pct']:.3f}")
+    print(f"model_err_settle_pct = {matched['settle_pct']:.3f}")
+    print(f"model_err_pct = {max(matched['transistor_pct'], matched['settle_pct']):.3f}")
 
     # lock figures of the settling run
     print_lock(settled, "settling run")

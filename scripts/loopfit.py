@@ -28,6 +28,14 @@ def cause_delays(causes, effects):
     return effects[kept] - causes[place[kept]]
 
 
+def reference_offsets(edges, start, period):
+    """Each edge's place in the period of a clock that started at `start`, from 0 to one period."""
+    edges = np.asarray(edges, float)
+    if edges.size == 0 or not period > 0 or np.any(edges < start):
+        raise MeasureError("reference offsets need edges after the clock's start and a positive period")
+    return np.mod(edges - start, period)
+
+
 def rise_times(time, value, low, high):
     """Times from `low` to `high` of every full rising edge."""
     starts = crossings(time, value, low)

@@ -168,3 +168,19 @@ def test_print_lock_refuses_a_run_that_never_handed_over(capsys):
     loop_bench.print_lock(settled, "settling run")
     printed = capsys.readouterr().out
     assert "narrow_start_us = 0.4000" in printed and "lock_deg = 0.2500" in printed and "lock_ppm = 12.5" in printed
+
+
+def test_reference_offsets_known_answer():
+    start, period = 5e-9, 5e-9
+    edges = start + 2.5e-9 + 0.18e-9 + period * np.arange(4)
+    assert loopfit.reference_offsets(edges, start, period) == pytest.approx([2.68e-9] * 4, abs=1e-15)
+    assert loopfit.reference_offsets(edges, start, 2 * period)[:2] == pytest.approx([2.68e-9, 7.68e-9], abs=1e-15)
+
+
+def test_reference_offsets_garbled():
+    with pytest.raises(MeasureError):
+        loopfit.reference_offsets([], 0.0, 5e-9)
+    with pytest.raises(MeasureError):
+        loopfit.reference_offsets([1e-9], 2e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        loopfit.reference_offsets([3e-9], 2e-9, 0.0)
