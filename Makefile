@@ -7,7 +7,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-full check unit signoff pending tables plots clean
+.PHONY: all loop loop-full logic model-params check unit signoff pending tables plots clean
 
 all: loop
 
@@ -36,6 +36,21 @@ loop-full: loop
 	  SPICE_USERINIT_DIR=$(CURDIR)/build/loop_tt/spice \
 	  $(PY) scripts/loop_bench.py --full 2>&1 | tee $(FULL)/figures.txt
 	$(PY) scripts/plot_lock.py $(FULL)/lock_transient_full.npz doc/lock_transient_full_tt.png
+
+# LOGIC
+# The RTL against the model's plant, and the reset test in Icarus.
+logic: $(VENV)/ready
+	rm -rf build/logic
+	signoff sim signoff/mostrel.toml logic --out build/logic
+
+# MODEL PARAMETERS AT TT
+# The model bench writes the parameters it measured into its run folder, and the logic bench
+# loads that file from model/. The bench's rows may stay open, so the copy needs only the file.
+model-params: $(VENV)/ready
+	rm -rf build/model_tt
+	signoff sim signoff/mostrel.toml model --corner tt --out build/model_tt -j 2 || \
+	  test -f build/model_tt/spec/model/tt/params.toml
+	cp build/model_tt/spec/model/tt/params.toml model/tt_params.toml
 
 # TESTS
 check: $(VENV)/ready

@@ -37,18 +37,22 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - With a ratio of 3.5 the sampled wide bandwidth reaches 19.3 to 20.9 MHz.
      - risks bw_wide
      - Ratio 3.25 (Rs 4.0 kohm, wide pump 340 uA). The model delivers pump charge at the edge.
-     - model bench, rows bw_wide and bw_wide_ratio. Waits for the model.
+     - model bench, rows bw_wide and bw_wide_ratio at tt, slow and fast, with the pump charge
+       delivered at the PFD edge. Run in CI.
    * - DR-4
      - A count tie between two bands can keep the band whose window misses the target.
      - risks relock
      - Recount the last two bands over 64 cycles and keep the nearer, the lower on a tie.
-     - logic bench cases near band edges and midway. Waits for the logic.
+     - logic bench cases tie_searching_down, tie_searching_up and targets_near_band_centres.
+       Run in CI. The phase of the count against the reference is not swept.
    * - DR-5
      - With 12% bands, drift after calibration runs VCTRL out of its window before 125 C.
      - risks lock in use
      - 8.8% steps and the recount leave 4% for drift, and a PTAT share in the ring's bias.
-     - ring bench prints half_window_min_pct at each corner and temperature (see R2-3). The
-       calibrate-cold, hold-hot run waits for the model.
+     - ring bench prints half_window_min_pct at each corner and temperature (see R2-3), and the
+       model bench's rows vctrl_drift_cold_to_hot and vctrl_drift_hot_to_cold print the VCTRL
+       that holds each channel at one end of the junction range after a search at the other.
+       Run in CI. At slow the 3.2 GHz channel needs 0.927 V both ways (listed, FL-3).
    * - DR-6
      - The pass device's gate capacitance limits the regulator's loop gain at 20 MHz, giving
        11 to 16 ps of deterministic jitter.
@@ -76,7 +80,8 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - A lost reference freezes LOCK high while the ring runs 15% low.
      - wrong status
      - A watchdog clocked by fb100 clears LOCK after 8 fb100 cycles without a ref100 toggle.
-     - logic bench case. Waits for the logic.
+     - logic bench case reference_lost_and_restored (LOCK falls after 10 fb100 cycles). Runs in
+       CI. fb100 is held in wide mode, so the watchdog cannot see a lost reference there.
    * - DR-10
      - An opening response plus a separate step takes the loop bench past 30 minutes a corner.
      - risks the lock rows by time-out
@@ -90,8 +95,8 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - risks relock at slow and fast
      - Keep the end band, set OVF_LOW or OVF_HIGH and go on to lock. CAL_FAIL only 20 us after
        the search.
-     - logic bench cases with band 7 at 2.94 to 3.3 GHz and topping out at 3.1 GHz. Waits for the
-       logic.
+     - logic bench cases overflow_high_still_locks, overflow_low_still_locks and
+       calibration_fails_beyond_band7 (CAL_FAIL 19.994 us after the search). Run in CI.
    * - DR-12
      - At zero error the PFD's own reset pulse sits too close to a 10% threshold, and at slow the
        loop can stay in wide mode.
@@ -139,15 +144,17 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - start-up fails
      - Power good is active low (PGOOD_N): the pull-down conducts only while VREG is good. The
        sequencer returns to waiting whenever PGOOD_N rises.
-     - ldo bench prints pgood_n_vdd33_off_v with VDD33 at 0 V. Runs in CI. The logic case with
-       VDD33 late waits for the logic.
+     - ldo bench prints pgood_n_vdd33_off_v with VDD33 at 0 V, and the logic bench case
+       vdd33_late. Run in CI.
    * - R2-2
      - In lock, counted fb200 edges coincide with the lock detector's window edges, so a
        locked loop can count 127 or 129 and drop LOCK.
      - false loss of lock
      - Count on fb200's falling edge, 2 ns or more from the window boundaries for every N, and
        bound the skew between the fb200 and ref100 paths.
-     - logic bench with jittered, aligned edges. Waits for the logic.
+     - logic bench case lock_window_jittered_edges: fb200 on the ref200 grid with 100 ps of
+       jitter and every duty of N = 24, 28 and 32, 128 counts in every window. Runs in CI. The skew
+       bound between the fb200 and ref100 paths waits for the flow.
    * - R2-3
      - At the least Kvco the half-window is about 6.5%, so a band locked 5.1% from VMID at
        -40 C runs VCTRL out of the window with 4% of drift at 125 C.
@@ -156,7 +163,7 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - ring bench prints half_window_min_pct (row ring_half_window, least 7.3% at the nominal
        temperatures). At slow and -40 C bands 0 and 4 to 7 fall short of 5.1% plus their drift
        (5.0 to 6.9% against up to 7.0%), so the case holds for the plan and stays open. The
-       comparison across both temperature ends waits for the model.
+       model bench's drift rows (DR-5) compare both temperature ends.
    * - FL-1
      - The whole netlist has no operating point, and the loop bench stopped on "timestep too
        small".
@@ -188,8 +195,10 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - Kvco/f of 0.412 per volt at fast puts the narrow bandwidth near its ceiling.
      - risks bw_narrow and bw_wide
      - Cut the base unit's VCTRL share. The model carries the ring's VCTRL capacitance.
-     - ring_kvco_f_max (listed), the model's bandwidth rows. The loop bench prints the VCTRL
-       load it measures (fit_vctrl_load_ff). Waits for the ring's second pass and the model.
+     - ring_kvco_f_max (listed), and the model bench's bandwidth rows, which take the ring's
+       VCTRL load on Cp (0.29 pF at tt by AC) and its tables at both temperature ends of the
+       corner. Run in CI. The cut of the base unit's VCTRL share waits for the ring's second
+       pass.
    * - FL-6
      - npn13G2 Vce reaches 1.78 to 1.84 V when cold.
      - breaks the rating
@@ -200,19 +209,28 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - While WPFD_RST holds the wide PFD the indicator sees a quiet PFD and hands over.
      - breaks relock
      - CLR stays high until WPFD_RST has fallen, plus 50 ns.
-     - lsi bench case with WPFD_RST held, and a logic case. Waits for the logic. The loop bench
-       releases both together.
+     - lsi bench rows lsi_held_clr and lsi_held_release (S at most 6.1 mV at tt, slow and fast),
+       and the logic bench case clear_order_every_relock (CLR 80 ns after WPFD_RST), which every
+       other logic case checks too. Run in CI. The loop bench's settling run releases CLR 80 ns
+       after WPFD_RST, as the logic does.
    * - FL-8
      - FORCE_N raises NARROW at once, 180 degrees from the aligned handover.
      - 180 degree error at every override
-     - Take the overrides through the aligned path.
-     - handover bench cases with FORCE_N and FORCE_W. Not built yet. The transistor run uses
-       FORCE_N and sets its own phase, so it does not rely on the alignment.
+     - mode_ctl takes FORCE_N, and FORCE_W falling while the latch is set, through the aligned
+       path. FORCE_N overrides CLR. FORCE_W and CLR take the loop wide within 0.45 to 0.86 ns.
+     - handover bench rows handover_first_up_force_n and handover_first_up_force_w (0.17 to
+       0.29 ns) and handover_force_w_wide. Run in CI. The loop bench's transistor run goes narrow
+       through FORCE_N and this path.
    * - FL-9
      - A band step dips VREG by 87 to 110 mV and recovers in 0.2 to 0.3 us.
      - risks relock and the ratings
-     - More first-stage current or a smaller Miller capacitor.
-     - ldo load-step rows. Not built yet.
+     - First stage at 40 uA with Rc 11 kohm and Cc 7.4 pF, a 1:25 pass mirror without its gate
+       capacitor, 2.4 pF across the divider, a 0.3 MHz filter on VBG at the amplifier, and a
+       0.2 us filter at the power-good comparator.
+     - ldo_step bench with a current-sink load, rows ldo_band_recovery, ldo_band_dip,
+       ldo_band_rise, ldo_band_ring, ldo_step_up_min, ldo_step_up_recovery, ldo_step_down_peak,
+       ldo_step_down_recovery and ldo_step_pgood at tt, slow and fast. Run in CI. A band step
+       dips VREG by 12 to 16 mV and stays within 1%.
    * - FL-10
      - CFG_CLK feeds the narrow PFD and is also an output pin.
      - risks jitter and the handover rule

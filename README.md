@@ -19,10 +19,12 @@ spur. A band search in logic picks the band before each lock.
 ```
 
 Every analog block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the
-gm/ID and delay tables in tables/. spice/mostrel.spice joins them. The notes under doc/ give the
-pins of every block (Blocks and their pins), the design review's findings and their tests (Design
-review), the failures met on the way (Design failures) and how the closed loop is run (Loop bench
-notes).
+gm/ID and delay tables in tables/. spice/mostrel.spice joins them. The control logic,
+mostrel_ctrl, is synthesisable SystemVerilog in rtl/, and the sampled z-domain loop model is the
+Python package model/. The notes under doc/ give the pins of every block (Blocks and their pins),
+the logic (Control logic), the model (Loop model), the random-jitter estimate (Random-jitter
+estimate), the design review's findings and their tests (Design review), the failures met on the
+way (Design failures) and how the closed loop is run (Loop bench notes).
 
 ## Results
 
@@ -74,7 +76,8 @@ datasheet are not built yet.
 
 ## Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with venv, and
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Python 3 with
+venv (the Makefile installs numpy, scipy, matplotlib, pytest and cocotb into .venv), and
 `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -85,6 +88,7 @@ make          # main job: the closed loop at tt, and its lock-transient plot
 make check    # the test command: unit tests, signoff run on each configuration, the open list
 ```
 
-`make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make
-loop-full` runs the whole loop in transistors at tt through the handover, which takes hours and
-stays outside CI. CI runs `bash .ci/run`, which calls `make check`.
+`make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make logic`
+runs the logic's bench alone. `make loop-full` runs the whole loop in transistors at tt through
+the handover, which takes hours and stays outside CI. model/tt_params.toml, the parameter set
+that the logic bench uses, is written by the model bench at tt (`make model-params`). CI runs `bash .ci/run`, which calls `make check`.

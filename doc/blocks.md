@@ -64,8 +64,10 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
   node to VMID.
 - lsi: S rises once the wide PFD's pulses have stayed short for 0.3 to 0.6 us. CLR holds S
   low and resets the capacitor high.
-- mode_ctl: latches S, and raises NARROW on the next falling edge of REF200 while REF100
-  is low. NARROW then holds until CLR. FORCE_W and FORCE_N override the latch. WIDE and
-  FBRST are the inverse of NARROW. FBRST resets the feedback divide-by-2 and the narrow PFD.
+- mode_ctl: latches S. S, FORCE_N, or FORCE_W falling while the latch is set, is
+  resynchronised on a falling edge of REF200 and raises NARROW on the next falling edge of
+  REF200 while REF100 is low. FORCE_N overrides CLR. FORCE_W, or CLR while FORCE_N is low,
+  takes the loop wide within 1 ns, and a released FORCE_N takes it wide after one REF200 edge.
+  WIDE and FBRST are the inverse of NARROW. FBRST resets the feedback divide-by-2 and the narrow PFD.
   NARROW enables cp_narrow and WIDE enables cp_wide and the Rs switch.
 - cml_buf: drives 100 fF on each side with at least 300 mV single-ended at 3.2 GHz.

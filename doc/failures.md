@@ -61,6 +61,12 @@ block's own bench or of a trial deck, at the corner named.
   ratioed NOR with no series stack.
 - The lsi delay was 0.537 us at tt with 2.6 pF and 8% over the floor at fast with 1.9 pF. 2.2 pF
   centres it.
+- FORCE_N, or FORCE_W falling after the latch had set, raised NARROW at once, and fb100 then rose
+  5 ns before ref100. The overrides now pass the same resynchronising flip-flop as S and set the
+  mode on a falling ref200 edge with ref100 low.
+- The handover bench's lv figure rose from 1.454 to 1.477 V at tt once FORCE_W took the narrow
+  instances wide. FBRST rising while fb200 runs kicks tspc_div2's x node. The tspc_div2 rating is
+  still open.
 
 ## Pumps and loop filter
 
@@ -128,6 +134,58 @@ block's own bench or of a trial deck, at the corner named.
   without the gates' capacitance IB_RING sagged by 8 mV and the ring's cascode base by 130 mV.
   5 pF of cap_cmim from each line to VDD33 restored 3.26 GHz (a rerun of the same fitting deck,
   schematic).
+- The regulator's first stage ran on about 2 uA, not the 4 uA intended, so the loop crossed over
+  at 0.6 to 1.6 MHz. A band step dipped VREG by 79 mV at tt and it took about 1 us to recover
+  (ldo_step deck, schematic). The stage now runs on 40 uA with Rc 11 kohm and Cc 7.4 pF.
+- With twenty times the current the phase margin was about 20 degrees, because the divider's
+  pole on the large pair's gate (about 20 MHz) and the pass-gate pole (9 MHz with the 1:100
+  mirror and 5.4 pF on the gate) sat inside the loop. 2.4 pF across the divider, a 1:25 mirror
+  and no gate capacitor moved them out.
+- With the loop near 10 MHz, PSRR at 20 MHz fell to 8 dB at tt and -1 dB at fast, because VBG's
+  ripple passed through the loop. A 0.3 MHz filter on VBG at the input pair restored 23.5 to
+  30 dB.
+- A 1 pF deglitch on the power-good comparator's output raised its threshold by 66 mV on the
+  bench's ramp, and a 40 kohm input filter loaded the divider and slowed the loop at slow. The
+  filter is now 200 kohm and 1 pF at the comparator's input.
+- With the bias follower on the filtered VBG, one mismatch sample in ten stopped with "timestep
+  too small" in the bandgap during the VDD33 ramp at tt and slow. The follower takes VBG before
+  the filter again.
+
+## Logic
+
+- Icarus 13 rejects the SystemVerilog `inside` operator, so the output decode uses plain
+  comparisons.
+- The logic bench's first register write after reset was lost, because the reset synchroniser
+  holds the registers for two ref100 cycles after RST_N rises. The bench now waits three cycles.
+- With the ring table that the model bench measured at tt, the case targets_near_band_centres
+  failed once: a target 6% under band 2 lay 8.2 counts from band 2 and 8.1 from band 1, the
+  window read a tie and the logic kept band 1 as the tie rule says. The bench expected band 2
+  from counts rounded down, but a window reads one count more or less by its phase against
+  fb200. Its expected bands are now every band within one count of the nearest.
+
+## Loop model and jitter estimate
+
+- The ring decks' operating point failed in the ring's reference HBT (self-heating NaN), at
+  bands and temperatures that moved with gmin and the starting VCTRL. Starting from 0 V with uic
+  gave wrong frequencies. The bench now tries a list of starting VCTRL and gmin pairs.
+- The staircase helper held the wrong level between steps. A hand-written deck showed it.
+- The relock test missed lock when the feedback edge came just after the run's last reference
+  edge.
+- With the pumps' DC currents the model's phase error fell 1.45 times faster than the
+  transistor run's at tt (model_err_pct 22.5%). The narrow PFD and pump pair delivers 9.6 fC for
+  200 ps of error (48 uA), not the 13 fC of its 65 uA, and the wide pair has -18.5 fC of net
+  charge at zero error. The model now takes the charge per comparison from a transient deck.
+- In the jitter estimate, a PULSE with zero width held its peak current to the end of the run,
+  so the kicks became DC shifts. The kicks are now PWL triangles.
+- Kick times on a golden-ratio sequence bunched the kick phases into two clusters, because the
+  nodes' phases sit at sixths of a cycle, and the fit ran wild (Gamma_rms 175). Each kick's phase
+  is now planned in its own node's cycle from a start-up run.
+- Kick phases read from the run without kicks were off by the shift that earlier kicks had built
+  up, up to 20% in the synthetic test. They are now read from the kicked run.
+- With one deck for all bias points, an operating point failed when an npn13G2's self-heating
+  went NaN. Each point now has its own deck and one retry a quarter step later.
+- The first flicker treatment used the white formula (-89 dBc/Hz at 1 MHz). The Gamma_dc form
+  gives -91.6 dBc/Hz.
 
 ## Closing the loop
 
@@ -173,6 +231,16 @@ block's own bench or of a trial deck, at the corner named.
 - The first settling run at a 20 ps maximum step ran 150 ns in 135 s at tt, which would put a
   2 us lock near 30 minutes. At 100 ps it took 119 s, with fewer but harder steps. The run uses
   50 ps, and ends as soon as the last ten reference cycles hold.
+- With the faster regulator the power-up at slow stopped on a self-heating NaN in a cml2cmos
+  npn13G2 at 13.4, 9.8 and 7.2 us on grids of 5, 4 and 3 ns, once the ring ran. Grids of 6, 8
+  and 10 ns passed, so a failed power-up is tried again on those.
+- Once FORCE_N went through mode_ctl's aligned path, the transistor run at slow opened at 285 ps
+  instead of 200 ps and reached 11.7 degrees. The bench had lined ref200 up with fb200 where the
+  reference starts, 25 ns before the handover, and fb200 ran 0.28% slow, 14 ps a period. Lined
+  up where narrow mode is expected to begin, the run opened at 301 ps, because the ring ran at
+  3.205 GHz for its first 15 ns and settled at 3.190 GHz after 25 ns, so the period taken early
+  was wrong. fb200's period is now taken over 28 to 40 ns, and FORCE_N comes 15 ns after the
+  reference starts, once the reference dividers' early first edges are past.
 
 ## Measurement scripts
 

@@ -9,10 +9,14 @@ target `loop-full`, outside CI.
 
 ## Runs
 
-1. Power-up. Every bench source rises from 0 V over 2 us, with uic, for 15 us (20 us at slow),
-   in the whole netlist. The regulator must report power good by the end. ngspice writes every
-   node voltage (wrnodev), and every later run solves its operating point with each node held at
-   its power-up voltage (.ic without uic). The whole netlist has no operating point of its own.
+1. Power-up. Every bench source rises from 0 V over 2 us, with uic, for 15 us, in the whole
+   netlist. The regulator must report power good by the end. ngspice writes every node voltage
+   (wrnodev), and every later run solves its operating point with each node held at its power-up
+   voltage (.ic without uic). The whole netlist has no operating point of its own. At slow, once
+   the ring runs, an npn13G2's self-heating in cml2cmos turned NaN on grids of 3, 4 and 5 ns and
+   not on 6, 8 and 10 ns, so a failed power-up is run again on a 8, 10 and then 6 ns grid.
+   Beside the power-up, the model bench's pump, charge, filter and PFD decks run at the same
+   corner for the model comparison below.
 2. Fitting run. The ring, cml_buf, cml_div2, cml2cmos, the divide-by-6/7/8 (set to 8), the three
    divide-by-2 stages, the bandgap and the bias run with VREG held at its power-up value and VCTRL
    stepped from 0.2 to 1.1 V in 6 ns steps, in the preset band for 3.2 GHz. It gives the ring's
@@ -25,15 +29,23 @@ target `loop-full`, outside CI.
    load. No GHz waveform is left. The bandgap, bias, regulator, reference dividers, feedback
    divide-by-2, both PFDs and pumps, the filter, the indicator and mode_ctl stay transistors. The
    run starts from the preset codes with VCTRL preset to VMID until 12 ns, sets 1 ns of error at
-   the wide PFD, releases the wide PFD and the indicator, and runs until the indicator has
+   the wide PFD, releases the wide PFD, releases CLR 80 ns later as the logic does, and runs
+   until the indicator has
    handed the loop to narrow mode by itself and the last ten reference cycles are within 10
    degrees and 100 ppm. lock_deg, lock_ppm and narrow_start_us come from this run.
-4. Probe run. 40 ns of the whole netlist at the fitted VCTRL, for the ring's frequency inside the
-   loop and the dividers' delays with their real loads. The ring runs up to 0.7% off its fitted
-   frequency here, so the transistor run starts from the VCTRL that the probe corrects.
+4. Probe run. 55 ns of the whole netlist at the fitted VCTRL, for the ring's frequency inside the
+   loop and the dividers' delays with their real loads: ref200's phase against REF_CLK, ref100's
+   delay from ref200, and the delay of fb100's first edge after mode_ctl releases the feedback
+   divide-by-2. The ring runs up to 0.7% off its fitted frequency here, so the transistor run
+   starts from the VCTRL that the probe corrects.
 5. Transistor run. Every block in transistors, from the power-up state with VCTRL and the Cz node
-   at the probe's VCTRL and the preset released. FORCE_N moves the loop to narrow mode while
-   fb200 is low, and the reference starts so that ref100 leads the first fb100 edge by 200 ps.
+   at the probe's VCTRL and the preset released. fb200's phase and period are taken from the
+   last 12 ns of the first 40 ns, once the ring has settled from its starting state. The
+   reference then starts so that ref200 rises
+   ahead of fb200 by as much as makes ref100 lead the first fb100 edge by 200 ps. FORCE_N is
+   asserted 15 ns later, once the reference dividers' early first edges are past, and mode_ctl
+   takes it through its aligned path, so narrow mode begins on a falling ref200 edge while
+   ref100 is low, as after a handover by the indicator.
    Ten reference cycles follow, at 6.25 ps (50 steps a ring cycle at 3.2 GHz). It prints the ring
    cycles in every fb100 period (tr_count_min, tr_count_max, exactly 32 at N = 32), the movement
    of the Cz node against the opening error (tr_correction_mv, positive when the correction has
@@ -42,6 +54,32 @@ target `loop-full`, outside CI.
 
 The settling run and the probe and transistor runs go on two ngspice processes side by side,
 one thread each. The mean frequency of the settling run comes from fb200, since it has no ring.
+
+## Model against the runs
+
+The bench runs the sampled loop model (Loop model) from the same opening state as each run and
+prints the largest difference of the phase error, edge by edge, in % of the opening error.
+
+- Transistor run: the narrow loop with the run's opening error over its ten reference cycles,
+  from the VCTRL where the model's ring gives the frequency that the run's ring has over the
+  cycle before its first narrow edge, and with the run's difference between VCTRL and the Cz
+  node. The ring inside the whole netlist can sit a few MHz off the fitted curve (0.16% slow at
+  slow), which the phase error then integrates.
+- Settling run: the wide loop from VCTRL and the Cz node at the first ref200 edge after the
+  release, with the run's opening error, up to the handover that the run shows, then the narrow
+  loop from the model's own state to the end of the run.
+
+The model's ring is the fitting run's tuning curve in the preset band, and its VCTRL load is the
+one that the fitting run measures. The pumps, the charge per comparison and the filter come from
+the model bench's decks, run at the same corner beside the power-up. model_err_pct is the worse
+of the two (model_err_transistor_pct, model_err_settle_pct).
+
+With the pumps' DC currents the model ran 22.5% ahead of the transistor run at tt, because the
+narrow PFD and pump pair delivers only about 0.75 of its DC current for each second of error at
+200 ps. The model now takes the charge of one comparison against its error, measured at seven
+errors, and the same data gave 6.8% against the transistor run and 5.6% against the settling
+run (a rerun of the comparison on the data of a tt run of the bench, schematic, with the charge
+measured at five errors).
 
 ## Figures
 
