@@ -32,8 +32,9 @@ Every figure below is from a schematic run of the named bench (`signoff sim sign
 BENCH --corner C`, and for the loop and the filter `signoff run signoff/mostrel.toml` on commit
 3de0538), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 V, 125 C) and fast (ff,
 1.26 V, 3.465 V, -40 C). The loop's settling run has a behavioural ring and dividers fitted at
-each corner, and its transistor run has every block in transistors. No figure comes from the
-model or from an extracted layout yet.
+each corner, and its transistor run has every block in transistors. The loop rows of this table
+come from commit 3de0538, before the regulator's faster first stage and mode_ctl's aligned
+overrides. No figure in this table comes from the model or from an extracted layout.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -51,7 +52,7 @@ model or from an extracted layout yet.
 | VCTRL kick at the handover, mV | 1.80 | 2.02 | 1.69 | loop_filter |
 | Static phase error, ps (no mismatch) | 18.2 | 20.9 | 9.4 | pfdcp |
 | VREG at 20 mA, V | 2.501 | 2.514 | 2.494 | ldo |
-| Regulator PSRR at 20 MHz, dB | 23.7 | 23.7 | 21.1 | ldo |
+| Regulator PSRR at 20 MHz, dB (first stage before FL-9) | 23.7 | 23.7 | 21.1 | ldo |
 | VBG, V | 1.044 | 1.050 | 1.041 | bandgap |
 | Loop, settling run: narrow mode begins after release, us | 0.43 | 0.82 | 0.35 | loop |
 | Loop, settling run: phase error over the last ten cycles, deg | 0.35 | 2.56 | 0.34 | loop |
@@ -69,10 +70,31 @@ transistors at tt (`make loop-full`, outside CI, on the netlist of commit 6c1fc9
 top level's last wire loads) also handed over by itself, 0.425 us after the release, and locked
 within 0.16 degrees and 37 ppm (doc/lock_transient_full_tt.png).
 
+Later runs of single benches on the present netlists (`signoff sim signoff/mostrel.toml BENCH
+--corner C`, schematic, and for the model the model fed by schematic block runs) gave the
+figures below. Loop model, Random-jitter estimate, Control logic and Loop bench notes give more.
+
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| Regulator PSRR at 20 MHz, dB | 30.0 | 23.5 | 27.9 | ldo |
+| VREG dip on a band step, mV (within 1%, so no recovery time) | 13.4 | 16.2 | 11.8 | ldo_step |
+| First UP after FORCE_N or a falling FORCE_W, ns | 0.22 | 0.29 | 0.17 | handover |
+| Narrow bandwidth over N and both temperature ends, MHz (model) | 3.54 to 4.68 | 3.24 to 4.44 | 3.56 to 4.78 | model |
+| Wide bandwidth, MHz (model) | 13.5 to 18.1 | 12.6 to 17.4 | 13.5 to 18.5 | model |
+| Relock 2.4 to 3.2 GHz, us (model) | 3.47 | 2.27 | 1.49 | model |
+| Random jitter, 10 kHz to 40 MHz, ps rms (estimate) | | 4.99 | | model |
+| Logic bench, RTL against the model's plant | 20 cases, 0 failures, 0 unknown outputs after reset | | | logic |
+
+The model figures and the logic bench's come from those benches inside `bash .ci/run` on a clean
+clone of commit 8fe4f76, read from their run folders before that run had finished. At slow the
+loop bench's settling run disagrees with the model by 58% (a run of the loop bench on the same
+netlists, signoff/pending).
+
 Rows still missed are listed in signoff/pending: the lv rating of the TSPC dividers' dynamic
-nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt) and
-cml_div2's follower Vce (up to 1.84 V). The model, the logic, its flow, the drawn ring and the
-datasheet are not built yet.
+nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt),
+cml_div2's follower Vce (up to 1.84 V), the 3.2 GHz channel above 0.9 V at slow (the model's
+drift rows), the model's match at slow and VREG with mismatch at slow. The logic's flow, the
+drawn ring and the datasheet are not built yet.
 
 ## Set-up and use
 
