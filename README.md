@@ -93,7 +93,7 @@ netlists, signoff/pending).
 Rows still missed are listed in signoff/pending: the lv rating of the TSPC dividers' dynamic
 nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt),
 cml_div2's follower Vce (up to 1.84 V), the 3.2 GHz channel above 0.9 V at slow (the model's
-drift rows), the model's match at slow and VREG with mismatch at slow. The logic's flow, the
+drift rows), the model's match at slow and the transistor run's phase at slow (10.42 degrees). The logic's flow, the
 drawn ring and the datasheet are not built yet.
 
 ## Set-up and use
