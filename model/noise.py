@@ -44,7 +44,8 @@ SENSE_WINDOW_S = 2.5e-9
 REFERENCE_TRANSITIONS = 3 + 3 + 4
 FEEDBACK_TRANSITIONS = 2 + 2 + 4 + 3 + 4
 
-RUN_LIMIT_S = 420
+RUN_LIMIT_S = 1800  # a guard against a hung run only; runs under load take several times their usual time
+NOISE_JOBS = 4  # ngspice runs at a time, one thread each
 
 # ring's share of the 20 mA on VREG, the rest being a resistor in the support deck
 RING_SHARE_A = 12e-3
@@ -803,7 +804,7 @@ def run_decks(setup, corner):
     setup["plan"] = plan = kick_plan(period, node_offsets(probe, anchor, period), anchor)
     stop = plan[-1][1] + (SETTLE_CYCLES + 3) * period
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=NOISE_JOBS) as pool:
         def start(name, text):
             return pool.submit(run_ngspice, _write(workdir, name, text))
 

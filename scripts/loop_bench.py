@@ -7,6 +7,7 @@ import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +37,9 @@ NEVER = 1.0
 # the logic's band search, which is not in these runs.
 BANDS = {"tt": 5, "slow": 7, "fast": 2}
 POWER_UP_S = {"tt": 15e-6, "slow": 15e-6, "fast": 15e-6}
-POWER_UP_STEPS = ["5n", "8n", "10n", "6n"]
+# Time grids of the power-up, tried in turn. At slow the 5 ns grid fails once the ring runs (see
+# power_up), so slow starts on 8 ns.
+POWER_UP_STEPS = {"tt": ["5n", "8n", "10n", "6n"], "slow": ["8n", "10n", "6n", "5n"], "fast": ["5n", "8n", "10n", "6n"]}
 
 # FITTING RUN
 FIT_START = 6e-9
@@ -54,19 +57,41 @@ SLICE_END = 45e-9
 FIRST_CHECK = 400e-9
 CHUNK = 100e-9
 LONGEST = 3.0e-6
+# Once the loop holds, the reference steps by STEP_ERROR and the run goes on for STEP_CYCLES, for
+# the model comparison. REF_CLK is delayed while it is low, STEP_AT into its period: it is low from
+# 1.3 to 2.5 ns of its 2.5 ns period, and from 1.5 ns once delayed by 0.2 ns, so no edge is lost.
+STEP_ERROR = 200e-12
+STEP_CYCLES = 30
+STEP_AT = 1.9e-9
 
 # TRANSISTOR RUN
 # 50 steps a ring cycle at 3.2 GHz
 TRANSISTOR_STEP = "6.25p"
 DIVIDER_RELEASE = 1e-9
-PHASE_FIND = 40e-9  # the ring settles within about 25 ns of the start at slow
+PHASE_FIND = 30e-9  # the ring settles within about 25 ns of the start at slow
 CYCLES = 10
 PROBE_REFERENCE = 5e-9
 PROBE_FORCE = 30e-9
 PROBE_WINDOW = (15e-9, 30e-9)
 PROBE_END = 55e-9
+# The probe and transistor runs start beside the fitting run, from VCTRL where earlier transistor
+# runs of the whole netlist gave 3.2 GHz (tt and fast: commit 3de0538; slow: a run with the hold
+# below). The transistor run holds VCTRL and the Cz node there until the loop closes, measures the
+# ring, and moves the hold, first by the fit's Kvco and then by the slope between its own last two
+# measurements, up to HOLD_STEPS times, until the ring is within HOLD_TOLERANCE of 3.2 GHz. The
+# ring follows a move of the hold within 2 ns (slow, schematic).
+START_VCTRL = {"tt": 0.584, "slow": 0.943, "fast": 0.608}
+HOLD_STEPS = 3
+HOLD_TOLERANCE = 2e-4
+HOLD_SETTLE = 1e-9  # from a move of the hold to the window over which the ring is measured
+HOLD_WINDOW = 5e-9  # holds one fb200 edge at least
+HOLD_SIEMENS = 10.0
 FORCE_LEAD = 15e-9  # the reference dividers' first edges come early, so they settle first
 RELEASE_SPAN = 20e-9
+
+# The power-up and transistor runs, and the power-up, fitting and settling runs, are the longest
+# chains of any bench; the model's block runs beside them give way to them when the cores are short.
+SIDE_NICE = 5
 
 KIT_CELL = re.compile(r"sg13g2_\w+$", re.I)
 PORTS = ["vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst",
@@ -206,11 +231,12 @@ def kick(nodes):
 class Session:
     """ngspice in pipe mode, so that the transient can stop, be measured, be changed and resume."""
 
-    def __init__(self, path):
+    def __init__(self, path, niceness=0):
         self.log_path = path.with_suffix(".log")
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(path)], stdin=subprocess.PIPE, stdout=self.log,
-                                        stderr=subprocess.STDOUT, text=True, cwd=path.parent)
+                                        stderr=subprocess.STDOUT, text=True, cwd=path.parent,
+                                        preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
         self.count = 0
         self.seen = 0
 
@@ -302,7 +328,7 @@ def power_up(context):
     stop = POWER_UP_S[corner]
     nodes = folder / "power_up_nodes.txt"
     failures = []
-    for step in POWER_UP_STEPS:
+    for step in POWER_UP_STEPS[corner]:
         body = f"""* LOADS
 Cop clk_out_p 0 100f
 Con clk_out_n 0 100f
@@ -474,7 +500,7 @@ def settle(context, nodes, fitted, full=False):
     with Session(path) as session:
 
         # preset and the feedback phase
-        session.start(step, SLICE_START, LONGEST)
+        session.start(step, SLICE_START, LONGEST + (0 if full else STEP_CYCLES * REF_PERIOD + 2 * REF_CLK_PERIOD))
         cpu_start = session.cpu_s()
         rows_start = session.waves(data_path, ["v(fb200)"])["time"].size
         session.run_to(SLICE_END)
@@ -509,13 +535,23 @@ def settle(context, nodes, fitted, full=False):
                 break
             stop = min(stop + CHUNK, LONGEST)
             session.run_to(stop)
+
+        # the phase step, in the settling run only
+        stepped = None
+        if not full and figures["locked"]:
+            stepped = start + np.ceil((stop + 1e-9 - start - STEP_AT) / REF_CLK_PERIOD) * REF_CLK_PERIOD + STEP_AT
+            session.run_to(stepped)
+            session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start + STEP_ERROR:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]"],
+                         600)
+            session.run_to(stepped + STEP_CYCLES * REF_PERIOD)
+            data = session.waves(data_path, watched)
         cpu = session.cpu_s()
         session.quit()
 
     ref_edges = lockmeas.crossings(data["time"], data["v(xdut.ref200)"], vdd / 2)
     fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
     opening = lockmeas.phase_errors([ref_edges[ref_edges > release][0]], fb_edges)[0]
-    figures.update(release_s=release, opening_s=opening, cpu_s=cpu, slice_rate=slice_rate, end_s=float(data["time"][-1]))
+    figures.update(release_s=release, opening_s=opening, cpu_s=cpu, slice_rate=slice_rate, end_s=stop, step_s=stepped)
     return figures, data
 
 
@@ -549,8 +585,9 @@ def settled_figures(data, vdd, full):
 
 # TRANSISTOR RUN
 
-def transistor_deck(context, nodes, vctrl, waves, name, tail=""):
-    """The whole netlist from the power-up state, with VCTRL and the Cz node at `vctrl`."""
+def transistor_deck(context, nodes, vctrl, waves, name, tail="", hold=False):
+    """The whole netlist from the power-up state, with VCTRL and the Cz node at `vctrl`, and with
+    `hold` also held there through HOLD_SIEMENS until the bench lets go."""
     folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
     top = context["root"] / "spice/mostrel.spice"
 
@@ -564,22 +601,32 @@ def transistor_deck(context, nodes, vctrl, waves, name, tail=""):
                  "xdut.xlf.presethn": nodes["xdut.vreg"]}
     initial = initial_conditions(nodes, [], top_nets(top.read_text()), overrides)
     body = f"* LOADS\nCop clk_out_p 0 100f\nCon clk_out_n 0 100f\nCpg pgood_n 0 5f\n\n{initial}\n{tail}"
+    if hold:
+        body += f"""
+* VCTRL HOLD
+* VCTRL and the Cz node are held at hold_set through {HOLD_SIEMENS:g} S while hold_g is 1, so that
+* the ring's frequency in the whole netlist can be measured and VCTRL moved before the loop closes.
+* hold_g falls to 0 before narrow mode begins, and the holds then carry no current.
+Vhold_set hold_set 0 {vctrl:.6f}
+Vhold_g hold_g 0 PWL(0 1 {NEVER:.4e} 1 {NEVER + 1e-9:.4e} 0)
+Bhold_vctrl xdut.vctrl 0 I = {HOLD_SIEMENS:g} * v(hold_g) * (v(xdut.vctrl) - v(hold_set))
+Bhold_nz xdut.xlf.nz 0 I = {HOLD_SIEMENS:g} * v(hold_g) * (v(xdut.xlf.nz) - v(hold_set))"""
     path = folder / f"{name}.cir"
     path.write_text(bench(f"Mostrel {name} run, {corner}", context["header"], context["netlist"], top, waves, body))
     return path
 
 
-def probe(context, nodes, fitted):
-    """A short run of the whole netlist at the fitted VCTRL, for the ring's frequency in the loop and
-    the dividers' delays with their real loads."""
+def probe(context, nodes, vctrl, name="probe"):
+    """A short run of the whole netlist at `vctrl` with FORCE_N, for the dividers' delays with their
+    real loads (and the ring's frequency there, for the record)."""
     folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
     waves = levels(corner)
     waves.update(ref_clk=f"PULSE(0 {{vdd}} {PROBE_REFERENCE:.4e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
                  divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(PROBE_FORCE, 0, "{vdd}"))
     names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.ref200)", "v(cfg_clk)", "v(fb200)", "v(fb100)", "v(narrow)"]
-    data_path = folder / "probe.dat"
+    data_path = folder / f"{name}.dat"
     tail = batch_transient(TRANSISTOR_STEP, PROBE_END, data_path, names)
-    batch(transistor_deck(context, nodes, fitted["vctrl_32"], waves, "probe", tail), 1800)
+    batch(transistor_deck(context, nodes, vctrl, waves, name, tail), 1800)
     data = lockmeas.read_wrdata(data_path, names)
     t = data["time"]
     ring = lockmeas.crossings(t, data["v(xdut.ring_p)"] - data["v(xdut.ring_n)"], 0.0)
@@ -602,26 +649,23 @@ def probe(context, nodes, fitted):
         raise BenchError("the probe run gave no fb100 edge after the handover, or no ref100 edge")
     return {
         "frequency": frequency,
-        "vctrl": fitted["vctrl_32"] - (frequency - TARGET_HZ) / (fitted["kvco_f"] * TARGET_HZ),
         "ref200_offset_s": float(np.median(loopfit.reference_offsets(steady, PROBE_REFERENCE, 2 * REF_CLK_PERIOD))),
         "ref100_delay_s": float(np.median(loopfit.cause_delays(ref200, ref100[ref100 > steady[0]]))),
         "fb100_first_s": float(loopfit.cause_delays(fb200, fb100[:1])[0]),
     }
 
 
-def transistor(context, nodes, fitted):
+def transistor(context, nodes, fitted, probed):
     """Ten reference cycles on transistors, started in narrow mode where the ring gives 3.2 GHz with
-    200 ps of phase error at the narrow PFD."""
+    200 ps of phase error at the narrow PFD. `fitted` and `probed` are futures of the fitting and
+    probe runs, which go on beside this run's start."""
     folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
     text = (context["root"] / "spice/mostrel.spice").read_text()
-
-    # The ring runs slightly off its fitted frequency inside the loop, so a probe run of the whole
-    # netlist sets the starting VCTRL and the dividers' delays.
-    probed = probe(context, nodes, fitted)
     waves = levels(corner)
     waves.update(ref_clk=f"PULSE(0 {{vdd}} {NEVER} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
                  divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(NEVER, 0, "{vdd}"))
-    path = transistor_deck(context, nodes, probed["vctrl"], waves, "transistor")
+    vctrl = START_VCTRL[corner]
+    path = transistor_deck(context, nodes, vctrl, waves, "transistor", hold=True)
 
     found = netflat.devices(netflat.parse(Path(context["netlist"]).read_text() + "\n" + text), "mostrel", "xdut", PORTS,
                             closed=KIT_CELL)
@@ -633,14 +677,33 @@ def transistor(context, nodes, fitted):
     data_path = folder / "transistor.dat"
     with Session(path) as session:
 
-        # the ring starts, and the feedback phase is found with both PFDs held
+        # The ring starts with VCTRL held and both PFDs held, and the hold moves until the ring runs
+        # at 3.2 GHz. fb200's last edge and the ring's last frequency give fb200's phase and period.
         session.start(TRANSISTOR_STEP, PHASE_FIND, 1e-6)
-        data = session.waves(data_path, ["v(fb200)"])
+        now, found = PHASE_FIND, []
+        for move in range(HOLD_STEPS + 1):
+            data = session.waves(data_path, ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(fb200)"])
+            ring = lockmeas.crossings(data["time"], data["v(xdut.ring_p)"] - data["v(xdut.ring_n)"], 0.0)
+            found_hz = loopfit.window_frequency(ring, now - HOLD_WINDOW + HOLD_SETTLE, now)
+            if not np.isfinite(found_hz):
+                raise BenchError(f"the ring did not run from {(now - HOLD_WINDOW) * 1e9:.0f} to {now * 1e9:.0f} ns")
+            found.append((vctrl, found_hz))
+            if abs(found_hz / TARGET_HZ - 1) <= HOLD_TOLERANCE or move == HOLD_STEPS:
+                break
+            slope = fitted.result()["kvco_f"] * TARGET_HZ
+            if len(found) > 1 and found[-1][0] != found[-2][0]:
+                measured = (found[-1][1] - found[-2][1]) / (found[-1][0] - found[-2][0])
+                slope = measured if measured > 0 else slope
+            vctrl -= (found_hz - TARGET_HZ) / slope
+            now += HOLD_WINDOW
+            session.send([f"alter @vhold_set[dc] = {vctrl:.6f}"], 600)
+            session.run_to(now)
         rises = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
-        rises = rises[rises > PHASE_FIND - 12e-9]
-        if rises.size < 2:
-            raise BenchError(f"the ring gave {rises.size} fb200 edges in the last 12 ns of its first {PHASE_FIND * 1e9:.0f} ns")
-        period = float(np.mean(np.diff(rises)))
+        rises = rises[rises > now - HOLD_WINDOW]
+        if rises.size == 0:
+            raise BenchError(f"no fb200 edge from {(now - HOLD_WINDOW) * 1e9:.0f} to {now * 1e9:.0f} ns")
+        period = FB200_RATIO / found_hz
+        probed = probed.result()
 
         # The reference starts so that each ref200 rise leads fb200's by as much as makes ref100
         # lead the first fb100 edge by 200 ps. FORCE_N is then taken on a falling ref200 edge, and
@@ -648,7 +711,7 @@ def transistor(context, nodes, fitted):
         # and fb100 rise on the next ref200 and fb200 edges.
         lead = probed["fb100_first_s"] - probed["ref100_delay_s"] - NARROW_ERROR
         start = rises[-1] + lead - probed["ref200_offset_s"]
-        start += period * np.ceil((PHASE_FIND + 1e-9 - start) / period)
+        start += period * np.ceil((now + 1e-9 - start) / period)
 
         # fb200's period is not exactly ref200's, so the two are lined up where narrow mode is
         # expected to begin, not where the reference starts
@@ -661,7 +724,8 @@ def transistor(context, nodes, fitted):
         force = start + FORCE_LEAD
         end = force + RELEASE_SPAN + CYCLES * REF_PERIOD + 1.5e-9
         session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]",
-                      f"alter @vforce_n[pwl] = [ 0 0 {force:.6e} 0 {force + 50e-12:.6e} {vdd} ]"], 600)
+                      f"alter @vforce_n[pwl] = [ 0 0 {force:.6e} 0 {force + 50e-12:.6e} {vdd} ]",
+                      f"alter @vhold_g[pwl] = [ 0 1 {force - 1e-9:.6e} 1 {force:.6e} 0 ]"], 600)
         session.run_to(end)
         cpu = session.cpu_s()
         data = session.waves(data_path, watched)
@@ -692,7 +756,8 @@ def transistor(context, nodes, fitted):
         "correction_mv": loopfit.correction(errors, nz_start, nz_end) * 1e3,
         "lock_deg": float(np.max(np.abs(errors)) / REF_PERIOD * 360.0), "power_mw": power * 1e3,
         "lv_max": lv_max, "vce_max": vce_max, "cpu_s": cpu, "start_s": float(ref_edges[0]),
-        "probe_ghz": probed["frequency"] / 1e9, "vctrl": probed["vctrl"],
+        "probe_ghz": probed["frequency"] / 1e9, "vctrl": vctrl, "found_ghz": found_hz / 1e9,
+        "hold_moves": len(found) - 1,
         "start_hz": start_hz, "start_vctrl": float(start_vctrl), "start_nz": float(start_nz),
     }, data
 
@@ -700,30 +765,28 @@ def transistor(context, nodes, fitted):
 # MODEL
 
 def model_blocks(context):
-    """The model bench's pump, charge, filter and PFD runs at this corner, into a folder of their
-    own, two at a time."""
+    """The model bench's pump, charge and filter runs at this corner, one after another in a folder
+    of their own. The PFD's reset pulse comes from the wide charge run, where the PFD drives its
+    pump; the model bench takes it from its indicator run instead."""
     folder = context["folder"] / "model"
     folder.mkdir(exist_ok=True)
     model_context = {"header": Path(context["header"]), "netlist": Path(context["netlist"]), "folder": folder,
                      "corner": context["corner"]}
-    decks = {"pumps.cir": model_bench.pump_deck(model_context, "pumps"),
-             "filter.cir": model_bench.filter_deck(model_context, "filter.dat"),
-             "charge_narrow.cir": model_bench.charge_deck(model_context, "narrow"),
+    decks = {"charge_narrow.cir": model_bench.charge_deck(model_context, "narrow"),
              "charge_wide.cir": model_bench.charge_deck(model_context, "wide"),
-             "lsi.cir": model_bench.lsi_deck(model_context, "lsi.dat")}
+             "pumps.cir": model_bench.pump_deck(model_context, "pumps"),
+             "filter.cir": model_bench.filter_deck(model_context, "filter.dat")}
     for name, text in decks.items():
         (folder / name).write_text(text)
     try:
-        done = parallel([lambda name=name: model_bench.run(folder / name) for name in ("lsi.cir", "charge_narrow.cir")])
-        done += parallel([lambda name=name: model_bench.run(folder / name)
-                          for name in ("charge_wide.cir", "pumps.cir", "filter.cir")])
+        done = [model_bench.run(folder / name, niceness=SIDE_NICE) for name in decks]
     except model_bench.BenchError as error:
         raise BenchError(f"model block run: {error}") from None
     cpu = sum(seconds for _, seconds in done)
     try:
         parts = model_bench.pump_and_filter(model_bench.pump_results(folder), model_bench.filter_results(folder),
                                             model_bench.charge_results(folder))
-        reset = model_bench.lsi_results(folder)[0]
+        reset = model_bench.charge_reset(folder, "wide")
     except (model_bench.BenchError, model_measure.MeasureError) as error:
         raise BenchError(f"model block figures: {error}") from None
     return {"parts": parts, "pfd_reset_s": reset, "cpu_s": cpu}
@@ -751,11 +814,28 @@ def model_match(params, settled, settle_data, tran, vdd):
                                    phase_error_s=errors[0], cycles=errors.size)
     transistor_pct = modelmatch.match_pct(modelled.phase_error_s, errors, errors[0])
 
-    # Settling run: wide from the release to the handover, then narrow to the end
+    # Settling run: the reference's phase step once the loop holds, each response taken from its
+    # own steady error (the run's over the ten cycles before the step; the model's is near zero)
     t = settle_data["time"]
+    if settled["step_s"] is None:
+        raise lockmeas.MeasureError("the settling run made no phase step")
+    before = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"],
+                                    settled["step_s"] - CYCLES * REF_PERIOD, settled["step_s"], vdd / 2)
+    steady = float(np.mean(before))
+    stepped = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"], settled["step_s"], t[-1],
+                                     vdd / 2) - steady
+    first = lockmeas.crossings(t, settle_data["v(cfg_clk)"], vdd / 2)
+    first = first[first > settled["step_s"]][0]
+    vctrl0, vz0 = np.interp(first, t, settle_data["v(xdut.vctrl)"]), np.interp(first, t, settle_data["v(xdut.xlf.nz)"])
+    step_model = model_loop.response(params, n=32, band=0, mode="narrow", vctrl=vctrl0, vz=vz0,
+                                     phase_error_s=stepped[0], cycles=stepped.size)
+    step_pct = modelmatch.match_pct(step_model.phase_error_s, stepped, STEP_ERROR)
+
+    # For the record: the pull-in itself, wide from the release to the handover, then narrow
     release, handover = settled["release_s"], settled["narrow_s"]
     wide = modelmatch.mode_errors(t, settle_data["v(xdut.ref200)"], settle_data["v(fb200)"], release, handover, vdd / 2)
-    narrow = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"], handover, t[-1], vdd / 2)
+    narrow = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"], handover, settled["end_s"],
+                                    vdd / 2)
     first = lockmeas.crossings(t, settle_data["v(xdut.ref200)"], vdd / 2)
     first = first[first > release][0]
     vctrl0, vz0 = np.interp(first, t, settle_data["v(xdut.vctrl)"]), np.interp(first, t, settle_data["v(xdut.xlf.nz)"])
@@ -764,12 +844,10 @@ def model_match(params, settled, settle_data, tran, vdd):
     narrow_model = model_loop.response(params, n=32, band=0, mode="narrow", vctrl=wide_model.vctrl[-1],
                                        vz=wide_model.vz[-1], phase_error_s=wide_model.phase_error_s[-1],
                                        cycles=narrow.size)
-    settle_pct = modelmatch.match_pct(np.concatenate([wide_model.phase_error_s[:-1], narrow_model.phase_error_s]),
-                                      np.concatenate([wide, narrow]), wide[0])
-    return {"transistor_pct": transistor_pct, "settle_pct": settle_pct,
-            "tran_model": modelled.phase_error_s, "settle_model": np.concatenate([wide_model.phase_error_s[:-1],
-                                                                                  narrow_model.phase_error_s]),
-            "settle_measured": np.concatenate([wide, narrow])}
+    acquisition_pct = modelmatch.match_pct(np.concatenate([wide_model.phase_error_s[:-1], narrow_model.phase_error_s]),
+                                           np.concatenate([wide, narrow]), wide[0])
+    return {"transistor_pct": transistor_pct, "settle_pct": step_pct, "acquisition_pct": acquisition_pct,
+            "tran_model": modelled.phase_error_s, "settle_model": step_model.phase_error_s, "settle_measured": stepped}
 
 
 # MAIN
@@ -803,10 +881,19 @@ def parallel(jobs):
 
 def substitute(context):
     corner = context["corner"]
-    nodes, blocks = parallel([lambda: power_up(context), lambda: model_blocks(context)])
-    fitted = fit(context, nodes)
-    (settled, settle_data), (tran, tran_data) = parallel([lambda: settle(context, nodes, fitted),
-                                                          lambda: transistor(context, nodes, fitted)])
+    # The model's block runs go on beside the loop's own runs, which need only the power-up. The
+    # fitting, probe and transistor runs start together, and the transistor run takes the fit's
+    # Kvco and the probe's delays when it reaches them.
+    def loop_runs():
+        nodes = power_up(context)
+        with ThreadPoolExecutor(4) as pool:
+            fitted = pool.submit(fit, context, nodes)
+            probed = pool.submit(probe, context, nodes, START_VCTRL[context["corner"]])
+            settled = pool.submit(lambda: settle(context, nodes, fitted.result()))
+            tran = pool.submit(transistor, context, nodes, fitted, probed)
+            return nodes, fitted.result(), (settled.result(), tran.result())
+
+    (nodes, fitted, ((settled, settle_data), (tran, tran_data))), blocks = parallel([loop_runs, lambda: model_blocks(context)])
     if settled["narrow_s"] is None:
         raise BenchError("the settling run never moved to narrow mode")
     params = model_params(context, blocks, fitted, nodes)
@@ -839,6 +926,8 @@ def substitute(context):
     # TRANSISTOR RUN
     print(f"tr_probe_ghz = {tran['probe_ghz']:.5f}")
     print(f"tr_vctrl_v = {tran['vctrl']:.4f}")
+    print(f"tr_found_ghz = {tran['found_ghz']:.5f}")
+    print(f"tr_hold_moves = {tran['hold_moves']}")
     print(f"tr_cpu_s = {tran['cpu_s']:.1f}")
     print(f"tr_opening_ps = {abs(tran['errors'][0]) * 1e12:.1f}")
     print(f"tr_count_min = {tran['count_min']}")
@@ -855,6 +944,7 @@ def substitute(context):
     print(f"model_blocks_cpu_s = {blocks['cpu_s']:.1f}")
     print(f"model_err_transistor_pct = {matched['transistor_pct']:.3f}")
     print(f"model_err_settle_pct = {matched['settle_pct']:.3f}")
+    print(f"model_err_acquisition_pct = {matched['acquisition_pct']:.3f}")
     print(f"model_err_pct = {max(matched['transistor_pct'], matched['settle_pct']):.3f}")
 
     # lock figures of the settling run

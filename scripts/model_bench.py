@@ -23,7 +23,10 @@ CHANNELS = (24, 28, 32)
 BANDS = 8
 COLD_C, HOT_C = -40.0, 125.0
 BW_WINDOW_MHZ = (2.5, 5.5)
-JOBS = 2
+JOBS = 4
+# The closed loop's transistor run is the longest chain of any bench, so this bench's runs give way
+# to it when the cores are short.
+NICE = 5
 RJ_CORNERS = ("slow",)  # the specification sets random jitter at the slow corner
 
 # RING STAIRCASE
@@ -37,10 +40,7 @@ PUSH_BAND = 4
 # fail moves with gmin and with the starting VCTRL (at tt, bands 1 and 2 at 27 C failed at both
 # gmin 1e-12 and 1e-10 from 0.6 V). A failed deck is run again from these (VCTRL, gmin) pairs in
 # turn; VCTRL reaches the first step before anything is measured.
-# Starting VCTRL, gmin and whether the divide-by-6/7/8 is in place. Its dynamic nodes have no
-# operating point of their own, so the last tries put 12 fF for its clock gates in its place.
-RING_RETRIES = [(0.3, None, True), (0.9, None, True), (0.6, 1e-11, True), (0.3, 1e-11, True), (0.6, 1e-10, True),
-                (0.9, 1e-10, True), (0.6, None, False), (0.3, None, False), (0.6, 1e-11, False)]
+RING_RETRIES = [(0.3, None), (0.9, None), (0.6, 1e-11), (0.3, 1e-11), (0.6, 1e-10), (0.9, 1e-10)]
 PUSH_VREG = (2.45, 2.55)
 
 # PUMP SWEEP
@@ -97,9 +97,13 @@ def staircase(levels, start, hold, first=0.6):
     return "PWL(" + " ".join(points) + ")"
 
 
-def ring_deck(context, band, header, data, push, first=0.6, gmin=None, divider=True):
-    """The ring with its real loads (cml_div2 into cml2cmos into the divide-by-6/7/8, and cml_buf
-    into 100 fF), VCTRL stepped through RING_LEVELS in one transient."""
+def ring_deck(context, band, header, data, push, first=0.6, gmin=None):
+    """The ring with its real loads (cml_div2 into cml2cmos, and cml_buf into 100 fF), VCTRL
+    stepped through RING_LEVELS in one transient.
+
+    The divide-by-6/7/8 behind cml2cmos is 12 fF for its clock gates. At slow, 125 C and band 7
+    the seven frequencies agreed to five digits with and without the divider in place, which took
+    a third of the run's time, and its dynamic nodes have no operating point of their own."""
     levels = list(RING_LEVELS)
     vreg_wave = "2.5"
     stop = RING_START + len(levels) * RING_HOLD
@@ -126,7 +130,7 @@ Ic2c 0 ib_c2c {BIAS}
 xring vreg 0 vctrl b0 b1 b2 ib_ring ringp ringn ring
 xdiv vreg 0 ib_div ringp ringn divp divn cml_div2
 xc2c vreg vdd 0 ib_c2c divp divn fb1600 cml2cmos
-{"xdiv8 vdd 0 fb1600 0 0 vdd fb200 tspc_div678" if divider else "Cdiv8 fb1600 0 12f $ the divider's clock gates"}
+Cdiv8 fb1600 0 12f $ the divide-by-6/7/8's clock gates
 xbuf vreg 0 ib_buf ringp ringn bufp bufn cml_buf
 Cw_ringp ringp 0 8f $ 80 um Metal3, as at the top level
 Cw_ringn ringn 0 8f
@@ -189,7 +193,8 @@ option numdgt=10
 
 def charge_deck(context, mode):
     """Net charge of one comparison into VCTRL held at 0.6 V, at each error of CHARGE_ERRORS, for
-    the PFD and pump pair of `mode` at its own reference rate. Written to charge_MODE.dat."""
+    the PFD and pump pair of `mode` at its own reference rate. Written to charge_MODE.dat, with the
+    UP output of the pair without error in charge_MODE_up.dat."""
     cell = {"narrow": "cp_narrow", "wide": "cp_wide"}[mode]
     data = f"charge_{mode}.dat"
     period = CHARGE_PERIOD[mode]
@@ -209,6 +214,7 @@ xcp{name} vdd 0 ib{name} vdd up{name} upb{name} dn{name} dnb{name} o{name} {cell
 Vo{name} o{name} 0 0.6""")
         measures.append(f"meas tran q_{name} integ i(vo{name}) from={start:.4e} to={start + period:.4e}")
     stop = CHARGE_START + (CHARGE_EDGE + 1) * period
+    zero = f"up{mode[0]}{CHARGE_ERRORS[mode].index(0.0)}"
     body = f"""* SUPPLY
 Vdd vdd 0 {{vdd}}
 
@@ -218,7 +224,11 @@ Vdd vdd 0 {{vdd}}
 * The pulses at the smallest errors are 50 ps wider than the reset pulse, so the step stays at
 * 5 ps: at 20 ps the narrow pair's charge for 50 ps moved by 13%.
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 tran 5p {stop:.4e} 0 5p
+wrdata charge_{mode}_up.dat v({zero})
 {chr(10).join(measures)}
 echo "charges" > {data}
 {chr(10).join(f'echo "q_{name} $&q_{name}" >> {data}' for name in names)}
@@ -371,25 +381,26 @@ def temperature_header(context, temp_c):
     return path
 
 
-def run(path, limit_s=1800, variants=()):
-    """One ngspice run; where its operating point fails, the next of `variants` (deck texts)."""
+def run(path, limit_s=1800, variants=(), niceness=0):
+    """One ngspice run; where its operating point fails, the next of `variants` (deck texts). The
+    run's priority is lowered by `niceness`."""
     for attempt, text in enumerate([None, *variants]):
         if text is not None:
             path = path.with_name(f"{path.stem.split('_try')[0]}_try{attempt}.cir")
             path.write_text(text)
         try:
-            return run_once(path, limit_s)
+            return run_once(path, limit_s, niceness)
         except BenchError:
             if "op failed" not in path.with_suffix(".log").read_text():
                 raise
     raise BenchError(f"no operating point for {path.name} in {len(variants) + 1} tries")
 
 
-def run_once(path, limit_s):
+def run_once(path, limit_s, niceness=0):
     started = time.time()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=path.parent,
-                              timeout=limit_s)
+                              timeout=limit_s, preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice took over {limit_s} s on {path.name}") from None
     log = done.stdout + done.stderr
@@ -416,8 +427,7 @@ def measure_ring(context, temps):
             text, ends = ring_deck(context, band, header, data, push)
             path = context["folder"] / f"ring_{temp_c:+.0f}_{band}.cir"
             path.write_text(text)
-            variants = [ring_deck(context, band, header, data, push, first, gmin, divider)[0]
-                        for first, gmin, divider in RING_RETRIES]
+            variants = [ring_deck(context, band, header, data, push, first, gmin)[0] for first, gmin in RING_RETRIES]
             jobs.append((temp_c, band, push, path, data, ends, variants))
     return jobs
 
@@ -470,6 +480,17 @@ def charge_results(folder):
             raise BenchError(f"{path}: the {mode} pump's charge does not rise with the error")
         tables[mode] = (np.array(errors), charges)
     return tables
+
+
+def charge_reset(folder, mode):
+    """The PFD's reset pulse, the median width of UP in the charge deck's pair without error, where
+    the PFD drives its own pump."""
+    columns = read_columns(folder / f"charge_{mode}_up.dat", [f"v(up{mode[0]}{CHARGE_ERRORS[mode].index(0.0)})"])
+    value = columns[f"v(up{mode[0]}{CHARGE_ERRORS[mode].index(0.0)})"]
+    try:
+        return measure.pulse_width(columns["scale"], value, 0.5 * float(np.max(value)), CHARGE_START - 1e-9)
+    except measure.MeasureError as error:
+        raise BenchError(f"charge_{mode}_up.dat: {error}") from None
 
 
 def small_signal(table):
@@ -626,6 +647,7 @@ def main():
     folder = context["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
+    os.nice(NICE)
 
     try:
         # DECKS

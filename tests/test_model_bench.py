@@ -246,3 +246,28 @@ def test_charge_results_missing_value_fails(tmp_path):
     (tmp_path / "charge_narrow.dat").unlink()
     with pytest.raises(model_bench.BenchError):
         model_bench.charge_results(tmp_path)
+
+
+def write_up(folder, mode, width, start=model_bench.CHARGE_START, period=10e-9, count=4):
+    name = f"v(up{mode[0]}{model_bench.CHARGE_ERRORS[mode].index(0.0)})"
+    time = np.arange(0, start + period * count, 5e-12)
+    value = np.where((time >= start) & (((time - start) % period) < width), 1.2, 0.0)
+    lines = [f"time {name}"] + [f"{t:.6e} {v:.4f}" for t, v in zip(time, value)]
+    (folder / f"charge_{mode}_up.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("width", [168e-12, 336e-12])
+def test_charge_reset_known_answer(tmp_path, width):
+    write_up(tmp_path, "wide", width, period=5e-9)
+    assert model_bench.charge_reset(tmp_path, "wide") == pytest.approx(width, abs=6e-12)
+
+
+def test_charge_reset_fails_without_pulses_or_file(tmp_path):
+    write_up(tmp_path, "wide", 0.0, period=5e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_reset(tmp_path, "wide")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_reset(tmp_path, "narrow")
+    (tmp_path / "charge_wide_up.dat").write_text("time v(upw3)\n0 0\n1e-9 x\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_reset(tmp_path, "wide")

@@ -241,6 +241,33 @@ block's own bench or of a trial deck, at the corner named.
   3.205 GHz for its first 15 ns and settled at 3.190 GHz after 25 ns, so the period taken early
   was wrong. fb200's period is now taken over 28 to 40 ns, and FORCE_N comes 15 ns after the
   reference starts, once the reference dividers' early first edges are past.
+- With that, the transistor run at slow still reached 10.42 degrees in CI (commit 8fe4f76). The
+  probe's VCTRL was free and the ring inside the whole netlist settled 0.3% under 3.2 GHz after
+  the probe's window. The transistor run now holds VCTRL and the Cz node through two ideal
+  holds until the loop closes, measures the ring and moves the hold until the ring is within
+  0.02% of 3.2 GHz. At 0.930 V the held ring ran at 3.1892 GHz, and the fit's Kvco/f (0.207 per
+  volt at 0.973 V) moved the hold too far: the slope in the whole netlist near 0.94 V was 0.28
+  per volt. After three moves (0.9459, 0.9412 and 0.9431 V) the ring ran at 3.2004 GHz, and the
+  run opened at 207 ps and stayed within 7.44 degrees (signoff sim at slow, schematic). Later
+  moves now take the slope between the run's own last two measurements.
+- The whole CI run took 4594 s on commit a9c3c29, over the hour. signoff started the benches in
+  the order in which rows first named them, so the loop bench began 18 minutes in, and its chain
+  at slow (power-up, fit, probe, then the transistor run) took about 35 minutes after that; the
+  faults check then ran the model bench again at three corners for about 25 minutes. The
+  configuration now names the loop and model rows first, the probe and transistor runs start
+  beside the fitting run instead of after it, the model bench and the loop bench's model decks give
+  way to the loop's chains (nice 5), the model bench runs four decks at a time, and its ring
+  decks put 12 fF in place of the divide-by-6/7/8, which took a third of their time and moved no
+  frequency by as much as five digits.
+
+- model_match at slow compared the model with the settling run's pull-in, which at slow runs
+  VCTRL from VMID to about 0.93 V with up to 2.4 ns of wide error (62.7%). The bench now steps
+  the reference by 200 ps once the settling run holds and compares the model with that step, as
+  the row describes. At tt this gave 7.7%, and at slow 38.3%: the run corrects the step about 1.5
+  to 2 times faster than the model (the model with its narrow charge doubled comes close), while
+  the transistor run at slow matches the model within 3.1%. The model's ring is the settling
+  run's own stand-in table, so the stand-in ring's response at slow is the suspect; model_match
+  stays listed (signoff sim at tt and slow, schematic).
 
 ## Measurement scripts
 

@@ -14,9 +14,10 @@ target `loop-full`, outside CI.
    (wrnodev), and every later run solves its operating point with each node held at its power-up
    voltage (.ic without uic). The whole netlist has no operating point of its own. At slow, once
    the ring runs, an npn13G2's self-heating in cml2cmos turned NaN on grids of 3, 4 and 5 ns and
-   not on 6, 8 and 10 ns, so a failed power-up is run again on a 8, 10 and then 6 ns grid.
-   Beside the power-up, the model bench's pump, charge, filter and PFD decks run at the same
-   corner for the model comparison below.
+   not on 6, 8 and 10 ns, so a failed power-up is run again on a 8, 10 and then 6 ns grid, and
+   at slow the first grid is 8 ns. Beside the loop's own runs, the model bench's charge, pump
+   and filter decks run one after another at the same corner for the model comparison below;
+   the PFD's reset pulse for the model comes from the wide charge deck.
 2. Fitting run. The ring, cml_buf, cml_div2, cml2cmos, the divide-by-6/7/8 (set to 8), the three
    divide-by-2 stages, the bandgap and the bias run with VREG held at its power-up value and VCTRL
    stepped from 0.2 to 1.1 V in 6 ns steps, in the preset band for 3.2 GHz. It gives the ring's
@@ -33,15 +34,22 @@ target `loop-full`, outside CI.
    until the indicator has
    handed the loop to narrow mode by itself and the last ten reference cycles are within 10
    degrees and 100 ppm. lock_deg, lock_ppm and narrow_start_us come from this run.
-4. Probe run. 55 ns of the whole netlist at the fitted VCTRL, for the ring's frequency inside the
-   loop and the dividers' delays with their real loads: ref200's phase against REF_CLK, ref100's
-   delay from ref200, and the delay of fb100's first edge after mode_ctl releases the feedback
-   divide-by-2. The ring runs up to 0.7% off its fitted frequency here, so the transistor run
-   starts from the VCTRL that the probe corrects.
-5. Transistor run. Every block in transistors, from the power-up state with VCTRL and the Cz node
-   at the probe's VCTRL and the preset released. fb200's phase and period are taken from the
-   last 12 ns of the first 40 ns, once the ring has settled from its starting state. The
-   reference then starts so that ref200 rises
+4. Probe run. 55 ns of the whole netlist, for the dividers' delays with their real loads:
+   ref200's phase against REF_CLK, ref100's delay from ref200, and the delay of fb100's first
+   edge after mode_ctl releases the feedback divide-by-2. It starts with the fitting run, from
+   the VCTRL where earlier transistor runs of the whole netlist gave 3.2 GHz (0.584, 0.930 and
+   0.608 V at tt, slow and fast, commit 3de0538), and prints the ring's frequency there
+   (tr_probe_ghz).
+5. Transistor run. Every block in transistors, from the power-up state with the preset released,
+   started beside the fitting and probe runs. Two ideal holds (10 S each, stand-ins that are not
+   part of the design) keep VCTRL and the Cz node at a set voltage, from the same starting VCTRL
+   as the probe. fb200's period is taken over the last 10 ns of the first 40 ns, once the ring has
+   settled from its starting state, and the hold moves by the fitting run's Kvco and is measured
+   again 14 ns later, up to three times, until fb200 is within 0.02% of 200 MHz. The ring inside
+   the whole netlist runs up to 0.9% off the fitting run's curve, so VCTRL is set where the ring
+   in this run gives 3.2 GHz (tr_vctrl_v, tr_found_ghz, tr_hold_moves). The holds let go over the
+   last nanosecond before FORCE_N and carry no current afterwards. fb200's phase and period come
+   from the last window. The reference then starts so that ref200 rises
    ahead of fb200 by as much as makes ref100 lead the first fb100 edge by 200 ps. FORCE_N is
    asserted 15 ns later, once the reference dividers' early first edges are past, and mode_ctl
    takes it through its aligned path, so narrow mode begins on a falling ref200 edge while
@@ -52,8 +60,11 @@ target `loop-full`, outside CI.
    the right sign), the largest phase error over the ten cycles (tr_lock_deg), power_mw over the
    same cycles, and lv_vmax_v and hbt_vce_max_v over the whole run.
 
-The settling run and the probe and transistor runs go on two ngspice processes side by side,
-one thread each. The mean frequency of the settling run comes from fb200, since it has no ring.
+The fitting, probe and transistor runs start together after the power-up, and the settling run
+after the fit, each its own ngspice process with one thread. The transistor run and the settling
+run are the longest chains of any bench, so the model's deck runs beside them run at a lower
+priority (nice 5), as does the model bench, and give way to them when the cores are short. The mean frequency of the settling run comes from fb200, since it has no
+ring.
 
 ## Model against the runs
 
@@ -65,14 +76,22 @@ prints the largest difference of the phase error, edge by edge, in % of the open
   cycle before its first narrow edge, and with the run's difference between VCTRL and the Cz
   node. The ring inside the whole netlist can sit a few MHz off the fitted curve (0.16% slow at
   slow), which the phase error then integrates.
-- Settling run: the wide loop from VCTRL and the Cz node at the first ref200 edge after the
-  release, with the run's opening error, up to the handover that the run shows, then the narrow
-  loop from the model's own state to the end of the run.
+- Settling run: once the last ten reference cycles hold, the run goes on with REF_CLK delayed by
+  200 ps (altered while REF_CLK is low, so that no edge is lost or added) for 30 more reference
+  cycles. The model's narrow loop starts from VCTRL and the Cz node at the first ref100 edge
+  after the step, with the run's first error after the step, and both responses are taken from
+  their own steady error (the run's is the mean over the ten cycles before the step, the
+  model's is near zero). The difference is in % of the 200 ps step. The lock figures come from
+  the ten cycles before the step.
+- For the record, the bench also prints the model against the settling run's pull-in, wide from
+  the release to the handover and narrow after it (model_err_acquisition_pct). At slow that
+  pull-in runs VCTRL from VMID to about 0.93 V with up to 2.4 ns of wide error, a frequency
+  acquisition rather than a phase step, and it stands in no row.
 
 The model's ring is the fitting run's tuning curve in the preset band, and its VCTRL load is the
 one that the fitting run measures. The pumps, the charge per comparison and the filter come from
-the model bench's decks, run at the same corner beside the power-up. model_err_pct is the worse
-of the two (model_err_transistor_pct, model_err_settle_pct).
+the model bench's decks, run at the same corner beside the loop's runs. model_err_pct is the
+worse of the two (model_err_transistor_pct, model_err_settle_pct).
 
 With the pumps' DC currents the model ran 22.5% ahead of the transistor run at tt, because the
 narrow PFD and pump pair delivers only about 0.75 of its DC current for each second of error at

@@ -103,7 +103,7 @@ benches, so the temperature coefficient of the bias block's own rppd is not in t
 | vctrl_low_v, vctrl_high_v | pumps | where the down or up current falls to half its value at 0.6 V |
 | cp_f, rz_ohm, cz_f, rs_ohm | filter | ac admittance at VCTRL 0.6 V, 1 kHz to 10 GHz, fitted to s Cp + 1/(R + 1/(s Cz)) in both modes (Rs includes its switch) |
 | c_ring_f | ring_load | ac current into VCTRL at 10 MHz, middle band |
-| ring_hz, ring_hz_cold, ring_hz_hot | ring | one transient a band and temperature, VCTRL stepped through 0.3, 0.4, 0.5, 0.6, 0.75, 0.9 and 1.1 V in 3 ns steps, frequency from the last 2 ns of each step, the ring loaded by cml_div2, cml2cmos, the divide-by-6/7/8 and cml_buf into 100 fF |
+| ring_hz, ring_hz_cold, ring_hz_hot | ring | one transient a band and temperature, VCTRL stepped through 0.3, 0.4, 0.5, 0.6, 0.75, 0.9 and 1.1 V in 3 ns steps, frequency from the last 2 ns of each step, the ring loaded by cml_div2, cml2cmos with 12 fF for the divide-by-6/7/8's clock gates, and cml_buf into 100 fF |
 | pushing_hz_per_v | ring | band 4 at the corner's temperature, VREG at 2.45 and 2.55 V with VCTRL at 0.6 V |
 | pfd_reset_s | lsi | median UP pulse width of the wide PFD with the feedback in step |
 | lsi_delay_s | lsi | CLR falling to S rising, feedback in step |
@@ -117,9 +117,14 @@ the ratio of its pull-up to its pull-down. The delays at two errors give k, and 
 T / (1 + k).
 
 The ring's operating point can fail to converge in its reference HBT at some bands and
-temperatures. The bench then reruns that deck from other starting VCTRL and gmin values, and at
-last with 12 fF in place of the divide-by-6/7/8, whose dynamic nodes have no operating point of
-their own (fast and -40 C, band 1, needed that).
+temperatures. The bench then reruns that deck from other starting VCTRL and gmin values. The
+divide-by-6/7/8 behind cml2cmos stands as 12 fF for its clock gates: its dynamic nodes have no
+operating point of their own (fast and -40 C, band 1, failed on it), and a ring deck at slow,
+125 C and band 7 (a hand run of the bench's deck, schematic) gave the same seven frequencies to
+five digits with and without it, in two thirds of the time.
+
+The PFD's reset pulse of the loop bench's model comes from the wide charge run, where the PFD
+drives its pump, rather than from the indicator run, which the loop bench does not repeat.
 
 ## Results
 
@@ -170,6 +175,8 @@ The block figures of the same run are listed below.
 | VMID, V | 0.600 |
 
 The block runs took 892 s of wall time on two ngspice processes beside other runs on the machine.
+The bench now runs its decks four at a time (JOBS), at a lower priority (nice 5) so that the
+closed loop's transistor chain goes first when the cores are short.
 
 At slow the bench's block runs finished (run folder `build/model_work/slow`), but the bench then
 stopped because band 0 at -40 C ran only two periods in the 2 ns window at 0.3 V (1.57 GHz),
