@@ -178,9 +178,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        dividers up to fb200 as one d_osc fitted at that corner, and ten reference cycles with
        every block in transistors. The full lock at tt is the make target loop-full.
      - loop bench rows lock_tt_phase, lock_tt_freq, lock_phase, lock_freq and the
-       loop_transistor rows. Run in CI. The full lock at tt (make loop-full, outside CI) locked
-       within 0.16 degrees and 37 ppm, with the handover 0.425 us after release (Loop bench
-       notes).
+       loop_transistor rows. Run in CI. The full lock at tt (make loop-full, outside CI, netlist
+       of commit a9c3c29) locked within 0.75 degrees and 70.7 ppm, with the handover 0.505 us
+       after release (Loop bench notes).
    * - FL-3
      - At slow band 7 reaches 3.2 GHz only near VCTRL of 0.87 V.
      - blocks lock and drift margin at slow

@@ -90,7 +90,10 @@ FORCE_LEAD = 15e-9  # the reference dividers' first edges come early, so they se
 RELEASE_SPAN = 20e-9
 
 # The power-up and transistor runs, and the power-up, fitting and settling runs, are the longest
-# chains of any bench; the model's block runs beside them give way to them when the cores are short.
+# chains of any bench. Where the user may, the bench raises its own priority (CHAIN_NICE), so
+# that these chains go first when the cores are short, and the model's block runs beside them
+# run at SIDE_NICE, below the other benches.
+CHAIN_NICE = -5
 SIDE_NICE = 5
 
 KIT_CELL = re.compile(r"sg13g2_\w+$", re.I)
@@ -779,7 +782,7 @@ def model_blocks(context):
     for name, text in decks.items():
         (folder / name).write_text(text)
     try:
-        done = [model_bench.run(folder / name, niceness=SIDE_NICE) for name in decks]
+        done = [model_bench.run(folder / name, niceness=SIDE_NICE - os.nice(0)) for name in decks]
     except model_bench.BenchError as error:
         raise BenchError(f"model block run: {error}") from None
     cpu = sum(seconds for _, seconds in done)
@@ -982,6 +985,10 @@ def main():
     parser.add_argument("--full", action="store_true", help="the whole loop in transistors, hours a corner")
     arguments = parser.parse_args()
     context = context_from_environment(Path.cwd().resolve())
+    try:
+        os.nice(CHAIN_NICE)
+    except PermissionError:
+        print("loop bench: the priority could not be raised, so the runs keep the usual one", file=sys.stderr)
     if arguments.full:
         full_lock(context)
     else:

@@ -66,9 +66,9 @@ The closed loop runs at every corner as the two runs that the specification allo
 a full transistor lock (Loop bench notes). The settling run hands over to narrow mode by itself
 and locks at every corner, and the ten transistor cycles count 32 ring cycles every fb100 period
 and correct with the right sign. The lock plot is doc/lock_transient_tt.png. The whole loop in
-transistors at tt (`make loop-full`, outside CI, on the netlist of commit 6c1fc9a, before the
-top level's last wire loads) also handed over by itself, 0.425 us after the release, and locked
-within 0.16 degrees and 37 ppm (doc/lock_transient_full_tt.png).
+transistors at tt (`make loop-full`, outside CI, on the netlist of commit a9c3c29) also handed
+over by itself, 0.505 us after the release, and locked within 0.75 degrees and 70.7 ppm with
+49.4 mW (doc/lock_transient_full_tt.png).
 
 Later runs of single benches on the present netlists (`signoff sim signoff/mostrel.toml BENCH
 --corner C`, schematic, and for the model the model fed by schematic block runs) gave the

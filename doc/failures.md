@@ -250,16 +250,15 @@ block's own bench or of a trial deck, at the corner named.
   per volt. After three moves (0.9459, 0.9412 and 0.9431 V) the ring ran at 3.2004 GHz, and the
   run opened at 207 ps and stayed within 7.44 degrees (signoff sim at slow, schematic). Later
   moves now take the slope between the run's own last two measurements.
-- The whole CI run took 4594 s on commit a9c3c29, over the hour. signoff started the benches in
-  the order in which rows first named them, so the loop bench began 18 minutes in, and its chain
-  at slow (power-up, fit, probe, then the transistor run) took about 35 minutes after that; the
-  faults check then ran the model bench again at three corners for about 25 minutes. The
-  configuration now names the loop and model rows first, the probe and transistor runs start
-  beside the fitting run instead of after it, the model bench and the loop bench's model decks give
-  way to the loop's chains (nice 5), the model bench runs four decks at a time, and its ring
-  decks put 12 fF in place of the divide-by-6/7/8, which took a third of their time and moved no
-  frequency by as much as five digits.
-
+- The whole CI run took 4594 s on commit a9c3c29, over the hour. signoff started the loop bench
+  only after the ring, model and pfdcp runs, in the order of the specification's rows, about 18
+  minutes in, and its chain at slow (power-up, fit, probe, then the transistor run) took about
+  35 minutes after that; the faults check then ran the model bench again at three corners for
+  about 25 minutes. The probe and transistor runs now start beside the fitting run instead of
+  after it, the model bench and the loop bench's model decks give way to the loop's chains (nice
+  5), the model bench runs four decks at a time, and its ring decks put 12 fF in place of the
+  divide-by-6/7/8, which took a third of their time and moved no frequency by as much as five
+  digits.
 - model_match at slow compared the model with the settling run's pull-in, which at slow runs
   VCTRL from VMID to about 0.93 V with up to 2.4 ns of wide error (62.7%). The bench now steps
   the reference by 200 ps once the settling run holds and compares the model with that step, as

@@ -62,8 +62,11 @@ target `loop-full`, outside CI.
 
 The fitting, probe and transistor runs start together after the power-up, and the settling run
 after the fit, each its own ngspice process with one thread. The transistor run and the settling
-run are the longest chains of any bench, so the model's deck runs beside them run at a lower
-priority (nice 5), as does the model bench, and give way to them when the cores are short. The mean frequency of the settling run comes from fb200, since it has no
+run are the longest chains of any bench, so the bench raises its own priority (nice -5) where the
+user may, and the model's deck runs beside them run at nice 5, as does the model bench. In a
+whole CI run on commit 0bbf9aa every core was busy, the loop benches began about 14 minutes in,
+after the ring, model and pfdcp runs that the specification's rows name first, and the bench
+at slow did not finish within its 50 minutes (tt and fast did); it now has 80. The mean frequency of the settling run comes from fb200, since it has no
 ring.
 
 ## Model against the runs
@@ -140,14 +143,19 @@ top level's last wire loads (commit ff1b246) took 941 s for the settling run at 
 
 ## Full transistor lock at tt
 
-`make loop-full` ran the whole loop in transistors at tt, on the netlist of commit 6c1fc9a
-(before the top level's last wire loads), from the same power-up and the same 1 ns of error at
-the wide PFD as the settling run, at 6.25 ps.
-The indicator handed the loop to narrow mode 0.425 us after the release (0.430 us in the
-settling run), and the last ten reference cycles ended 0.70 us after the release within 0.16
-degrees and 37 ppm, measured at CLK_OUT. Power over those cycles was 48.8 mW, the opening error
-0.974 ns, and the run took 3,348 s of CPU at 51.5 steps a second in its slice. The plot is
-doc/lock_transient_full_tt.png.
+`make loop-full` runs the whole loop in transistors at tt, from the same power-up and the same
+1 ns of error at the wide PFD as the settling run, at 6.25 ps. Its last run (the command of
+`make loop-full` on the netlists of commit a9c3c29, whose spice/ is that of commit 0bbf9aa,
+schematic, beside a CI run on the same machine): the indicator handed the loop to narrow mode
+0.505 us after the release (0.500 us in the settling run of a tt run of the loop bench), and
+the last ten reference cycles ended 0.70 us after the release within 0.75 degrees and 70.7 ppm,
+measured at CLK_OUT. Power over those cycles was 49.4 mW, the opening error 0.975 ns, and the
+run took 5,311 s of CPU at 22.8 steps a second in its slice, with the machine fully loaded. The
+plot is doc/lock_transient_full_tt.png.
+
+The run before it, on the netlist of commit 6c1fc9a (before the top level's last wire loads, the
+regulator's faster first stage and mode_ctl's aligned overrides), handed over 0.425 us after the
+release and locked within 0.16 degrees and 37 ppm in 3,348 s of CPU at 51.5 steps a second.
 
 ## Timing of the full netlist
 
@@ -155,7 +163,7 @@ doc/lock_transient_full_tt.png.
 |---|---|---|
 | 20 ns batch slice at tt, 6 ps step, every block in transistors | 4,152 equations, 7.4 ms of device load an iteration, 2.4 iterations a step | 46 alone, 18 to 26 beside other runs |
 | settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | 83 to 101 (figures above) |
-| full run slice at tt, 6.25 ps step (`make loop-full`) | every block in transistors | 51.5 |
+| full run slice at tt, 6.25 ps step (`make loop-full`) | every block in transistors | 51.5 (commit 6c1fc9a), 22.8 on a fully loaded machine (commit a9c3c29) |
 
 The first row is the first loop's own timing run. At under 250 steps a second at every corner,
 the two runs take the full run's place everywhere.
