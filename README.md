@@ -84,16 +84,28 @@ figures below. Loop model, Random-jitter estimate, Control logic and Loop bench 
 | Relock 2.4 to 3.2 GHz, us (model) | 3.47 | 2.27 | 1.49 | model |
 | Random jitter, 10 kHz to 40 MHz, ps rms (estimate) | | 4.99 | | model |
 | Logic bench, RTL against the model's plant | 20 cases, 0 failures, 0 unknown outputs after reset | | | logic |
+| Loop, transistor run: VCTRL held until the ring runs at 3.2 GHz, V | 0.584 | 0.942 | 0.608 | loop |
+| Loop, transistor run: opening and worst phase error, deg | 7.40 | 7.55 | 7.35 | loop |
+| Loop, settling run: phase error over the last ten cycles, deg, and frequency error, ppm | 0.71, 42.6 | 2.58, 38.1 | 0.74, 74.5 | loop |
+| Loop, settling run: narrow mode begins after release, us | 0.50 | 0.82 | | loop |
+| Model against the runs, worse of the two, % of the step | 7.7 | 38.3 | 18.9 | loop |
+| Power in lock (transistor run), mW | 49.5 | 48.0 | | loop |
 
 The model figures and the logic bench's come from those benches inside `bash .ci/run` on a clean
-clone of commit 8fe4f76, read from their run folders before that run had finished. At slow the
-loop bench's settling run disagrees with the model by 58% (a run of the loop bench on the same
-netlists, signoff/pending).
+clone of commit 8fe4f76, read from their run folders before that run had finished. The last six
+rows come from the loop bench with the transistor run's VCTRL hold and the settling run's
+reference step: at tt and fast inside `bash .ci/run` on a clean clone of commit 0bbf9aa, read
+from the run folders (the narrow start at tt from `signoff sim` at tt on the same scripts; the
+blank cells were not read before the run was stopped), and at slow
+from `signoff sim signoff/mostrel.toml loop --corner slow` on the same scripts with a 60-cycle
+step, because in that CI run the bench at slow did not finish within its 50 minutes. At slow
+the model corrects the settling run's step about half as fast as the run does, while it matches
+the ten transistor cycles within 3.1% (signoff/pending).
 
 Rows still missed are listed in signoff/pending: the lv rating of the TSPC dividers' dynamic
 nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt),
 cml_div2's follower Vce (up to 1.84 V), the 3.2 GHz channel above 0.9 V at slow (the model's
-drift rows), the model's match at slow and the transistor run's phase at slow (10.42 degrees). The logic's flow, the
+drift rows) and the model's match at slow. The logic's flow, the
 drawn ring and the datasheet are not built yet.
 
 ## Set-up and use
