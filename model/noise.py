@@ -45,7 +45,7 @@ REFERENCE_TRANSITIONS = 3 + 3 + 4
 FEEDBACK_TRANSITIONS = 2 + 2 + 4 + 3 + 4
 
 RUN_LIMIT_S = 1800  # a guard against a hung run only; runs under load take several times their usual time
-NOISE_JOBS = 4  # ngspice runs at a time, one thread each
+NOISE_JOBS = 2  # ngspice runs at a time, one thread each
 
 # ring's share of the 20 mA on VREG, the rest being a resistor in the support deck
 RING_SHARE_A = 12e-3

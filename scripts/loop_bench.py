@@ -89,13 +89,6 @@ HOLD_SIEMENS = 10.0
 FORCE_LEAD = 15e-9  # the reference dividers' first edges come early, so they settle first
 RELEASE_SPAN = 20e-9
 
-# The power-up and transistor runs, and the power-up, fitting and settling runs, are the longest
-# chains of any bench. Where the user may, the bench raises its own priority (CHAIN_NICE), so
-# that these chains go first when the cores are short, and the model's block runs beside them
-# run at SIDE_NICE, below the other benches.
-CHAIN_NICE = -5
-SIDE_NICE = 5
-
 KIT_CELL = re.compile(r"sg13g2_\w+$", re.I)
 PORTS = ["vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst",
          "wpfd_rst", "preset", "clr", "force_w", "force_n", "pgood_n", "narrow", "fb200", "fb100"]
@@ -782,7 +775,7 @@ def model_blocks(context):
     for name, text in decks.items():
         (folder / name).write_text(text)
     try:
-        done = [model_bench.run(folder / name, niceness=SIDE_NICE - os.nice(0)) for name in decks]
+        done = [model_bench.run(folder / name) for name in decks]
     except model_bench.BenchError as error:
         raise BenchError(f"model block run: {error}") from None
     cpu = sum(seconds for _, seconds in done)
@@ -985,10 +978,6 @@ def main():
     parser.add_argument("--full", action="store_true", help="the whole loop in transistors, hours a corner")
     arguments = parser.parse_args()
     context = context_from_environment(Path.cwd().resolve())
-    try:
-        os.nice(CHAIN_NICE)
-    except PermissionError:
-        print("loop bench: the priority could not be raised, so the runs keep the usual one", file=sys.stderr)
     if arguments.full:
         full_lock(context)
     else:

@@ -23,10 +23,7 @@ CHANNELS = (24, 28, 32)
 BANDS = 8
 COLD_C, HOT_C = -40.0, 125.0
 BW_WINDOW_MHZ = (2.5, 5.5)
-JOBS = 4
-# The closed loop's transistor run is the longest chain of any bench, so this bench's runs give way
-# to it when the cores are short.
-NICE = 5
+JOBS = 2
 RJ_CORNERS = ("slow",)  # the specification sets random jitter at the slow corner
 
 # RING STAIRCASE
@@ -391,7 +388,8 @@ def run(path, limit_s=1800, variants=(), niceness=0):
         try:
             return run_once(path, limit_s, niceness)
         except BenchError:
-            if "op failed" not in path.with_suffix(".log").read_text():
+            log = path.with_suffix(".log")
+            if not log.exists() or "op failed" not in log.read_text():
                 raise
     raise BenchError(f"no operating point for {path.name} in {len(variants) + 1} tries")
 
@@ -647,7 +645,6 @@ def main():
     folder = context["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    os.nice(NICE)
 
     try:
         # DECKS

@@ -271,3 +271,15 @@ def test_charge_reset_fails_without_pulses_or_file(tmp_path):
     (tmp_path / "charge_wide_up.dat").write_text("time v(upw3)\n0 0\n1e-9 x\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.charge_reset(tmp_path, "wide")
+
+
+def test_run_without_log_raises_bench_error(tmp_path, monkeypatch):
+    """A run that ends before writing its log (a time-out) fails as the bench's own error."""
+    def timed_out(path, limit_s, niceness=0):
+        raise model_bench.BenchError(f"ngspice took over {limit_s} s on {path.name}")
+
+    monkeypatch.setattr(model_bench, "run_once", timed_out)
+    deck = tmp_path / "deck.cir"
+    deck.write_text("* deck\n.end\n")
+    with pytest.raises(model_bench.BenchError, match="took over"):
+        model_bench.run(deck, variants=["* retry\n.end\n"])

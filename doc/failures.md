@@ -255,10 +255,16 @@ block's own bench or of a trial deck, at the corner named.
   minutes in, and its chain at slow (power-up, fit, probe, then the transistor run) took about
   35 minutes after that; the faults check then ran the model bench again at three corners for
   about 25 minutes. The probe and transistor runs now start beside the fitting run instead of
-  after it, the model bench and the loop bench's model decks give way to the loop's chains (nice
-  5), the model bench runs four decks at a time, and its ring decks put 12 fF in place of the
-  divide-by-6/7/8, which took a third of their time and moved no frequency by as much as five
-  digits.
+  after it, and the model bench's ring decks put 12 fF in place of the divide-by-6/7/8, which
+  took a third of their time and moved no frequency by as much as five digits. The whole run is
+  still over the hour: every core was busy throughout the spec check.
+- A CI run on commit d5610d1 raised the loop bench's priority (nice -5) and lowered the model
+  bench's and the loop's model decks (nice 5). The starved decks then ran past their own 30
+  minute guard, and model_bench.run, looking for the log that a timed-out run never writes,
+  stopped on a missing file instead of its own error: all three model benches and the loop bench
+  at tt failed. The priorities are gone, every run is at the usual one again, the model bench
+  runs two decks at a time as before, and a run without a log now fails with its own error (a
+  unit test).
 - model_match at slow compared the model with the settling run's pull-in, which at slow runs
   VCTRL from VMID to about 0.93 V with up to 2.4 ns of wide error (62.7%). The bench now steps
   the reference by 200 ps once the settling run holds and compares the model with that step, as

@@ -61,13 +61,12 @@ target `loop-full`, outside CI.
    same cycles, and lv_vmax_v and hbt_vce_max_v over the whole run.
 
 The fitting, probe and transistor runs start together after the power-up, and the settling run
-after the fit, each its own ngspice process with one thread. The transistor run and the settling
-run are the longest chains of any bench, so the bench raises its own priority (nice -5) where the
-user may, and the model's deck runs beside them run at nice 5, as does the model bench. In a
-whole CI run on commit 0bbf9aa every core was busy, the loop benches began about 14 minutes in,
-after the ring, model and pfdcp runs that the specification's rows name first, and the bench
-at slow did not finish within its 50 minutes (tt and fast did); it now has 80. The mean frequency of the settling run comes from fb200, since it has no
-ring.
+after the fit, each its own ngspice process with one thread, and the model's deck runs go on
+one after another beside them. In a whole CI run on commit 0bbf9aa every core was busy, the
+loop benches began about 14 minutes in, after the ring, model and pfdcp runs that the
+specification's rows name first, and the bench at slow did not finish within its 50 minutes
+(tt and fast did); it now has 80. The mean frequency of the settling run comes from fb200,
+since it has no ring.
 
 ## Model against the runs
 

@@ -175,8 +175,7 @@ The block figures of the same run are listed below.
 | VMID, V | 0.600 |
 
 The block runs took 892 s of wall time on two ngspice processes beside other runs on the machine.
-The bench now runs its decks four at a time (JOBS), at a lower priority (nice 5) so that the
-closed loop's transistor chain goes first when the cores are short.
+The bench runs its decks two at a time (JOBS).
 
 At slow the bench's block runs finished (run folder `build/model_work/slow`), but the bench then
 stopped because band 0 at -40 C ran only two periods in the 2 ns window at 0.3 V (1.57 GHz),

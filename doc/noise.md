@@ -9,7 +9,7 @@ loop.
 
 The model bench calls `model.noise.rj_estimate(params, header=..., netlist=..., workdir=...,
 corner=...)` with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints its total as
-`rj_ps`. The function runs its own decks in `workdir`, up to four ngspice processes at a time
+`rj_ps`. The function runs its own decks in `workdir`, two ngspice processes at a time
 (NOISE_JOBS), and took about 7 minutes at slow beside other runs on the machine. Any failed run, missing file or unread line raises, and the
 bench then prints no `rj_ps`. `model.noise.plot_phase_noise` draws the result by source.
 
