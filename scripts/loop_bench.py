@@ -227,12 +227,11 @@ def kick(nodes):
 class Session:
     """ngspice in pipe mode, so that the transient can stop, be measured, be changed and resume."""
 
-    def __init__(self, path, niceness=0):
+    def __init__(self, path):
         self.log_path = path.with_suffix(".log")
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(path)], stdin=subprocess.PIPE, stdout=self.log,
-                                        stderr=subprocess.STDOUT, text=True, cwd=path.parent,
-                                        preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+                                        stderr=subprocess.STDOUT, text=True, cwd=path.parent)
         self.count = 0
         self.seen = 0
 
