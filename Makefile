@@ -17,13 +17,20 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-# Rows still open in signoff/pending make signoff sim exit non-zero, so the job goes on as long as
-# the bench itself ran and left its lock transient.
+# The bench's own log is followed while it runs, since signoff sim prints only at the end. Rows
+# still open in signoff/pending make signoff sim exit non-zero, so the job goes on as long as the
+# bench itself ran and left its lock transient. The plot goes under build/; the committed plots
+# in doc/ change only when the docs move to a new run.
+LOOP := build/loop_tt
 loop: $(VENV)/ready
-	rm -rf build/loop_tt
-	signoff sim signoff/mostrel.toml loop --corner tt --out build/loop_tt -j 2 || \
-	  test -f build/loop_tt/spec/loop/tt/lock_transient.npz
-	$(PY) scripts/plot_lock.py build/loop_tt/spec/loop/tt/lock_transient.npz doc/lock_transient_tt.png
+	rm -rf $(LOOP) && mkdir -p $(LOOP)
+	@echo "== loop bench at tt: power-up, fit, settling and transistor runs, about 20 minutes"
+	@signoff sim signoff/mostrel.toml loop --corner tt --out $(LOOP) -j 2 > $(LOOP).log 2>&1 & sim=$$!; \
+	  tail --pid=$$sim -n +1 -F $(LOOP)/spec/loop/tt/command.log 2>/dev/null; \
+	  wait $$sim && status=0 || status=$$?; \
+	  echo "== signoff sim"; cat $(LOOP).log; \
+	  test $$status -eq 0 || test -f $(LOOP)/spec/loop/tt/lock_transient.npz
+	$(PY) scripts/plot_lock.py $(LOOP)/spec/loop/tt/lock_transient.npz build/lock_transient_tt.png
 
 # FULL TRANSISTOR LOCK
 # Hours at tt, so outside CI. It reuses the header and cells that the main job's run wrote.
@@ -31,11 +38,11 @@ FULL := build/loop_full
 loop-full: loop
 	rm -rf $(FULL) && mkdir -p $(FULL)
 	set -o pipefail; cd $(CURDIR) && SIGNOFF_DIR=$(CURDIR)/$(FULL) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 \
-	  SIGNOFF_HEADER=$(CURDIR)/build/loop_tt/spec/loop/tt/header.spice \
-	  SIGNOFF_NETLIST=$(CURDIR)/build/loop_tt/spec/loop/tt/cells.spice \
-	  SPICE_USERINIT_DIR=$(CURDIR)/build/loop_tt/spice \
+	  SIGNOFF_HEADER=$(CURDIR)/$(LOOP)/spec/loop/tt/header.spice \
+	  SIGNOFF_NETLIST=$(CURDIR)/$(LOOP)/spec/loop/tt/cells.spice \
+	  SPICE_USERINIT_DIR=$(CURDIR)/$(LOOP)/spice \
 	  $(PY) scripts/loop_bench.py --full 2>&1 | tee $(FULL)/figures.txt
-	$(PY) scripts/plot_lock.py $(FULL)/lock_transient_full.npz doc/lock_transient_full_tt.png
+	$(PY) scripts/plot_lock.py $(FULL)/lock_transient_full.npz build/lock_transient_full_tt.png
 
 # LOGIC
 # The RTL against the model's plant, and the reset test in Icarus.

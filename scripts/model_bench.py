@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model import loop, measure  # noqa: E402
-from model.params import LoopParams, save_params  # noqa: E402
+from model.params import LoopParams, RingCurve, save_params  # noqa: E402
 from model.relock import relock_time  # noqa: E402
 
 CHANNELS = (24, 28, 32)
@@ -526,6 +526,29 @@ def ldo_results(folder, log):
     return dip, recovery, float(found.group(1))
 
 
+class RingTable:
+    """The ring's table at the corner's own temperature with VMID, which is all that the band
+    search and the lock point read, so that the noise runs can start before the other block
+    runs have finished."""
+
+    def __init__(self, vctrl, table, vmid_v, ref_hz=100e6):
+        self.ring_vctrl_v, self.ring_hz = np.asarray(vctrl, float), np.asarray(table, float)
+        self.vmid_v, self.ref_hz, self.bands = vmid_v, ref_hz, self.ring_hz.shape[0]
+
+    def ring(self, band, which="nominal"):
+        if which != "nominal":
+            raise BenchError(f"only the corner's own ring table is known here, not the {which} one")
+        return RingCurve(self.ring_vctrl_v, self.ring_hz[int(band)])
+
+
+def nominal_table(ring, temp_c):
+    """Bands x RING_LEVELS at one temperature from ring_result tuples."""
+    rows = {band: table for found_c, band, table, _ in ring if found_c == temp_c}
+    if sorted(rows) != list(range(BANDS)):
+        raise BenchError(f"the ring at {temp_c:g} C was measured in bands {sorted(rows)}, not in all {BANDS}")
+    return np.array([rows[band] for band in range(BANDS)])
+
+
 # MODEL FIGURES
 def pump_and_filter(pumps, admittance, charges):
     """LoopParams fields from the pump sweeps, each scaled to the small-signal charge per second
@@ -574,6 +597,15 @@ def build_params(context, ring, small, lsi, ldo):
         lsi_delay_s=lsi_quiet, lsi_threshold_s=threshold, ldo_recovery_s=recovery, ldo_dip_v=dip,
         source=f"model bench at {context['corner']}: pumps, filter, ring load, indicator, regulator and ring "
                f"at {context['temp']:g}, {COLD_C:g} and {HOT_C:g} C")
+
+
+def noise_decks(noise_model, ring_only, context):
+    """The noise estimate's ngspice runs at the band and VCTRL that the ring table gives."""
+    setup = noise_model.prepare(ring_only, header=context["header"], netlist=context["netlist"],
+                                workdir=context["folder"] / "noise")
+    setup["vctrl_searched"] = setup["vctrl"]
+    noise_model.run_decks(setup, context["corner"])
+    return setup
 
 
 def loop_figures(params):
@@ -645,6 +677,10 @@ def main():
     folder = context["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
+    try:
+        from model import noise as noise_model
+    except ImportError:
+        noise_model = None
 
     try:
         # DECKS
@@ -662,13 +698,30 @@ def main():
         temps = sorted({context["temp"], COLD_C, HOT_C})
         ring_jobs = measure_ring(context, temps)
 
-        # TWO NGSPICE PROCESSES
-        paths = [lsi, ldo, *small] + [job[3] for job in ring_jobs]
-        variants = [()] * (len(paths) - len(ring_jobs)) + [job[6] for job in ring_jobs]
-        with ThreadPoolExecutor(JOBS) as pool:
-            done = list(pool.map(lambda path, tries: run(path, variants=tries), paths, variants))
-        cpu = sum(seconds for _, seconds in done)
-        logs = dict(zip(paths, (log for log, _ in done)))
+        # RUNS
+        # The regulator (for VMID) and the ring at the corner's own temperature run first. From them
+        # the noise estimate knows its band and VCTRL, and at the corners that judge random jitter its
+        # runs go on beside the remaining block runs.
+        nominal = [job for job in ring_jobs if job[0] == context["temp"]]
+        others = [job for job in ring_jobs if job[0] != context["temp"]]
+        first = [(ldo, ())] + [(job[3], job[6]) for job in nominal]
+        rest = [(lsi, ())] + [(path, ()) for path in small] + [(job[3], job[6]) for job in others]
+        with ThreadPoolExecutor(JOBS) as pool, ThreadPoolExecutor(1) as beside:
+            runs = {path: pool.submit(run, path, variants=tries) for path, tries in first + rest}
+            noise_runs = None
+            if noise_model is not None and context["corner"] in RJ_CORNERS:
+                try:
+                    for job in nominal:
+                        runs[job[3]].result()
+                    ring_first = [ring_result(context, job) for job in nominal]
+                    vmid = ldo_results(folder, runs[ldo].result()[0])[2]
+                    ring_only = RingTable(RING_LEVELS, nominal_table(ring_first, context["temp"]), vmid)
+                    noise_runs = beside.submit(noise_decks, noise_model, ring_only, context)
+                except (BenchError, measure.MeasureError):
+                    pass  # the block figures below name the failure
+            done = {path: future.result() for path, future in runs.items()}
+        cpu = sum(seconds for _, seconds in done.values())
+        logs = {path: log for path, (log, _) in done.items()}
 
         # BLOCK FIGURES
         ring = [ring_result(context, job) for job in ring_jobs]
@@ -715,18 +768,20 @@ def main():
 
     # RANDOM JITTER
     failed = False
-    try:
-        from model import noise as noise_model
-    except ImportError:
-        noise_model = None
-        print("model bench: model/noise.py is not there; rj_ps not printed", file=sys.stderr)
-    if noise_model is not None and context["corner"] not in RJ_CORNERS:
+    if context["corner"] not in RJ_CORNERS:
         print(f"model bench: random jitter is judged at {', '.join(RJ_CORNERS)} only; rj_ps not printed at "
               f"{context['corner']}", file=sys.stderr)
-    elif noise_model is not None:
+    elif noise_model is None:
+        print("model bench: model/noise.py is not there; rj_ps not printed", file=sys.stderr)
+    else:
         try:
-            result = noise_model.rj_estimate(params, header=context["header"], netlist=context["netlist"],
-                                             workdir=folder / "noise", corner=context["corner"])
+            if noise_runs is None:
+                raise BenchError("the noise runs never started")
+            setup = noise_runs.result()
+            band, vctrl, _, _ = loop.channel(params, noise_model.N_CHANNEL)
+            if setup["band"] != band or abs(setup["vctrl_searched"] - vctrl) > 1e-9:
+                raise BenchError("the noise runs' band and VCTRL differ from the full model's")
+            result = noise_model.analyse(params, setup, context["corner"])
             lines.append(f"rj_ps = {result['rj_ps']:.4f}")
         except Exception as error:  # the estimate's own runs; any failure voids rj_ps
             print(f"model bench: random-jitter estimate failed: {error}", file=sys.stderr)
