@@ -187,6 +187,8 @@ def band_search(count, start, bands, short=16, long=64):
 
     count(band, cycles) is the number of fb200 edges in `cycles` ref100 cycles, 2 a cycle on
     target. Returns (band, overflow) with overflow "low", "high" or ""."""
+    if not 0 <= start < bands:
+        raise LoopError(f"the search cannot start at band {start} of {bands}")
     band = start
     error = count(band, short) - 2 * short
     if error == 0:

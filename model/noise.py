@@ -184,7 +184,12 @@ def to_dbc(level):
 def fm_phase_noise(freq_hz, gain_hz_per_unit, density):
     """L(f) as a ratio from a frequency-modulating density (unit^2/Hz, single-sided)."""
     freq_hz = np.asarray(freq_hz, dtype=float)
-    return gain_hz_per_unit ** 2 * np.asarray(density) / (2 * freq_hz ** 2)
+    density = np.asarray(density, dtype=float)
+    if not (np.all(np.isfinite(freq_hz)) and np.all(freq_hz > 0)):
+        raise NoiseError("offset frequencies must be positive numbers")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)) or not math.isfinite(gain_hz_per_unit):
+        raise NoiseError("a modulating density or gain is negative or not a number")
+    return gain_hz_per_unit ** 2 * density / (2 * freq_hz ** 2)
 
 
 def edge_jitter_density(sigma_s, rate_hz):
@@ -195,7 +200,12 @@ def edge_jitter_density(sigma_s, rate_hz):
 def gated_density(density, white, duty):
     """A pump's output noise seen only while it conducts: the dc part of the window passes the
     low-frequency noise by duty squared, and the rest of the window folds the white floor."""
-    return duty ** 2 * np.asarray(density) + (duty - duty ** 2) * white
+    density = np.asarray(density, dtype=float)
+    if not 0 < duty <= 1:
+        raise NoiseError(f"a pump duty of {duty} lies outside 0 to 1")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0) and math.isfinite(white) and white >= 0):
+        raise NoiseError("a pump density is negative or not a number")
+    return duty ** 2 * density + (duty - duty ** 2) * white
 
 
 def resistor_at_vctrl(freq_hz, temp_k, rz_ohm, cz_f, c1_f):

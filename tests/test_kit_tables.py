@@ -172,8 +172,8 @@ def test_propagation_delays_inverting_known_answer():
     stimulus = trapezoid(time, 110e-12, 610e-12, 20e-12)
     response = 1.2 - trapezoid(time, 130e-12, 645e-12, 30e-12)
     rise, fall = kit_tables.propagation_delays(time, stimulus, response, 0.6, 0.6, True)
-    assert rise == pytest.approx(20e-12, abs=0.2e-12)
-    assert fall == pytest.approx(35e-12, abs=0.2e-12)
+    assert rise * 1e12 == pytest.approx(20.0, abs=0.2)
+    assert fall * 1e12 == pytest.approx(35.0, abs=0.2)
 
 
 def test_propagation_delays_differential_known_answer():
@@ -182,8 +182,8 @@ def test_propagation_delays_differential_known_answer():
     output = trapezoid(time, 203e-12, 705e-12, 10e-12, 2.2, 2.5)
     rise, fall = kit_tables.propagation_delays(time, positive - (4.7 - positive), output - (4.7 - output),
                                                0.0, 0.0, False)
-    assert rise == pytest.approx(3e-12, abs=0.1e-12)
-    assert fall == pytest.approx(5e-12, abs=0.1e-12)
+    assert rise * 1e12 == pytest.approx(3.0, abs=0.1)
+    assert fall * 1e12 == pytest.approx(5.0, abs=0.1)
 
 
 def test_propagation_delays_skip_edges_before_after():
@@ -191,7 +191,7 @@ def test_propagation_delays_skip_edges_before_after():
     stimulus = trapezoid(time, 110e-12, 610e-12, 20e-12) + trapezoid(time, 1110e-12, 1610e-12, 20e-12)
     response = 1.2 - trapezoid(time, 150e-12, 650e-12, 20e-12) - trapezoid(time, 1130e-12, 1645e-12, 20e-12)
     rise, fall = kit_tables.propagation_delays(time, stimulus, response, 0.6, 0.6, True, 1e-9)
-    assert (rise, fall) == (pytest.approx(20e-12, abs=0.2e-12), pytest.approx(35e-12, abs=0.2e-12))
+    assert (rise * 1e12, fall * 1e12) == (pytest.approx(20.0, abs=0.2), pytest.approx(35.0, abs=0.2))
 
 
 def test_propagation_delays_fail_without_an_output_edge():
@@ -214,8 +214,8 @@ def test_crossing_time_refuses_garbled_input():
 def test_transition_time_known_answer():
     time = np.arange(0, 1e-9, 0.5e-12)
     signal = trapezoid(time, 200e-12, 700e-12, 100e-12)
-    assert kit_tables.transition_time(time, signal, 0.24, 0.96, True) == pytest.approx(60e-12, abs=0.5e-12)
-    assert kit_tables.transition_time(time, signal, 0.24, 0.96, False) == pytest.approx(60e-12, abs=0.5e-12)
+    assert kit_tables.transition_time(time, signal, 0.24, 0.96, True) * 1e12 == pytest.approx(60.0, abs=0.5)
+    assert kit_tables.transition_time(time, signal, 0.24, 0.96, False) * 1e12 == pytest.approx(60.0, abs=0.5)
 
 
 # SIZING AND OUTPUT

@@ -36,23 +36,25 @@ def test_rise_times_known_answer():
     time = np.linspace(0, 10e-9, 10001)
     ramp = np.clip((time % 5e-9 - 1e-9) / 100e-12, 0, 1) * 1.2
     found = loopfit.rise_times(time, ramp, 0.12, 1.08)
-    assert found == pytest.approx(np.full(found.size, 80e-12), rel=0.02)
+    assert found * 1e12 == pytest.approx(np.full(found.size, 80.0), rel=0.02)
     falling = loopfit.rise_times(time, -ramp[::-1], -1.08, -0.12)
-    assert falling == pytest.approx(np.full(falling.size, 80e-12), rel=0.02)
+    assert falling * 1e12 == pytest.approx(np.full(falling.size, 80.0), rel=0.02)
 
 
 def test_step_capacitance_known_answer():
     time = np.linspace(0, 20e-9, 20001)
     capacitance = 300e-15
     levels = [0.6, 0.2, 0.5]
-    steps = [5e-9, 12e-9]
+    # Each window holds whole cycles of the 3.2 GHz ripple. A second step at 12 ns left 0.4 of a
+    # cycle in each window, which read 25 and 31 fF low.
+    steps = [5e-9, 12.5e-9]
     current = np.zeros_like(time)
     for start, low, high in zip(steps, levels[:-1], levels[1:]):
         inside = (time >= start) & (time < start + 100e-12)
         current[inside] = capacitance * (high - low) / 100e-12
     current += 1e-4 * np.sin(2 * np.pi * 3.2e9 * time)
-    assert loopfit.step_capacitance(time, current, steps, levels) == pytest.approx([300e-15, 300e-15], rel=0.02)
-    assert loopfit.step_capacitance(time, -current, steps, levels) == pytest.approx([-300e-15, -300e-15], rel=0.02)
+    assert loopfit.step_capacitance(time, current, steps, levels) * 1e15 == pytest.approx([300.0, 300.0], rel=0.02)
+    assert loopfit.step_capacitance(time, -current, steps, levels) * 1e15 == pytest.approx([-300.0, -300.0], rel=0.02)
 
 
 def test_step_capacitance_garbled():
@@ -81,6 +83,17 @@ def test_correction_sign():
     assert loopfit.correction([-200e-12, -150e-12], 0.583, 0.580) == pytest.approx(0.003)
     with pytest.raises(MeasureError):
         loopfit.correction([], 0.5, 0.6)
+
+
+def test_correction_takes_the_sign_of_the_opening_error_through_an_overshoot():
+    overshoot = [200e-12, -60e-12, -240e-12, -20e-12]
+    assert loopfit.correction(overshoot, 0.580, 0.583) * 1e3 == pytest.approx(3.0)
+    assert loopfit.correction(overshoot, 0.583, 0.580) * 1e3 == pytest.approx(-3.0)
+    assert loopfit.correction([-error for error in overshoot], 0.583, 0.580) * 1e3 == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        loopfit.correction([0.0, 200e-12], 0.580, 0.583)
+    with pytest.raises(MeasureError):
+        loopfit.correction([float("nan"), 200e-12], 0.580, 0.583)
 
 
 def test_tuning_table_keeps_the_rising_part():
@@ -157,6 +170,25 @@ def test_settled_figures_need_narrow_mode_and_ten_cycles():
     assert not loop_bench.settled_figures(data, 1.2, False)["locked"]
 
 
+def ramp_clock(time, period, delay, edge=50e-12):
+    """A 1.2 V clock with linear edges that cross 0.6 V at delay + edge / 2."""
+    phase = (time - delay) % period
+    return 1.2 * (np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1))
+
+
+@pytest.mark.parametrize("ppm, locked", [(50, True), (-50, True), (150, False), (-150, False)])
+def test_settled_figures_lock_within_100_ppm(ppm, locked):
+    time = np.arange(0, 400e-9, 5e-12)
+    scale = 1 / (1 + ppm * 1e-6)
+    data = {"time": time, "v(cfg_clk)": ramp_clock(time, 10e-9, 1e-9),
+            "v(fb100)": ramp_clock(time, 10e-9 * scale, 1e-9), "v(fb200)": ramp_clock(time, 5e-9 * scale, 1e-9),
+            "v(narrow)": 1.2 * (time > 100e-9)}
+    figures = loop_bench.settled_figures(data, 1.2, False)
+    assert figures["lock_ppm"] == pytest.approx(abs(ppm), abs=1.0)
+    assert figures["lock_deg"] < 3.0
+    assert figures["locked"] == locked
+
+
 def test_print_lock_refuses_a_run_that_never_handed_over(capsys):
     settled = {"narrow_s": None, "release_s": 0.0, "lock_deg": float("nan"), "lock_ppm": float("nan")}
     with pytest.raises(loop_bench.BenchError):
@@ -173,8 +205,8 @@ def test_print_lock_refuses_a_run_that_never_handed_over(capsys):
 def test_reference_offsets_known_answer():
     start, period = 5e-9, 5e-9
     edges = start + 2.5e-9 + 0.18e-9 + period * np.arange(4)
-    assert loopfit.reference_offsets(edges, start, period) == pytest.approx([2.68e-9] * 4, abs=1e-15)
-    assert loopfit.reference_offsets(edges, start, 2 * period)[:2] == pytest.approx([2.68e-9, 7.68e-9], abs=1e-15)
+    assert loopfit.reference_offsets(edges, start, period) * 1e12 == pytest.approx([2680.0] * 4, abs=0.001)
+    assert loopfit.reference_offsets(edges, start, 2 * period)[:2] * 1e12 == pytest.approx([2680.0, 7680.0], abs=0.001)
 
 
 def test_reference_offsets_garbled():

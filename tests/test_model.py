@@ -88,8 +88,10 @@ def test_stronger_pump_widens_the_loop():
 def test_charge_per_edge_is_pump_current_times_error():
     params = linear_params(icp_narrow_dn_a=[60e-6, 60e-6])
     reset = params.pfd_reset_s
-    assert loop.pump_charge(params, "narrow", 0.6, 100e-12) == pytest.approx(65e-6 * 100e-12 + 5e-6 * reset)
-    assert loop.pump_charge(params, "narrow", 0.6, -100e-12) == pytest.approx(-60e-6 * 100e-12 + 5e-6 * reset)
+    late_fc = loop.pump_charge(params, "narrow", 0.6, 100e-12) * 1e15
+    early_fc = loop.pump_charge(params, "narrow", 0.6, -100e-12) * 1e15
+    assert late_fc == pytest.approx((65e-6 * 100e-12 + 5e-6 * reset) * 1e15)
+    assert early_fc == pytest.approx((-60e-6 * 100e-12 + 5e-6 * reset) * 1e15)
 
 
 def test_first_edge_moves_vctrl_by_charge_over_c1():
@@ -98,7 +100,7 @@ def test_first_edge_moves_vctrl_by_charge_over_c1():
     kicked = 0.6 + 65e-6 * 100e-12 / params.c1_f
     expected, _ = loop.filter_path(params, "narrow", kicked, 0.6, 0.0, 10e-9)
     assert result.vctrl[1] == pytest.approx(float(expected), abs=1e-9)
-    assert result.phase_error_s[0] == pytest.approx(100e-12, rel=1e-9)
+    assert result.phase_error_s[0] * 1e12 == pytest.approx(100.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("step", [200e-12, -200e-12])
@@ -111,14 +113,52 @@ def test_phase_step_decays_with_the_right_sign(step):
     assert np.sign(errors[1]) == np.sign(step) and abs(errors[1]) < abs(step)
 
 
+def test_wide_step_known_answer():
+    # Wide mode compares every 5 ns against N/2 ring cycles, through Rz || Rs. With a straight
+    # tuning line the ring's cycles over one period follow from the kick's exponential decay.
+    params = linear_params()
+    result = loop.response(params, n=32, band=1, mode="wide", vctrl=0.6, vz=0.6, phase_error_s=100e-12, cycles=3)
+    c1, cz, r = params.c1_f, params.cz_f, 9e3 * 4e3 / 13e3
+    kick = 340e-6 * 100e-12 / c1
+    tau = r * c1 * cz / (c1 + cz)
+    decay = math.exp(-5e-9 / tau)
+    cycles = 3.2e9 * 5e-9 + KVCO * kick * (c1 * 5e-9 + cz * tau * (1 - decay)) / (c1 + cz)
+    vctrl = 0.6 + kick * (c1 + cz * decay) / (c1 + cz)
+    expected_ps = 1e12 * (0.32 + 16 - cycles) / (3.2e9 + KVCO * (vctrl - 0.6))
+    assert expected_ps == pytest.approx(80.92, abs=0.01)
+    assert result.phase_error_s[1] * 1e12 == pytest.approx(expected_ps, abs=0.01)
+    assert result.vctrl[1] == pytest.approx(vctrl, abs=1e-9)
+
+
+@pytest.mark.parametrize("step", [200e-12, -200e-12])
+def test_wide_step_decays_with_the_right_sign(step):
+    params = linear_params()
+    errors, vctrl, _ = loop.response(params, n=32, band=1, mode="wide", vctrl=0.6, vz=0.6, phase_error_s=step,
+                                     cycles=100)
+    assert np.sign(vctrl[3] - 0.6) == np.sign(step)
+    assert np.sign(errors[1]) == np.sign(step) and 0.7 < errors[1] / step < 0.9
+    assert abs(errors[-1]) < 0.01 * abs(step)
+
+
+def test_response_refuses_a_wrong_ratio_mode_or_length():
+    params = linear_params()
+    with pytest.raises(loop.LoopError):
+        loop.response(params, n=30, band=1, mode="wide", vctrl=0.6, vz=0.6, phase_error_s=0.0, cycles=3)
+    with pytest.raises(loop.LoopError):
+        loop.response(params, n=32, band=1, mode="wide", vctrl=0.6, vz=0.6, phase_error_s=0.0, cycles=0)
+    with pytest.raises(ParamsError):
+        loop.response(params, n=32, band=1, mode="medium", vctrl=0.6, vz=0.6, phase_error_s=0.0, cycles=3)
+
+
 def test_filter_keeps_charge_and_settles():
     params = linear_params()
     v, z = loop.filter_path(params, "narrow", 0.7, 0.5, 0.0, [0.0, 1e-6])
     total = params.c1_f * 0.7 + params.cz_f * 0.5
-    assert params.c1_f * v[1] + params.cz_f * z[1] == pytest.approx(total)
+    assert (params.c1_f * v[1] + params.cz_f * z[1]) * 1e15 == pytest.approx(total * 1e15, rel=1e-9)
     assert v[1] == pytest.approx(z[1], abs=1e-9)
     v, z = loop.filter_path(params, "narrow", 0.6, 0.6, 10e-6, 1e-6)
-    assert params.c1_f * v + params.cz_f * z == pytest.approx((params.c1_f + params.cz_f) * 0.6 + 10e-12)
+    charge_fc = (params.c1_f * v + params.cz_f * z) * 1e15
+    assert charge_fc == pytest.approx((params.c1_f + params.cz_f) * 0.6e15 + 10e3, rel=1e-9)
 
 
 def test_pump_stops_at_compliance():
@@ -140,6 +180,27 @@ def test_band_search_keeps_nearer_band_and_lower_on_a_tie():
     assert loop.band_search(counts([20, 21, 22]), 0, 3) == (2, "high")
 
 
+@pytest.mark.parametrize("start", [1, 2])
+def test_band_search_tie_keeps_the_lower_band_from_either_side(start):
+    # Bands 1 and 2 straddle the target. Over 64 cycles they read 126 and 130, 2 either side of 128.
+    counts = {(1, 16): 30, (2, 16): 34, (1, 64): 126, (2, 64): 130}
+    assert loop.band_search(lambda b, c: counts[(b, c)], start, 3) == (1, "")
+
+
+@pytest.mark.parametrize("start", [1, 2])
+@pytest.mark.parametrize("long_counts, kept", [((126, 129), 2), ((127, 131), 1)])
+def test_band_search_nearer_band_wins_from_either_side(start, long_counts, kept):
+    counts = {(1, 16): 30, (2, 16): 34, (1, 64): long_counts[0], (2, 64): long_counts[1]}
+    assert loop.band_search(lambda b, c: counts[(b, c)], start, 3) == (kept, "")
+
+
+def test_band_search_refuses_a_start_outside_the_bands():
+    with pytest.raises(loop.LoopError):
+        loop.band_search(lambda b, c: 2 * c, 3, 3)
+    with pytest.raises(loop.LoopError):
+        loop.band_search(lambda b, c: 2 * c, -1, 3)
+
+
 def test_channel_picks_the_band_nearest_the_target():
     params = nominal_params()
     band, vctrl, gain, overflow = loop.channel(params, 32)
@@ -155,8 +216,8 @@ def test_params_round_trip(tmp_path):
     path = tmp_path / "p.toml"
     save_params(params, path, header="test set")
     back = load_params(path)
-    assert back.corner == "tt" and np.allclose(back.ring_hz, params.ring_hz)
-    assert np.allclose(back.icp_wide_dn_a, params.icp_wide_dn_a)
+    assert back.corner == "tt" and np.array_equal(back.ring_hz, params.ring_hz)
+    assert np.array_equal(back.icp_wide_dn_a, params.icp_wide_dn_a)
     assert path.read_text().startswith("# test set")
 
 
@@ -196,9 +257,9 @@ def test_plant_feedback_edges_follow_the_ring():
     plant = held_plant(params, n=28, band=1)
     edges = plant.advance(200e-9)
     f = float(params.ring(1)(0.6))
-    assert np.diff(edges.fb200) == pytest.approx(np.full(len(edges.fb200) - 1, 14 / f), rel=1e-6)
+    assert np.diff(edges.fb200) * 1e12 == pytest.approx(np.full(len(edges.fb200) - 1, 14e12 / f), rel=1e-6)
     high = np.array(edges.fb200_fall[:5]) - np.array(edges.fb200[:5])
-    assert high == pytest.approx(np.full(5, 6 / f), rel=1e-6)
+    assert high * 1e12 == pytest.approx(np.full(5, 6e12 / f), rel=1e-6)
     assert edges.fb100 == []
 
 
@@ -208,18 +269,18 @@ def test_plant_divider_reset_stops_and_realigns():
     assert plant.advance(100e-9).fb200 == []
     plant.set(divrst=False)
     edges = plant.advance(200e-9)
-    assert edges.fb200[0] - 105e-9 == pytest.approx(0, abs=1 / 3.2e9)
+    assert (edges.fb200[0] - 105e-9) * 1e12 == pytest.approx(0, abs=312.5)
 
 
 def test_plant_reference_grid_and_loss():
     params = linear_params()
     plant = held_plant(params)
     edges = plant.advance(100e-9)
-    assert edges.ref100 == pytest.approx([10e-9 * k for k in range(1, 11)])
+    assert np.array(edges.ref100) * 1e9 == pytest.approx([10.0 * k for k in range(1, 11)], abs=1e-6)
     plant.reference(False)
     assert plant.advance(200e-9).ref100 == []
     plant.reference(True)
-    assert plant.advance(230e-9).ref100 == pytest.approx([210e-9, 220e-9, 230e-9])
+    assert np.array(plant.advance(230e-9).ref100) * 1e9 == pytest.approx([210.0, 220.0, 230.0], abs=1e-6)
 
 
 def test_held_wide_pfd_looks_quiet_and_hands_over_aligned():
@@ -318,8 +379,24 @@ def test_settled_needs_ten_cycles_within_limits():
     assert not settled(ref[:5], ref[:5], 3.2e9, 10e-9)
     assert settled(ref, [t + 2e-12 for t in ref[:-1]], 3.2e9, 10e-9)
     assert not settled(ref, [t * (1 + 200e-6) for t in ref], 3.2e9, 10e-9)
-    assert pair_errors([0.0, 10e-9], [10.1e-9], 10e-9) == pytest.approx([0.1e-9])
-    assert pair_errors([0.0, 10e-9], [9.9e-9], 10e-9) == pytest.approx([-0.1e-9])
+    assert pair_errors([0.0, 10e-9], [10.1e-9], 10e-9) * 1e12 == pytest.approx([100.0])
+    assert pair_errors([0.0, 10e-9], [9.9e-9], 10e-9) * 1e12 == pytest.approx([-100.0])
+
+
+@pytest.mark.parametrize("ppm, locked", [(50, True), (-50, True), (150, False), (-150, False)])
+def test_settled_needs_the_frequency_within_100_ppm(ppm, locked):
+    ref = list(np.arange(12) * 10e-9)
+    assert settled(ref, [t * (1 + ppm * 1e-6) for t in ref], 3.2e9, 10e-9) == locked
+
+
+@pytest.mark.parametrize("place", [2, 6, 10])
+@pytest.mark.parametrize("error, locked", [(250e-12, True), (300e-12, False), (-300e-12, False)])
+def test_settled_holds_every_edge_within_10_degrees(place, error, locked):
+    # one edge off among ten on time, 250 ps being 9.0 degrees and 300 ps 10.8
+    ref = list(np.arange(12) * 10e-9)
+    fb = list(ref)
+    fb[place] += error
+    assert settled(ref, fb, 3.2e9, 10e-9) == locked
 
 
 def test_relock_from_2p4_to_3p2_ghz():
@@ -336,12 +413,37 @@ def test_pump_charge_follows_the_measured_table():
     params.charge_narrow_error_s = np.array([-200e-12, -50e-12, 0.0, 50e-12, 200e-12])
     params.charge_narrow_c = np.array([-12e-15, -3.5e-15, -0.5e-15, 2.5e-15, 8.5e-15])
     params.check()
-    assert loop.pump_charge(params, "narrow", 0.6, 0.0) == pytest.approx(-0.5e-15)
-    assert loop.pump_charge(params, "narrow", 0.6, 125e-12) == pytest.approx(5.5e-15)
-    assert loop.pump_charge(params, "narrow", 0.6, -125e-12) == pytest.approx(-7.75e-15)
+    assert loop.pump_charge(params, "narrow", 0.6, 0.0) * 1e15 == pytest.approx(-0.5)
+    assert loop.pump_charge(params, "narrow", 0.6, 125e-12) * 1e15 == pytest.approx(5.5)
+    assert loop.pump_charge(params, "narrow", 0.6, -125e-12) * 1e15 == pytest.approx(-7.75)
     # past the ends the last slope carries on
-    assert loop.pump_charge(params, "narrow", 0.6, 400e-12) == pytest.approx(16.5e-15)
-    assert loop.pump_charge(params, "narrow", 0.6, -400e-12) == pytest.approx(-23.33333e-15)
+    assert loop.pump_charge(params, "narrow", 0.6, 400e-12) * 1e15 == pytest.approx(16.5)
+    assert loop.pump_charge(params, "narrow", 0.6, -400e-12) * 1e15 == pytest.approx(-23.33333)
+
+
+def sloped_pump_params():
+    """Pumps whose up current falls and down current rises with VCTRL: 61 and 59 uA at 0.6 V."""
+    params = linear_params(icp_narrow_up_a=[70e-6, 52e-6], icp_narrow_dn_a=[50e-6, 68e-6])
+    params.charge_narrow_error_s = np.array([-200e-12, -50e-12, 0.0, 50e-12, 200e-12])
+    params.charge_narrow_c = np.array([-12e-15, -3.5e-15, -0.5e-15, 2.5e-15, 8.5e-15])
+    params.check()
+    return params
+
+
+@pytest.mark.parametrize("vctrl, up_ua, down_ua", [(0.6, 61, 59), (0.9, 52, 68), (0.3, 70, 50)])
+def test_pump_charge_scales_with_the_current_at_vctrl(vctrl, up_ua, down_ua):
+    params = sloped_pump_params()
+    assert loop.pump_charge(params, "narrow", vctrl, 125e-12) * 1e15 == pytest.approx(5.5 * up_ua / 61)
+    assert loop.pump_charge(params, "narrow", vctrl, -125e-12) * 1e15 == pytest.approx(-7.75 * down_ua / 59)
+
+
+def test_pump_charge_without_a_table_at_a_sloped_pump():
+    params = sloped_pump_params()
+    params.charge_narrow_error_s = params.charge_narrow_c = None
+    # 52 uA for 300 ps against 68 uA for the 200 ps reset
+    assert loop.pump_charge(params, "narrow", 0.9, 100e-12) * 1e15 == pytest.approx(15.6 - 13.6)
+    with pytest.raises(ParamsError):
+        loop.pump_charge(params, "medium", 0.9, 100e-12)
 
 
 def test_charge_table_must_rise():

@@ -23,7 +23,7 @@ def test_read_table_by_name(tmp_path):
     path = write(tmp_path / "t.dat", " v-sweep  i(vo_nup)  i(vo_ndn)\n 0.0 1e-6 2e-6\n 0.1 3e-6 4e-6\n")
     columns = measure.read_table(path, ["i(vo_ndn)"])
     assert columns["scale"] == pytest.approx([0.0, 0.1])
-    assert columns["i(vo_ndn)"] == pytest.approx([2e-6, 4e-6])
+    assert columns["i(vo_ndn)"] * 1e6 == pytest.approx([2.0, 4.0])
 
 
 @pytest.mark.parametrize("text", [
@@ -60,7 +60,7 @@ def test_staircase_too_few_cycles():
 
 
 def test_gate_capacitance_known_answer():
-    assert measure.gate_capacitance(10e6, 2 * math.pi * 10e6 * 0.3e-12) == pytest.approx(0.3e-12)
+    assert measure.gate_capacitance(10e6, 2 * math.pi * 10e6 * 0.3e-12) * 1e15 == pytest.approx(300.0)
     with pytest.raises(measure.MeasureError):
         measure.gate_capacitance(10e6, -1e-6)
 
@@ -75,8 +75,8 @@ def pump_sweep():
 
 def test_pump_points_and_compliance():
     v, up, down = pump_sweep()
-    assert measure.pump_points(v, up, [0.3, 0.9]) == pytest.approx([65e-6, 65e-6])
-    assert measure.pump_points(v, down, [0.6]) == pytest.approx([60e-6])
+    assert measure.pump_points(v, up, [0.3, 0.9]) * 1e6 == pytest.approx([65.0, 65.0])
+    assert measure.pump_points(v, down, [0.6]) * 1e6 == pytest.approx([60.0])
     assert measure.compliance(v, up, 0.6, True) == pytest.approx(1.10, abs=1e-3)
     assert measure.compliance(v, down, 0.6, False) == pytest.approx(0.05, abs=1e-3)
     assert measure.compliance(v, np.full(v.size, 1e-5), 0.6, True) == pytest.approx(1.2)
@@ -98,9 +98,9 @@ def pulses(width, period=5e-9, count=8):
 
 def test_pulse_width_known_answer():
     time, up = pulses(215e-12)
-    assert measure.pulse_width(time, up, 0.6, 0.0) == pytest.approx(215e-12, abs=6e-12)
+    assert measure.pulse_width(time, up, 0.6, 0.0) * 1e12 == pytest.approx(215.0, abs=6.0)
     time, up = pulses(430e-12)
-    assert measure.pulse_width(time, up, 0.6, 0.0) == pytest.approx(430e-12, abs=6e-12)
+    assert measure.pulse_width(time, up, 0.6, 0.0) * 1e12 == pytest.approx(430.0, abs=6.0)
     with pytest.raises(measure.MeasureError):
         measure.pulse_width(time, np.zeros(time.size), 0.6, 0.0)
 
@@ -108,7 +108,7 @@ def test_pulse_width_known_answer():
 def test_first_rise_after():
     time = np.linspace(0, 1e-6, 1001)
     signal = np.where(time > 0.45e-6, 1.2, 0.0)
-    assert measure.first_rise(time, signal, 0.6, 30e-9) == pytest.approx(0.45e-6, abs=1e-9)
+    assert measure.first_rise(time, signal, 0.6, 30e-9) * 1e9 == pytest.approx(450.0, abs=1.0)
     with pytest.raises(measure.MeasureError):
         measure.first_rise(time, signal, 0.6, 0.5e-6)
 
@@ -120,7 +120,7 @@ def test_indicator_threshold_known_answer():
         return 1e-6 / (period - (1 + ratio) * width)
 
     threshold = measure.indicator_threshold(period, reset, 0.3e-9, delay(reset), delay(reset + 0.3e-9))
-    assert threshold == pytest.approx(period / (1 + ratio), rel=1e-9)
+    assert threshold * 1e12 == pytest.approx(1e12 * period / (1 + ratio), rel=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.indicator_threshold(period, reset, 0.3e-9, delay(reset + 0.3e-9), delay(reset))
 
@@ -132,7 +132,7 @@ def test_recovery_known_answer():
     vreg = 2.5 - np.where(time >= 0.2e-6, 0.08 * np.exp(-(time - 0.2e-6) / tau), 0.0)
     dip, recovery = measure.recovery(time, vreg, 0.2e-6)
     assert dip == pytest.approx(0.08, rel=0.01)
-    assert recovery == pytest.approx(tau * math.log(20), rel=0.01)
+    assert recovery * 1e9 == pytest.approx(80.0 * math.log(20), rel=0.01)
     overshoot = 2.5 + (2.5 - vreg)
     dip, _ = measure.recovery(time, overshoot, 0.2e-6)
     assert dip == pytest.approx(-0.08, rel=0.01)
@@ -150,7 +150,8 @@ def test_fit_filter_known_answer():
     f = np.geomspace(1e3, 1e10, 71)
     s = 2j * np.pi * f
     y = s * 1.3e-12 + 1 / (9e3 + 1 / (s * 50e-12))
-    assert measure.fit_filter(f, y) == pytest.approx((1.3e-12, 9e3, 50e-12), rel=1e-3)
+    c1, rz, cz = measure.fit_filter(f, y)
+    assert (c1 * 1e15, rz, cz * 1e12) == pytest.approx((1300.0, 9e3, 50.0), rel=1e-3)
     y = s * 1.3e-12 + 1 / (2.8e3 + 1 / (s * 50e-12))
     assert measure.fit_filter(f, y)[1] == pytest.approx(2.8e3, rel=1e-3)
     with pytest.raises(measure.MeasureError):
@@ -221,14 +222,14 @@ def charges(narrow=NARROW_CHARGES, wide=WIDE_CHARGES):
 def test_charge_results_known_answer(tmp_path):
     write_charges(tmp_path, charges())
     tables = model_bench.charge_results(tmp_path)
-    assert tables["narrow"][0] == pytest.approx([-500e-12, -200e-12, -50e-12, 0.0, 50e-12, 200e-12, 500e-12])
-    assert tables["narrow"][1] == pytest.approx(NARROW_CHARGES)
+    assert tables["narrow"][0] * 1e12 == pytest.approx([-500.0, -200.0, -50.0, 0.0, 50.0, 200.0, 500.0])
+    assert tables["narrow"][1] * 1e15 == pytest.approx(np.array(NARROW_CHARGES) * 1e15)
     up, down = model_bench.small_signal(tables["narrow"])
-    assert up == pytest.approx(65e-6)
-    assert down == pytest.approx(64e-6)
+    assert up * 1e6 == pytest.approx(65.0)
+    assert down * 1e6 == pytest.approx(64.0)
     up, down = model_bench.small_signal(tables["wide"])
-    assert up == pytest.approx(380e-6)
-    assert down == pytest.approx(50e-15 / 150e-12)
+    assert up * 1e6 == pytest.approx(380.0)
+    assert down * 1e6 == pytest.approx(50e3 / 150)
 
 
 def test_charge_results_reversed_sign_fails(tmp_path):
@@ -259,7 +260,7 @@ def write_up(folder, mode, width, start=model_bench.CHARGE_START, period=10e-9, 
 @pytest.mark.parametrize("width", [168e-12, 336e-12])
 def test_charge_reset_known_answer(tmp_path, width):
     write_up(tmp_path, "wide", width, period=5e-9)
-    assert model_bench.charge_reset(tmp_path, "wide") == pytest.approx(width, abs=6e-12)
+    assert model_bench.charge_reset(tmp_path, "wide") * 1e12 == pytest.approx(width * 1e12, abs=6.0)
 
 
 def test_charge_reset_fails_without_pulses_or_file(tmp_path):

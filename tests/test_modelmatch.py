@@ -27,6 +27,15 @@ def test_match_both_orders():
     assert modelmatch.match_pct(first, second, 10.0) == modelmatch.match_pct(second, first, 10.0) == pytest.approx(90.0)
 
 
+def test_match_takes_the_largest_difference_of_either_sign():
+    # model less measured is -30 ps at the second edge and +10 ps at the third
+    measured = np.array([200e-12, 120e-12, 40e-12, 0.0])
+    model = np.array([200e-12, 90e-12, 50e-12, 0.0])
+    assert modelmatch.match_pct(model, measured, 200e-12) == pytest.approx(15.0)
+    assert modelmatch.match_pct(measured, model, 200e-12) == pytest.approx(15.0)
+    assert modelmatch.match_pct(model[::-1], measured[::-1], -200e-12) == pytest.approx(15.0)
+
+
 def test_match_garbled():
     with pytest.raises(MeasureError):
         modelmatch.match_pct([1.0, 2.0], [1.0], 1.0)
@@ -45,8 +54,9 @@ def test_mode_errors_known_answer_and_sign():
     early = square(time, 10e-9, 0.8e-9)
     errors = modelmatch.mode_errors(time, reference, late, 20e-9, 60e-9, 0.5)
     assert errors.size == 4
-    assert errors == pytest.approx([0.3e-9] * 4, abs=2e-12)
-    assert modelmatch.mode_errors(time, reference, early, 20e-9, 60e-9, 0.5) == pytest.approx([-0.2e-9] * 4, abs=2e-12)
+    assert errors * 1e12 == pytest.approx([300.0] * 4, abs=2.0)
+    errors = modelmatch.mode_errors(time, reference, early, 20e-9, 60e-9, 0.5)
+    assert errors * 1e12 == pytest.approx([-200.0] * 4, abs=2.0)
 
 
 def test_mode_errors_empty_window():

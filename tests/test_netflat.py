@@ -1,6 +1,8 @@
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -40,6 +42,39 @@ def test_rating_lines_and_reading():
     assert netflat.read_ratings(log, lv, hbt) == (1.25, 1.4)
     swapped = "lvmax_0 = 1.25\nlvmax_1 = 1.1\nlvmax_2 = 0.4\nlvmax_3 = 1.0\nvcemax_0 = 0.9\nvcemax_1 = 1.4\n"
     assert netflat.read_ratings(swapped, lv, hbt) == (1.25, 1.4)
+
+
+def printed(lines, vectors):
+    """What ngspice would print for the control lines, evaluated here on node arrays."""
+    functions = {"vecmax": "np.max(", "vecmin": "np.min(", "abs": "np.abs("}
+    values = {}
+    for line in lines:
+        if line.startswith("let "):
+            name, expression = line[4:].split(" = ", 1)
+            expression = re.sub(r"\bv\(([^()]+)\)", lambda match: f"vectors[{match.group(1)!r}]", expression)
+            expression = re.sub(r"\b(vecmax|vecmin|abs)\(", lambda match: functions[match.group(1)], expression)
+            values[name] = float(eval(expression, {"np": np, "vectors": vectors}, values))
+        elif line.startswith("print "):
+            yield f"{line[6:]} = {values[line[6:]]}"
+
+
+def test_rating_lines_take_the_spread_at_each_instant():
+    # x1's terminals ride a 0 to 2 V ramp together, its drain 0.1 V above the rest. x2 holds 0.9 V.
+    cell = ".subckt floating D G S B\nXM1 D G S B sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    subcircuits = netflat.parse(cell)
+    found = (netflat.devices(subcircuits, "floating", "x1", ["d1", "g1", "s1", "b1"])
+             + netflat.devices(subcircuits, "floating", "x2", ["d2", "g2", "s2", "0"]))
+    ramp = np.linspace(0, 2.0, 11)
+    vectors = {"d1": ramp + 0.1, "g1": ramp, "s1": ramp, "b1": ramp, "d2": np.full(11, 0.9), "g2": np.zeros(11),
+               "s2": np.zeros(11)}
+    for order in (found, found[::-1]):
+        lines, saved, lv, hbt = netflat.rating_measures(order)
+        assert sorted(saved) == sorted(vectors)
+        log = "\n".join(printed(lines, vectors))
+        assert netflat.read_ratings(log, lv, hbt) == (pytest.approx(0.9), None)
+    vectors["d2"] = np.full(11, 0.05)
+    lines, _, lv, hbt = netflat.rating_measures(found)
+    assert netflat.read_ratings("\n".join(printed(lines, vectors)), lv, hbt) == (pytest.approx(0.1), None)
 
 
 def test_missing_or_garbled_ratings_fail():

@@ -25,10 +25,10 @@ def test_crossings_find_rising_and_falling_edges_apart():
     rising = noise.crossings(time_s, signal, "rising")
     falling = noise.crossings(time_s, signal, "falling")
     first_rise = 0.3 / (2 * math.pi) * PERIOD
-    assert rising[0] == pytest.approx(first_rise, abs=0.01e-12)
-    assert falling[0] == pytest.approx(first_rise + PERIOD / 2, abs=0.01e-12)
-    assert noise.period_of(rising) == pytest.approx(PERIOD, rel=1e-6)
-    assert noise.period_of(noise.crossings(time_s, signal), every=2) == pytest.approx(PERIOD, rel=1e-6)
+    assert rising[0] * 1e12 == pytest.approx(first_rise * 1e12, abs=0.01)
+    assert falling[0] * 1e12 == pytest.approx((first_rise + PERIOD / 2) * 1e12, abs=0.01)
+    assert noise.period_of(rising) * 1e12 == pytest.approx(312.5, rel=1e-6)
+    assert noise.period_of(noise.crossings(time_s, signal), every=2) * 1e12 == pytest.approx(312.5, rel=1e-6)
 
 
 def test_crossings_refuse_bad_waveforms():
@@ -93,7 +93,7 @@ def test_ring_noise_of_independent_nodes():
     white, flicker = ring_levels(4e-22, 4e-22, 8e-22)
     level = noise.ring_phase_noise(grid, np.array([2e12, 0, 0]), {n: 0.0 for n in noise.RING_NODES}, points,
                                    white, flicker)
-    assert level == pytest.approx(3 * 2 * 4e24 * 4e-22 / (2 * (2 * math.pi * grid) ** 2), rel=1e-9)
+    assert level == pytest.approx(3 * 2 * 4e24 * 4e-22 / (2 * (2 * math.pi * grid) ** 2), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("d, weight", [(0.0, 0.0), (8e-22, 1.0), (16e-22, 2.0)])
@@ -115,22 +115,30 @@ def test_ring_flicker_counts_only_the_cycle_average():
     sine = noise.ring_phase_noise(grid, np.array([0, 0, 2e12]), offsets, points, white, flicker)
     assert sine == pytest.approx([0, 0], abs=1e-20)
     level = noise.ring_phase_noise(grid, np.array([1e11, 0, 2e12]), offsets, points, white, flicker)
-    assert level == pytest.approx(3 * 2 * 1e22 * 1e-18 / (2 * (2 * math.pi * grid) ** 2), rel=1e-9)
+    assert level == pytest.approx(3 * 2 * 1e22 * 1e-18 / (2 * (2 * math.pi * grid) ** 2), rel=1e-9, abs=0)
 
 
 # SPECTRA
 
 def test_flat_phase_noise_integrates_to_a_known_jitter():
     grid = np.geomspace(1e3, 1e8, 50)
-    jitter = noise.integrated_jitter_s(grid, np.full(50, -120.0), 3.2e9)
-    assert jitter == pytest.approx(math.sqrt(2e-12 * (40e6 - 10e3)) / (2 * math.pi * 3.2e9), rel=1e-3)
+    jitter_ps = noise.integrated_jitter_s(grid, np.full(50, -120.0), 3.2e9) * 1e12
+    assert jitter_ps == pytest.approx(1e12 * math.sqrt(2e-12 * (40e6 - 10e3)) / (2 * math.pi * 3.2e9), rel=1e-3)
+    assert jitter_ps == pytest.approx(0.4449, abs=0.0005)
 
 
 def test_falling_phase_noise_integrates_to_a_known_jitter():
     grid = np.geomspace(1e3, 1e8, 400)
     level = 1e-2 / grid ** 2
-    jitter = noise.integrated_jitter_s(grid, noise.to_dbc(level), 3.2e9)
-    assert jitter == pytest.approx(math.sqrt(2e-2 * (1 / 10e3 - 1 / 40e6)) / (2 * math.pi * 3.2e9), rel=2e-3)
+    jitter_ps = noise.integrated_jitter_s(grid, noise.to_dbc(level), 3.2e9) * 1e12
+    assert jitter_ps == pytest.approx(1e12 * math.sqrt(2e-2 * (1 / 10e3 - 1 / 40e6)) / (2 * math.pi * 3.2e9), rel=2e-3)
+
+
+def test_noise_outside_the_band_is_left_out():
+    # -40 dBc/Hz below 10 kHz and -60 dBc/Hz above 40 MHz must not count
+    grid = np.array([1e3, 9.99e3, 10e3, 40e6, 40.01e6, 1e8])
+    level = np.array([-40.0, -40.0, -120.0, -120.0, -60.0, -60.0])
+    assert noise.integrated_jitter_s(grid, level, 3.2e9) * 1e12 == pytest.approx(0.4449, abs=0.0005)
 
 
 def test_integration_refuses_short_or_garbled_spectra():
@@ -145,10 +153,37 @@ def test_integration_refuses_short_or_garbled_spectra():
 
 
 def test_modulation_and_edge_densities():
-    assert noise.fm_phase_noise(1e6, 40e6, 1e-16) == pytest.approx(1600e12 * 1e-16 / 2e12)
-    assert noise.edge_jitter_density(1e-12, 100e6) == pytest.approx(2 * (2 * math.pi * 1e8) ** 2 * 1e-24 / 1e8)
-    assert noise.gated_density(np.array([1e-22]), 1e-22, 0.03) == pytest.approx([0.03e-22])
-    assert noise.gated_density(np.array([1e-20]), 0.0, 0.03) == pytest.approx([9e-4 * 1e-20])
+    assert noise.fm_phase_noise(1e6, 40e6, 1e-16) == pytest.approx(1600e12 * 1e-16 / 2e12, rel=1e-9, abs=0)
+    assert noise.edge_jitter_density(1e-12, 100e6) == pytest.approx(2 * (2 * math.pi * 1e8) ** 2 * 1e-24 / 1e8,
+                                                                    rel=1e-9, abs=0)
+    assert noise.gated_density(np.array([1e-22]), 1e-22, 0.03) == pytest.approx([0.03e-22], rel=1e-9, abs=0)
+    assert noise.gated_density(np.array([1e-20]), 0.0, 0.03) == pytest.approx([9e-4 * 1e-20], rel=1e-9, abs=0)
+
+
+def test_fm_phase_noise_known_answer():
+    # 40 MHz/V on 10 nV/rtHz gives S_phi = K^2 S_v / f^2, and L is half of it, falling 6 dB an octave
+    level = noise.fm_phase_noise(np.array([1e6, 2e6]), 40e6, np.full(2, 1e-16))
+    assert noise.to_dbc(level) == pytest.approx([-130.969, -136.990], abs=0.001)
+
+
+def test_gated_density_known_answer():
+    # 100 pA/rtHz below the corner and a 10 pA/rtHz floor, pump on 3% of the period
+    gated_pa2 = noise.gated_density(np.array([1e-20, 1e-22]), 1e-22, 0.03) * 1e24
+    assert gated_pa2 == pytest.approx([9.0 + 2.91, 0.09 + 2.91], abs=1e-6)
+
+
+@pytest.mark.parametrize("freq, density", [(0.0, 1e-16), (-1e6, 1e-16), (np.nan, 1e-16), (1e6, -1e-16),
+                                           (1e6, np.nan)])
+def test_fm_phase_noise_refuses_garbled_inputs(freq, density):
+    with pytest.raises(noise.NoiseError):
+        noise.fm_phase_noise(np.array([freq]), 40e6, np.array([density]))
+
+
+@pytest.mark.parametrize("density, white, duty", [(1e-22, 1e-22, 0.0), (1e-22, 1e-22, 1.5), (1e-22, 1e-22, -0.03),
+                                                  (-1e-22, 1e-22, 0.03), (1e-22, np.nan, 0.03)])
+def test_gated_density_refuses_garbled_inputs(density, white, duty):
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(np.array([density]), white, duty)
 
 
 # FILES
@@ -158,7 +193,7 @@ def test_read_table_and_spectrum(tmp_path):
     path.write_text(" frequency onoise_spectrum\n 1e3 2e-11\n 1e4 1e-11\n")
     freq, density = noise.read_spectrum(path)
     assert freq == pytest.approx([1e3, 1e4])
-    assert density == pytest.approx([4e-22, 1e-22])
+    assert density == pytest.approx([4e-22, 1e-22], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", " frequency onoise_spectrum\n", " frequency onoise_spectrum\n 1e3 x\n",
@@ -177,7 +212,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_echoed_values():
-    assert noise.echoed("x\nring_cnode = 2.5e-13\n", "ring_cnode") == pytest.approx(2.5e-13)
+    assert noise.echoed("x\nring_cnode = 2.5e-13\n", "ring_cnode") * 1e15 == pytest.approx(250.0)
     with pytest.raises(noise.NoiseError):
         noise.echoed("ring_cnode = nan_garbage\n", "ring_cnode")
     with pytest.raises(noise.NoiseError):
@@ -224,7 +259,8 @@ def test_gate_jitter_takes_the_slower_edge(tmp_path, slopes):
     sigma, details = noise.gate_jitter_s(tmp_path, log, 1.2)
     assert details["gate_slew_v_per_s"] == pytest.approx(1e10, rel=1e-6)
     transition = 0.8 * 1.2 / 1e10
-    assert sigma == pytest.approx(math.sqrt(4e-22 / 2 * transition) / (5e-15 * 1e10), rel=1e-6)
+    assert sigma * 1e12 == pytest.approx(1e12 * math.sqrt(4e-22 / 2 * transition) / (5e-15 * 1e10), rel=1e-6)
+    assert sigma * 1e12 == pytest.approx(2.771, abs=0.001)
 
 
 # WHOLE KICK CHAIN
@@ -271,7 +307,7 @@ def test_isf_from_runs_recovers_a_known_sensitivity():
     phases = np.linspace(0, 1, 50, endpoint=False)
     assert noise.eval_isf(result["isf"], phases) == pytest.approx(known_isf(phases), abs=2e10)
     assert result["linearity"] < 0.02
-    assert result["period_s"] == pytest.approx(PERIOD, rel=1e-3)
+    assert result["period_s"] * 1e12 == pytest.approx(312.5, rel=1e-3)
 
 
 def test_cycle_samples_and_offsets():
@@ -290,8 +326,9 @@ def test_split_white_separates_a_flicker_corner():
     freq = np.geomspace(1e3, 1e9, 61)
     density = 1e-22 * (1 + 1e6 / freq)
     white, excess = noise.split_white(freq, density)
-    assert white == pytest.approx(1e-22 * (1 + 1e6 / 200e6), rel=1e-6)
-    assert excess[0] == pytest.approx(1e-22 * 1e3 - 1e-22 * 1e6 / 200e6, rel=1e-3)
+    # log-log interpolation between the grid points around 200 MHz reads 1.2e-6 high
+    assert white == pytest.approx(1e-22 * (1 + 1e6 / 200e6), rel=1e-5, abs=0)
+    assert excess[0] == pytest.approx(1e-22 * 1e3 - 1e-22 * 1e6 / 200e6, rel=1e-3, abs=0)
     assert excess[-1] == 0.0
 
 
@@ -327,6 +364,6 @@ def test_run_ngspice_reports_a_failed_deck(tmp_path):
 def test_rz_noise_at_vctrl_in_both_limits():
     thermal = 4 * noise.BOLTZMANN * 300 * 9e3
     low = noise.resistor_at_vctrl(1.0, 300, 9e3, 50e-12, 1.5e-12)
-    assert low == pytest.approx(thermal * (50 / 51.5) ** 2, rel=1e-4)
+    assert low == pytest.approx(thermal * (50 / 51.5) ** 2, rel=1e-4, abs=0)
     high = noise.resistor_at_vctrl(2e9, 300, 9e3, 50e-12, 1.5e-12)
-    assert high == pytest.approx(thermal / (2 * math.pi * 2e9 * 9e3 * 1.5e-12) ** 2, rel=1e-3)
+    assert high == pytest.approx(thermal / (2 * math.pi * 2e9 * 9e3 * 1.5e-12) ** 2, rel=1e-3, abs=0)

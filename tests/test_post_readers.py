@@ -39,7 +39,7 @@ def test_wrdata_cut_inside_a_number_fails(tmp_path):
 def test_ascii_raw_keeps_the_time_column():
     vectors = spice_raw.read_raw(str(CASES / "rating.raw"))
     assert list(vectors) == ["time", "v(vreg)", "v(a)", "v(y)", "v(z)"]
-    assert vectors["time"] == pytest.approx([0.0, 1e-9, 2e-9], abs=1e-18)
+    assert vectors["time"] * 1e9 == pytest.approx([0.0, 1.0, 2.0], rel=1e-12, abs=0)
     assert list(vectors["v(a)"]) == [0.0, 0.9, 1.1]
 
 

@@ -77,6 +77,49 @@ def test_known_worst_devices_in_both_orders(tmp_path):
     assert vce == pytest.approx(2.3) and vce_path == "x1.xq1"
 
 
+FLOATING = """
+.subckt floating D G S B
+XM1 D G S B sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+FLOATING_DECK = """title
+X1 d1 g1 s1 b1 floating
+X2 d2 g2 s2 b2 floating
+.control
+tran 1p 1n
+.endc
+"""
+
+
+def floating_vectors():
+    """x1's terminals ride a 0 to 2 V ramp together, its drain 0.1 V above the rest. x2 holds 0.9 V
+    from drain to the rest."""
+    time = np.linspace(0, 10e-9, 11)
+    ramp = time / 10e-9 * 2.0
+    vectors = {"time": time, "v(d1)": ramp + 0.1, "v(g1)": ramp, "v(s1)": ramp, "v(b1)": ramp,
+               "v(d2)": np.full(time.size, 0.9)}
+    vectors.update({f"v({node}2)": np.zeros(time.size) for node in "gsb"})
+    return vectors
+
+
+def test_lv_rating_is_the_spread_at_each_instant():
+    found = ratings.deck_devices(FLOATING_DECK, [FLOATING])
+    for order in (found, found[::-1]):
+        (lv, lv_path), (vce, _) = ratings.worst_ratings(order, floating_vectors())
+        assert (lv, lv_path) == (pytest.approx(0.9), "x2.xm1")
+        assert vce is None
+    quiet = floating_vectors()
+    quiet["v(d2)"] = np.full(11, 0.05)
+    (lv, lv_path), _ = ratings.worst_ratings(found, quiet)
+    assert (lv, lv_path) == (pytest.approx(0.1), "x1.xm1")
+
+
+def test_worst_ratings_need_samples_after_the_start():
+    with pytest.raises(ValueError):
+        ratings.worst_ratings(ratings.deck_devices(FLOATING_DECK, [FLOATING]), floating_vectors(), start=11e-9)
+
+
 def test_missing_or_garbled_inputs_fail(tmp_path):
     with pytest.raises(ValueError):
         ratings.deck_devices("title\nV1 a 0 1\n", [CELL])
