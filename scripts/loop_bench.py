@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -19,6 +20,7 @@ import loopfit  # noqa: E402
 import model_bench  # noqa: E402
 import modelmatch  # noqa: E402
 import netflat  # noqa: E402
+import ringtable  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model import measure as model_measure  # noqa: E402
 from model.params import LoopParams  # noqa: E402
@@ -47,6 +49,12 @@ FIT_LEVELS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
 FIT_HOLD = 6e-9
 FIT_SETTLE = 2e-9
 FIT_STEP = "5p"
+FIT_REFERENCE = 1e-9
+# The fitting run keeps both PFDs and mode_ctl as the dividers' loads, and FORCE_N makes mode_ctl
+# release the feedback divide-by-2 as it does in the transistor run, so that this run also gives
+# the dividers' delays that the transistor run needs.
+FIT_FORCE = 30e-9
+FIT_DROPPED = ["xldo", "xcpw", "xlsi", "xcpn", "xlf"]
 
 # SETTLING RUN
 SETTLE_STEP = "50p"
@@ -55,11 +63,13 @@ PRESET_END = 12e-9
 SLICE_START = 15e-9
 SLICE_END = 45e-9
 FIRST_CHECK = 400e-9
-CHUNK = 100e-9
+CHUNK = 20e-9
 LONGEST = 3.0e-6
 # Once the loop holds, the reference steps by STEP_ERROR and the run goes on for STEP_CYCLES, for
-# the model comparison. REF_CLK is delayed while it is low, STEP_AT into its period: it is low from
-# 1.3 to 2.5 ns of its 2.5 ns period, and from 1.5 ns once delayed by 0.2 ns, so no edge is lost.
+# the model comparison. The narrow response undershoots to its deepest 21 to 27 cycles after the
+# step (settling run and model at tt), so the step is not made shorter. REF_CLK is delayed while
+# it is low, STEP_AT into its period: it is low from 1.3 to 2.5 ns of its 2.5 ns period, and from
+# 1.5 ns once delayed by 0.2 ns, so no edge is lost.
 STEP_ERROR = 200e-12
 STEP_CYCLES = 30
 STEP_AT = 1.9e-9
@@ -70,16 +80,12 @@ TRANSISTOR_STEP = "6.25p"
 DIVIDER_RELEASE = 1e-9
 PHASE_FIND = 30e-9  # the ring settles within about 25 ns of the start at slow
 CYCLES = 10
-PROBE_REFERENCE = 5e-9
-PROBE_FORCE = 30e-9
-PROBE_WINDOW = (15e-9, 30e-9)
-PROBE_END = 55e-9
-# The probe and transistor runs start beside the fitting run, from VCTRL where earlier transistor
-# runs of the whole netlist gave 3.2 GHz (tt and fast: commit 3de0538; slow: a run with the hold
-# below). The transistor run holds VCTRL and the Cz node there until the loop closes, measures the
-# ring, and moves the hold, first by the fit's Kvco and then by the slope between its own last two
-# measurements, up to HOLD_STEPS times, until the ring is within HOLD_TOLERANCE of 3.2 GHz. The
-# ring follows a move of the hold within 2 ns (slow, schematic).
+# The transistor run starts beside the fitting run, from VCTRL where earlier transistor runs of
+# the whole netlist gave 3.2 GHz (tt and fast: commit 3de0538; slow: a run with the hold below).
+# It holds VCTRL and the Cz node there until the loop closes, measures the ring, and moves the
+# hold, first by the fit's Kvco and then by the slope between its own last two measurements, up
+# to HOLD_STEPS times, until the ring is within HOLD_TOLERANCE of 3.2 GHz. The ring follows a
+# move of the hold within 2 ns (slow, schematic).
 START_VCTRL = {"tt": 0.584, "slow": 0.943, "fast": 0.608}
 HOLD_STEPS = 3
 HOLD_TOLERANCE = 2e-4
@@ -98,7 +104,6 @@ SUPPLY_CURRENTS = ["v33#branch", "v12#branch"]
 
 # Blocks that each run leaves out of the top level
 OSCILLATOR = ["xring", "xbuf", "xdiv2", "xc2c", "xdiv8"]
-LOOP_ONLY = ["xldo", "xpfdw", "xcpw", "xlsi", "xpfdn", "xcpn", "xmode", "xlf"]
 
 
 class BenchError(RuntimeError):
@@ -302,12 +307,35 @@ wrdata {data_path} {' '.join(names)}
 
 
 def batch(path, limit_s):
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent, timeout=limit_s)
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    if done.returncode or re.search(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted)", log):
-        raise BenchError(f"ngspice failed on {path.name}; see {path.with_suffix('.log')}")
-    return log
+    """One ngspice run in batch mode, its log beside the deck. Returns its CPU seconds."""
+    log_path = path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT, cwd=path.parent)
+        start = time.time()
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - start > limit_s:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -1
+                raise BenchError(f"ngspice took over {limit_s:.0f} s on {path.name}; see {log_path}")
+            time.sleep(0.5)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    if process.returncode or re.search(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted)", text):
+        raise BenchError(f"ngspice failed on {path.name}; see {log_path}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def progress(context, message):
+    """A line on stderr at once, so that a caller can show the bench's progress while it runs."""
+    print(f"loop bench {context['corner']}: {message}", file=sys.stderr, flush=True)
+
+
+def cpu_text(cpu_s, started):
+    return f"{cpu_s:.0f} s of CPU in {time.time() - started:.0f} s"
 
 
 # POWER-UP
@@ -322,7 +350,8 @@ def power_up(context):
     top = context["root"] / "spice/mostrel.spice"
     stop = POWER_UP_S[corner]
     nodes = folder / "power_up_nodes.txt"
-    failures = []
+    failures, cpu, started = [], 0.0, time.time()
+    progress(context, "power-up run started")
     for step in POWER_UP_STEPS[corner]:
         body = f"""* LOADS
 Cop clk_out_p 0 100f
@@ -337,7 +366,7 @@ wrnodev {nodes}
         path.write_text(bench(f"Mostrel power-up, {corner}", context["header"], context["netlist"], top,
                               ramped(levels(corner)), body))
         try:
-            batch(path, 1800)
+            cpu += batch(path, 1800)
             break
         except BenchError as error:
             failures.append(str(error))
@@ -348,7 +377,8 @@ wrnodev {nodes}
     found = read_nodes(nodes)
     if found.get("pgood_n", context["vdd"]) > context["vdd"] / 2:
         raise BenchError(f"the regulator had not reported power good after {stop * 1e6:.0f} us of power-up")
-    return found
+    progress(context, f"power-up run done, {cpu_text(cpu, started)}")
+    return found, cpu
 
 
 # FITTING RUN
@@ -362,27 +392,32 @@ def fit(context, nodes):
     for start, level in zip(steps, FIT_LEVELS):
         points.append(f"{start:.4e} {points[-1].split()[-1]} {start + 100e-12:.6e} {level}")
     stop = steps[-1] + FIT_HOLD
+    # The indicator's output is low while CLR is high
     stand_ins = (f"* FITTING STAND-INS\nVfit_vreg VREG VSS {vreg:.6g}\nVfit_vctrl VCTRL VSS PWL({' '.join(points)})\n"
-                 "Vfit_fbrst FBRST VSS 0")
-    text = trimmed_top(context["root"], LOOP_ONLY, stand_ins, dropped_nets=("upw", "dnw", "upn", "dnn", "wide", "s"))
+                 "Vfit_s S VSS 0")
+    text = trimmed_top(context["root"], FIT_DROPPED, stand_ins)
     top = folder / "top_fit.spice"
     top.write_text(text)
-    initial = initial_conditions(nodes, LOOP_ONLY, top_nets(text), kick(nodes))
+    initial = initial_conditions(nodes, FIT_DROPPED, top_nets(text), kick(nodes))
     waves = levels(corner)
-    waves.update(ref_clk=f"PULSE(0 {{vdd}} 1n 50p 50p 1.2n {REF_CLK_PERIOD:.4e})", divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0))
+    waves.update(ref_clk=f"PULSE(0 {{vdd}} {FIT_REFERENCE:.4e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
+                 divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), force_n=held_until(FIT_FORCE, 0, "{vdd}"))
     names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.div_p)", "v(xdut.div_n)", "v(xdut.fb1600)", "v(fb200)", "v(fb100)",
-             "v(xdut.ref200)", "v(cfg_clk)", "v(xdut.vctrl)", "v.xdut.vfit_vctrl#branch", "v.xdut.vfit_vreg#branch"]
+             "v(xdut.ref200)", "v(cfg_clk)", "v(narrow)", "v(xdut.vctrl)", "v.xdut.vfit_vctrl#branch",
+             "v.xdut.vfit_vreg#branch"]
     data_path = folder / "fit.dat"
     body = f"""* LOADS
 Cop clk_out_p 0 100f
 Con clk_out_n 0 100f
 Rpg pgood_n 0 10k
-Rnarrow narrow 0 10k
 {initial}
 {batch_transient(FIT_STEP, stop, data_path, names)}"""
     path = folder / "fit.cir"
     path.write_text(bench(f"Mostrel loop fit, {corner}", context["header"], context["netlist"], top, waves, body))
-    batch(path, 1800)
+    started = time.time()
+    progress(context, "fitting run started")
+    cpu = batch(path, 1800)
+    progress(context, f"fitting run done, {cpu_text(cpu, started)}")
     data = lockmeas.read_wrdata(data_path, names)
     t = data["time"]
 
@@ -406,10 +441,20 @@ Rnarrow narrow 0 10k
     rise = np.median(loopfit.rise_times(t, data["v(fb200)"], 0.1 * vdd, 0.9 * vdd)) / 0.8
     fall = np.median(loopfit.rise_times(t, -data["v(fb200)"], -0.9 * vdd, -0.1 * vdd)) / 0.8
 
-    ref_starts = 1e-9 + REF_CLK_PERIOD * np.arange(int(stop / REF_CLK_PERIOD) + 1)
+    # mode_ctl releases the feedback divide-by-2 on a falling ref200 edge, with ref200 and ref100
+    # running by then. fb100's first edge out of the idle divider comes sooner than later ones (90
+    # ps at slow), so the transistor run takes that first delay and ref200's steady phase.
+    ref_starts = FIT_REFERENCE + REF_CLK_PERIOD * np.arange(int(stop / REF_CLK_PERIOD) + 1)
     ref200 = lockmeas.crossings(t, data["v(xdut.ref200)"], vdd / 2)
     ref100 = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
     fb100 = lockmeas.crossings(t, data["v(fb100)"], vdd / 2)
+    narrow = lockmeas.crossings(t, data["v(narrow)"], vdd / 2)
+    steady = ref200[ref200 > FIT_REFERENCE + 4 * REF_CLK_PERIOD]
+    if steady.size < 3 or narrow.size == 0:
+        raise BenchError(f"the fitting run gave {steady.size} steady ref200 edges and {narrow.size} handovers")
+    first_fb100 = fb100[fb100 > narrow[0]][:1]
+    if first_fb100.size == 0 or ref100.size == 0:
+        raise BenchError("the fitting run gave no fb100 edge after FORCE_N, or no ref100 edge")
 
     # charge into VCTRL and current from VREG, held levels inside 0.3 to 0.9 V
     capacitance = loopfit.step_capacitance(t, -data["v.xdut.vfit_vctrl#branch"], steps, [0.6] + FIT_LEVELS)
@@ -423,11 +468,13 @@ Rnarrow narrow 0 10k
         "frequency": frequency, "vctrl_table": vctrl, "fb200_table": table, "vctrl_32": v32,
         "chain_s": float(chain), "fb200_rise_s": float(rise), "fb200_fall_s": float(fall),
         "ref200_delay_s": float(np.median(loopfit.cause_delays(ref_starts, ref200))),
-        "ref100_delay_s": float(np.median(loopfit.cause_delays(ref200, ref100))),
-        "fb100_delay_s": float(np.median(loopfit.cause_delays(fb200, fb100))),
+        "ref200_offset_s": float(np.median(loopfit.reference_offsets(steady, FIT_REFERENCE, 2 * REF_CLK_PERIOD))),
+        "ref100_delay_s": float(np.median(loopfit.cause_delays(ref200, ref100[ref100 > steady[0]]))),
+        "fb100_first_s": float(loopfit.cause_delays(fb200, first_fb100)[0]),
         "vctrl_load_f": float(np.median(capacitance[window])),
         "osc_current_a": float(np.interp(v32, FIT_LEVELS, osc_current)),
         "kvco_f": float(np.interp(v32, curve[0], np.gradient(curve[1], curve[0])) / TARGET_HZ),
+        "cpu_s": cpu,
     }
 
 
@@ -441,15 +488,21 @@ def settling_deck(context, nodes, fitted, full=False):
         dropped, text = [], (context["root"] / "spice/mostrel.spice").read_text()
         overrides = kick(nodes)
     else:
-        cntl = " ".join(f"{value:.4f}" for value in fitted["vctrl_table"])
-        freq = " ".join(f"{value:.6e}" for value in fitted["fb200_table"])
+        vctrl, fb200 = ring_table(fitted)
+        cntl = continued(f"{value:.4f}" for value in vctrl)
+        freq = continued(f"{value:.6e}" for value in fb200)
         stand_ins = f"""* BEHAVIOURAL RING AND DIVIDERS
 * One phase integrator from VCTRL to fb200, fitted to the transistor ring and dividers at this
 * corner, with their delay and fb200's edges. The ring's VCTRL input, VREG current and bias
-* loads stay as measured.
-aosc VCTRL fb200_d ring_fit
-.model ring_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0
-+ rise_delay={fitted['chain_s']:.4e} fall_delay={fitted['chain_s']:.4e})
+* loads stay as measured. Its table is the model's ring curve on a fine grid.
+aosc VCTRL fb200_osc ring_fit
+.model ring_fit d_osc(cntl_array=[{cntl}]
++ freq_array=[{freq}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+
+* ngspice 45's d_osc ignores its own delays, so a digital buffer carries the ring-to-fb200 delay
+abuf fb200_osc fb200_d chain_delay
+.model chain_delay d_buffer(rise_delay={fitted['chain_s']:.4e} fall_delay={fitted['chain_s']:.4e} input_load=1e-15)
 adac [fb200_d] [FB200] fb200_edges
 .model fb200_edges dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={fitted['fb200_rise_s']:.4e}
 + t_fall={fitted['fb200_fall_s']:.4e} input_load=1e-15)
@@ -477,6 +530,17 @@ Vstand_ib_c2c IB_C2C VSS {nodes['xdut.ib_c2c']:.6g}"""
     return path
 
 
+def ring_table(fitted):
+    """VCTRL and fb200's frequency for d_osc: the model's PCHIP curve through the fitted points,
+    so that the stand-in and the model share one ring."""
+    return ringtable.resampled(fitted["vctrl_table"][1:-1], fitted["fb200_table"][1:-1])
+
+
+def continued(words, per_line=10):
+    words = list(words)
+    return "\n+ ".join(" ".join(words[k:k + per_line]) for k in range(0, len(words), per_line))
+
+
 def settle_watched(full):
     watched = ["v(cfg_clk)", "v(fb100)", "v(fb200)", "v(narrow)", "v(xdut.vctrl)", "v(xdut.ref200)", "v(xdut.xlf.nz)"]
     if full:
@@ -492,6 +556,8 @@ def settle(context, nodes, fitted, full=False):
     step = TRANSISTOR_STEP if full else SETTLE_STEP
     watched = settle_watched(full)
     data_path = folder / f"{path.stem}.dat"
+    started = time.time()
+    progress(context, f"{'full' if full else 'settling'} run started")
     with Session(path) as session:
 
         # preset and the feedback phase
@@ -523,9 +589,14 @@ def settle(context, nodes, fitted, full=False):
         # chunks until the last ten reference cycles hold
         stop = release + FIRST_CHECK
         session.run_to(stop)
+        handed_over = False
         while True:
             data = session.waves(data_path, watched)
             figures = settled_figures(data, vdd, full)
+            if figures["narrow_s"] is not None and not handed_over:
+                handed_over = True
+                progress(context, f"narrow mode {(figures['narrow_s'] - release) * 1e6:.3f} us after the release, "
+                                  f"{cpu_text(session.cpu_s(), started)}")
             if figures["locked"] or stop >= LONGEST - 1e-12:
                 break
             stop = min(stop + CHUNK, LONGEST)
@@ -542,6 +613,7 @@ def settle(context, nodes, fitted, full=False):
             data = session.waves(data_path, watched)
         cpu = session.cpu_s()
         session.quit()
+    progress(context, f"{'full' if full else 'settling'} run done, {cpu_text(cpu, started)}")
 
     ref_edges = lockmeas.crossings(data["time"], data["v(xdut.ref200)"], vdd / 2)
     fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
@@ -580,7 +652,7 @@ def settled_figures(data, vdd, full):
 
 # TRANSISTOR RUN
 
-def transistor_deck(context, nodes, vctrl, waves, name, tail="", hold=False):
+def transistor_deck(context, nodes, vctrl, waves, name, hold=False):
     """The whole netlist from the power-up state, with VCTRL and the Cz node at `vctrl`, and with
     `hold` also held there through HOLD_SIEMENS until the bench lets go."""
     folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
@@ -595,7 +667,7 @@ def transistor_deck(context, nodes, vctrl, waves, name, tail="", hold=False):
                  "xdut.xlf.presetn": vdd, "xdut.xlf.preseti": 0.0, "xdut.xlf.preseth": 0.0,
                  "xdut.xlf.presethn": nodes["xdut.vreg"]}
     initial = initial_conditions(nodes, [], top_nets(top.read_text()), overrides)
-    body = f"* LOADS\nCop clk_out_p 0 100f\nCon clk_out_n 0 100f\nCpg pgood_n 0 5f\n\n{initial}\n{tail}"
+    body = f"* LOADS\nCop clk_out_p 0 100f\nCon clk_out_n 0 100f\nCpg pgood_n 0 5f\n\n{initial}\n"
     if hold:
         body += f"""
 * VCTRL HOLD
@@ -611,49 +683,10 @@ Bhold_nz xdut.xlf.nz 0 I = {HOLD_SIEMENS:g} * v(hold_g) * (v(xdut.xlf.nz) - v(ho
     return path
 
 
-def probe(context, nodes, vctrl, name="probe"):
-    """A short run of the whole netlist at `vctrl` with FORCE_N, for the dividers' delays with their
-    real loads (and the ring's frequency there, for the record)."""
-    folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
-    waves = levels(corner)
-    waves.update(ref_clk=f"PULSE(0 {{vdd}} {PROBE_REFERENCE:.4e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
-                 divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(PROBE_FORCE, 0, "{vdd}"))
-    names = ["v(xdut.ring_p)", "v(xdut.ring_n)", "v(xdut.ref200)", "v(cfg_clk)", "v(fb200)", "v(fb100)", "v(narrow)"]
-    data_path = folder / f"{name}.dat"
-    tail = batch_transient(TRANSISTOR_STEP, PROBE_END, data_path, names)
-    batch(transistor_deck(context, nodes, vctrl, waves, name, tail), 1800)
-    data = lockmeas.read_wrdata(data_path, names)
-    t = data["time"]
-    ring = lockmeas.crossings(t, data["v(xdut.ring_p)"] - data["v(xdut.ring_n)"], 0.0)
-    frequency = loopfit.window_frequency(ring, PROBE_WINDOW[0], PROBE_WINDOW[1])
-    if not np.isfinite(frequency):
-        raise BenchError("the ring did not run in the probe run")
-    # mode_ctl releases the feedback divide-by-2 on a falling ref200 edge, with ref200 and ref100
-    # running by then. fb100's first edge out of the idle divider comes sooner than later ones (90
-    # ps at slow), so the transistor run takes that first delay and ref200's steady phase.
-    ref200 = lockmeas.crossings(t, data["v(xdut.ref200)"], vdd / 2)
-    ref100 = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
-    fb200 = lockmeas.crossings(t, data["v(fb200)"], vdd / 2)
-    fb100 = lockmeas.crossings(t, data["v(fb100)"], vdd / 2)
-    narrow = lockmeas.crossings(t, data["v(narrow)"], vdd / 2)
-    steady = ref200[ref200 > PROBE_REFERENCE + 4 * REF_CLK_PERIOD]
-    if steady.size < 3 or narrow.size == 0:
-        raise BenchError(f"the probe run gave {steady.size} steady ref200 edges and {narrow.size} handovers")
-    fb100 = fb100[fb100 > narrow[0]]
-    if fb100.size == 0 or ref100.size == 0:
-        raise BenchError("the probe run gave no fb100 edge after the handover, or no ref100 edge")
-    return {
-        "frequency": frequency,
-        "ref200_offset_s": float(np.median(loopfit.reference_offsets(steady, PROBE_REFERENCE, 2 * REF_CLK_PERIOD))),
-        "ref100_delay_s": float(np.median(loopfit.cause_delays(ref200, ref100[ref100 > steady[0]]))),
-        "fb100_first_s": float(loopfit.cause_delays(fb200, fb100[:1])[0]),
-    }
-
-
-def transistor(context, nodes, fitted, probed):
+def transistor(context, nodes, fitted):
     """Ten reference cycles on transistors, started in narrow mode where the ring gives 3.2 GHz with
-    200 ps of phase error at the narrow PFD. `fitted` and `probed` are futures of the fitting and
-    probe runs, which go on beside this run's start."""
+    200 ps of phase error at the narrow PFD. `fitted` is the future of the fitting run, which goes
+    on beside this run's start and gives its Kvco and the dividers' delays."""
     folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
     text = (context["root"] / "spice/mostrel.spice").read_text()
     waves = levels(corner)
@@ -670,6 +703,8 @@ def transistor(context, nodes, fitted, probed):
     saves = sorted({*watched, *(f"v({node})" for node in rating_nodes)})
     path.write_text(path.read_text().replace("\n.options method=trap", "\n.save " + " ".join(saves) + "\n.options method=trap"))
     data_path = folder / "transistor.dat"
+    started = time.time()
+    progress(context, "transistor run started")
     with Session(path) as session:
 
         # The ring starts with VCTRL held and both PFDs held, and the hold moves until the ring runs
@@ -698,14 +733,14 @@ def transistor(context, nodes, fitted, probed):
         if rises.size == 0:
             raise BenchError(f"no fb200 edge from {(now - HOLD_WINDOW) * 1e9:.0f} to {now * 1e9:.0f} ns")
         period = FB200_RATIO / found_hz
-        probed = probed.result()
+        delays = fitted.result()
 
         # The reference starts so that each ref200 rise leads fb200's by as much as makes ref100
         # lead the first fb100 edge by 200 ps. FORCE_N is then taken on a falling ref200 edge, and
         # mode_ctl releases the feedback divide-by-2 on a later one while ref100 is low, so ref100
         # and fb100 rise on the next ref200 and fb200 edges.
-        lead = probed["fb100_first_s"] - probed["ref100_delay_s"] - NARROW_ERROR
-        start = rises[-1] + lead - probed["ref200_offset_s"]
+        lead = delays["fb100_first_s"] - delays["ref100_delay_s"] - NARROW_ERROR
+        start = rises[-1] + lead - delays["ref200_offset_s"]
         start += period * np.ceil((now + 1e-9 - start) / period)
 
         # fb200's period is not exactly ref200's, so the two are lined up where narrow mode is
@@ -713,8 +748,8 @@ def transistor(context, nodes, fitted, probed):
         ref200_period = 2 * REF_CLK_PERIOD
         expected = start + FORCE_LEAD + 2 * ref200_period
         fb200_there = rises[-1] + period * np.round((expected - rises[-1]) / period)
-        ref200_there = start + probed["ref200_offset_s"] + ref200_period * np.round(
-            (expected - start - probed["ref200_offset_s"]) / ref200_period)
+        ref200_there = start + delays["ref200_offset_s"] + ref200_period * np.round(
+            (expected - start - delays["ref200_offset_s"]) / ref200_period)
         start += np.mod(fb200_there + lead - ref200_there + ref200_period / 2, ref200_period) - ref200_period / 2
         force = start + FORCE_LEAD
         end = force + RELEASE_SPAN + CYCLES * REF_PERIOD + 1.5e-9
@@ -726,6 +761,7 @@ def transistor(context, nodes, fitted, probed):
         data = session.waves(data_path, watched)
         log = session.send(rating_lines or ["echo no devices"], 1800)
         session.quit()
+    progress(context, f"transistor run done, {cpu_text(cpu, started)}")
     lv_max, vce_max = netflat.read_ratings(log, lv_count, hbt_count)
 
     t = data["time"]
@@ -751,7 +787,7 @@ def transistor(context, nodes, fitted, probed):
         "correction_mv": loopfit.correction(errors, nz_start, nz_end) * 1e3,
         "lock_deg": float(np.max(np.abs(errors)) / REF_PERIOD * 360.0), "power_mw": power * 1e3,
         "lv_max": lv_max, "vce_max": vce_max, "cpu_s": cpu, "start_s": float(ref_edges[0]),
-        "probe_ghz": probed["frequency"] / 1e9, "vctrl": vctrl, "found_ghz": found_hz / 1e9,
+        "vctrl": vctrl, "found_ghz": found_hz / 1e9,
         "hold_moves": len(found) - 1,
         "start_hz": start_hz, "start_vctrl": float(start_vctrl), "start_nz": float(start_nz),
     }, data
@@ -760,31 +796,63 @@ def transistor(context, nodes, fitted, probed):
 # MODEL
 
 def model_blocks(context):
-    """The model bench's pump, charge and filter runs at this corner, one after another in a folder
-    of their own. The PFD's reset pulse comes from the wide charge run, where the PFD drives its
-    pump; the model bench takes it from its indicator run instead."""
+    """The model bench's narrow charge, pump and filter runs at this corner, one after another in a
+    folder of their own. Every comparison here is in narrow mode, so the wide charge run is left
+    out, and the PFD's reset pulse comes from the narrow charge run, where the PFD drives its pump."""
     folder = context["folder"] / "model"
     folder.mkdir(exist_ok=True)
     model_context = {"header": Path(context["header"]), "netlist": Path(context["netlist"]), "folder": folder,
                      "corner": context["corner"]}
     decks = {"charge_narrow.cir": model_bench.charge_deck(model_context, "narrow"),
-             "charge_wide.cir": model_bench.charge_deck(model_context, "wide"),
              "pumps.cir": model_bench.pump_deck(model_context, "pumps"),
              "filter.cir": model_bench.filter_deck(model_context, "filter.dat")}
+    cpu, started = 0.0, time.time()
+    progress(context, "model block runs started")
     for name, text in decks.items():
         (folder / name).write_text(text)
+        cpu += batch(folder / name, 1800)
+    progress(context, f"model block runs done, {cpu_text(cpu, started)}")
     try:
-        done = [model_bench.run(folder / name) for name in decks]
-    except model_bench.BenchError as error:
-        raise BenchError(f"model block run: {error}") from None
-    cpu = sum(seconds for _, seconds in done)
-    try:
-        parts = model_bench.pump_and_filter(model_bench.pump_results(folder), model_bench.filter_results(folder),
-                                            model_bench.charge_results(folder))
-        reset = model_bench.charge_reset(folder, "wide")
+        parts = narrow_parts(model_bench.pump_results(folder), model_bench.filter_results(folder),
+                             narrow_charges(folder))
+        reset = model_bench.charge_reset(folder, "narrow")
     except (model_bench.BenchError, model_measure.MeasureError) as error:
         raise BenchError(f"model block figures: {error}") from None
     return {"parts": parts, "pfd_reset_s": reset, "cpu_s": cpu}
+
+
+def narrow_charges(folder):
+    """Net charge of one narrow comparison at each of the model bench's errors. Charge into VCTRL
+    reads positive on the holding source, so it must rise with the error."""
+    errors = model_bench.CHARGE_ERRORS["narrow"]
+    path = folder / "charge_narrow.dat"
+    found = dict(re.findall(r"(?m)^(q_n\d)\s+(\S+)\s*$", path.read_text()))
+    try:
+        charges = np.array([float(found[f"q_n{index}"]) for index in range(len(errors))])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: the narrow charges were not all measured") from None
+    if not np.all(np.isfinite(charges)) or np.any(np.diff(charges) <= 0):
+        raise BenchError(f"{path}: the narrow pump's charge does not rise with the error")
+    return np.array(errors), charges
+
+
+def narrow_parts(pumps, admittance, charges):
+    """LoopParams fields as the model bench gives them, for the narrow loop. The wide pump keeps
+    its DC currents and has no charge table, since no comparison here runs wide."""
+    points = model_bench.PUMP_POINTS
+    currents = {name: np.asarray(model_measure.pump_points(v, i, points)) for name, (v, i) in pumps.items()}
+    middle = points.index(0.6)
+    for side, gain in zip(("up", "dn"), model_bench.small_signal(charges)):
+        currents[f"n{side}"] = currents[f"n{side}"] * gain / currents[f"n{side}"][middle]
+    high = min(model_measure.compliance(*pumps["nup"], 0.6, True), model_measure.compliance(*pumps["wup"], 0.6, True))
+    low = max(model_measure.compliance(*pumps["ndn"], 0.6, False), model_measure.compliance(*pumps["wdn"], 0.6, False))
+
+    cp, rz, cz = model_measure.fit_filter(*admittance["narrow"])
+    _, r_wide, _ = model_measure.fit_filter(*admittance["wide"])
+    return dict(vctrl_points_v=points, icp_narrow_up_a=currents["nup"], icp_narrow_dn_a=currents["ndn"],
+                icp_wide_up_a=currents["wup"], icp_wide_dn_a=currents["wdn"],
+                rz_ohm=rz, rs_ohm=1 / (1 / r_wide - 1 / rz), rs_switch_ohm=0.0, cz_f=cz, cp_f=cp,
+                vctrl_low_v=low, vctrl_high_v=high, charge_narrow_error_s=charges[0], charge_narrow_c=charges[1])
 
 
 def model_params(context, blocks, fitted, nodes):
@@ -793,7 +861,7 @@ def model_params(context, blocks, fitted, nodes):
     return LoopParams(corner=context["corner"], ref_hz=1 / REF_PERIOD, **blocks["parts"], pfd_reset_s=blocks["pfd_reset_s"],
                       c_ring_f=fitted["vctrl_load_f"], vmid_v=nodes["xdut.vmid"], ring_vctrl_v=vctrl,
                       ring_hz=[table], source=f"loop bench at {context['corner']}: pumps, filter and PFD from the model "
-                      f"bench's decks, the ring from the fitting run in band {BANDS[context['corner']]}")
+                      f"bench's narrow decks, the ring from the fitting run in band {BANDS[context['corner']]}")
 
 
 def model_match(params, settled, settle_data, tran, vdd):
@@ -809,40 +877,39 @@ def model_match(params, settled, settle_data, tran, vdd):
                                    phase_error_s=errors[0], cycles=errors.size)
     transistor_pct = modelmatch.match_pct(modelled.phase_error_s, errors, errors[0])
 
-    # Settling run: the reference's phase step once the loop holds, each response taken from its
-    # own steady error (the run's over the ten cycles before the step; the model's is near zero)
-    t = settle_data["time"]
-    if settled["step_s"] is None:
-        raise lockmeas.MeasureError("the settling run made no phase step")
-    before = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"],
-                                    settled["step_s"] - CYCLES * REF_PERIOD, settled["step_s"], vdd / 2)
-    steady = float(np.mean(before))
-    stepped = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"], settled["step_s"], t[-1],
-                                     vdd / 2) - steady
-    first = lockmeas.crossings(t, settle_data["v(cfg_clk)"], vdd / 2)
-    first = first[first > settled["step_s"]][0]
-    vctrl0, vz0 = np.interp(first, t, settle_data["v(xdut.vctrl)"]), np.interp(first, t, settle_data["v(xdut.xlf.nz)"])
-    step_model = model_loop.response(params, n=32, band=0, mode="narrow", vctrl=vctrl0, vz=vz0,
-                                     phase_error_s=stepped[0], cycles=stepped.size)
-    step_pct = modelmatch.match_pct(step_model.phase_error_s, stepped, STEP_ERROR)
+    step_pct, step_model, stepped, start_v, vctrl_v = settle_step_match(params, settle_data, settled["step_s"], vdd)
+    return {"transistor_pct": transistor_pct, "settle_pct": step_pct, "tran_model": modelled.phase_error_s,
+            "settle_model": step_model, "settle_measured": stepped, "settle_start_v": start_v, "settle_vctrl_v": vctrl_v}
 
-    # For the record: the pull-in itself, wide from the release to the handover, then narrow
-    release, handover = settled["release_s"], settled["narrow_s"]
-    wide = modelmatch.mode_errors(t, settle_data["v(xdut.ref200)"], settle_data["v(fb200)"], release, handover, vdd / 2)
-    narrow = modelmatch.mode_errors(t, settle_data["v(cfg_clk)"], settle_data["v(fb100)"], handover, settled["end_s"],
-                                    vdd / 2)
-    first = lockmeas.crossings(t, settle_data["v(xdut.ref200)"], vdd / 2)
-    first = first[first > release][0]
-    vctrl0, vz0 = np.interp(first, t, settle_data["v(xdut.vctrl)"]), np.interp(first, t, settle_data["v(xdut.xlf.nz)"])
-    wide_model = model_loop.response(params, n=32, band=0, mode="wide", vctrl=vctrl0, vz=vz0, phase_error_s=wide[0],
-                                     cycles=wide.size + 1)
-    narrow_model = model_loop.response(params, n=32, band=0, mode="narrow", vctrl=wide_model.vctrl[-1],
-                                       vz=wide_model.vz[-1], phase_error_s=wide_model.phase_error_s[-1],
-                                       cycles=narrow.size)
-    acquisition_pct = modelmatch.match_pct(np.concatenate([wide_model.phase_error_s[:-1], narrow_model.phase_error_s]),
-                                           np.concatenate([wide, narrow]), wide[0])
-    return {"transistor_pct": transistor_pct, "settle_pct": step_pct, "acquisition_pct": acquisition_pct,
-            "tran_model": modelled.phase_error_s, "settle_model": step_model.phase_error_s, "settle_measured": stepped}
+
+def settle_step_match(params, data, step, vdd):
+    """The model against the settling run's reference step, in % of the step.
+
+    The run's response is taken from its mean error over the ten cycles before the step. The model
+    starts where its ring gives fb200's frequency over those cycles, with the run's VCTRL less Cz,
+    and its response is the difference between its runs from there with and without the step.
+    Delaying the reference makes the feedback lead, so the step lowers the error by STEP_ERROR."""
+    if step is None:
+        raise lockmeas.MeasureError("the settling run made no phase step")
+    t = data["time"]
+    before = modelmatch.mode_errors(t, data["v(cfg_clk)"], data["v(fb100)"], step - CYCLES * REF_PERIOD, step, vdd / 2)
+    after = modelmatch.mode_errors(t, data["v(cfg_clk)"], data["v(fb100)"], step, t[-1], vdd / 2)
+    stepped = after - float(np.mean(before))
+
+    fb200 = lockmeas.crossings(t, data["v(fb200)"], vdd / 2)
+    held_hz = FB200_RATIO * loopfit.window_frequency(fb200, step - CYCLES * REF_PERIOD, step)
+    if not np.isfinite(held_hz):
+        raise lockmeas.MeasureError("fb200's frequency over the ten cycles before the step")
+    first = lockmeas.crossings(t, data["v(cfg_clk)"], vdd / 2)
+    first = first[first > step][0]
+    vctrl = float(np.interp(first, t, data["v(xdut.vctrl)"]))
+    difference = vctrl - float(np.interp(first, t, data["v(xdut.xlf.nz)"]))
+    start = params.ring(0).control_for(held_hz)
+
+    runs = [model_loop.response(params, n=32, band=0, mode="narrow", vctrl=start, vz=start - difference,
+                                phase_error_s=opening, cycles=after.size) for opening in (after[0], after[0] + STEP_ERROR)]
+    modelled = runs[0].phase_error_s - runs[1].phase_error_s
+    return modelmatch.match_pct(modelled, stepped, STEP_ERROR), modelled, stepped, start, vctrl
 
 
 # MAIN
@@ -877,18 +944,19 @@ def parallel(jobs):
 def substitute(context):
     corner = context["corner"]
     # The model's block runs go on beside the loop's own runs, which need only the power-up. The
-    # fitting, probe and transistor runs start together, and the transistor run takes the fit's
-    # Kvco and the probe's delays when it reaches them.
+    # fitting and transistor runs start together, the transistor run takes the fit's Kvco and
+    # delays when it reaches them, and the settling run follows the fit. No more than three
+    # ngspice runs go at once.
     def loop_runs():
-        nodes = power_up(context)
-        with ThreadPoolExecutor(4) as pool:
+        nodes, power_up_cpu = power_up(context)
+        with ThreadPoolExecutor(2) as pool:
             fitted = pool.submit(fit, context, nodes)
-            probed = pool.submit(probe, context, nodes, START_VCTRL[context["corner"]])
-            settled = pool.submit(lambda: settle(context, nodes, fitted.result()))
-            tran = pool.submit(transistor, context, nodes, fitted, probed)
-            return nodes, fitted.result(), (settled.result(), tran.result())
+            tran = pool.submit(transistor, context, nodes, fitted)
+            settled = settle(context, nodes, fitted.result())
+            return nodes, power_up_cpu, fitted.result(), settled, tran.result()
 
-    (nodes, fitted, ((settled, settle_data), (tran, tran_data))), blocks = parallel([loop_runs, lambda: model_blocks(context)])
+    (nodes, power_up_cpu, fitted, (settled, settle_data), (tran, tran_data)), blocks = parallel(
+        [loop_runs, lambda: model_blocks(context)])
     if settled["narrow_s"] is None:
         raise BenchError("the settling run never moved to narrow mode")
     params = model_params(context, blocks, fitted, nodes)
@@ -911,6 +979,8 @@ def substitute(context):
     print(f"fit_chain_delay_ps = {fitted['chain_s'] * 1e12:.1f}")
     print(f"fit_vctrl_load_ff = {fitted['vctrl_load_f'] * 1e15:.1f}")
     print(f"fit_osc_current_ma = {fitted['osc_current_a'] * 1e3:.3f}")
+    print(f"fit_ref100_delay_ps = {fitted['ref100_delay_s'] * 1e12:.1f}")
+    print(f"fit_fb100_first_ps = {fitted['fb100_first_s'] * 1e12:.1f}")
 
     # SETTLING RUN
     print(f"settle_steps_per_s = {settled['slice_rate']:.1f}")
@@ -919,7 +989,6 @@ def substitute(context):
     print(f"settle_run_us = {(settled['end_s'] - settled['release_s']) * 1e6:.4f}")
 
     # TRANSISTOR RUN
-    print(f"tr_probe_ghz = {tran['probe_ghz']:.5f}")
     print(f"tr_vctrl_v = {tran['vctrl']:.4f}")
     print(f"tr_found_ghz = {tran['found_ghz']:.5f}")
     print(f"tr_hold_moves = {tran['hold_moves']}")
@@ -936,14 +1005,26 @@ def substitute(context):
         print(f"hbt_vce_max_v = {tran['vce_max']:.4f}")
 
     # MODEL AGAINST BOTH RUNS
-    print(f"model_blocks_cpu_s = {blocks['cpu_s']:.1f}")
     print(f"model_err_transistor_pct = {matched['transistor_pct']:.3f}")
     print(f"model_err_settle_pct = {matched['settle_pct']:.3f}")
-    print(f"model_err_acquisition_pct = {matched['acquisition_pct']:.3f}")
+    print(f"model_settle_start_v = {matched['settle_start_v']:.4f}")
+    print(f"settle_step_vctrl_v = {matched['settle_vctrl_v']:.4f}")
     print(f"model_err_pct = {max(matched['transistor_pct'], matched['settle_pct']):.3f}")
 
     # lock figures of the settling run
     print_lock(settled, "settling run")
+
+    # CPU TIME
+    print(f"power_up_cpu_s = {power_up_cpu:.1f}")
+    print(f"fit_cpu_s = {fitted['cpu_s']:.1f}")
+    print(f"model_blocks_cpu_s = {blocks['cpu_s']:.1f}")
+    print(f"bench_cpu_s = {bench_cpu_s():.1f}")
+
+
+def bench_cpu_s():
+    """The bench's own CPU and that of every ngspice run it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                             resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def print_lock(settled, run):
@@ -958,7 +1039,7 @@ def print_lock(settled, run):
 
 def full_lock(context):
     """The whole loop in transistors through the handover, outside CI."""
-    nodes = power_up(context)
+    nodes, _ = power_up(context)
     fitted = fit(context, nodes)
     settled, data = settle(context, nodes, fitted, full=True)
     np.savez_compressed(context["folder"] / "lock_transient_full.npz", corner=context["corner"], settle_time=data["time"],

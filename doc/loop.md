@@ -15,58 +15,64 @@ target `loop-full`, outside CI.
    voltage (.ic without uic). The whole netlist has no operating point of its own. At slow, once
    the ring runs, an npn13G2's self-heating in cml2cmos turned NaN on grids of 3, 4 and 5 ns and
    not on 6, 8 and 10 ns, so a failed power-up is run again on a 8, 10 and then 6 ns grid, and
-   at slow the first grid is 8 ns. Beside the loop's own runs, the model bench's charge, pump
-   and filter decks run one after another at the same corner for the model comparison below;
-   the PFD's reset pulse for the model comes from the wide charge deck.
-2. Fitting run. The ring, cml_buf, cml_div2, cml2cmos, the divide-by-6/7/8 (set to 8), the three
-   divide-by-2 stages, the bandgap and the bias run with VREG held at its power-up value and VCTRL
-   stepped from 0.2 to 1.1 V in 6 ns steps, in the preset band for 3.2 GHz. It gives the ring's
-   tuning curve, the VCTRL where it gives 3.2 GHz, the ring-to-fb200 delay, fb200's edges, the
-   charge that VCTRL takes per volt (the ring's VCTRL load) and the current that the oscillator
-   blocks draw from VREG.
+   at slow the first grid is 8 ns. Beside it, the model bench's narrow charge, pump and filter
+   decks run one after another at the same corner for the model comparison below. The PFD's
+   reset pulse for the model comes from the narrow charge deck.
+2. Fitting run. The ring, cml_buf, cml_div2, cml2cmos, the divide-by-6/7/8 (set to 8), the
+   reference and feedback divide-by-2 stages, both PFDs, mode_ctl, the bandgap and the bias run
+   with VREG held at its power-up value and VCTRL stepped from 0.2 to 1.1 V in 6 ns steps, in the
+   preset band for 3.2 GHz. It gives the ring's tuning curve, the VCTRL where it gives 3.2 GHz,
+   the ring-to-fb200 delay, fb200's edges, the charge that VCTRL takes per volt (the ring's VCTRL
+   load) and the current that the oscillator blocks draw from VREG. The PFDs and mode_ctl are
+   there as the dividers' loads. FORCE_N rises at 30 ns, so mode_ctl releases the feedback
+   divide-by-2 through its aligned path as in the transistor run, and the run also gives the
+   dividers' delays that the transistor run needs: ref200's phase against REF_CLK, ref100's
+   delay from ref200, and the delay of fb100's first edge after the release. These took the
+   place of a separate 55 ns probe run of the whole netlist, and agreed with it within 1.4 ps at
+   tt (200.4, 210.9 and 188.0 ps against 199.0, 211.0 and 188.0 ps, the probe from a
+   `signoff sim` run of the loop bench at tt before the change, schematic).
 3. Settling run. The ring and the dividers up to fb200 become one XSPICE d_osc, driven by VCTRL
-   and running at fb200's frequency from the fitted table, with the fitted delay, a dac_bridge
-   with fb200's measured edges, the ring's VCTRL load as a capacitor and its VREG current as a
+   and running at fb200's frequency, followed by a d_buffer with the fitted ring-to-fb200 delay
+   and a dac_bridge with fb200's measured edges. ngspice 45's d_osc ignores its own rise_delay
+   and fall_delay, hence the buffer. The d_osc table is the model's own ring curve (PCHIP through
+   the fitted points) sampled every 10 mV, since d_osc interpolates linearly, so the stand-in and
+   the model share one ring. The ring's VCTRL load stays as a capacitor and its VREG current as a
    load. No GHz waveform is left. The bandgap, bias, regulator, reference dividers, feedback
    divide-by-2, both PFDs and pumps, the filter, the indicator and mode_ctl stay transistors. The
    run starts from the preset codes with VCTRL preset to VMID until 12 ns, sets 1 ns of error at
    the wide PFD, releases the wide PFD, releases CLR 80 ns later as the logic does, and runs
-   until the indicator has
-   handed the loop to narrow mode by itself and the last ten reference cycles are within 10
-   degrees and 100 ppm. lock_deg, lock_ppm and narrow_start_us come from this run.
-4. Probe run. 55 ns of the whole netlist, for the dividers' delays with their real loads:
-   ref200's phase against REF_CLK, ref100's delay from ref200, and the delay of fb100's first
-   edge after mode_ctl releases the feedback divide-by-2. It starts with the fitting run, from
-   the VCTRL where earlier transistor runs of the whole netlist gave 3.2 GHz (0.584, 0.930 and
-   0.608 V at tt, slow and fast, commit 3de0538), and prints the ring's frequency there
-   (tr_probe_ghz).
-5. Transistor run. Every block in transistors, from the power-up state with the preset released,
-   started beside the fitting and probe runs. Two ideal holds (10 S each, stand-ins that are not
-   part of the design) keep VCTRL and the Cz node at a set voltage, from the same starting VCTRL
-   as the probe. fb200's period is taken over the last 10 ns of the first 40 ns, once the ring has
+   until the indicator has handed the loop to narrow mode by itself and the last ten reference
+   cycles are within 10 degrees and 100 ppm, checked every 20 ns from 400 ns after the release.
+   lock_deg, lock_ppm and narrow_start_us come from this run.
+4. Transistor run. Every block in transistors, from the power-up state with the preset released,
+   started beside the fitting run. Two ideal holds (10 S each, stand-ins that are not
+   part of the design) keep VCTRL and the Cz node at a set voltage, from VCTRL where earlier
+   transistor runs of the whole netlist gave 3.2 GHz (0.584, 0.943 and 0.608 V at tt, slow and
+   fast). fb200's period is taken over the last 10 ns of the first 40 ns, once the ring has
    settled from its starting state, and the hold moves by the fitting run's Kvco and is measured
-   again 14 ns later, up to three times, until fb200 is within 0.02% of 200 MHz. The ring inside
-   the whole netlist runs up to 0.9% off the fitting run's curve, so VCTRL is set where the ring
-   in this run gives 3.2 GHz (tr_vctrl_v, tr_found_ghz, tr_hold_moves). The holds let go over the
-   last nanosecond before FORCE_N and carry no current afterwards. fb200's phase and period come
-   from the last window. The reference then starts so that ref200 rises
-   ahead of fb200 by as much as makes ref100 lead the first fb100 edge by 200 ps. FORCE_N is
-   asserted 15 ns later, once the reference dividers' early first edges are past, and mode_ctl
-   takes it through its aligned path, so narrow mode begins on a falling ref200 edge while
-   ref100 is low, as after a handover by the indicator.
-   Ten reference cycles follow, at 6.25 ps (50 steps a ring cycle at 3.2 GHz). It prints the ring
-   cycles in every fb100 period (tr_count_min, tr_count_max, exactly 32 at N = 32), the movement
-   of the Cz node against the opening error (tr_correction_mv, positive when the correction has
-   the right sign), the largest phase error over the ten cycles (tr_lock_deg), power_mw over the
-   same cycles, and lv_vmax_v and hbt_vce_max_v over the whole run.
+   again 14 ns later, up to three times, until fb200 is within 0.02% of 200 MHz. It does not move
+   when the first measurement is already within that. The ring inside the whole netlist runs up
+   to 0.9% off the fitting run's curve, so VCTRL is set where the ring in this run gives 3.2 GHz
+   (tr_vctrl_v, tr_found_ghz, tr_hold_moves). The holds let go over the last nanosecond before
+   FORCE_N and carry no current afterwards. fb200's phase and period come from the last window.
+   The reference then starts so that ref200 rises ahead of fb200 by as much as makes ref100 lead
+   the first fb100 edge by 200 ps, from the fitting run's delays. FORCE_N is asserted 15 ns
+   later, once the reference dividers' early first edges are past, and mode_ctl takes it
+   through its aligned path, so narrow mode begins on a falling ref200 edge while ref100 is low,
+   as after a handover by the indicator. Ten reference cycles follow, at 6.25 ps (50 steps a
+   ring cycle at 3.2 GHz). It prints the ring cycles in every fb100 period (tr_count_min,
+   tr_count_max, exactly 32 at N = 32), the movement of the Cz node against the opening error
+   (tr_correction_mv, positive when the correction has the right sign), the largest phase error
+   over the ten cycles (tr_lock_deg), power_mw over the same cycles, and lv_vmax_v and
+   hbt_vce_max_v over the whole run.
 
-The fitting, probe and transistor runs start together after the power-up, and the settling run
-after the fit, each its own ngspice process with one thread, and the model's deck runs go on
-one after another beside them. In a whole CI run on commit 0bbf9aa every core was busy, the
-loop benches began about 14 minutes in, after the ring, model and pfdcp runs that the
-specification's rows name first, and the bench at slow did not finish within its 50 minutes
-(tt and fast did); it now has 80. The mean frequency of the settling run comes from fb200,
-since it has no ring.
+The fitting and transistor runs start together after the power-up, and the settling run after
+the fit, each its own ngspice process with one thread, and the model's deck runs go on one after
+another beside them, so that no more than three ngspice runs of the bench go at once. The
+bench prints each run's start and end with its CPU time on stderr as it goes (signoff keeps
+them in the run's command.log), and the CPU time of the power-up, fitting, settling,
+transistor and model runs and of the whole bench as figures. The mean frequency of the
+settling run comes from fb200, since it has no ring.
 
 ## Model against the runs
 
@@ -80,20 +86,27 @@ prints the largest difference of the phase error, edge by edge, in % of the open
   slow), which the phase error then integrates.
 - Settling run: once the last ten reference cycles hold, the run goes on with REF_CLK delayed by
   200 ps (altered while REF_CLK is low, so that no edge is lost or added) for 30 more reference
-  cycles. The model's narrow loop starts from VCTRL and the Cz node at the first ref100 edge
-  after the step, with the run's first error after the step, and both responses are taken from
-  their own steady error (the run's is the mean over the ten cycles before the step, the
-  model's is near zero). The difference is in % of the 200 ps step. The lock figures come from
-  the ten cycles before the step.
-- For the record, the bench also prints the model against the settling run's pull-in, wide from
-  the release to the handover and narrow after it (model_err_acquisition_pct). At slow that
-  pull-in runs VCTRL from VMID to about 0.93 V with up to 2.4 ns of wide error, a frequency
-  acquisition rather than a phase step, and it stands in no row.
+  cycles, which cover the narrow response's undershoot to its deepest, about 27 cycles after
+  the step. The run's response is its error less its mean over the ten cycles before the step.
+  The model starts where its ring gives fb200's frequency over those ten cycles, with the run's
+  difference between VCTRL and the Cz node at the first ref100 edge after the step, and its
+  response is the difference between two of its runs from there, with the run's first error
+  after the step and with that error less the step. The difference is in % of the 200 ps step.
+  The lock figures come from the ten cycles before the step.
+
+Before, the model started at the run's VCTRL and took its own steady error as zero. At slow its
+PCHIP ring runs 1,058 ppm faster there than the d_osc's linear table through the same points,
+so it drifted 10.6 ps a cycle while it corrected, and the run's 68.9 ps steady error was
+subtracted from the run alone, which gave 38% at slow (the CI run on commit 5167146). On the
+data of a `signoff sim` run of the loop bench at tt before the change, the new comparison gives
+7.08% where the old one gave 7.67%.
 
 The model's ring is the fitting run's tuning curve in the preset band, and its VCTRL load is the
 one that the fitting run measures. The pumps, the charge per comparison and the filter come from
-the model bench's decks, run at the same corner beside the loop's runs. model_err_pct is the
-worse of the two (model_err_transistor_pct, model_err_settle_pct).
+the model bench's narrow decks, run at the same corner beside the loop's runs. The wide charge
+deck served only the pull-in comparison (model_err_acquisition_pct), a record figure of no row,
+and is no longer run. model_err_pct is the worse of the two (model_err_transistor_pct,
+model_err_settle_pct).
 
 With the pumps' DC currents the model ran 22.5% ahead of the transistor run at tt, because the
 narrow PFD and pump pair delivers only about 0.75 of its DC current for each second of error at
@@ -104,41 +117,95 @@ measured at five errors).
 
 ## Figures
 
-These come from `signoff run signoff/mostrel.toml` on commit 3de0538, on a clean clone, all
-schematic. The settling run's ring and dividers are the behavioural stand-in fitted at that corner.
-The lock plot doc/lock_transient_tt.png comes from the same run.
+These come from `signoff sim signoff/mostrel.toml loop --corner CORNER --out /tmp/loopwork/after_CORNER`
+at tt, slow and fast, one after another, on the working tree over commit 5167146 with the
+changes above, all schematic, beside other runs on the machine. The settling run's ring and
+dividers are the behavioural stand-in fitted at that corner, and the model rows come from the
+model.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Fit: VCTRL for 3.2 GHz in the preset band, V | 0.583 (band 5) | 0.973 (band 7) | 0.599 (band 2) |
-| Fit: Kvco/f there, per volt | 0.301 | 0.207 | 0.370 |
-| Fit: ring to fb200 delay, ps | 544 | 702 | 439 |
-| Fit: the ring's VCTRL load, fF | 328 | 352 | 286 |
-| Fit: oscillator blocks' VREG current, mA | 12.9 | 13.4 | 12.2 |
-| Settling run: opening error at the wide PFD, ns | 0.983 | 0.974 | 0.990 |
-| Settling run: narrow mode begins after release, us | 0.430 | 0.815 | 0.350 |
-| Settling run: largest phase error, last ten cycles, deg | 0.35 | 2.56 | 0.34 |
-| Settling run: frequency error, ppm | 28.1 | 34.8 | 13.4 |
-| Settling run: CPU time, s | 454 | 663 | 440 |
-| Settling run: steps a second in its slice | 101 | 83 | 94 |
-| Probe run: ring at the fitted VCTRL, GHz | 3.1989 | 3.2282 | 3.1895 |
-| Transistor run: starting VCTRL, V | 0.584 | 0.930 | 0.608 |
-| Transistor run: opening error at the narrow PFD, ps | 201 | 220 | 201 |
-| Transistor run: ring cycles per fb100 period | 32 to 32 | 32 to 32 | 32 to 32 |
-| Transistor run: Cz movement against the error, mV | 3.04 | 2.07 | 2.35 |
-| Transistor run: largest phase error, deg | 7.25 | 7.90 | 7.24 |
-| Transistor run: power, mW | 48.4 | 43.7 | 49.8 |
-| Transistor run: largest lv voltage, V | 1.50 | 1.41 | 1.57 |
-| Transistor run: largest npn13G2 Vce, V | 1.38 | 1.40 | 1.32 |
-| Transistor run: CPU time, s | 426 | 459 | 578 |
+| Fit: VCTRL for 3.2 GHz in the preset band, V | 0.5822 | 0.9727 | 0.5986 |
+| Fit: Kvco/f there, per volt | 0.3011 | 0.2072 | 0.3706 |
+| Fit: ring to fb200 delay, ps | 542.6 | 700.4 | 437.9 |
+| Fit: the ring's VCTRL load, fF | 327.6 | 352.2 | 286.0 |
+| Fit: oscillator blocks' VREG current, mA | 12.855 | 13.409 | 12.215 |
+| Fit: ref100 delay from ref200, ps | 210.9 | 295.4 | 155.9 |
+| Fit: first fb100 edge after the release, from fb200, ps | 188.0 | 264.3 | 139.2 |
+| Settling run: opening error at the wide PFD, ns | 0.990 | 0.983 | 0.993 |
+| Settling run: narrow mode begins after release, us | 0.4999 | 0.7950 | 0.4298 |
+| Settling run: largest phase error, last ten cycles, deg | 0.6347 | 2.4951 | 0.7126 |
+| Settling run: frequency error, ppm | 76.54 | 43.21 | 75.94 |
+| Settling run: steps a second in its slice | 94.5 | 80.6 | 54.0 |
+| Transistor run: starting VCTRL, V | 0.5840 | 0.9420 | 0.6080 |
+| Transistor run: ring there, GHz | 3.20040 | 3.19971 | 3.19990 |
+| Transistor run: moves of the hold | 0 | 2 | 0 |
+| Transistor run: opening error at the narrow PFD, ps | 207.0 | 206.9 | 205.2 |
+| Transistor run: fewest ring cycles per fb100 period | 32 | 32 | 32 |
+| Transistor run: most ring cycles per fb100 period | 32 | 32 | 32 |
+| Transistor run: Cz movement against the error, mV | 2.0380 | 2.2005 | 1.2280 |
+| Transistor run: largest phase error, deg | 7.4513 | 7.4472 | 7.3867 |
+| Transistor run: power, mW | 49.474 | 48.025 | 50.752 |
+| Transistor run: largest lv voltage, V | 1.4997 | 1.4112 | 1.5745 |
+| Transistor run: largest npn13G2 Vce, V | 1.3792 | 1.3911 | 1.3229 |
+| Model against the transistor run, % | 1.459 | 3.357 | 18.858 |
+| Model against the settling run's step, % | 9.001 | 3.785 | 5.725 |
+| model_err_pct, % | 9.001 | 3.785 | 18.858 |
 
-The largest phase error of the transistor run is its opening error in every case, and the
-error then falls, to 45 ps at tt and 28 ps at fast. At slow, where Kvco/f is lowest, it dips
-to 145 ps, climbs back to 206 ps and ends at 201 ps while Cz rises. The lv figure comes from the
-TSPC dividers' dynamic nodes and is listed in signoff/pending. The whole loop bench took about
-15 to 20 minutes a corner, with the three corners side by side beside the other benches. The
-CPU times vary by about half between runs with the machine's load: the same netlist without the
-top level's last wire loads (commit ff1b246) took 941 s for the settling run at slow.
+The largest phase error of the transistor run is its opening error in every case. The lv figure
+comes from the TSPC dividers' dynamic nodes and is listed in signoff/pending. The settling run's
+lock figures are those of the first check at which the last ten cycles hold. Checked every 20 ns
+instead of every 100 ns, the run stops sooner after lock, which is the likely reason why
+lock_ppm reads 76 at tt where the run before the change read 43.
+
+## Model against the transistor run at fast
+
+At fast the model corrects the transistor run's opening error faster than the run does
+(model_err_transistor_pct 18.9%, the same as in the CI run on commit 5167146). The ring is not
+the cause. Over the ten cycles the run's ring stays 3,476 to 3,552 ppm under the fitted curve at
+its own VCTRL, an offset that the model's start absorbs, and its gain is within 3.3% of the
+fitted one. With the model's ring gain lowered by 5% the figure only falls to 16.2%. The cause
+is the narrow pump's charge for an upward correction. With the charge table's positive side
+scaled by 0.7 the model meets the transistor run within 4.8%, while its match to the settling
+run's step (a downward correction) stays at 6.5%. At tt the upward side matches (1.46%) and the
+downward side of the loop is about 10% stronger than the table (3.7% against the step with the
+negative side scaled by 1.1, 9.0% as measured). So the charge per comparison that the model
+bench's charge deck measures, with ideal edges into the PFD, its own bias current and VCTRL held
+at 0.6 V, is off in the loop by corner and by sign. These are replays of the model on the data
+of the three runs above, in Python, with no new simulation. Which of the deck's stand-ins
+causes it is not known yet, and the fix belongs in the model bench's charge deck.
+
+A Python replay of the settling run's stand-in (d_osc half periods set by VCTRL read three
+quarters into each, and the 543 ps buffer) against the model's own ring, both on the tt run's
+parameters, differs from the model by 0.29% of the step. So the stand-in's sampling and delay
+do not cause the 9.0% at tt.
+
+## CPU time
+
+CPU seconds of each run at each corner, as the bench prints them, from the runs above. The
+column "tt before" is a run of the bench before the change (`signoff sim ... --corner tt --out
+/tmp/loopwork/before_tt`, same tree otherwise), where the bench printed the CPU time of the
+settling and transistor runs only and wall times stand in for the others. The whole bench's
+CPU time includes every ngspice run it waited for, and agrees with /usr/bin/time around signoff
+within 5 s.
+
+| Run | tt before | tt | slow | fast |
+|---|---|---|---|---|
+| Power-up | 96 (wall) | 73 | 45 | 98 |
+| Fitting run | 120 (wall) | 230 | 225 | 403 |
+| Probe run | 274 (wall) | none | none | none |
+| Model block decks | 358 (wall, four decks) | 201 | 183 | 275 |
+| Settling run | 839 | 873 | 1,154 | 1,128 |
+| Transistor run | 739 | 724 | 890 | 1,242 |
+| Whole bench | 2,371 | 2,106 | 2,503 | 3,152 |
+
+The probe run and the wide charge deck are gone, and the lock check runs in 20 ns chunks. The
+fitting run costs about twice what it did, since it now carries both PFDs and mode_ctl. At tt the
+bench took 11% less CPU than before (2,106 s against 2,371 s) and at most three ngspice runs at
+once where it had five, but 20 minutes of wall time against 18, since the settling run now waits
+for a longer fit. The runs at slow and fast went on beside other agents' runs on all 8 cores,
+and the same run's CPU time moves by up to half with that load (the settling run ran 54 steps a
+second at fast against 94 at tt), so the corners are not compared here with the CI run's.
 
 ## Full transistor lock at tt
 
@@ -161,7 +228,7 @@ release and locked within 0.16 degrees and 37 ppm in 3,348 s of CPU at 51.5 step
 | Run | Netlist | Steps a second |
 |---|---|---|
 | 20 ns batch slice at tt, 6 ps step, every block in transistors | 4,152 equations, 7.4 ms of device load an iteration, 2.4 iterations a step | 46 alone, 18 to 26 beside other runs |
-| settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | 83 to 101 (figures above) |
+| settling run slice (30 ns, reference held) | behavioural ring and dividers, the rest in transistors | 54 to 95 (figures above) |
 | full run slice at tt, 6.25 ps step (`make loop-full`) | every block in transistors | 51.5 (commit 6c1fc9a), 22.8 on a fully loaded machine (commit a9c3c29) |
 
 The first row is the first loop's own timing run. At under 250 steps a second at every corner,
