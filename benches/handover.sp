@@ -1,11 +1,11 @@
 Handover to narrow mode by S, FORCE_N and a released FORCE_W, each at four phases of ref100
 
-.param t0=60.9n
-.param twide=95n
+.param t0=20.9n
+.param twide={t0+24.1n}
 
 vsup vdd 0 {vdd}
 vctl vctrl 0 0.6
-vclr clr_s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vclr clr_s 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 rclr clr_s clr 50
 
 * REFERENCE CLOCK
@@ -27,7 +27,10 @@ xref4_fw vdd 0 ref200_fw 0 ref100_fw tspc_div2
 xfb2_fw vdd 0 clk400 0 fb200_fw tspc_div2
 
 * OVERRIDE TO WIDE
-* FORCE_W rises at twide on the S and FORCE_N groups, once all of them are narrow.
+* FORCE_W rises at twide on the S and FORCE_N groups, once all of them are narrow and 3 ns after
+* the last first UP pulse has ended at slow. The run stops 3 ns later, past the slowest fall of
+* NARROW that the row accepts. twide keeps the phase against clk400 at which the dividers'
+* dynamic nodes reach their highest voltage as FBRST rises.
 vfwa fwa_s 0 pwl(0 0 {twide} 0 {twide+50p} {vdd})
 rfwa fwa_s fwa 50
 
@@ -102,9 +105,9 @@ xcp_fn3 vdd 0 ib_fn3 narrow_fn3 upn_fn3 upnb_fn3 dnn_fn3 dnnb_fn3 vctrl cp_narro
 ib_fn3 0 ib_fn3 20u
 
 * HANDOVER BY RELEASING FORCE_W
-* FORCE_W is high from the start and S rises at 30 ns, which sets the latch. FORCE_W then falls
+* FORCE_W is high from the start and S rises at 10 ns, which sets the latch. FORCE_W then falls
 * at t0 plus 0, 2.5, 5 and 7.5 ns.
-vsfw sfw_s 0 pwl(0 0 30n 0 30.05n {vdd})
+vsfw sfw_s 0 pwl(0 0 10n 0 10.05n {vdd})
 rsfw sfw_s sfw 50
 vfw0 fw0_s 0 pwl(0 {vdd} {t0} {vdd} {t0+50p} 0)
 vfw1 fw1_s 0 pwl(0 {vdd} {t0+2.5n} {vdd} {t0+2.55n} 0)
@@ -166,7 +169,9 @@ cw_wide_fw1 wide_fw1 0 20f
 cw_wide_fw2 wide_fw2 0 20f
 cw_wide_fw3 wide_fw3 0 20f
 
-.tran 20p 105n
+* The step stays at 20 ps. At 50 ps the dividers' dynamic nodes peaked 30 mV higher, which the
+* rating row reads.
+.tran 20p {twide+3n}
 .control
 set filetype=binary
 run

@@ -15,6 +15,7 @@ import spice_raw  # noqa: E402
 
 
 KIT_CELL = re.compile(r"sg13g2_\w+$", re.I)
+IF_LINE = re.compile(r"\.if\s*\(\s*(\w+)\s*==\s*([-+.\w]+)\s*\)$", re.I)
 
 
 class BadWave(ValueError):
@@ -81,11 +82,50 @@ def rated_groups(subcircuits, cell, instance, nodes, kit=False):
     return groups
 
 
+def kept_lines(lines):
+    """The lines that ngspice keeps, with .if (NAME == NUMBER), .else and .endif resolved from the
+    deck's .param lines, the last one of a name counting as in ngspice."""
+    params = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                params[name.lower()] = value
+    kept, branches = [], []
+    for line in lines:
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".if":
+            found = IF_LINE.match(line.strip())
+            if not found:
+                raise BadWave(f"can't read the condition {line.strip()!r}")
+            name, value = found.group(1).lower(), found.group(2)
+            try:
+                branches.append(float(params[name]) == float(value))
+            except (KeyError, ValueError):
+                raise BadWave(f"no number for {name} in {line.strip()!r}") from None
+        elif head == ".else":
+            if not branches:
+                raise BadWave(".else outside an .if")
+            branches[-1] = not branches[-1]
+        elif head == ".endif":
+            if not branches:
+                raise BadWave(".endif outside an .if")
+            branches.pop()
+        elif head.startswith(".elseif"):
+            raise BadWave(f"can't read {line.strip()!r}")
+        elif all(branches):
+            kept.append(line)
+    if branches:
+        raise BadWave("an .if has no .endif")
+    return kept
+
+
 def lv_vmax(folder, waves):
     """Largest voltage across two terminals of an lv device, kit cells' inner nodes left out."""
     folder = Path(folder)
     subcircuits = netflat.parse((folder / "cells.spice").read_text())
-    top = (folder / "run.sp").read_text().split("\n")[1:]
+    top = kept_lines((folder / "run.sp").read_text().split("\n")[1:])
     top = top[:next((index for index, line in enumerate(top) if line.lower().startswith(".control")), len(top))]
     _, body = netflat.parse(".subckt bench\n" + "\n".join(top) + "\n.ends\n")["bench"]
     groups = []
@@ -113,29 +153,31 @@ def pfd_figures(waves, settle=20e-9):
     return {"pfd_reset_ps": max(widths["up0"], widths["dn0"]) * 1e12, "pfd_up_1ns_ns": widths["up1"] * 1e9}
 
 
-def lsi_figures(waves, order=50e-9, window=0.6e-6):
-    """Time from CLR falling to S rising at 0 and 60 ps of error, the highest S at 1 ns of error, and
-    the highest S of the held case while its CLR is high and in the window after CLR falls."""
-    time, half = waves["time"], supply_level(waves) / 2
-    release = first_edge(time, wave(waves, "clr"), half, False, 0)
-    figures = {}
-    for name, node in (("lsi_delay_0ps_us", "s0"), ("lsi_delay_60ps_us", "s60")):
-        figures[name] = (first_edge(time, wave(waves, node), half, True, release) - release) * 1e6
-    late = time > release
-    figures["s_with_1ns_error_v"] = float(wave(waves, "s1n")[late].max())
+def lsi_figures(waves, held, hold=0.6e-6, window=0.6e-6):
+    """Figures of one of the lsi bench's two runs.
 
-    # held case
-    held = first_edge(time, wave(waves, "wpfd_rst"), half, False, 0)
+    The free run gives the time from CLR falling to S rising at 0 and 60 ps of error and the highest
+    S at 1 ns of error. The held run gives the highest S in the window after its CLR falls, wherever
+    that falls against WPFD_RST, so that CLR released during the hold shows as S rising.
+    """
+    time, half = waves["time"], supply_level(waves) / 2
+    if not held:
+        release = first_edge(time, wave(waves, "clr"), half, False, 0)
+        figures = {}
+        for name, node in (("lsi_delay_0ps_us", "s0"), ("lsi_delay_60ps_us", "s60")):
+            figures[name] = (first_edge(time, wave(waves, node), half, True, release) - release) * 1e6
+        figures["s_with_1ns_error_v"] = float(wave(waves, "s1n")[time > release].max())
+        return figures
+
+    released = first_edge(time, wave(waves, "wpfd_rst"), half, False, 0)
+    if released - time[0] < hold:
+        raise BadWave(f"WPFD_RST holds the PFD for {(released - time[0]) * 1e9:.4g} ns, "
+                      f"under the {hold * 1e9:.4g} ns that the longest delay needs")
     cleared = first_edge(time, wave(waves, "clr_held"), half, False, 0)
-    if cleared - held < 0.9 * order:
-        raise BadWave(f"the held case releases CLR {(cleared - held) * 1e9:.3g} ns after WPFD_RST, "
-                      f"under {order * 1e9:.3g} ns")
     if time[-1] < cleared + window:
         raise BadWave(f"the run ends {(cleared + window - time[-1]) * 1e9:.3g} ns before the held case's window")
     s_held = wave(waves, "s_held")
-    figures["s_held_clr_v"] = float(s_held[time <= cleared].max())
-    figures["s_after_release_v"] = float(s_held[(time > cleared) & (time <= cleared + window)].max())
-    return figures
+    return {"s_after_release_v": float(s_held[(time > cleared) & (time <= cleared + window)].max())}
 
 
 def first_up(time, up, half, start):
@@ -184,7 +226,15 @@ def handover_figures(waves, phases=4):
     return figures
 
 
-BENCHES = {"pfd": pfd_figures, "lsi": lsi_figures, "handover": handover_figures}
+def lsi_run(waves):
+    """The lsi figures of the run that SIGNOFF_HELD names, 0 for the free cases and 1 for the held."""
+    held = os.environ.get("SIGNOFF_HELD")
+    if held not in ("0", "1"):
+        raise BadWave(f"SIGNOFF_HELD is {held!r}, not 0 or 1")
+    return lsi_figures(waves, held == "1")
+
+
+BENCHES = {"pfd": pfd_figures, "lsi": lsi_run, "handover": handover_figures}
 
 
 def main(arguments):

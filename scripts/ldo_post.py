@@ -15,7 +15,8 @@ GATES = ["g6", "g4", "g3", "gband"]
 SAME_EVENT = 1e-9  # gate edges closer than this are one load step
 BEFORE = (50e-9, 2e-9)  # mean of VREG from 50 to 2 ns before a step
 SETTLED = (100e-9, 10e-9)  # mean of VREG from 100 to 10 ns before the next step
-TOLERANCE = 0.01  # of the settled VREG
+TOLERANCE = 0.01  # of the settled VREG, for the large steps
+BAND_TOLERANCE = 0.002  # of the settled VREG, for band steps, well inside their dip
 HYSTERESIS = 0.02  # of the first excursion, for the turning points of a ring
 
 
@@ -58,12 +59,13 @@ def window_mean(time, signal, start, stop):
     return float(np.mean(signal[inside]))
 
 
-def response(time, vreg, start, stop, up):
-    """Excursion, extreme value, recovery and ringing of VREG after a step at start."""
+def response(time, vreg, start, stop, up, tolerance):
+    """Excursion, extreme value, recovery into tolerance of the settled VREG, and ringing of VREG
+    after a step at start."""
     before = window_mean(time, vreg, start - BEFORE[0], start - BEFORE[1])
     settled = window_mean(time, vreg, stop - SETTLED[0], stop - SETTLED[1])
     earlier = window_mean(time, vreg, stop - 3 * SETTLED[0], stop - 2 * SETTLED[0])
-    if abs(settled - earlier) > 0.1 * TOLERANCE * settled:
+    if abs(settled - earlier) > 0.1 * tolerance * settled:
         raise ValueError(f"VREG still drifts before {stop:.3e} s")
     inside = (time >= start) & (time < stop)
     seg_time, seg = time[inside], vreg[inside]
@@ -72,7 +74,7 @@ def response(time, vreg, start, stop, up):
     first = int(np.argmax(sign * error))
     extreme = float(seg[first])
     excursion = sign * (extreme - before)
-    away = np.abs(error) > TOLERANCE * settled
+    away = np.abs(error) > tolerance * settled
     if not np.any(away):
         recovery = 0.0
     else:
@@ -80,7 +82,7 @@ def response(time, vreg, start, stop, up):
         if last + 1 >= seg.size or seg_time[last] > stop - 2 * SETTLED[0]:
             raise ValueError(f"VREG has not settled before {stop:.3e} s")
         # where the error crosses back into the band, by linear interpolation
-        bound = TOLERANCE * settled * np.sign(error[last])
+        bound = tolerance * settled * np.sign(error[last])
         t0, t1 = seg_time[last], seg_time[last + 1]
         e0, e1 = error[last], error[last + 1]
         recovery = t0 + (bound - e0) * (t1 - t0) / (e1 - e0) - start
@@ -128,7 +130,8 @@ def measure(time, wave):
         print(f"step at {start * 1e6:.3f} us, {kind}, {'up' if up else 'down'}, "
               f"VDD33 current before {load_ma:.2f} mA", file=sys.stderr)
         if kind != "other":
-            results[(kind, up)].append(response(time, wave["vreg"], start, stop, up))
+            tolerance = BAND_TOLERANCE if kind == "band" else TOLERANCE
+            results[(kind, up)].append(response(time, wave["vreg"], start, stop, up, tolerance))
     for key, found in results.items():
         if not found:
             raise ValueError(f"no {key[0]} step {'up' if key[1] else 'down'} in the run")

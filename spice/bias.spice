@@ -1,16 +1,16 @@
 .subckt bias VDD33 VSS VBG PRESET VMID IB_RING IB_DIV IB_BUF IB_C2C IB_CPN IB_CPW IB_LSI
 
 * AMPLIFIER BIAS
-* A follower from VBG sets about 10 uA for both amplifier tails. Its value follows Vth, which
-* only the tails see.
-XMt1 tb VBG st VSS sg13_hv_nmos w=2u l=2u ng=1 $ follower, about 0.4 V over Rt
-XRt st VSS VSS rppd w=1u l=140u b=0 $ 37 kohm, 10 uA
+* A follower from VBG sets about 3.8 uA at tt (3.5 uA at slow, 4.5 uA at fast) for the amplifier
+* tail. Its value follows Vth, which only the tail sees.
+XMt1 tb VBG st VSS sg13_hv_nmos w=2u l=2u ng=1 $ follower, about 0.14 V over Rt
+XRt st VSS VSS rppd w=1u l=140u b=0 $ 37 kohm, 3.8 uA
 XMt2 tb tb VDD33 VDD33 sg13_hv_pmos w=10u l=2u ng=1 $ tail mirror input, 2x min length
 Cw_tb tb VSS 10f $ 100 um Metal2
 
 * VOLTAGE TO CURRENT
 * The loop holds VBG across Rref, so every copy is VBG/Rref and tracks the rppd of Rz.
-XMa1 tx tb VDD33 VDD33 sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA tail
+XMa1 tx tb VDD33 VDD33 sg13_hv_pmos w=10u l=2u ng=1 $ 3.8 uA tail, 1:1 with XMt2
 XMa2 ad VBG tx VDD33 sg13_hv_pmos w=2u l=2u ng=1 $ input pair, narrow to lift tx above the Mvi gate
 XMa3 ao x tx VDD33 sg13_hv_pmos w=2u l=2u ng=1 $ input pair
 XMa4 ad ad VSS VSS sg13_hv_nmos w=4u l=8u ng=1 $ load mirror, long for a low offset

@@ -89,74 +89,102 @@ def bump(time, at, height, width=20e-9):
     return height * np.exp(-((time - at) / width) ** 2)
 
 
-def lsi_waves(rise_0, rise_60, stray, held=0.05, after=0.1, wpfd_fall=0.6035e-6, clr_fall=0.6535e-6, stop=1.3e-6):
+def lsi_free_waves(rise_0, rise_60, stray, stop=0.64e-6):
+    time = np.linspace(0, stop, round(stop / STEP) + 1)
+    edge = 50e-12
+    return waves_of(time, clr=step(time, 30e-9, rising=False, edge=edge), s0=step(time, rise_0, edge=edge),
+                    s60=step(time, rise_60, edge=edge), s1n=bump(time, 0.3e-6, stray))
+
+
+def lsi_held_waves(held=0.05, after=0.1, wpfd_fall=0.6035e-6, clr_fall=0.6535e-6, stop=1.26e-6):
     time = np.linspace(0, stop, round(stop / STEP) + 1)
     edge = 50e-12
     s_held = bump(time, 0.3e-6, held) + bump(time, clr_fall + 0.3e-6, after) + bump(time, clr_fall + 0.65e-6, 1.0)
-    return waves_of(time, clr=step(time, 30e-9, rising=False, edge=edge), s0=step(time, rise_0, edge=edge),
-                    s60=step(time, rise_60, edge=edge), s1n=bump(time, 0.3e-6, stray),
-                    wpfd_rst=step(time, wpfd_fall, rising=False, edge=edge),
+    return waves_of(time, wpfd_rst=step(time, wpfd_fall, rising=False, edge=edge),
                     clr_held=step(time, clr_fall, rising=False, edge=edge), s_held=s_held)
 
 
 def test_lsi_delays_from_clear():
-    figures = control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1))
+    figures = control_post.lsi_figures(lsi_free_waves(0.43e-6, 0.48e-6, 0.1), held=False)
     assert figures["lsi_delay_0ps_us"] == pytest.approx(0.40, abs=1e-3)
     assert figures["lsi_delay_60ps_us"] == pytest.approx(0.45, abs=1e-3)
     assert figures["s_with_1ns_error_v"] == pytest.approx(0.1, abs=1e-3)
+    assert set(figures) == {"lsi_delay_0ps_us", "lsi_delay_60ps_us", "s_with_1ns_error_v"}
 
 
 def test_lsi_indicator_that_never_switches_fails():
-    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
+    waves = lsi_free_waves(0.43e-6, 0.48e-6, 0.1)
     waves["v(s60)"] = np.zeros_like(waves["time"])
     with pytest.raises(control_post.BadWave):
-        control_post.lsi_figures(waves)
+        control_post.lsi_figures(waves, held=False)
 
 
 def test_lsi_s_before_clear_is_not_counted():
-    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
+    waves = lsi_free_waves(0.43e-6, 0.48e-6, 0.1)
     waves["v(s1n)"] = waves["v(s1n)"] + pulse(waves["time"], 5e-9, 10e-9)
-    assert control_post.lsi_figures(waves)["s_with_1ns_error_v"] == pytest.approx(0.1, abs=1e-3)
+    assert control_post.lsi_figures(waves, held=False)["s_with_1ns_error_v"] == pytest.approx(0.1, abs=1e-3)
 
 
 @pytest.mark.parametrize("held, after", [(0.05, 0.2), (0.2, 0.05)])
-def test_lsi_held_case_before_and_after_release(held, after):
-    figures = control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, held, after))
-    assert figures["s_held_clr_v"] == pytest.approx(held, abs=1e-3)
-    assert figures["s_after_release_v"] == pytest.approx(after, abs=1e-3)
+def test_lsi_held_case_counts_only_after_clear(held, after):
+    figures = control_post.lsi_figures(lsi_held_waves(held, after), held=True)
+    assert figures == {"s_after_release_v": pytest.approx(after, abs=1e-3)}
 
 
 def test_lsi_held_case_window_edges():
-    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
+    waves = lsi_held_waves()
     time = waves["time"]
-    # S rising in the 50 ns between the two releases belongs to the held figure, and S that rises
-    # just after the 0.6 us window to neither
+    # S in the 50 ns between the two releases is under CLR, and S that rises just after the 0.6 us
+    # window belongs to no figure
     waves["v(s_held)"] = waves["v(s_held)"] + bump(time, 0.63e-6, 0.7, 5e-9) + bump(time, 1.2635e-6, 0.9, 2e-9)
-    figures = control_post.lsi_figures(waves)
-    assert figures["s_held_clr_v"] == pytest.approx(0.7, abs=1e-3)
-    assert figures["s_after_release_v"] == pytest.approx(0.1, abs=1e-3)
+    assert control_post.lsi_figures(waves, held=True)["s_after_release_v"] == pytest.approx(0.1, abs=1e-3)
 
 
-def test_lsi_held_case_released_together_fails():
-    with pytest.raises(control_post.BadWave, match="releases CLR"):
-        control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, clr_fall=0.6035e-6))
+def test_lsi_clear_released_during_the_hold_shows():
+    # CLR falls at 30 ns while WPFD_RST holds the PFD, and S rises 0.48 us later, inside the hold
+    waves = lsi_held_waves(clr_fall=30e-9)
+    waves["v(s_held)"] = step(waves["time"], 0.51e-6)
+    assert control_post.lsi_figures(waves, held=True)["s_after_release_v"] == pytest.approx(VDD, abs=1e-3)
 
 
-def test_lsi_held_case_released_in_the_wrong_order_fails():
-    with pytest.raises(control_post.BadWave):
-        control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, wpfd_fall=0.6535e-6, clr_fall=0.6035e-6))
+def test_lsi_hold_shorter_than_the_longest_delay_fails():
+    with pytest.raises(control_post.BadWave, match="holds the PFD"):
+        control_post.lsi_figures(lsi_held_waves(wpfd_fall=0.55e-6, clr_fall=0.6e-6), held=True)
 
 
 def test_lsi_run_that_ends_inside_the_window_fails():
     with pytest.raises(control_post.BadWave, match="run ends"):
-        control_post.lsi_figures(lsi_waves(0.43e-6, 0.48e-6, 0.1, stop=1.1e-6))
+        control_post.lsi_figures(lsi_held_waves(stop=1.2e-6), held=True)
 
 
-def test_lsi_missing_held_case_fails():
-    waves = lsi_waves(0.43e-6, 0.48e-6, 0.1)
-    del waves["v(s_held)"]
+@pytest.mark.parametrize("node", ["s_held", "clr_held", "wpfd_rst"])
+def test_lsi_missing_held_node_fails(node):
+    waves = lsi_held_waves()
+    del waves[f"v({node})"]
     with pytest.raises(control_post.BadWave):
-        control_post.lsi_figures(waves)
+        control_post.lsi_figures(waves, held=True)
+
+
+def test_lsi_free_run_read_as_held_fails():
+    with pytest.raises(control_post.BadWave):
+        control_post.lsi_figures(lsi_free_waves(0.43e-6, 0.48e-6, 0.1), held=True)
+
+
+@pytest.mark.parametrize("held, expected", [("0", "lsi_delay_0ps_us"), ("1", "s_after_release_v")])
+def test_lsi_run_follows_signoff_held(monkeypatch, held, expected):
+    monkeypatch.setenv("SIGNOFF_HELD", held)
+    waves = lsi_free_waves(0.43e-6, 0.48e-6, 0.1) if held == "0" else lsi_held_waves()
+    assert expected in control_post.lsi_run(waves)
+
+
+@pytest.mark.parametrize("held", [None, "", "2", "yes"])
+def test_lsi_run_without_a_held_value_fails(monkeypatch, held):
+    if held is None:
+        monkeypatch.delenv("SIGNOFF_HELD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_HELD", held)
+    with pytest.raises(control_post.BadWave, match="SIGNOFF_HELD"):
+        control_post.lsi_run(lsi_free_waves(0.43e-6, 0.48e-6, 0.1))
 
 
 # HANDOVER
@@ -293,6 +321,42 @@ def test_lv_vmax_missing_node_fails(tmp_path):
         control_post.lv_vmax(rating_folder(tmp_path), waves_of(time, a=time * 0))
 
 
+BRANCHED = """* title
+vsup vdd 0 1.2
+.param part=0
+.if (part == 0)
+xb vdd 0 a y block
+.else
+xc vdd 0 b z block
+.endif
+.control
+run
+.endc
+.param part={last}
+"""
+
+
+@pytest.mark.parametrize("last, expected", [(1, 0.8), (0, 1.1)])
+def test_lv_vmax_reads_the_branch_of_the_last_param(tmp_path, last, expected):
+    rating_folder(tmp_path)
+    (tmp_path / "run.sp").write_text(BRANCHED.format(last=last))
+    time = timeline(1e-9)
+    flat = {"a": 0.6, "y": 1.1, "xb.mid": 0.2, "b": 0.3, "z": 0.5, "xc.mid": 0.4}
+    waves = waves_of(time, **{node: np.full_like(time, value) for node, value in flat.items()})
+    assert control_post.lv_vmax(tmp_path, waves) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [(".if (part == 0)", ".if (part > 0)"), (".if (part == 0)", ".if (other == 0)"),
+                                      (".endif\n", ""), (".else\n", ".elseif (part == 1)\n")])
+def test_lv_vmax_garbled_branch_fails(tmp_path, old, new):
+    rating_folder(tmp_path)
+    (tmp_path / "run.sp").write_text(BRANCHED.format(last=1).replace(old, new))
+    time = timeline(1e-9)
+    flat = {"a": 0.6, "y": 1.1, "xb.mid": 0.2, "b": 0.3, "z": 0.5, "xc.mid": 0.4}
+    with pytest.raises(control_post.BadWave):
+        control_post.lv_vmax(tmp_path, waves_of(time, **{node: np.full_like(time, value) for node, value in flat.items()}))
+
+
 def write_raw(path, waves):
     names = list(waves)
     lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
@@ -330,3 +394,9 @@ def test_main_truncated_raw_fails(tmp_path):
 def test_main_missing_raw_and_unknown_bench_fail(tmp_path):
     assert run_main(rating_folder(tmp_path)).returncode != 0
     assert run_main(tmp_path, "ring").returncode != 0
+
+
+def test_main_lsi_without_its_run_fails(tmp_path):
+    write_raw(rating_folder(tmp_path) / "lsi.raw", lsi_free_waves(0.43e-6, 0.48e-6, 0.1))
+    done = run_main(tmp_path, "lsi")
+    assert done.returncode != 0 and "SIGNOFF_HELD" in done.stderr and " = " not in done.stdout

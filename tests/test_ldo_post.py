@@ -91,8 +91,11 @@ def figures(folder, monkeypatch, capsys):
     return found
 
 
-def recovery_ns(jump, tau_ns, level):
-    return max(0.0, tau_ns * math.log(abs(jump) / (0.01 * level)))
+def recovery_ns(jump, tau_ns, level, tolerance=0.01):
+    return max(0.0, tau_ns * math.log(abs(jump) / (tolerance * level)))
+
+
+BAND = 0.002  # band steps recover into 0.2% of VREG, large steps into 1%
 
 
 # LEVELS AND STEPS OF THE KNOWN CASE
@@ -139,7 +142,8 @@ def test_known_excursions_recoveries_and_ring(tmp_path, monkeypatch, capsys):
     assert found["band_dip_mv"] == pytest.approx(40, rel=2e-3)
     assert found["band_rise_mv"] == pytest.approx(35, rel=2e-3)
     assert ring_dip < 0.040
-    rise_recovery = recovery_ns(LEVELS[0.5] + 0.035 - LEVELS[2.0], 40, LEVELS[2.0])
+    rise_recovery = recovery_ns(LEVELS[0.5] + 0.035 - LEVELS[2.0], 40, LEVELS[2.0], BAND)
+    assert rise_recovery == pytest.approx(76.7, abs=0.1)
     assert found["band_recovery_ns"] == pytest.approx(rise_recovery, abs=0.05)
     assert found["band_ring_pct"] == pytest.approx(100 * (0.012 + 0.006) / (0.012 + 0.031), rel=2e-3)
     assert found["step_down_peak_v"] == pytest.approx(LEVELS[10.5] + 0.2, abs=1e-3)
@@ -163,10 +167,65 @@ def test_worst_band_recovery_from_up_or_down_steps(tmp_path, monkeypatch, capsys
                                                    rise_tau):
     write_run(tmp_path, known_case(second_tau=second_tau, rise_tau=rise_tau))
     found = figures(tmp_path, monkeypatch, capsys)
-    up = recovery_ns(LEVELS[3.5] - 0.040 - LEVELS[5.5], second_tau, LEVELS[5.5])
-    down = recovery_ns(LEVELS[0.5] + 0.035 - LEVELS[2.0], rise_tau, LEVELS[2.0])
+    up = recovery_ns(LEVELS[3.5] - 0.040 - LEVELS[5.5], second_tau, LEVELS[5.5], BAND)
+    down = recovery_ns(LEVELS[0.5] + 0.035 - LEVELS[2.0], rise_tau, LEVELS[2.0], BAND)
     assert up != pytest.approx(down, abs=1)
     assert found["band_recovery_ns"] == pytest.approx(max(up, down), abs=0.05)
+
+
+@pytest.mark.parametrize("dip_mv", [12, 8])
+def test_band_step_inside_one_percent_still_takes_time(tmp_path, monkeypatch, capsys, dip_mv):
+    # every band step stays well inside 1% of VREG, the largest (at 5.5 us) decays with 30 ns
+    responses = known_case(first_dip=0.004, second_dip=dip_mv * 1e-3, second_tau=30)
+    responses[2.0] = (LEVELS[2.0], exponential(0.004, 40 * NS))
+    responses[10.5] = (LEVELS[10.5], exponential(-0.004, 10 * NS))
+    write_run(tmp_path, responses)
+    found = figures(tmp_path, monkeypatch, capsys)
+    expected = recovery_ns(LEVELS[3.5] - dip_mv * 1e-3 - LEVELS[5.5], 30, LEVELS[5.5], BAND)
+    assert expected > 5
+    assert found["band_recovery_ns"] == pytest.approx(expected, abs=0.05)
+
+
+def ringing(first, second, third):
+    """VREG against its new level: a first swing, a rebound and a second swing, 10 ns apart."""
+    return piecewise([(0, first), (10, second), (20, third), (30, 0.0)])
+
+
+@pytest.mark.parametrize("up_ring, down_ring", [(True, False), (False, True), (True, True)])
+def test_ring_on_band_steps_either_way(tmp_path, monkeypatch, capsys, up_ring, down_ring):
+    # a band step up at 5.5 us that rings by 30% and one down at 7 us by 60%, each alone or both
+    responses = known_case()
+    responses[10.5] = (LEVELS[10.5], exponential(-0.031, 10 * NS))
+    if up_ring:
+        responses[5.5] = (LEVELS[5.5], ringing(-0.030, 0.010, -0.002))
+    if down_ring:
+        responses[7.0] = (LEVELS[7.0], ringing(0.020, -0.010, 0.008))
+    write_run(tmp_path, responses)
+    found = figures(tmp_path, monkeypatch, capsys)
+    expected = 100 * max((0.012 / 0.040) if up_ring else 0, (0.018 / 0.030) if down_ring else 0)
+    assert found["band_ring_pct"] == pytest.approx(expected, abs=0.1)
+
+
+def test_band_step_that_still_drifts_fails(tmp_path, monkeypatch, capsys):
+    # 0.65 mV of drift late in a band step is within a tenth of a 1% band but not of 0.2%
+    responses = known_case()
+    responses[5.5] = (LEVELS[5.5], lambda dt: exponential(-0.040, 20 * NS)(dt) + 0.004 * dt / (1.5 * US))
+    write_run(tmp_path, responses)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="drifts"):
+        ldo_post.main()
+
+
+def test_garbled_wave_file_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, known_case())
+    path = tmp_path / "ldo_step_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        ldo_post.main()
+    assert " = " not in capsys.readouterr().out
 
 
 def test_no_ring_without_a_rebound(tmp_path, monkeypatch, capsys):
