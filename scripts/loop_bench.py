@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -101,6 +100,9 @@ PORTS = ["vdd33", "vdd12", "0", "ref_clk", "clk_out_p", "clk_out_n", "cfg_clk", 
 LOGIC_INPUTS = ["ref_clk", "sel0", "sel1", "b0", "b1", "b2", "divrst", "wpfd_rst", "preset", "clr", "force_w", "force_n"]
 OUTPUTS = ["clk_out_p", "clk_out_n", "cfg_clk", "pgood_n", "narrow", "fb200", "fb100"]
 SUPPLY_CURRENTS = ["v33#branch", "v12#branch"]
+
+# PRIORITY
+CHAIN_NICE = -5
 
 # Blocks that each run leaves out of the top level
 OSCILLATOR = ["xring", "xbuf", "xdiv2", "xc2c", "xdiv8"]
@@ -232,11 +234,12 @@ def kick(nodes):
 class Session:
     """ngspice in pipe mode, so that the transient can stop, be measured, be changed and resume."""
 
-    def __init__(self, path):
+    def __init__(self, path, chain=False):
         self.log_path = path.with_suffix(".log")
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(path)], stdin=subprocess.PIPE, stdout=self.log,
-                                        stderr=subprocess.STDOUT, text=True, cwd=path.parent)
+                                        stderr=subprocess.STDOUT, text=True, cwd=path.parent,
+                                        preexec_fn=chain_priority if chain else None)
         self.count = 0
         self.seen = 0
 
@@ -306,11 +309,12 @@ wrdata {data_path} {' '.join(names)}
 .endc"""
 
 
-def batch(path, limit_s):
+def batch(path, limit_s, chain=False):
     """One ngspice run in batch mode, its log beside the deck. Returns its CPU seconds."""
     log_path = path.with_suffix(".log")
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT, cwd=path.parent)
+        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT, cwd=path.parent,
+                                   preexec_fn=chain_priority if chain else None)
         start = time.time()
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
@@ -332,6 +336,18 @@ def batch(path, limit_s):
 def progress(context, message):
     """A line on stderr at once, so that a caller can show the bench's progress while it runs."""
     print(f"loop bench {context['corner']}: {message}", file=sys.stderr, flush=True)
+
+
+def chain_priority():
+    """Raises the priority of a run on the bench's longest chain (power-up, fit, settling run).
+
+    The transistor run and the model's decks run beside that chain, and three corners of this bench
+    share the machine with the other benches, so the chain sets the bench's wall time. Without
+    the right to raise a priority the run keeps the usual one, which changes no figure."""
+    try:
+        os.nice(CHAIN_NICE)
+    except PermissionError:
+        pass
 
 
 def cpu_text(cpu_s, started):
@@ -366,7 +382,7 @@ wrnodev {nodes}
         path.write_text(bench(f"Mostrel power-up, {corner}", context["header"], context["netlist"], top,
                               ramped(levels(corner)), body))
         try:
-            cpu += batch(path, 1800)
+            cpu += batch(path, 1800, chain=True)
             break
         except BenchError as error:
             failures.append(str(error))
@@ -416,7 +432,7 @@ Rpg pgood_n 0 10k
     path.write_text(bench(f"Mostrel loop fit, {corner}", context["header"], context["netlist"], top, waves, body))
     started = time.time()
     progress(context, "fitting run started")
-    cpu = batch(path, 1800)
+    cpu = batch(path, 1800, chain=True)
     progress(context, f"fitting run done, {cpu_text(cpu, started)}")
     data = lockmeas.read_wrdata(data_path, names)
     t = data["time"]
@@ -558,7 +574,7 @@ def settle(context, nodes, fitted, full=False):
     data_path = folder / f"{path.stem}.dat"
     started = time.time()
     progress(context, f"{'full' if full else 'settling'} run started")
-    with Session(path) as session:
+    with Session(path, chain=True) as session:
 
         # preset and the feedback phase
         session.start(step, SLICE_START, LONGEST + (0 if full else STEP_CYCLES * REF_PERIOD + 2 * REF_CLK_PERIOD))
@@ -920,43 +936,21 @@ def context_from_environment(root):
             "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 
-def parallel(jobs):
-    """Runs the jobs on threads, each driving its own ngspice, and returns their results in order."""
-    results, errors = [None] * len(jobs), [None] * len(jobs)
-
-    def work(index, job):
-        try:
-            results[index] = job()
-        except Exception as error:  # handed back to the main thread
-            errors[index] = error
-
-    threads = [threading.Thread(target=work, args=(index, job)) for index, job in enumerate(jobs)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for error in errors:
-        if error is not None:
-            raise error
-    return results
-
-
 def substitute(context):
     corner = context["corner"]
-    # The model's block runs go on beside the loop's own runs, which need only the power-up. The
-    # fitting and transistor runs start together, the transistor run takes the fit's Kvco and
-    # delays when it reaches them, and the settling run follows the fit. No more than three
-    # ngspice runs go at once.
-    def loop_runs():
-        nodes, power_up_cpu = power_up(context)
-        with ThreadPoolExecutor(2) as pool:
-            fitted = pool.submit(fit, context, nodes)
-            tran = pool.submit(transistor, context, nodes, fitted)
-            settled = settle(context, nodes, fitted.result())
-            return nodes, power_up_cpu, fitted.result(), settled, tran.result()
+    # Two ngspice runs at a time. The power-up, the fit and the settling run are the longest chain
+    # and run at a raised priority. The transistor run starts beside the fit, takes the fit's Kvco
+    # and delays when it reaches them, and the model's block runs follow it.
+    def transistor_and_model(nodes, fitted):
+        return transistor(context, nodes, fitted), model_blocks(context)
 
-    (nodes, power_up_cpu, fitted, (settled, settle_data), (tran, tran_data)), blocks = parallel(
-        [loop_runs, lambda: model_blocks(context)])
+    nodes, power_up_cpu = power_up(context)
+    with ThreadPoolExecutor(2) as pool:
+        fitted = pool.submit(fit, context, nodes)
+        beside = pool.submit(transistor_and_model, nodes, fitted)
+        settled, settle_data = settle(context, nodes, fitted.result())
+        (tran, tran_data), blocks = beside.result()
+        fitted = fitted.result()
     if settled["narrow_s"] is None:
         raise BenchError("the settling run never moved to narrow mode")
     params = model_params(context, blocks, fitted, nodes)

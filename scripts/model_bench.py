@@ -23,7 +23,7 @@ CHANNELS = (24, 28, 32)
 BANDS = 8
 COLD_C, HOT_C = -40.0, 125.0
 BW_WINDOW_MHZ = (2.5, 5.5)
-JOBS = 2
+JOBS = (2, 3)  # block runs at a time: the first on a busy machine, up to the second where cores stand idle
 RJ_CORNERS = ("slow",)  # the specification sets random jitter at the slow corner
 
 # RING STAIRCASE
@@ -369,6 +369,17 @@ wrdata {data} v(vreg)
 
 
 # RUNS
+def block_jobs(loadavg="/proc/loadavg"):
+    """Block runs at a time. A fault's rerun of this bench finds the machine nearly idle, and there
+    a third run shortens it; the figures do not depend on the count."""
+    try:
+        running = int(Path(loadavg).read_text().split()[3].split("/")[0]) - 1
+    except (OSError, IndexError, ValueError):
+        return JOBS[0]
+    idle = len(os.sched_getaffinity(0)) - running
+    return max(JOBS[0], min(JOBS[1], idle))
+
+
 def temperature_header(context, temp_c):
     path = context["folder"] / f"header_{temp_c:+.0f}.spice"
     text = context["header_text"]
@@ -706,7 +717,7 @@ def main():
         others = [job for job in ring_jobs if job[0] != context["temp"]]
         first = [(ldo, ())] + [(job[3], job[6]) for job in nominal]
         rest = [(lsi, ())] + [(path, ()) for path in small] + [(job[3], job[6]) for job in others]
-        with ThreadPoolExecutor(JOBS) as pool, ThreadPoolExecutor(1) as beside:
+        with ThreadPoolExecutor(block_jobs()) as pool, ThreadPoolExecutor(1) as beside:
             runs = {path: pool.submit(run, path, variants=tries) for path, tries in first + rest}
             noise_runs = None
             if noise_model is not None and context["corner"] in RJ_CORNERS:

@@ -68,7 +68,11 @@ def limit_text(row):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table(rows, values, open_rows):
+def table(rows, values, open_rows, chosen=None):
+    if chosen:
+        if unknown := [name for name in chosen if name not in rows]:
+            raise TableError(f"no row called {', '.join(unknown)}")
+        rows = {name: rows[name] for name in chosen}
     by_row = {}
     for name, corner, value in values:
         by_row.setdefault(name, {}).setdefault(corner, []).append(value)
@@ -96,9 +100,11 @@ def main(argv=None):
     parser.add_argument("values")
     parser.add_argument("--config", default="signoff/mostrel.toml")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--rows", help="only these rows, in this order, with commas between them")
     args = parser.parse_args(argv)
+    chosen = args.rows.split(",") if args.rows else None
     try:
-        print(table(spec_rows(args.config), read_values(args.values), pending_rows(args.pending)))
+        print(table(spec_rows(args.config), read_values(args.values), pending_rows(args.pending), chosen))
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import os
 import math
 import sys
 from pathlib import Path
@@ -284,3 +285,15 @@ def test_run_without_log_raises_bench_error(tmp_path, monkeypatch):
     deck.write_text("* deck\n.end\n")
     with pytest.raises(model_bench.BenchError, match="took over"):
         model_bench.run(deck, variants=["* retry\n.end\n"])
+
+
+def test_block_jobs_follow_idle_cores(tmp_path):
+    cores = len(os.sched_getaffinity(0))
+    busy, idle, garbled = tmp_path / "busy", tmp_path / "idle", tmp_path / "garbled"
+    busy.write_text(f"7.9 6.0 5.0 {cores + 4}/900 12345\n")
+    idle.write_text("0.5 0.4 0.3 1/300 12345\n")
+    garbled.write_text("0.5 0.4\n")
+    assert model_bench.block_jobs(busy) == model_bench.JOBS[0]
+    assert model_bench.block_jobs(idle) == max(model_bench.JOBS[0], min(model_bench.JOBS[1], cores))
+    assert model_bench.block_jobs(garbled) == model_bench.JOBS[0]
+    assert model_bench.block_jobs(tmp_path / "none") == model_bench.JOBS[0]

@@ -53,3 +53,13 @@ def test_pending_rows_take_third_field(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# open rows\nmostrel:spec:model_match  reason here\nflow  not built yet\n\n")
     assert results_table.pending_rows(path) == {"model_match"}
+
+
+def test_chosen_rows_in_their_order_and_unknown_row_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    write_values(values, ["phase,tt,0.7,deg,schematic", "overlap,tt temp=-40,33.0,%,schematic"])
+    found = results_table.read_values(values)
+    lines = results_table.table(ROWS, found, set(), ["overlap", "phase"]).splitlines()
+    assert lines[2].startswith("| overlap |") and lines[3].startswith("| phase |") and len(lines) == 4
+    with pytest.raises(results_table.TableError):
+        results_table.table(ROWS, found, set(), ["jitter"])
