@@ -58,6 +58,9 @@ def worst(row, numbers):
 
 
 def source(row):
+    """RTL for the logic bench, model where the row's text says so, else the schematic."""
+    if row.get("figure", "").startswith("logic."):
+        return "RTL"
     return "model" if row.get("about", "").startswith("model") else "schematic"
 
 

@@ -49,6 +49,12 @@ def test_missing_or_garbled_values_fail(tmp_path):
         results_table.read_values(bad)
 
 
+def test_source_of_each_kind_of_row():
+    assert results_table.source({"figure": "logic.failures", "about": "self-checking bench"}) == "RTL"
+    assert results_table.source({"figure": "model.relock_us", "about": "model: relock"}) == "model"
+    assert results_table.source({"figure": "pfd.pfd_reset_ps", "about": "schematic: UP and DN"}) == "schematic"
+
+
 def test_pending_rows_take_third_field(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# open rows\nmostrel:spec:model_match  reason here\nflow  not built yet\n\n")
