@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before the first circuits were drawn, by reviewers who had only the
 requirements and the plan, and the plan was then fixed. A second reading of the plan and the
-specification added the cases R2-1 to R2-3, and a review of the first loop added FL-1 to FL-14.
+specification added the cases R2-1 to R2-3, a review of the first loop added FL-1 to FL-14, and a
+review of the logic, model and corners added LM-1 to LM-12.
 The loop filter's Rs switch then moved to the Cz side of Rs (Design failures, Pumps and loop
 filter). That change was reviewed the same way, by reading and hand calculation against the
 requirements and the changed plan, and gave CR-1 and CR-2. Each finding keeps its failing case, its severity, the
@@ -209,9 +210,10 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - While WPFD_RST holds the wide PFD the indicator sees a quiet PFD and hands over.
      - breaks relock
      - CLR stays high until WPFD_RST has fallen, plus 50 ns.
-     - lsi bench rows lsi_held_clr and lsi_held_release (S at most 6.1 mV at tt, slow and fast),
-       and the logic bench case clear_order_every_relock (CLR 80 ns after WPFD_RST), which every
-       other logic case checks too. Run in CI. The loop bench's settling run releases CLR 80 ns
+     - lsi bench row lsi_held_release (S at most 7.1 mV at tt, slow and fast, and 1.25 V in a
+       copy whose CLR falls during the hold), and the logic bench case clear_order_every_relock
+       (CLR 80 ns after WPFD_RST), which every other logic case checks too. Run in CI. The row
+       lsi_held_clr went, because CLR holds S low by the block's structure (LM-4). The loop bench's settling run releases CLR 80 ns
        after WPFD_RST, as the logic does.
    * - FL-8
      - FORCE_N raises NARROW at once, 180 degrees from the aligned handover.
@@ -230,7 +232,8 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - ldo_step bench with a current-sink load, rows ldo_band_recovery, ldo_band_dip,
        ldo_band_rise, ldo_band_ring, ldo_step_up_min, ldo_step_up_recovery, ldo_step_down_peak,
        ldo_step_down_recovery and ldo_step_pgood at tt, slow and fast. Run in CI. A band step
-       dips VREG by 12 to 16 mV and stays within 1%.
+       dips VREG by 12 to 14 mV. Its recovery into 0.2% takes 90 to 195 ns against 60 ns
+       (listed, LM-4).
    * - FL-10
      - CFG_CLK feeds the narrow PFD and is also an output pin.
      - risks jitter and the handover rule
@@ -275,3 +278,89 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - none for dj (0.12 ps of 8 ps)
      - Blocks and their pins names VREG for the filter. The coupling is stated here.
      - An AC run of the filter bench from VREG to VCTRL in narrow mode. Not built.
+   * - LM-1
+     - A clean-clone CI run took 102 minutes of wall time and 616 CPU minutes, with 12 to 19
+       ngspice processes on 8 cores.
+     - next landing refused
+     - The loop bench simulates the whole netlist once (no probe run), drops the wide charge deck
+       and runs at most three ngspice processes. The lsi bench runs its held case alone and the
+       handover bench runs 48 ns instead of 105. The model bench runs its noise decks beside its
+       block runs. No row, corner, sample or fault is dropped.
+     - .ci/run prints its wall and CPU time, a CPU table by bench and the ngspice processes at
+       once (CI time). The clean-clone CI run of commit 5cb94ab took 51.2
+       minutes and 357.6 CPU minutes (102 and 616 before), so the hour holds and the 30-minute
+       aim does not yet. Runs in CI.
+   * - LM-2
+     - model_match compared the settling run's step from the run's VCTRL, where the model's
+       ring ran 1,058 ppm fast, and took the model's own steady error as zero (38% at slow).
+     - row open on a false cause
+     - The d_osc table is the model's ring sampled every 10 mV, a d_buffer carries the
+       ring-to-fb200 delay, and the model starts where its ring gives the run's frequency and
+       subtracts its own response without the step.
+     - model_match at every corner. 9.0, 3.8 and 18.9% at tt, slow and fast in the CI run of
+       commit 5cb94ab (38.3% at slow before), met, and its pending row went. Runs in CI. At fast the transistor run sets the figure: the
+       loop's narrow pump gives about 0.7 to 0.8 of the upward charge that the charge deck
+       measures (Loop bench notes).
+   * - LM-3
+     - Static phase error at slow is 72 ps where the loop locks.
+     - breaks static_phase_error
+     - pfdcp at the lock points, the narrow pump's up current held to the top lock point, FL-3.
+     - Not done yet.
+   * - LM-4
+     - lsi_held_clr read S while CLR held it low, and ldo_band_recovery timed into the dip rows'
+       own 1% band, so neither could fail.
+     - checks that assert nothing
+     - lsi_held_clr went, and lsi_held_release takes CLR wherever it falls against a 0.6 us
+       hold. The recovery is timed into 0.2% (5 mV). ldo_step's tails sit on two base lines
+       built as the ring's.
+     - A copy whose CLR falls during the hold moved lsi_held_release from 6.66 to 1253 mV, and a
+       copy with the regulator's Cc doubled moved ldo_band_recovery from 132 to 232 ns (tt,
+       schematic, signoff sim). ldo_band_recovery now reads 132, 195 and 90 ns at tt, slow and
+       fast against 60 ns (listed).
+   * - LM-5
+     - Tests compared seconds, coulombs and farads with pytest.approx's 1e-12 absolute
+       tolerance, and 11 of 20 planted bugs survived.
+     - wrong figures pass
+     - Comparisons in ps, fC or fF or with abs=0, and known answers for each plant.
+     - The eleven surviving plants, applied to copies in 20 variants (19 in the measurement and
+       model code, one in ldo_post), are each caught by the unit tests. 16 of the 19 had passed
+       the tests before. Runs in CI.
+   * - LM-6
+     - The logic bench misses window faults.
+     - wrong LOCK and status pass
+     - Window cases in the logic bench.
+     - Not done yet.
+   * - LM-7
+     - The narrow override survives a rate change.
+     - breaks "a rate change forces wide"
+     - FORCE_N held low outside RUN.
+     - Not done yet.
+   * - LM-8
+     - The watchdog is blind in wide mode.
+     - LOCK frozen high
+     - The watchdog on fb200.
+     - Not done yet.
+   * - LM-9
+     - The tail bias line sets random jitter at slow.
+     - risks rj after extraction
+     - Filter the stack line below the narrow bandwidth.
+     - Not done yet.
+   * - LM-10
+     - TSPC dynamic nodes held 0.15 to 0.32 V past the rail.
+     - breaks the lv rating
+     - A circuit change that keeps every lv pair under 1.32 V.
+     - tspc, chain, handover and loop lv rows (listed). Not done yet.
+   * - LM-11
+     - The ring's frequency settles for tens of ns after a VCTRL step.
+     - tables and model off by up to 1%
+     - Step response to 200 ns, tables from settled points.
+     - Not done yet.
+   * - LM-12
+     - README results came from several runs and commits, and the main job printed nothing for
+       24 minutes and rewrote a committed plot.
+     - figures unverifiable
+     - One table from one clean-clone CI run. The main job follows the loop bench's progress
+       lines and draws its plot under build/.
+     - README and Results. The README's table and Results come from the CI run of
+       commit 5cb94ab, with its lock plot. `make` on a clean clone was not rerun whole after the
+       change.

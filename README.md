@@ -24,89 +24,66 @@ mostrel_ctrl, is synthesisable SystemVerilog in rtl/, and the sampled z-domain l
 Python package model/. The notes under doc/ give the pins of every block (Blocks and their pins),
 the logic (Control logic), the model (Loop model), the random-jitter estimate (Random-jitter
 estimate), the design review's findings and their tests (Design review), the failures met on the
-way (Design failures) and how the closed loop is run (Loop bench notes).
+way (Design failures), how the closed loop is run (Loop bench notes), every row's figures
+(Results) and where CI's time goes (CI time).
 
 ## Results
 
-Every figure below is from a schematic run of the named bench (`signoff sim signoff/mostrel.toml
-BENCH --corner C`, and for the loop and the filter `signoff run signoff/mostrel.toml` on commit
-3de0538), with the kit's models at tt (27 C), slow (ss, 1.14 V, 3.135 V, 125 C) and fast (ff,
-1.26 V, 3.465 V, -40 C). The loop's settling run has a behavioural ring and dividers fitted at
-each corner, and its transistor run has every block in transistors. The loop rows of this table
-come from commit 3de0538, before the regulator's faster first stage and mode_ctl's aligned
-overrides. No figure in this table comes from the model or from an extracted layout.
+Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 5cb94ab
+(8 cores, empty HOME, CI=true), which ended SIGNOFF OPEN with every failing item listed in
+signoff/pending. Each cell is the worst value over that corner's runs (both ends of the junction
+range, mismatch samples, VREG points). From says whether the figure comes from the schematic,
+from the sampled loop model fed by schematic block runs at that corner, or from the RTL. No
+figure comes from an extracted layout. The loop rows come from the loop bench's two runs in
+place of a full transistor lock: a settling run with the ring and dividers up to fb200 as one
+behavioural stand-in fitted at the corner, and a ten-cycle run with every block in transistors
+(Loop bench notes). Random jitter is an estimate. Every row of that run is in doc/results.md, and
+its lock plot is doc/lock_transient_tt.png.
 
-| Figure | tt | slow | fast | Bench |
-|---|---|---|---|---|
-| Ring range, GHz (at 27 C, 125 C and -40 C) | 1.90 to 3.95 | 1.59 to 3.25 | 2.27 to 4.76 | ring |
-| Band overlap, % of a band | 34.8 | 29.3 | 41.5 | ring |
-| Kvco/f over every band, per volt | 0.218 to 0.366 | 0.225 to 0.335 | 0.243 to 0.412 | ring |
-| 3.2 GHz channel | band 5, VCTRL 0.57 V | band 7 | band 2 | ring |
-| Pushing on VREG, MHz/V | 61 | 39 | 55 | ring |
-| Ring edges per fb200 edge at N = 32, top band, VCTRL 1.1 V | 16 | 16 | 16 | chain |
-| PFD reset pulse, ps | 213 | 285 | 166 | pfd |
-| Indicator delay at 0 ps of error, us | 0.48 | 0.51 | 0.36 | lsi |
-| First UP after the handover, ns | 0.22 | 0.29 | 0.17 | handover |
-| Pump up/down mismatch, narrow / wide, % | 0.76 / 0.47 | 1.10 / 0.43 | 1.40 / 1.60 | cp |
-| Rs switch on-resistance, ohm | 76 | 125 | 50 | loop_filter |
-| VCTRL kick at the handover, mV | 1.80 | 2.02 | 1.69 | loop_filter |
-| Static phase error, ps (no mismatch) | 18.2 | 20.9 | 9.4 | pfdcp |
-| VREG at 20 mA, V | 2.501 | 2.514 | 2.494 | ldo |
-| Regulator PSRR at 20 MHz, dB (first stage before FL-9) | 23.7 | 23.7 | 21.1 | ldo |
-| VBG, V | 1.044 | 1.050 | 1.041 | bandgap |
-| Loop, settling run: narrow mode begins after release, us | 0.43 | 0.82 | 0.35 | loop |
-| Loop, settling run: phase error over the last ten cycles, deg | 0.35 | 2.56 | 0.34 | loop |
-| Loop, settling run: frequency error, ppm | 28.1 | 34.8 | 13.4 | loop |
-| Loop, transistor run: ring cycles in every fb100 period | 32 | 32 | 32 | loop |
-| Loop, transistor run: opening and worst phase error, deg | 7.25 | 7.90 | 7.24 | loop |
-| Loop, transistor run: Cz movement against the error, mV | 3.04 | 2.07 | 2.35 | loop |
-| Power in lock (transistor run), mW | 48.4 | 43.7 | 49.8 | loop |
+| Row | Limit | Unit | tt | slow | fast | From | Open |
+|---|---|---|---|---|---|---|---|
+| ring_cover_low | at most 2.4 | GHz | 1.902 | 1.591 | 2.317 | schematic |  |
+| ring_cover_high | at least 3.2 | GHz | 3.903 | 3.243 | 4.757 | schematic |  |
+| ring_band_overlap | at least 30 | % | 31.79 | 24.13 | 34.02 | schematic | listed |
+| ring_kvco_f_min | at least 0.2175 | 1/V | 0.2179 | 0.2246 | 0.2433 | schematic |  |
+| ring_kvco_f_max | at most 0.377 | 1/V | 0.3655 | 0.3352 | 0.4119 | schematic | listed |
+| ring_pushing | at most 150 | MHz/V | 60.79 | 39.27 | 55.22 | schematic |  |
+| relock | at most 10 | us | 3.47 | 2.27 | 1.49 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 4.679 | 3.241 | 4.778 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.9289 | 0.8457 | 1.085 | model |  |
+| bw_wide | at most 20 | MHz | 18.09 | 17.41 | 18.52 | model |  |
+| rj | at most 8 | ps |  | 4.987 |  | model |  |
+| static_phase_error | at most 60 | ps | 44.78 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 18.24 | 20.86 | 9.418 | schematic |  |
+| pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
+| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4823 | 0.507 | 0.3612 | schematic |  |
+| handover_first_up | at most 0.5 | ns | 0.217 | 0.2901 | 0.1696 | schematic |  |
+| cpn_mismatch | at most 5 | % | 0.7592 | 1.098 | 1.403 | schematic |  |
+| ldo_vreg_full_load | 2.45 to 2.55 | V | 2.501 | 2.513 | 2.494 | schematic |  |
+| ldo_psrr | at least 14 | dB | 30.04 | 23.47 | 27.9 | schematic |  |
+| ldo_band_dip | at most 25 | mV | 12.59 | 13.78 | 12.02 | schematic |  |
+| ldo_band_recovery | at most 60 | ns | 132.4 | 195.2 | 89.72 | schematic | listed |
+| bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
+| power | at most 70 | mW | 49.47 |  |  | schematic |  |
+| lock_phase | at most 10 | deg | 0.6347 | 2.495 | 0.7126 | schematic |  |
+| lock_freq | at most 100 | ppm | 76.54 | 43.21 | 75.94 | schematic |  |
+| loop_handover | 0.2 to 1 | us | 0.4999 | 0.795 | 0.4298 | schematic |  |
+| loop_transistor_phase | at most 10 | deg | 7.451 | 7.447 | 7.387 | schematic |  |
+| model_match | at most 20 | % | 9.001 | 3.785 | 18.86 | model |  |
+| logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
+| reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
 
-The closed loop runs at every corner as the two runs that the specification allows in place of
-a full transistor lock (Loop bench notes). The settling run hands over to narrow mode by itself
-and locks at every corner, and the ten transistor cycles count 32 ring cycles every fb100 period
-and correct with the right sign. The lock plot is doc/lock_transient_tt.png. The whole loop in
-transistors at tt (`make loop-full`, outside CI, on the netlist of commit a9c3c29) also handed
-over by itself, 0.505 us after the release, and locked within 0.75 degrees and 70.7 ppm with
-49.4 mW (doc/lock_transient_full_tt.png).
+Temperatures are the corners' own (tt 27 C, slow 125 C, fast -40 C) unless a row runs both ends
+of the junction range. The full transistor lock at tt is outside CI (`make loop-full`). Its last
+run, on the netlists of commit a9c3c29, handed over 0.505 us after the release and locked within
+0.75 degrees and 70.7 ppm with 49.4 mW (Loop bench notes, doc/lock_transient_full_tt.png).
 
-Later runs of single benches on the present netlists (`signoff sim signoff/mostrel.toml BENCH
---corner C`, schematic, and for the model the model fed by schematic block runs) gave the
-figures below. Loop model, Random-jitter estimate, Control logic and Loop bench notes give more.
-
-| Figure | tt | slow | fast | Bench |
-|---|---|---|---|---|
-| Regulator PSRR at 20 MHz, dB | 30.0 | 23.5 | 27.9 | ldo |
-| VREG dip on a band step, mV (within 1%, so no recovery time) | 13.4 | 16.2 | 11.8 | ldo_step |
-| First UP after FORCE_N or a falling FORCE_W, ns | 0.22 | 0.29 | 0.17 | handover |
-| Narrow bandwidth over N and both temperature ends, MHz (model) | 3.54 to 4.68 | 3.24 to 4.44 | 3.56 to 4.78 | model |
-| Wide bandwidth, MHz (model) | 13.5 to 18.1 | 12.6 to 17.4 | 13.5 to 18.5 | model |
-| Relock 2.4 to 3.2 GHz, us (model) | 3.47 | 2.27 | 1.49 | model |
-| Random jitter, 10 kHz to 40 MHz, ps rms (estimate) | | 4.99 | | model |
-| Logic bench, RTL against the model's plant | 20 cases, 0 failures, 0 unknown outputs after reset | | | logic |
-| Loop, transistor run: VCTRL held until the ring runs at 3.2 GHz, V | 0.584 | 0.942 | 0.608 | loop |
-| Loop, transistor run: opening and worst phase error, deg | 7.40 | 7.55 | 7.35 | loop |
-| Loop, settling run: phase error over the last ten cycles, deg, and frequency error, ppm | 0.71, 42.6 | 2.58, 38.1 | 0.74, 74.5 | loop |
-| Loop, settling run: narrow mode begins after release, us | 0.50 | 0.82 | | loop |
-| Model against the runs, worse of the two, % of the step | 7.7 | 38.3 | 18.9 | loop |
-| Power in lock (transistor run), mW | 49.5 | 48.0 | | loop |
-
-The model figures and the logic bench's come from those benches inside `bash .ci/run` on a clean
-clone of commit 8fe4f76, read from their run folders before that run had finished. The last six
-rows come from the loop bench with the transistor run's VCTRL hold and the settling run's
-reference step: at tt and fast inside `bash .ci/run` on a clean clone of commit 0bbf9aa, read
-from the run folders (the narrow start at tt from `signoff sim` at tt on the same scripts; the
-blank cells were not read before the run was stopped), and at slow
-from `signoff sim signoff/mostrel.toml loop --corner slow` on the same scripts with a 60-cycle
-step, because in that CI run the bench at slow did not finish within its 50 minutes. At slow
-the model corrects the settling run's step about half as fast as the run does, while it matches
-the ten transistor cycles within 3.1% (signoff/pending).
-
-Rows still missed are listed in signoff/pending: the lv rating of the TSPC dividers' dynamic
-nodes (also in the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt),
-cml_div2's follower Vce (up to 1.84 V), the 3.2 GHz channel above 0.9 V at slow (the model's
-drift rows) and the model's match at slow. The logic's flow, the
-drawn ring and the datasheet are not built yet.
+The open rows, with their reasons, are in signoff/pending: the lv rating of the TSPC dividers'
+dynamic nodes (tspc, chain, handover and the loop), the lsi's and cml2cmos's lv overshoot, band
+overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt), the HBT Vce of cml_div2's
+followers, the regulator's recovery after a band step (90 to 195 ns against 60 ns) and the
+3.2 GHz channel above 0.9 V at slow (the model's drift rows). The logic's flow, the ldo_ring and
+spur benches, the drawn ring and the datasheet are not built yet.
 
 ## Set-up and use
 
@@ -118,11 +95,16 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 On a fresh machine these two commands do all the set-up:
 
 ```
-make          # main job: the closed loop at tt, and its lock-transient plot
+make          # main job: the closed loop at tt, 20 to 25 minutes, and build/lock_transient_tt.png
 make check    # the test command: unit tests, signoff run on each configuration, the open list
 ```
+
+The main job shows each run of the loop bench as it starts and ends, with its CPU time. CI runs
+`bash .ci/run`, which calls `make check` and prints its wall and CPU time with a table of CPU by
+bench. The last clean-clone run took 51 minutes and 358 CPU minutes on 8 cores (CI time).
 
 `make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make logic`
 runs the logic's bench alone. `make loop-full` runs the whole loop in transistors at tt through
 the handover, which takes hours and stays outside CI. model/tt_params.toml, the parameter set
-that the logic bench uses, is written by the model bench at tt (`make model-params`). CI runs `bash .ci/run`, which calls `make check`.
+that the logic bench uses, is written by the model bench at tt (`make model-params`). The plots
+in doc/ change only when the notes move to a new run.

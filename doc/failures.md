@@ -67,6 +67,14 @@ block's own bench or of a trial deck, at the corner named.
 - The handover bench's lv figure rose from 1.454 to 1.477 V at tt once FORCE_W took the narrow
   instances wide. FBRST rising while fb200 runs kicks tspc_div2's x node. The tspc_div2 rating is
   still open.
+- The row lsi_held_clr read S while CLR was high, but CLR holds S low through the NOR and the set
+  device, so it read 0.04 mV whatever the order of WPFD_RST and CLR. The row went, and
+  lsi_held_release now reports S wherever CLR falls against the 0.6 us hold instead of refusing
+  the run (1.25 V in a copy with CLR falling during the hold).
+- The lsi and handover benches took 10 to 12 minutes of CPU a corner. Every lsi case ran for the
+  held case's 1.26 us, and the handover bench ran 105 ns for events that end by 48 ns. The held
+  case now runs alone, and the handover bench starts 40 ns sooner with FORCE_W at the same clock
+  phase (lsi 369 and 297 s, handover 437 and 368 s, at tt and slow, same figures).
 
 ## Pumps and loop filter
 
@@ -150,6 +158,13 @@ block's own bench or of a trial deck, at the corner named.
 - With the bias follower on the filtered VBG, one mismatch sample in ten stopped with "timestep
   too small" in the bandgap during the VDD33 ramp at tt and slow. The follower takes VBG before
   the filter again.
+- The band-step recovery read 0 ns at every corner, because it was timed into 1% of VREG, the dip
+  rows' own limit. Timed into 0.2% (5 mV) it takes 132, 195 and 90 ns at tt, slow and fast after
+  a 12 to 14 mV dip, since VREG settles on the first stage's Rc and Cc tail (about 100 ns). The
+  row is listed. The fix, a faster tail in the regulator, is open.
+- ldo_step's tails sat on an ideal 1.45 V base, so the load ran 10% low at slow and 6% high at
+  fast against the ring's own spread of 20% and 17%. Two base lines built as the ring's, from the
+  bias block's IB_RING and IB_DIV, now carry them.
 
 ## Logic
 
@@ -274,6 +289,21 @@ block's own bench or of a trial deck, at the corner named.
   run's own stand-in table, so the stand-in ring's response at slow is the suspect; model_match
   stays listed (signoff sim at tt and slow, schematic).
 
+- The comparison behind that 38% was at fault, not the stand-in. The model started at the
+  settling run's VCTRL, where its PCHIP ring ran 1,058 ppm faster than the d_osc's linear table
+  through the same points, and its own steady error was taken as zero. The d_osc table is now the
+  model's ring sampled every 10 mV, a d_buffer adds the ring-to-fb200 delay that ngspice 45's
+  d_osc ignores, and the model starts where its ring gives the run's frequency and subtracts its
+  own response without the step. model_match then read 9.0, 3.8 and 18.9% at tt, slow and fast
+  (signoff sim, schematic). At fast the transistor run sets it, because the loop's narrow pump
+  gives about 0.7 to 0.8 of the upward charge that the model bench's charge deck measures.
+- The loop bench took 35 to 52 CPU minutes a corner, and the whole CI run 616. It simulated the
+  whole netlist twice (a 55 ns probe, then the transistor run) and ran the wide charge deck for
+  a record figure of no row. The fitting run now carries both PFDs and mode_ctl and gives the
+  dividers' delays within 1.4 ps of the probe, the wide charge deck is gone, and at most three
+  ngspice runs of the bench go at once. This cut only 11% at tt (2,371 to 2,106 s), since the
+  settling and transistor runs, which the rows need, take three quarters of it.
+
 ## Measurement scripts
 
 - cml2cmos_post averaged the supply currents and the input common mode over samples, but ngspice
@@ -282,3 +312,8 @@ block's own bench or of a trial deck, at the corner named.
 - A wrdata or ASCII raw file cut inside its last number could still read, with the last value
   shortened (4.000e-01 read as 4.0). edges and spice_raw now refuse data that does not end in a
   newline.
+- Known answers in seconds, coulombs and farads were compared with pytest.approx, whose absolute
+  tolerance of 1e-12 passed a jitter of 4.4e-13 s against almost anything. The tests now compare
+  in ps, fC and fF or with abs=0. Two tests had passed only on that tolerance: the step
+  capacitance test's own stimulus left 0.4 of a ripple cycle in one window (275 fF read against
+  300 fF), and split_white's floor reads 1.2e-6 high from its log-log interpolation.

@@ -66,9 +66,12 @@ target `loop-full`, outside CI.
    over the ten cycles (tr_lock_deg), power_mw over the same cycles, and lv_vmax_v and
    hbt_vce_max_v over the whole run.
 
-The fitting and transistor runs start together after the power-up, and the settling run after
-the fit, each its own ngspice process with one thread, and the model's deck runs go on one after
-another beside them, so that no more than three ngspice runs of the bench go at once. The
+The fitting and transistor runs start together after the power-up, the settling run follows the
+fit, and the model's deck runs follow the transistor run, one after another, so that no more than
+two ngspice runs of the bench go at once, each with one thread. The power-up, the fit and the
+settling run are the bench's longest chain, and they run at a raised priority (nice -5) where
+the bench may raise it, so that the chain keeps its core while three corners of this bench and
+the other benches share the machine. The priority changes no figure. The
 bench prints each run's start and end with its CPU time on stderr as it goes (signoff keeps
 them in the run's command.log), and the CPU time of the power-up, fitting, settling,
 transistor and model runs and of the whole bench as figures. The mean frequency of the
@@ -181,6 +184,27 @@ parameters, differs from the model by 0.29% of the step. So the stand-in's sampl
 do not cause the 9.0% at tt.
 
 ## CPU time
+
+In the clean-clone CI run of commit 5cb94ab (CI time) the bench printed the same figures as the
+runs above at every corner, with two ngspice runs at a time and the chain at nice -5. Each run's
+CPU and wall time, from the bench's progress lines:
+
+| Run, CPU s (wall s) | tt | slow | fast |
+|---|---|---|---|
+| Power-up | 97 (97) | 60 (61) | 97 (97) |
+| Fitting run | 287 (288) | 300 (300) | 332 (335) |
+| Settling run | 918 (935) | 1,078 (1,107) | 921 (935) |
+| Transistor run | 910 (1,427) | 969 (1,512) | 1,136 (1,637) |
+| Model block decks, after the transistor run | 246 (248) | 226 (229) | 190 (190) |
+| Whole bench, CPU | 2,463 | 2,641 | 2,683 |
+| Whole bench, wall | 29.6 min | 30.0 min | 32.1 min |
+
+The chain of power-up, fit and settling run kept its core, and the transistor run, beside the
+other benches, set the bench's length at every corner. The three corners started 10 to 11
+minutes into that run.
+
+The figures below come from the runs named above them, before the priority change.
+
 
 CPU seconds of each run at each corner, as the bench prints them, from the runs above. The
 column "tt before" is a run of the bench before the change (`signoff sim ... --corner tt --out

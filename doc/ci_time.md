@@ -1,0 +1,97 @@
+# CI time
+
+CI runs `bash .ci/run` on a clean clone, which installs what it needs and calls `make check`:
+the unit tests, `signoff run` on each configuration, and the open list. Its hard limit is 120
+minutes, and we hold it within 60 minutes on 8 cores, aiming at 30. Machines may later have
+fewer cores, so the budget is kept in CPU minutes. .ci/run prints its wall time and the CPU time
+of every process it waited for, a CPU table by bench, and how many ngspice processes ran at
+once. The table is sampled from /proc every 2 s by `scripts/cpu_use.py`, so runs shorter than a
+sample are partly missed, and it adds up to a little less than the total.
+
+## Last run
+
+These figures come from the clean-clone CI run of commit 5cb94ab (`env -u HOME CI=true bash
+.ci/run`, 8 cores, nothing else running).
+
+| Part | Wall time |
+|---|---|
+| Set-up and unit tests (407) | 37 s for the tests |
+| Spec check | 2,536 s |
+| Faults check (three faults) | 466 s |
+| Whole run | 51.2 min, 357.6 CPU minutes |
+
+The run before these changes (commit 5167146, the review of the logic, model and corners) took
+102 minutes and 616 CPU minutes.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| loop | 3 | 129.5 |
+| model | 3 | 53.5 |
+| model (fault narrow_pump_mirror_x4) | 3 | 38.3 |
+| ring | 9 | 30.7 |
+| lsi | 6 | 18.9 |
+| handover | 3 | 18.6 |
+| pfdcp | 13 | 15.5 |
+| cml2cmos | 9 | 14.8 |
+| chain | 6 | 10.6 |
+| div_fmax | 3 | 3.4 |
+| ldo | 13 | 3.2 |
+| loop_filter | 3 | 2.7 |
+| bias | 3 | 2.3 |
+| ldo_step | 3 | 1.9 |
+| tspc | 3 | 1.4 |
+| logic | 1 | 1.3 |
+| logic (fault band_search_wrong_way) | 1 | 1.2 |
+| pfd | 3 | 0.9 |
+| pfd (fault pfd_no_reset_delay) | 3 | 0.7 |
+| ring_div | 3 | 0.5 |
+| cp | 3 | 0.4 |
+| bandgap | 11 | 0.2 |
+| every bench | 108 | 350.5 |
+| outside the benches' folders | | 1.9 |
+
+ngspice processes at once: at most 13, 9.3 on average while any ran, and more than 8 in 68% of
+the samples.
+
+## Where the time goes
+
+- The loop bench at its three corners is 37% of the CPU, and its settling and transistor runs
+  set the spec check's length. signoff starts the loop runs only after the ring, model and
+  pfdcp runs that the specification's rows name first, about 10 minutes in, and the three
+  corners then took 30 to 32 minutes each (Loop bench notes).
+- The model bench is run twice at every corner, once for its rows and once by the narrow-pump
+  fault, which reruns the whole bench, noise estimate included. Its noise runs start once the
+  regulator and the ring at the corner's own temperature are measured, beside its other block
+  runs, and a rerun on an idle machine takes three block runs at a time instead of two.
+- With more processes than cores each run's CPU time grows as well as its wall time: the loop's
+  transistor run at tt took 910 s of CPU here against 724 s on a quieter machine.
+
+## What was changed
+
+| Change | Saving |
+|---|---|
+| Loop bench: the fitting run gives the dividers' delays, so the 55 ns probe run of the whole netlist is gone | 274 s of wall time at tt, on a quiet machine |
+| Loop bench: the wide charge deck, which served no row, is gone | model decks 358 to 201 s at tt |
+| Loop bench: two ngspice runs at a time, the model's decks after the transistor run, and the power-up, fit and settling chain at nice -5 | fit at slow 529 to 300 s of wall time in CI |
+| lsi bench: the held case runs alone | 699 to 369 s at tt |
+| handover bench: 48 ns instead of 105 | 600 to 437 s at tt |
+| model bench: noise runs beside the block runs | 10.4 to 6.7 minutes of wall time at slow |
+
+The fit's figure at slow compares the CI run of commit 86fef14, stopped once its settling runs
+had started, with this run. The settling run at slow then took 1,107 s of wall time for 1,078 s
+of CPU, while the transistor runs beside it took 1,427 to 1,637 s of wall time for 910 to 1,136 s
+of CPU.
+
+## Left for the 30-minute aim
+
+The extracted ring, the dj, spur and flow benches are still to come. Places where time can
+still be found:
+
+- the transistor run, now the longest single run (910 to 1,136 s of CPU), whose first 60 ns hold
+  VCTRL while the ring settles and the reference dividers start;
+- the fitting run, which costs about twice what it did since it carries both PFDs and mode_ctl,
+  and could be split so that the settling run starts after the ring's curve alone;
+- the ring bench's nine runs (31 CPU minutes), of which two repeat conditions that the
+  temperature rows already run (slow at 125 C, fast at -40 C);
+- the model bench's charge decks, which integrate the fourth comparison because the wide charge
+  still moves by up to 11% between the second and the fourth (a trial at slow).
