@@ -15,9 +15,9 @@ target `loop-full`, outside CI.
    voltage (.ic without uic). The whole netlist has no operating point of its own. At slow, once
    the ring runs, an npn13G2's self-heating in cml2cmos turned NaN on grids of 3, 4 and 5 ns and
    not on 6, 8 and 10 ns, so a failed power-up is run again on a 8, 10 and then 6 ns grid, and
-   at slow the first grid is 8 ns. Beside it, the model bench's narrow charge, pump and filter
-   decks run one after another at the same corner for the model comparison below. The PFD's
-   reset pulse for the model comes from the narrow charge deck.
+   at slow the first grid is 8 ns. After the transistor run, the model bench's narrow charge,
+   pump and filter decks run one after another at the same corner for the model comparison
+   below. The PFD's reset pulse for the model comes from the narrow charge deck.
 2. Fitting run. The ring, cml_buf, cml_div2, cml2cmos, the divide-by-6/7/8 (set to 8), the
    reference and feedback divide-by-2 stages, both PFDs, mode_ctl, the bandgap and the bias run
    with VREG held at its power-up value and VCTRL stepped from 0.2 to 1.1 V in 6 ns steps, in the
