@@ -362,5 +362,6 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - One table from one clean-clone CI run. The main job follows the loop bench's progress
        lines and draws its plot under build/.
      - README and Results. The README's table and Results come from the CI run of
-       commit 5cb94ab, with its lock plot. `make` on a clean clone was not rerun whole after the
-       change.
+       commit 5cb94ab, with its lock plot. `make` on a clean clone of commit 2199ae0 with an
+       empty HOME printed each run's start and end as it went, took 21.4 minutes beside a CI run,
+       and left the committed plots unchanged.
