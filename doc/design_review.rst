@@ -287,9 +287,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        handover bench runs 48 ns instead of 105. The model bench runs its noise decks beside its
        block runs. No row, corner, sample or fault is dropped.
      - .ci/run prints its wall and CPU time, a CPU table by bench and the ngspice processes at
-       once (CI time). The clean-clone CI run of commit 5cb94ab took 51.2
-       minutes and 357.6 CPU minutes (102 and 616 before), so the hour holds and the 30-minute
-       aim does not yet. Runs in CI.
+       once (CI time). The clean-clone CI runs of commits 5cb94ab and 2199ae0
+       took 51.2 and 34.7 minutes (357.6 and 219.6 CPU minutes, 102 and 616 before), so the hour
+       holds, and the 30-minute aim does not yet. Runs in CI.
    * - LM-2
      - model_match compared the settling run's step from the run's VCTRL, where the model's
        ring ran 1,058 ppm fast, and took the model's own steady error as zero (38% at slow).

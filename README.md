@@ -101,7 +101,8 @@ make check    # the test command: unit tests, signoff run on each configuration,
 
 The main job shows each run of the loop bench as it starts and ends, with its CPU time. CI runs
 `bash .ci/run`, which calls `make check` and prints its wall and CPU time with a table of CPU by
-bench. The last clean-clone run took 51 minutes and 358 CPU minutes on 8 cores (CI time).
+bench. Two clean-clone runs of this landing took 51 and 35 minutes (358 and 220 CPU minutes) on
+8 cores, with the same figures (CI time).
 
 `make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make logic`
 runs the logic's bench alone. `make loop-full` runs the whole loop in transistors at tt through

@@ -53,6 +53,42 @@ The run before these changes (commit 5167146, the review of the logic, model and
 ngspice processes at once: at most 13, 9.3 on average while any ran, and more than 8 in 68% of
 the samples.
 
+## A second run
+
+A clean-clone CI run of commit 2199ae0, which adds only the notes and the results table's source
+column to 5cb94ab, gave the same values.csv to the last digit, SIGNOFF OPEN again, in 34.7
+minutes and 219.6 CPU minutes (spec check 1,647 s, faults 386 s, at most 13 ngspice processes at
+once). A clean-clone `make` ran beside it for its first 21 minutes. The same runs took about 1.6
+times less CPU than in the run above, so CPU times on this machine move by that much between
+runs, and the budget is planned on the slower figures.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| loop | 3 | 73.1 |
+| model | 3 | 31.0 |
+| model (fault narrow_pump_mirror_x4) | 3 | 30.8 |
+| ring | 9 | 19.8 |
+| handover | 3 | 11.9 |
+| lsi | 6 | 10.6 |
+| cml2cmos | 9 | 8.6 |
+| pfdcp | 13 | 8.1 |
+| chain | 6 | 6.7 |
+| ldo | 13 | 2.3 |
+| div_fmax | 3 | 2.0 |
+| loop_filter | 3 | 1.7 |
+| bias | 3 | 1.5 |
+| ldo_step | 3 | 1.2 |
+| tspc | 3 | 1.0 |
+| logic (fault band_search_wrong_way) | 1 | 0.9 |
+| logic | 1 | 0.7 |
+| pfd | 3 | 0.6 |
+| pfd (fault pfd_no_reset_delay) | 3 | 0.6 |
+| ring_div | 3 | 0.4 |
+| cp | 3 | 0.2 |
+| bandgap | 11 | 0.2 |
+| every bench | 108 | 213.9 |
+| outside the benches' folders | | 1.1 |
+
 ## Where the time goes
 
 - The loop bench at its three corners is 37% of the CPU, and its settling and transistor runs
