@@ -8,7 +8,7 @@ of every process it waited for, a CPU table by bench, and how many ngspice proce
 once. The table is sampled from /proc every 2 s by `scripts/cpu_use.py`, so runs shorter than a
 sample are partly missed, and it adds up to a little less than the total.
 
-## Last run
+## The run of 5cb94ab
 
 These figures come from the clean-clone CI run of commit 5cb94ab (`env -u HOME CI=true bash
 .ci/run`, 8 cores, nothing else running).
@@ -53,7 +53,7 @@ The run before these changes (commit 5167146, the review of the logic, model and
 ngspice processes at once: at most 13, 9.3 on average while any ran, and more than 8 in 68% of
 the samples.
 
-## A second run
+## The run of 2199ae0
 
 A clean-clone CI run of commit 2199ae0, which adds only the notes and the results table's source
 column to 5cb94ab, gave the same values.csv to the last digit, SIGNOFF OPEN again, in 34.7
