@@ -283,7 +283,8 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        ngspice processes on 8 cores.
      - next landing refused
      - The loop bench simulates the whole netlist once (no probe run), drops the wide charge deck
-       and runs at most three ngspice processes. The lsi bench runs its held case alone and the
+       and runs at most two ngspice processes, with the power-up, fit and settling run at nice
+       -5. The lsi bench runs its held case alone and the
        handover bench runs 48 ns instead of 105. The model bench runs its noise decks beside its
        block runs. No row, corner, sample or fault is dropped.
      - .ci/run prints its wall and CPU time, a CPU table by bench and the ngspice processes at

@@ -303,6 +303,13 @@ block's own bench or of a trial deck, at the corner named.
   dividers' delays within 1.4 ps of the probe, the wide charge deck is gone, and at most three
   ngspice runs of the bench go at once. This cut only 11% at tt (2,371 to 2,106 s), since the
   settling and transistor runs, which the rows need, take three quarters of it.
+- In the CI run of commit 86fef14 every loop run shared the cores with 10 to 13 other processes.
+  At slow the fit took 529 s of wall time for 340 s of CPU, against 225 s of CPU on a quieter
+  machine, and the settling run was on track to end about 75 minutes into the run, so that run
+  was stopped. The bench now runs two ngspice runs at a time, the model's decks after the
+  transistor run, and the power-up, fit and settling run at nice -5. In the next CI run the
+  settling run at slow took 1,107 s of wall time for 1,078 s of CPU, and the whole run 51
+  minutes.
 
 ## Measurement scripts
 

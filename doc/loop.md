@@ -225,9 +225,9 @@ within 5 s.
 
 The probe run and the wide charge deck are gone, and the lock check runs in 20 ns chunks. The
 fitting run costs about twice what it did, since it now carries both PFDs and mode_ctl. At tt the
-bench took 11% less CPU than before (2,106 s against 2,371 s) and at most three ngspice runs at
-once where it had five, but 20 minutes of wall time against 18, since the settling run now waits
-for a longer fit. The runs at slow and fast went on beside other agents' runs on all 8 cores,
+bench took 11% less CPU than before (2,106 s against 2,371 s) and, in these runs, at most three
+ngspice runs at once where it had five (two since the priority change), but 20 minutes of wall time against 18, since the settling run now waits
+for a longer fit. The runs at slow and fast went on beside other runs on all 8 cores,
 and the same run's CPU time moves by up to half with that load (the settling run ran 54 steps a
 second at fast against 94 at tt), so the corners are not compared here with the CI run's.
 
