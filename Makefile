@@ -50,14 +50,19 @@ logic: $(VENV)/ready
 	rm -rf build/logic
 	signoff sim signoff/mostrel.toml logic --out build/logic
 
-# MODEL PARAMETERS AT TT
+# MODEL PARAMETERS
 # The model bench writes the parameters it measured into its run folder, and the logic bench
-# loads that file from model/. The bench's rows may stay open, so the copy needs only the file.
+# loads these files from model/. The bench's rows may stay open, so the copy needs only the file.
+# The corners run one after another to keep to two ngspice processes.
+MODEL_CORNERS := tt slow fast
 model-params: $(VENV)/ready
-	rm -rf build/model_tt
-	signoff sim signoff/mostrel.toml model --corner tt --out build/model_tt -j 2 || \
-	  test -f build/model_tt/spec/model/tt/params.toml
-	cp build/model_tt/spec/model/tt/params.toml model/tt_params.toml
+	@for corner in $(MODEL_CORNERS); do \
+	  out=build/model_$$corner; rm -rf $$out; \
+	  echo "== model bench at $$corner"; \
+	  signoff sim signoff/mostrel.toml model --corner $$corner --out $$out -j 2 || \
+	    test -f $$out/spec/model/$$corner/params.toml || exit 1; \
+	  cp $$out/spec/model/$$corner/params.toml model/$${corner}_params.toml || exit 1; \
+	done
 
 # TESTS
 check: $(VENV)/ready

@@ -329,18 +329,27 @@ for a part that is not built yet (the corners in CI, the model or the logic).
    * - LM-6
      - The logic bench misses window faults.
      - wrong LOCK and status pass
-     - Window cases in the logic bench.
-     - Not done yet.
+     - Window cases in the logic bench: one fb200 edge added and one removed in lock, LOCK after
+       the second exact window, an unreachable target after a lock, PRESET two cycles before
+       WPFD_RST at every release, a one-bit-a-step check on the gray count, and the relock from
+       24 to 32 with the model's slow and fast parameter sets.
+     - The six surviving plants are patches in the faults check, and each fails logic_failures
+       (Control logic, Plants). 28 cases pass on the repaired RTL (RTL, logic bench, 62 s of
+       CPU). Runs in CI.
    * - LM-7
      - The narrow override survives a rate change.
      - breaks "a rate change forces wide"
      - FORCE_N held low outside RUN.
-     - Not done yet.
+     - Case rate_change_forced_narrow: with MODE_OVR = 2 a write of N = 28 runs wide through the
+       search and picks band 5. The RTL before the repair failed it, with FORCE_N or NARROW high
+       in 54 of 54 cycles of the relock (RTL, logic bench). Runs in CI.
    * - LM-8
      - The watchdog is blind in wide mode.
      - LOCK frozen high
-     - The watchdog on fb200.
-     - Not done yet.
+     - The watchdog on fb200's falling edge, with a limit of 16 fb200 cycles (80 ns at lock).
+     - Case reference_lost_forced_wide: with MODE_OVR = 1 the watchdog trips after 17 fb200
+       cycles and LOCK falls. The RTL before the repair held LOCK high 400 ns after the reference
+       stopped (RTL, logic bench). Runs in CI.
    * - LM-9
      - The tail bias line sets random jitter at slow.
      - risks rj after extraction

@@ -57,6 +57,68 @@ def order_violations(gaps, minimum_fs=50_000_000):
     return [gap for gap in gaps if gap is not None and gap < minimum_fs]
 
 
+# ONE FB200 PULSE MORE OR LESS
+def edit_pulse(rises, falls, edit, width_fs=500_000, gap_fs=500_000):
+    """(rises, falls) with one pulse added ("add") or left out ("drop"), or None where this
+    stretch of edges has no room for it. An added pulse starts gap_fs after a falling edge and
+    must end gap_fs before the next rise; a dropped pulse is the first rise and the fall after it."""
+    if edit not in ("add", "drop"):
+        raise BenchError(f"unknown pulse edit {edit!r}")
+    rises, falls = sorted(rises), sorted(falls)
+    if edit == "add":
+        for fall in falls:
+            start, end = fall + gap_fs, fall + gap_fs + width_fs
+            following = [rise for rise in rises if rise > fall]
+            if following and following[0] - end >= gap_fs:
+                return sorted(rises + [start]), sorted(falls + [end])
+        return None
+    for rise in rises:
+        after = [fall for fall in falls if fall > rise]
+        if after:
+            return [x for x in rises if x != rise], [x for x in falls if x != after[0]]
+    return None
+
+
+# FB200 GRAY CODE
+def from_gray(code):
+    value = 0
+    while code:
+        value ^= code
+        code >>= 1
+    return value
+
+
+def gray_step_error(before, after, cleared=False):
+    """What is wrong with a change of the fb200 count's gray code, or None. A step must change
+    exactly one bit and move the count up by one; while the counter is held the code may only
+    clear to 0."""
+    if cleared:
+        return None if after == 0 else f"{before:#04x} to {after:#04x} while the counter is held"
+    flipped = bin(before ^ after).count("1")
+    if flipped != 1:
+        return f"{before:#04x} to {after:#04x} changes {flipped} bits"
+    if from_gray(after) != from_gray(before) + 1:
+        return f"{before:#04x} to {after:#04x} counts {from_gray(before)} to {from_gray(after)}"
+    return None
+
+
+# PRESET BEFORE WPFD_RST
+def preset_leads(changes):
+    """For every fall of WPFD_RST, how long PRESET had been low, in fs, or None if PRESET was
+    still high. changes holds (t_fs, pin, level) in time order, and a PRESET change counts
+    before a WPFD_RST change at the same time."""
+    if any(later[0] < earlier[0] for earlier, later in zip(changes, changes[1:])):
+        raise BenchError("changes are not in time order")
+    leads = []
+    preset_fall = None
+    for t, pin, level in sorted(changes, key=lambda change: (change[0], change[1] != "PRESET")):
+        if pin == "PRESET":
+            preset_fall = t if level == 0 else None
+        elif pin == "WPFD_RST" and level == 0:
+            leads.append(None if preset_fall is None else t - preset_fall)
+    return leads
+
+
 # BAND CHOICE
 def expected_band(params, n, table="nominal", cycles=64):
     """Band that the final comparison must keep: the count at VMID nearest to its target, the

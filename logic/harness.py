@@ -1,7 +1,8 @@
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from checks import FS, REF_PERIOD_FS, BenchError, clear_gaps, order_violations, to_fs
+from checks import (FS, REF_PERIOD_FS, BenchError, clear_gaps, edit_pulse, gray_step_error,
+                    order_violations, preset_leads, to_fs)
 from model.plant import Plant
 
 PINS = ("SEL0", "SEL1", "B0", "B1", "B2", "DIVRST", "WPFD_RST", "PRESET", "CLR", "FORCE_W",
@@ -100,8 +101,13 @@ class Loop:
         self.windows = []        # (t_fs, state, band, count) at every finished window
         self.cycle_index = 0
         self.fb100_edges = 0
+        self.fb200_edges = 0
         self.origin_fs = 0
         self.later = []          # edges that belong to a later cycle
+        self.edit = None         # "add" or "drop" one fb200 pulse in the next cycle
+        self.edited = []         # (t_fs, edit) done
+        self.gray = 0
+        self.gray_steps = 0
 
     # SET-UP
     async def start(self, params=None, n=24, pgood=True, source=None):
@@ -124,6 +130,8 @@ class Loop:
         self.samples, self.changes, self.windows = [], [], []
         self.pins = {}
         self.later = []
+        self.edit, self.edited = None, []
+        self.gray, self.gray_steps = 0, 0
         await self.run(4)
         dut.RST_N.value = 1
         await self.run(3)
@@ -168,7 +176,10 @@ class Loop:
         self._sample(t)
         self.source.apply(self.pins)
         rises, falls, fb100 = self.source.edges(t, t + REF_PERIOD_FS)
+        if self.edit:
+            rises, falls = self._edit_pulse(t, rises, falls)
         self.fb100_edges += len(fb100)
+        self.fb200_edges += len(rises)
 
         # EVENTS OF THIS CYCLE
         events = [(max(x, t + 1), "FB200", 1) for x in rises]
@@ -189,11 +200,31 @@ class Loop:
             now = get_sim_time("fs")
             if when > now:
                 await Timer(when - now, "fs")
+            self._check_gray(when)
             if name == "INPUTS":
                 self._drive_inputs()
             else:
                 getattr(dut, name).value = level
         self.cycle_index += 1
+
+    def _edit_pulse(self, t, rises, falls):
+        edited = edit_pulse(rises, falls, self.edit)
+        if edited is None:
+            return rises, falls
+        self.edited.append((t, self.edit))
+        self.edit = None
+        return edited
+
+    def _check_gray(self, t_fs):
+        """The fb200 count's gray code may change one bit a step, or clear with the counter."""
+        value = int(self.dut.fb_gray.value)
+        if value == self.gray:
+            return
+        problem = gray_step_error(self.gray, value, cleared=not int(self.dut.count_run.value))
+        if problem:
+            raise AssertionError(f"fb200 gray code at {self.at_us(t_fs):.4f} us: {problem}")
+        self.gray = value
+        self.gray_steps += 1
 
     def _drive_inputs(self):
         dut = self.dut
@@ -276,6 +307,13 @@ class Loop:
         bad = order_violations(gaps)
         assert not bad, f"CLR fell {[g * FS * 1e9 for g in bad]} ns after WPFD_RST"
         return gaps
+
+    def check_preset(self):
+        """PRESET must fall exactly two ref100 cycles before every fall of WPFD_RST."""
+        leads = preset_leads(self.changes)
+        bad = [lead for lead in leads if lead != 2 * REF_PERIOD_FS]
+        assert not bad, f"PRESET fell {[None if b is None else b * FS * 1e9 for b in bad]} ns before WPFD_RST"
+        return leads
 
 
 def expect(condition, message):

@@ -14,6 +14,13 @@ PARAMS = load_params(ROOT / "model" / "tt_params.toml")
 SEL_CODE = {24: 0, 28: 1, 32: 2}
 STATE_WAIT = 0
 STATE_FINE = (3, 4)
+REF_PERIOD_NS = 10
+
+
+def corner_params(corner):
+    params = load_params(ROOT / "model" / f"{corner}_params.toml")
+    expect(params.corner == corner, f"model/{corner}_params.toml holds the {params.corner} set")
+    return params
 
 
 def locked(loop):
@@ -57,6 +64,8 @@ def log_timeline(loop, label):
 
 async def finish(loop):
     gaps = loop.check_order()
+    loop.check_preset()
+    expect(loop.gray_steps > 0, "the fb200 gray code never changed")
     loop.log.info("CLR after WPFD_RST, ns: %s",
                   [None if g is None else round(g * 1e-6, 1) for g in gaps])
 
@@ -94,18 +103,25 @@ async def cold_start_n32(dut):
 
 
 # RELOCK
-async def relock(dut, n_from, n_to):
-    loop = await start(dut, n=n_from)
-    await lock_within(loop, 10, f"first lock at N = {n_from}")
+async def relock(dut, n_from, n_to, params=PARAMS):
+    loop = await start(dut, params=params, n=n_from)
+    took = await lock_within(loop, 10, f"first lock at N = {n_from}")
+    bands = expected_bands(params, n_from)
+    expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
+    loop.log.info("cold start at N = %d: LOCK %.2f us after power good, band %d", n_from, took,
+                  loop.band)
     await loop.write(CTRL, ctrl_word(n_to))
     expect(not loop.pin("LOCK"), "LOCK stayed high after the N write")
     expect(loop.n == n_to, f"SEL gives N = {loop.n}")
     took = await lock_within(loop, 10, f"relock to N = {n_to}")
-    bands = expected_bands(PARAMS, n_to)
+    bands = expected_bands(params, n_to)
     expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
     expect(not loop.pin("LOSS_OF_LOCK"), "a deliberate relock set LOSS_OF_LOCK")
-    loop.log.info("relock %d to %d: LOCK %.2f us after the write, band %d", n_from, n_to, took,
-                  loop.band)
+    flags = await loop.status()
+    raised = [name for name, flag in flags.items() if flag]
+    loop.log.info("relock %d to %d: LOCK %.2f us after the write, band %d, %s", n_from, n_to,
+                  took, loop.band, " ".join(raised))
+    log_timeline(loop, f"relock {n_from} to {n_to}")
     await finish(loop)
 
 
@@ -117,6 +133,16 @@ async def relock_24_to_32(dut):
 @cocotb.test()
 async def relock_32_to_24(dut):
     await relock(dut, 32, 24)
+
+
+@cocotb.test()
+async def relock_24_to_32_slow(dut):
+    await relock(dut, 24, 32, corner_params("slow"))
+
+
+@cocotb.test()
+async def relock_24_to_32_fast(dut):
+    await relock(dut, 24, 32, corner_params("fast"))
 
 
 # TIES
@@ -223,19 +249,47 @@ async def calibration_fails_beyond_band7(dut):
     await finish(loop)
 
 
+@cocotb.test()
+async def calibration_fails_after_a_lock(dut):
+    """Band 7 tops out at 3.1 GHz: N = 24 locks, and the relock to N = 32 must time out 20 us
+    after its own search, however long the first lock took."""
+    loop = await start(dut, params=band7_params(3.1e9, 1.1), n=24)
+    await lock_within(loop, 10, "first lock at N = 24")
+    await loop.run_us(1)
+    await loop.write(CTRL, ctrl_word(32))
+    expect(not loop.pin("CAL_FAIL"), "CAL_FAIL set by the first lock")
+    ok = await loop.run_us(6, until=lambda l: l.pin("PRESET") == 0)
+    expect(ok, "the relock's search did not end")
+    search_end = loop.now_us()
+    expect(loop.band == 7, f"band {loop.band}")
+    ok = await loop.run_us(20.5, until=lambda l: l.pin("CAL_FAIL") == 1)
+    expect(ok, "no CAL_FAIL within 20.5 us of the search")
+    after = loop.now_us() - search_end
+    expect(19.9 <= after <= 20.1, f"CAL_FAIL {after:.3f} us after the search")
+    flags = await loop.status()
+    expect(flags["OVF_HIGH"] and not flags["LOCK"], f"{flags}")
+    loop.log.info("CAL_FAIL %.3f us after the relock's search ended", after)
+    await finish(loop)
+
+
 # LOST REFERENCE
 @cocotb.test()
 async def reference_lost_and_restored(dut):
     loop = await start(dut, n=32, ctrl=ctrl_word(32, auto_relock=True))
     await lock_within(loop, 10, "first lock")
+    await lose_reference(loop)
+
+
+async def lose_reference(loop):
+    """Stop the reference in lock, check the watchdog, restart it and relock."""
     loop.reference(False)
     stop = loop.now_us()
-    fb100_before = loop.fb100_edges
+    fb200_before = loop.fb200_edges
     ok = await loop.run(40, until=lambda l: not l.pin("LOCK") and l.pin("LOSS_OF_LOCK"))
     expect(ok, "LOCK still high 400 ns after the reference stopped")
-    cycles = loop.fb100_edges - fb100_before
-    expect(cycles <= 16, f"watchdog took {cycles} fb100 cycles")
-    loop.log.info("watchdog: %d fb100 cycles, %.3f us", cycles, loop.now_us() - stop)
+    cycles = loop.fb200_edges - fb200_before
+    expect(cycles <= 32, f"watchdog took {cycles} fb200 cycles")
+    loop.log.info("watchdog: %d fb200 cycles, %.3f us", cycles, loop.now_us() - stop)
     ok = await loop.run(60, until=lambda l: l.pin("LOCK") or not l.pin("LOSS_OF_LOCK"))
     expect(not ok, "LOCK or LOSS_OF_LOCK changed while the reference was lost")
     loop.reference(True)
@@ -244,6 +298,22 @@ async def reference_lost_and_restored(dut):
     await loop.write(STATUS, 0x02)
     expect(not loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not clear on a write of 1")
     await finish(loop)
+
+
+@cocotb.test()
+async def reference_lost_forced_wide(dut):
+    """MODE_OVR = 1 holds the loop wide, and with it fb100: the watchdog must still see the
+    reference stop."""
+    loop = await start(dut, n=32, ctrl=ctrl_word(32, auto_relock=True))
+    await lock_within(loop, 10, "first lock")
+    await loop.write(CTRL, ctrl_word(32, mode_ovr=1, auto_relock=True))
+    await loop.run_us(2)
+    expect(loop.pin("FORCE_W") and not loop.source.narrow, "MODE_OVR = 1 did not hold the loop wide")
+    expect(loop.pin("LOCK") and loop.state == STATE_RUN, "LOCK did not hold in wide mode")
+    fb100_before = loop.fb100_edges
+    await loop.run(20)
+    expect(loop.fb100_edges == fb100_before, "fb100 runs in wide mode")
+    await lose_reference(loop)
 
 
 # REGULATOR LATE
@@ -292,6 +362,65 @@ async def lock_window_jittered_edges(dut):
                f"high {high_ns:.3f} ns: LOCK {loop.pin('LOCK')}")
         loop.log.info("high %.3f ns: %d windows of 128", high_ns, len(counts))
         await finish(loop)
+
+
+@cocotb.test()
+async def lock_after_second_exact_window(dut):
+    """fb200 on the ref200 grid, so every window of RUN counts 128: LOCK must rise on the
+    cycle after the second window and stay low after the first."""
+    generator = AlignedFeedback(2_500_000, 0, seed=11)
+    loop = Loop(dut)
+    await loop.start(source=DirectFeedback(generator), pgood=False)
+    await loop.write(CTRL, ctrl_word(24, band_man=True))
+    loop.pgood(True)
+    expect(await loop.run_us(4, until=locked), "no LOCK")
+    run = [(t, count) for t, state, _, count in loop.windows if state == STATE_RUN]
+    counts = [count for _, count in run]
+    expect(counts == [128, 128], f"LOCK after the RUN windows counting {counts}")
+    rise = loop.first_change("LOCK", 1)
+    after = [round((rise - t) * 1e-6, 3) for t, _ in run]
+    expect(after[1] == REF_PERIOD_NS, f"LOCK {after[1]} ns after the second window")
+    loop.log.info("LOCK %s ns after the two windows of RUN", after)
+    await finish(loop)
+
+
+async def window_off_by_one(dut, edit):
+    """One fb200 pulse added or left out in the middle of a lock window."""
+    loop = await start(dut, n=32, ctrl=ctrl_word(32, auto_relock=True))
+    await lock_within(loop, 10, "first lock")
+    await loop.run_us(1)
+    expect(await loop.run(100, until=lambda l: int(l.dut.window_en.value) == 1), "no lock window")
+    await loop.run(30)
+    loop.edit = edit
+    ok = await loop.run(60, until=lambda l: not l.pin("LOCK"))
+    expect(loop.edited, f"no pulse to {edit}")
+    edited_at = loop.edited[0][0]
+    counts = [count for t, state, _, count in loop.windows if state == STATE_RUN and t > edited_at]
+    expect(ok, f"LOCK held through the window that counted {counts[:1]}")
+    expect(counts[:1] == [128 + (1 if edit == "add" else -1)], f"the window counted {counts[:1]}")
+    expect(loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not set with the missed window")
+
+    took = await lock_within(loop, 10, "automatic relock")
+    searched = [t for t, state, _, _ in loop.windows if state == STATE_SEARCH and t > edited_at]
+    expect(searched, "the relock ran no search")
+    await loop.run_us(3)
+    expect(loop.pin("LOCK") and loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK cleared without a write")
+    flags = await loop.status()
+    expect(flags["LOSS_OF_LOCK"], "LOSS_OF_LOCK does not read back")
+    await loop.write(STATUS, 0x02)
+    expect(not loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not clear on a write of 1")
+    loop.log.info("window of %d: relock %.2f us later", counts[0], took)
+    await finish(loop)
+
+
+@cocotb.test()
+async def lock_lost_extra_edge(dut):
+    await window_off_by_one(dut, "add")
+
+
+@cocotb.test()
+async def lock_lost_missing_edge(dut):
+    await window_off_by_one(dut, "drop")
 
 
 # RESET AND WRITES MID-SEQUENCE
@@ -362,6 +491,36 @@ async def mode_overrides(dut):
 
 
 @cocotb.test()
+async def rate_change_forced_narrow(dut):
+    """A new N under MODE_OVR = 2 must still run the search and pull-in wide."""
+    loop = await start(dut, n=24)
+    await lock_within(loop, 10, "first lock")
+    await loop.write(CTRL, ctrl_word(24, mode_ovr=2))
+    await loop.run(4)
+    expect(loop.pin("FORCE_N") and loop.source.narrow, "MODE_OVR = 2 did not force narrow")
+    seen = []
+
+    def watch(l):
+        if l.state != STATE_RUN and l.pin("CLR"):
+            seen.append((l.pin("FORCE_N"), l.source.narrow))
+        return l.state == STATE_RUN
+
+    await loop.write(CTRL, ctrl_word(32, mode_ovr=2))
+    expect(await loop.run_us(6, until=watch), "the relock did not reach RUN")
+    narrow = sum(1 for force_n, is_narrow in seen if force_n or is_narrow)
+    expect(len(seen) > 100 and narrow == 0,
+           f"{narrow} of {len(seen)} cycles of the relock with FORCE_N or NARROW high")
+    bands = expected_bands(PARAMS, 32)
+    expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
+    await loop.run(2)
+    expect(loop.pin("FORCE_N"), "FORCE_N did not return in RUN")
+    took = await lock_within(loop, 10, "lock after the relock")
+    loop.log.info("N = 32 under MODE_OVR = 2: %d cycles wide, band %d, LOCK %.2f us after RUN",
+                  len(seen), loop.band, took)
+    await finish(loop)
+
+
+@cocotb.test()
 async def reserved_n_refused(dut):
     loop = await start(dut, n=28)
     await lock_within(loop, 10, "first lock")
@@ -383,4 +542,7 @@ async def clear_order_every_relock(dut):
         await lock_within(loop, 10, f"relock after writing {word:#04x}")
     gaps = loop.check_order()
     expect(len(gaps) == 4 and None not in gaps, f"gaps {gaps}")
+    leads = loop.check_preset()
+    expect(len(leads) == 4, f"PRESET leads {leads}")
     loop.log.info("CLR fell %s ns after WPFD_RST", [round(g * 1e-6, 1) for g in gaps])
+    loop.log.info("PRESET fell %s ns before WPFD_RST", [round(lead * 1e-6, 1) for lead in leads])

@@ -3,13 +3,12 @@ module mostrel_ctrl #(
   parameter int PRESET_CYCLES   = 15,    // 5 time constants of Cz through the preset switch
   parameter int SETTLE_CYCLES   = 6,     // regulator recovery after a band step
   parameter int SEARCH_WINDOW   = 16,
-  parameter int FINE_WINDOW     = 64,
-  parameter int LOCK_WINDOW     = 64,
+  parameter int LOCK_WINDOW     = 64,    // final comparison and lock detector
   parameter int READ_DELAY      = 6,
   parameter int ALIGN_CYCLES    = 2,
   parameter int CLR_HOLD_CYCLES = 8,
   parameter int CAL_TIMEOUT     = 2000,  // 20 us
-  parameter int WATCHDOG_CYCLES = 8,
+  parameter int WATCHDOG_CYCLES = 16,    // fb200 cycles, 80 ns at lock
   parameter logic [2:0] START_BAND = 3'd4
 ) (
   input  logic       CFG_CLK,
@@ -40,7 +39,6 @@ module mostrel_ctrl #(
 );
 
   localparam logic [7:0] SEARCH_TARGET = 8'(2 * SEARCH_WINDOW);
-  localparam logic [7:0] FINE_TARGET   = 8'(2 * FINE_WINDOW);
   localparam logic [7:0] LOCK_TARGET   = 8'(2 * LOCK_WINDOW);
 
   function automatic logic [7:0] to_gray(input logic [7:0] value);
@@ -157,7 +155,7 @@ module mostrel_ctrl #(
           M_CLEAR:
             if (meas_timer == 0) begin
               meas_state <= M_OPEN;
-              meas_timer <= meas_long ? 7'(FINE_WINDOW - 1) : 7'(SEARCH_WINDOW - 1);
+              meas_timer <= meas_long ? 7'(LOCK_WINDOW - 1) : 7'(SEARCH_WINDOW - 1);
               window_en  <= 1'b1;
             end else begin
               meas_timer <= meas_timer - 7'd1;
@@ -221,8 +219,12 @@ module mostrel_ctrl #(
     end
 
   // REFERENCE WATCHDOG
-  // ref_tick toggles every second ref100 cycle, so fb100 sees a change at least every third
-  // edge even when its edges fall on ref100's. watchdog_run is a ref100 flop that clears the
+  // Runs on the falling edge of fb200, because mode_ctl holds fb100 in wide mode. ref_tick
+  // changes every 20 ns, which is every fourth fb200 cycle at lock and every ninth at most with
+  // band 7 at the top of VCTRL at fast (5.1 GHz, N = 24), so a running ref100 never lets the
+  // stall count reach 16. The falling edge keeps the samples of ref_tick and the release of
+  // watchdog_run 2.14 ns or more from the ref100 edge where they change, in lock. A release
+  // that lands on an fb200 edge only starts the count a cycle late. watchdog_run clears the
   // watchdog once ref100 has seen the loss, and holds it in reset with RST_N.
   logic [1:0] ref_phase;
   logic       ref_tick;
@@ -235,7 +237,7 @@ module mostrel_ctrl #(
 
   assign ref_tick = ref_phase[1];
 
-  always_ff @(posedge FB100 or negedge watchdog_run)
+  always_ff @(negedge FB200 or negedge watchdog_run)
     if (!watchdog_run) begin
       tick_sync <= 3'b000;
       stall     <= '0;
@@ -296,8 +298,8 @@ module mostrel_ctrl #(
                         (state == ST_WAIT || relock_request || (auto_relock && lock_lost));
 
   // The nearer count wins and a tie keeps the lower band
-  assign keep_current = distance(fine_count, FINE_TARGET) < distance(meas_count, FINE_TARGET) ||
-                        (distance(fine_count, FINE_TARGET) == distance(meas_count, FINE_TARGET) &&
+  assign keep_current = distance(fine_count, LOCK_TARGET) < distance(meas_count, LOCK_TARGET) ||
+                        (distance(fine_count, LOCK_TARGET) == distance(meas_count, LOCK_TARGET) &&
                          fine_band < prev_band);
 
   always_ff @(posedge CFG_CLK or negedge rst_n)
@@ -479,8 +481,9 @@ module mostrel_ctrl #(
     end
 
   // ANALOG CONTROLS
-  // Decoded from the state and registered once, so the pins never glitch
-  logic preset_q, clr_q, wpfd_rst_q, divrst_q;
+  // Decoded from the state and registered once, so the pins never glitch. FORCE_N is held low
+  // outside RUN so that every relock runs wide, whatever MODE_OVR asks for.
+  logic preset_q, clr_q, wpfd_rst_q, divrst_q, force_w_q, force_n_q;
 
   always_ff @(posedge CFG_CLK or negedge rst_n)
     if (!rst_n) begin
@@ -488,11 +491,15 @@ module mostrel_ctrl #(
       clr_q      <= 1'b1;
       wpfd_rst_q <= 1'b1;
       divrst_q   <= 1'b1;
+      force_w_q  <= 1'b0;
+      force_n_q  <= 1'b0;
     end else begin
       preset_q   <= state != ST_ALIGN && state != ST_HOLD && state != ST_RUN;
       clr_q      <= state != ST_RUN;
       wpfd_rst_q <= state != ST_HOLD && state != ST_RUN;
       divrst_q   <= state == ST_WAIT || state == ST_ALIGN;
+      force_w_q  <= mode_ovr[0];
+      force_n_q  <= mode_ovr[1] && state == ST_RUN;
     end
 
   assign PRESET   = preset_q;
@@ -501,8 +508,8 @@ module mostrel_ctrl #(
   assign DIVRST   = divrst_q;
   assign {SEL1, SEL0} = n_sel;
   assign {B2, B1, B0} = band;
-  assign FORCE_W  = mode_ovr[0];
-  assign FORCE_N  = mode_ovr[1];
+  assign FORCE_W  = force_w_q;
+  assign FORCE_N  = force_n_q;
 
   // STATUS
   assign LOCK         = lock_flag && !ref_lost;

@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -36,6 +37,13 @@ def closed_loop_cases(out):
     return read_results(results)
 
 
+def cpu_s():
+    """CPU seconds of this script and of the simulators it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_work").resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -57,6 +65,7 @@ def main():
     print(f"cases = {len(cases)}")
     print(f"failures = {sum(not passed for _, passed in cases)}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {cpu_s():.1f}")
     return 0
 
 

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "logic")]
 
 from checks import (AlignedFeedback, BenchError, clear_gaps, expected_band, expected_bands,  # noqa: E402
-                    order_violations, read_reset_count, read_results, scaled_table)
+                    edit_pulse, from_gray, gray_step_error, order_violations, preset_leads,
+                    read_reset_count, read_results, scaled_table)
 from model.params import load_params  # noqa: E402
 
 NS = 1_000_000
@@ -190,3 +191,78 @@ def test_bands_within_one_count_may_win():
     assert expected_bands(params_with_bands(ladder), 32) == {2}
     ladder[2], ladder[3] = 2.90e9, 3.30e9  # 116 against 132
     assert expected_bands(params_with_bands(ladder), 32) == {3}
+
+
+# FB200 GRAY CODE
+def gray(value):
+    return value ^ value >> 1
+
+
+def test_gray_steps_up_one_bit():
+    assert all(gray_step_error(gray(k), gray(k + 1)) is None for k in range(255))
+    assert from_gray(gray(200)) == 200
+
+
+def test_binary_step_is_caught():
+    assert gray_step_error(1, 2) == "0x01 to 0x02 changes 2 bits"
+    assert gray_step_error(gray(127), gray(128)) is None
+    assert gray_step_error(127, 128) is not None
+
+
+def test_gray_step_down_or_skipped_is_caught():
+    assert gray_step_error(gray(6), gray(5)) == "0x05 to 0x07 counts 6 to 5"
+    assert gray_step_error(gray(4), gray(6)) is not None
+
+
+def test_gray_clears_only_to_zero():
+    assert gray_step_error(gray(128), 0, cleared=True) is None
+    assert gray_step_error(gray(128), 0) is not None
+    assert gray_step_error(gray(5), gray(6), cleared=True) is not None
+
+
+# PRESET BEFORE WPFD_RST
+def test_preset_lead_known_answer():
+    changes = [(0, "PRESET", 1), (0, "WPFD_RST", 1), (2410 * NS, "PRESET", 0),
+               (2430 * NS, "WPFD_RST", 0), (4080 * NS, "PRESET", 1), (4080 * NS, "WPFD_RST", 1),
+               (5440 * NS, "PRESET", 0), (5450 * NS, "WPFD_RST", 0)]
+    assert preset_leads(changes) == [20 * NS, 10 * NS]
+
+
+def test_preset_released_with_or_after_wpfd_rst():
+    same = [(0, "PRESET", 1), (300 * NS, "PRESET", 0), (300 * NS, "WPFD_RST", 0)]
+    assert preset_leads(same) == [0]
+    assert preset_leads([same[0], same[2], same[1]]) == [0]
+    late = [(0, "PRESET", 1), (300 * NS, "WPFD_RST", 0), (310 * NS, "PRESET", 0)]
+    assert preset_leads(late) == [None]
+
+
+def test_preset_changes_out_of_order_fail():
+    with pytest.raises(BenchError):
+        preset_leads([(300 * NS, "PRESET", 0), (200 * NS, "WPFD_RST", 0)])
+
+
+# ONE FB200 PULSE MORE OR LESS
+def test_pulse_added_between_fall_and_rise():
+    rises, falls = [5 * NS, 10 * NS], [2_500_000, 7_500_000]
+    assert edit_pulse(rises, falls, "add") == ([3 * NS, 5 * NS, 10 * NS],
+                                               [2_500_000, 3_500_000, 7_500_000])
+
+
+def test_pulse_dropped_with_its_own_fall():
+    rises, falls = [5 * NS, 10 * NS], [2_500_000, 7_500_000]
+    assert edit_pulse(rises, falls, "drop") == ([10 * NS], [2_500_000])
+
+
+def test_pulse_without_room_or_unknown_edit():
+    assert edit_pulse([5 * NS], [4_200_000], "add") is None
+    assert edit_pulse([5 * NS], [2_500_000], "drop") is None
+    with pytest.raises(BenchError):
+        edit_pulse([5 * NS], [7_500_000], "double")
+
+
+# PARAMETER SETS
+def test_committed_parameter_sets_name_their_corner():
+    for corner in ("tt", "slow", "fast"):
+        path = ROOT / "model" / f"{corner}_params.toml"
+        assert load_params(path).corner == corner
+        assert f"model/{corner}_params.toml is this file from a {corner} run" in path.read_text()

@@ -106,6 +106,7 @@ bench. Two clean-clone runs of this landing took 51 and 35 minutes (358 and 220 
 
 `make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make logic`
 runs the logic's bench alone. `make loop-full` runs the whole loop in transistors at tt through
-the handover, which takes hours and stays outside CI. model/tt_params.toml, the parameter set
-that the logic bench uses, is written by the model bench at tt (`make model-params`). The plots
+the handover, which takes hours and stays outside CI. model/tt_params.toml, slow_params.toml and
+fast_params.toml, the parameter sets that the logic bench uses, are written by the model bench at
+each corner (`make model-params`). The plots
 in doc/ change only when the notes move to a new run.

@@ -177,6 +177,20 @@ block's own bench or of a trial deck, at the corner named.
   window read a tie and the logic kept band 1 as the tie rule says. The bench expected band 2
   from counts rounded down, but a window reads one count more or less by its phase against
   fb200. Its expected bands are now every band within one count of the nearest.
+- FORCE_N followed MODE_OVR in every state, and mode_ctl lets it override CLR, so with
+  MODE_OVR = 2 a write of a new N ran the search and pull-in narrow (design review, LM-7). On
+  the RTL of commit b323eeb the logic bench's case rate_change_forced_narrow found FORCE_N or
+  NARROW high in all 54 cycles of the relock that it checked. FORCE_N is now registered and held
+  low outside RUN.
+- The reference watchdog ran on fb100, which mode_ctl holds while the loop is wide, so under
+  MODE_OVR = 1 a stopped reference left LOCK high (design review, LM-8). On the same RTL the
+  case reference_lost_forced_wide saw LOCK still high 400 ns after the reference stopped. The
+  watchdog now runs on the falling edge of fb200 with a limit of 16 fb200 cycles in place of 8
+  fb100 cycles, and it trips after 17 fb200 cycles in that case.
+- Six of twelve bugs planted in copies of the RTL passed the bench of commit b323eeb (design
+  review, LM-6), because no case made a locked loop miss a window, and none checked the order of
+  PRESET and WPFD_RST or the gray code. Written as patches under tests/faults/, all six still
+  pass that bench and each fails the present one (Control logic, Faults).
 
 ## Loop model and jitter estimate
 

@@ -2,10 +2,10 @@
 
 mostrel_ctrl (rtl/mostrel_ctrl.sv) runs on ref100, which leaves the analog core as CFG_CLK. It
 holds the start-up sequencer, the band search, the lock detector, the reference watchdog and
-the register block. Two small islands run on the feedback clocks: the fb200 counter on the
-falling edge of FB200, and the watchdog on the rising edge of FB100. RST_N clears every flop
-asynchronously, and its release reaches the ref100 domain through two flops. The feedback
-islands are reset by single ref100 flops (count_run and watchdog_run), which RST_N clears too.
+the register block. Two small islands run on the falling edge of FB200: the fb200 counter and
+the watchdog. RST_N clears every flop asynchronously, and its release reaches the ref100 domain
+through two flops. The fb200 islands are reset by single ref100 flops (count_run and
+watchdog_run), which RST_N clears too.
 
 ## Ports
 
@@ -25,7 +25,8 @@ islands are reset by single ref100 flops (count_run and watchdog_run), which RST
 | FORCE_W, FORCE_N | output | mode override into mode_ctl |
 | PGOOD_N | input | regulator power good, active low |
 | NARROW | input | mode_ctl's mode, read in STATUS only |
-| FB200, FB100 | input | feedback clocks |
+| FB200 | input | feedback clock, for the counter and the watchdog |
+| FB100 | input | feedback clock, not used inside |
 
 ## Sequencer
 
@@ -34,20 +35,25 @@ state. Power good, a write of a new N or a write of START begins the relock sequ
 a START during a relock restarts it. The analog controls are decoded from the state and
 registered once more, so every pin changes one ref100 cycle after its state and never glitches.
 
-| State | PRESET | CLR | WPFD_RST | DIVRST | Length |
-|---|---|---|---|---|---|
-| WAIT | 1 | 1 | 1 | 1 | until power good |
-| PRESET | 1 | 1 | 1 | 0 | 15 cycles |
-| SEARCH, FINE_CURRENT, FINE_PREVIOUS, FINAL_SETTLE | 1 | 1 | 1 | 0 | search |
-| ALIGN | 0 | 1 | 1 | 1 | 2 cycles |
-| HOLD | 0 | 1 | 0 | 0 | 8 cycles |
-| RUN | 0 | 0 | 0 | 0 | lock detection |
+| State | PRESET | CLR | WPFD_RST | DIVRST | FORCE_N | Length |
+|---|---|---|---|---|---|---|
+| WAIT | 1 | 1 | 1 | 1 | 0 | until power good |
+| PRESET | 1 | 1 | 1 | 0 | 0 | 15 cycles |
+| SEARCH, FINE_CURRENT, FINE_PREVIOUS, FINAL_SETTLE | 1 | 1 | 1 | 0 | 0 | search |
+| ALIGN | 0 | 1 | 1 | 1 | 0 | 2 cycles |
+| HOLD | 0 | 1 | 0 | 0 | 0 | 8 cycles |
+| RUN | 0 | 0 | 0 | 0 | MODE_OVR bit 4 | lock detection |
 
 DIVRST and WPFD_RST fall on the same ref100 edge, which is also a ref200 edge, so the
 divide-by-6/7/8 restarts in step with the reference as the wide loop starts. CLR falls 80 ns
 later. The indicator reads a held wide PFD as quiet, so CLR must stay high until the wide PFD
 runs (at least 50 ns after WPFD_RST falls), or the loop would go narrow before it had pulled in.
-PRESET holds VCTRL at VMID for the whole search and is released one cycle before the wide PFD.
+PRESET holds VCTRL at VMID for the whole search and is released two cycles before the wide PFD,
+as the divider is stopped.
+
+FORCE_N is held low outside RUN, so that every relock, a rate change included, runs its search
+and pull-in wide whatever MODE_OVR asks for. A forced narrow mode returns on the edge where CLR
+falls.
 
 ## Band search
 
@@ -59,8 +65,9 @@ window closes.
 - The search starts in band 4 and counts over 16 cycles (32 on target).
 - A count above 32 steps one band down, a count below steps one band up. The direction is set
   by the first count, and the search goes on until the count reaches or crosses 32.
-- The last two bands are then counted again over 64 cycles (128 on target). The band whose
-  count lies nearer 128 is kept, and a tie keeps the lower band.
+- The last two bands are then counted again over 64 cycles (128 on target), the window of
+  the lock detector. The band whose count lies nearer 128 is kept, and a tie keeps the lower
+  band. One parameter (LOCK_WINDOW) sets the length of both windows and their target.
 - A first count of exactly 32 keeps band 4 without the final comparison.
 - Reaching band 0 or band 7 with the same sign keeps that band, sets OVF_LOW or OVF_HIGH and
   goes on to lock, because the target can still lie in the outer half of the end band.
@@ -90,16 +97,20 @@ the code is stable by then, and a read during an increment would be off by one a
 
 ## Reference watchdog
 
-A lost reference stops ref100 and would freeze LOCK high. The watchdog runs on fb100, which
-keeps running in narrow mode while the ring drifts. A ref100 flop toggles every second cycle
-and is synchronised into the fb100 domain. When it has not changed for 8 fb100 cycles, the
-watchdog flag drives LOCK low and LOSS_OF_LOCK high at the pins at once. Once ref100 runs
-again, the ref100 side sets the sticky LOSS_OF_LOCK, clears the watchdog and starts a relock
-if AUTO_RELOCK is set.
+A lost reference stops ref100 and would freeze LOCK high. The watchdog runs on the falling edge
+of fb200, which keeps running while the ring drifts, in wide mode as in narrow. fb100 would not
+do, because mode_ctl holds it while the loop is wide (FORCE_W included). A ref100 flop toggles
+every second cycle and is synchronised into the fb200 domain. When it has not changed for 16
+fb200 cycles (80 ns at lock), the watchdog flag drives LOCK low and LOSS_OF_LOCK high at the
+pins at once. Once ref100 runs again, the ref100 side sets the sticky LOSS_OF_LOCK, clears the
+watchdog and starts a relock if AUTO_RELOCK is set.
 
-fb100 is held while the loop is wide (mode_ctl holds the feedback divide-by-2), so the watchdog
-cannot see a lost reference in wide mode, FORCE_W included. LOCK does not need narrow mode, and
-it can be asserted while the loop is held wide.
+The toggle changes every 20 ns, which is every fourth fb200 cycle at lock. The fastest fb200
+that the model gives is 428 MHz (band 7 at the top of VCTRL at fast, N = 24), where it changes
+every ninth cycle at most, so a running reference never reaches the limit of 16. As in the
+counter, the falling edge keeps the samples of the toggle and the release of watchdog_run at
+least 2.14 ns from the ref100 edge where they change, in lock. LOCK does not need narrow mode,
+and it can be asserted while the loop is held wide.
 
 ## Registers
 
@@ -111,20 +122,19 @@ it can be asserted while the loop is held wide.
 | 3 | LAST_COUNT | count of the last search window, 16 or 64 cycles |
 
 Every CTRL field and the manual band reset to 0 (N = 24, override off, search on, no
-automatic relock), and the band in use resets to 4. N_SEL value 3
-is refused and the old N kept, while the other CTRL fields of that write still apply. Only a
-write that changes N, or one that sets START, begins a relock. MODE_OVR bit 3 drives FORCE_W and
-bit 4 drives FORCE_N, and mode_ctl lets FORCE_W win when both are set. Both pins change just
-after a rising edge of ref100, and bringing the handover onto a falling edge of ref200 is left
-to mode_ctl (design review, FL-8). A write to BAND takes
-effect at the next relock with BAND_MAN set. BUSY is high outside RUN.
+automatic relock), and the band in use resets to 4. N_SEL value 3 is refused and the old N
+kept, while the other CTRL fields of that write still apply. Only a write that changes N, or one
+that sets START, begins a relock. MODE_OVR bit 3 drives FORCE_W, and bit 4 drives FORCE_N in RUN
+only (see Sequencer). mode_ctl lets FORCE_W win when both are set. Both pins are registered and
+change one ref100 cycle after the write, just after a rising edge of ref100, and bringing the
+handover onto a falling edge of ref200 is left to mode_ctl (design review, FL-8). A write to
+BAND takes effect at the next relock with BAND_MAN set. BUSY is high outside RUN.
 
 ## Relock timeline
 
-Cold start at N = 32, from the logic bench's run at tt (`signoff sim signoff/mostrel.toml
-logic`, the command of `make logic`): the RTL in Icarus with its loops closed around the model's
-plant and model/tt_params.toml. Times are from the moment
-PGOOD_N falls.
+Cold start at N = 32, from the logic bench's run (`signoff sim signoff/mostrel.toml logic`, the
+command of `make logic`): the RTL in Icarus with its loops closed around the model's plant and
+model/tt_params.toml. Times are from the moment PGOOD_N falls.
 
 | Event | Time, us |
 |---|---|
@@ -133,7 +143,7 @@ PGOOD_N falls.
 | band 5 counts 32 of 32 | 0.77 |
 | final comparison, band 5 counts 129 and band 4 counts 123 of 128 | 1.55, 2.33 |
 | search ends, PRESET falls, divider held | 2.41 |
-| divider and wide PFD released | 2.43 |
+| divider and wide PFD released, two cycles later | 2.43 |
 | CLR falls | 2.51 |
 | NARROW rises | 3.00 |
 | LOCK | 4.06 |
@@ -142,50 +152,93 @@ The search ended at 2.41 us at N = 28 too, and at 3.01 us at N = 24, which needs
 from band 4 (LOCK at 4.66 us). A relock from 24 to 32 reached LOCK 4.03 us after the write, and
 one from 32 to 24 after 4.63 us.
 
+The same bench runs the relock from 24 to 32 with the model's slow and fast parameter sets. At
+slow the band counts at VMID fall short of the target up to band 7 (25, 27, 28 and 29 of 32 in
+bands 4 to 7), so the search keeps band 7 with OVF_HIGH, and the wide loop pulls VCTRL up to
+lock 3.01 us after the write. At fast it locks in band 2 after 4.33 us.
+
 ## Bench
 
 The cocotb bench (logic/test_mostrel_ctrl.py, cocotb 2.1 with Icarus 13) closes the loops
-around model.plant.Plant with model/tt_params.toml. At every rising edge of ref100 it reads the
-logic's pins, passes them to the plant, advances the plant by one reference period and drives
-the fb200 and fb100 edges that it returns onto FB200 and FB100 at their times, at 1 fs
-resolution. Its own CFG_CLK rises at k x 10 ns, as the plant assumes. Cases that need a target
-between bands or beyond band 7 scale the ring table in a copy of the parameters. Every case also
-checks that CLR fell at least 50 ns after each fall of WPFD_RST.
+around model.plant.Plant with model/tt_params.toml, and with model/slow_params.toml and
+model/fast_params.toml in the two corner cases. `make model-params` writes all three from the
+model bench at each corner. At every rising edge of ref100 the bench reads the logic's pins,
+passes them to the plant, advances the plant by one reference period and drives the fb200 and
+fb100 edges that it returns onto FB200 and FB100 at their times, at 1 fs resolution. Its own
+CFG_CLK rises at k x 10 ns, as the plant assumes. Cases that need a target between bands or
+beyond band 7 scale the ring table in a copy of the parameters. To make a locked loop miss a
+window, the bench adds a 0.5 ns pulse to FB200 0.5 ns after a falling edge, or leaves one pulse
+out, without telling the plant.
+
+Every case also checks three rules over its whole run:
+
+- CLR falls at least 50 ns after each fall of WPFD_RST.
+- PRESET falls exactly two ref100 cycles before each fall of WPFD_RST.
+- The fb200 counter's gray code (fb_gray) changes one bit a step and counts up by one, or
+  clears while count_run is low. The bench reads it before each edge it drives, and a case
+  whose code never changed fails.
 
 The reset test (logic/reset_tb.sv) drives every input to a known level with all three clocks
 running, asserts RST_N for five cycles and releases it, and counts the output bits that are x
 or z from the assertion on, over all four register addresses, before and after power good.
 
 scripts/logic_bench.py runs both as the command bench `logic` and prints logic.cases,
-logic.failures and logic.reset_unknowns. The results below are from the run named above
-(20 cases, 0 failures, 0 unknown outputs, 48 s of simulation).
+logic.failures, logic.reset_unknowns and the CPU time of the script and its simulators
+(logic.cpu_s). The results below are from the run named above (28 cases, 0 failures, 0 unknown
+outputs, 62 s of CPU).
 
 | Case | Drives | Expected | Result |
 |---|---|---|---|
 | cold_start_n24, n28, n32 | power good at each N | LOCK within 10 us, a band within one count of the nearest, no flags | pass, LOCK at 4.66, 4.06, 4.06 us |
-| relock_24_to_32, relock_32_to_24 | N write in lock | LOCK drops, relocks within 10 us, no LOSS_OF_LOCK | pass, 4.03 and 4.63 us |
+| relock_24_to_32, relock_32_to_24 | cold start, then an N write in lock | each lock within 10 us in a band within one count of the nearest, LOCK drops at the write, no LOSS_OF_LOCK | pass, 4.03 and 4.63 us |
+| relock_24_to_32_slow, relock_24_to_32_fast | the same with the slow and fast parameter sets | as above | pass, 3.01 us in band 7 with OVF_HIGH, 4.33 us in band 2 |
 | tie_searching_down, tie_searching_up | N = 32 midway between bands 2 and 3, and 5 and 6 (123 and 133 counts) | the lower band, LOCK, LAST_COUNT the last count | pass |
 | targets_near_band_centres | N = 32 at 1.6% and 6% either side of band 2 and band 5 | a band whose count lies within one count of the nearest, LOCK | pass, 8 of 8 |
 | overflow_high_still_locks | band 7 gives 3.2 GHz at 0.74 V | OVF_HIGH, band 7, LOCK, no CAL_FAIL after 21 us | pass |
 | overflow_low_still_locks | band 0 gives 2.4 GHz at 0.45 V | OVF_LOW, band 0, LOCK | pass |
 | calibration_fails_beyond_band7 | band 7 tops out at 3.1 GHz, N = 32 | OVF_HIGH, no LOCK, CAL_FAIL 19.9 to 20.1 us after the search | pass, 19.994 us |
-| reference_lost_and_restored | reference stopped in lock, then restarted, AUTO_RELOCK | LOCK low and LOSS_OF_LOCK high within 16 fb100 cycles, relock, LOSS_OF_LOCK sticky until written | pass, 10 fb100 cycles |
+| calibration_fails_after_a_lock | band 7 tops out at 3.1 GHz, lock at N = 24, then N = 32 | OVF_HIGH, no LOCK, CAL_FAIL 19.9 to 20.1 us after the relock's search | pass, 19.994 us |
+| reference_lost_and_restored | reference stopped in lock, then restarted, AUTO_RELOCK | LOCK low and LOSS_OF_LOCK high within 32 fb200 cycles, relock, LOSS_OF_LOCK sticky until written | pass, 17 fb200 cycles |
+| reference_lost_forced_wide | the same with MODE_OVR = 1, fb100 held | LOCK holds in wide mode, then as above | pass, 17 fb200 cycles |
 | vdd33_late | PGOOD_N high 3 us, then rising again mid-search | waits with every control asserted, stops mid-search, locks once good | pass |
 | lock_window_jittered_edges | FB200 driven on the ref200 grid, +-100 ps on every edge, high for 2.5, 2.14 and 2.86 ns | every lock window counts 128, LOCK, no LOSS_OF_LOCK | pass, 9 windows each |
+| lock_after_second_exact_window | FB200 driven on the ref200 grid, BAND_MAN | LOCK rises on the cycle after the second window of RUN, both 128 | pass, 10 ns after it |
+| lock_lost_extra_edge, lock_lost_missing_edge | one FB200 pulse added or left out mid-window in lock, AUTO_RELOCK | the window counts 129 or 127, LOCK falls, LOSS_OF_LOCK sets, a relock with a search locks within 10 us, LOSS_OF_LOCK still set 3 us after that and clear after a write of 1 | pass, relock 4.03 us |
 | reset_mid_search | RST_N during the search | reset values on every pin, then LOCK at N = 24 | pass |
 | writes_mid_search | START, then N = 32, during the search | each restarts the sequence, START clears itself, LOCK at N = 32 | pass |
 | manual_band_skips_search | BAND_MAN with band 5 | no search window, band 5, LOCK | pass |
 | mode_overrides | MODE_OVR 1, 2, 3, 0 in lock | FORCE_W and FORCE_N follow, NARROW follows with FORCE_W winning, no relock | pass |
+| rate_change_forced_narrow | MODE_OVR = 2 in lock at N = 24, then N = 32 | FORCE_N and NARROW low through the relock until CLR falls, a band within one count of the nearest, FORCE_N back in RUN, LOCK | pass, 246 cycles wide, band 5 |
 | reserved_n_refused | N_SEL 3 in lock at N = 28 | N kept, reads back 28, lock undisturbed | pass |
-| clear_order_every_relock | cold start, START, N = 28, N = 32 | four releases, CLR 50 ns or more after WPFD_RST | pass, 80 ns each |
+| clear_order_every_relock | cold start, START, N = 28, N = 32 | four releases, CLR 50 ns or more after WPFD_RST, PRESET 20 ns before it | pass, 80 ns and 20 ns each |
 
-The fault tests/faults/band_search_wrong_way.patch swaps the step direction. Applied to a copy
-of the project and run with the same bench, it made 15 of the 20 cases fail.
+The RTL before the fixes to FORCE_N and the watchdog fails two of these cases (same bench): in
+rate_change_forced_narrow FORCE_N or NARROW was high in all 54 cycles of the relock that the
+bench checked, and in reference_lost_forced_wide LOCK was still high 400 ns after the reference
+stopped.
+
+## Faults
+
+Each fault is a deliberate bug in a patch under tests/faults/, applied to a copy of the project
+and run with the bench above (signoff's [[fault]] entries in the logic part do the same in CI).
+
+| Patch | Bug | Cases that fail | Failures |
+|---|---|---|---|
+| band_search_wrong_way | the search steps away from the target | the cold starts, relocks, ties, band targets and others | 16 of 28 |
+| lock_after_one_window | LOCK after one exact window | lock_after_second_exact_window | 1 |
+| lock_window_129_good | a window of 129 counts taken as good | lock_lost_extra_edge | 1 |
+| loss_of_lock_clears_itself | an exact window in lock clears LOSS_OF_LOCK | lock_lost_extra_edge, lock_lost_missing_edge | 2 |
+| cal_timer_kept_across_relock | the CAL_FAIL timer not cleared by a relock | calibration_fails_after_a_lock (CAL_FAIL after 18.333 us) | 1 |
+| preset_with_wpfd_rst | PRESET released with WPFD_RST | every case, by the PRESET rule | 28 of 28 |
+| gray_crossing_binary | the count crosses into ref100 in binary | every case, by the gray code rule | 28 of 28 |
+
+The six patches below band_search_wrong_way were also run with the previous bench (logic/ and
+scripts/logic_bench.py of commit b323eeb, 20 cases), and each passed it with no failures.
 
 ## Open points
 
 - The count phase of the search is not swept. The cases take whatever phase the plant gives.
-- The bench runs at tt only, from the model's parameters. Slow and fast wait for parameter
-  sets from the model bench at those corners.
+- Only the relock from 24 to 32 runs with the slow and fast parameter sets. Every other case
+  uses the tt set.
 - A band step that changes more than one band bit can pass through an intermediate code for the
   skew between the B pins.
