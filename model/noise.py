@@ -39,8 +39,8 @@ SENSE_STOP_S = 5e-9
 SENSE_WINDOW_S = 2.5e-9
 
 # Gate-like transitions that time each edge at the PFD, counted in the netlists: three in a
-# tspc_div2 (y, q_n and OUT), four in tspc_div678 with its select gate, four in the kit
-# flip-flop (clock pair, slave latch and Q), and two each taken for cml_div2 and cml2cmos.
+# tspc_div2 (clock phase, slave node and OUT), four in tspc_div678 with its select gate, four in
+# the kit flip-flop (clock pair, slave latch and Q), and two each taken for cml_div2 and cml2cmos.
 REFERENCE_TRANSITIONS = 3 + 3 + 4
 FEEDBACK_TRANSITIONS = 2 + 2 + 4 + 3 + 4
 

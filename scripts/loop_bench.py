@@ -285,7 +285,9 @@ class Session:
         return self.send(["delete all", f"stop when time > {stop:.6e}", "resume"], limit_s)
 
     def waves(self, path, names):
-        self.send([f"wrdata {path} " + " ".join(names)], 600)
+        if path.parent != self.log_path.parent:
+            raise BenchError(f"{path}: wave files go beside the deck")
+        self.send([f"wrdata {path.name} " + " ".join(names)], 600)
         return lockmeas.read_wrdata(path, names)
 
     def cpu_s(self):
@@ -365,6 +367,8 @@ def power_up(context):
     folder, corner = context["folder"], context["corner"]
     top = context["root"] / "spice/mostrel.spice"
     stop = POWER_UP_S[corner]
+    # ngspice lowercases a deck's control lines, so every file a deck writes is named within the
+    # run folder, where ngspice starts
     nodes = folder / "power_up_nodes.txt"
     failures, cpu, started = [], 0.0, time.time()
     progress(context, "power-up run started")
@@ -376,7 +380,7 @@ Cpg pgood_n 0 5f
 
 .control
 tran {step} {stop:.6e} 0 {step} uic
-wrnodev {nodes}
+wrnodev {nodes.name}
 .endc"""
         path = folder / f"power_up_{step}.cir"
         path.write_text(bench(f"Mostrel power-up, {corner}", context["header"], context["netlist"], top,
@@ -427,7 +431,7 @@ Cop clk_out_p 0 100f
 Con clk_out_n 0 100f
 Rpg pgood_n 0 10k
 {initial}
-{batch_transient(FIT_STEP, stop, data_path, names)}"""
+{batch_transient(FIT_STEP, stop, data_path.name, names)}"""
     path = folder / "fit.cir"
     path.write_text(bench(f"Mostrel loop fit, {corner}", context["header"], context["netlist"], top, waves, body))
     started = time.time()

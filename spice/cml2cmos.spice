@@ -35,16 +35,28 @@ XRfn an s1n VSS rppd w=0.5u l=48u b=0 $ the same
 XMp1n s1n an VDD12 VDD12 sg13_lv_pmos w=6u l=0.13u ng=2 $ copy of the INP side
 XMn1n s1n an VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ copy of the INP side
 
-* The INN side ends after its first stage. It is there so that the divider sees the same
-* load on both outputs, and the output path takes INP alone.
+* The INN side ends after its second stage. It gives the divider the same load on both
+* outputs and the INP path its neutralizing edges, and the output path takes INP alone.
 
 * second stage, same ratio so its threshold matches the first stage's output centre
 XMp2p s2p s1p VDD12 VDD12 sg13_lv_pmos w=3u l=0.13u ng=1 $ same ratio as the first stage
 XMn2p s2p s1p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ the same
+XMp2n s2n s1n VDD12 VDD12 sg13_lv_pmos w=3u l=0.13u ng=1 $ copy of the INP side
+XMn2n s2n s1n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ copy of the INP side
+
+* NEUTRALIZATION
+* At fast and -40 C a rail-to-rail input edge kicked the second and third stages' outputs up
+* to 74 mV past VDD12 through the gate-drain overlap. Each capacitor brings the complementary
+* edge from the other side onto that output, which cancels most of the kick. The loop through
+* both sides' capacitors is positive, so they stay at the kit minimum to avoid the hysteresis
+* that once stopped the receiver at slow.
+XCn2p s1n s2p cap_cmim w=1.14u l=1.14u $ 2 fF, kit minimum
+XCn2n s1p s2n cap_cmim w=1.14u l=1.14u $ the same, keeps s2n inside the rails
+XCn3p s2n s3p cap_cmim w=1.14u l=1.14u $ the same
 
 * third stage
-XMp3p s3p s2p VDD12 VDD12 sg13_lv_pmos w=3u l=0.13u ng=1 $ taper toward the output driver
-XMn3p s3p s2p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ the same
+XMp3p s3p s2p VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u ng=1 $ fanout 4, a slower edge kicks OUT less through the driver
+XMn3p s3p s2p VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ the same
 
 * OUTPUT
 * OUT follows INP

@@ -52,9 +52,13 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
   reads as not good.
 - ring: B2 B1 B0 is the band, 0 the slowest. VCTRL tunes from 0.3 to 0.9 V, faster as it
   rises.
+- cml2cmos: OUT follows INP at CMOS levels. INN has no output of its own. Its half of the
+  receiver gives the divider equal loads and feeds the neutralizing capacitors of the INP half.
 - tspc_div678: (SEL1, SEL0) of (0, 0) divides by 6, (0, 1) by 7 and (1, 0) by 8. RST holds
   the output low and the state at its start. Rising edges count.
-- tspc_div2: RST holds OUT low. OUT toggles on each rising CLK edge.
+- tspc_div2: RST holds OUT low. OUT toggles on each rising CLK edge, 137 ps after it at fast,
+  183 ps at tt and 250 ps at slow (tspc bench, schematic). Despite its name it is a static
+  master-slave flip-flop, while tspc_div678 is a dynamic TSPC counter.
 - pfd: UP is high while REF leads FB. RST holds both flip-flops cleared.
 - cp_narrow (65 uA) and cp_wide (340 uA): OUT sources while UP is high and sinks while DN
   is high, only while EN is high. With EN low the output is high impedance.

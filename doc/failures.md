@@ -47,6 +47,74 @@ block's own bench or of a trial deck, at the corner named.
 - At ss and -40 C the first receiver inverter sat near its threshold and the chain counted no
   edges. The first stage is now three times wider, with 25 kohm of feedback and 150 fF of
   coupling.
+- At fast and -40 C the receiver's second and third stages overshot VDD12, s3p reaching 1.334 V and
+  s2p 1.328 V on a 1.26 V supply (cml2cmos bench, fast). Each rail-to-rail input edge kicked the
+  stage's output through its gate-drain overlap before the stage could turn. A smaller second stage
+  tapering to the output driver left 1.307 to 1.325 V. A second stage of 0.5/0.25 um met the rating
+  (1.298 V), but at slow it no longer swung its output fully in the 2.0 GHz small-swing case, and
+  the duty rose to 60.4%.
+- 5.2 kohm of rppd in front of the second and third stages slowed their input edges and gave
+  1.300 V at fast, with the duty within 48.4 to 50.6% at every corner. In the chain at slow and
+  -40 C, where the divider swings 0.28 V, the receiver then lost too much gain, its output reached
+  only 0.61 V and the divider gave fewer than two output edges (chain bench, slow). With the
+  resistor on the second stage alone the receiver started 1.8 ns later and the divide-by-8 counted
+  15 ring edges in its first period, and with the one on the third stage alone the chain gave fewer
+  than three divider periods.
+- The INN side now has its own second stage, and three 2 fF capacitors bring the complementary edge
+  from the other side onto s2p, s2n and s3p. The third stage is 2/1 um, so that its slower edge
+  kicks OUT less through the output driver. The rating now reads 1.239, 1.181 and 1.299 V at tt,
+  slow and fast, set at fast by the output driver, and the duty 48.5 to 50.2% (cml2cmos bench). In
+  the chain the divide-by-8 counts 16 at every corner and temperature, the receiver at slow and
+  -40 C starts 0.6 ns sooner than before, and its devices reach at most 1.309 V, on OUT at fast and
+  125 C as the dividers leave reset, where the old receiver gave 1.316 V (chain bench).
+- The TSPC stages hold their inner nodes past the rails for half a period. In the tspc bench at
+  fast (schematic, commit b323eeb) the divide-by-6/7/8 reached 1.576 V across its evaluate
+  NMOS, with x at -0.23 V and y at 1.35 V, and its stack nodes reached 1.54 V (xa) and
+  -0.29 V (yb). Each of these nodes floats for part of the cycle by design, so no sizing brings
+  it within the 60 mV between the fast supply and the rating.
+- At fast (ff, -40 C, 1.26 V, schematic) a chain of inverters loaded by copies of itself
+  overshoots 88 to 130 mV at FO1, 64 to 78 mV at FO2, 40 to 63 mV at FO3 and 29 to 52 mV at
+  FO4, in a deck outside the project. A static replacement therefore needs about FO4 on every
+  node, with gate capacitors where the logic gives less.
+- tspc_div2 is now a static master-slave toggle with clocked keepers, both clock phases one
+  stage from CLK and pulled together by a weak cross-coupled pair, and about FO4 on every node.
+  Its worst lv pair is 1.303 V at fast and 1.185 V at slow in the tspc bench, and 1.297 V in
+  the handover bench at fast against 1.532 V before (schematic).
+- Our first static divide-by-2 drove OUT through q and q_n and buffered the clock through two
+  inverters, 261 ps from CLK to OUT at fast against 117 ps for the TSPC cell (tspc bench,
+  schematic). The loop bench at fast then gave model_match 20.011% against its 20% limit. OUT
+  now comes straight from the slave node and each phase is one stage from CLK, which gives
+  137 ps at fast and 250 ps at slow. The loop bench at fast gives 19.996% with it and 18.858%
+  with the TSPC cell on commit b323eeb, and the fitted ref100 delay moves from 155.9 to
+  190.9 ps. The transistor opening moves from 205.2 to 200.2 ps, and the other loop rows by at
+  most 0.2 degrees and 2 ppm. In that run the three divide-by-2s reach 1.303 V, and after
+  tspc_div678's 1.5745 V the next lv device is cp_narrow's xmdnd at 1.3257 V.
+- The same static flip-flop in the divide-by-6/7/8 missed in five attempts, each in the tspc
+  bench at fast and slow and div_fmax at slow (schematic).
+  - Minimum keepers with no added load, the NAND feedback and a two-inverter clock gave
+    1.481 V at fast. The NAND's stack node fell to -0.22 V when q4 fell after q3, the keeper
+    outputs at FO1 rose 146 mV past VDD, and the phases were 30 to 60 ps apart, so every held
+    node floated at each edge.
+  - Always-on weak keepers failed three ways. At 0.3/0.5 um the keeper held m at 0.54 V against
+    D and the counter stopped (0.73 V at 0.3/1.5 um). At 0.15/3 um its gate coupled the two
+    latch nodes, and mb fell 114 mV below VSS. Split into a short and a long device, the node
+    between them swung to -1.46 V in the supply ramp.
+  - With aligned phases and gate capacitors every divider node stayed within 60 mV at fast,
+    but at slow the counter gave 7 to 12 edges at 2.1 GHz and div_fmax 2.07 to 2.12 GHz. The
+    keeper loops (m to mb to mf, s to q to sf) did not settle within a half period, and the
+    PMOS pass chain from q3 into the first master took 140 ps.
+  - Clocked-inverter keepers saved a stage, but their stack nodes were kicked by 80 mV, and
+    with capacitance added they shared charge into m when the keeper closed.
+  - The best version stores the complement in the first flip-flop, so that every feedback path
+    is one inverter and one transmission gate, takes the 7 path from its own flip-flop fed with
+    q2 and q3, and drives OUT from the slave node. It divides right in the tspc bench at slow,
+    reaches 2.189 GHz at slow in div_fmax and gives 1.320 V at fast on its own devices. That
+    leaves no margin, and it was not run through chain, cml2cmos or the loop, so tspc_div678
+    stays the TSPC counter and its rating stays open.
+- The tspc and chain posts rate the inner nodes of the kit flip-flops that load the dividers.
+  In the tspc bench at fast net3 of sg13g2_dfrbp_1 reaches 1.477 V (1.475 V across XP11)
+  with either divider design, so tspc_lv_rating and chain_lv_rating cannot pass on the
+  dividers alone. The post of the control benches leaves a kit cell's inner nodes to the kit.
 
 ## PFD, lsi, mode_ctl
 
@@ -75,6 +143,17 @@ block's own bench or of a trial deck, at the corner named.
   held case's 1.26 us, and the handover bench ran 105 ns for events that end by 48 ns. The held
   case now runs alone, and the handover bench starts 40 ns sooner with FORCE_W at the same clock
   phase (lsi 369 and 297 s, handover 437 and 368 s, at tt and slow, same figures).
+- lsi_lv_rating read 1.334, 1.268 and 1.449 V at tt, slow and fast, on the NOR node, S and the
+  PFD's own outputs (lsi bench). The bench's transient took steps of up to 0.1 ns, and the
+  trapezoidal rule rang on the 20 to 30 ps edges, changing sign at every step after an edge (UP at
+  -0.09, +0.06 and -0.02 V after a reset pulse at fast). With Gear integration and the same steps
+  the held = 0 run at fast read 1.305 V. The lsi is unchanged, and the bench now takes steps of
+  10 ps at most, as the pfd bench does. At fast both runs then read 1.311, 1.318 and 1.3195 V with
+  steps of 20, 10 and 5 ps, on the PFD's both_b node, the node that sets pfd_lv_rating (lsi bench,
+  copies of the repository at this change). The lsi's own devices reach at most 1.314 V, where the
+  PFD's UP overshoot reaches xmnr1's gate. The margin on both_b is under 1 mV at the finest step.
+  The delay rows read 12 to 47 ns shorter at the finer step (0.350 and 0.364 us at fast), still
+  inside 0.3 to 0.6 us, and the bench takes about 640 s of CPU at fast.
 
 ## Pumps and loop filter
 
@@ -324,6 +403,10 @@ block's own bench or of a trial deck, at the corner named.
   transistor run, and the power-up, fit and settling run at nice -5. In the next CI run the
   settling run at slow took 1,107 s of wall time for 1,078 s of CPU, and the whole run 51
   minutes.
+- Run from a folder whose path held a capital letter (/tmp/wtT), the loop bench at fast stopped
+  after its power-up run with no node file. ngspice lowercases a deck's control lines, so
+  wrnodev wrote to a folder that did not exist. Every file that the loop's decks and sessions
+  write is now named within the run folder, where ngspice starts.
 
 ## Measurement scripts
 
