@@ -289,8 +289,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        block runs. No row, corner, sample or fault is dropped.
      - .ci/run prints its wall and CPU time, a CPU table by bench and the ngspice processes at
        once (CI time). The clean-clone CI runs of commits 5cb94ab and 2199ae0
-       took 51.2 and 34.7 minutes (357.6 and 219.6 CPU minutes, 102 and 616 before), so the hour
-       holds, and the 30-minute aim does not yet. Runs in CI.
+       took 51.2 and 34.7 minutes (357.6 and 219.6 CPU minutes, 102 and 616 before), and that of
+       commit 99397c3, with the six logic faults and the lsi bench at 10 ps steps, 49.3 minutes
+       (284.7 CPU minutes), so the hour holds, and the 30-minute aim does not yet. Runs in CI.
    * - LM-2
      - model_match compared the settling run's step from the run's VCTRL, where the model's
        ring ran 1,058 ppm fast, and took the model's own steady error as zero (38% at slow).
@@ -334,8 +335,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        WPFD_RST at every release, a one-bit-a-step check on the gray count, and the relock from
        24 to 32 with the model's slow and fast parameter sets.
      - The six surviving plants are patches in the faults check, and each fails logic_failures
-       (Control logic, Plants). 28 cases pass on the repaired RTL (RTL, logic bench, 62 s of
-       CPU). Runs in CI.
+       (Control logic, Faults). In the CI run of commit 99397c3 the faults check caught all nine
+       faults, and 28 cases passed on the repaired RTL (RTL, logic bench, 63.6 s of CPU). Runs in
+       CI.
    * - LM-7
      - The narrow override survives a rate change.
      - breaks "a rate change forces wide"
@@ -358,8 +360,15 @@ for a part that is not built yet (the corners in CI, the model or the logic).
    * - LM-10
      - TSPC dynamic nodes held 0.15 to 0.32 V past the rail.
      - breaks the lv rating
-     - A circuit change that keeps every lv pair under 1.32 V.
-     - tspc, chain, handover and loop lv rows (listed). Not done yet.
+     - tspc_div2 is a static master-slave flip-flop with about FO4 on every node. cml2cmos takes
+       three 2 fF neutralising capacitors from its INN half. The lsi is unchanged, and its bench
+       takes steps of 10 ps at most, as the pfd bench does. tspc_div678 stays the TSPC counter
+       after five static versions missed (Design failures, Dividers and cml2cmos).
+     - In the CI run of commit 99397c3 (schematic) c2c_lv_rating reads 1.239, 1.181 and 1.299 V
+       at tt, slow and fast and lsi_lv_rating 1.260, 1.200 and 1.318 V, both met.
+       handover_lv_rating is met at tt and slow (1.299 and 1.242 V) and reads 1.350 V at fast on
+       mode_ctl and cp_narrow, whose trial fix is recorded and not yet taken in. The tspc, chain
+       and loop rows stay listed at 1.576, 1.567 and 1.565 V on tspc_div678. Runs in CI.
    * - LM-11
      - The ring's frequency settles for tens of ns after a VCTRL step.
      - tables and model off by up to 1%
@@ -372,6 +381,6 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - One table from one clean-clone CI run. The main job follows the loop bench's progress
        lines and draws its plot under build/.
      - README and Results. The README's table and Results come from the CI run of
-       commit 5cb94ab, with its lock plot. `make` on a clean clone of commit 2199ae0 with an
+       commit 99397c3, with its lock plot. `make` on a clean clone of commit 2199ae0 with an
        empty HOME printed each run's start and end as it went, took 21.4 minutes beside a CI run,
        and left the committed plots unchanged.

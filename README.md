@@ -29,7 +29,7 @@ way (Design failures), how the closed loop is run (Loop bench notes), every row'
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 5cb94ab
+Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 99397c3
 (8 cores, empty HOME, CI=true), which ended SIGNOFF OPEN with every failing item listed in
 signoff/pending. Each cell is the worst value over that corner's runs (both ends of the junction
 range, mismatch samples, VREG points). From says whether the figure comes from the schematic,
@@ -56,20 +56,26 @@ its lock plot is doc/lock_transient_tt.png.
 | static_phase_error | at most 60 | ps | 44.78 |  |  | schematic |  |
 | static_phase_error_corners | at most 60 | ps | 18.24 | 20.86 | 9.418 | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
-| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4823 | 0.507 | 0.3612 | schematic |  |
-| handover_first_up | at most 0.5 | ns | 0.217 | 0.2901 | 0.1696 | schematic |  |
+| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4354 | 0.5209 | 0.35 | schematic |  |
+| handover_first_up | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
+| lsi_lv_rating | at most 1.32 | V | 1.26 | 1.2 | 1.318 | schematic |  |
+| handover_lv_rating | at most 1.32 | V | 1.299 | 1.242 | 1.35 | schematic | listed |
+| tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
+| c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
+| chain_lv_rating | at most 1.32 | V | 1.521 | 1.481 | 1.567 | schematic | listed |
+| loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
 | cpn_mismatch | at most 5 | % | 0.7592 | 1.098 | 1.403 | schematic |  |
 | ldo_vreg_full_load | 2.45 to 2.55 | V | 2.501 | 2.513 | 2.494 | schematic |  |
 | ldo_psrr | at least 14 | dB | 30.04 | 23.47 | 27.9 | schematic |  |
 | ldo_band_dip | at most 25 | mV | 12.59 | 13.78 | 12.02 | schematic |  |
 | ldo_band_recovery | at most 60 | ns | 132.4 | 195.2 | 89.72 | schematic | listed |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
-| power | at most 70 | mW | 49.47 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.6347 | 2.495 | 0.7126 | schematic |  |
-| lock_freq | at most 100 | ppm | 76.54 | 43.21 | 75.94 | schematic |  |
-| loop_handover | 0.2 to 1 | us | 0.4999 | 0.795 | 0.4298 | schematic |  |
-| loop_transistor_phase | at most 10 | deg | 7.451 | 7.447 | 7.387 | schematic |  |
-| model_match | at most 20 | % | 9.001 | 3.785 | 18.86 | model |  |
+| power | at most 70 | mW | 49.54 |  |  | schematic |  |
+| lock_phase | at most 10 | deg | 0.6965 | 2.409 | 0.833 | schematic |  |
+| lock_freq | at most 100 | ppm | 73.43 | 95.17 | 80.48 | schematic |  |
+| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | schematic |  |
+| loop_transistor_phase | at most 10 | deg | 7.213 | 7.301 | 7.193 | schematic |  |
+| model_match | at most 20 | % | 8.524 | 5.431 | 19.5 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
 
@@ -78,12 +84,12 @@ of the junction range. The full transistor lock at tt is outside CI (`make loop-
 run, on the netlists of commit a9c3c29, handed over 0.505 us after the release and locked within
 0.75 degrees and 70.7 ppm with 49.4 mW (Loop bench notes, doc/lock_transient_full_tt.png).
 
-The open rows, with their reasons, are in signoff/pending: the lv rating of the TSPC dividers'
-dynamic nodes (tspc, chain, handover and the loop), the lsi's and cml2cmos's lv overshoot, band
-overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt), the HBT Vce of cml_div2's
-followers, the regulator's recovery after a band step (90 to 195 ns against 60 ns) and the
-3.2 GHz channel above 0.9 V at slow (the model's drift rows). The logic's flow, the ldo_ring and
-spur benches, the drawn ring and the datasheet are not built yet.
+The open rows, with their reasons, are in signoff/pending: the lv rating of tspc_div678's dynamic
+nodes (tspc, chain and the loop), the handover bench's lv rating at fast (mode_ctl and
+cp_narrow), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt), the HBT Vce of
+cml_div2's followers, the regulator's recovery after a band step (90 to 195 ns against 60 ns)
+and the 3.2 GHz channel above 0.9 V at slow (the model's drift rows). The logic's flow, the
+ldo_ring and spur benches, the drawn ring and the datasheet are not built yet.
 
 ## Set-up and use
 
@@ -101,8 +107,8 @@ make check    # the test command: unit tests, signoff run on each configuration,
 
 The main job shows each run of the loop bench as it starts and ends, with its CPU time. CI runs
 `bash .ci/run`, which calls `make check` and prints its wall and CPU time with a table of CPU by
-bench. Two clean-clone runs of this landing took 51 and 35 minutes (358 and 220 CPU minutes) on
-8 cores, with the same figures (CI time).
+bench. The clean-clone run of commit 99397c3 took 49.3 minutes and 284.7 CPU minutes on 8 cores
+(CI time).
 
 `make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make logic`
 runs the logic's bench alone. `make loop-full` runs the whole loop in transistors at tt through

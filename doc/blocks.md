@@ -57,7 +57,7 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
 - tspc_div678: (SEL1, SEL0) of (0, 0) divides by 6, (0, 1) by 7 and (1, 0) by 8. RST holds
   the output low and the state at its start. Rising edges count.
 - tspc_div2: RST holds OUT low. OUT toggles on each rising CLK edge, 137 ps after it at fast,
-  183 ps at tt and 250 ps at slow (tspc bench, schematic). Despite its name it is a static
+  183 ps at tt and 250 ps at slow (tspc bench, schematic, on the cell of commit 99397c3). Despite its name it is a static
   master-slave flip-flop, while tspc_div678 is a dynamic TSPC counter.
 - pfd: UP is high while REF leads FB. RST holds both flip-flops cleared.
 - cp_narrow (65 uA) and cp_wide (340 uA): OUT sources while UP is high and sinks while DN

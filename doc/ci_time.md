@@ -89,6 +89,54 @@ runs, and the budget is planned on the slower figures.
 | every bench | 108 | 213.9 |
 | outside the benches' folders | | 1.1 |
 
+## The run of 99397c3
+
+The clean-clone CI run of commit 99397c3 (`env -u HOME CI=true bash .ci/run`, 8 cores) took
+49.3 minutes and 284.7 CPU minutes: 21.6 s for the 419 unit tests, 2,160 s for the spec check
+and 760 s for the faults check, now nine faults with the six logic plants. It ended SIGNOFF
+OPEN with every failing item in signoff/pending. Trials of the handover, cp and pfdcp benches
+ran beside it for its first hour, one ngspice process at a time except for about 2 minutes with
+several, and they are not in the table. At most 13 of the run's own ngspice processes ran at
+once, 8.0 on average while any ran.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| loop | 3 | 89.7 |
+| lsi | 6 | 37.8 |
+| model (fault narrow_pump_mirror_x4) | 3 | 34.0 |
+| model | 3 | 31.9 |
+| ring | 9 | 18.8 |
+| handover | 3 | 16.3 |
+| cml2cmos | 9 | 9.3 |
+| pfdcp | 13 | 9.3 |
+| chain | 6 | 8.8 |
+| div_fmax | 3 | 3.4 |
+| loop_filter | 3 | 2.5 |
+| ldo | 13 | 2.3 |
+| bias | 3 | 1.7 |
+| ldo_step | 3 | 1.5 |
+| tspc | 3 | 1.5 |
+| logic (fault band_search_wrong_way) | 1 | 1.4 |
+| logic (fault cal_timer_kept_across_relock) | 1 | 1.1 |
+| logic (fault loss_of_lock_clears_itself) | 1 | 1.1 |
+| logic | 1 | 1.0 |
+| logic (fault lock_window_129_good) | 1 | 1.0 |
+| logic (fault preset_with_wpfd_rst) | 1 | 1.0 |
+| logic (fault lock_after_one_window) | 1 | 0.9 |
+| pfd | 3 | 0.8 |
+| pfd (fault pfd_no_reset_delay) | 3 | 0.6 |
+| ring_div | 3 | 0.4 |
+| cp | 3 | 0.2 |
+| bandgap | 11 | 0.1 |
+| logic (fault gray_crossing_binary) | 1 | 0.1 |
+| every bench | 114 | 278.4 |
+| outside the benches' folders | | 1.3 |
+
+Against the run of 5cb94ab, the lsi bench grew from 18.9 to 37.8 CPU minutes, because it now
+takes steps of 10 ps at most (Design failures, PFD, lsi, mode_ctl). The six logic faults add
+6.2 CPU minutes. The loop bench took 89.7 CPU minutes where it took 129.5 in the slower run of
+5cb94ab and 73.1 in the quicker one of 2199ae0.
+
 ## Where the time goes
 
 - The loop bench at its three corners is 37% of the CPU, and its settling and transistor runs
@@ -129,5 +177,7 @@ still be found:
   and could be split so that the settling run starts after the ring's curve alone;
 - the ring bench's nine runs (31 CPU minutes), of which two repeat conditions that the
   temperature rows already run (slow at 125 C, fast at -40 C);
+- the lsi bench, which takes steps of 10 ps at most over 0.64 and 1.26 us so that its lv figure
+  does not ring (38 CPU minutes);
 - the model bench's charge decks, which integrate the fourth comparison because the wide charge
   still moves by up to 11% between the second and the fourth (a trial at slow).

@@ -154,6 +154,20 @@ block's own bench or of a trial deck, at the corner named.
   PFD's UP overshoot reaches xmnr1's gate. The margin on both_b is under 1 mV at the finest step.
   The delay rows read 12 to 47 ns shorter at the finer step (0.350 and 0.364 us at fast), still
   inside 0.3 to 0.6 us, and the bench takes about 640 s of CPU at fast.
+- With the static tspc_div2 in place, handover_lv_rating reads 1.350 V at fast, set by
+  mode_ctl's rst_b at -90 mV on a 1.26 V supply. FORCE_N rising in 50 ps makes clr_only fall
+  fast, and rst_b, held low and loaded by one flip-flop's reset pins, is kicked below VSS
+  through the overlap capacitance before xrstb's PMOS stack turns on. The same edge takes req to
+  -80 mV and clr_only 71 mV past VDD12. In a copy of the repository, a 10 fF cap_cmim on each of
+  clr_only, rst_b and req held every mode_ctl node within 54 mV of the rails (worst device
+  1.3135 V, on nar_d) and moved handover_force_w_wide from 0.450 to 0.477 ns, and with the pump
+  change below the bench read 1.318 V at fast and 1.197 V at slow, set by the PFD (handover
+  bench, schematic, one ngspice run a corner). At tt the same copy left
+  handover_first_up_force_n unmeasured. The bench's three reference dividers have no reset, and
+  xref4_fn started in the other state from xref4 and xref4_fw, so ref100_fn ran 5 ns behind
+  ref100 and FORCE_W rose before that instance's first UP. The change is not taken into the
+  design until the bench resets its reference dividers and the pump's timing cost below is run
+  through the model and loop benches.
 
 ## Pumps and loop filter
 
@@ -183,6 +197,17 @@ block's own bench or of a trial deck, at the corner named.
 - With the kick case in the bench, the lv rating at fast reads 1.303 V, from the shifter's
   coupling onto widei. The old block gives the same, but its figure came from the operating
   point alone. The block's operating point now needs gmin or source stepping.
+- The handover bench at fast reads 1.339 V on cp_narrow's upd, 79 mV past VDD12, with dnd at
+  -76 mV and dnon 64 mV past VDD12. At the end of a reset pulse the NAND outputs rise in about
+  40 ps and kick the next inverter's lightly loaded output through the overlap capacitance. The
+  peaks are single 20 ps samples, and the nodes then ring from step to step under the
+  trapezoidal rule, so part of each figure is numerical, as in the lsi bench at 0.1 ns steps. In
+  a copy of the repository 10 fF on upd and dnd and 6 fF on dnon held the pump's own nodes
+  within 46 mV of the rails (worst device 1.310 V, on the UP input from the PFD), with the same
+  currents in the cp bench at fast (67.67 and 67.93 uA, 1.40%). DN then reached dnon 7.5 ps
+  later rising and 5.2 ps later falling, and the pfdcp bench's static phase error at fast moved
+  from 9.4 to 11.0 ps without mismatch (schematic). The mismatch samples, the model and the loop
+  were not run with it, so it is not taken into the design yet.
 
 ## Bandgap, bias, ldo
 

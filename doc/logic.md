@@ -132,8 +132,8 @@ BAND takes effect at the next relock with BAND_MAN set. BUSY is high outside RUN
 
 ## Relock timeline
 
-Cold start at N = 32, from the logic bench's run (`signoff sim signoff/mostrel.toml logic`, the
-command of `make logic`): the RTL in Icarus with its loops closed around the model's plant and
+Cold start at N = 32, from the logic bench's run in the clean-clone CI run of commit 99397c3
+(`signoff sim signoff/mostrel.toml logic` runs the same bench alone, as `make logic` does): the RTL in Icarus with its loops closed around the model's plant and
 model/tt_params.toml. Times are from the moment PGOOD_N falls.
 
 | Event | Time, us |
@@ -185,7 +185,7 @@ or z from the assertion on, over all four register addresses, before and after p
 scripts/logic_bench.py runs both as the command bench `logic` and prints logic.cases,
 logic.failures, logic.reset_unknowns and the CPU time of the script and its simulators
 (logic.cpu_s). The results below are from the run named above (28 cases, 0 failures, 0 unknown
-outputs, 62 s of CPU).
+outputs, 63.6 s of CPU).
 
 | Case | Drives | Expected | Result |
 |---|---|---|---|

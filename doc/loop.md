@@ -120,51 +120,53 @@ measured at five errors).
 
 ## Figures
 
-These come from `signoff sim signoff/mostrel.toml loop --corner CORNER --out /tmp/loopwork/after_CORNER`
-at tt, slow and fast, one after another, on the working tree over commit 5167146 with the
-changes above, all schematic, beside other runs on the machine. The settling run's ring and
-dividers are the behavioural stand-in fitted at that corner, and the model rows come from the
-model.
+These come from the clean-clone CI run of commit 99397c3 (`env -u HOME CI=true bash .ci/run`,
+8 cores), all schematic. The settling run's ring and dividers are the behavioural stand-in
+fitted at that corner, and the model rows come from the model.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Fit: VCTRL for 3.2 GHz in the preset band, V | 0.5822 | 0.9727 | 0.5986 |
-| Fit: Kvco/f there, per volt | 0.3011 | 0.2072 | 0.3706 |
-| Fit: ring to fb200 delay, ps | 542.6 | 700.4 | 437.9 |
-| Fit: the ring's VCTRL load, fF | 327.6 | 352.2 | 286.0 |
-| Fit: oscillator blocks' VREG current, mA | 12.855 | 13.409 | 12.215 |
-| Fit: ref100 delay from ref200, ps | 210.9 | 295.4 | 155.9 |
-| Fit: first fb100 edge after the release, from fb200, ps | 188.0 | 264.3 | 139.2 |
-| Settling run: opening error at the wide PFD, ns | 0.990 | 0.983 | 0.993 |
-| Settling run: narrow mode begins after release, us | 0.4999 | 0.7950 | 0.4298 |
-| Settling run: largest phase error, last ten cycles, deg | 0.6347 | 2.4951 | 0.7126 |
-| Settling run: frequency error, ppm | 76.54 | 43.21 | 75.94 |
-| Settling run: steps a second in its slice | 94.5 | 80.6 | 54.0 |
+| Fit: VCTRL for 3.2 GHz in the preset band, V | 0.5825 | 0.9727 | 0.5988 |
+| Fit: Kvco/f there, per volt | 0.3012 | 0.2072 | 0.3703 |
+| Fit: ring to fb200 delay, ps | 564.4 | 732.7 | 453.4 |
+| Fit: the ring's VCTRL load, fF | 327.1 | 352.2 | 285.9 |
+| Fit: oscillator blocks' VREG current, mA | 12.855 | 13.409 | 12.216 |
+| Fit: ref100 delay from ref200, ps | 265.1 | 370.5 | 190.9 |
+| Fit: first fb100 edge after the release, from fb200, ps | 236.7 | 330.4 | 170.6 |
+| Settling run: opening error at the wide PFD, ns | 0.989 | 0.981 | 0.990 |
+| Settling run: narrow mode begins after release, us | 0.4999 | 0.7951 | 0.4298 |
+| Settling run: largest phase error, last ten cycles, deg | 0.6965 | 2.4088 | 0.8330 |
+| Settling run: frequency error, ppm | 73.43 | 95.17 | 80.48 |
+| Settling run: steps a second in its slice | 99.1 | 98.4 | 80.6 |
 | Transistor run: starting VCTRL, V | 0.5840 | 0.9420 | 0.6080 |
-| Transistor run: ring there, GHz | 3.20040 | 3.19971 | 3.19990 |
+| Transistor run: ring there, GHz | 3.20040 | 3.19971 | 3.19988 |
 | Transistor run: moves of the hold | 0 | 2 | 0 |
-| Transistor run: opening error at the narrow PFD, ps | 207.0 | 206.9 | 205.2 |
+| Transistor run: opening error at the narrow PFD, ps | 200.4 | 202.8 | 199.8 |
 | Transistor run: fewest ring cycles per fb100 period | 32 | 32 | 32 |
 | Transistor run: most ring cycles per fb100 period | 32 | 32 | 32 |
-| Transistor run: Cz movement against the error, mV | 2.0380 | 2.2005 | 1.2280 |
-| Transistor run: largest phase error, deg | 7.4513 | 7.4472 | 7.3867 |
-| Transistor run: power, mW | 49.474 | 48.025 | 50.752 |
-| Transistor run: largest lv voltage, V | 1.4997 | 1.4112 | 1.5745 |
-| Transistor run: largest npn13G2 Vce, V | 1.3792 | 1.3911 | 1.3229 |
-| Model against the transistor run, % | 1.459 | 3.357 | 18.858 |
-| Model against the settling run's step, % | 9.001 | 3.785 | 5.725 |
-| model_err_pct, % | 9.001 | 3.785 | 18.858 |
+| Transistor run: Cz movement against the error, mV | 2.0507 | 2.2124 | 1.2203 |
+| Transistor run: largest phase error, deg | 7.2130 | 7.3006 | 7.1931 |
+| Transistor run: power, mW | 49.541 | 48.072 | 50.827 |
+| Transistor run: largest lv voltage, V | 1.4913 | 1.4032 | 1.5654 |
+| Transistor run: largest npn13G2 Vce, V | 1.3789 | 1.3912 | 1.3227 |
+| Model against the transistor run, % | 3.779 | 5.431 | 19.504 |
+| Model against the settling run's step, % | 8.524 | 4.803 | 6.220 |
+| model_err_pct, % | 8.524 | 5.431 | 19.504 |
 
 The largest phase error of the transistor run is its opening error in every case. The lv figure
-comes from the TSPC dividers' dynamic nodes and is listed in signoff/pending. The settling run's
-lock figures are those of the first check at which the last ten cycles hold. Checked every 20 ns
-instead of every 100 ns, the run stops sooner after lock, which is the likely reason why
-lock_ppm reads 76 at tt where the run before the change read 43.
+comes from tspc_div678's dynamic nodes and is listed in signoff/pending. The settling run's
+lock figures are those of the first check at which the last ten cycles hold, checked every
+20 ns, so lock_ppm reads wherever the loop first passes 100 ppm at a check (95 ppm at slow in
+this run, 43 ppm in the CI run of commit 5cb94ab). The static tspc_div2 of this commit is about
+35 ps slower than the TSPC cell it replaced, which shows in the fitted ref100 delay (155.9 to
+190.9 ps at fast), and the ring-to-fb200 delay of the fit rose by 16 to 32 ps with cml2cmos's
+smaller third stage.
 
 ## Model against the transistor run at fast
 
 At fast the model corrects the transistor run's opening error faster than the run does
-(model_err_transistor_pct 18.9%, the same as in the CI run on commit 5167146). The ring is not
+(model_err_transistor_pct 18.9%, the same as in the CI run on commit 5167146, and 19.5% with the
+static tspc_div2 in the CI run of commit 99397c3). The ring is not
 the cause. Over the ten cycles the run's ring stays 3,476 to 3,552 ppm under the fitted curve at
 its own VCTRL, an offset that the model's start absorbs, and its gain is within 3.3% of the
 fitted one. With the model's ring gain lowered by 5% the figure only falls to 16.2%. The cause

@@ -1,6 +1,6 @@
 # Results
 
-Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 5cb94ab with an
+Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 99397c3 with an
 empty HOME and CI=true on this project's 8-core machine, which ended SIGNOFF OPEN with every
 failing item listed in signoff/pending. Each cell is the worst value of the row over that
 corner's runs (both ends of the junction range, the mismatch samples, the VREG points). The
@@ -24,14 +24,14 @@ build/signoff/mostrel/spec/values.csv.
 | rj | at most 8 | ps |  | 4.987 |  | model |  |
 | static_phase_error | at most 60 | ps | 44.78 |  |  | schematic |  |
 | static_phase_error_corners | at most 60 | ps | 18.24 | 20.86 | 9.418 | schematic |  |
-| power | at most 70 | mW | 49.47 |  |  | schematic |  |
-| lock_tt_phase | at most 10 | deg | 0.6347 |  |  | schematic |  |
-| lock_tt_freq | at most 100 | ppm | 76.54 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.6347 | 2.495 | 0.7126 | schematic |  |
-| lock_freq | at most 100 | ppm | 76.54 | 43.21 | 75.94 | schematic |  |
-| model_match | at most 20 | % | 9.001 | 3.785 | 18.86 | model |  |
+| power | at most 70 | mW | 49.54 |  |  | schematic |  |
+| lock_tt_phase | at most 10 | deg | 0.6965 |  |  | schematic |  |
+| lock_tt_freq | at most 100 | ppm | 73.43 |  |  | schematic |  |
+| lock_phase | at most 10 | deg | 0.6965 | 2.409 | 0.833 | schematic |  |
+| lock_freq | at most 100 | ppm | 73.43 | 95.17 | 80.48 | schematic |  |
+| model_match | at most 20 | % | 8.524 | 5.431 | 19.5 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
-| logic_cases | at least 6 | cases | 20 |  |  | RTL |  |
+| logic_cases | at least 6 | cases | 28 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
 | ring_kvco_f_min | at least 0.2175 | 1/V | 0.2179 | 0.2246 | 0.2433 | schematic |  |
 | ring_kvco_f_max | at most 0.377 | 1/V | 0.3655 | 0.3352 | 0.4119 | schematic | listed |
@@ -47,18 +47,18 @@ build/signoff/mostrel/spec/values.csv.
 | tspc_div8 | 8 to 8 | edges | 8 | 8 | 8 | schematic |  |
 | tspc_div2 | 2 to 2 | edges | 2 | 2 | 2 | schematic |  |
 | tspc_reset_latency | 1 to 1 | edges | 1 | 1 | 1 | schematic |  |
-| tspc_fmax | at least 2.1 | GHz | 3.179 | 2.587 | 3.179 | schematic |  |
-| tspc_fmax_fast | at least 2.75 | GHz |  |  | 3.179 | schematic |  |
-| tspc_div2_fmax | at least 0.46 | GHz | 3.269 | 3.207 | 3.269 | schematic |  |
+| tspc_fmax | at least 2.1 | GHz | 3.178 | 2.586 | 3.178 | schematic |  |
+| tspc_fmax_fast | at least 2.75 | GHz |  |  | 3.178 | schematic |  |
+| tspc_div2_fmax | at least 0.46 | GHz | 2.772 | 1.973 | 3.252 | schematic |  |
 | tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
-| c2c_duty_low | at least 45 | % | 49.22 | 49 | 49.15 | schematic |  |
-| c2c_duty_high | at most 55 | % | 50.2 | 50.27 | 50.01 | schematic |  |
+| c2c_duty_low | at least 45 | % | 49.28 | 48.48 | 49.14 | schematic |  |
+| c2c_duty_high | at most 55 | % | 50.24 | 49.98 | 49.9 | schematic |  |
 | c2c_input_common_mode | 0.45 to 0.75 | V | 0.611 | 0.569 | 0.647 | schematic |  |
-| c2c_lv_rating | at most 1.32 | V | 1.278 | 1.212 | 1.334 | schematic | listed |
+| c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
 | c2c_hbt_rating | at most 1.5 | V | 0.756 | 0.737 | 0.828 | schematic |  |
 | chain_ring_per_fb | 16 to 16 | edges | 16 | 16 | 16 | schematic |  |
-| chain_lv_rating | at most 1.32 | V | 1.522 | 1.477 | 1.575 | schematic | listed |
-| chain_hbt_rating | at most 1.5 | V | 1.829 | 1.841 | 1.785 | schematic | listed |
+| chain_lv_rating | at most 1.32 | V | 1.521 | 1.481 | 1.567 | schematic | listed |
+| chain_hbt_rating | at most 1.5 | V | 1.827 | 1.841 | 1.783 | schematic | listed |
 | cpn_mismatch | at most 5 | % | 0.7592 | 1.098 | 1.403 | schematic |  |
 | cpw_mismatch | at most 5 | % | 0.4666 | 0.4325 | 1.604 | schematic |  |
 | cpn_up_current | 52 to 78 | uA | 65.22 | 63.29 | 67.67 | schematic |  |
@@ -76,16 +76,16 @@ build/signoff/mostrel/spec/values.csv.
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
 | pfd_up_1ns | 1.1 to 1.35 | ns | 1.201 | 1.269 | 1.154 | schematic |  |
 | pfd_lv_rating | at most 1.32 | V | 1.26 | 1.198 | 1.318 | schematic |  |
-| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4823 | 0.507 | 0.3612 | schematic |  |
-| lsi_delay_60ps | 0.3 to 0.6 | us | 0.4618 | 0.5107 | 0.3684 | schematic |  |
-| lsi_holds_wide | at most 0.3 | V | 0.006877 | 0.007308 | 0.006157 | schematic |  |
-| lsi_held_release | at most 0.3 | V | 0.006662 | 0.007116 | 0.006187 | schematic |  |
-| lsi_lv_rating | at most 1.32 | V | 1.334 | 1.268 | 1.449 | schematic | listed |
-| handover_first_up | at most 0.5 | ns | 0.217 | 0.2901 | 0.1696 | schematic |  |
-| handover_first_up_force_n | at most 0.5 | ns | 0.217 | 0.2901 | 0.1696 | schematic |  |
-| handover_first_up_force_w | at most 0.5 | ns | 0.217 | 0.2901 | 0.1696 | schematic |  |
-| handover_force_w_wide | at most 2 | ns | 0.6148 | 0.8609 | 0.4499 | schematic |  |
-| handover_lv_rating | at most 1.32 | V | 1.477 | 1.379 | 1.532 | schematic | listed |
+| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4354 | 0.5209 | 0.35 | schematic |  |
+| lsi_delay_60ps | 0.3 to 0.6 | us | 0.4489 | 0.5322 | 0.364 | schematic |  |
+| lsi_holds_wide | at most 0.3 | V | 0.005792 | 0.005992 | 0.005906 | schematic |  |
+| lsi_held_release | at most 0.3 | V | 0.005998 | 0.006152 | 0.006405 | schematic |  |
+| lsi_lv_rating | at most 1.32 | V | 1.26 | 1.2 | 1.318 | schematic |  |
+| handover_first_up | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
+| handover_first_up_force_n | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
+| handover_first_up_force_w | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
+| handover_force_w_wide | at most 2 | ns | 0.6154 | 0.8458 | 0.4504 | schematic |  |
+| handover_lv_rating | at most 1.32 | V | 1.299 | 1.242 | 1.35 | schematic | listed |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
 | bandgap_vbg_mismatch | 1.023 to 1.065 | V | 1.059 |  |  | schematic |  |
 | bandgap_startup | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
@@ -119,14 +119,14 @@ build/signoff/mostrel/spec/values.csv.
 | ldo_step_down_peak | at most 2.75 | V | 2.661 | 2.691 | 2.646 | schematic |  |
 | ldo_step_down_recovery | at most 1000 | ns | 198.1 | 276.7 | 144.6 | schematic |  |
 | ldo_step_pgood | at most 0.2 | V | 0.008154 | 0.0105 | 0.006851 | schematic |  |
-| loop_lv_rating | at most 1.32 | V | 1.5 | 1.411 | 1.575 | schematic | listed |
+| loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
 | loop_hbt_rating | at most 1.5 | V | 1.379 | 1.391 | 1.323 | schematic |  |
-| loop_handover | 0.2 to 1 | us | 0.4999 | 0.795 | 0.4298 | schematic |  |
-| loop_wide_error | 0.8 to 1.2 | ns | 0.99 | 0.983 | 0.993 | schematic |  |
+| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | schematic |  |
+| loop_wide_error | 0.8 to 1.2 | ns | 0.989 | 0.981 | 0.99 | schematic |  |
 | loop_transistor_count_min | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
 | loop_transistor_count_max | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
-| loop_transistor_opening | 150 to 250 | ps | 207 | 206.9 | 205.2 | schematic |  |
-| loop_transistor_correction | at least 0.01 | mV | 2.038 | 2.2 | 1.228 | schematic |  |
-| loop_transistor_phase | at most 10 | deg | 7.451 | 7.447 | 7.387 | schematic |  |
+| loop_transistor_opening | 150 to 250 | ps | 200.4 | 202.8 | 199.8 | schematic |  |
+| loop_transistor_correction | at least 0.01 | mV | 2.051 | 2.212 | 1.22 | schematic |  |
+| loop_transistor_phase | at most 10 | deg | 7.213 | 7.301 | 7.193 | schematic |  |
 | vctrl_drift_cold_to_hot | 0.3 to 0.9 | V | 0.7293 | 0.9265 | 0.4572 | model | listed |
 | vctrl_drift_hot_to_cold | 0.3 to 0.9 | V | 0.7173 | 0.9282 | 0.5191 | model | listed |
