@@ -137,6 +137,11 @@ takes steps of 10 ps at most (Design failures, PFD, lsi, mode_ctl). The six logi
 6.2 CPU minutes. The loop bench took 89.7 CPU minutes where it took 129.5 in the slower run of
 5cb94ab and 73.1 in the quicker one of 2199ae0.
 
+A second clean-clone CI run, of commit 52531bc, which changes only the notes and the reasons in
+signoff/pending, gave the same values.csv to the last digit, SIGNOFF OPEN, in 50.5 minutes and
+294.8 CPU minutes (spec check 2,249 s, faults 736 s). A trial of the handover bench ran beside
+it, one ngspice process at a time.
+
 ## Where the time goes
 
 - The loop bench at its three corners is 37% of the CPU, and its settling and transistor runs

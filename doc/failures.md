@@ -168,6 +168,19 @@ block's own bench or of a trial deck, at the corner named.
   ref100 and FORCE_W rose before that instance's first UP. The change is not taken into the
   design until the bench resets its reference dividers and the pump's timing cost below is run
   through the model and loop benches.
+- A second copy added the reset to the handover bench: the six reference dividers and the three
+  fb200 dividers leave reset together at 9.55 ns, in the low phase of clk400, so that ref100 rises
+  in phase in every group and ref200 and fb200 start on the same clk400 edges at every corner.
+  With only the reference dividers reset, slow put fb200 on the other clk400 edges and
+  handover_first_up read 2.883 ns. With the unchanged design the reset bench reads the rows as
+  before except handover_force_w_wide at slow (0.8617 ns against 0.8458, ref200 now low at twide
+  as at tt and fast). With the 10 fF on mode_ctl and the pump it reads first UP 0.287, 0.380 and
+  0.211 ns, force_w_wide 0.656, 0.929 and 0.477 ns and handover_lv_rating 1.272, 1.197 and
+  1.318 V at tt, slow and fast, every row met, with the worst device in the PFD at every corner
+  (handover bench, schematic, one ngspice run a corner). The pfdcp bench at fast with that pump
+  reads static_phase_error_corners 10.98 ps and pfdcp_lv_rating 1.316 V, and the cp bench reads
+  the same currents at every corner. These changes wait for the model and loop benches, where
+  the pump's 5 to 8 ps bear on model_match at fast (19.5% against 20%).
 
 ## Pumps and loop filter
 
