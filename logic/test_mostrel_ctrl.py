@@ -231,19 +231,25 @@ async def overflow_low_still_locks(dut):
     await finish(loop)
 
 
-@cocotb.test()
-async def calibration_fails_beyond_band7(dut):
-    loop = await start(dut, params=band7_params(3.1e9, 1.1), n=32)
+async def cal_fail_after_search(loop, search):
+    """Band 7 kept with OVF_HIGH, and CAL_FAIL 20 us after the search ends. Returns that time."""
     ok = await loop.run_us(6, until=lambda l: l.pin("PRESET") == 0)
-    expect(ok, "the search did not end")
+    expect(ok, f"the {search} did not end")
     search_end = loop.now_us()
     expect(loop.band == 7, f"band {loop.band}")
     ok = await loop.run_us(20.5, until=lambda l: l.pin("CAL_FAIL") == 1)
-    expect(ok, "no CAL_FAIL within 20.5 us of the search")
+    expect(ok, f"no CAL_FAIL within 20.5 us of the {search}")
     after = loop.now_us() - search_end
-    expect(19.9 <= after <= 20.1, f"CAL_FAIL {after:.3f} us after the search")
+    expect(19.9 <= after <= 20.1, f"CAL_FAIL {after:.3f} us after the {search}")
     flags = await loop.status()
     expect(flags["OVF_HIGH"] and not flags["LOCK"], f"{flags}")
+    return after
+
+
+@cocotb.test()
+async def calibration_fails_beyond_band7(dut):
+    loop = await start(dut, params=band7_params(3.1e9, 1.1), n=32)
+    after = await cal_fail_after_search(loop, "search")
     expect(loop.first_change("LOCK", 1) is None, "LOCK was asserted")
     loop.log.info("CAL_FAIL %.3f us after the search ended", after)
     await finish(loop)
@@ -258,16 +264,7 @@ async def calibration_fails_after_a_lock(dut):
     await loop.run_us(1)
     await loop.write(CTRL, ctrl_word(32))
     expect(not loop.pin("CAL_FAIL"), "CAL_FAIL set by the first lock")
-    ok = await loop.run_us(6, until=lambda l: l.pin("PRESET") == 0)
-    expect(ok, "the relock's search did not end")
-    search_end = loop.now_us()
-    expect(loop.band == 7, f"band {loop.band}")
-    ok = await loop.run_us(20.5, until=lambda l: l.pin("CAL_FAIL") == 1)
-    expect(ok, "no CAL_FAIL within 20.5 us of the search")
-    after = loop.now_us() - search_end
-    expect(19.9 <= after <= 20.1, f"CAL_FAIL {after:.3f} us after the search")
-    flags = await loop.status()
-    expect(flags["OVF_HIGH"] and not flags["LOCK"], f"{flags}")
+    after = await cal_fail_after_search(loop, "relock's search")
     loop.log.info("CAL_FAIL %.3f us after the relock's search ended", after)
     await finish(loop)
 
