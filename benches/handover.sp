@@ -12,19 +12,27 @@ rclr clr_s clr 50
 vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
 rclk clk_s clk400 50
 
+* DIVIDER RESET
+* The reference dividers and the fb200 dividers leave reset together in the low phase of clk400
+* before its edge at 10.5 ns, so ref200 and fb200 start aligned and ref100 is in phase in every
+* group. With RST tied low the start phase came from the operating point, which differed between
+* groups and between corners.
+vrst divrst_s 0 pwl(0 {vdd} 9.5n {vdd} 9.55n 0)
+rrst divrst_s divrst 50
+
 * DIVIDERS
 * Each group of four handovers has its own reference and feedback dividers, so that every
 * divider carries the same load as in a single handover. At wide lock fb200 is aligned with
 * ref200, so it comes from a divider on the same clock. t0 is a rising edge of ref100 at tt.
-xref2 vdd 0 clk400 0 ref200 tspc_div2
-xref4 vdd 0 ref200 0 ref100 tspc_div2
-xfb2 vdd 0 clk400 0 fb200 tspc_div2
-xref2_fn vdd 0 clk400 0 ref200_fn tspc_div2
-xref4_fn vdd 0 ref200_fn 0 ref100_fn tspc_div2
-xfb2_fn vdd 0 clk400 0 fb200_fn tspc_div2
-xref2_fw vdd 0 clk400 0 ref200_fw tspc_div2
-xref4_fw vdd 0 ref200_fw 0 ref100_fw tspc_div2
-xfb2_fw vdd 0 clk400 0 fb200_fw tspc_div2
+xref2 vdd 0 clk400 divrst ref200 tspc_div2
+xref4 vdd 0 ref200 divrst ref100 tspc_div2
+xfb2 vdd 0 clk400 divrst fb200 tspc_div2
+xref2_fn vdd 0 clk400 divrst ref200_fn tspc_div2
+xref4_fn vdd 0 ref200_fn divrst ref100_fn tspc_div2
+xfb2_fn vdd 0 clk400 divrst fb200_fn tspc_div2
+xref2_fw vdd 0 clk400 divrst ref200_fw tspc_div2
+xref4_fw vdd 0 ref200_fw divrst ref100_fw tspc_div2
+xfb2_fw vdd 0 clk400 divrst fb200_fw tspc_div2
 
 * OVERRIDE TO WIDE
 * FORCE_W rises at twide on the S and FORCE_N groups, once all of them are narrow and 3 ns after

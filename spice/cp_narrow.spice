@@ -59,10 +59,17 @@ Cw_dummy dummy VSS 4f $ 40 um Metal2
 * SWITCH DRIVE
 * Both output switches follow UP and DN, which leave the PFD with equal delays; UPB and DNB come
 * later, from the other flip-flop output. Each dummy switch opens only after its output switch closes.
+* At the end of a reset pulse the sharp edges on upon and dnx kicked upd and dnon up to 80 mV
+* past VDD at fast, and dnon falling took dnd as far below VSS. Each of the three carries a MIM
+* load. The load on upd delays the up dummy's turn-off, which adds static phase error (10 fF
+* there gave 29.5 ps at slow against 14.7 ps with 4 fF), so it is kept small.
 xupon upon UP EN VDD12 VSS sg13g2_nand2_2
 xupd upd upon VDD12 VSS sg13g2_inv_1
 xdnx dnx DN EN VDD12 VSS sg13g2_nand2_1
 xdnon dnon dnx VDD12 VSS sg13g2_inv_2
 xdnd dnd dnon VDD12 VSS sg13g2_inv_1
+xcupd upd VSS cap_cmim w=1.63u l=1.63u $ 4 fF, the least that holds upd in its rating at fast
+xcdnd dnd VSS cap_cmim w=2.6u l=2.6u $ 10 fF, several times the off dummy gate's overlap
+xcdnon dnon VSS cap_cmim w=2u l=2u $ 6 fF, under xcdnd because it delays the DN switch itself
 
 .ends cp_narrow

@@ -7,9 +7,13 @@ xref100b ref100_b REF100 VDD12 VSS sg13g2_inv_1 $ smallest, light load on REF100
 * CLEAR
 * FORCE_N overrides CLR, and FORCE_W overrides both, so xsync is cleared by FORCE_W or by CLR
 * while FORCE_N is low. Two small NOR gates give that from clr_b.
+* clr_only, rst_b and req each drive one gate, so at fast a sharp FORCE_N or FORCE_W edge kicked
+* them up to 90 mV past a rail through the gates' overlap capacitance. Each now carries 10 fF.
 xclrb clr_b CLR VDD12 VSS sg13g2_inv_1 $ smallest, latch reset and one gate input
 xclrn clr_only clr_b FORCE_N VDD12 VSS sg13g2_nor2_1
 xrstb rst_b clr_only FORCE_W VDD12 VSS sg13g2_nor2_1
+xcclr clr_only VSS cap_cmim w=2.6u l=2.6u $ 10 fF, doubles the node's load
+xcrst rst_b VSS cap_cmim w=2.6u l=2.6u $ as xcclr
 
 * LOCK LATCH
 * A level latch, so S already high when CLR falls is still taken. FORCE_W leaves it set, so a
@@ -18,6 +22,7 @@ xseen s_seen VDD12 S clr_b VDD12 VSS sg13g2_dlhrq_1
 
 * REQUEST
 xreq req s_seen FORCE_N VDD12 VSS sg13g2_or2_1 $ smallest, one flip-flop input
+xcreq req VSS cap_cmim w=2.6u l=2.6u $ as xcclr, against the or2's fast inner stage
 
 * HANDOVER
 * Both flip-flops run on the falling edge of REF200. The first one resynchronises the request,

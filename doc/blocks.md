@@ -57,8 +57,9 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
 - tspc_div678: (SEL1, SEL0) of (0, 0) divides by 6, (0, 1) by 7 and (1, 0) by 8. RST holds
   the output low and the state at its start. Rising edges count.
 - tspc_div2: RST holds OUT low. OUT toggles on each rising CLK edge, 137 ps after it at fast,
-  183 ps at tt and 250 ps at slow (tspc bench, schematic, on the cell of commit 99397c3). Despite its name it is a static
-  master-slave flip-flop, while tspc_div678 is a dynamic TSPC counter.
+  183 ps at tt and 250 ps at slow (tspc bench, schematic, on the cell of commit 99397c3).
+  Despite its name it is a static master-slave flip-flop, while tspc_div678 is a dynamic TSPC
+  counter.
 - pfd: UP is high while REF leads FB. RST holds both flip-flops cleared.
 - cp_narrow (65 uA) and cp_wide (340 uA): OUT sources while UP is high and sinks while DN
   is high, only while EN is high. With EN low the output is high impedance.
@@ -72,6 +73,6 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
   resynchronised on a falling edge of REF200 and raises NARROW on the next falling edge of
   REF200 while REF100 is low. FORCE_N overrides CLR. FORCE_W, or CLR while FORCE_N is low,
   takes the loop wide within 1 ns, and a released FORCE_N takes it wide after one REF200 edge.
-  WIDE and FBRST are the inverse of NARROW. FBRST resets the feedback divide-by-2 and the narrow PFD.
-  NARROW enables cp_narrow and WIDE enables cp_wide and the Rs switch.
+  WIDE and FBRST are the inverse of NARROW. FBRST resets the feedback divide-by-2 and the narrow
+  PFD. NARROW enables cp_narrow and WIDE enables cp_wide and the Rs switch.
 - cml_buf: drives 100 fF on each side with at least 300 mV single-ended at 3.2 GHz.

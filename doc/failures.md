@@ -165,9 +165,8 @@ block's own bench or of a trial deck, at the corner named.
   bench, schematic, one ngspice run a corner). At tt the same copy left
   handover_first_up_force_n unmeasured. The bench's three reference dividers have no reset, and
   xref4_fn started in the other state from xref4 and xref4_fw, so ref100_fn ran 5 ns behind
-  ref100 and FORCE_W rose before that instance's first UP. The change is not taken into the
-  design until the bench resets its reference dividers and the pump's timing cost below is run
-  through the model and loop benches.
+  ref100 and FORCE_W rose before that instance's first UP. The change waited for the bench to
+  reset its reference dividers.
 - A second copy added the reset to the handover bench: the six reference dividers and the three
   fb200 dividers leave reset together at 9.55 ns, in the low phase of clk400, so that ref100 rises
   in phase in every group and ref200 and fb200 start on the same clk400 edges at every corner.
@@ -177,10 +176,8 @@ block's own bench or of a trial deck, at the corner named.
   as at tt and fast). With the 10 fF on mode_ctl and the pump it reads first UP 0.287, 0.380 and
   0.211 ns, force_w_wide 0.656, 0.929 and 0.477 ns and handover_lv_rating 1.272, 1.197 and
   1.318 V at tt, slow and fast, every row met, with the worst device in the PFD at every corner
-  (handover bench, schematic, one ngspice run a corner). The pfdcp bench at fast with that pump
-  reads static_phase_error_corners 10.98 ps and pfdcp_lv_rating 1.316 V, and the cp bench reads
-  the same currents at every corner. These changes wait for the model and loop benches, where
-  the pump's 5 to 8 ps bear on model_match at fast (19.5% against 20%).
+  (handover bench, schematic, one ngspice run a corner). The bench reset and the mode_ctl caps
+  are now in, with the smaller pump load below.
 
 ## Pumps and loop filter
 
@@ -219,8 +216,15 @@ block's own bench or of a trial deck, at the corner named.
   within 46 mV of the rails (worst device 1.310 V, on the UP input from the PFD), with the same
   currents in the cp bench at fast (67.67 and 67.93 uA, 1.40%). DN then reached dnon 7.5 ps
   later rising and 5.2 ps later falling, and the pfdcp bench's static phase error at fast moved
-  from 9.4 to 11.0 ps without mismatch (schematic). The mismatch samples, the model and the loop
-  were not run with it, so it is not taken into the design yet.
+  from 9.4 to 11.0 ps without mismatch (schematic). At slow it moved from 20.9 to 29.5 ps.
+- The load on upd sets most of that cost, because it delays the up dummy's turn-off, and while
+  both up switches conduct the source current is shared with the dummy. In copies with 10 fF
+  on dnd, the pfdcp bench at slow without mismatch read 43.5 ps with 10 fF on upd alone, 41.3 ps
+  with 10 fF on upd and no load on dnon, and 16.4 ps with no load on upd. With no load on upd the
+  handover bench at fast read 1.338 V on upd. With 6 fF on dnon, upd loads of 3, 4 and 6 fF gave
+  12.6, 14.7 and 20.0 ps at slow and 1.321, 1.318 and 1.318 V in the handover bench at fast,
+  where 3 fF left upd at 1.321 V (schematic, one ngspice run each). The pump now has 4 fF on
+  upd, 10 fF on dnd and 6 fF on dnon.
 
 ## Bandgap, bias, ldo
 
