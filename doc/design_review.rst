@@ -363,12 +363,16 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - tspc_div2 is a static master-slave flip-flop with about FO4 on every node. cml2cmos takes
        three 2 fF neutralising capacitors from its INN half. The lsi is unchanged, and its bench
        takes steps of 10 ps at most, as the pfd bench does. tspc_div678 stays the TSPC counter
-       after five static versions missed (Design failures, Dividers and cml2cmos).
+       after five static versions missed (Design failures, Dividers and cml2cmos). MIM loads on
+       mode_ctl's and cp_narrow's kicked nodes (Design failures, PFD, lsi, mode_ctl, and Pumps
+       and loop filter).
      - In the CI run of commit 99397c3 (schematic) c2c_lv_rating reads 1.239, 1.181 and 1.299 V
-       at tt, slow and fast and lsi_lv_rating 1.260, 1.200 and 1.318 V, both met.
-       handover_lv_rating is met at tt and slow (1.299 and 1.242 V) and reads 1.350 V at fast on
-       mode_ctl and cp_narrow, whose trial fix is recorded and not yet taken in. The tspc, chain
-       and loop rows stay listed at 1.576, 1.567 and 1.565 V on tspc_div678. Runs in CI.
+       at tt, slow and fast and lsi_lv_rating 1.260, 1.200 and 1.318 V, both met. In the CI run
+       of commit 8653e37 (schematic), with 10 fF on three of mode_ctl's nodes, 4, 10 and 6 fF on
+       cp_narrow's upd, dnd and dnon, and the handover bench's dividers reset together,
+       handover_lv_rating reads 1.272, 1.197 and 1.318 V, met, where it read 1.350 V at fast
+       before, and static_phase_error_corners 13.3, 14.7 and 5.4 ps. The tspc, chain and loop
+       rows stay listed at 1.576, 1.567 and 1.565 V on tspc_div678. Runs in CI.
    * - LM-11
      - The ring's frequency settles for tens of ns after a VCTRL step.
      - tables and model off by up to 1%

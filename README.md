@@ -29,7 +29,7 @@ way (Design failures), how the closed loop is run (Loop bench notes), every row'
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 99397c3
+Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 8653e37
 (8 cores, empty HOME, CI=true), which ended SIGNOFF OPEN with every failing item listed in
 signoff/pending. Each cell is the worst value over that corner's runs (both ends of the junction
 range, mismatch samples, VREG points). From says whether the figure comes from the schematic,
@@ -48,18 +48,18 @@ its lock plot is doc/lock_transient_tt.png.
 | ring_kvco_f_min | at least 0.2175 | 1/V | 0.2179 | 0.2246 | 0.2433 | schematic |  |
 | ring_kvco_f_max | at most 0.377 | 1/V | 0.3655 | 0.3352 | 0.4119 | schematic | listed |
 | ring_pushing | at most 150 | MHz/V | 60.79 | 39.27 | 55.22 | schematic |  |
-| relock | at most 10 | us | 3.47 | 2.27 | 1.49 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 4.679 | 3.241 | 4.778 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.9289 | 0.8457 | 1.085 | model |  |
+| relock | at most 10 | us | 3.45 | 2.27 | 1.48 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 4.639 | 3.218 | 4.661 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.9341 | 0.8497 | 1.103 | model |  |
 | bw_wide | at most 20 | MHz | 18.09 | 17.41 | 18.52 | model |  |
-| rj | at most 8 | ps |  | 4.987 |  | model |  |
-| static_phase_error | at most 60 | ps | 44.78 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 18.24 | 20.86 | 9.418 | schematic |  |
+| rj | at most 8 | ps |  | 5.003 |  | model |  |
+| static_phase_error | at most 60 | ps | 45.79 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 13.32 | 14.67 | 5.447 | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
 | lsi_delay_0ps | 0.3 to 0.6 | us | 0.4354 | 0.5209 | 0.35 | schematic |  |
 | handover_first_up | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
 | lsi_lv_rating | at most 1.32 | V | 1.26 | 1.2 | 1.318 | schematic |  |
-| handover_lv_rating | at most 1.32 | V | 1.299 | 1.242 | 1.35 | schematic | listed |
+| handover_lv_rating | at most 1.32 | V | 1.272 | 1.197 | 1.318 | schematic |  |
 | tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
 | c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
 | chain_lv_rating | at most 1.32 | V | 1.521 | 1.481 | 1.567 | schematic | listed |
@@ -70,12 +70,12 @@ its lock plot is doc/lock_transient_tt.png.
 | ldo_band_dip | at most 25 | mV | 12.59 | 13.78 | 12.02 | schematic |  |
 | ldo_band_recovery | at most 60 | ns | 132.4 | 195.2 | 89.72 | schematic | listed |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
-| power | at most 70 | mW | 49.54 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.6965 | 2.409 | 0.833 | schematic |  |
-| lock_freq | at most 100 | ppm | 73.43 | 95.17 | 80.48 | schematic |  |
+| power | at most 70 | mW | 49.55 |  |  | schematic |  |
+| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | schematic |  |
+| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | schematic |  |
 | loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | schematic |  |
-| loop_transistor_phase | at most 10 | deg | 7.213 | 7.301 | 7.193 | schematic |  |
-| model_match | at most 20 | % | 8.524 | 5.431 | 19.5 | model |  |
+| loop_transistor_phase | at most 10 | deg | 7.169 | 7.364 | 7.194 | schematic |  |
+| model_match | at most 20 | % | 10.77 | 5.856 | 18.63 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
 
@@ -85,11 +85,10 @@ run, on the netlists of commit a9c3c29, handed over 0.505 us after the release a
 0.75 degrees and 70.7 ppm with 49.4 mW (Loop bench notes, doc/lock_transient_full_tt.png).
 
 The open rows, with their reasons, are in signoff/pending: the lv rating of tspc_div678's dynamic
-nodes (tspc, chain and the loop), the handover bench's lv rating at fast (mode_ctl and
-cp_narrow), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per volt), the HBT Vce of
-cml_div2's followers, the regulator's recovery after a band step (90 to 195 ns against 60 ns)
-and the 3.2 GHz channel above 0.9 V at slow (the model's drift rows). The logic's flow, the
-ldo_ring and spur benches, the drawn ring and the datasheet are not built yet.
+nodes (tspc, chain and the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per
+volt), the HBT Vce of cml_div2's followers, the regulator's recovery after a band step (90 to 195 ns
+against 60 ns) and the 3.2 GHz channel above 0.9 V at slow (the model's drift rows). The logic's
+flow, the ldo_ring and spur benches, the drawn ring and the datasheet are not built yet.
 
 ## Set-up and use
 
@@ -107,7 +106,7 @@ make check    # the test command: unit tests, signoff run on each configuration,
 
 The main job shows each run of the loop bench as it starts and ends, with its CPU time. CI runs
 `bash .ci/run`, which calls `make check` and prints its wall and CPU time with a table of CPU by
-bench. The clean-clone run of commit 99397c3 took 49.3 minutes and 284.7 CPU minutes on 8 cores
+bench. The clean-clone run of commit 8653e37 took 43.9 minutes and 286.0 CPU minutes on 8 cores
 (CI time).
 
 `make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make logic`

@@ -142,12 +142,59 @@ signoff/pending, gave the same values.csv to the last digit, SIGNOFF OPEN, in 50
 294.8 CPU minutes (spec check 2,249 s, faults 736 s). A trial of the handover bench ran beside
 it, one ngspice process at a time.
 
+## The run of 8653e37
+
+The clean-clone CI run of commit 8653e37 (`env -u HOME CI=true bash .ci/run`, 8 cores) took
+43.9 minutes and 286.0 CPU minutes: 20.5 s for the 419 unit tests, 1,925 s for the spec check
+and 666 s for the faults check, with 9 of 9 faults caught. It ended SIGNOFF OPEN with every
+failing item in signoff/pending. Nothing else ran on the machine beside it. At most 13 of its
+ngspice processes ran at once, 8.2 on average while any ran.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| loop | 3 | 90.6 |
+| model | 3 | 36.6 |
+| lsi | 6 | 35.5 |
+| model (fault narrow_pump_mirror_x4) | 3 | 31.0 |
+| ring | 9 | 20.9 |
+| handover | 3 | 14.7 |
+| pfdcp | 13 | 11.0 |
+| cml2cmos | 9 | 8.8 |
+| chain | 6 | 8.4 |
+| div_fmax | 3 | 3.3 |
+| ldo | 13 | 2.3 |
+| loop_filter | 3 | 1.9 |
+| bias | 3 | 1.6 |
+| ldo_step | 3 | 1.5 |
+| logic | 1 | 1.4 |
+| tspc | 3 | 1.4 |
+| logic (fault band_search_wrong_way) | 1 | 1.3 |
+| logic (fault loss_of_lock_clears_itself) | 1 | 1.2 |
+| logic (fault cal_timer_kept_across_relock) | 1 | 1.1 |
+| logic (fault lock_window_129_good) | 1 | 1.1 |
+| logic (fault preset_with_wpfd_rst) | 1 | 1.0 |
+| logic (fault lock_after_one_window) | 1 | 1.0 |
+| pfd (fault pfd_no_reset_delay) | 3 | 0.6 |
+| pfd | 3 | 0.6 |
+| ring_div | 3 | 0.4 |
+| cp | 3 | 0.3 |
+| bandgap | 9 | 0.1 |
+| logic (fault gray_crossing_binary) | 1 | 0.1 |
+| every bench | 112 | 279.6 |
+| outside the benches' folders | | 1.2 |
+
+The commit loads three of cp_narrow's switch-drive nodes and three of mode_ctl's nodes and
+resets the handover bench's dividers. Against the run of 99397c3 no bench's CPU time changed
+by more than 4.7 minutes (the model bench, 31.9 to 36.6), and the spec check was 235 s
+shorter. The loop bench's three corners took 20 to 24 minutes each of wall time (Loop bench
+notes, CPU time).
+
 ## Where the time goes
 
-- The loop bench at its three corners is 37% of the CPU, and its settling and transistor runs
+- The loop bench at its three corners is 32% of the CPU, and its settling and transistor runs
   set the spec check's length. signoff starts the loop runs only after the ring, model and
-  pfdcp runs that the specification's rows name first, about 10 minutes in, and the three
-  corners then took 30 to 32 minutes each (Loop bench notes).
+  pfdcp runs that the specification's rows name first, 6.6 to 8 minutes in, and the three
+  corners then took 20 to 24 minutes each in the run of 8653e37 (Loop bench notes).
 - The model bench is run twice at every corner, once for its rows and once by the narrow-pump
   fault, which reruns the whole bench, noise estimate included. Its noise runs start once the
   regulator and the ring at the corner's own temperature are measured, beside its other block

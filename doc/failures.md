@@ -224,7 +224,10 @@ block's own bench or of a trial deck, at the corner named.
   handover bench at fast read 1.338 V on upd. With 6 fF on dnon, upd loads of 3, 4 and 6 fF gave
   12.6, 14.7 and 20.0 ps at slow and 1.321, 1.318 and 1.318 V in the handover bench at fast,
   where 3 fF left upd at 1.321 V (schematic, one ngspice run each). The pump now has 4 fF on
-  upd, 10 fF on dnd and 6 fF on dnon.
+  upd, 10 fF on dnd and 6 fF on dnon. In the CI run of commit 8653e37 static_phase_error_corners
+  reads 13.3, 14.7 and 5.4 ps at tt, slow and fast (18.2, 20.9 and 9.4 ps before), the mismatch
+  samples at most 45.8 ps (44.8 before), handover_lv_rating 1.272, 1.197 and 1.318 V, and the
+  pump currents are unchanged (schematic).
 
 ## Bandgap, bias, ldo
 

@@ -120,7 +120,7 @@ measured at five errors).
 
 ## Figures
 
-These come from the clean-clone CI run of commit 99397c3 (`env -u HOME CI=true bash .ci/run`,
+These come from the clean-clone CI run of commit 8653e37 (`env -u HOME CI=true bash .ci/run`,
 8 cores), all schematic. The settling run's ring and dividers are the behavioural stand-in
 fitted at that corner, and the model rows come from the model.
 
@@ -133,52 +133,60 @@ fitted at that corner, and the model rows come from the model.
 | Fit: oscillator blocks' VREG current, mA | 12.855 | 13.409 | 12.216 |
 | Fit: ref100 delay from ref200, ps | 265.1 | 370.5 | 190.9 |
 | Fit: first fb100 edge after the release, from fb200, ps | 236.7 | 330.4 | 170.6 |
-| Settling run: opening error at the wide PFD, ns | 0.989 | 0.981 | 0.990 |
+| Settling run: opening error at the wide PFD, ns | 0.987 | 0.982 | 0.990 |
 | Settling run: narrow mode begins after release, us | 0.4999 | 0.7951 | 0.4298 |
-| Settling run: largest phase error, last ten cycles, deg | 0.6965 | 2.4088 | 0.8330 |
-| Settling run: frequency error, ppm | 73.43 | 95.17 | 80.48 |
-| Settling run: steps a second in its slice | 99.1 | 98.4 | 80.6 |
+| Settling run: largest phase error, last ten cycles, deg | 0.2001 | 1.7560 | 0.4244 |
+| Settling run: frequency error, ppm | 51.37 | 26.65 | 66.10 |
+| Settling run: steps a second in its slice | 98.2 | 86.9 | 93.5 |
 | Transistor run: starting VCTRL, V | 0.5840 | 0.9420 | 0.6080 |
 | Transistor run: ring there, GHz | 3.20040 | 3.19971 | 3.19988 |
 | Transistor run: moves of the hold | 0 | 2 | 0 |
-| Transistor run: opening error at the narrow PFD, ps | 200.4 | 202.8 | 199.8 |
+| Transistor run: opening error at the narrow PFD, ps | 199.1 | 204.6 | 199.8 |
 | Transistor run: fewest ring cycles per fb100 period | 32 | 32 | 32 |
 | Transistor run: most ring cycles per fb100 period | 32 | 32 | 32 |
-| Transistor run: Cz movement against the error, mV | 2.0507 | 2.2124 | 1.2203 |
-| Transistor run: largest phase error, deg | 7.2130 | 7.3006 | 7.1931 |
-| Transistor run: power, mW | 49.541 | 48.072 | 50.827 |
-| Transistor run: largest lv voltage, V | 1.4913 | 1.4032 | 1.5654 |
-| Transistor run: largest npn13G2 Vce, V | 1.3789 | 1.3912 | 1.3227 |
-| Model against the transistor run, % | 3.779 | 5.431 | 19.504 |
-| Model against the settling run's step, % | 8.524 | 4.803 | 6.220 |
-| model_err_pct, % | 8.524 | 5.431 | 19.504 |
+| Transistor run: Cz movement against the error, mV | 2.1352 | 2.3597 | 1.2707 |
+| Transistor run: largest phase error, deg | 7.1686 | 7.3645 | 7.1936 |
+| Transistor run: power, mW | 49.549 | 48.098 | 50.833 |
+| Transistor run: largest lv voltage, V | 1.4913 | 1.4032 | 1.5653 |
+| Transistor run: largest npn13G2 Vce, V | 1.3793 | 1.3912 | 1.3227 |
+| Model against the transistor run, % | 3.220 | 2.784 | 18.633 |
+| Model against the settling run's step, % | 10.769 | 5.856 | 6.691 |
+| model_err_pct, % | 10.769 | 5.856 | 18.633 |
 
 The largest phase error of the transistor run is its opening error in every case. The lv figure
 comes from tspc_div678's dynamic nodes and is listed in signoff/pending. The settling run's
 lock figures are those of the first check at which the last ten cycles hold, checked every
-20 ns, so lock_ppm reads wherever the loop first passes 100 ppm at a check (95 ppm at slow in
-this run, 43 ppm in the CI run of commit 5cb94ab). The static tspc_div2 of this commit is about
-35 ps slower than the TSPC cell it replaced, which shows in the fitted ref100 delay (155.9 to
-190.9 ps at fast), and the ring-to-fb200 delay of the fit rose by 16 to 32 ps with cml2cmos's
-smaller third stage.
+20 ns, so lock_ppm reads wherever the loop first passes 100 ppm at a check (27 ppm at slow in
+this run, 95 ppm in the CI run of commit 99397c3 and 43 ppm in that of commit 5cb94ab). The
+static tspc_div2 of commit 99397c3 is about 35 ps slower than the TSPC cell it replaced, which
+shows in the fitted ref100 delay (155.9 to 190.9 ps at fast), and the ring-to-fb200 delay of
+the fit rose by 16 to 32 ps with cml2cmos's smaller third stage.
+
+Commit 8653e37 loads three of cp_narrow's switch-drive nodes (Design failures, Pumps and loop
+filter). Against the CI run of commit 99397c3 the settling run's last ten cycles fell from
+0.70, 2.41 and 0.83 degrees to 0.20, 1.76 and 0.42 degrees at tt, slow and fast, in line with
+the pfdcp bench's static phase error (18.2, 20.9 and 9.4 ps to 13.3, 14.7 and 5.4 ps). The
+model's match to the settling run's step at tt moved from 8.5% to 10.8%, and to the
+transistor run at fast from 19.5% to 18.6%.
 
 ## Model against the transistor run at fast
 
 At fast the model corrects the transistor run's opening error faster than the run does
-(model_err_transistor_pct 18.9%, the same as in the CI run on commit 5167146, and 19.5% with the
-static tspc_div2 in the CI run of commit 99397c3). The ring is not
-the cause. Over the ten cycles the run's ring stays 3,476 to 3,552 ppm under the fitted curve at
-its own VCTRL, an offset that the model's start absorbs, and its gain is within 3.3% of the
-fitted one. With the model's ring gain lowered by 5% the figure only falls to 16.2%. The cause
-is the narrow pump's charge for an upward correction. With the charge table's positive side
-scaled by 0.7 the model meets the transistor run within 4.8%, while its match to the settling
-run's step (a downward correction) stays at 6.5%. At tt the upward side matches (1.46%) and the
-downward side of the loop is about 10% stronger than the table (3.7% against the step with the
-negative side scaled by 1.1, 9.0% as measured). So the charge per comparison that the model
-bench's charge deck measures, with ideal edges into the PFD, its own bias current and VCTRL held
-at 0.6 V, is off in the loop by corner and by sign. These are replays of the model on the data
-of the three runs above, in Python, with no new simulation. Which of the deck's stand-ins
-causes it is not known yet, and the fix belongs in the model bench's charge deck.
+(model_err_transistor_pct 18.9%, the same as in the CI run on commit 5167146, 19.5% with the static
+tspc_div2 in the CI run of commit 99397c3, and 18.6% in that of commit 8653e37). The ring is not the
+cause. Over the ten cycles the run's ring stays 3,476 to 3,552 ppm under the fitted curve at its own
+VCTRL, an offset that the model's start absorbs, and its gain is within 3.3% of the fitted one. With
+the model's ring gain lowered by 5% the figure only falls to 16.2%. The cause is the narrow pump's
+charge for an upward correction. With the charge table's positive side scaled by 0.7 the model meets
+the transistor run within 4.8%, while its match to the settling run's step (a downward correction)
+stays at 6.5%. At tt the upward side matches (1.46%) and the downward side of the loop is about 10%
+stronger than the table (3.7% against the step with the negative side scaled by 1.1, 9.0% as
+measured). So the charge per comparison that the model bench's charge deck measures, with ideal
+edges into the PFD, its own bias current and VCTRL held at 0.6 V, is off in the loop by corner and
+by sign. These are replays of the model, in Python with no new simulation, on the data of the
+bench's runs at the three corners on the working tree over commit 5167146 (`--out
+/tmp/loopwork/after_CORNER`). Which of the deck's stand-ins causes it is not known yet, and the fix
+belongs in the model bench's charge deck.
 
 A Python replay of the settling run's stand-in (d_osc half periods set by VCTRL read three
 quarters into each, and the 543 ps buffer) against the model's own ring, both on the tt run's
@@ -187,23 +195,26 @@ do not cause the 9.0% at tt.
 
 ## CPU time
 
-In the clean-clone CI run of commit 5cb94ab (CI time) the bench printed the same figures as the
-runs above at every corner, with two ngspice runs at a time and the chain at nice -5. Each run's
-CPU and wall time, from the bench's progress lines:
+In the clean-clone CI run of commit 8653e37 (CI time), the run of the figures above, with two
+ngspice runs at a time and the chain at nice -5, each run's CPU and wall time came from the
+bench's progress lines. The whole bench's wall time is taken from the times of the first and
+last files in its run folder.
 
 | Run, CPU s (wall s) | tt | slow | fast |
 |---|---|---|---|
-| Power-up | 97 (97) | 60 (61) | 97 (97) |
-| Fitting run | 287 (288) | 300 (300) | 332 (335) |
-| Settling run | 918 (935) | 1,078 (1,107) | 921 (935) |
-| Transistor run | 910 (1,427) | 969 (1,512) | 1,136 (1,637) |
-| Model block decks, after the transistor run | 246 (248) | 226 (229) | 190 (190) |
-| Whole bench, CPU | 2,463 | 2,641 | 2,683 |
-| Whole bench, wall | 29.6 min | 30.0 min | 32.1 min |
+| Power-up | 66 (67) | 37 (38) | 68 (69) |
+| Fitting run | 244 (245) | 251 (252) | 257 (258) |
+| Settling run | 632 (648) | 696 (721) | 639 (652) |
+| Transistor run | 624 (1,002) | 679 (1,072) | 828 (1,189) |
+| Model block decks, after the transistor run | 138 (139) | 133 (134) | 147 (148) |
+| Whole bench, CPU | 1,709 | 1,802 | 1,944 |
+| Whole bench, wall | 20.1 min | 20.7 min | 23.5 min |
 
 The chain of power-up, fit and settling run kept its core, and the transistor run, beside the
-other benches, set the bench's length at every corner. The three corners started 10 to 11
-minutes into that run.
+other benches, set the bench's length at every corner. The three corners started 6.6 to 8.0
+minutes into that run. In the CI run of commit 5cb94ab the same runs took 2,463, 2,641 and
+2,683 s of CPU and 29.6 to 32.1 minutes each, with 9.3 ngspice processes running on average
+against 8.2 in this run.
 
 The figures below come from the runs named above them, before the priority change.
 

@@ -1,6 +1,6 @@
 # Results
 
-Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 99397c3 with an
+Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 8653e37 with an
 empty HOME and CI=true on this project's 8-core machine, which ended SIGNOFF OPEN with every
 failing item listed in signoff/pending. Each cell is the worst value of the row over that
 corner's runs (both ends of the junction range, the mismatch samples, the VREG points). The
@@ -16,20 +16,20 @@ build/signoff/mostrel/spec/values.csv.
 | ring_cover_low | at most 2.4 | GHz | 1.902 | 1.591 | 2.317 | schematic |  |
 | ring_cover_high | at least 3.2 | GHz | 3.903 | 3.243 | 4.757 | schematic |  |
 | ring_band_overlap | at least 30 | % | 31.79 | 24.13 | 34.02 | schematic | listed |
-| relock | at most 10 | us | 3.47 | 2.27 | 1.49 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 4.679 | 3.241 | 4.778 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.9289 | 0.8457 | 1.085 | model |  |
-| bw_wide_ratio | at least 3 | x | 3.81 | 3.898 | 3.79 | model |  |
+| relock | at most 10 | us | 3.45 | 2.27 | 1.48 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 4.639 | 3.218 | 4.661 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.9341 | 0.8497 | 1.103 | model |  |
+| bw_wide_ratio | at least 3 | x | 3.842 | 3.925 | 3.88 | model |  |
 | bw_wide | at most 20 | MHz | 18.09 | 17.41 | 18.52 | model |  |
-| rj | at most 8 | ps |  | 4.987 |  | model |  |
-| static_phase_error | at most 60 | ps | 44.78 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 18.24 | 20.86 | 9.418 | schematic |  |
-| power | at most 70 | mW | 49.54 |  |  | schematic |  |
-| lock_tt_phase | at most 10 | deg | 0.6965 |  |  | schematic |  |
-| lock_tt_freq | at most 100 | ppm | 73.43 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.6965 | 2.409 | 0.833 | schematic |  |
-| lock_freq | at most 100 | ppm | 73.43 | 95.17 | 80.48 | schematic |  |
-| model_match | at most 20 | % | 8.524 | 5.431 | 19.5 | model |  |
+| rj | at most 8 | ps |  | 5.003 |  | model |  |
+| static_phase_error | at most 60 | ps | 45.79 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 13.32 | 14.67 | 5.447 | schematic |  |
+| power | at most 70 | mW | 49.55 |  |  | schematic |  |
+| lock_tt_phase | at most 10 | deg | 0.2001 |  |  | schematic |  |
+| lock_tt_freq | at most 100 | ppm | 51.37 |  |  | schematic |  |
+| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | schematic |  |
+| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | schematic |  |
+| model_match | at most 20 | % | 10.77 | 5.856 | 18.63 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | logic_cases | at least 6 | cases | 28 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
@@ -72,7 +72,7 @@ build/signoff/mostrel/spec/values.csv.
 | loop_filter_kick_fall | at most 5 | mV | 1.796 | 2.022 | 1.688 | schematic |  |
 | loop_filter_kick_rise | at most 5 | mV | 1.272 | 1.381 | 1.183 | schematic |  |
 | loop_filter_lv_rating | at most 1.32 | V | 1.245 | 1.189 | 1.303 | schematic |  |
-| pfdcp_lv_rating | at most 1.32 | V | 1.253 | 1.191 | 1.317 | schematic |  |
+| pfdcp_lv_rating | at most 1.32 | V | 1.256 | 1.193 | 1.316 | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
 | pfd_up_1ns | 1.1 to 1.35 | ns | 1.201 | 1.269 | 1.154 | schematic |  |
 | pfd_lv_rating | at most 1.32 | V | 1.26 | 1.198 | 1.318 | schematic |  |
@@ -84,8 +84,8 @@ build/signoff/mostrel/spec/values.csv.
 | handover_first_up | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
 | handover_first_up_force_n | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
 | handover_first_up_force_w | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
-| handover_force_w_wide | at most 2 | ns | 0.6154 | 0.8458 | 0.4504 | schematic |  |
-| handover_lv_rating | at most 1.32 | V | 1.299 | 1.242 | 1.35 | schematic | listed |
+| handover_force_w_wide | at most 2 | ns | 0.6564 | 0.9292 | 0.4773 | schematic |  |
+| handover_lv_rating | at most 1.32 | V | 1.272 | 1.197 | 1.318 | schematic |  |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
 | bandgap_vbg_mismatch | 1.023 to 1.065 | V | 1.059 |  |  | schematic |  |
 | bandgap_startup | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
@@ -122,11 +122,11 @@ build/signoff/mostrel/spec/values.csv.
 | loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
 | loop_hbt_rating | at most 1.5 | V | 1.379 | 1.391 | 1.323 | schematic |  |
 | loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | schematic |  |
-| loop_wide_error | 0.8 to 1.2 | ns | 0.989 | 0.981 | 0.99 | schematic |  |
+| loop_wide_error | 0.8 to 1.2 | ns | 0.987 | 0.982 | 0.99 | schematic |  |
 | loop_transistor_count_min | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
 | loop_transistor_count_max | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
-| loop_transistor_opening | 150 to 250 | ps | 200.4 | 202.8 | 199.8 | schematic |  |
-| loop_transistor_correction | at least 0.01 | mV | 2.051 | 2.212 | 1.22 | schematic |  |
-| loop_transistor_phase | at most 10 | deg | 7.213 | 7.301 | 7.193 | schematic |  |
+| loop_transistor_opening | 150 to 250 | ps | 199.1 | 204.6 | 199.8 | schematic |  |
+| loop_transistor_correction | at least 0.01 | mV | 2.135 | 2.36 | 1.271 | schematic |  |
+| loop_transistor_phase | at most 10 | deg | 7.169 | 7.364 | 7.194 | schematic |  |
 | vctrl_drift_cold_to_hot | 0.3 to 0.9 | V | 0.7293 | 0.9265 | 0.4572 | model | listed |
 | vctrl_drift_hot_to_cold | 0.3 to 0.9 | V | 0.7173 | 0.9282 | 0.5191 | model | listed |
