@@ -134,7 +134,8 @@ BAND takes effect at the next relock with BAND_MAN set. BUSY is high outside RUN
 
 Cold start at N = 32, from the logic bench's run in the clean-clone CI run of commit 99397c3
 (`signoff sim signoff/mostrel.toml logic` runs the same bench alone, as `make logic` does): the
-RTL in Icarus with its loops closed around the model's plant and model/tt_params.toml. Times are from the moment PGOOD_N falls.
+RTL in Icarus with its loops closed around the model's plant and model/tt_params.toml. Times are
+from the moment PGOOD_N falls.
 
 | Event | Time, us |
 |---|---|
