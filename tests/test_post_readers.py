@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-CASES = Path(__file__).resolve().parent / "cases"
+import rating_case
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import edges  # noqa: E402
 import ring_post  # noqa: E402
@@ -36,16 +37,16 @@ def test_wrdata_cut_inside_a_number_fails(tmp_path):
 
 # RAW FILES
 
-def test_ascii_raw_keeps_the_time_column():
-    vectors = spice_raw.read_raw(str(CASES / "rating.raw"))
+def test_ascii_raw_keeps_the_time_column(tmp_path):
+    vectors = spice_raw.read_raw(str(rating_case.write_raw(tmp_path / "rating.raw")))
     assert list(vectors) == ["time", "v(vreg)", "v(a)", "v(y)", "v(z)"]
     assert vectors["time"] * 1e9 == pytest.approx([0.0, 1.0, 2.0], rel=1e-12, abs=0)
     assert list(vectors["v(a)"]) == [0.0, 0.9, 1.1]
 
 
 def test_binary_raw_reads_as_the_ascii_one(tmp_path):
-    from_text = spice_raw.read_raw(str(CASES / "rating.raw"))
-    text = (CASES / "rating.raw").read_bytes()
+    from_text = spice_raw.read_raw(str(rating_case.write_raw(tmp_path / "rating.raw")))
+    text = rating_case.raw_text().encode()
     header = text[:text.index(b"Values:")] + b"Binary:\n"
     rows = np.column_stack(list(from_text.values()))
     (tmp_path / "run.raw").write_bytes(header + b"".join(struct.pack("<5d", *row) for row in rows))
@@ -60,7 +61,7 @@ def test_binary_raw_reads_as_the_ascii_one(tmp_path):
 @pytest.mark.parametrize("cut", [20, 23, 60])
 def test_truncated_ascii_raw_fails(tmp_path, cut):
     # 20 bytes off leaves "4." of the last value, 4.000000000000000e-01
-    text = (CASES / "rating.raw").read_bytes()
+    text = rating_case.raw_text().encode()
     (tmp_path / "run.raw").write_bytes(text[:-cut])
     with pytest.raises(ValueError):
         spice_raw.read_raw(str(tmp_path / "run.raw"))

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import rating_case
+
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(SCRIPTS))
@@ -49,7 +51,7 @@ def write_wrdata(path, time, columns):
 def write_ratings(folder, raw_name):
     shutil.copy(CASES / "run.sp", folder / "run.sp")
     shutil.copy(CASES / "cells.spice", folder / "cells.spice")
-    shutil.copy(CASES / "rating.raw", folder / raw_name)
+    rating_case.write_raw(folder / raw_name)
 
 
 def figures(module, folder, monkeypatch, capsys):
