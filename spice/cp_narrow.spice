@@ -61,8 +61,8 @@ Cw_dummy dummy VSS 4f $ 40 um Metal2
 * later, from the other flip-flop output. Each dummy switch opens only after its output switch closes.
 * At the end of a reset pulse the sharp edges on upon and dnx kicked upd and dnon up to 80 mV
 * past VDD at fast, and dnon falling took dnd as far below VSS. Each of the three carries a MIM
-* load. The load on upd delays the up dummy's turn-off, which adds static phase error (10 fF
-* there gave 29.5 ps at slow against 14.7 ps with 4 fF), so it is kept small.
+* load. The load on upd delays the up dummy's turn-off, which adds static phase error (29.5 ps
+* at slow with 10 fF there against 14.7 ps with 4 fF, pfdcp bench, schematic), so it is small.
 xupon upon UP EN VDD12 VSS sg13g2_nand2_2
 xupd upd upon VDD12 VSS sg13g2_inv_1
 xdnx dnx DN EN VDD12 VSS sg13g2_nand2_1

@@ -8,7 +8,7 @@ xref100b ref100_b REF100 VDD12 VSS sg13g2_inv_1 $ smallest, light load on REF100
 * FORCE_N overrides CLR, and FORCE_W overrides both, so xsync is cleared by FORCE_W or by CLR
 * while FORCE_N is low. Two small NOR gates give that from clr_b.
 * clr_only, rst_b and req each drive one gate, so at fast a sharp FORCE_N or FORCE_W edge kicked
-* them up to 90 mV past a rail through the gates' overlap capacitance. Each now carries 10 fF.
+* them up to 90 mV past a rail through the gates' overlap capacitance. Each carries 10 fF.
 xclrb clr_b CLR VDD12 VSS sg13g2_inv_1 $ smallest, latch reset and one gate input
 xclrn clr_only clr_b FORCE_N VDD12 VSS sg13g2_nor2_1
 xrstb rst_b clr_only FORCE_W VDD12 VSS sg13g2_nor2_1

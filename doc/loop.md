@@ -163,11 +163,11 @@ shows in the fitted ref100 delay (155.9 to 190.9 ps at fast), and the ring-to-fb
 the fit rose by 16 to 32 ps with cml2cmos's smaller third stage.
 
 Commit 8653e37 loads three of cp_narrow's switch-drive nodes (Design failures, Pumps and loop
-filter). Against the CI run of commit 99397c3 the settling run's last ten cycles fell from
-0.70, 2.41 and 0.83 degrees to 0.20, 1.76 and 0.42 degrees at tt, slow and fast, in line with
-the pfdcp bench's static phase error (18.2, 20.9 and 9.4 ps to 13.3, 14.7 and 5.4 ps). The
-model's match to the settling run's step at tt moved from 8.5% to 10.8%, and to the
-transistor run at fast from 19.5% to 18.6%.
+filter). Against the CI run of commit 99397c3 (both schematic) the settling run's last ten cycles
+fell from 0.70, 2.41 and 0.83 degrees to 0.20, 1.76 and 0.42 degrees at tt, slow and fast, in line
+with the pfdcp bench's static phase error (18.2, 20.9 and 9.4 ps to 13.3, 14.7 and 5.4 ps). The
+model's match to the settling run's step at tt moved from 8.5% to 10.8%, and to the transistor run
+at fast from 19.5% to 18.6%.
 
 ## Model against the transistor run at fast
 
