@@ -189,6 +189,12 @@ by more than 4.7 minutes (the model bench, 31.9 to 36.6), and the spec check was
 shorter. The loop bench's three corners took 20 to 24 minutes each of wall time (Loop bench
 notes, CPU time).
 
+A second clean-clone CI run, of commit 9dc36db, which changes only comments, notes and the way
+the tests hold the rating case, gave the same values.csv to the last digit, SIGNOFF OPEN, in
+51.8 minutes and 325.8 CPU minutes (spec check 2,219 s, faults 838 s, 9 of 9 caught). Nothing
+else ran beside it. Runs of the same tree thus vary by about 8 minutes of wall time and 40 CPU
+minutes.
+
 ## Where the time goes
 
 - The loop bench at its three corners is 32% of the CPU, and its settling and transistor runs
