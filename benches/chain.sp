@@ -34,6 +34,9 @@ Xfb100 vdd 0 fb200 rst fb100 tspc_div2
 Xpfd pfd_q pfd_qn fb200 0 vdd vdd 0 sg13g2_dfrbp_1
 Xpfd100 pfd100_q pfd100_qn fb100 0 vdd vdd 0 sg13g2_dfrbp_1
 
+* Device-internal nodes of the compact models are left out of the raw file, which is a sixth
+* of the size without them; every node of the netlist and its subcircuits is kept.
+.save nointernals
 .control
 tran 2.5p 30n
 wrdata chain_wave.txt v(ring_p) v(ring_n) v(fb200) v(rst)

@@ -57,6 +57,9 @@ Xdb vdd 0 out_b rst 0 vdd div_b tspc_div678
 Xdc vdd 0 out_c rst 0 vdd div_c tspc_div678
 Xdd vdd 0 out_d rst 0 vdd div_d tspc_div678
 
+* Device-internal nodes of the compact models are left out of the raw file, which is a sixth
+* of the size without them; every node of the netlist and its subcircuits is kept.
+.save nointernals
 .control
 tran 5p 45n
 wrdata c2c_wave.txt v(out_a) v(out_b) v(out_c) v(out_d) v(xca.ap) v(xcb.ap) v(xcc.ap) v(xcd.ap) v(xca.an) v(xcb.an) v(xcc.an) v(xcd.an) i(vreg_b) i(vdd_b)

@@ -26,6 +26,9 @@ Xfc8 fc8 fc8n cout8 0 vdd vdd 0 sg13g2_dfrbp_1
 Xlc2 vdd 0 cout2 rst lc2 tspc_div2
 Xfc2 fc2 fc2n cout2 0 vdd vdd 0 sg13g2_dfrbp_1
 
+* Device-internal nodes of the compact models are left out of the raw file, which is a sixth
+* of the size without them; every node of the netlist and its subcircuits is kept.
+.save nointernals
 .control
 tran 5p 30n
 wrdata fmax_wave.txt v(chirp) v(cout6) v(cout7) v(cout8) v(cout2) v(rst)

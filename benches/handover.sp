@@ -180,6 +180,9 @@ cw_wide_fw3 wide_fw3 0 20f
 * The step stays at 20 ps. At 50 ps the dividers' dynamic nodes peaked 30 mV higher, which the
 * rating row reads.
 .tran 20p {twide+3n}
+* Device-internal nodes of the compact models are left out of the raw file, which is a sixth
+* of the size without them; every node of the netlist and its subcircuits is kept.
+.save nointernals
 .control
 set filetype=binary
 run

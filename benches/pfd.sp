@@ -35,6 +35,9 @@ cw_dn1 dn1 0 5f
 cw_dnb1 dnb1 0 5f
 
 .tran 10p 45n
+* Device-internal nodes of the compact models are left out of the raw file, which is a sixth
+* of the size without them; every node of the netlist and its subcircuits is kept.
+.save nointernals
 .control
 set filetype=binary
 run

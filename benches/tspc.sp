@@ -29,6 +29,9 @@ Xf8 f8 f8n out8 0 vdd vdd 0 sg13g2_dfrbp_1
 Xl2 vdd 0 out2 rst l2 tspc_div2
 Xf2 f2 f2n out2 0 vdd vdd 0 sg13g2_dfrbp_1
 
+* Device-internal nodes of the compact models are left out of the raw file, which is a sixth
+* of the size without them; every node of the netlist and its subcircuits is kept.
+.save nointernals
 .control
 tran 8p 16n
 wrdata tspc_wave.txt v(clk) v(out6) v(out7) v(out8) v(clk2) v(out2) v(rst)

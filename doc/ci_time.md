@@ -195,6 +195,17 @@ the tests hold the rating case, gave the same values.csv to the last digit, SIGN
 else ran beside it. Runs of the same tree thus vary by about 8 minutes of wall time and 40 CPU
 minutes.
 
+## Disk
+
+The clean-clone CI run of commit eafaca3 stopped in its spec check with "No space left on
+device", 2,021 s in. The run of 8653e37 had left 8.2 GB under build/, 7.7 GB of it raw files,
+and 83 to 86% of their vectors were the compact models' own internal nodes (#gp, #si, #noi),
+which no post script reads. The seven decks that write raw files (pfd, lsi, handover, tspc,
+div_fmax, cml2cmos, chain) now carry `.save nointernals`, which keeps every netlist and
+subcircuit node. At tt the lsi raw files fell from 872 and 580 MB to 148 and 103 MB, and pfd's
+from 28 to 4.9 MB. The pfd, lsi, handover and cml2cmos benches at tt (`signoff sim`, schematic)
+gave the same figures to the last printed digit as the run of 8653e37.
+
 ## Where the time goes
 
 - The loop bench at its three corners is 32% of the CPU, and its settling and transistor runs
