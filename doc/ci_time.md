@@ -206,6 +206,11 @@ subcircuit node. At tt the lsi raw files fell from 872 and 580 MB to 148 and 103
 from 28 to 4.9 MB. The pfd, lsi, handover and cml2cmos benches at tt (`signoff sim`, schematic)
 gave the same figures to the last printed digit as the run of 8653e37.
 
+The clean-clone CI run of commit efa2b57 then exited 0 in 42.3 minutes and 271.9 CPU minutes,
+SIGNOFF OPEN, with 107 of 124 spec rows passed in 1,858 s and 9 of 9 faults caught in 635 s.
+Its values.csv is the same as that of the run of 8653e37 to the last digit, and it left 1.7 GB
+under build/. Two helpers' runs, mostly idle, shared the machine with it.
+
 ## Where the time goes
 
 - The loop bench at its three corners is 32% of the CPU, and its settling and transistor runs

@@ -138,14 +138,34 @@ The total at slow is 4.30 ps against the specification's 8 ps and the stretch 6 
 | Narrow pump current and noise duty | 58.6 uA, 2.98% |
 | One inverter transition, rms | 0.084 ps |
 
-The tail bias line sets most of the total at slow. Its noise comes mainly from the ring's
-20 uA copy in the bias block (XMo1), the bias reference mirror and the ring's own hv PMOS mirror
-(xpdiode, xpcopy), which the tenfold copy carries onto the stack node. The node's 2.4 pF filter
-corners near 20 MHz, well above the narrow loop's 4.6 MHz, so the noise reaches every tail
-within the band that counts. The stack noise is much the same at tt (114 nV/rtHz at 1 MHz), but
-there the ring's gain from the stack line is -32 MHz/V in band 5 at 0.583 V, against 0.99 GHz/V
-in band 7 at 0.876 V at slow. A filter on the stack line below about 1 MHz, or quieter mirrors,
-would bring the slow total close to the ring's own 1.5 ps.
+The tail bias line sets most of the total at slow. Its node's 2.4 pF filter corners near
+20 MHz, well above the narrow loop's 4.6 MHz, so the noise reaches every tail within the band
+that counts. The stack noise is much the same at tt (114 nV/rtHz at 1 MHz), but there the ring's
+gain from the stack line is -32 MHz/V in band 5 at 0.583 V, against 0.99 GHz/V in band 7 at
+0.876 V at slow.
+
+We broke the stack line's noise down by device with one `.noise` of v(stack) at 1 MHz on a copy
+of the support deck that the model bench wrote at slow in the CI run of commit 8653e37
+(spec/model/slow/noise, with that run's header and cells; schematic, the ring unchanged since).
+The copy keeps the circuit and asks one noise point with each device's contribution in place of
+the three spectra, and took 2.2 s of CPU. It gives 108.3 nV/rtHz in all:
+
+| Device | nV/rtHz at 1 MHz | Share of the power |
+|---|---|---|
+| xring.xqref, the ring's reference diode | 80.0 | 54.6% |
+| xbias.xmo1, the ring's 20 uA copy in the bias block | 42.0 | 15.0% |
+| xring.xqcopy, the tenfold copy | 30.4 | 7.9% |
+| xbias.xmr | 27.8 | 6.6% |
+| xbias.xma2 to xma5, xrb, xrref and the bandgap | 9.7 to 14.6 each | about 13% together |
+| xring.xpcopy | 12.9 | 1.4% |
+| xring.xpdiode | 12.8 | 1.4% |
+| xring.xrstack | 7.7 | 0.5% |
+
+About 97% of the power comes from devices ahead of xpcopy's gate, so an RC between the mirror
+diode and xpcopy's gate, cornered well below the narrow bandwidth, would leave xpcopy, xqstack
+and xrstack, about 16 nV/rtHz. Scaled with the density, that would put the line's share of rj
+at slow near 0.6 ps, which is an extrapolation and not a run. The filter's own resistor noise,
+its start-up time in the loop's power-up and its effect on the band step are not yet simulated.
 
 The plot of L(f) by source is doc/phase_noise_slow.png, from the same run.
 
