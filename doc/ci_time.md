@@ -209,7 +209,8 @@ gave the same figures to the last printed digit as the run of 8653e37.
 The clean-clone CI run of commit efa2b57 then exited 0 in 42.3 minutes and 271.9 CPU minutes,
 SIGNOFF OPEN, with 107 of 124 spec rows passed in 1,858 s and 9 of 9 faults caught in 635 s.
 Its values.csv is the same as that of the run of 8653e37 to the last digit, and it left 1.7 GB
-under build/. Two helpers' runs, mostly idle, shared the machine with it.
+under build/. Short runs of the pfdcp and cp benches at slow and one 2 s noise deck, under a
+minute in all, overlapped its first minutes.
 
 ## Where the time goes
 

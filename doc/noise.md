@@ -167,7 +167,8 @@ and xrstack, about 16 nV/rtHz. Scaled with the density, that would put the line'
 at slow near 0.6 ps, which is an extrapolation and not a run. The filter's own resistor noise,
 its start-up time in the loop's power-up and its effect on the band step are not yet simulated.
 
-The plot of L(f) by source is doc/phase_noise_slow.png, from the same run.
+The plot of L(f) by source is doc/phase_noise_slow.png, from the estimate's run at slow on
+commit 691b65b that the Results table above comes from.
 
 ## Not modelled
 
