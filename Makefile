@@ -7,7 +7,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-full logic model-params check unit signoff pending tables plots clean
+.PHONY: all loop loop-full logic model-params check unit layout layout-plot signoff pending tables plots clean
 
 all: loop
 
@@ -64,6 +64,16 @@ model-params: $(VENV)/ready
 	  cp $$out/spec/model/$$corner/params.toml model/$${corner}_params.toml || exit 1; \
 	done
 
+# RING LAYOUT
+# The GDS is drawn from the script on every run and never committed. LVS reads the ring's netlist
+# without its estimated wire loads (the C elements), which the extraction replaces.
+layout: $(VENV)/ready
+	$(PY) layout/ring.py build/layout
+	awk 'toupper(substr($$1, 1, 1)) != "C"' spice/ring.spice > build/layout/ring.spice
+
+layout-plot: layout
+	$(PY) layout/plot_ring.py build/layout/ring.gds doc/ring_layout.png
+
 # TESTS
 check: $(VENV)/ready
 	$(MAKE) unit
@@ -73,7 +83,7 @@ check: $(VENV)/ready
 unit: $(VENV)/ready
 	$(PY) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

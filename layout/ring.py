@@ -48,6 +48,14 @@ CHANNEL_MARGIN = 0.8
 WIDE = {"VSS": 0.6, "VREG": 0.6}
 TRUNK_PITCH = 1.4
 TRUNKS = {"VSS": ("left", "right")}
+OUTPUT_SPACE = 1.0  # the outputs couple to each other, and to the complementary one twice over
+QUIET_SPACE = 2.0  # keeps a band step off VCTRL
+
+
+def spacing(net):
+    if net.upper().startswith("OUT"):
+        return OUTPUT_SPACE
+    return QUIET_SPACE if net == "VCTRL" else TRACK_SPACE
 
 
 @dataclass
@@ -127,7 +135,9 @@ class Kit:
 
     def make(self):
         path = os.path.join(self.build, "ring_pcells.gds")
-        python = os.environ.get("PYTHON_EXE") or "python3"
+        python = os.environ.get("PYTHON_EXE")
+        if not python:
+            raise SystemExit("PYTHON_EXE must name a Python that holds KLayout's module")
         env = dict(os.environ, PYTHONPYCACHEPREFIX=os.path.join(self.build, "pycache"))
         subprocess.run([python, os.path.join(ROOT, "layout/pcells.py"), path, json.dumps(self.wanted)], check=True, env=env)
         self.made = {cell.name: cell for cell in gdstk.read_gds(path).cells}
@@ -256,6 +266,7 @@ def substrate_tap(kit):
 # and VCTRL devices, its band switches, and the bias stack's capacitor. Each stage is a column, its p
 # half mirrored by its n half.
 ROWS = ("loads", "pairs", "bank", "degeneration", "switches", "store")
+CLUSTER = ("loads", "pairs")
 
 
 def stage_nets(stage):
@@ -379,26 +390,46 @@ def draw(build):
     columns = [bias(made)] + [stage(made) for _ in range(3)]
     nets_of = [None] + [stage_nets(index) for index in range(3)]
 
-    # x of every device, column by column
-    rows = {row: [] for row in ROWS}
-    cursor = 0.0
-    bay_width = {"left": TRUNK_PITCH * 4, "right": TRUNK_PITCH * 2}
-    cursor = bay_width["left"] + GAP
+    # x of every device. The stages' loads and pairs are drawn side by side in the middle, over
+    # their wider tail banks, to keep the outputs short.
+    lines = []
     for column, rename in zip(columns, nets_of):
-        widest = cursor
+        lines.append({})
         for row in ROWS:
-            x, last_npn = cursor, None
+            x, last_npn, line = 0.0, None, []
             for entry in column[row]:
                 device, nets, flip = entry[0], entry[1], entry[2] if len(entry) > 2 else False
                 nets = {terminal: (rename or {}).get(net, net) for terminal, net in nets.items()}
                 if last_npn is not None:
                     x += 0 if (last_npn and device.npn) else GAP
-                placed = Placed(device, nets, flip, grid(x - device.left))
-                rows[row].append(placed)
+                line.append(Placed(device, nets, flip, x - device.left))
                 x += device.right - device.left
                 last_npn = device.npn
-            widest = max(widest, x)
-        cursor = grid(widest + 3 * GAP)
+            lines[-1][row] = (line, x)
+
+    def put(row, line, shift):
+        for placed in line:
+            placed.x = grid(placed.x + shift)
+            rows[row].append(placed)
+
+    rows = {row: [] for row in ROWS}
+    bay_width = {"left": TRUNK_PITCH * 4, "right": TRUNK_PITCH * 2}
+    cursor = bay_width["left"] + GAP
+    starts = []
+    for index, column in enumerate(lines):
+        starts.append(cursor)
+        for row, (line, width) in column.items():
+            if index == 0 or row not in CLUSTER:
+                put(row, line, cursor)
+        cursor = grid(cursor + max(width for row, (_, width) in column.items() if index == 0 or row not in CLUSTER) + 3 * GAP)
+    slots = [max(column[row][1] for row in CLUSTER) for column in lines[1:]]
+    middle = (starts[1] + cursor - 3 * GAP) / 2
+    place = middle - (sum(slots) + 3 * GAP * (len(slots) - 1)) / 2
+    for column, slot in zip(lines[1:], slots):
+        for row in CLUSTER:
+            line, width = column[row]
+            put(row, line, place + (slot - width) / 2)
+        place += slot + 3 * GAP
     right_bay = cursor
     width = right_bay + bay_width["right"]
 
@@ -447,23 +478,25 @@ def draw(build):
                 spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
         lanes = []
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-            thick = WIDE.get(net, WIRE)
+            thick, space = WIDE.get(net, WIRE), spacing(net)
             for lane in lanes:
-                if lane["end"] + TRACK_SPACE + 0.6 < low and lane["width"] >= thick:
+                if lane["end"] + TRACK_SPACE + 0.6 < low and lane["width"] >= thick and lane["space"] == space:
                     break
             else:
-                lane = {"end": -1e9, "width": thick, "nets": []}
+                lane = {"end": -1e9, "width": thick, "space": space, "nets": []}
                 lanes.append(lane)
             lane["end"] = high
             lane["nets"].append(net)
             channel.tracks[net] = [0.0, thick, low - 0.3, high + 0.3]
-        offset = CHANNEL_MARGIN
+        offset, before = CHANNEL_MARGIN, 0.0
         for lane in lanes:
+            offset += max(before, lane["space"]) if before else 0.0
             offset += lane["width"] / 2
             for net in lane["nets"]:
                 channel.tracks[net][0] = offset
-            offset += lane["width"] / 2 + TRACK_SPACE
-        channel.height = grid(offset - TRACK_SPACE + CHANNEL_MARGIN if lanes else 2 * CHANNEL_MARGIN)
+            offset += lane["width"] / 2
+            before = lane["space"]
+        channel.height = grid(offset + CHANNEL_MARGIN if lanes else 2 * CHANNEL_MARGIN)
 
     # y from the top down
     y = 0.0
