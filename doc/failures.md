@@ -466,3 +466,21 @@ block's own bench or of a trial deck, at the corner named.
   in ps, fC and fF or with abs=0. Two tests had passed only on that tolerance: the step
   capacitance test's own stimulus left 0.4 of a ripple cycle in one window (275 fF read against
   300 fF), and split_white's floor reads 1.2e-6 high from its log-log interpolation.
+
+## Ring layout
+
+Figures come from extractions of layout/ring.py's GDS with signoff extract, and the spec check of
+signoff/ring.toml.
+
+- The first LVS run found stage 3's pairs wired to the wrong outputs. The last stage's collectors
+  cross over (xq2p's collector is OUTP), and the script now names them so.
+- The first extraction gave OUTP and OUTN 81 fF of wiring each, 40 fF of it between the two, and
+  out1n 52 fF against out1p 35 fF. All outputs had run side by side, 0.3 um apart, along the
+  whole block. Output tracks now keep 1 um from any other track, and the stages' loads and pairs
+  rows are drawn together in the middle. The outputs now carry 25 to 34 fF.
+- With that, the extracted ring runs 4.6 to 6.3% slower than the schematic at tt, and reaches
+  only 3.076 GHz at slow and 125 C (ring_cover_high, listed in signoff/pending). The ring's delay
+  capacitors must shrink with the next sizes.
+- The schematic's 0.425 and 0.47 um rppd are under the kit's 0.5 um minimum, and the PCell
+  draws them broken. The layout draws 0.5 um at equal squares, and LVS lists the nine
+  resistors until the schematic takes those sizes.
