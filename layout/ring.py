@@ -1,3 +1,4 @@
+import datetime
 import json
 import os
 import subprocess
@@ -15,7 +16,7 @@ BAND_NX = (5, 1, 3, 6)  # base unit, then bands 0 to 2
 LOAD_R = (0.85, 0.85)  # rppd w, l in um
 CLAMP_R = (0.5, 0.9)
 LATCH_R = (0.5, 2.59)  # the schematic's 0.425 um is under the kit's 0.5 um, so l keeps the squares
-FIXED_R = ((1.91, 5.95), (0.5, 7.77), (1.19, 7.3), (2.63, 7.3))
+FIXED_R = ((1.91, 5.95), (0.5, 7.77), (1.19, 7.3), (2.63, 7.3))  # band 0 widened from 0.47 um as LATCH_R
 DEGEN_R = ((1.91, 8.15), (0.5, 6.38), (1.19, 6.0), (2.63, 6.0))
 VCTRL_MOS = ((20.3, 0.26, 10), (7.7, 0.26, 2), (19.5, 0.26, 6), (43.2, 0.26, 12))  # w, l, ng
 SWITCH_MOS = ((3.7, 0.13, 2), (9.5, 0.13, 6), (21.1, 0.13, 12))
@@ -95,7 +96,7 @@ class Placed:
 @dataclass
 class Channel:
     pins: list = field(default_factory=list)  # (net, x, from_below)
-    tracks: dict = field(default_factory=dict)  # net: (y offset, width, x0, x1)
+    tracks: dict = field(default_factory=dict)  # net: [y offset, width, x0, x1]
     height: float = 0.0
     y: float = 0.0
 
@@ -384,6 +385,15 @@ def pin_places(item, centre):
     return found
 
 
+def ports():
+    with open(os.path.join(ROOT, "spice/ring.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == [".subckt", "ring"]:
+                return words[2:]
+    raise SystemExit("spice/ring.spice holds no .subckt ring")
+
+
 def draw(build):
     kit = Kit(build)
     made = parts(kit)
@@ -413,8 +423,7 @@ def draw(build):
             rows[row].append(placed)
 
     rows = {row: [] for row in ROWS}
-    bay_width = {"left": TRUNK_PITCH * 4, "right": TRUNK_PITCH * 2}
-    cursor = bay_width["left"] + GAP
+    cursor = TRUNK_PITCH * 4 + GAP  # the left bay holds three trunks
     starts = []
     for index, column in enumerate(lines):
         starts.append(cursor)
@@ -422,27 +431,24 @@ def draw(build):
             if index == 0 or row not in CLUSTER:
                 put(row, line, cursor)
         cursor = grid(cursor + max(width for row, (_, width) in column.items() if index == 0 or row not in CLUSTER) + 3 * GAP)
-    slots = [max(column[row][1] for row in CLUSTER) for column in lines[1:]]
+    rooms = [max(column[row][1] for row in CLUSTER) for column in lines[1:]]
     middle = (starts[1] + cursor - 3 * GAP) / 2
-    place = middle - (sum(slots) + 3 * GAP * (len(slots) - 1)) / 2
-    for column, slot in zip(lines[1:], slots):
+    place = middle - (sum(rooms) + 3 * GAP * (len(rooms) - 1)) / 2
+    for column, slot in zip(lines[1:], rooms):
         for row in CLUSTER:
             line, width = column[row]
             put(row, line, place + (slot - width) / 2)
         place += slot + 3 * GAP
     right_bay = cursor
-    width = right_bay + bay_width["right"]
 
     # pins into channels; channel k lies above row k
     channels = [Channel() for _ in range(len(ROWS) + 1)]
-    row_pins = {}
     heights = {}
     for index, row in enumerate(ROWS):
         placed = rows[row]
         halves = [((p.device.top - p.device.bottom) / 2) for p in placed] or [0]
         heights[row] = grid(max(halves) + 0.5)
         found = [pin for p in placed for pin in pin_places(p, 0)]
-        row_pins[row] = found
         for side in ("top", "bottom"):
             xs = sorted(pin[1] for pin in found if pin[4] == side)
             for a, b in zip(xs, xs[1:]):
@@ -531,8 +537,7 @@ def draw(build):
             rect(top, METAL[target], x - WIRE / 2, edge, x + WIRE / 2, end)
             square(top, VIA[2 if target == 2 else 3], x, track, VIA_SIZE)
 
-    # tracks, trunks and port labels
-    ports = ("VREG", "VSS", "VCTRL", "B0", "B1", "B2", "IB_RING", "OUTP", "OUTN")
+    # tracks, trunks and a label for every net
     labelled = set()
     for channel in channels:
         for net, (offset, thick, x0, x1) in channel.tracks.items():
@@ -546,21 +551,21 @@ def draw(build):
         ys = [channel.y + channel.tracks[net][0] for channel in channels if net in channel.tracks]
         for x in places:
             rect(top, METAL[4], x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
-    missing = set(ports) - labelled
+    missing = set(ports()) - labelled
     if missing:
         raise SystemExit(f"ports with no wire: {sorted(missing)}")
 
     library = gdstk.Library("ring")
     library.add(top, *top.dependencies(True))
-    return library, width
+    return library
 
 
 def main():
     build = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/layout")
     os.makedirs(build, exist_ok=True)
-    library, width = draw(build)
+    library = draw(build)
     path = os.path.join(build, "ring.gds")
-    library.write_gds(path)
+    library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
     (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
     print(f"{path}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
