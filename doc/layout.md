@@ -68,7 +68,9 @@ crossings.
 
 ## Results
 
-`signoff run signoff/ring.toml -j 2` on the layout of commit 7888f32 ended with:
+`signoff run signoff/ring.toml -j 2` on commit 9f4cb36 ended SIGNOFF OPEN, with the failing items
+listed in signoff/pending. Its spec figures equal those of the run on 7888f32, whose GDS has the
+same shapes.
 
 | Check | Result |
 |---|---|
@@ -137,6 +139,6 @@ delay capacitors.
 | pex, or `signoff extract` | 2 s |
 | `make layout` (PCells and GDS) | 2 s |
 | one bench run, tt and 27 C, extracted | 155 s |
-| whole `signoff run signoff/ring.toml -j 2` | 18.2 min (10.8 min of wall time) |
+| whole `signoff run signoff/ring.toml -j 2` | 17.5 and 18.2 min in two runs (10.9 and 10.8 min of wall time) |
 
 The machine carried other simulations during these runs.
