@@ -7,12 +7,20 @@
 xqref IB_RING IB_RING VSS VSS npn13G2 Nx=1 $ ends IB_RING one Vbe above VSS
 xqcopy mirror IB_RING VSS VSS npn13G2 Nx=10 $ 200 uA, same density as the diode
 xpdiode mirror mirror VREG VREG sg13_hv_pmos w=40u l=1u ng=4 $ Vsg near 1.2 V keeps xqcopy Vce under 1.5 V
-xpcopy stack mirror VREG VREG sg13_hv_pmos w=40u l=1u ng=4 $ 1:1 copy, 200 uA keeps the base-current droop near 20 mV
+* An RC of about 200 kHz in xpcopy's gate keeps the noise of xqref, xqcopy and the bias block off
+* the tails, well below the narrow loop bandwidth. The filter sits ahead of the copy, so the tails'
+* load step on a band change still settles on the stack node alone. A 100 kHz corner left the
+* stack 7 mV short at the end of the loop's power-up at slow.
+xrgate mirror pgate VSS rppd w=0.5u l=158u b=0 $ 80 kohm
+xcgatea pgate VREG cap_cmim w=56.5u l=56.5u $ 4.8 pF to VREG, so the gate follows VREG with the source
+xcgateb pgate VREG cap_cmim w=56.5u l=56.5u $ second half, one MIM device may not exceed 5625 um2
+xpcopy stack pgate VREG VREG sg13_hv_pmos w=40u l=1u ng=4 $ 1:1 copy, 200 uA keeps the base-current droop near 20 mV
 xqstack stack stack stackr VSS npn13G2 Nx=1 $ one Vbe for the cascodes to drop
 xrstack stackr VSS VSS rppd w=1u l=12.2u b=0 $ 3.25 kohm, 0.65 V at 200 uA
 xcstack stack VSS cap_cmim w=40u l=40u $ 2.4 pF, about 20 MHz with the stack
 Cw_stack stack VSS 20f $ 200 um Metal2 along the tail bank
 Cw_mirror mirror VSS 3f $ 30 um Metal1
+Cw_pgate pgate VSS 5f $ 50 um Metal1, beside the capacitor
 
 * STAGE 1
 xq0p out1n OUTP tail0 VSS npn13G2 Nx=2 $ 1 to 2.5 mA, near peak fT
