@@ -53,7 +53,7 @@ xctop ltop VSS cap_cmim w=26u l=26u $ 1 pF, holds ltop at its mean through the t
 Cw_ltop ltop VSS 5f $ 50 um Metal2 to the four loads
 
 * MASTER LATCH, transparent while INP is high, inverting the slave
-xrmp ltop masterp VSS rppd w=1u l=1.65u b=0 $ 500 ohm, 0.4 V swing
+xrmp ltop masterp VSS rppd w=1u l=1.65u b=0 $ 500 ohm
 xrmn ltop mastern VSS rppd w=1u l=1.65u b=0 $ same as xrmp
 xqmdp masterp OUTP mdata VSS npn13G2 Nx=1 $ data pair, unit emitters for speed
 xqmdn mastern OUTN mdata VSS npn13G2 Nx=1 $ same as xqmdp
@@ -70,7 +70,7 @@ Cw_masterp masterp VSS 5f $ 50 um Metal2
 Cw_mastern mastern VSS 5f $ 50 um Metal2
 
 * SLAVE LATCH, transparent while INN is high
-xrsp ltop OUTP VSS rppd w=1u l=1.65u b=0 $ same as xrmp, 0.4 V swing
+xrsp ltop OUTP VSS rppd w=1u l=1.65u b=0 $ same as xrmp
 xrsn ltop OUTN VSS rppd w=1u l=1.65u b=0 $ same as xrsp
 xqsdp OUTN masterp sdata VSS npn13G2 Nx=1 $ same as the master data pair
 xqsdn OUTP mastern sdata VSS npn13G2 Nx=1 $ same as xqsdp

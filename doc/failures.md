@@ -23,9 +23,44 @@ block's own bench or of a trial deck, at the corner named.
   shorter transients and minutes = 20.
 - The pushing measurement picked the neighbouring band by its crossing count. The post script now
   accepts that band.
-- cml_div2's clock followers reach Vce 1.66 to 1.84 V in the top bands when cold, where the ring
-  swings about 1 V single-ended. Collector rppd and plain rppd tails brought cml_buf under the
-  rating, but the followers are still over it (listed in signoff/pending).
+- cml_div2's clock followers reached Vce 1.78 to 1.84 V in the top band when cold, and its clock
+  pairs 1.65 to 1.69 V (chain bench at slow, and a trial deck with the chain's ring, buffer,
+  divider and converter at band 7 and VCTRL 1.1 V at every corner, schematic). The followers cut
+  off on each falling ring edge, so their collector rose to VREG while the emitter followed the
+  ring down. The clock pairs peaked at the clock crossings, where the latch tail fell to 0.14 V
+  while the idle data pair's emitter floated up to 1.82 V. The fixes were tried in the trial
+  deck at slow, -40 C and 125 C first:
+  - A 340 fF capacitor on each follower collector, with 3.3 kohm, took the followers to 1.34 V.
+    The clock pairs stayed at 1.68 V.
+  - A common 190 ohm supply for the four latch loads took the clock pairs to 1.61 V, since the
+    latch current is small when cold. 28 kohm bleeds on the data and hold emitters gave 1.57 V,
+    and both together 1.48 V, with no margin.
+  - A divider of 14 kohm from each ring output to VREG, so that the clock comes at 0.6 of the
+    ring's swing and nearer VREG, took the clock pairs to 1.40 V. The followers' current sources
+    then reached 1.38 V at 125 C, and a 4.7 kohm bias resistor with 2.8 kohm degeneration lifts
+    their emitters by 0.2 V.
+  - At half the swing, with the bleeds and 1.2 kohm tails, every cml_div2 device stayed under
+    1.26 V, and the ring bench at fast gave ring_hbt_vce_max 1.392 and 1.405 V. But at fast and
+    125 C, band 0 and VCTRL 0.3 V, the divider ran free at 3.6 GHz and ring_divider_error read
+    100%. At 0.6 of the swing it ran free at slow and 125 C on band 0 (1.6 GHz), and at 0.65 it
+    divided.
+  - The divider now takes 0.7 of the swing, with a 100 ohm common latch supply, the bleeds, the
+    follower collector capacitors and the lifted sources. Its devices reach at most 1.31 V in
+    the trial deck, and it divides on band 0 at VCTRL 0.3 V and 125 C at every corner. Figures
+    from the benches are in the notes below.
+- With the new cml_div2 the chain bench (`signoff sim signoff/mostrel.toml chain --corner X`, on
+  commit 72c6da5, schematic) gives chain_hbt_rating 1.468, 1.466 and 1.462 V at tt, slow and
+  fast, each the worst of -40 and 125 C. Each is cml_buf's pair during the bench's start-up
+  kick, which drags ring_p to 1.41 V. cml_div2's own devices reach at most 1.319 V (xqscn, tt,
+  -40 C) and 1.355 V (xqcopy, fast, 125 C), read from the same runs' raw files. The ring bench
+  on the same commit gives ring_hbt_vce_max 1.329, 1.31 and 1.392 V at tt, slow and fast
+  (1.31 to 1.405 V over both temperature ends), with ring_divider_error at most 0.0033%, and
+  ring_div gives ring_div_fmax 10, 9 and 10 GHz.
+- A 160 kohm and 9.6 pF filter (100 kHz) in xpcopy's gate took the tail bias line to
+  23.6 nV/rtHz at 1 MHz at slow. In the loop bench's power-up deck at slow (run on its own) the
+  gate capacitor rose with VREG, held xpcopy off, and then discharged through 160 kohm, so the
+  stack was still 7.4 mV under its settled value at 15 us, about 7 MHz of ring frequency.
+  80 kohm (about 200 kHz) leaves it within 0.1 mV at 15 us and gives 28.9 nV/rtHz at 1 MHz.
 
 ## Dividers and cml2cmos
 

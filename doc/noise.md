@@ -96,59 +96,67 @@ The total is the integral of the sum.
 
 ## Results
 
-These are estimates from the schematic netlists with their wire loads, shaped by the model.
-The slow column comes from one run of `.venv/bin/python -m model.noise PARAMS --header HEADER
---netlist NETLIST --workdir build/noise_work/final --corner slow --plot
-doc/phase_noise_slow.png` on the working tree of commit 691b65b, with model/noise.py as
-described here. HEADER is the ring bench's header at slow (ss, 1.14 V, 3.135 V, 125 C) and
-NETLIST the loop bench's cell netlist, whose cells match that commit. PARAMS holds the pump
-currents, filter values, ring VCTRL load, PFD reset pulse and regulator figures from the model
-bench's own runs at slow, with the ring table from the ring bench at slow, because the model
-bench's ring runs did not complete at slow in that run. The whole estimate took 3.7 minutes.
-The tt column comes from the same command at tt, with model/tt_params.toml and the loop
-bench's tt header.
+These are estimates from the schematic netlists with their wire loads, shaped by the model. The
+slow column comes from the model bench, `signoff sim signoff/mostrel.toml model --corner slow
+--out build/model_slow -j 2`, on commit 72c6da5, which printed rj_ps = 2.2528 after 9.2 minutes
+of wall time. The breakdown by source and doc/phase_noise_slow.png come from `.venv/bin/python -m
+model.noise PARAMS --header HEADER --netlist NETLIST --workdir build/noise_slow --corner slow
+--plot build/phase_noise_slow.png`, with that run's params.toml, header and cell netlist
+(spec/model/slow), and the plot copied into doc/. It runs the same decks again and gave the
+same total, 2.253 ps, in 3.0 minutes. The ring in these runs is the present one, whose second pass is under way, so the
+figure holds for this ring only.
 
-| Source | slow, ps rms | tt, ps rms |
-|---|---|---|
-| Tail bias line (stack) | 3.93 | 0.14 |
-| Ring devices | 1.52 | 1.71 |
-| Rz | 0.57 | 0.43 |
-| Narrow pump | 0.56 | 0.55 |
-| Regulator | 0.18 | 0.19 |
-| Feedback dividers | 0.11 | 0.05 |
-| Reference path | 0.09 | 0.04 |
-| Total | 4.30 | 1.86 |
+The other two columns are the estimate of commit 691b65b, before the tail line's filter, from
+`.venv/bin/python -m model.noise` as above with PARAMS from the model bench's own runs and the
+ring table from the ring bench (the model bench's ring runs did not complete at slow then), and
+at tt with model/tt_params.toml. Besides the filter, the two slow runs differ in cml_div2, which
+now loads the ring through its input divider, and in their ring tables, which put the lock
+point at 0.847 V in place of 0.876 V. The ring's own share rose between them, and no run
+separates these causes.
 
-The total at slow is 4.30 ps against the specification's 8 ps and the stretch 6 ps.
+| Source | slow, 72c6da5, ps rms | slow, 691b65b, ps rms | tt, 691b65b, ps rms |
+|---|---|---|---|
+| Tail bias line (stack) | 1.19 | 3.93 | 0.14 |
+| Ring devices | 1.74 | 1.52 | 1.71 |
+| Narrow pump | 0.55 | 0.56 | 0.55 |
+| Rz | 0.54 | 0.57 | 0.43 |
+| Regulator | 0.19 | 0.18 | 0.19 |
+| Feedback dividers | 0.10 | 0.11 | 0.05 |
+| Reference path | 0.08 | 0.09 | 0.04 |
+| Total | 2.25 | 4.30 | 1.86 |
 
-| Intermediate figure at slow | Value |
+The total at slow is 2.25 ps against the specification's 8 ps and the stretch 6 ps. The tail
+bias line gives 1.19 ps of it, 28% of the jitter power, against 84% before the filter.
+
+| Intermediate figure at slow, 72c6da5 | Value |
 |---|---|
-| Band and VCTRL of the estimate | band 7, 0.876 V (the ring bench's table gives 0.853 V) |
-| Ring in the deck | 3.199 GHz |
-| Node capacitance and swing (ring_p) | 294 fF, 0.557 V peak-to-peak |
-| Gamma_rms and Gamma_dc | 0.90 and -0.12 |
+| Band and VCTRL of the estimate | band 7, 0.847 V after the start-up trim (0.897 V from the bench's ring table) |
+| Ring in the deck | 3.191 GHz |
+| Node capacitance and swing (ring_p) | 297 fF, 0.543 V peak-to-peak |
+| Gamma_rms and Gamma_dc | 0.91 and -0.10 |
 | Kicks: 4 fC against 2 fC, rms difference | 3.9% of the rms sensitivity |
-| Kicks: scatter about the six-harmonic fit | 6.6% |
-| Free-running ring, L(1 MHz) | -91.6 dBc/Hz (white alone -91.6 dBc/Hz) |
-| Gain from the stack line | 0.99 GHz/V |
-| Pushing on VREG with stack held | -71 MHz/V |
-| Stack line noise at 10 kHz, 1 MHz, 100 MHz | 276, 109, 14 nV/rtHz |
-| VREG noise at 10 kHz, 1 MHz, 100 MHz | 571, 81, 0.2 nV/rtHz |
-| Narrow pump current noise with both switches on, at 10 kHz, 1 MHz, 100 MHz | 67, 12, 7.8 pA/rtHz |
-| Narrow pump current and noise duty | 58.6 uA, 2.98% |
+| Kicks: scatter about the six-harmonic fit | 7.0% |
+| Free-running ring, L(1 MHz) | -91.4 dBc/Hz (white alone -91.4 dBc/Hz) |
+| Gain from the stack line | 0.94 GHz/V |
+| Pushing on VREG with stack held | -67 MHz/V |
+| Stack line noise at 10 kHz, 1 MHz, 100 MHz | 287, 29.0, 2.9 nV/rtHz |
+| VREG noise at 10 kHz, 1 MHz, 100 MHz | 521, 67, 1.5 nV/rtHz |
+| Narrow pump current noise with both switches on, at 10 kHz, 1 MHz, 100 MHz | 68, 12, 8.0 pA/rtHz |
+| Narrow pump current and noise duty | 53.7 uA, 2.98% |
 | One inverter transition, rms | 0.084 ps |
 
-The tail bias line sets most of the total at slow. Its node's 2.4 pF filter corners near
-20 MHz, well above the narrow loop's 4.6 MHz, so the noise reaches every tail within the band
-that counts. The stack noise is much the same at tt (114 nV/rtHz at 1 MHz), but there the ring's
-gain from the stack line is -32 MHz/V in band 5 at 0.583 V, against 0.99 GHz/V in band 7 at
-0.876 V at slow.
+## The tail bias line
 
-We broke the stack line's noise down by device with one `.noise` of v(stack) at 1 MHz on a copy
-of the support deck that the model bench wrote at slow in the CI run of commit 8653e37
-(spec/model/slow/noise, with that run's header and cells; schematic, the ring unchanged since).
-The copy keeps the circuit and asks one noise point with each device's contribution in place of
-the three spectra, and took 2.2 s of CPU. It gives 108.3 nV/rtHz in all:
+Before the filter the line set most of the total at slow. Its node's 2.4 pF capacitor corners
+near 20 MHz, well above the narrow loop's bandwidth, so the noise reached every tail within the
+band that counts. The stack noise is much the same at tt (114 nV/rtHz at 1 MHz on 691b65b), but
+there the ring's gain from the stack line is -32 MHz/V in band 5 at 0.583 V.
+
+We broke the line's noise down by device with one `.noise` of v(stack) at 1 MHz on a copy of
+the support deck that the model bench writes at slow (spec/model/slow/noise). The copy keeps the
+circuit and asks one noise point with each device's contribution in place of the three spectra,
+and takes about 3 s of CPU. Before the filter, on the support deck of the CI run of commit
+8653e37, it gave 108.3 nV/rtHz in all:
 
 | Device | nV/rtHz at 1 MHz | Share of the power |
 |---|---|---|
@@ -161,14 +169,44 @@ the three spectra, and took 2.2 s of CPU. It gives 108.3 nV/rtHz in all:
 | xring.xpdiode | 12.8 | 1.4% |
 | xring.xrstack | 7.7 | 0.5% |
 
-About 97% of the power comes from devices ahead of xpcopy's gate, so an RC between the mirror
-diode and xpcopy's gate, cornered well below the narrow bandwidth, would leave xpcopy, xqstack
-and xrstack, about 16 nV/rtHz. Scaled with the density, that would put the line's share of rj
-at slow near 0.6 ps, which is an extrapolation and not a run. The filter's own resistor noise,
-its start-up time in the loop's power-up and its effect on the band step are not yet simulated.
+About 97% of that came from devices ahead of xpcopy's gate. The ring now has 80 kohm of rppd
+from the mirror diode to xpcopy's gate and 9.6 pF of cap_cmim from the gate to VREG, a corner
+near 200 kHz, 16 times under the least narrow bandwidth at slow (3.38 MHz in the same run). The tails do not draw through the
+filter, and the capacitor to VREG keeps xpcopy's Vsg when VREG moves. On the support deck of the
+run above (72c6da5) the same copy gives 29.0 nV/rtHz in all:
 
-The plot of L(f) by source is doc/phase_noise_slow.png, from the estimate's run at slow on
-commit 691b65b that the Results table above comes from.
+| Device | nV/rtHz at 1 MHz | Share of the power |
+|---|---|---|
+| xring.xpcopy | 12.9 | 19.9% |
+| xring.xqref | 12.8 | 19.4% |
+| xring.xrgate, the filter's resistor | 12.1 | 17.5% |
+| the 24 cascodes of the tail bank, through their base current | 3.1 to 4.5 each | 17.9% together |
+| the bias block | 9.6 together | 11.0% |
+| xring.xrstack | 7.7 | 7.1% |
+| xring.xqcopy | 4.9 | 2.8% |
+| the three latch tails (xqls0 to xqls2) | 4.6 together | 2.5% |
+
+Near the narrow bandwidth, where the line's share of rj is made, the filter leaves about
+18 nV/rtHz (19.1 at 3.2 MHz, 18.0 at 4.6 MHz), set by xpcopy, xrstack, the cascodes and what
+xqref leaves through the filter. The estimate before this run had scaled the density down to
+about 0.6 ps, and the run gives 1.19 ps.
+
+Two more runs check the filter against the loop's timing (schematic).
+
+- Band step. The ldo_step bench carries its own copy of the ring's base line, so we ran a copy
+  of its deck with the filter added to both of its base lines, at slow and at tt, and wrote the
+  stack nodes out (26 s of CPU each). A band step moves the stack by 11.4 to 13.7 mV at slow
+  through the tails' base current, and the stack comes within 1 mV of its new value 20 to 25 ns
+  after each step (17 to 21 ns without the filter). At tt the step is 5.3 to 5.8 mV and takes
+  10 to 13.5 ns (8 to 10.5 ns without). Both are inside the band search's 60 ns.
+- Start-up. A copy of the loop bench's power-up deck (every source from 0 V over 2 us, uic,
+  15 us, the whole netlist, 8 ns grid) at slow, with the stack and gate nodes written out, took
+  34 s of CPU. The gate capacitor rises with VREG and holds xpcopy off until it discharges, so
+  the stack comes within 1% of its final 1.2526 V at 9.6 us against 7.4 us without the filter,
+  and is within 0.1 mV of the unfiltered run at 15 us. With 160 kohm (100 kHz) it was still
+  7.4 mV short at 15 us. The ring stays at its balanced point in this deck with or without the
+  filter; the loop bench's later runs start it with a kick from the power-up state. The loop
+  bench itself was not run.
 
 ## Not modelled
 
