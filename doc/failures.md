@@ -55,7 +55,10 @@ block's own bench or of a trial deck, at the corner named.
   -40 C) and 1.355 V (xqcopy, fast, 125 C), read from the same runs' raw files. The ring bench
   on the same commit gives ring_hbt_vce_max 1.329, 1.31 and 1.392 V at tt, slow and fast
   (1.31 to 1.405 V over both temperature ends), with ring_divider_error at most 0.0033%, and
-  ring_div gives ring_div_fmax 10, 9 and 10 GHz.
+  ring_div gives ring_div_fmax 10, 9 and 10 GHz. A copy of the ring bench's deck that keeps a
+  second maximum over cml_div2's devices alone gives 1.328, 1.264 and 1.392 V at -40 C and
+  1.342, 1.279 and 1.404 V at 125 C (tt, slow, fast). The fast figures are the bias mirror's
+  xqcopy in the pushing runs at VREG 2.55 V, 1.404 V in a trial deck at the same point.
 - A 160 kohm and 9.6 pF filter (100 kHz) in xpcopy's gate took the tail bias line to
   23.6 nV/rtHz at 1 MHz at slow. In the loop bench's power-up deck at slow (run on its own) the
   gate capacitor rose with VREG, held xpcopy off, and then discharged through 160 kohm, so the
