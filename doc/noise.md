@@ -200,10 +200,10 @@ Two more runs check the filter against the loop's timing (schematic).
   after each step (17 to 21 ns without the filter). At tt the step is 5.3 to 5.8 mV and takes
   10 to 13.5 ns (8 to 10.5 ns without). Both are inside the band search's 60 ns.
 - Start-up. A copy of the loop bench's power-up deck (every source from 0 V over 2 us, uic,
-  15 us, the whole netlist, 8 ns grid at slow and 5 ns at tt) at slow, with the stack and gate nodes written out, took
-  34 s of CPU. The gate capacitor rises with VREG and holds xpcopy off until it discharges, so
+  15 us, the whole netlist), with the stack and gate nodes written out, took 34 s of CPU at slow
+  on an 8 ns grid. The gate capacitor rises with VREG and holds xpcopy off until it discharges, so
   the stack comes within 1% of its final 1.2526 V at 9.6 us against 7.4 us without the filter,
-  and is within 0.1 mV of the unfiltered run at 15 us. At tt (51 s of CPU) it comes within 1%
+  and is within 0.1 mV of the unfiltered run at 15 us. At tt (5 ns grid, 51 s of CPU) it comes within 1%
   at 7.2 us against 5.2 us, and the two agree at 15 us. With 160 kohm (100 kHz) it was still
   7.4 mV short at 15 us. The ring stays at its balanced point in this deck with or without the
   filter; the loop bench's later runs start it with a kick from the power-up state. The loop
