@@ -12,7 +12,7 @@ xmtp2 tailp2 pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA tail, buffer p
 
 * MAIN SOURCE AND SINK
 xmsink nn IB_CPN VSS VSS sg13_lv_nmos w=13u l=1u ng=13 $ 13 fingers for 65 uA
-xmsrc np vbp VDD12 VDD12 sg13_lv_pmos w=52u l=1u ng=13 $ wide for 0.2 V of headroom at OUT 0.9 V
+xmsrc np vbp VDD12 VDD12 sg13_lv_pmos w=104u l=0.5u ng=26 $ 26 fingers of 4u/0.5u, full current with 0.1 V across it at OUT 1.0 V and slow
 Cw_np np VSS 4f $ 40 um Metal2
 Cw_nn nn VSS 4f $ 40 um Metal2
 
@@ -26,22 +26,22 @@ Cw_out OUT VSS 6f $ 60 um Metal3
 * REPLICA
 * Four fingers of each main device, switches held on, node rep held at OUT
 xmsinkr nnr IB_CPN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ 4/13 of the sink
-xmsrcr npr vbp VDD12 VDD12 sg13_lv_pmos w=16u l=1u ng=4 $ 4/13 of the source
+xmsrcr npr vbp VDD12 VDD12 sg13_lv_pmos w=32u l=0.5u ng=8 $ 4/13 of the source
 xmupr npr VSS rep VDD12 sg13_lv_pmos w=1.23u l=0.13u ng=1 $ 4/13 of the output switch
 xmdnr rep VDD12 nnr VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 $ 4/13 of the output switch
 xcmil vbp rep cap_cmim w=14u l=14u $ Miller, 0.3 pF
 
 * REPLICA AMPLIFIER
 * Sets vbp so that the replica balances with rep at OUT. Two 5T stages share vbp, so one of
-* them works anywhere in 0.3 to 0.9 V. The Miller capacitor splits the poles of vbp and rep.
+* them works anywhere in 0.3 to 1.0 V. The Miller capacitor splits the poles of vbp and rep.
 xman1 an1 rep tailn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ 5 uA pair, weak inversion for gain
 xman2 vbp OUT tailn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xman1
-xmal1 an1 an1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ long load for gain
-xmal2 vbp an1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ matches xmal1
-xmap1 ap1 rep tailp VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ 5 uA pair, takes OUT below 0.55 V
-xmap2 vbp OUT tailp VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xmap1
-xmapl1 ap1 ap1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ long load for gain
-xmapl2 vbp ap1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matches xmapl1
+xmal1 an1 an1 VDD12 VDD12 sg13_lv_pmos w=8u l=1u ng=4 $ wide, so an1 sits high enough to keep xman1 saturated at OUT 1.0 V
+xmal2 vbp an1 VDD12 VDD12 sg13_lv_pmos w=8u l=1u ng=4 $ matches xmal1
+xmap1 ap1 rep tailp VDD12 sg13_lv_pmos w=1u l=1u ng=1 $ 5 uA pair for OUT below 0.55 V, narrow so that tailp and vbp can sit high at OUT 0.3 V
+xmap2 vbp OUT tailp VDD12 sg13_lv_pmos w=1u l=1u ng=1 $ matches xmap1
+xmapl1 ap1 ap1 VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ wide, so ap1 sits low enough to keep xmap1 saturated
+xmapl2 vbp ap1 VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ matches xmapl1
 Cw_vbp vbp VSS 5f $ 50 um Metal2
 
 * DUMMY BUFFER

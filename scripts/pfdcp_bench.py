@@ -1,0 +1,169 @@
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+import lockpoints  # noqa: E402
+import model_bench  # noqa: E402
+from model import loop  # noqa: E402
+
+DECKS = 2  # loops split over this many decks, run side by side
+EDGES = range(10, 16)  # reference edges averaged, once the loop has settled
+STOP = 160e-9
+NAMES = {lockpoints.TEMPS_C[0]: "cold", lockpoints.TEMPS_C[1]: "hot"}
+PUMP_NETS = ("np", "nn", "dummy", "vbp")
+
+
+# DECK
+def loop_lines(k, vctrl):
+    """One PFD and pump whose feedback is REF delayed by 10 ns for each volt that VCTRL (vc<k>)
+    sits above `vctrl`, so the loop holds VCTRL within a few mV of it and the edge offset at the
+    PFD is the static phase error there. The 1.5 pF capacitor stands in for the filter and gives
+    a loop gain of 0.4 a cycle."""
+    return f"""rref{k} refs ref{k} 50
+bfb{k} fbs{k} 0 v = {{vdd}}*0.5*(1+tanh(70*sin(6.283185307e8*(time-2n+1e-8*(v(vc{k})-{vctrl:.4f})))))
+rfb{k} fbs{k} fb{k} 50
+ib{k} 0 ib{k} {model_bench.BIAS}
+rrst{k} rsts rst{k} 50
+xpfd{k} vdd 0 ref{k} fb{k} rst{k} up{k} upb{k} dn{k} dnb{k} pfd
+xcp{k} vdd 0 ib{k} vdd up{k} upb{k} dn{k} dnb{k} vc{k} cp_narrow
+cl{k} vc{k} 0 1.5p
+.ic v(vc{k})={vctrl:.4f}"""
+
+
+def measure_lines(k):
+    lines = [f"meas tran d{k}_{e} trig v(ref{k}) val=$&vhalf rise={e} targ v(fb{k}) val=$&vhalf rise={e}"
+             for e in EDGES]
+    total = "+".join(f"d{k}_{e}" for e in EDGES)
+    lines.append(f"let spe{k} = ({total})/{len(EDGES)}*1e12")
+    lines.append(f"print spe{k}")
+    return lines
+
+
+def rating_lines(indices):
+    """Largest voltage of any listed net to either rail; every lv bulk sits on a rail."""
+    nets = [f"v({name}{k})" for k in indices for name in ("vc", "up", "dn")]
+    nets += [f"v(xcp{k}.{net})" for k in indices for net in PUMP_NETS]
+    lines = ["let vhi = v(vdd)", "let vlo = 0*v(vdd)"]
+    lines += [f"let vhi = max(vhi, {net})" for net in nets]
+    lines += [f"let vlo = min(vlo, {net})" for net in nets]
+    lines += ["let lv_vmax_v = max(vecmax(vhi), vecmax(v(vdd) - vlo))", "print lv_vmax_v"]
+    return lines
+
+
+def pfdcp_deck(context, points):
+    """Deck text for `points`, a list of (index, VCTRL)."""
+    loops = "\n\n".join(loop_lines(k, v) for k, v in points)
+    control = [f"tran 20p {STOP:.4e} 0 20p", "let vhalf = 0.5*v(vdd)[0]"]
+    for k, _ in points:
+        control += measure_lines(k)
+    control += rating_lines([k for k, _ in points])
+    body = f"""* SUPPLY, REFERENCE AND RESET
+vdd vdd 0 {{vdd}}
+* 100 MHz, 50 ps edges, through 50 ohm. RST holds the PFDs cleared over the first edge.
+vrst rsts 0 pwl(0 {{vdd}} 5n {{vdd}} 5.05n 0)
+bref refs 0 v = {{vdd}}*0.5*(1+tanh(70*sin(6.283185307e8*(time-2n))))
+
+* LOOPS
+{loops}
+
+.control
+{chr(10).join(control)}
+.endc"""
+    title = "Narrow PFD and pump held at VCTRL " + ", ".join(f"{v:.3f}" for _, v in points)
+    return model_bench.deck(title, context, body)
+
+
+# RESULTS
+def printed(log, name):
+    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise model_bench.BenchError(f"the deck printed {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise model_bench.BenchError(f"{name} = {found[0]} is not a number") from None
+    if not np.isfinite(value):
+        raise model_bench.BenchError(f"{name} is {value}")
+    return value
+
+
+def groups(values, count=DECKS):
+    indexed = list(enumerate(values))
+    return [indexed[first::count] for first in range(count) if indexed[first::count]]
+
+
+def report(points, values, errors, lv):
+    """Figure lines: the worst static phase error, then each lock point and window end."""
+    error_at = dict(zip(values, errors))
+
+    def nearest(v):
+        return error_at[min(values, key=lambda u: abs(u - v))]
+
+    lines = [f"spe_ps = {max(abs(e) for e in errors):.2f}", f"lv_vmax_v = {lv:.4f}"]
+    for p in points:
+        label = f"n{p.n}_{NAMES[p.temp_c]}"
+        lines += [f"band_{label} = {p.band}", f"vctrl_{label}_v = {p.vctrl_v:.4f}",
+                  f"spe_{label}_ps = {nearest(p.vctrl_v):.2f}"]
+    low, high = lockpoints.WINDOW_V
+    lines += [f"spe_window_low_ps = {nearest(low):.2f}", f"spe_window_high_ps = {nearest(high):.2f}",
+              f"vctrl_lock_max_v = {max(p.vctrl_v for p in points):.4f}"]
+    return lines
+
+
+def bench_context():
+    try:
+        context = dict(header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                       folder=Path(os.environ["SIGNOFF_DIR"]), corner=os.environ["SIGNOFF_CORNER"])
+        context["header_text"] = context["header"].read_text()
+        context["netlist"].read_text()
+    except (KeyError, OSError) as error:
+        sys.exit(f"pfdcp bench: no signoff context ({error})")
+    context["folder"].mkdir(parents=True, exist_ok=True)
+    return context
+
+
+def main():
+    context = bench_context()
+    folder = context["folder"]
+    started = time.time()
+    try:
+        # LOCK POINTS
+        points, measured = lockpoints.find(context)
+        for p in points:
+            print(f"pfdcp bench: N = {p.n} at {p.temp_c:g} C locks in band {p.band}{' ' + p.overflow if p.overflow else ''}"
+                  f" at {p.vctrl_v:.4f} V", file=sys.stderr)
+        values = lockpoints.bench_points(points)
+
+        # STATIC PHASE ERROR
+        parts = groups(values)
+        paths = []
+        for index, part in enumerate(parts):
+            path = folder / f"pfdcp_{index}.cir"
+            path.write_text(pfdcp_deck(context, part))
+            paths.append(path)
+        with ThreadPoolExecutor(len(paths)) as pool:
+            logs = [log for log, _ in pool.map(model_bench.run, paths)]
+        errors = [printed(log, f"spe{k}") for part, log in zip(parts, logs) for k, _ in part]
+        lv = max(printed(log, "lv_vmax_v") for log in logs)
+    except (model_bench.BenchError, loop.LoopError, ValueError) as error:
+        sys.exit(f"pfdcp bench: {error}")
+
+    lines = report(points, values, errors, lv)
+    for temp_c, bands in measured.items():
+        lines.append(f"ring_bands_{NAMES[temp_c]} = {len(bands)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines += [f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}", f"bench_wall_s = {time.time() - started:.0f}"]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

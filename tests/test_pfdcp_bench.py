@@ -1,0 +1,68 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import lockpoints  # noqa: E402
+import pfdcp_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+LOG = (ROOT / "tests" / "cases" / "pfdcp_deck.log").read_text()
+
+
+# DECK OUTPUT
+def test_printed_known_answer():
+    assert pfdcp_bench.printed(LOG, "spe0") * 1e3 == pytest.approx(13047.0, abs=0.01)
+    assert pfdcp_bench.printed(LOG, "spe2") * 1e3 == pytest.approx(-9650.25, abs=0.01)
+    assert pfdcp_bench.printed(LOG, "lv_vmax_v") * 1e3 == pytest.approx(1192.48, abs=0.01)
+
+
+@pytest.mark.parametrize("log", [
+    LOG.replace("spe6 = 6.8134620000e+00", ""),
+    LOG.replace("spe6 = 6.8134620000e+00", "spe6 = nan"),
+    LOG.replace("spe6 = 6.8134620000e+00", "spe6 = 6.81x"),
+    LOG + "spe6 = 1.0\n",
+])
+def test_printed_missing_or_garbled(log):
+    with pytest.raises(BenchError):
+        pfdcp_bench.printed(log, "spe6")
+
+
+def test_deck_holds_each_point():
+    context = dict(header="h.spice", netlist="n.spice")
+    text = pfdcp_bench.pfdcp_deck(context, [(0, 0.3), (5, 0.9712)])
+    assert "(v(vc5)-0.9712)" in text and ".ic v(vc5)=0.9712" in text
+    assert "(v(vc0)-0.3000)" in text and ".ic v(vc0)=0.3000" in text
+    assert "print spe5" in text and "xcp5.vbp" in text
+    assert text.count("xpfd") == 2 and "error" not in text.lower()
+
+
+def test_points_split_over_the_decks():
+    parts = pfdcp_bench.groups([0.3, 0.52, 0.6, 0.72, 0.9])
+    assert parts == [[(0, 0.3), (2, 0.6), (4, 0.9)], [(1, 0.52), (3, 0.72)]]
+    assert pfdcp_bench.groups([0.3]) == [[(0, 0.3)]]
+
+
+# FIGURES
+def figures(lines):
+    found = {}
+    for line in lines:
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_takes_the_largest_magnitude(order):
+    points = [lockpoints.LockPoint(-40.0, 24, 3, 0.69, ""), lockpoints.LockPoint(125.0, 32, 7, 0.9712, "high")]
+    values = [0.3, 0.69, 0.9, 0.9712]
+    errors = [5.0, -41.5, 12.0, 38.2]
+    found = figures(pfdcp_bench.report(points[::order], values[::order], errors[::order], 1.25))
+    assert found["spe_ps"] == 41.5
+    assert found["spe_n24_cold_ps"] == -41.5
+    assert found["spe_n32_hot_ps"] == 38.2
+    assert found["vctrl_n32_hot_v"] == 0.9712 and found["band_n32_hot"] == 7
+    assert found["spe_window_low_ps"] == 5.0 and found["spe_window_high_ps"] == 12.0
+    assert found["vctrl_lock_max_v"] == 0.9712 and found["lv_vmax_v"] == 1.25
