@@ -24,7 +24,8 @@ mostrel_ctrl, is synthesisable SystemVerilog in rtl/, and the sampled z-domain l
 Python package model/. The notes under doc/ give the pins of every block (Blocks and their pins),
 the logic (Control logic), the model (Loop model), the random-jitter estimate (Random-jitter
 estimate), the design review's findings and their tests (Design review), the failures met on the
-way (Design failures), how the closed loop is run (Loop bench notes), every row's figures
+way (Design failures), how the closed loop is run (Loop bench notes), how the static phase
+error is read at every lock point (Static phase error bench), every row's figures
 (Results) and where CI's time goes (CI time).
 
 ## Results

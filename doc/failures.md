@@ -228,6 +228,44 @@ block's own bench or of a trial deck, at the corner named.
   reads 13.3, 14.7 and 5.4 ps at tt, slow and fast (18.2, 20.9 and 9.4 ps before), the mismatch
   samples at most 45.8 ps (44.8 before), handover_lv_rating 1.272, 1.197 and 1.318 V, and the
   pump currents are unchanged (schematic).
+- The pfdcp bench held VCTRL only at 0.3, 0.6 and 0.9 V, while the 3.2 GHz channel at slow
+  locks in band 7 at 0.927 V in the model and at 0.9727 V in the loop bench's settling run, which
+  holds a +68.9 ps mean error there. The bench now finds every lock point from the ring's own
+  tuning at the corner, at -40 and 125 C, and holds each of them and both window ends (Static
+  phase error bench). With the former pump it read at most 13.8 ps at slow over 0.3 to 0.928 V,
+  and a deck of the same kind at 0.93, 0.95, 0.97 and 1.0 V read 7.5, 13.3, 26.4 and 58.3 ps
+  (hand runs with the slow header, schematic). The up current fell from 58.4 uA at OUT 0.9 V to
+  57.4 and 51.4 uA at 0.95 and 1.0 V, against a down current of 59.0 to 59.1 uA (dc sweeps of
+  each side with the slow header and the bias scaled with rppd, schematic). The source had only
+  0.1 V across it at 1.0 V, and the replica amplifier could not take vbp lower, because a
+  5-transistor n-pair stage cannot pull its output much under its inputs less one threshold.
+- Twice the source width at L = 1 um made the up current 68.5 uA at OUT 1.0 V, too high. The
+  replica amplifier's n pair ran in triode, since an1 sat one p-diode drop under VDD12 (0.63 V)
+  and tailn at 0.59 V, and the offset held rep 28 mV above OUT. Four times as wide an n pair
+  with 8u/1u loads raised tailn to 0.65 V and gave 53.5 uA. Three and four times the source
+  width at L = 1 um, with the n pair widened, gave 56.5 and 58.0 uA at 1.0 V, but at fast and OUT
+  0.3 V the up current rose to 70.2 uA against 68.1 uA down, because the wider source needs vbp
+  higher than the p pair can drive it (about OUT plus one p threshold).
+- The source is now 26 fingers of 4u/0.5u (twice the width at half the length, the same gate
+  area) with its replica in proportion. The n pair's loads are 8u/1u, so an1 sits high enough to
+  keep that pair saturated at OUT 1.0 V, and the p pair is 1u/1u with 4u/1u loads, so tailp and vbp
+  can sit higher at OUT 0.3 V. Up against down current, uA:
+
+  | Corner | OUT 0.3 V | 0.6 V | 0.9 V | 0.95 V | 1.0 V | 1.05 V |
+  |---|---|---|---|---|---|---|
+  | slow, former pump | 54.7 / 54.8 | 57.9 / 58.4 | 58.4 / 59.0 | 57.4 / 59.0 | 51.4 / 59.1 | 38.3 / 59.1 |
+  | slow | 55.2 / 54.8 | 58.0 / 58.4 | 58.4 / 59.0 | 58.4 / 59.0 | 57.8 / 59.1 | 51.6 / 59.1 |
+  | tt | 61.3 / 60.8 | 65.3 / 65.7 | 65.9 / 66.4 | 66.0 / 66.5 | 66.0 / 66.6 | 65.9 / 66.6 |
+  | fast | 69.3 / 68.1 | 74.7 / 74.9 | 75.8 / 76.3 | 75.9 / 76.4 | 75.9 / 76.4 | 76.0 / 76.5 |
+
+  The same dc sweeps give these, with the corner headers that signoff writes. The static phase
+  error deck at slow now reads 13.8, 13.6, 12.2 and 10.2 ps at 0.93, 0.95, 0.97 and 1.0 V. The
+  errors at the lower lock points moved up by up to 22 ps (-8.7 to +13.8 ps at 0.691 V, slow),
+  and the largest over every lock point and window end is 16.75, 16.49 and 10.33 ps at tt, slow
+  and fast (pfdcp bench, schematic, no mismatch). cpn_mismatch reads 0.90, 0.94 and 1.97% at tt,
+  slow and fast (0.76, 1.10 and 1.40% before), the currents are unchanged within 0.2 uA, and
+  pfdcp_lv_rating reads 1.2535, 1.1923 and 1.3162 V (cp, pfdcp and handover benches, schematic,
+  `signoff sim` without mismatch).
 
 ## Bandgap, bias, ldo
 
