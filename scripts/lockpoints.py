@@ -81,13 +81,29 @@ def bench_points(points, window=WINDOW_V, merge_v=MERGE_V):
     return kept
 
 
-def ring_measure(context, temp_c, jobs):
-    """measure(band) for a BandRing, by the model bench's own ring deck at `temp_c`."""
+def ring_measure(context, temp_c, jobs, run_once=model_bench.run_once):
+    """measure(band) for a BandRing, by the model bench's own ring deck at `temp_c`.
+
+    A mismatch sample can stall the ring's operating point in ways other than a failed op (a NaN
+    in an HBT's self-heating, a singular matrix), so any failed run is tried again from each of
+    the deck's restarts (RING_RETRIES) before the band fails."""
     by_band = {job[1]: job for job in jobs if job[0] == temp_c}
 
     def measure(band):
         job = by_band[band]
-        model_bench.run(job[3], variants=job[6])
+        path, variants = job[3], job[6]
+        failures = []
+        for attempt, text in enumerate([None, *variants]):
+            if text is not None:
+                path = job[3].with_name(f"{job[3].stem}_retry{attempt}.cir")
+                path.write_text(text)
+            try:
+                run_once(path, 1800)
+                break
+            except model_bench.BenchError as error:
+                failures.append(str(error))
+        else:
+            raise model_bench.BenchError(f"band {band} at {temp_c:g} C failed in {len(failures)} runs: {failures[0]}")
         _, _, table, _ = model_bench.ring_result(context, job)
         return table
 

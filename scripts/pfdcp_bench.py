@@ -15,65 +15,57 @@ import lockpoints  # noqa: E402
 import model_bench  # noqa: E402
 from model import loop  # noqa: E402
 
-DECKS = 2  # loops split over this many decks, run side by side
+DECKS = 2  # points split over this many decks, run side by side
 EDGES = range(10, 16)  # reference edges averaged, once the loop has settled
-STOP = 160e-9
+# The stop time is kept off the 20 ps grid. After a reset, a stop on it left a last step of
+# 2.5e-23 s, which ngspice reported as too small in 5 of the 22 decks of a mismatch run at tt.
+STOP = 151.01e-9
 NAMES = {lockpoints.TEMPS_C[0]: "cold", lockpoints.TEMPS_C[1]: "hot"}
 PUMP_NETS = ("np", "nn", "dummy", "vbp")
 
 
 # DECK
-def loop_lines(k, vctrl):
-    """One PFD and pump whose feedback is REF delayed by 10 ns for each volt that VCTRL (vc<k>)
-    sits above `vctrl`, so the loop holds VCTRL within a few mV of it and the edge offset at the
-    PFD is the static phase error there. The 1.5 pF capacitor stands in for the filter and gives
-    a loop gain of 0.4 a cycle."""
-    return f"""rref{k} refs ref{k} 50
-bfb{k} fbs{k} 0 v = {{vdd}}*0.5*(1+tanh(70*sin(6.283185307e8*(time-2n+1e-8*(v(vc{k})-{vctrl:.4f})))))
-rfb{k} fbs{k} fb{k} 50
-ib{k} 0 ib{k} {model_bench.BIAS}
-rrst{k} rsts rst{k} 50
-xpfd{k} vdd 0 ref{k} fb{k} rst{k} up{k} upb{k} dn{k} dnb{k} pfd
-xcp{k} vdd 0 ib{k} vdd up{k} upb{k} dn{k} dnb{k} vc{k} cp_narrow
-cl{k} vc{k} 0 1.5p
-.ic v(vc{k})={vctrl:.4f}"""
-
-
-def measure_lines(k):
-    lines = [f"meas tran d{k}_{e} trig v(ref{k}) val=$&vhalf rise={e} targ v(fb{k}) val=$&vhalf rise={e}"
-             for e in EDGES]
+def point_lines(k, vctrl):
+    """One run with the loop held at `vctrl`, printing spe<k> and lv<k>. Every lv bulk sits on a
+    rail, so the rating is the largest voltage of a listed net to either rail."""
+    lines = [f"alterparam vset={vctrl:.4f}", "reset", f"tran 20p {STOP:.4e} 0 20p", "let vhalf = 0.5*v(vdd)[0]"]
+    lines += [f"meas tran d{k}_{e} trig v(ref) val=$&vhalf rise={e} targ v(fb) val=$&vhalf rise={e}"
+              for e in EDGES]
     total = "+".join(f"d{k}_{e}" for e in EDGES)
-    lines.append(f"let spe{k} = ({total})/{len(EDGES)}*1e12")
-    lines.append(f"print spe{k}")
-    return lines
+    lines += [f"let spe{k} = ({total})/{len(EDGES)}*1e12", f"print spe{k}"]
 
-
-def rating_lines(indices):
-    """Largest voltage of any listed net to either rail; every lv bulk sits on a rail."""
-    nets = [f"v({name}{k})" for k in indices for name in ("vc", "up", "dn")]
-    nets += [f"v(xcp{k}.{net})" for k in indices for net in PUMP_NETS]
-    lines = ["let vhi = v(vdd)", "let vlo = 0*v(vdd)"]
+    nets = ["v(vc)", "v(up)", "v(dn)"] + [f"v(xcp.{net})" for net in PUMP_NETS]
+    lines += ["let vhi = v(vdd)", "let vlo = 0*v(vdd)"]
     lines += [f"let vhi = max(vhi, {net})" for net in nets]
     lines += [f"let vlo = min(vlo, {net})" for net in nets]
-    lines += ["let lv_vmax_v = max(vecmax(vhi), vecmax(v(vdd) - vlo))", "print lv_vmax_v"]
+    lines += [f"let lv{k} = max(vecmax(vhi), vecmax(v(vdd) - vlo))", f"print lv{k}"]
     return lines
 
 
 def pfdcp_deck(context, points):
-    """Deck text for `points`, a list of (index, VCTRL)."""
-    loops = "\n\n".join(loop_lines(k, v) for k, v in points)
-    control = [f"tran 20p {STOP:.4e} 0 20p", "let vhalf = 0.5*v(vdd)[0]"]
-    for k, _ in points:
-        control += measure_lines(k)
-    control += rating_lines([k for k, _ in points])
+    """Deck text for `points`, a list of (index, VCTRL), all on one PFD and pump. The netlist
+    does not depend on the points, so every deck of a mismatch sample holds the same devices."""
+    control = [line for k, v in points for line in point_lines(k, v)]
     body = f"""* SUPPLY, REFERENCE AND RESET
 vdd vdd 0 {{vdd}}
-* 100 MHz, 50 ps edges, through 50 ohm. RST holds the PFDs cleared over the first edge.
+* 100 MHz, 50 ps edges, through 50 ohm. RST holds the PFD cleared over the first edge.
 vrst rsts 0 pwl(0 {{vdd}} 5n {{vdd}} 5.05n 0)
 bref refs 0 v = {{vdd}}*0.5*(1+tanh(70*sin(6.283185307e8*(time-2n))))
+rref refs ref 50
+rrst rsts rst 50
 
-* LOOPS
-{loops}
+* LOOP
+* FB is REF delayed by 10 ns for each volt that VCTRL sits above vset, so the loop holds VCTRL
+* within a few mV of it, and the edge offset at the PFD there is the figure. The 1.5 pF
+* capacitor stands in for the filter and gives a loop gain of 0.4 a cycle.
+.param vset=0.6
+bfb fbs 0 v = {{vdd}}*0.5*(1+tanh(70*sin(6.283185307e8*(time-2n+1e-8*(v(vc)-{{vset}})))))
+rfb fbs fb 50
+ib 0 ib {model_bench.BIAS}
+xpfd vdd 0 ref fb rst up upb dn dnb pfd
+xcp vdd 0 ib vdd up upb dn dnb vc cp_narrow
+cl vc 0 1.5p
+.ic v(vc)={{vset}}
 
 .control
 {chr(10).join(control)}
@@ -153,7 +145,7 @@ def main():
         with ThreadPoolExecutor(len(paths)) as pool:
             logs = [log for log, _ in pool.map(model_bench.run, paths)]
         errors = [printed(log, f"spe{k}") for part, log in zip(parts, logs) for k, _ in part]
-        lv = max(printed(log, "lv_vmax_v") for log in logs)
+        lv = max(printed(log, f"lv{k}") for part, log in zip(parts, logs) for k, _ in part)
     except (model_bench.BenchError, loop.LoopError, ValueError) as error:
         sys.exit(f"pfdcp bench: {error}")
 

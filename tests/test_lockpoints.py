@@ -119,3 +119,46 @@ def test_band_outside_the_bank_fails():
         ring(STEPS)[0].ring(8)
     with pytest.raises(BenchError):
         ring(STEPS)[0].ring(2, "cold")
+
+
+# RING RUNS
+def ring_job(tmp_path, band=3):
+    """A ring job as measure_ring gives it, whose deck writes a known staircase when it runs."""
+    ends = [4e-9 + 3e-9 * (k + 1) for k in range(len(LEVELS))]
+    return (125.0, band, False, tmp_path / f"ring_+125_{band}.cir", f"ring_+125_{band}.dat", ends,
+            ["first retry", "second retry"])
+
+
+def write_staircase(path, frequencies):
+    step = 5e-12
+    time = np.arange(0, 25e-9 + step / 2, step)
+    level = np.clip(((time - 4e-9) // 3e-9).astype(int), 0, len(frequencies) - 1)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[level]) * step
+    path.write_text(" time d\n" + "".join(f" {t:.6e} {v:.6e}\n" for t, v in zip(time, np.sin(phase))))
+
+
+def test_ring_run_retried_until_one_passes(tmp_path):
+    job = ring_job(tmp_path)
+    frequencies = [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9, 2.7e9, 2.8e9]
+    runs = []
+
+    def run_once(path, limit_s):
+        runs.append(path.name)
+        if len(runs) < 3:
+            raise BenchError(f"ngspice failed on {path.name}")
+        write_staircase(tmp_path / job[4], frequencies)
+
+    measure = lockpoints.ring_measure(dict(folder=tmp_path), 125.0, [job], run_once)
+    table = measure(3)
+    assert runs == ["ring_+125_3.cir", "ring_+125_3_retry1.cir", "ring_+125_3_retry2.cir"]
+    assert (tmp_path / "ring_+125_3_retry2.cir").read_text() == "second retry"
+    assert np.allclose(np.asarray(table) / 1e9, np.asarray(frequencies) / 1e9, rtol=2e-3, atol=0)
+
+
+def test_ring_run_that_never_passes_fails(tmp_path):
+    def run_once(path, limit_s):
+        raise BenchError(f"ngspice failed on {path.name}")
+
+    measure = lockpoints.ring_measure(dict(folder=tmp_path), 125.0, [ring_job(tmp_path)], run_once)
+    with pytest.raises(BenchError):
+        measure(3)

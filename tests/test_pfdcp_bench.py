@@ -30,13 +30,25 @@ def test_printed_missing_or_garbled(log):
         pfdcp_bench.printed(log, "spe6")
 
 
-def test_deck_holds_each_point():
+def test_deck_holds_each_point_on_one_pump():
     context = dict(header="h.spice", netlist="n.spice")
     text = pfdcp_bench.pfdcp_deck(context, [(0, 0.3), (5, 0.9712)])
-    assert "(v(vc5)-0.9712)" in text and ".ic v(vc5)=0.9712" in text
-    assert "(v(vc0)-0.3000)" in text and ".ic v(vc0)=0.3000" in text
-    assert "print spe5" in text and "xcp5.vbp" in text
-    assert text.count("xpfd") == 2 and "error" not in text.lower()
+    assert text.index("alterparam vset=0.3000") < text.index("print spe0") < text.index("alterparam vset=0.9712")
+    assert text.index("alterparam vset=0.9712") < text.index("print spe5") < text.index("print lv5")
+    assert text.count("reset\n") == 2 and text.count("tran 20p") == 2
+    assert "(v(vc)-{vset})" in text and ".ic v(vc)={vset}" in text
+    assert text.count("xpfd") == 1 and text.count("cp_narrow") == 1 and "error" not in text.lower()
+
+
+def test_decks_of_a_sample_share_their_netlist():
+    context = dict(header="h.spice", netlist="n.spice")
+
+    def netlist(text):
+        return text[text.index("\n"):text.index(".control")]
+
+    first = pfdcp_bench.pfdcp_deck(context, [(0, 0.3), (2, 0.6)])
+    second = pfdcp_bench.pfdcp_deck(context, [(1, 0.52), (3, 0.93)])
+    assert netlist(first) == netlist(second)
 
 
 def test_points_split_over_the_decks():

@@ -266,6 +266,11 @@ block's own bench or of a trial deck, at the corner named.
   slow and fast (0.76, 1.10 and 1.40% before), the currents are unchanged within 0.2 uA, and
   pfdcp_lv_rating reads 1.2535, 1.1923 and 1.3162 V (cp, pfdcp and handover benches, schematic,
   `signoff sim` without mismatch).
+- The first version of the new bench gave every point its own PFD and pump in one deck, as the
+  former deck did with three. In a mismatch run each copy draws its own mismatch, so a sample
+  read the worst of eight pumps and not one pump over its lock range: 47.5, 21.4 and 69.4 ps in
+  samples 1 to 3 at tt, where the third varied from 3.6 to 49.8 ps over lock points 20 mV apart
+  (pfdcp bench, schematic). The bench now holds one pump at each point in turn.
 
 ## Bandgap, bias, ldo
 

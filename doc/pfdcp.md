@@ -30,12 +30,15 @@ differ only where a count sits on a boundary.
 
 ## Static phase error decks
 
-Each point has its own PFD and pump. The feedback is the reference delayed by 10 ns for every volt
-that VCTRL sits above the point, so VCTRL stays within a few mV of it, and a 1.5 pF capacitor
-stands for the filter. The pump's bias is the model bench's, 20 uA scaled by the kit's rppd
-sheet resistance as the bias block makes it (the former deck used a fixed 20 uA). The run lasts
-160 ns at a 20 ps step, and the error is the mean of reference edges 10 to 15. The points are
-split over two decks that run side by side.
+One PFD and pump is held at each point in turn (alterparam and reset in one ngspice run), so a
+mismatch sample is one pump over all its lock points. The feedback is the reference delayed by
+10 ns for every volt that VCTRL sits above the point, so VCTRL stays within a few mV of it, and a
+1.5 pF capacitor stands for the filter. The pump's bias is the model bench's, 20 uA scaled by the
+kit's rppd sheet resistance as the bias block makes it (the former deck used a fixed 20 uA). Each
+run lasts 151 ns at a 20 ps step, and the error is the mean of reference edges 10 to 15. The
+points are split over two decks that run side by side. Their netlists are the same, so they hold
+the same mismatch: at tt with seed 3 both orders of two points gave 52.82 and 50.58 ps and the
+same lv figures (hand runs of the bench's decks, schematic).
 
 The bench prints the largest magnitude as spe_ps, and for the record the band, VCTRL and error of
 each channel and temperature (`spe_n32_hot_ps` and so on), the error at both window ends, the
