@@ -261,8 +261,9 @@ block's own bench or of a trial deck, at the corner named.
   The same dc sweeps give these, with the corner headers that signoff writes. The static phase
   error deck at slow now reads 13.8, 13.6, 12.2 and 10.2 ps at 0.93, 0.95, 0.97 and 1.0 V. The
   errors at the lower lock points moved up by up to 22 ps (-8.7 to +13.8 ps at 0.691 V, slow),
-  and the largest over every lock point and window end is 16.75, 16.49 and 10.33 ps at tt, slow
-  and fast (pfdcp bench, schematic, no mismatch). cpn_mismatch reads 0.90, 0.94 and 1.97% at tt,
+  and the largest over every lock point and window end is 16.75, 16.50 and 10.33 ps at tt, slow
+  and fast (pfdcp bench, schematic, no mismatch), and 52.82 ps over the ten mismatch samples at tt
+  (Static phase error bench). cpn_mismatch reads 0.90, 0.94 and 1.97% at tt,
   slow and fast (0.76, 1.10 and 1.40% before), the currents are unchanged within 0.2 uA, and
   pfdcp_lv_rating reads 1.2535, 1.1923 and 1.3162 V (cp, pfdcp and handover benches, schematic,
   `signoff sim` without mismatch).
@@ -271,6 +272,13 @@ block's own bench or of a trial deck, at the corner named.
   read the worst of eight pumps and not one pump over its lock range: 47.5, 21.4 and 69.4 ps in
   samples 1 to 3 at tt, where the third varied from 3.6 to 49.8 ps over lock points 20 mV apart
   (pfdcp bench, schematic). The bench now holds one pump at each point in turn.
+- In the first mismatch run of that version, 3 of the 10 samples and the tt run failed. Five of
+  the 22 decks ended with a time step too small exactly at the stop time, after all their
+  figures were printed: a stop on the 20 ps grid left a last step of 2.5e-23 s after a reset. At
+  151.01 ns the same decks ran clean with the same figures. In sample 7 the ring deck at 125 C
+  and band 4 met a NaN in an HBT's self-heating during its operating point and then a singular
+  matrix, and the model bench's runner retries only a failed operating point. The lock-point
+  module now reruns any failed ring deck from the deck's own restarts.
 
 ## Bandgap, bias, ldo
 
