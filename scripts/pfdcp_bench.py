@@ -18,7 +18,7 @@ from model import loop  # noqa: E402
 DECKS = 2  # points split over this many decks, run side by side
 EDGES = range(10, 16)  # reference edges averaged, once the loop has settled
 # The stop time is kept off the 20 ps grid. After a reset, a stop on it left a last step of
-# 2.5e-23 s, which ngspice reported as too small in 5 of the 22 decks of a mismatch run at tt.
+# 2.5e-23 s, which ngspice reported as too small in 5 of the 20 decks of a mismatch run at tt.
 STOP = 151.01e-9
 NAMES = {lockpoints.TEMPS_C[0]: "cold", lockpoints.TEMPS_C[1]: "hot"}
 PUMP_NETS = ("np", "nn", "dummy", "vbp")

@@ -263,9 +263,11 @@ block's own bench or of a trial deck, at the corner named.
   errors at the lower lock points moved up by up to 22 ps (-8.7 to +13.8 ps at 0.691 V, slow),
   and the largest over every lock point and window end is 16.75, 16.50 and 10.33 ps at tt, slow
   and fast (pfdcp bench, schematic, no mismatch), and 52.82 ps over the ten mismatch samples at tt
-  (Static phase error bench). cpn_mismatch reads 0.90, 0.94 and 1.97% at tt,
-  slow and fast (0.76, 1.10 and 1.40% before), the currents are unchanged within 0.2 uA, and
-  pfdcp_lv_rating reads 1.2535, 1.1923 and 1.3162 V (cp, pfdcp and handover benches, schematic,
+  (Static phase error bench). cpn_mismatch reads 0.90, 0.94 and 1.97% at tt, slow and fast
+  (0.76, 1.10 and 1.40% before), and the currents are unchanged within 0.2 uA. The rating rows
+  keep their margins: pfdcp_lv_rating reads 1.2535, 1.1923 and 1.3162 V (1.256, 1.193 and 1.316 V
+  before), handover_lv_rating 1.2715, 1.1966 and 1.3178 V (1.272, 1.197 and 1.318 V) and
+  cp_lv_rating 1.20, 1.14 and 1.26 V as before (cp, pfdcp and handover benches, schematic,
   `signoff sim` without mismatch).
 - The first version of the new bench gave every point its own PFD and pump in one deck, as the
   former deck did with three. In a mismatch run each copy draws its own mismatch, so a sample
@@ -273,7 +275,7 @@ block's own bench or of a trial deck, at the corner named.
   samples 1 to 3 at tt, where the third varied from 3.6 to 49.8 ps over lock points 20 mV apart
   (pfdcp bench, schematic). The bench now holds one pump at each point in turn.
 - In the first mismatch run of that version, 3 of the 10 samples and the tt run failed. Five of
-  the 22 decks ended with a time step too small exactly at the stop time, after all their
+  the 20 decks that ran ended with a time step too small exactly at the stop time, after all their
   figures were printed: a stop on the 20 ps grid left a last step of 2.5e-23 s after a reset. At
   151.01 ns the same decks ran clean with the same figures. In sample 7 the ring deck at 125 C
   and band 4 met a NaN in an HBT's self-heating during its operating point and then a singular
