@@ -277,7 +277,8 @@ block's own bench or of a trial deck, at the corner named.
 - In the first mismatch run of that version, 3 of the 10 samples and the tt run failed. Five of
   the 20 decks that ran ended with a time step too small exactly at the stop time, after all their
   figures were printed: a stop on the 20 ps grid left a last step of 2.5e-23 s after a reset. At
-  151.01 ns the same decks ran clean with the same figures. In sample 7 the ring deck at 125 C
+  151.01 ns three of those decks ran clean with the same figures (hand runs), and so did every
+  deck of the next mismatch run. In sample 7 the ring deck at 125 C
   and band 4 met a NaN in an HBT's self-heating during its operating point and then a singular
   matrix, and the model bench's runner retries only a failed operating point. The lock-point
   module now reruns any failed ring deck from the deck's own restarts.
