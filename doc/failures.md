@@ -26,6 +26,36 @@ block's own bench or of a trial deck, at the corner named.
 - cml_div2's clock followers reach Vce 1.66 to 1.84 V in the top bands when cold, where the ring
   swings about 1 V single-ended. Collector rppd and plain rppd tails brought cml_buf under the
   rating, but the followers are still over it (listed in signoff/pending).
+- The binary band units (base 4.5, units 1.1, 2.8 and 6.2) stepped 3.6 to 13.4% at VMID, because
+  equal current steps give shrinking frequency steps, and the VCTRL devices, with their gates on
+  VCTRL, were off at 0.3 V at ss and -40 C. The slow run gave Kvco/f 0.078 per volt, 24% overlap
+  and a 4.99% half-window at -40 C (ring bench, slow, schematic). We made the bank
+  thermometer-coded, so each band step has a unit of its own, and lifted the VCTRL devices' gates
+  by an hv PMOS and an hv NMOS follower. Trial runs of the ring bench's deck at slow and fast, both
+  temperature ends (schematic), then gave steps of 6.2 to 12%, at least 37% overlap and a 7.3%
+  half-window, but Kvco/f from 0.217 to 0.462 per volt. The lifted share is linear in VCTRL, so
+  the low bands reached 0.43 to 0.46 at 0.3 V and -40 C and fell to 0.22 at 0.9 V and 125 C, and
+  the bands drifted up to 3.7% from -40 to 125 C.
+- We then gave each unit a direct share as well, an lv NMOS with its gate on VCTRL and its own
+  degeneration, which conducts only in the upper half of the window and most when hot, and cut
+  the lifted share. With the stack at 0.84 V (xrstack 16 um) for the lifted devices' headroom,
+  the same trial runs gave Kvco/f 0.231 to 0.372 and under 2% drift in all but the top bands, but
+  band 7's cascodes ran 0.1 to 0.2 V from saturation at slow and -40 C, and the pushing there
+  reached 175 MHz/V (the pushing row itself is judged at the corner's own temperature).
+- A stack of 0.74 V (14 um) brought the pushing at slow and -40 C to 117 MHz/V, but Kvco/f to
+  0.2173 at 0.9 V in band 3 at fast and 125 C (trial runs). More direct share in the low bands
+  raised Kvco/f at fast and -40 C to 0.427, because at ff the direct devices begin to conduct
+  between 0.3 and 0.45 V when cold. The stack is now 15 um (0.79 V at tt), with the fixed shares
+  scaled to match. With it Kvco/f spans 0.229 to 0.371 per volt, the half-window is at least 7.4%,
+  the overlap at least 42.5% and the pushing at most 139 MHz/V (the slow run at -40 C), over tt,
+  slow and fast at both temperature ends (`signoff sim signoff/mostrel.toml ring --corner` tt,
+  slow and fast, schematic).
+- Steps of 8.5 to 10.5% leave the 2.4 GHz channel at fast and 125 C and the 2.8 GHz channel at
+  slow and 125 C 5.2 to 5.3% from the picked band's f(0.6), where 5.1% was asked. Their
+  half-windows on that side (7.7 and 8.2%) still cover the offset, the 0.8% count error and the
+  drift. Band 7 at fast and -40 C drifts 4.1% and its low-side half-window is 8.5%, which no
+  channel uses. Smaller steps cannot reach from 2.4 GHz at fast to 3.2 GHz at slow, because the
+  rppd and MIM spread makes fast 1.5 times faster than slow in every band.
 
 ## Dividers and cml2cmos
 
