@@ -3,7 +3,9 @@ Ring tuning bench: ring loaded by cml_div2 and cml_buf, swept over band and VCTR
 * SUPPLIES AND BIAS
 Vreg vreg 0 2.5
 Vdd vdd 0 {vdd}
-Vctrl vctrl 0 0.6
+Vctrl vctrl vctrl_step 0.6
+* the step run's 25 mV at 60 ns, after every sweep run has ended
+Vstep vctrl_step 0 pwl(0 0 60n 0 60.1n 25m)
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -40,10 +42,16 @@ set lvs = 0
 set hbts = 0
 set pushband = 0
 set pusherr = 1e12
+set stepband = 0
+set stepvc = 0.6
+set steperr = 1e12
 
 * Runs 1, 2 and 3 are the sweep, the top band at VCTRL 1.1 V and the pushing pair.
 * Every run appends its tail of the waveform, labelled with its band, VCTRL and VREG,
 * to ring_waves.txt. ring_post.py turns these into frequencies.
+* Every run starts from an operating point where the ring is balanced and still, and its
+* cascode base line (2.4 pF) and thermal nodes take tens of ns to reach their running state,
+* so the frequency is read from 20 to 24.5 ns.
 foreach run 1 2 3
   if $run = 1
     set bands = ( 0 1 2 3 4 5 6 7 )
@@ -71,10 +79,11 @@ foreach run 1 2 3
       foreach vr $vregs
         alter vctrl dc = $vc
         alter vreg dc = $vr
-        tran 5p 7n 2.5n 5p
+        tran 5p 24.5n 20n 5p
         let lvmax = $lvs
         let hbtmax = $hbts
         let pusherr = $pusherr
+        let steperr = $steperr
 
         * waveform for the post script
         let d = v(ringp) - v(ringn)
@@ -84,14 +93,20 @@ foreach run 1 2 3
         wrdata ring_waves.txt bandcol vctrlcol vregcol d
 
         * rough frequency, to pick the band nearest 3.2 GHz at VCTRL 0.6 V
+        * and the sweep point nearest 3.2 GHz for the step run
         let n = length(d)
         let early = d[0,n-2]
         let late = d[1,n-1]
         let sign = (early * late) lt 0
         let rough = mean(sign) * (n - 1) / 2 / (time[n-1] - time[0])
         if $run = 1
+          let err = abs(rough - 3.2e9)
+          if err < steperr
+            set steperr = "$&err"
+            set stepband = $band
+            set stepvc = $vc
+          end
           if $vc = 0.6
-            let err = abs(rough - 3.2e9)
             if err < pusherr
               set pusherr = "$&err"
               set pushband = $band
@@ -222,6 +237,20 @@ foreach run 1 2 3
     end
   end
 end
+
+* Run 4 steps VCTRL by 25 mV at 60 ns at the sweep point nearest 3.2 GHz and runs 201 ns
+* past the step. The 60 ns let the start from the operating point settle.
+let bit0 = $vddval * (($stepband % 2) ge 1)
+let bit1 = $vddval * ((floor($stepband / 2) % 2) ge 1)
+let bit2 = $vddval * ((floor($stepband / 4) % 2) ge 1)
+alter vb0 dc = $&bit0
+alter vb1 dc = $&bit1
+alter vb2 dc = $&bit2
+alter vctrl dc = $stepvc
+alter vreg dc = 2.5
+tran 5p 261n 35n 5p
+let d = v(ringp) - v(ringn)
+wrdata ring_step.txt v(vctrl) d
 
 * device ratings over every run
 let lvcol = 0 * time + $lvs

@@ -14,6 +14,16 @@ MIN_CYCLES = 5
 MIN_DIVIDED_CYCLES = 2
 MIN_SWING_V = 0.1
 
+# VCTRL STEP
+STEP_V = 0.025
+STEP_SPAN = 200e-9  # record after the step
+STEP_BEFORE = 20e-9  # settled frequency ahead of the step
+STEP_FINAL = 40e-9  # settled frequency at the end of the record
+STEP_FAST = (2e-9, 5e-9)  # the fast part is complete 2 ns after the step
+STEP_WINDOW = 5e-9  # frequency windows for the settling time, sliding by STEP_STRIDE
+STEP_STRIDE = 0.5e-9
+STEP_TOLERANCE = 1e-3  # of the whole change
+
 
 class BenchError(Exception):
     pass
@@ -50,18 +60,74 @@ def read_blocks(path, columns):
     return blocks
 
 
-def frequency(time, signal, cycles=MIN_CYCLES):
-    """Mean frequency over the rising zero crossings of a differential signal."""
+def rising_crossings(time, signal):
     if np.ptp(signal) < MIN_SWING_V:
         raise BenchError("no oscillation")
-    below = signal[:-1] < 0
-    above = signal[1:] >= 0
-    index = np.nonzero(below & above)[0]
-    if len(index) < cycles + 1:
-        raise BenchError(f"only {len(index)} rising crossings")
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
     fraction = -signal[index] / (signal[index + 1] - signal[index])
-    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, signal, cycles=MIN_CYCLES):
+    """Mean frequency over the rising zero crossings of a differential signal."""
+    crossings = rising_crossings(time, signal)
+    if len(crossings) < cycles + 1:
+        raise BenchError(f"only {len(crossings)} rising crossings")
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def window_frequency(crossings, start, stop):
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(inside) < MIN_CYCLES + 1:
+        raise BenchError(f"only {len(inside)} rising crossings from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def step_time(time, vctrl):
+    """Where VCTRL passes the middle of its one step, and the step's size."""
+    before, after = vctrl[0], vctrl[-1]
+    size = after - before
+    if abs(size - STEP_V) > 0.2 * STEP_V:
+        raise BenchError(f"VCTRL moved by {size * 1e3:.1f} mV, not by {STEP_V * 1e3:.0f} mV")
+    middle = before + 0.5 * size
+    index = np.nonzero((vctrl[:-1] < middle) & (vctrl[1:] >= middle))[0]
+    if len(index) != 1:
+        raise BenchError(f"VCTRL crosses the middle of its step {len(index)} times")
+    k = index[0]
+    return time[k] + (middle - vctrl[k]) / (vctrl[k + 1] - vctrl[k]) * (time[k + 1] - time[k]), size
+
+
+def step_response(time, vctrl, signal):
+    """Settling time (s) after a VCTRL step to within STEP_TOLERANCE of the whole change, and the
+    slow part's share of that change in % (negative when the ring gives part of it back)."""
+    at, _ = step_time(time, vctrl)
+    if at - time[0] < STEP_BEFORE:
+        raise BenchError(f"the record starts {(at - time[0]) * 1e9:.1f} ns before the step")
+    if time[-1] - at < STEP_SPAN:
+        raise BenchError(f"the record ends {(time[-1] - at) * 1e9:.1f} ns after the step")
+    crossings = rising_crossings(time, signal)
+    before = window_frequency(crossings, at - STEP_BEFORE, at)
+    final = window_frequency(crossings, time[-1] - STEP_FINAL, time[-1])
+    fast = window_frequency(crossings, at + STEP_FAST[0], at + STEP_FAST[1])
+    change = final - before
+    if change <= 1e-4 * final:
+        raise BenchError(f"the ring moved by {change / 1e6:.3f} MHz after the step")
+
+    settled = at + STEP_WINDOW
+    starts = np.arange(at, time[-1] - STEP_FINAL - STEP_WINDOW, STEP_STRIDE)
+    for start in starts:
+        if abs(window_frequency(crossings, start, start + STEP_WINDOW) - final) > STEP_TOLERANCE * change:
+            settled = start + STEP_WINDOW
+    return settled - at, 100 * (final - fast) / change
+
+
+def step_figures(path):
+    blocks = read_blocks(path, 3)
+    if len(blocks) != 1:
+        raise BenchError(f"{path}: {len(blocks)} step runs, not one")
+    block = blocks[0]
+    settle, slow = step_response(block[:, 0], block[:, 1], block[:, 2])
+    return {"step_settle_ns": 1e9 * settle, "step_slow_pct": slow}
 
 
 def label(block):
@@ -208,6 +274,7 @@ def figures(folder):
         raise BenchError("top band run missing")
     divider_blocks = read_blocks(os.path.join(folder, "ring_divider.txt"), 6)
     lv_max, hbt_max = ratings(os.path.join(folder, "ring_ratings.txt"))
+    step = step_figures(os.path.join(folder, "ring_step.txt"))
     return {
         "cover_lo_ghz": low / 1e9,
         "cover_hi_ghz": high / 1e9,
@@ -221,6 +288,7 @@ def figures(folder):
         "buf_swing_mv": 1e3 * buffer_swing(divider_blocks, runs),
         "lv_vmax_v": lv_max,
         "hbt_vce_max_v": hbt_max,
+        **step,
     }, table
 
 

@@ -16,10 +16,30 @@ def band_frequency(band, vctrl, vreg=2.5):
     return 2.0e9 * 1.09 ** band * np.exp(0.29 * (vctrl - 0.3)) * (1 + 0.001 * (vreg - 2.5))
 
 
-def write_block(handle, names, columns):
+def write_block(handle, names, columns, time=TIME):
     handle.write(" ".join(["time"] + names) + "\n")
-    for row in np.column_stack([TIME] + columns):
+    for row in np.column_stack([time] + columns):
         handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+STEP_AT = 60.05e-9
+STEP_TIME = np.arange(35e-9, 261e-9, 2e-12)
+
+
+def step_record(slow=-0.05, tau=10e-9, before=3.2e9, change=24e6, size=0.025, time=STEP_TIME):
+    """A ring that moves by change (1 - slow) at once and by change x slow over tau after a VCTRL step."""
+    after = np.clip(time - STEP_AT, 0, None)
+    moved = time >= STEP_AT
+    frequency = before + moved * change * (1 - slow * np.exp(-after / tau))
+    phase = np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    vctrl = 0.9 + size * np.clip((time - STEP_AT) / 100e-12 + 0.5, 0, 1)
+    return time, vctrl, 0.4 * np.sin(2 * np.pi * phase + 0.2)
+
+
+def write_step(folder, record=None):
+    with open(os.path.join(folder, "ring_step.txt"), "w") as handle:
+        time, vctrl, signal = record if record is not None else step_record()
+        write_block(handle, ["v(vctrl)", "d"], [vctrl, signal], time)
 
 
 def write_bench(folder, frequency=band_frequency, divide=2.0, swing=0.38, lv=1.17, hbt=1.40):
@@ -39,6 +59,7 @@ def write_bench(folder, frequency=band_frequency, divide=2.0, swing=0.38, lv=1.1
                                   0.4 * np.sin(2 * np.pi * ring / divide * TIME + 1.1)])
     with open(os.path.join(folder, "ring_ratings.txt"), "w") as handle:
         write_block(handle, ["lvcol", "hbtcol"], [np.full_like(TIME, lv), np.full_like(TIME, hbt)])
+    write_step(folder)
 
 
 def run_script(folder):
@@ -78,6 +99,8 @@ def test_figures_of_a_known_ring(tmp_path):
     assert values["buf_swing_mv"] == pytest.approx(380)
     assert values["lv_vmax_v"] == pytest.approx(1.17)
     assert values["hbt_vce_max_v"] == pytest.approx(1.40)
+    assert values["step_settle_ns"] == pytest.approx(41.5, abs=0.6)
+    assert values["step_slow_pct"] == pytest.approx(-3.54, abs=0.05)
 
 
 def test_divider_that_does_not_halve(tmp_path):
@@ -160,6 +183,87 @@ def test_pushing_band_far_from_target_fails(tmp_path):
     text = text.replace(f"{pushed:.8e} 6.00000000e-01 2.55000000e+00", f"{far:.8e} 6.00000000e-01 2.55000000e+00")
     with open(tmp_path / "ring_waves.txt", "w") as handle:
         handle.write(text)
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+# VCTRL STEP
+# A slow part of -5% over 10 ns leaves -5% x (10/3)(exp(-0.2) - exp(-0.5)) = -3.537% after the
+# fast window (2 to 5 ns), and the 5 ns windows come within 0.1% once
+# 0.05 x 0.7869 exp(-s / 10 ns) < 0.001, from s = 36.7 ns, so the last window outside ends at
+# 36.5 + 5 ns on the 0.5 ns stride.
+@pytest.mark.parametrize("slow, share", [(-0.05, -3.537), (0.05, 3.537)])
+def test_step_of_a_known_ring(slow, share):
+    settle, found = ring_post.step_response(*step_record(slow=slow))
+    assert settle * 1e9 == pytest.approx(41.5, abs=0.01)
+    assert found == pytest.approx(share, abs=0.01)
+
+
+def test_step_with_a_slower_tail_settles_later():
+    settle, found = ring_post.step_response(*step_record(tau=20e-9))
+    assert 1e9 * settle == pytest.approx(20 * np.log(0.05 * 4 * (1 - np.exp(-0.25)) / 0.001) + 5, abs=0.6)
+    assert found == pytest.approx(-100 * 0.05 * (20 / 3) * (np.exp(-0.1) - np.exp(-0.25)), abs=0.01)
+
+
+def test_step_without_slow_part_settles_within_a_window():
+    settle, found = ring_post.step_response(*step_record(slow=0.0))
+    assert 1e9 * settle == pytest.approx(5.0, abs=0.01)
+    assert found == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("bump_at", [30e-9, 120e-9])
+def test_late_departure_sets_the_settling_time(bump_at):
+    time, vctrl, _ = step_record(slow=0.0)
+    after = time - STEP_AT
+    frequency = 3.2e9 + (after >= 0) * 24e6 + 0.01 * 24e6 * ((after > bump_at) & (after < bump_at + 3e-9))
+    phase = np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    settle, _ = ring_post.step_response(time, vctrl, 0.4 * np.sin(2 * np.pi * phase))
+    assert bump_at + 3e-9 < settle < bump_at + 8.5e-9
+
+
+def test_step_the_wrong_way_fails():
+    with pytest.raises(ring_post.BenchError):
+        ring_post.step_response(*step_record(size=-0.025))
+
+
+def test_step_of_twice_the_size_fails():
+    with pytest.raises(ring_post.BenchError):
+        ring_post.step_response(*step_record(size=0.05))
+
+
+def test_ring_that_does_not_move_fails():
+    with pytest.raises(ring_post.BenchError):
+        ring_post.step_response(*step_record(change=0.0))
+
+
+def test_short_step_record_fails():
+    with pytest.raises(ring_post.BenchError):
+        ring_post.step_response(*step_record(time=np.arange(35e-9, 200e-9, 2e-12)))
+
+
+def test_missing_step_file_fails(tmp_path):
+    write_bench(tmp_path)
+    os.remove(tmp_path / "ring_step.txt")
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_garbled_step_row_fails(tmp_path):
+    write_bench(tmp_path)
+    with open(tmp_path / "ring_step.txt", "a") as handle:
+        handle.write("2.7e-7 0.925 oops\n")
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_two_step_runs_fail(tmp_path):
+    write_bench(tmp_path)
+    with open(tmp_path / "ring_step.txt", "a") as handle:
+        time, vctrl, signal = step_record()
+        write_block(handle, ["v(vctrl)", "d"], [vctrl, signal], time)
     code, values = run_script(tmp_path)
     assert code != 0
     assert values == {}
