@@ -4,8 +4,8 @@ Ring tuning bench: ring loaded by cml_div2 and cml_buf, swept over band and VCTR
 Vreg vreg 0 2.5
 Vdd vdd 0 {vdd}
 Vctrl vctrl vctrl_step 0.6
-* the step run's 25 mV at 60 ns, after every sweep run has ended
-Vstep vctrl_step 0 pwl(0 0 60n 0 60.1n 25m)
+* the step run's 25 mV at 40 ns, after every sweep run has ended
+Vstep vctrl_step 0 pwl(0 0 40n 0 40.1n 25m)
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -50,8 +50,9 @@ set steperr = 1e12
 * Every run appends its tail of the waveform, labelled with its band, VCTRL and VREG,
 * to ring_waves.txt. ring_post.py turns these into frequencies.
 * Every run starts from an operating point where the ring is balanced and still, and its
-* cascode base line (2.4 pF) and thermal nodes take tens of ns to reach their running state,
-* so the frequency is read from 20 to 24.5 ns.
+* cascode base line and thermal nodes reach their running state only after tens of ns. Read
+* from 20 ns instead of 2.5 ns, every row moved by under 0.6% (pushing by 5%) at slow, for
+* 4.4 times the CPU, so the sweep stays short.
 foreach run 1 2 3
   if $run = 1
     set bands = ( 0 1 2 3 4 5 6 7 )
@@ -79,7 +80,7 @@ foreach run 1 2 3
       foreach vr $vregs
         alter vctrl dc = $vc
         alter vreg dc = $vr
-        tran 5p 24.5n 20n 5p
+        tran 5p 7n 2.5n 5p
         let lvmax = $lvs
         let hbtmax = $hbts
         let pusherr = $pusherr
@@ -238,8 +239,13 @@ foreach run 1 2 3
   end
 end
 
-* Run 4 steps VCTRL by 25 mV at 60 ns at the sweep point nearest 3.2 GHz and runs 201 ns
-* past the step. The 60 ns let the start from the operating point settle.
+* device ratings over every run
+let lvcol = 0 * time + $lvs
+let hbtcol = 0 * time + $hbts
+wrdata ring_ratings.txt lvcol hbtcol
+
+* Run 4 steps VCTRL by 25 mV at 40 ns at the sweep point nearest 3.2 GHz and runs 201 ns
+* past the step. The 40 ns let the start from the operating point settle.
 let bit0 = $vddval * (($stepband % 2) ge 1)
 let bit1 = $vddval * ((floor($stepband / 2) % 2) ge 1)
 let bit2 = $vddval * ((floor($stepband / 4) % 2) ge 1)
@@ -248,13 +254,8 @@ alter vb1 dc = $&bit1
 alter vb2 dc = $&bit2
 alter vctrl dc = $stepvc
 alter vreg dc = 2.5
-tran 5p 261n 35n 5p
+tran 5p 241n 15n 5p
 let d = v(ringp) - v(ringn)
 wrdata ring_step.txt v(vctrl) d
-
-* device ratings over every run
-let lvcol = 0 * time + $lvs
-let hbtcol = 0 * time + $hbts
-wrdata ring_ratings.txt lvcol hbtcol
 .endc
 .end

@@ -37,6 +37,32 @@ def filter_path(params, mode, v, vz, current, times):
     return vctrl, vctrl - difference
 
 
+def lagged_control(params, mode, v, vz, lagged, times):
+    """The ring's slow state u after `times` with no pump current, where tau du/dt = VCTRL - u.
+
+    Between edges VCTRL relaxes as v_end + (v - v_end) exp(-t / tau_f), so u has a closed form."""
+    c1, cz, r = params.c1_f, params.cz_f, params.resistance(mode)
+    tau_f = r * c1 * cz / (c1 + cz)
+    tau = params.ring_slow_tau_s
+    times = np.asarray(times, float)
+    v_end = (c1 * v + cz * vz) / (c1 + cz)
+    amplitude = v - v_end
+    slow = np.exp(-times / tau)
+    if abs(tau_f - tau) < 1e-6 * tau:
+        forced = amplitude * times / tau * slow
+    else:
+        forced = amplitude * tau_f / (tau_f - tau) * (np.exp(-times / tau_f) - slow)
+    return v_end + (lagged - v_end) * slow + forced
+
+
+def ring_frequency(params, curve, vctrl, lagged):
+    """Settled curve at VCTRL, less the slow share of the way from the lagged state u."""
+    share = params.ring_slow_share
+    if share == 0.0:
+        return curve(vctrl)
+    return (1.0 - share) * curve(vctrl) + share * curve(lagged)
+
+
 def ring_cycles(curve, vctrl_at, length, pushing=None):
     """Ring cycles over [0, length], from f(VCTRL(t)) by Gauss-Legendre quadrature."""
     times = 0.5 * length * (GAUSS_X + 1.0)
@@ -87,7 +113,8 @@ def response(params, *, n, band, mode, vctrl, vz, phase_error_s, cycles, table="
     reference edge, each taken before that edge's pump charge.
 
     The pump charge lands on VCTRL as an impulse at the reference edge, the filter carries its
-    state exactly to the next edge, and the ring's phase is integrated from its table."""
+    state exactly to the next edge, and the ring's phase is integrated from its table and its
+    slow part, which starts settled at VCTRL."""
     ratio = divide_ratio(n, mode)
     period = params.period(mode)
     curve = params.ring(band, table)
@@ -96,18 +123,22 @@ def response(params, *, n, band, mode, vctrl, vz, phase_error_s, cycles, table="
 
     # Cycles still to run, at each reference edge, before the feedback edge of that edge
     lag = phase_error_s * float(curve(vctrl))
-    v, z = float(vctrl), float(vz)
+    v, z, u = float(vctrl), float(vz), float(vctrl)
     errors, controls, cz_node = np.empty(cycles), np.empty(cycles), np.empty(cycles)
     for k in range(cycles):
-        error = lag / float(curve(v))
+        error = lag / float(ring_frequency(params, curve, v, u))
         errors[k], controls[k], cz_node[k] = error, v, z
 
         charge = pump_charge(params, mode, v, error)
         v = clamp(params, v, v + charge / params.c1_f, charge)
 
-        start_v, start_z = v, z
-        lag += ratio - ring_cycles(curve, lambda t: filter_path(params, mode, start_v, start_z, 0.0, t)[0], period)
+        start_v, start_z, start_u = v, z, u
+        times = 0.5 * period * (GAUSS_X + 1.0)
+        frequency = ring_frequency(params, curve, filter_path(params, mode, start_v, start_z, 0.0, times)[0],
+                                   lagged_control(params, mode, start_v, start_z, start_u, times))
+        lag += ratio - 0.5 * period * float(np.dot(GAUSS_W, frequency))
         v, z = (float(x) for x in filter_path(params, mode, start_v, start_z, 0.0, period))
+        u = float(lagged_control(params, mode, start_v, start_z, start_u, period))
     return Response(errors, controls, cz_node)
 
 
@@ -118,9 +149,12 @@ def lock_point(params, n, band, table="nominal"):
 
 
 def loop_matrices(params, *, n, band, mode, vctrl=None, table="nominal"):
-    """State x = (VCTRL, Cz node, output time advance) just before a reference edge.
+    """State x = (VCTRL, Cz node, output time advance, the ring's slow state) just before a
+    reference edge.
 
-    The PFD sees e = reference advance - output advance, and x[k+1] = M x[k] + G e_in[k]."""
+    The PFD sees e = reference advance - output advance, and x[k+1] = M x[k] + G e_in[k]. The
+    ring's gain is (1 - s) Kvco on VCTRL and s Kvco on the slow state, which follows VCTRL
+    with ring_slow_tau_s, so that its settled gain is Kvco."""
     divide_ratio(n, mode)
     if vctrl is None:
         vctrl = lock_point(params, n, band, table)
@@ -130,13 +164,16 @@ def loop_matrices(params, *, n, band, mode, vctrl=None, table="nominal"):
     up, down = params.pump(mode, vctrl)
     current = 0.5 * (up + down)
 
-    a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
-                  [1 / (r * cz), -1 / (r * cz), 0.0],
-                  [kvco_f, 0.0, 0.0]])
+    share, tau = params.ring_slow_share, params.ring_slow_tau_s
+
+    a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0, 0.0],
+                  [1 / (r * cz), -1 / (r * cz), 0.0, 0.0],
+                  [(1 - share) * kvco_f, 0.0, 0.0, share * kvco_f],
+                  [1 / tau, 0.0, 0.0, -1 / tau]])
     phi = expm(a * params.period(mode))
-    b = np.array([current / c1, 0.0, 0.0])
-    c = np.array([0.0, 0.0, 1.0])
-    m = phi @ (np.eye(3) - np.outer(b, c))
+    b = np.array([current / c1, 0.0, 0.0, 0.0])
+    c = np.array([0.0, 0.0, 1.0, 0.0])
+    m = phi @ (np.eye(4) - np.outer(b, c))
     return m, phi @ b, c
 
 
@@ -149,7 +186,7 @@ def closed_loop(params, *, n, band, mode, f_hz, vctrl=None, table="nominal"):
     h_ref = np.empty(f_hz.size, complex)
     for k, f in enumerate(f_hz):
         z = np.exp(2j * math.pi * f * period)
-        h_ref[k] = c @ np.linalg.solve(z * np.eye(3) - m, g)
+        h_ref[k] = c @ np.linalg.solve(z * np.eye(len(g)) - m, g)
     return h_ref, 1.0 - h_ref
 
 
@@ -160,7 +197,7 @@ def bandwidth(params, *, n, band, mode, vctrl=None, table="nominal"):
 
     def gain(f):
         z = np.exp(2j * math.pi * f * period)
-        return abs(c @ np.linalg.solve(z * np.eye(3) - m, g))
+        return abs(c @ np.linalg.solve(z * np.eye(len(g)) - m, g))
 
     nyquist = 0.5 / period
     grid = np.geomspace(1e3, nyquist, 600)

@@ -17,6 +17,7 @@ ARRAY_FIELDS = ("vctrl_points_v", "icp_narrow_up_a", "icp_narrow_dn_a", "icp_wid
 OPTIONAL_FIELDS = ("ring_hz_cold", "ring_hz_hot", "charge_narrow_error_s", "charge_narrow_c",
                    "charge_wide_error_s", "charge_wide_c")
 CHARGE_VCTRL_V = 0.6  # where the charge per comparison is measured
+SLOW_FIELDS = ("ring_slow_share", "ring_slow_tau_s")  # files from before the step run carry no slow part
 
 
 @dataclass
@@ -58,6 +59,10 @@ class LoopParams:
     ring_hz_cold: np.ndarray = None
     ring_hz_hot: np.ndarray = None
     pushing_hz_per_v: float = 61e6  # on VREG
+    # Share of a VCTRL step's whole change that arrives with ring_slow_tau_s, negative when the
+    # ring first overshoots and gives it back. The tables hold the settled frequency.
+    ring_slow_share: float = 0.0
+    ring_slow_tau_s: float = 10e-9
 
     # INDICATOR AND REGULATOR
     lsi_delay_s: float = 0.48e-6
@@ -123,6 +128,10 @@ class LoopParams:
                 raise ParamsError(f"the {mode} charge must rise with the error")
         if self.rs_switch_ohm < 0:
             raise ParamsError("rs_switch_ohm cannot be negative")
+        if not (math.isfinite(self.ring_slow_share) and abs(self.ring_slow_share) < 0.5):
+            raise ParamsError(f"ring_slow_share must lie within +-0.5, not {self.ring_slow_share!r}")
+        if not (math.isfinite(self.ring_slow_tau_s) and self.ring_slow_tau_s > 0):
+            raise ParamsError(f"ring_slow_tau_s must be a positive number, not {self.ring_slow_tau_s!r}")
 
     # DERIVED VALUES
     @property
@@ -228,7 +237,7 @@ def load_params(path):
     unknown = set(data) - names
     if unknown:
         raise ParamsError(f"{path}: unknown keys {sorted(unknown)}")
-    missing = names - set(data) - set(OPTIONAL_FIELDS) - {"source"}
+    missing = names - set(data) - set(OPTIONAL_FIELDS) - set(SLOW_FIELDS) - {"source"}
     if missing:
         raise ParamsError(f"{path}: missing keys {sorted(missing)}")
     for name in ARRAY_FIELDS:

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -841,6 +842,28 @@ def model_blocks(context):
     return {"parts": parts, "pfd_reset_s": reset, "cpu_s": cpu}
 
 
+def ring_slow_part(context, fitted):
+    """The ring's slow part from a 25 mV VCTRL step at the fitted 3.2 GHz point in the preset band,
+    in the model bench's ring deck (ideal bias, the ring's own loads). It runs on the chain after
+    the settling run, which leaves time before the transistor branch ends."""
+    folder = context["folder"] / "model"
+    folder.mkdir(exist_ok=True)
+    model_context = {"header": Path(context["header"]), "netlist": Path(context["netlist"]), "folder": folder,
+                     "corner": context["corner"]}
+    path = folder / "ring_step.cir"
+    path.write_text(model_bench.ring_step_deck(model_context, BANDS[context["corner"]], fitted["vctrl_32"],
+                                               model_context["header"], "ring_step.dat"))
+    started = time.time()
+    progress(context, "ring step run started")
+    cpu = batch(path, 1800, chain=True)
+    progress(context, f"ring step run done, {cpu_text(cpu, started)}")
+    try:
+        share, tau, settle = model_bench.ring_step_result(folder / "ring_step.dat")
+    except model_bench.BenchError as error:
+        raise BenchError(f"ring step run: {error}") from None
+    return {"share": share, "tau_s": tau, "settle_s": settle, "cpu_s": cpu}
+
+
 def narrow_charges(folder):
     """Net charge of one narrow comparison at each of the model bench's errors. Charge into VCTRL
     reads positive on the holding source, so it must rise with the error."""
@@ -875,12 +898,14 @@ def narrow_parts(pumps, admittance, charges):
                 vctrl_low_v=low, vctrl_high_v=high, charge_narrow_error_s=charges[0], charge_narrow_c=charges[1])
 
 
-def model_params(context, blocks, fitted, nodes):
-    """The sampled loop's parameters at this corner. Its ring is the fitting run's band alone."""
+def model_params(context, blocks, fitted, nodes, slow):
+    """The sampled loop's parameters at this corner. Its ring is the fitting run's band alone, with
+    the slow part of the ring step run."""
     vctrl, table = fitted["vctrl_table"][1:-1], fitted["fb200_table"][1:-1] * FB200_RATIO
     return LoopParams(corner=context["corner"], ref_hz=1 / REF_PERIOD, **blocks["parts"], pfd_reset_s=blocks["pfd_reset_s"],
                       c_ring_f=fitted["vctrl_load_f"], vmid_v=nodes["xdut.vmid"], ring_vctrl_v=vctrl,
-                      ring_hz=[table], source=f"loop bench at {context['corner']}: pumps, filter and PFD from the model "
+                      ring_hz=[table], ring_slow_share=slow["share"], ring_slow_tau_s=slow["tau_s"],
+                      source=f"loop bench at {context['corner']}: pumps, filter and PFD from the model "
                       f"bench's narrow decks, the ring from the fitting run in band {BANDS[context['corner']]}")
 
 
@@ -897,7 +922,9 @@ def model_match(params, settled, settle_data, tran, vdd):
                                    phase_error_s=errors[0], cycles=errors.size)
     transistor_pct = modelmatch.match_pct(modelled.phase_error_s, errors, errors[0])
 
-    step_pct, step_model, stepped, start_v, vctrl_v = settle_step_match(params, settle_data, settled["step_s"], vdd)
+    # The settling run's d_osc stand-in has no slow part, so the model meets it without one
+    step_pct, step_model, stepped, start_v, vctrl_v = settle_step_match(replace(params, ring_slow_share=0.0, _tables={}),
+                                                                        settle_data, settled["step_s"], vdd)
     return {"transistor_pct": transistor_pct, "settle_pct": step_pct, "tran_model": modelled.phase_error_s,
             "settle_model": step_model, "settle_measured": stepped, "settle_start_v": start_v, "settle_vctrl_v": vctrl_v}
 
@@ -953,11 +980,12 @@ def substitute(context):
         fitted = pool.submit(fit, context, nodes)
         beside = pool.submit(transistor_and_model, nodes, fitted)
         settled, settle_data = settle(context, nodes, fitted.result())
+        slow = ring_slow_part(context, fitted.result())
         (tran, tran_data), blocks = beside.result()
         fitted = fitted.result()
     if settled["narrow_s"] is None:
         raise BenchError("the settling run never moved to narrow mode")
-    params = model_params(context, blocks, fitted, nodes)
+    params = model_params(context, blocks, fitted, nodes, slow)
     try:
         matched = model_match(params, settled, settle_data, tran, context["vdd"])
     except (lockmeas.MeasureError, model_loop.LoopError, ValueError) as error:
@@ -1008,6 +1036,9 @@ def substitute(context):
     print(f"model_settle_start_v = {matched['settle_start_v']:.4f}")
     print(f"settle_step_vctrl_v = {matched['settle_vctrl_v']:.4f}")
     print(f"model_err_pct = {max(matched['transistor_pct'], matched['settle_pct']):.3f}")
+    print(f"ring_slow_pct = {100 * slow['share']:.3f}")
+    print(f"ring_slow_tau_ns = {slow['tau_s'] * 1e9:.2f}")
+    print(f"ring_step_settle_ns = {slow['settle_s'] * 1e9:.1f}")
 
     # lock figures of the settling run
     print_lock(settled, "settling run")
@@ -1016,6 +1047,7 @@ def substitute(context):
     print(f"power_up_cpu_s = {power_up_cpu:.1f}")
     print(f"fit_cpu_s = {fitted['cpu_s']:.1f}")
     print(f"model_blocks_cpu_s = {blocks['cpu_s']:.1f}")
+    print(f"ring_step_cpu_s = {slow['cpu_s']:.1f}")
     print(f"bench_cpu_s = {bench_cpu_s():.1f}")
 
 

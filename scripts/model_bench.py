@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from model import loop, measure  # noqa: E402
 from model.params import LoopParams, RingCurve, save_params  # noqa: E402
 from model.relock import relock_time  # noqa: E402
+import ring_post  # noqa: E402
 
 CHANNELS = (24, 28, 32)
 BANDS = 8
@@ -32,6 +33,18 @@ RING_HOLD = 3e-9
 RING_WINDOW = 2e-9
 RING_LEVELS = [0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.1]
 PUSH_BAND = 4
+
+# SETTLED RING
+# A tran starts with the ring balanced and still. Its cascode base line (2.4 pF) and thermal
+# nodes then take tens of ns to reach the running state, and a VCTRL step moves the base line
+# again, so the lock bands at the corner's own temperature are read once more, each level from
+# its own operating point after RING_LEAD. The staircase tables stay for the other bands and the
+# two temperature ends.
+RING_LEAD = 20e-9
+RING_SETTLED_WINDOW = 2.5e-9
+RING_STEP_AT = 40e-9  # 25 mV VCTRL step, after the start has settled
+RING_STEP_SPAN = 201e-9
+GMIN_RETRIES = [1e-11, 1e-10]
 
 # The ring's operating point can stall in its reference HBT, and which bands and temperatures
 # fail moves with gmin and with the starting VCTRL (at tt, bands 1 and 2 at 27 C failed at both
@@ -148,6 +161,115 @@ wrdata {data} d
     if gmin is not None:
         text = text.replace(".options method=trap\n", f".options method=trap gmin={gmin}\n")
     return text, ends
+
+
+def ring_body(band, vctrl_source, vreg="2.5"):
+    b0, b1, b2 = band_bits(band)
+    return f"""* SUPPLIES AND BIAS
+Vreg vreg 0 {vreg}
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {vctrl_source}
+Vb0 b0 0 {b0}
+Vb1 b1 0 {b1}
+Vb2 b2 0 {b2}
+Iring 0 ib_ring {BIAS}
+Idiv 0 ib_div {BIAS}
+Ibuf 0 ib_buf {BIAS}
+Ic2c 0 ib_c2c {BIAS}
+
+* RING AND ITS LOADS
+xring vreg 0 vctrl b0 b1 b2 ib_ring ringp ringn ring
+xdiv vreg 0 ib_div ringp ringn divp divn cml_div2
+xc2c vreg vdd 0 ib_c2c divp divn fb1600 cml2cmos
+Cdiv8 fb1600 0 12f $ the divide-by-6/7/8's clock gates
+xbuf vreg 0 ib_buf ringp ringn bufp bufn cml_buf
+Cw_ringp ringp 0 8f $ 80 um Metal3, as at the top level
+Cw_ringn ringn 0 8f
+Cbufp bufp 0 100f
+Cbufn bufn 0 100f
+Ikick ringp 0 pulse(0 1m 0.1n 20p 20p 100p)
+"""
+
+
+def with_gmin(text, gmin):
+    if gmin is None:
+        return text
+    return text.replace(".options method=trap\n", f".options method=trap gmin={gmin}\n")
+
+
+def settled_deck(context, band, header, data, gmin=None):
+    """The ring with its staircase deck's loads, every level from its own operating point, read
+    after RING_LEAD."""
+    stop = RING_LEAD + RING_SETTLED_WINDOW
+    runs = []
+    for k, level in enumerate(RING_LEVELS):
+        runs.append(f"""alter vctrl dc = {level}
+tran 5p {stop:.4e} {RING_LEAD:.4e} 5p
+let d = v(ringp) - v(ringn)
+let levelcol = 0 * time + {level}
+wrdata {data} levelcol d""")
+        if k == 0:
+            runs.append("set appendwrite")
+    body = ring_body(band, "0.6") + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+{chr(10).join(runs)}
+.endc"""
+    return with_gmin(deck(f"Settled ring levels, band {band}", context, body, header), gmin)
+
+
+def ring_blocks(path):
+    try:
+        return ring_post.read_blocks(str(path), 3)
+    except ring_post.BenchError as error:
+        raise BenchError(str(error)) from None
+
+
+def settled_result(path, band):
+    blocks = ring_blocks(path)
+    levels = [round(float(block[0, 1]), 3) for block in blocks]
+    if levels != [round(level, 3) for level in RING_LEVELS]:
+        raise BenchError(f"{path.name}: levels {levels}, not {RING_LEVELS}")
+    try:
+        return np.array([ring_post.frequency(block[:, 0], block[:, 2], cycles=2) for block in blocks])
+    except ring_post.BenchError as error:
+        raise BenchError(f"{path.name}: band {band}: {error}") from None
+
+
+def ring_step_deck(context, band, vctrl, header, data, gmin=None):
+    """The ring with its staircase deck's loads, VCTRL stepped by 25 mV once the start has settled."""
+    wave = (f"PWL(0 {vctrl:.4f} {RING_STEP_AT:.4e} {vctrl:.4f} {RING_STEP_AT + 100e-12:.4e} "
+            f"{vctrl + ring_post.STEP_V:.4f})")
+    body = ring_body(band, wave) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran 5p {RING_STEP_AT + RING_STEP_SPAN:.4e} {RING_STEP_AT - 25e-9:.4e} 5p
+let d = v(ringp) - v(ringn)
+wrdata {data} v(vctrl) d
+.endc"""
+    return with_gmin(deck(f"Ring VCTRL step, band {band}", context, body, header), gmin)
+
+
+def ring_step_result(path):
+    """The slow part's share of a VCTRL step (a fraction), its time constant and the settling time."""
+    blocks = ring_blocks(path)
+    if len(blocks) != 1:
+        raise BenchError(f"{path.name}: {len(blocks)} step runs, not one")
+    time_s, vctrl, signal = blocks[0][:, 0], blocks[0][:, 1], blocks[0][:, 2]
+    try:
+        settle, slow_pct = ring_post.step_response(time_s, vctrl, signal)
+        tau = ring_post.slow_time_constant(time_s, vctrl, signal)
+    except ring_post.BenchError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    return slow_pct / 100, tau, settle
+
+
+def lock_bands(table):
+    return {n: loop.channel(table, n)[:2] for n in CHANNELS}
 
 
 def pump_deck(context, data):
@@ -585,7 +707,14 @@ def pump_and_filter(pumps, admittance, charges):
                 charge_wide_error_s=charges["wide"][0], charge_wide_c=charges["wide"][1])
 
 
-def build_params(context, ring, small, lsi, ldo):
+def with_settled(table, settled):
+    table = np.array(table, float)
+    for band, row in settled.items():
+        table[band] = row
+    return table
+
+
+def build_params(context, ring, small, lsi, ldo, settled, step):
     pumps, admittance, ring_imag, ring_f, charges = small
     reset, lsi_quiet, _, threshold = lsi
     dip, recovery, vmid = ldo
@@ -595,6 +724,7 @@ def build_params(context, ring, small, lsi, ldo):
     for temp_c, band, table, push in ring:
         tables[temp_c][band] = table
         pushing = push if push is not None else pushing
+    share, tau, _ = step
     return LoopParams(
         corner=context["corner"], ref_hz=100e6,
         **pump_and_filter(pumps, admittance, charges),
@@ -602,12 +732,13 @@ def build_params(context, ring, small, lsi, ldo):
         c_ring_f=measure.gate_capacitance(ring_f, ring_imag),
         vmid_v=vmid, preset_tau_s=30e-9,
         temp_c=context["temp"], temp_cold_c=COLD_C, temp_hot_c=HOT_C,
-        ring_vctrl_v=RING_LEVELS, ring_hz=tables[context["temp"]],
+        ring_vctrl_v=RING_LEVELS, ring_hz=with_settled(tables[context["temp"]], settled),
         ring_hz_cold=tables[COLD_C], ring_hz_hot=tables[HOT_C],
-        pushing_hz_per_v=pushing,
+        pushing_hz_per_v=pushing, ring_slow_share=share, ring_slow_tau_s=tau,
         lsi_delay_s=lsi_quiet, lsi_threshold_s=threshold, ldo_recovery_s=recovery, ldo_dip_v=dip,
         source=f"model bench at {context['corner']}: pumps, filter, ring load, indicator, regulator and ring "
-               f"at {context['temp']:g}, {COLD_C:g} and {HOT_C:g} C")
+               f"at {context['temp']:g}, {COLD_C:g} and {HOT_C:g} C, bands {sorted(settled)} settled at "
+               f"{context['temp']:g} C")
 
 
 def noise_decks(noise_model, ring_only, context):
@@ -639,6 +770,13 @@ def drift(params, calibrated, held):
         band, _, _, _ = loop.channel(params, n, calibrated)
         found.append((n, band, loop.lock_point(params, n, band, held)))
     return found
+
+
+def settled_shift_ppm(quick, settled):
+    """Largest move of a staircase point when read settled, in ppm, with its sign."""
+    moves = [1e6 * (row / quick[band] - 1) for band, row in settled.items()]
+    moves = np.concatenate(moves)
+    return float(moves[np.argmax(np.abs(moves))])
 
 
 def report(params, rows, relock, first, cold_to_hot, hot_to_cold):
@@ -717,19 +855,44 @@ def main():
         others = [job for job in ring_jobs if job[0] != context["temp"]]
         first = [(ldo, ())] + [(job[3], job[6]) for job in nominal]
         rest = [(lsi, ())] + [(path, ()) for path in small] + [(job[3], job[6]) for job in others]
+        # The lock bands of the staircase table are read again from settled levels, and the ring's
+        # VCTRL step runs at the 3.2 GHz lock point. A band that the settled rows move the search to
+        # is read in a second round.
         with ThreadPoolExecutor(block_jobs()) as pool, ThreadPoolExecutor(1) as beside:
             runs = {path: pool.submit(run, path, variants=tries) for path, tries in first + rest}
+            for job in nominal:
+                runs[job[3]].result()
+            ring_first = [ring_result(context, job) for job in nominal]
+            vmid = ldo_results(folder, runs[ldo].result()[0])[2]
+            quick = nominal_table(ring_first, context["temp"])
+            header = temperature_header(context, context["temp"])
+            band, vctrl = lock_bands(RingTable(RING_LEVELS, quick, vmid))[32]
+            step_path = folder / "ring_step.cir"
+            step_path.write_text(ring_step_deck(context, band, vctrl, header, "ring_step.dat"))
+            runs[step_path] = pool.submit(run, step_path, variants=[
+                ring_step_deck(context, band, vctrl, header, "ring_step.dat", gmin) for gmin in GMIN_RETRIES])
+            settled = {}
+            for _ in range(2):
+                wanted = {band for band, _ in lock_bands(RingTable(RING_LEVELS, with_settled(quick, settled),
+                                                                   vmid)).values()} - set(settled)
+                paths = {}
+                for band in sorted(wanted):
+                    path = folder / f"ring_settled_{band}.cir"
+                    data = f"ring_settled_{band}.dat"
+                    path.write_text(settled_deck(context, band, header, data))
+                    runs[path] = pool.submit(run, path, variants=[settled_deck(context, band, header, data, gmin)
+                                                                  for gmin in GMIN_RETRIES])
+                    paths[band] = path
+                for band, path in paths.items():
+                    runs[path].result()
+                    settled[band] = settled_result(folder / f"ring_settled_{band}.dat", band)
+            ring_only = RingTable(RING_LEVELS, with_settled(quick, settled), vmid)
+            missing = {band for band, _ in lock_bands(ring_only).values()} - set(settled)
+            if missing:
+                raise BenchError(f"the settled rows moved the lock to bands {sorted(missing)} twice")
             noise_runs = None
             if noise_model is not None and context["corner"] in RJ_CORNERS:
-                try:
-                    for job in nominal:
-                        runs[job[3]].result()
-                    ring_first = [ring_result(context, job) for job in nominal]
-                    vmid = ldo_results(folder, runs[ldo].result()[0])[2]
-                    ring_only = RingTable(RING_LEVELS, nominal_table(ring_first, context["temp"]), vmid)
-                    noise_runs = beside.submit(noise_decks, noise_model, ring_only, context)
-                except (BenchError, measure.MeasureError):
-                    pass  # the block figures below name the failure
+                noise_runs = beside.submit(noise_decks, noise_model, ring_only, context)
             done = {path: future.result() for path, future in runs.items()}
         cpu = sum(seconds for _, seconds in done.values())
         logs = {path: log for path, (log, _) in done.items()}
@@ -739,7 +902,8 @@ def main():
         small_found = small_results(folder)
         lsi_found = lsi_results(folder)
         ldo_found = ldo_results(folder, logs[ldo])
-        params = build_params(context, ring, small_found, lsi_found, ldo_found)
+        step = ring_step_result(folder / "ring_step.dat")
+        params = build_params(context, ring, small_found, lsi_found, ldo_found, settled, step)
     except (BenchError, measure.MeasureError, ValueError) as error:
         sys.exit(f"model bench: {error}")
 
@@ -776,6 +940,10 @@ def main():
               f"cz_pf = {params.cz_f * 1e12:.3f}", f"cp_pf = {params.cp_f * 1e12:.4f}",
               f"c_ring_pf = {params.c_ring_f * 1e12:.4f}",
               f"pushing_mhz_per_v = {params.pushing_hz_per_v / 1e6:.1f}",
+              f"ring_slow_pct = {100 * params.ring_slow_share:.3f}",
+              f"ring_slow_tau_ns = {params.ring_slow_tau_s * 1e9:.2f}",
+              f"ring_step_settle_ns = {step[2] * 1e9:.1f}",
+              f"ring_settled_shift_ppm = {settled_shift_ppm(quick, settled):.0f}",
               f"block_spice_s = {cpu:.0f}"]
 
     # RANDOM JITTER

@@ -23,6 +23,7 @@ STEP_FAST = (2e-9, 5e-9)  # the fast part is complete 2 ns after the step
 STEP_WINDOW = 5e-9  # frequency windows for the settling time, sliding by STEP_STRIDE
 STEP_STRIDE = 0.5e-9
 STEP_TOLERANCE = 1e-3  # of the whole change
+STEP_FIT = (2e-9, 80e-9, 2.5e-9)  # slow part's time constant from windows over this span
 
 
 class BenchError(Exception):
@@ -97,9 +98,8 @@ def step_time(time, vctrl):
     return time[k] + (middle - vctrl[k]) / (vctrl[k + 1] - vctrl[k]) * (time[k + 1] - time[k]), size
 
 
-def step_response(time, vctrl, signal):
-    """Settling time (s) after a VCTRL step to within STEP_TOLERANCE of the whole change, and the
-    slow part's share of that change in % (negative when the ring gives part of it back)."""
+def step_record(time, vctrl, signal):
+    """Step time, rising crossings, and the frequency before the step and at the record's end."""
     at, _ = step_time(time, vctrl)
     if at - time[0] < STEP_BEFORE:
         raise BenchError(f"the record starts {(at - time[0]) * 1e9:.1f} ns before the step")
@@ -108,10 +108,17 @@ def step_response(time, vctrl, signal):
     crossings = rising_crossings(time, signal)
     before = window_frequency(crossings, at - STEP_BEFORE, at)
     final = window_frequency(crossings, time[-1] - STEP_FINAL, time[-1])
-    fast = window_frequency(crossings, at + STEP_FAST[0], at + STEP_FAST[1])
+    if final - before <= 1e-4 * final:
+        raise BenchError(f"the ring moved by {(final - before) / 1e6:.3f} MHz after the step")
+    return at, crossings, before, final
+
+
+def step_response(time, vctrl, signal):
+    """Settling time (s) after a VCTRL step to within STEP_TOLERANCE of the whole change, and the
+    slow part's share of that change in % (negative when the ring gives part of it back)."""
+    at, crossings, before, final = step_record(time, vctrl, signal)
     change = final - before
-    if change <= 1e-4 * final:
-        raise BenchError(f"the ring moved by {change / 1e6:.3f} MHz after the step")
+    fast = window_frequency(crossings, at + STEP_FAST[0], at + STEP_FAST[1])
 
     settled = at + STEP_WINDOW
     starts = np.arange(at, time[-1] - STEP_FINAL - STEP_WINDOW, STEP_STRIDE)
@@ -119,6 +126,24 @@ def step_response(time, vctrl, signal):
         if abs(window_frequency(crossings, start, start + STEP_WINDOW) - final) > STEP_TOLERANCE * change:
             settled = start + STEP_WINDOW
     return settled - at, 100 * (final - fast) / change
+
+
+def slow_time_constant(time, vctrl, signal):
+    """Time constant (s) of a single exponential fitted by least squares to the frequency's
+    departure from its final value, over windows from 2 to 80 ns after the step."""
+    at, crossings, _, final = step_record(time, vctrl, signal)
+    first, last, width = STEP_FIT
+    starts = at + np.arange(first, last - width, 0.5 * width)
+    centres = starts + 0.5 * width - at - first
+    departure = np.array([window_frequency(crossings, start, start + width) - final for start in starts])
+    best = None
+    for tau in np.geomspace(0.5e-9, 200e-9, 600):
+        shape = np.exp(-centres / tau)
+        amplitude = np.dot(departure, shape) / np.dot(shape, shape)
+        residual = np.sum((departure - amplitude * shape) ** 2)
+        if best is None or residual < best[0]:
+            best = (residual, tau)
+    return best[1]
 
 
 def step_figures(path):

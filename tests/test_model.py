@@ -452,3 +452,60 @@ def test_charge_table_must_rise():
     params.charge_narrow_c = np.array([8e-15, 0.0, -8e-15])
     with pytest.raises(ParamsError):
         params.check()
+
+
+# RING SLOW PART
+@pytest.mark.parametrize("share", [-0.05, 0.05])
+def test_wide_step_with_slow_part_known_answer(share):
+    # The same kick, with the ring's slow state u integrated by small Euler steps: the ring runs
+    # (1 - s) F(VCTRL) + s F(u), and u follows VCTRL with 10 ns.
+    params = linear_params(ring_slow_share=share, ring_slow_tau_s=10e-9)
+    result = loop.response(params, n=32, band=1, mode="wide", vctrl=0.6, vz=0.6, phase_error_s=100e-12, cycles=3)
+    c1, cz, r = params.c1_f, params.cz_f, 9e3 * 4e3 / 13e3
+    kick = 340e-6 * 100e-12 / c1
+    tau_f = r * c1 * cz / (c1 + cz)
+    dt = 0.1e-12
+    times = np.arange(0, 5e-9, dt) + 0.5 * dt
+    vctrl = kick * (c1 + cz * np.exp(-times / tau_f)) / (c1 + cz)
+    lagged = np.zeros_like(times)
+    for k in range(1, times.size):
+        lagged[k] = lagged[k - 1] + dt * (vctrl[k - 1] - lagged[k - 1]) / 10e-9
+    cycles = 3.2e9 * 5e-9 + KVCO * dt * np.sum((1 - share) * vctrl + share * lagged)
+    end_v = kick * (c1 + cz * math.exp(-5e-9 / tau_f)) / (c1 + cz)
+    end_u = lagged[-1] + dt * (vctrl[-1] - lagged[-1]) / 10e-9
+    expected_ps = 1e12 * (0.32 + 16 - cycles) / (3.2e9 + KVCO * ((1 - share) * end_v + share * end_u))
+    assert result.phase_error_s[1] * 1e12 == pytest.approx(expected_ps, abs=0.02)
+    unshared = loop.response(linear_params(), n=32, band=1, mode="wide", vctrl=0.6, vz=0.6, phase_error_s=100e-12,
+                             cycles=3)
+    assert np.sign(result.phase_error_s[1] - unshared.phase_error_s[1]) == np.sign(share)
+
+
+@pytest.mark.parametrize("tau_s", [10e-9, None])
+def test_lagged_control_follows_vctrl(tau_s):
+    params = linear_params()
+    c1, cz = params.c1_f, params.cz_f
+    tau_f = 9e3 * c1 * cz / (c1 + cz)
+    params = linear_params(ring_slow_share=-0.05, ring_slow_tau_s=tau_s or tau_f)
+    dt = 0.05e-12
+    times = np.arange(0, 20e-9, dt)
+    vctrl, _ = loop.filter_path(params, "narrow", 0.7, 0.6, 0.0, times)
+    lagged = np.empty_like(times)
+    lagged[0] = 0.65
+    for k in range(1, times.size):
+        lagged[k] = lagged[k - 1] + dt * (0.5 * (vctrl[k - 1] + vctrl[k]) - lagged[k - 1]) / params.ring_slow_tau_s
+    found = loop.lagged_control(params, "narrow", 0.7, 0.6, 0.65, times[-1])
+    assert 1e3 * found == pytest.approx(1e3 * lagged[-1], abs=1e-3)
+
+
+def test_slow_part_without_share_leaves_the_bandwidth():
+    plain = loop.bandwidth(linear_params(), n=32, band=1, mode="narrow", vctrl=0.6)
+    tagged = loop.bandwidth(linear_params(ring_slow_tau_s=3e-9), n=32, band=1, mode="narrow", vctrl=0.6)
+    assert tagged == pytest.approx(plain, rel=1e-9)
+    shared = loop.bandwidth(linear_params(ring_slow_share=0.2), n=32, band=1, mode="narrow", vctrl=0.6)
+    assert shared[0] != pytest.approx(plain[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("share, tau_s", [(0.6, 10e-9), (float("nan"), 10e-9), (0.05, 0.0), (0.05, -1e-9)])
+def test_slow_part_out_of_range_is_refused(share, tau_s):
+    with pytest.raises(ParamsError):
+        linear_params(ring_slow_share=share, ring_slow_tau_s=tau_s)

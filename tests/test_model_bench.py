@@ -297,3 +297,45 @@ def test_block_jobs_follow_idle_cores(tmp_path):
     assert model_bench.block_jobs(idle) == max(model_bench.JOBS[0], min(model_bench.JOBS[1], cores))
     assert model_bench.block_jobs(garbled) == model_bench.JOBS[0]
     assert model_bench.block_jobs(tmp_path / "none") == model_bench.JOBS[0]
+
+
+# SETTLED RING LEVELS
+def write_levels(path, frequencies, levels=None):
+    time = np.arange(20e-9, 22.5e-9, 2e-12)
+    with open(path, "w") as handle:
+        for level, frequency in zip(levels or model_bench.RING_LEVELS, frequencies):
+            handle.write("time levelcol d\n")
+            for t in time:
+                handle.write(f"{t:.8e} {level:.8e} {0.4 * math.sin(2 * math.pi * frequency * t + 0.3):.8e}\n")
+    return path
+
+
+def test_settled_levels_known_answer(tmp_path):
+    expected = 2.6e9 + 0.9e9 * (np.array(model_bench.RING_LEVELS) - 0.3)
+    found = model_bench.settled_result(write_levels(tmp_path / "s.dat", expected), 7)
+    assert found / 1e6 == pytest.approx(expected / 1e6, abs=2.0)
+
+
+def test_settled_levels_missing_one_fail(tmp_path):
+    path = write_levels(tmp_path / "s.dat", [3e9] * 6, model_bench.RING_LEVELS[:3] + model_bench.RING_LEVELS[4:])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_result(path, 7)
+
+
+def test_settled_levels_garbled_fail(tmp_path):
+    path = write_levels(tmp_path / "s.dat", [3e9] * 7)
+    with open(path, "a") as handle:
+        handle.write("2.3e-8 1.1 nonsense\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_result(path, 7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_shift_keeps_the_largest_with_its_sign(order):
+    quick = np.full((8, 3), 3e9)
+    settled = dict(list({2: np.array([3e9 * (1 + 300e-6), 3e9, 3e9]),
+                         5: np.array([3e9, 3e9 * (1 - 800e-6), 3e9])}.items())[::order])
+    assert model_bench.settled_shift_ppm(quick, settled) == pytest.approx(-800, abs=1e-6)
+    table = model_bench.with_settled(quick, settled)
+    assert table[5, 1] == pytest.approx(3e9 * (1 - 800e-6), abs=1)
+    assert table[4, 1] == 3e9

@@ -22,8 +22,8 @@ def write_block(handle, names, columns, time=TIME):
         handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-STEP_AT = 60.05e-9
-STEP_TIME = np.arange(35e-9, 261e-9, 2e-12)
+STEP_AT = 40.05e-9
+STEP_TIME = np.arange(15e-9, 241e-9, 2e-12)
 
 
 def step_record(slow=-0.05, tau=10e-9, before=3.2e9, change=24e6, size=0.025, time=STEP_TIME):
@@ -239,7 +239,7 @@ def test_ring_that_does_not_move_fails():
 
 def test_short_step_record_fails():
     with pytest.raises(ring_post.BenchError):
-        ring_post.step_response(*step_record(time=np.arange(35e-9, 200e-9, 2e-12)))
+        ring_post.step_response(*step_record(time=np.arange(15e-9, 180e-9, 2e-12)))
 
 
 def test_missing_step_file_fails(tmp_path):
@@ -267,3 +267,9 @@ def test_two_step_runs_fail(tmp_path):
     code, values = run_script(tmp_path)
     assert code != 0
     assert values == {}
+
+
+@pytest.mark.parametrize("tau", [5e-9, 10e-9, 25e-9])
+def test_slow_time_constant_of_a_known_ring(tau):
+    found = ring_post.slow_time_constant(*step_record(tau=tau))
+    assert found * 1e9 == pytest.approx(tau * 1e9, rel=0.05)
