@@ -898,10 +898,31 @@ def narrow_parts(pumps, admittance, charges):
                 vctrl_low_v=low, vctrl_high_v=high, charge_narrow_error_s=charges[0], charge_narrow_c=charges[1])
 
 
+def settled_fit(fitted, slow):
+    """The fitting run's levels as they read once settled. Each 6 ns hold still carries the slow
+    part of the steps before it, which moves the readings by up to 0.24% at slow; the staircase is
+    inverted with the ring step run's share and time constant. A level that did not oscillate
+    stands in at its neighbour's reading for the inversion and stays out of the table."""
+    readings = np.asarray(fitted["frequency"], float)
+    dead = ~np.isfinite(readings)
+    if dead.all():
+        raise BenchError("the fitting run's ring did not oscillate")
+    filled = readings.copy()
+    filled[dead] = np.interp(np.flatnonzero(dead), np.flatnonzero(~dead), readings[~dead])
+    order = [FIT_LEVELS.index(0.6)] + list(range(len(FIT_LEVELS)))
+    try:
+        settled = loopfit.settled_levels(filled, order, FIT_HOLD, (FIT_SETTLE, FIT_HOLD), slow["share"], slow["tau_s"])
+        settled[dead] = np.nan
+        vctrl, table = loopfit.tuning_table(FIT_LEVELS, settled / FB200_RATIO)
+    except lockmeas.MeasureError as error:
+        raise BenchError(f"settled fit: {error}") from None
+    return vctrl[1:-1], table[1:-1] * FB200_RATIO
+
+
 def model_params(context, blocks, fitted, nodes, slow):
-    """The sampled loop's parameters at this corner. Its ring is the fitting run's band alone, with
-    the slow part of the ring step run."""
-    vctrl, table = fitted["vctrl_table"][1:-1], fitted["fb200_table"][1:-1] * FB200_RATIO
+    """The sampled loop's parameters at this corner. Its ring is the fitting run's band alone, read
+    settled, with the slow part of the ring step run."""
+    vctrl, table = settled_fit(fitted, slow)
     return LoopParams(corner=context["corner"], ref_hz=1 / REF_PERIOD, **blocks["parts"], pfd_reset_s=blocks["pfd_reset_s"],
                       c_ring_f=fitted["vctrl_load_f"], vmid_v=nodes["xdut.vmid"], ring_vctrl_v=vctrl,
                       ring_hz=[table], ring_slow_share=slow["share"], ring_slow_tau_s=slow["tau_s"],
@@ -909,8 +930,10 @@ def model_params(context, blocks, fitted, nodes, slow):
                       f"bench's narrow decks, the ring from the fitting run in band {BANDS[context['corner']]}")
 
 
-def model_match(params, settled, settle_data, tran, vdd):
-    """The model's response to each run's opening error, against the run, in % of that error."""
+def model_match(params, stand_in, settled, settle_data, tran, vdd):
+    """The model's response to each run's opening error, against the run, in % of that error. The
+    settling run is met by the model of its d_osc stand-in (the fitting run's readings as they
+    are, and no slow part)."""
     # The run's ring can sit a few MHz off the fitted curve, so the model starts where its ring
     # gives the frequency that the run's ring has over the cycle before the first narrow edge.
     if not np.isfinite(tran["start_hz"]):
@@ -922,9 +945,7 @@ def model_match(params, settled, settle_data, tran, vdd):
                                    phase_error_s=errors[0], cycles=errors.size)
     transistor_pct = modelmatch.match_pct(modelled.phase_error_s, errors, errors[0])
 
-    # The settling run's d_osc stand-in has no slow part, so the model meets it without one
-    step_pct, step_model, stepped, start_v, vctrl_v = settle_step_match(replace(params, ring_slow_share=0.0, _tables={}),
-                                                                        settle_data, settled["step_s"], vdd)
+    step_pct, step_model, stepped, start_v, vctrl_v = settle_step_match(stand_in, settle_data, settled["step_s"], vdd)
     return {"transistor_pct": transistor_pct, "settle_pct": step_pct, "tran_model": modelled.phase_error_s,
             "settle_model": step_model, "settle_measured": stepped, "settle_start_v": start_v, "settle_vctrl_v": vctrl_v}
 
@@ -986,8 +1007,10 @@ def substitute(context):
     if settled["narrow_s"] is None:
         raise BenchError("the settling run never moved to narrow mode")
     params = model_params(context, blocks, fitted, nodes, slow)
+    stand_in = replace(params, ring_vctrl_v=fitted["vctrl_table"][1:-1],
+                       ring_hz=[fitted["fb200_table"][1:-1] * FB200_RATIO], ring_slow_share=0.0, _tables={})
     try:
-        matched = model_match(params, settled, settle_data, tran, context["vdd"])
+        matched = model_match(params, stand_in, settled, settle_data, tran, context["vdd"])
     except (lockmeas.MeasureError, model_loop.LoopError, ValueError) as error:
         raise BenchError(f"model comparison: {error}") from None
     np.savez_compressed(context["folder"] / "lock_transient.npz", corner=corner,
@@ -1036,6 +1059,9 @@ def substitute(context):
     print(f"model_settle_start_v = {matched['settle_start_v']:.4f}")
     print(f"settle_step_vctrl_v = {matched['settle_vctrl_v']:.4f}")
     print(f"model_err_pct = {max(matched['transistor_pct'], matched['settle_pct']):.3f}")
+    settled_32 = params.ring(0).control_for(TARGET_HZ)
+    print(f"model_vctrl_32_v = {settled_32:.4f}")
+    print(f"model_kvco_f_per_v = {params.ring(0).gain(settled_32) / TARGET_HZ:.4f}")
     print(f"ring_slow_pct = {100 * slow['share']:.3f}")
     print(f"ring_slow_tau_ns = {slow['tau_s'] * 1e9:.2f}")
     print(f"ring_step_settle_ns = {slow['settle_s'] * 1e9:.1f}")

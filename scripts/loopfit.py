@@ -115,3 +115,32 @@ def control_for(frequency_hz, vctrl, frequency):
         raise MeasureError(f"{frequency_hz / 1e9:.3f} GHz lies outside the fitted {frequency[0] / 1e9:.3f} to "
                            f"{frequency[-1] / 1e9:.3f} GHz")
     return float(np.interp(frequency_hz, frequency, vctrl))
+
+
+def staircase_readings(settled, order, hold, window, share, tau):
+    """Mean frequency over `window` of each held level of a staircase that starts settled at
+    order[0] and then holds order[1:] for `hold` each, for a ring whose slow part is `share` of
+    every change and lags with `tau`. settled holds each level's settled frequency, order the
+    level index of each hold."""
+    first, last = window
+    mean_decay = tau / (last - first) * (np.exp(-first / tau) - np.exp(-last / tau))
+    lagged = settled[order[0]]
+    found = []
+    for index in order[1:]:
+        target = settled[index]
+        found.append(target + share * (lagged - target) * mean_decay)
+        lagged = target + (lagged - target) * np.exp(-hold / tau)
+    return np.array(found)
+
+
+def settled_levels(readings, order, hold, window, share, tau):
+    """Settled frequencies of a staircase's levels from its readings. The readings are linear in
+    the settled frequencies, so the staircase's own map is inverted column by column."""
+    readings = np.asarray(readings, float)
+    count = readings.size
+    if len(order) != count + 1 or sorted(set(order[1:])) != list(range(count)) or order[0] not in order[1:]:
+        raise MeasureError("every level must be held once, and the start must be one of them")
+    if not (np.all(np.isfinite(readings)) and np.isfinite(share) and tau > 0):
+        raise MeasureError("a staircase reading or the slow part is not a number")
+    columns = [staircase_readings(np.eye(count)[:, k], order, hold, window, share, tau) for k in range(count)]
+    return np.linalg.solve(np.column_stack(columns), readings)

@@ -216,3 +216,49 @@ def test_reference_offsets_garbled():
         loopfit.reference_offsets([1e-9], 2e-9, 5e-9)
     with pytest.raises(MeasureError):
         loopfit.reference_offsets([3e-9], 2e-9, 0.0)
+
+
+# SETTLED LEVELS OF A STAIRCASE
+def ring_readings(settled, order, share, tau, hold=6e-9, window=(2e-9, 6e-9), step=1e-12):
+    """Readings of a ring integrated in small steps: f = (1 - s) F + s u, tau du/dt = F - u."""
+    level = np.repeat(order[1:], int(round(hold / step)))
+    frequency = settled[level]
+    lagged = np.empty(frequency.size)
+    lag = settled[order[0]]
+    for k, value in enumerate(frequency):
+        lagged[k] = lag
+        lag += step * (value - lag) / tau
+    ring = (1 - share) * frequency + share * lagged
+    per_hold = ring.reshape(len(order) - 1, -1)
+    inside = slice(int(round(window[0] / step)), int(round(window[1] / step)))
+    return per_hold[:, inside].mean(axis=1)
+
+
+@pytest.mark.parametrize("share", [-0.04, 0.04])
+def test_settled_levels_known_answer(share):
+    settled = 2.6e9 + 0.7e9 * np.linspace(0, 1, 10) ** 1.2
+    order = [4, 0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+    readings = ring_readings(settled, order, share, 9.3e-9)
+    moved = 1e6 * (readings / settled - 1)
+    assert np.max(np.abs(moved)) > 1000
+    found = loopfit.settled_levels(readings, order, 6e-9, (2e-9, 6e-9), share, 9.3e-9)
+    assert 1e6 * (found / settled - 1) == pytest.approx(np.zeros(10), abs=2)
+
+
+def test_settled_levels_need_the_right_sign():
+    settled = 2.6e9 + 0.7e9 * np.linspace(0, 1, 10)
+    order = [4, 0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+    readings = ring_readings(settled, order, -0.04, 9.3e-9)
+    wrong = loopfit.settled_levels(readings, order, 6e-9, (2e-9, 6e-9), 0.04, 9.3e-9)
+    assert np.max(np.abs(1e6 * (wrong / settled - 1))) > 500
+
+
+@pytest.mark.parametrize("order", [[4, 0, 1, 2], [11, 0, 1, 2, 3], [0, 0, 1, 1]])
+def test_settled_levels_garbled_order(order):
+    with pytest.raises(MeasureError):
+        loopfit.settled_levels(np.full(len(order) - 1, 3e9), order, 6e-9, (2e-9, 6e-9), -0.04, 9.3e-9)
+
+
+def test_settled_levels_garbled_reading():
+    with pytest.raises(MeasureError):
+        loopfit.settled_levels([3e9, np.nan, 3.1e9], [1, 0, 1, 2], 6e-9, (2e-9, 6e-9), -0.04, 9.3e-9)
