@@ -856,10 +856,11 @@ def main():
         first = [(ldo, ())] + [(job[3], job[6]) for job in nominal]
         rest = [(lsi, ())] + [(path, ()) for path in small] + [(job[3], job[6]) for job in others]
         # The lock bands of the staircase table are read again from settled levels, and the ring's
-        # VCTRL step runs at the 3.2 GHz lock point. A band that the settled rows move the search to
-        # is read in a second round.
+        # VCTRL step runs at the 3.2 GHz lock point, ahead of the other block runs, since the noise
+        # runs wait for them. A band that the settled rows move the search to is read in a second
+        # round.
         with ThreadPoolExecutor(block_jobs()) as pool, ThreadPoolExecutor(1) as beside:
-            runs = {path: pool.submit(run, path, variants=tries) for path, tries in first + rest}
+            runs = {path: pool.submit(run, path, variants=tries) for path, tries in first}
             for job in nominal:
                 runs[job[3]].result()
             ring_first = [ring_result(context, job) for job in nominal]
@@ -872,7 +873,7 @@ def main():
             runs[step_path] = pool.submit(run, step_path, variants=[
                 ring_step_deck(context, band, vctrl, header, "ring_step.dat", gmin) for gmin in GMIN_RETRIES])
             settled = {}
-            for _ in range(2):
+            for round_index in range(2):
                 wanted = {band for band, _ in lock_bands(RingTable(RING_LEVELS, with_settled(quick, settled),
                                                                    vmid)).values()} - set(settled)
                 paths = {}
@@ -883,6 +884,8 @@ def main():
                     runs[path] = pool.submit(run, path, variants=[settled_deck(context, band, header, data, gmin)
                                                                   for gmin in GMIN_RETRIES])
                     paths[band] = path
+                if round_index == 0:
+                    runs.update({path: pool.submit(run, path, variants=tries) for path, tries in rest})
                 for band, path in paths.items():
                     runs[path].result()
                     settled[band] = settled_result(folder / f"ring_settled_{band}.dat", band)
