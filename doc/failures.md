@@ -26,6 +26,42 @@ block's own bench or of a trial deck, at the corner named.
 - cml_div2's clock followers reach Vce 1.66 to 1.84 V in the top bands when cold, where the ring
   swings about 1 V single-ended. Collector rppd and plain rppd tails brought cml_buf under the
   rating, but the followers are still over it (listed in signoff/pending).
+- After a VCTRL step the ring's frequency went on moving for tens of ns, and the staircase tables
+  of the model bench and the loop's fit read it part-way. We stepped VCTRL by 25 mV near the 3.2
+  GHz point in a copy of the ring bench's deck (ring, cml_div2 and cml_buf with the bench's loads,
+  5 ps steps, 100 to 200 ns of lead-in, 200 ns after the step) and took the frequency from 5 ns
+  windows of rising crossings. The results are in the table below. With the npn13G2's
+  self-heating off in that copy (selft=0 on every instance, a diagnostic and never the design)
+  the slow part at slow stayed, and with the cascode base line (`stack`) held by an ideal source
+  at its running voltage it was gone with self-heating on or off. So the cause is the base line
+  and not self-heating. Its 2.4 pF cap_cmim is fed through the stack diode and 3.25 kohm of rppd
+  (about 9 ns). The cascodes' base currents grow with VCTRL, so the line sags by about 1.4 mV
+  after a 25 mV step at slow and the tails' fixed shares lose current. The base currents are
+  largest at 125 C with the wcs HBT, which is why slow shows it and tt hardly does.
+- Every transient also starts from the balanced, still operating point. At slow the ring started
+  1,050 ppm fast and was within 100 ppm after about 28 ns and within 20 ppm after 50 ns. There
+  self-heating and the base line pull opposite ways: with the line held the ring started 713 ppm
+  slow (its pairs run cooler once they switch), and without self-heating it started 1,700 ppm
+  fast. At tt it started 265 ppm slow and at fast 375 ppm slow, within 20 ppm after about 20 ns.
+- The ring bench now prints the step response (rows ring_step_settle and ring_step_slow), the
+  model carries the slow part, and the model's ring comes from settled points (Loop model, Loop
+  bench notes). Read settled, the model bench's band 7 at slow (`signoff sim` of bench model at slow before
+  and after the change) came out 542 ppm lower at 0.6 V,
+  3,750 ppm lower at 0.9 V and 7,396 ppm lower at 1.1 V than its 3 ns staircase had read it, and
+  Kvco at the 3.2 GHz lock fell from 860 to 782 MHz/V. A lower impedance or a smaller capacitor
+  on the base line would remove the cause. That is the ring's own redesign and is not done here.
+
+| Corner | Band, VCTRL | Whole change, MHz | Slow part, % | Time constant, ns | Within 0.1% after, ns |
+|---|---|---|---|---|---|
+| slow, 125 C | 7, 0.973 V | 23.67 | -4.27 | 9.3 | 42.5 |
+| slow, self-heating off | 7, 0.973 V | 23.50 | -4.10 | 9.4 | 44.0 |
+| slow, base line held | 7, 0.973 V | 25.46 | 0.04 | | 5.0 |
+| tt, 27 C | 5, 0.583 V | 24.23 | 0.08 | | 5.0 |
+| fast, -40 C | 2, 0.599 V | 31.24 | 0.25 | 6.2 | 12.5 |
+
+The slow part is the change after the 2 to 5 ns window over the whole change, negative when the
+ring gives part of the step back. A window of 5 ns is the shortest settling time the measurement
+can give.
 
 ## Dividers and cml2cmos
 

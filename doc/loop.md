@@ -104,8 +104,20 @@ subtracted from the run alone, which gave 38% at slow (the CI run on commit 5167
 data of a `signoff sim` run of the loop bench at tt before the change, the new comparison gives
 7.08% where the old one gave 7.67%.
 
-The model's ring is the fitting run's tuning curve in the preset band, and its VCTRL load is the
-one that the fitting run measures. The pumps, the charge per comparison and the filter come from
+The model's ring is the fitting run's tuning curve in the preset band, read settled, and its
+VCTRL load is the one that the fitting run measures. Each 6 ns level of the fit still carries the
+slow part of the steps before it (Design failures, Ring). At slow the fit reads 2,090 ppm low at
+0.2 V and 1,430 ppm high at 0.9 V (a Python replay of the inversion below on the fit of a loop
+bench run at slow, with a slow part of -3.6% and 9.3 ns). The readings are linear in the levels' settled frequencies, so the bench inverts the
+staircase with the slow part's share and time constant. These come from a ring step run: the
+model bench's ring deck at the corner, in the preset band at the fit's VCTRL for 3.2 GHz, VCTRL
+stepped by 25 mV at 40 ns and run 201 ns past it (ring_slow_pct, ring_slow_tau_ns,
+ring_step_settle_ns). It runs on the chain after the settling run, which ends earlier than the
+transistor run and its model decks. The model comparison with the transistor run takes the
+settled curve and the slow part. The settling run's d_osc stand-in has the fitted readings as they
+are and no slow part, so the comparison with its step takes a model of the stand-in itself
+(the readings' curve, no slow part). model_vctrl_32_v and model_kvco_f_per_v print the settled
+curve's 3.2 GHz point and gain. The pumps, the charge per comparison and the filter come from
 the model bench's narrow decks, run at the same corner beside the loop's runs. The wide charge
 deck served only the pull-in comparison (model_err_acquisition_pct), a record figure of no row,
 and is no longer run. model_err_pct is the worse of the two (model_err_transistor_pct,

@@ -25,6 +25,14 @@ for 50 ps and about 0.75 for 200 ps, so the DC currents alone make the loop too 
 linearised loop takes the charge per second of error over the smallest step either side of
 zero.
 
+The ring's frequency is the settled table's f(VCTRL) less a slow share s of the way to f(u), where
+u follows VCTRL with the time constant tau (f = (1 - s) f(VCTRL) + s f(u)). After a VCTRL step the
+ring first moves by (1 - s) of the whole change and the rest follows with tau. At slow s is about
+-4% and tau about 9 ns (the cascode base line, Design failures), so the ring overshoots and gives
+4% of the step back. The linearised loop carries u as a fourth state, and between edges u has a
+closed form, since VCTRL relaxes exponentially there. The model starts with u settled at the
+starting VCTRL.
+
 The filter is the one built in `loop_filter`:
 
 - c1 = Cp + c_ring holds VCTRL, where c_ring is the ring's VCTRL gate capacitance.
@@ -104,6 +112,8 @@ benches, so the temperature coefficient of the bias block's own rppd is not in t
 | cp_f, rz_ohm, cz_f, rs_ohm | filter | ac admittance at VCTRL 0.6 V, 1 kHz to 10 GHz, fitted to s Cp + 1/(R + 1/(s Cz)) in both modes (Rs includes its switch) |
 | c_ring_f | ring_load | ac current into VCTRL at 10 MHz, middle band |
 | ring_hz, ring_hz_cold, ring_hz_hot | ring | one transient a band and temperature, VCTRL stepped through 0.3, 0.4, 0.5, 0.6, 0.75, 0.9 and 1.1 V in 3 ns steps, frequency from the last 2 ns of each step, the ring loaded by cml_div2, cml2cmos with 12 fF for the divide-by-6/7/8's clock gates, and cml_buf into 100 fF |
+| ring_hz, lock bands | ring_settled | the bands that the search picks for N = 24, 28 and 32 at the corner's own temperature, read again with the same loads, each level from its own operating point from 20 to 22.5 ns, so that the slow part has settled |
+| ring_slow_share, ring_slow_tau_s | ring_step | VCTRL stepped by 25 mV at 40 ns at the 3.2 GHz lock point of the staircase table, run 201 ns past the step; the change after the 2 to 5 ns window over the whole change, and a single exponential fitted to the frequency from 2 to 80 ns |
 | pushing_hz_per_v | ring | band 4 at the corner's temperature, VREG at 2.45 and 2.55 V with VCTRL at 0.6 V |
 | pfd_reset_s | lsi | median UP pulse width of the wide PFD with the feedback in step |
 | lsi_delay_s | lsi | CLR falling to S rising, feedback in step |
@@ -111,6 +121,10 @@ benches, so the temperature coefficient of the bias block's own rppd is not in t
 | ldo_recovery_s, ldo_dip_v | ldo | bandgap and regulator into current sinks built like the ring's tails, one band's step (about 1.1 mA on 12 mA), giving the dip and the time until VREG stays within 5% of the dip from its final value |
 | vmid_v | ldo | operating point of the bias block with PRESET high |
 | preset_tau_s | none | 30 ns, the plan's figure (0.15 us for five time constants), not measured |
+
+The plant (relock and the cocotb bench) runs without the slow part. The cold and hot tables stay
+the staircase's, so the drift rows compare two tables read the same way. At slow the corner's own
+temperature is 125 C, and there the lock bands of ring_hz are settled while ring_hz_hot is not.
 
 The indicator's Va falls at a rate proportional to T - (1 + k) w, where w is the pulse width and k
 the ratio of its pull-up to its pull-down. The delays at two errors give k, and the threshold is
@@ -194,6 +208,33 @@ At slow and 125 C the 2.4, 2.8 and 3.2 GHz channels lock in bands 3, 7 and 7 at 
 0.927 V, and relock from 2.4 to 3.2 GHz took 2.24 us. The 3.2 GHz channel lies above 0.9 V
 (design review FL-3), so both drift rows miss at slow: 0.927 V held at 125 C after a search at
 -40 C, and 0.928 V held at -40 C after a search at 125 C. The bench has not been run at fast.
+
+### Settled ring at slow
+
+We ran the bench at slow before and after the settled lock bands and the slow part went in
+(`signoff sim signoff/mostrel.toml model --corner slow`, run folders `build/base_model_slow` and
+`build/step_model_slow`, model fed by schematic block runs). Bands 3 and 7 were read settled.
+
+| Figure (slow, 125 C) | Staircase, no slow part | Settled, with slow part |
+|---|---|---|
+| ring slow part, %, and its time constant, ns | | -4.21, 9.18 |
+| ring step settled within 0.1% after, ns | | 44.5 |
+| largest move of a lock band's point when read settled, ppm | | -7,396 (band 7, 1.1 V) |
+| N = 32: band, VCTRL at lock, V, Kvco, MHz/V | 7, 0.9265, 860.1 | 7, 0.9435, 782.0 |
+| N = 28: VCTRL at lock, V, Kvco, MHz/V | 0.5243, 864.3 | 0.5250, 852.4 |
+| N = 24: band, VCTRL at lock, V, Kvco, MHz/V | 3, 0.7252, 716.8 | 3, 0.7245, 723.9 |
+| narrow bandwidth over the nine cases, MHz | 3.218 to 4.407 | 2.889 to 4.385 |
+| narrow peaking, dB | 0.694 to 0.850 | 0.691 to 0.907 |
+| wide bandwidth, MHz | 12.63 to 17.41 | 11.31 to 17.56 |
+| relock, us | 2.27 | 2.30 |
+| random jitter, ps | 5.003 | 5.334 |
+| block runs, s of wall time summed | 829 | 1,144 |
+
+Most of the change comes from the settled table. With the settled table, the slow part alone
+moves the narrow bandwidth by under 1% (a replay of the model on the first run's parameters with
+s = -4.3%, tau = 9.5 ns gave 3.579 against 3.598 MHz at N = 24). The drift rows are unchanged,
+since they read the staircase tables. Both runs shared the machine with other work, so the run
+times compare only roughly.
 
 ## Fault
 
