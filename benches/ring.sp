@@ -4,8 +4,8 @@ Ring tuning bench: ring loaded by cml_div2 and cml_buf, swept over band and VCTR
 Vreg vreg 0 2.5
 Vdd vdd 0 {vdd}
 Vctrl vctrl vctrl_step 0.6
-* the step run's 25 mV at 40 ns, after every sweep run has ended
-Vstep vctrl_step 0 pwl(0 0 40n 0 40.1n 25m)
+* the step run's 25 mV at 60 ns, after every sweep run has ended
+Vstep vctrl_step 0 pwl(0 0 60n 0 60.1n 25m)
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -244,8 +244,9 @@ let lvcol = 0 * time + $lvs
 let hbtcol = 0 * time + $hbts
 wrdata ring_ratings.txt lvcol hbtcol
 
-* Run 4 steps VCTRL by 25 mV at 40 ns at the sweep point nearest 3.2 GHz and runs 201 ns
-* past the step. The 40 ns let the start from the operating point settle.
+* Run 4 steps VCTRL by 25 mV at 60 ns at the sweep point nearest 3.2 GHz and runs 201 ns
+* past the step. With 40 ns the start from the operating point still moved the slow part by
+* about 0.4 points at slow.
 let bit0 = $vddval * (($stepband % 2) ge 1)
 let bit1 = $vddval * ((floor($stepband / 2) % 2) ge 1)
 let bit2 = $vddval * ((floor($stepband / 4) % 2) ge 1)
@@ -254,7 +255,7 @@ alter vb1 dc = $&bit1
 alter vb2 dc = $&bit2
 alter vctrl dc = $stepvc
 alter vreg dc = 2.5
-tran 5p 241n 15n 5p
+tran 5p 261n 35n 5p
 let d = v(ringp) - v(ringn)
 wrdata ring_step.txt v(vctrl) d
 .endc

@@ -42,7 +42,7 @@ PUSH_BAND = 4
 # two temperature ends.
 RING_LEAD = 20e-9
 RING_SETTLED_WINDOW = 2.5e-9
-RING_STEP_AT = 40e-9  # 25 mV VCTRL step, after the start has settled
+RING_STEP_AT = 60e-9  # 25 mV VCTRL step, after the start has settled
 RING_STEP_SPAN = 201e-9
 GMIN_RETRIES = [1e-11, 1e-10]
 

@@ -22,8 +22,8 @@ def write_block(handle, names, columns, time=TIME):
         handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-STEP_AT = 40.05e-9
-STEP_TIME = np.arange(15e-9, 241e-9, 2e-12)
+STEP_AT = 60.05e-9
+STEP_TIME = np.arange(35e-9, 261e-9, 2e-12)
 
 
 def step_record(slow=-0.05, tau=10e-9, before=3.2e9, change=24e6, size=0.025, time=STEP_TIME):
@@ -239,7 +239,7 @@ def test_ring_that_does_not_move_fails():
 
 def test_short_step_record_fails():
     with pytest.raises(ring_post.BenchError):
-        ring_post.step_response(*step_record(time=np.arange(15e-9, 180e-9, 2e-12)))
+        ring_post.step_response(*step_record(time=np.arange(35e-9, 200e-9, 2e-12)))
 
 
 def test_missing_step_file_fails(tmp_path):

@@ -111,7 +111,7 @@ slow part of the steps before it (Design failures, Ring). At slow the fit reads 
 bench run at slow, with a slow part of -3.6% and 9.3 ns). The readings are linear in the levels' settled frequencies, so the bench inverts the
 staircase with the slow part's share and time constant. These come from a ring step run: the
 model bench's ring deck at the corner, in the preset band at the fit's VCTRL for 3.2 GHz, VCTRL
-stepped by 25 mV at 40 ns and run 201 ns past it (ring_slow_pct, ring_slow_tau_ns,
+stepped by 25 mV at 60 ns and run 201 ns past it (ring_slow_pct, ring_slow_tau_ns,
 ring_step_settle_ns). It runs on the chain after the settling run, which ends earlier than the
 transistor run and its model decks. The model comparison with the transistor run takes the
 settled curve and the slow part. The settling run's d_osc stand-in has the fitted readings as they

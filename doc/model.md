@@ -113,7 +113,7 @@ benches, so the temperature coefficient of the bias block's own rppd is not in t
 | c_ring_f | ring_load | ac current into VCTRL at 10 MHz, middle band |
 | ring_hz, ring_hz_cold, ring_hz_hot | ring | one transient a band and temperature, VCTRL stepped through 0.3, 0.4, 0.5, 0.6, 0.75, 0.9 and 1.1 V in 3 ns steps, frequency from the last 2 ns of each step, the ring loaded by cml_div2, cml2cmos with 12 fF for the divide-by-6/7/8's clock gates, and cml_buf into 100 fF |
 | ring_hz, lock bands | ring_settled | the bands that the search picks for N = 24, 28 and 32 at the corner's own temperature, read again with the same loads, each level from its own operating point from 20 to 22.5 ns, so that the slow part has settled |
-| ring_slow_share, ring_slow_tau_s | ring_step | VCTRL stepped by 25 mV at 40 ns at the 3.2 GHz lock point of the staircase table, run 201 ns past the step; the change after the 2 to 5 ns window over the whole change, and a single exponential fitted to the frequency from 2 to 80 ns |
+| ring_slow_share, ring_slow_tau_s | ring_step | VCTRL stepped by 25 mV at 60 ns at the 3.2 GHz lock point of the staircase table, run 201 ns past the step; the change after the 2 to 5 ns window over the whole change, and a single exponential fitted to the frequency from 2 to 80 ns |
 | pushing_hz_per_v | ring | band 4 at the corner's temperature, VREG at 2.45 and 2.55 V with VCTRL at 0.6 V |
 | pfd_reset_s | lsi | median UP pulse width of the wide PFD with the feedback in step |
 | lsi_delay_s | lsi | CLR falling to S rising, feedback in step |
