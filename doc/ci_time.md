@@ -241,6 +241,23 @@ had started, with this run. The settling run at slow then took 1,107 s of wall t
 of CPU, while the transistor runs beside it took 1,427 to 1,637 s of wall time for 910 to 1,136 s
 of CPU.
 
+## The ring's step runs
+
+The ring's slow part (Design failures, Ring) added ngspice runs, not yet timed in a CI run. The
+figures below come from `signoff sim` runs at slow with one ngspice process (ring bench) and from
+the model bench's own log, beside other work on the machine.
+
+| Bench | Added run | Added per run |
+|---|---|---|
+| ring, every corner and temperature | 25 mV VCTRL step, 261 ns | 91 to 114 s for 241 ns, so about 100 to 125 s (the sweep took 127 to 145 s) |
+| model, every corner and its fault rerun | ring step (261 ns) and two or three lock bands read settled (157 ns each) | 315 s of summed run time at slow (829 to 1,144 s) |
+| loop, every corner | ring step (261 ns), on the chain after the settling run | about 110 s |
+
+Over CI that is about 17 CPU minutes for the ring bench's nine runs, 30 for the model bench's six
+and 6 for the loop bench's three, about 53 in all. A lead-in of 20 ns before every point of the
+ring bench's sweep would have cost 4.4 times the sweep (12 minutes a run at slow) and moved its
+rows by under 0.6% (pushing by 5%), so the sweep keeps its 2.5 ns.
+
 ## Left for the 30-minute aim
 
 The extracted ring, the dj, spur and flow benches are still to come. Places where time can
