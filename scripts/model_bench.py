@@ -123,31 +123,7 @@ def ring_deck(context, band, header, data, push, first=0.6, gmin=None):
         vreg_wave = (f"PWL(0 2.5 {start - 100e-12:.4e} 2.5 {start:.4e} {PUSH_VREG[0]} "
                      f"{start + RING_HOLD - 100e-12:.4e} {PUSH_VREG[0]} {start + RING_HOLD:.4e} {PUSH_VREG[1]})")
         stop = RING_START + len(levels) * RING_HOLD
-    b0, b1, b2 = band_bits(band)
-    body = f"""* SUPPLIES AND BIAS
-Vreg vreg 0 {vreg_wave}
-Vdd vdd 0 {{vdd}}
-Vctrl vctrl 0 {staircase(levels, RING_START, RING_HOLD, first)}
-Vb0 b0 0 {b0}
-Vb1 b1 0 {b1}
-Vb2 b2 0 {b2}
-Iring 0 ib_ring {BIAS}
-Idiv 0 ib_div {BIAS}
-Ibuf 0 ib_buf {BIAS}
-Ic2c 0 ib_c2c {BIAS}
-
-* RING AND ITS LOADS
-xring vreg 0 vctrl b0 b1 b2 ib_ring ringp ringn ring
-xdiv vreg 0 ib_div ringp ringn divp divn cml_div2
-xc2c vreg vdd 0 ib_c2c divp divn fb1600 cml2cmos
-Cdiv8 fb1600 0 12f $ the divide-by-6/7/8's clock gates
-xbuf vreg 0 ib_buf ringp ringn bufp bufn cml_buf
-Cw_ringp ringp 0 8f $ 80 um Metal3, as at the top level
-Cw_ringn ringn 0 8f
-Cbufp bufp 0 100f
-Cbufn bufn 0 100f
-Ikick ringp 0 pulse(0 1m 0.1n 20p 20p 100p)
-
+    body = ring_body(band, staircase(levels, RING_START, RING_HOLD, first), vreg_wave) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
