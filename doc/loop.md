@@ -130,6 +130,29 @@ errors, and the same data gave 6.8% against the transistor run and 5.6% against 
 run (a rerun of the comparison on the data of a tt run of the bench, schematic, with the charge
 measured at five errors).
 
+At slow the settled curve and the slow part moved the model's match to the transistor run from
+2.784% to 2.546%, and left its match to the settling run's step at 5.856%, as it must, since that
+comparison models the stand-in. The table compares a `signoff sim` run of the loop bench at slow
+with two ngspice runs (`-j 2`, run folder `build/step_loop_slow`, beside other work on the machine)
+with the CI run of commit 8653e37 (Figures). Both are schematic, and the model rows come from the
+model.
+
+| Figure (slow) | CI run of 8653e37 | Settled fit |
+|---|---|---|
+| Fit: VCTRL for 3.2 GHz, readings, V | 0.9727 | 0.9727 |
+| Fit: VCTRL for 3.2 GHz, settled, V | | 0.9757 |
+| Fit: Kvco/f there, readings, per volt | 0.2072 | 0.2072 |
+| Fit: Kvco/f there, settled, per volt | | 0.2148 |
+| Ring step run: slow part, %, and time constant, ns | | -4.477, 9.46 |
+| Ring step run: within 0.1% of the change after, ns | | 42.5 |
+| Model against the transistor run, % | 2.784 | 2.546 |
+| Model against the settling run's step, % | 5.856 | 5.856 |
+| Ring step run, CPU s | | 114 |
+| Whole bench, CPU s | 1,802 | 1,922 |
+| Whole bench, wall | 20.7 min | 19.3 min |
+
+The ring step run ended before the transistor run's model decks, so it did not lengthen the bench.
+
 ## Figures
 
 These come from the clean-clone CI run of commit 8653e37 (`env -u HOME CI=true bash .ci/run`,
