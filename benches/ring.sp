@@ -246,7 +246,7 @@ wrdata ring_ratings.txt lvcol hbtcol
 
 * Run 4 steps VCTRL by 25 mV at 60 ns at the sweep point nearest 3.2 GHz and runs 201 ns
 * past the step. With 40 ns the start from the operating point still moved the slow part by
-* about 0.4 points at slow.
+* 0.2 points at slow.
 let bit0 = $vddval * (($stepband % 2) ge 1)
 let bit1 = $vddval * ((floor($stepband / 2) % 2) ge 1)
 let bit2 = $vddval * ((floor($stepband / 4) % 2) ge 1)
