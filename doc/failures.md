@@ -43,13 +43,16 @@ block's own bench or of a trial deck, at the corner named.
   self-heating and the base line pull opposite ways: with the line held the ring started 713 ppm
   slow (its pairs run cooler once they switch), and without self-heating it started 1,700 ppm
   fast. At tt it started 265 ppm slow and at fast 375 ppm slow, within 20 ppm after about 20 ns.
-- The ring bench now prints the step response (rows ring_step_settle and ring_step_slow), the
-  model carries the slow part, and the model's ring comes from settled points (Loop model, Loop
-  bench notes). Read settled, the model bench's band 7 at slow (`signoff sim` of bench model at slow before
-  and after the change) came out 542 ppm lower at 0.6 V,
-  3,750 ppm lower at 0.9 V and 7,396 ppm lower at 1.1 V than its 3 ns staircase had read it, and
-  Kvco at the 3.2 GHz lock fell from 860 to 782 MHz/V. A lower impedance or a smaller capacitor
-  on the base line would remove the cause. That is the ring's own redesign and is not done here.
+- The ring bench now prints the step response (rows ring_step_settle and ring_step_slow). At slow
+  (`signoff sim` of bench ring, run folder `build/final_ring_slow`) its step at the sweep point
+  nearest 3.2 GHz (VCTRL 0.9 V) settled within 39.5 ns with a slow part of -3.05% at 125 C, and
+  within 22 ns with -0.55% at -40 C. The model carries the slow part, and the model's ring comes
+  from settled points (Loop model, Loop bench notes). Read settled, the model bench's band 7 at
+  slow (`signoff sim` of bench model at slow before and after the change) came out 542 ppm lower
+  at 0.6 V, 3,750 ppm lower at 0.9 V and 7,396 ppm lower at 1.1 V than its 3 ns staircase had read
+  it, and Kvco at the 3.2 GHz lock fell from 860 to 782 MHz/V. A lower impedance or a smaller
+  capacitor on the base line would remove the cause. That is the ring's own redesign and is not
+  done here.
 
 | Corner | Band, VCTRL | Whole change, MHz | Slow part, % | Time constant, ns | Within 0.1% after, ns |
 |---|---|---|---|---|---|
