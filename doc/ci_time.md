@@ -250,7 +250,7 @@ the model bench's own log, beside other work on the machine.
 | Bench | Added run | Added per run |
 |---|---|---|
 | ring, every corner and temperature | 25 mV VCTRL step, 261 ns | 91 to 114 s for 241 ns, so about 100 to 125 s (the sweep took 127 to 145 s) |
-| model, every corner and its fault rerun | ring step (261 ns) and two or three lock bands read settled (157 ns each) | 315 s of summed run time at slow (829 to 1,144 s) |
+| model, every corner and its fault rerun | ring step (261 ns) and two or three lock bands read settled (157 ns each) | 334 s of summed run time at slow (829 to 1,163 s) |
 | loop, every corner | ring step (261 ns), on the chain after the settling run | about 110 s |
 
 Over CI that is about 17 CPU minutes for the ring bench's nine runs, 30 for the model bench's six

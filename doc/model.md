@@ -213,22 +213,23 @@ At slow and 125 C the 2.4, 2.8 and 3.2 GHz channels lock in bands 3, 7 and 7 at 
 
 We ran the bench at slow before and after the settled lock bands and the slow part went in
 (`signoff sim signoff/mostrel.toml model --corner slow`, run folders `build/base_model_slow` and
-`build/step_model_slow`, model fed by schematic block runs). Bands 3 and 7 were read settled.
+`build/final_model_slow`, model fed by schematic block runs). Bands 3 and 7 were read settled.
 
 | Figure (slow, 125 C) | Staircase, no slow part | Settled, with slow part |
 |---|---|---|
-| ring slow part, %, and its time constant, ns | | -4.21, 9.18 |
-| ring step settled within 0.1% after, ns | | 44.5 |
+| ring slow part, %, and its time constant, ns | | -3.90, 9.18 |
+| ring step settled within 0.1% after, ns | | 44.0 |
 | largest move of a lock band's point when read settled, ppm | | -7,396 (band 7, 1.1 V) |
 | N = 32: band, VCTRL at lock, V, Kvco, MHz/V | 7, 0.9265, 860.1 | 7, 0.9435, 782.0 |
 | N = 28: VCTRL at lock, V, Kvco, MHz/V | 0.5243, 864.3 | 0.5250, 852.4 |
 | N = 24: band, VCTRL at lock, V, Kvco, MHz/V | 3, 0.7252, 716.8 | 3, 0.7245, 723.9 |
-| narrow bandwidth over the nine cases, MHz | 3.218 to 4.407 | 2.889 to 4.385 |
+| narrow bandwidth over the nine cases, MHz | 3.218 to 4.407 | 2.890 to 4.386 |
 | narrow peaking, dB | 0.694 to 0.850 | 0.691 to 0.907 |
-| wide bandwidth, MHz | 12.63 to 17.41 | 11.31 to 17.56 |
+| wide bandwidth, MHz | 12.63 to 17.41 | 11.32 to 17.55 |
 | relock, us | 2.27 | 2.30 |
-| random jitter, ps | 5.003 | 5.334 |
-| block runs, s of wall time summed | 829 | 1,144 |
+| random jitter, ps | 5.003 | 5.335 |
+| block runs, s of wall time summed | 829 | 1,163 |
+| whole bench, wall, s | 315 | 564 |
 
 Most of the change comes from the settled table. With the settled table, the slow part alone
 moves the narrow bandwidth by under 1% (a replay of the model on the first run's parameters with
