@@ -65,16 +65,68 @@ def lock_figures(time, ref, fb, clk_p, clk_n, target_hz, ref_period, cycles=10, 
     if np.any(np.abs(errors) > ref_period / 2):
         raise MeasureError("a reference edge has no feedback edge within half a period")
     out_edges = crossings(time, np.asarray(clk_p) - np.asarray(clk_n), 0.0)
-    out_edges = out_edges[(out_edges >= window[0]) & (out_edges <= window[-1])]
-    if out_edges.size < 3:
-        raise MeasureError("fewer than three output edges in the window")
-    frequency = (out_edges.size - 1) / (out_edges[-1] - out_edges[0])
+    ppm = window_ppm(out_edges, window[:1], window[-1:], target_hz)[0]
     return {
         "lock_deg": float(np.max(np.abs(errors)) / ref_period * 360.0),
-        "lock_ppm": float(abs(frequency / target_hz - 1.0) * 1e6),
+        "lock_ppm": float(ppm),
         "window_start_s": float(window[0]),
         "window_end_s": float(window[-1]),
     }
+
+
+def window_ppm(out_edges, starts, ends, target_hz):
+    """Mean frequency error in ppm (magnitude) of the output edges within each window."""
+    first = np.searchsorted(out_edges, starts, side="left")
+    last = np.searchsorted(out_edges, ends, side="right") - 1
+    if np.any(last - first < 2):
+        raise MeasureError("fewer than three output edges in a window")
+    frequency = (last - first) / (out_edges[last] - out_edges[first])
+    return np.abs(frequency / target_hz - 1.0) * 1e6
+
+
+def hold_figures(time, ref, fb, clk_p, clk_n, target_hz, ref_period, start, end, cycles=10, level=None):
+    """Worst phase error (degrees) and worst mean frequency error (ppm) over every run of `cycles`
+    reference cycles within [start, end], and the mean phase error over every reference edge there."""
+    level = np.max(ref) / 2 if level is None else level
+    ref_edges = crossings(time, ref, level)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges <= end)]
+    if ref_edges.size < cycles + 1:
+        raise MeasureError(f"only {ref_edges.size} reference edges in the hold, {cycles + 1} needed")
+    errors = phase_errors(ref_edges, crossings(time, fb, level))
+    if np.any(np.abs(errors) > ref_period / 2):
+        raise MeasureError("a reference edge in the hold has no feedback edge within half a period")
+    windows = ref_edges.size - cycles
+    degrees = np.array([np.max(np.abs(errors[k:k + cycles + 1])) for k in range(windows)]) / ref_period * 360.0
+    out_edges = crossings(time, np.asarray(clk_p) - np.asarray(clk_n), 0.0)
+    ppm = window_ppm(out_edges, ref_edges[:windows], ref_edges[cycles:], target_hz)
+    return {
+        "lock_deg": float(np.max(degrees)),
+        "lock_ppm": float(np.max(ppm)),
+        "mean_error_s": float(np.mean(errors)),
+        "worst_deg_at_s": float(ref_edges[np.argmax(degrees)]),
+        "worst_ppm_at_s": float(ref_edges[np.argmax(ppm)]),
+        "windows": int(windows),
+        "start_s": float(ref_edges[0]),
+        "end_s": float(ref_edges[-1]),
+    }
+
+
+def pull_in(ref_edges, fb_edges, start, end, ref_period):
+    """Phase error at each reference edge within [start, end], each reference edge paired with the
+    feedback edge as many edges on from the one nearest the first, so that the error grows past
+    half a period instead of wrapping. Also the whole reference cycles by which the feedback ends
+    behind (positive) or ahead of that pairing."""
+    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges <= end)]
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise MeasureError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges for the pull-in")
+    first = int(np.argmin(np.abs(fb_edges - ref_edges[0])))
+    if abs(fb_edges[first] - ref_edges[0]) > ref_period / 2:
+        raise MeasureError("no feedback edge within half a period of the first reference edge")
+    if fb_edges.size - first < ref_edges.size:
+        raise MeasureError(f"the feedback gave {fb_edges.size - first} edges for {ref_edges.size} reference edges")
+    errors = fb_edges[first:first + ref_edges.size] - ref_edges
+    return errors, int(np.round(errors[-1] / ref_period))
 
 
 def first_lock_time(time, ref, fb, ref_period, max_deg, cycles=10, level=None):

@@ -64,6 +64,9 @@ SLICE_END = 45e-9
 FIRST_CHECK = 400e-9
 CHUNK = 20e-9
 LONGEST = 3.0e-6
+# Once ten cycles first meet the limits, the run holds for two Rz Cz of the narrow filter, since
+# fb100 keeps drifting on the zero's tail for about that long after the first window that meets them
+HOLD = 1.0e-6
 # Once the loop holds, the reference steps by STEP_ERROR and the run goes on for STEP_CYCLES, for
 # the model comparison. The narrow response undershoots to its deepest 21 to 27 cycles after the
 # step (settling run and model at tt), so the step is not made shorter. REF_CLK is delayed while
@@ -570,7 +573,7 @@ def settle_watched(full):
 
 def settle(context, nodes, fitted, full=False):
     """From preset codes in wide mode with 1 ns of error at the wide PFD, through the handover,
-    until the last ten reference cycles hold."""
+    until the last ten reference cycles hold, and in the settling run on for HOLD."""
     folder, vdd = context["folder"], context["vdd"]
     path = settling_deck(context, nodes, fitted, full)
     step = TRANSISTOR_STEP if full else SETTLE_STEP
@@ -581,7 +584,7 @@ def settle(context, nodes, fitted, full=False):
     with Session(path, chain=True) as session:
 
         # preset and the feedback phase
-        session.start(step, SLICE_START, LONGEST + (0 if full else STEP_CYCLES * REF_PERIOD + 2 * REF_CLK_PERIOD))
+        session.start(step, SLICE_START, LONGEST + (0 if full else HOLD + STEP_CYCLES * REF_PERIOD + 3 * REF_CLK_PERIOD))
         cpu_start = session.cpu_s()
         rows_start = session.waves(data_path, ["v(fb200)"])["time"].size
         session.run_to(SLICE_END)
@@ -618,15 +621,22 @@ def settle(context, nodes, fitted, full=False):
                 progress(context, f"narrow mode {(figures['narrow_s'] - release) * 1e6:.3f} us after the release, "
                                   f"{cpu_text(session.cpu_s(), started)}")
             if figures["locked"] or stop >= LONGEST - 1e-12:
+                cpu_at_lock = session.cpu_s()
                 break
             stop = min(stop + CHUNK, LONGEST)
             session.run_to(stop)
 
-        # the phase step, in the settling run only
-        stepped = None
+        # the hold and the phase step, in the settling run only
+        stepped, first = None, dict(figures)
         if not full and figures["locked"]:
-            stepped = start + np.ceil((stop + 1e-9 - start - STEP_AT) / REF_CLK_PERIOD) * REF_CLK_PERIOD + STEP_AT
+            stepped = start + np.ceil((stop + HOLD + 1e-9 - start - STEP_AT) / REF_CLK_PERIOD) * REF_CLK_PERIOD + STEP_AT
             session.run_to(stepped)
+            hold_cpu = session.cpu_s()
+            data = session.waves(data_path, watched)
+            held = hold_figures(data, vdd, figures["window_start_s"], stepped)
+            figures.update(lock_deg=held["lock_deg"], lock_ppm=held["lock_ppm"], hold=held)
+            progress(context, f"held {(stepped - stop) * 1e6:.3f} us after the first lock, worst window "
+                              f"{held['lock_deg']:.3f} deg and {held['lock_ppm']:.1f} ppm, {cpu_text(hold_cpu, started)}")
             session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start + STEP_ERROR:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]"],
                          600)
             session.run_to(stepped + STEP_CYCLES * REF_PERIOD)
@@ -638,8 +648,22 @@ def settle(context, nodes, fitted, full=False):
     ref_edges = lockmeas.crossings(data["time"], data["v(xdut.ref200)"], vdd / 2)
     fb_edges = lockmeas.crossings(data["time"], data["v(fb200)"], vdd / 2)
     opening = lockmeas.phase_errors([ref_edges[ref_edges > release][0]], fb_edges)[0]
-    figures.update(release_s=release, opening_s=opening, cpu_s=cpu, slice_rate=slice_rate, end_s=stop, step_s=stepped)
+    figures.update(release_s=release, opening_s=opening, cpu_s=cpu, slice_rate=slice_rate, end_s=stop, step_s=stepped,
+                   first_deg=first["lock_deg"], first_ppm=first["lock_ppm"])
+    if figures["narrow_s"] is not None:
+        errors, slipped = lockmeas.pull_in(ref_edges, fb_edges, release, figures["narrow_s"], 2 * REF_CLK_PERIOD)
+        figures.update(pull_in_s=float(np.max(np.abs(errors))), slipped=slipped)
+    if stepped is not None:
+        figures.update(hold_cpu_s=hold_cpu - cpu_at_lock)
     return figures, data
+
+
+def hold_figures(data, vdd, start, end):
+    """The worst ten cycles at the narrow PFD from `start` to `end`, and the mean error there. The
+    mean frequency comes from fb200, since the settling run has no ring."""
+    return lockmeas.hold_figures(data["time"], data["v(cfg_clk)"], data["v(fb100)"], data["v(fb200)"],
+                                 np.full(data["time"].size, vdd / 2), TARGET_HZ / FB200_RATIO, REF_PERIOD, start, end,
+                                 cycles=CYCLES, level=vdd / 2)
 
 
 def settled_figures(data, vdd, full):
@@ -665,7 +689,7 @@ def settled_figures(data, vdd, full):
         power = lockmeas.mean_power(t, [(data["v(vdd33)"], -data["v33#branch"]), (data["v(vdd12)"], -data["v12#branch"])],
                                     lock["window_start_s"], lock["window_end_s"])
         result["power_mw"] = power * 1e3
-    result.update(lock_deg=lock["lock_deg"], lock_ppm=lock["lock_ppm"],
+    result.update(lock_deg=lock["lock_deg"], lock_ppm=lock["lock_ppm"], window_start_s=lock["window_start_s"],
                   locked=lock["lock_deg"] <= LOCK_DEG and lock["lock_ppm"] <= LOCK_PPM)
     return result
 
@@ -985,6 +1009,7 @@ def substitute(context):
     print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
     print(f"wide_error_ns = {abs(settled['opening_s']) * 1e9:.3f}")
     print(f"settle_run_us = {(settled['end_s'] - settled['release_s']) * 1e6:.4f}")
+    print(f"settle_hold_cpu_s = {settled['hold_cpu_s']:.1f}")
 
     # TRANSISTOR RUN
     print(f"tr_vctrl_v = {tran['vctrl']:.4f}")
@@ -1029,8 +1054,20 @@ def print_lock(settled, run):
     if settled["narrow_s"] is None:
         raise BenchError(f"the {run} never moved to narrow mode")
     print(f"narrow_start_us = {(settled['narrow_s'] - settled['release_s']) * 1e6:.4f}")
+    print(f"pull_in_error_ns = {settled['pull_in_s'] * 1e9:.3f}")
+    print(f"pull_in_slips = {abs(settled['slipped'])}")
     if not np.isfinite(settled["lock_deg"]):
         raise BenchError(f"narrow mode began, but the last ten reference cycles of the {run} could not be measured")
+    if "hold" in settled:
+        hold = settled["hold"]
+        print(f"lock_first_deg = {settled['first_deg']:.4f}")
+        print(f"lock_first_ppm = {settled['first_ppm']:.4g}")
+        print(f"lock_hold_us = {(settled['step_s'] - settled['end_s']) * 1e6:.4f}")
+        print(f"lock_windows = {hold['windows']}")
+        print(f"lock_worst_deg_us = {(hold['worst_deg_at_s'] - settled['release_s']) * 1e6:.4f}")
+        print(f"lock_worst_ppm_us = {(hold['worst_ppm_at_s'] - settled['release_s']) * 1e6:.4f}")
+        print(f"lock_mean_ps = {abs(hold['mean_error_s']) * 1e12:.2f}")
+        print(f"lock_mean_signed_ps = {hold['mean_error_s'] * 1e12:.2f}")
     print(f"lock_deg = {settled['lock_deg']:.4f}")
     print(f"lock_ppm = {settled['lock_ppm']:.4g}")
 

@@ -7,6 +7,11 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
+# The settling run's ring and dividers up to fb200 are one behavioural stand-in fitted at each
+# corner, whatever the locked rows' text says
+SETTLING_RUN = {"loop.lock_deg", "loop.lock_ppm", "loop.lock_mean_ps", "loop.narrow_start_us", "loop.wide_error_ns",
+                "loop.pull_in_error_ns", "loop.pull_in_slips"}
+SETTLING_SOURCE = "settling run, fitted ring and dividers"
 
 
 class TableError(ValueError):
@@ -58,10 +63,15 @@ def worst(row, numbers):
 
 
 def source(row):
-    """RTL for the logic bench, model where the row's text says so, else the schematic."""
+    """RTL for the logic bench, model where the row's text says so, the schematic with the fitted
+    ring and dividers for the loop bench's settling run, else the schematic."""
     if row.get("figure", "").startswith("logic."):
         return "RTL"
-    return "model" if row.get("about", "").startswith("model") else "schematic"
+    if row.get("about", "").startswith("model"):
+        return "model"
+    if row.get("figure") in SETTLING_RUN:
+        return SETTLING_SOURCE
+    return "schematic"
 
 
 def limit_text(row):

@@ -96,3 +96,41 @@ def test_narrow_charges_read_and_garbled(tmp_path):
         f"q_n{index} {charge:.6e}\n" for index, charge in enumerate(swapped)))
     with pytest.raises(loop_bench.BenchError):
         loop_bench.narrow_charges(tmp_path)
+
+
+def held_run(late_s, fb200_hz=200e6, cycles=40):
+    """A settling record from 5 ns on: ref100 every 10 ns, fb100 late_s[k] behind its k-th edge, and
+    fb200 at fb200_hz."""
+    time = np.arange(0, (cycles + 1) * 10e-9, GRID)
+    ref = 5e-9 + 10e-9 * np.arange(cycles)
+    fb200 = 4e-9 + np.arange(0, time[-1] - 5e-9, 1 / fb200_hz)
+    return {"time": time, "v(cfg_clk)": square(time, ref), "v(fb100)": square(time, ref + late_s),
+            "v(fb200)": square(time, fb200, 1 / fb200_hz / 2)}
+
+
+def test_the_hold_reports_its_worst_window_not_its_first():
+    late = np.concatenate([np.full(12, 40e-12), np.full(28, 320e-12)])
+    first = loop_bench.hold_figures(held_run(late), VDD, 0.0, 106e-9)
+    assert first["lock_deg"] <= loop_bench.LOCK_DEG and first["windows"] == 1
+    held = loop_bench.hold_figures(held_run(late), VDD, 0.0, 400e-9)
+    assert held["lock_deg"] == pytest.approx(11.52, abs=0.01)
+    assert held["lock_deg"] > loop_bench.LOCK_DEG
+    assert held["mean_error_s"] * 1e12 == pytest.approx((12 * 40 + 28 * 320) / 40, abs=0.05)
+
+
+def test_the_hold_frequency_comes_from_fb200():
+    held = loop_bench.hold_figures(held_run(np.full(40, 40e-12), fb200_hz=200e6 * (1 - 150e-6)), VDD, 0.0, 400e-9)
+    assert held["lock_ppm"] == pytest.approx(150, abs=2)
+    assert held["lock_ppm"] > loop_bench.LOCK_PPM
+
+
+def test_printed_lock_figures_are_magnitudes(capsys):
+    settled = {"narrow_s": 0.55e-6, "release_s": 0.05e-6, "pull_in_s": 2.6e-9, "slipped": -1, "lock_deg": 1.5,
+               "lock_ppm": 30.0, "first_deg": 0.9, "first_ppm": 12.0, "end_s": 0.9e-6, "step_s": 1.9025e-6,
+               "hold": {"windows": 90, "worst_deg_at_s": 1.2e-6, "worst_ppm_at_s": 1.6e-6, "mean_error_s": -41.5e-12}}
+    loop_bench.print_lock(settled, "settling run")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["lock_mean_ps"] == "41.50" and printed["lock_mean_signed_ps"] == "-41.50"
+    assert printed["pull_in_slips"] == "1" and printed["pull_in_error_ns"] == "2.600"
+    assert printed["narrow_start_us"] == "0.5000" and printed["lock_hold_us"] == "1.0025"
+    assert printed["lock_deg"] == "1.5000" and printed["lock_first_deg"] == "0.9000"

@@ -193,7 +193,7 @@ def test_print_lock_refuses_a_run_that_never_handed_over(capsys):
     settled = {"narrow_s": None, "release_s": 0.0, "lock_deg": float("nan"), "lock_ppm": float("nan")}
     with pytest.raises(loop_bench.BenchError):
         loop_bench.print_lock(settled, "settling run")
-    settled.update(narrow_s=0.5e-6)
+    settled.update(narrow_s=0.5e-6, pull_in_s=1.2e-9, slipped=0)
     with pytest.raises(loop_bench.BenchError):
         loop_bench.print_lock(settled, "settling run")
     settled.update(release_s=0.1e-6, lock_deg=0.25, lock_ppm=12.5)

@@ -53,6 +53,10 @@ def test_source_of_each_kind_of_row():
     assert results_table.source({"figure": "logic.failures", "about": "self-checking bench"}) == "RTL"
     assert results_table.source({"figure": "model.relock_us", "about": "model: relock"}) == "model"
     assert results_table.source({"figure": "pfd.pfd_reset_ps", "about": "schematic: UP and DN"}) == "schematic"
+    settled = "settling run, fitted ring and dividers"
+    assert results_table.source({"figure": "loop.lock_deg", "about": "transistors: settled phase error"}) == settled
+    assert results_table.source({"figure": "loop.lock_mean_ps", "about": "settling run: mean error"}) == settled
+    assert results_table.source({"figure": "loop.tr_lock_deg", "about": "schematic, transistor run"}) == "schematic"
 
 
 def test_pending_rows_take_third_field(tmp_path):

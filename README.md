@@ -71,9 +71,9 @@ its lock plot is doc/lock_transient_tt.png.
 | ldo_band_recovery | at most 60 | ns | 132.4 | 195.2 | 89.72 | schematic | listed |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
 | power | at most 70 | mW | 49.55 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | schematic |  |
-| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | schematic |  |
-| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | schematic |  |
+| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | settling run, fitted ring and dividers |  |
+| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | settling run, fitted ring and dividers |  |
+| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | settling run, fitted ring and dividers |  |
 | loop_transistor_phase | at most 10 | deg | 7.169 | 7.364 | 7.194 | schematic |  |
 | model_match | at most 20 | % | 10.77 | 5.856 | 18.63 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |

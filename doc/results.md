@@ -25,10 +25,10 @@ build/signoff/mostrel/spec/values.csv.
 | static_phase_error | at most 60 | ps | 45.79 |  |  | schematic |  |
 | static_phase_error_corners | at most 60 | ps | 13.32 | 14.67 | 5.447 | schematic |  |
 | power | at most 70 | mW | 49.55 |  |  | schematic |  |
-| lock_tt_phase | at most 10 | deg | 0.2001 |  |  | schematic |  |
-| lock_tt_freq | at most 100 | ppm | 51.37 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | schematic |  |
-| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | schematic |  |
+| lock_tt_phase | at most 10 | deg | 0.2001 |  |  | settling run, fitted ring and dividers |  |
+| lock_tt_freq | at most 100 | ppm | 51.37 |  |  | settling run, fitted ring and dividers |  |
+| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | settling run, fitted ring and dividers |  |
+| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | settling run, fitted ring and dividers |  |
 | model_match | at most 20 | % | 10.77 | 5.856 | 18.63 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | logic_cases | at least 6 | cases | 28 |  |  | RTL |  |
@@ -121,8 +121,8 @@ build/signoff/mostrel/spec/values.csv.
 | ldo_step_pgood | at most 0.2 | V | 0.008154 | 0.0105 | 0.006851 | schematic |  |
 | loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
 | loop_hbt_rating | at most 1.5 | V | 1.379 | 1.391 | 1.323 | schematic |  |
-| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | schematic |  |
-| loop_wide_error | 0.8 to 1.2 | ns | 0.987 | 0.982 | 0.99 | schematic |  |
+| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | settling run, fitted ring and dividers |  |
+| loop_wide_error | 0.8 to 1.2 | ns | 0.987 | 0.982 | 0.99 | settling run, fitted ring and dividers |  |
 | loop_transistor_count_min | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
 | loop_transistor_count_max | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
 | loop_transistor_opening | 150 to 250 | ps | 199.1 | 204.6 | 199.8 | schematic |  |
