@@ -33,11 +33,14 @@ Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on 
 (8 cores, empty HOME, CI=true), which ended SIGNOFF OPEN with every failing item listed in
 signoff/pending. Each cell is the worst value over that corner's runs (both ends of the junction
 range, mismatch samples, VREG points). From says whether the figure comes from the schematic,
-from the sampled loop model fed by schematic block runs at that corner, or from the RTL. No
-figure comes from an extracted layout. The loop rows come from the loop bench's two runs in
+from the settling run's schematic with its fitted ring and dividers, from the sampled loop model
+fed by schematic block runs at that corner, or from the RTL. No figure comes from an extracted
+layout. The loop rows come from the loop bench's two runs in
 place of a full transistor lock: a settling run with the ring and dividers up to fb200 as one
 behavioural stand-in fitted at the corner, and a ten-cycle run with every block in transistors
-(Loop bench notes). Random jitter is an estimate. Every row of that run is in doc/results.md, and
+(Loop bench notes). That run read the lock rows at the first ten cycles that met them. The
+settling run now holds 1 us after those and reads the worst ten cycles over the hold, and the
+hold's figures at tt and slow are in the Loop bench notes. Random jitter is an estimate. Every row of that run is in doc/results.md, and
 its lock plot is doc/lock_transient_tt.png.
 
 | Row | Limit | Unit | tt | slow | fast | From | Open |
@@ -87,7 +90,8 @@ run, on the netlists of commit a9c3c29, handed over 0.505 us after the release a
 The open rows, with their reasons, are in signoff/pending: the lv rating of tspc_div678's dynamic
 nodes (tspc, chain and the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per
 volt), the HBT Vce of cml_div2's followers, the regulator's recovery after a band step (90 to 195 ns
-against 60 ns) and the 3.2 GHz channel above 0.9 V at slow (the model's drift rows). The logic's
+against 60 ns), the 3.2 GHz channel above 0.9 V at slow (the model's drift rows) and the wide
+loop's pull-in error at slow (2.58 ns against 2.5 ns, with no cycle slipped). The logic's
 flow, the ldo_ring and spur benches, the drawn ring and the datasheet are not built yet.
 
 ## Set-up and use

@@ -452,6 +452,23 @@ block's own bench or of a trial deck, at the corner named.
   after its power-up run with no node file. ngspice lowercases a deck's control lines, so
   wrnodev wrote to a folder that did not exist. Every file that the loop's decks and sessions
   write is now named within the run folder, where ngspice starts.
+- The settling run stopped at the first check at which ten cycles met 10 degrees and 100 ppm, so
+  the lock rows could fail only if the run reached its 3 us cap, while fb100 still drifted on
+  the filter zero's tail (design review, RP-1). The run now holds 1 us after that check and the
+  rows take the worst ten-cycle window over the hold. At slow the first window read 1.756
+  degrees and 26.65 ppm and the worst over the hold 1.756 degrees and 47.7 ppm, with a mean
+  error of +38.5 ps (the settling run alone at slow on the power-up and fit of a `signoff sim`
+  run of commit f478c6a, schematic with the fitted ring and dividers).
+- The hold adds about 700 s of CPU a corner. With a 200 ps in place of a 50 ps time step over the
+  whole settling run, the run took only 10% less CPU to the handover (482 s against 533 s), since
+  the steps are set by the edges and not by the step limit, and the figures moved: the first
+  window read 3.12 degrees and the hold's worst 166 ppm, and the error over the hold spread from
+  7.5 to 86.8 ps against 34.0 to 48.8 ps (same replay). The step stays at 50 ps, and ngspice
+  cannot change a run's step limit once it has started.
+- At slow the wide loop's phase error reaches 2.576 ns between the release and the handover, over
+  half a ref200 period, with no cycle slipped (same replay). The preset leaves VCTRL at VMID
+  while the 3.2 GHz channel locks near 0.97 V at slow, so fb200 starts about 10% slow (FL-3).
+  loop_pull_in_error stays listed until the ring's second pass centres the channel.
 
 ## Measurement scripts
 

@@ -4,9 +4,12 @@ Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 86
 empty HOME and CI=true on this project's 8-core machine, which ended SIGNOFF OPEN with every
 failing item listed in signoff/pending. Each cell is the worst value of the row over that
 corner's runs (both ends of the junction range, the mismatch samples, the VREG points). The
-From column says whether the figure comes from the schematic, from the sampled loop model fed
-by schematic block runs at that corner, or from the RTL. No figure comes from an extracted
-layout. Open marks the rows listed in signoff/pending. Stretch rows are left out.
+From column says whether the figure comes from the schematic, from the settling run's
+schematic with its fitted ring and dividers, from the sampled loop model fed by schematic block
+runs at that corner, or from the RTL. The lock rows of that run are its first ten cycles that
+met them, before the settling run held its lock for 1 us (Loop bench notes). No figure comes
+from an extracted layout. Open marks the rows listed in signoff/pending. Stretch rows are left
+out.
 
 The table is written by `scripts/results_table.py` from that run's
 build/signoff/mostrel/spec/values.csv.
