@@ -35,12 +35,12 @@ signoff/pending. Each cell is the worst value over that corner's runs (both ends
 range, mismatch samples, VREG points). From says whether the figure comes from the schematic,
 from the settling run's schematic with its fitted ring and dividers, from the sampled loop model
 fed by schematic block runs at that corner, or from the RTL. No figure comes from an extracted
-layout. The loop rows come from the loop bench's two runs in
-place of a full transistor lock: a settling run with the ring and dividers up to fb200 as one
-behavioural stand-in fitted at the corner, and a ten-cycle run with every block in transistors
-(Loop bench notes). That run read the lock rows at the first ten cycles that met them. The
-settling run now holds 1 us after those and reads the worst ten cycles over the hold, and the
-hold's figures at tt and slow are in the Loop bench notes. Random jitter is an estimate. Every row of that run is in doc/results.md, and
+layout. The loop rows come from the loop bench's two runs in place of a full transistor lock: a
+settling run with the ring and dividers up to fb200 as one behavioural stand-in fitted at the
+corner, and a ten-cycle run with every block in transistors (Loop bench notes). That CI run read
+the lock rows at the first ten cycles that met them. The settling run now holds 1 us after those
+and reads the worst ten cycles over the hold, and the hold's figures at tt and slow are in the
+Loop bench notes. Random jitter is an estimate. Every row of that run is in doc/results.md, and
 its lock plot is doc/lock_transient_tt.png.
 
 | Row | Limit | Unit | tt | slow | fast | From | Open |

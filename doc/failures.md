@@ -459,12 +459,9 @@ block's own bench or of a trial deck, at the corner named.
   degrees and 26.65 ppm and the worst over the hold 1.756 degrees and 47.7 ppm, with a mean
   error of +38.5 ps (the settling run alone at slow on the power-up and fit of a `signoff sim`
   run of commit f478c6a, schematic with the fitted ring and dividers).
-- The hold adds about 700 s of CPU a corner. With a 200 ps in place of a 50 ps time step over the
-  whole settling run, the run took only 10% less CPU to the handover (482 s against 533 s), since
-  the steps are set by the edges and not by the step limit, and the figures moved: the first
-  window read 3.12 degrees and the hold's worst 166 ppm, and the error over the hold spread from
-  7.5 to 86.8 ps against 34.0 to 48.8 ps (same replay). The step stays at 50 ps, and ngspice
-  cannot change a run's step limit once it has started.
+- A 200 ps time step over the whole settling run, tried to pay for the hold's 490 to 714 s of
+  CPU a corner, cut the CPU to the handover by only 10% and moved the lock figures (3.12 degrees
+  and 166 ppm at slow, same replay, Loop bench notes, CPU time). The step stays at 50 ps.
 - At slow the wide loop's phase error reaches 2.576 ns between the release and the handover, over
   half a ref200 period, with no cycle slipped (same replay). The preset leaves VCTRL at VMID
   while the 3.2 GHz channel locks near 0.97 V at slow, so fb200 starts about 10% slow (FL-3).

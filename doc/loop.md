@@ -43,7 +43,8 @@ target `loop-full`, outside CI.
    the wide PFD, releases the wide PFD, releases CLR 80 ns later as the logic does, and runs
    until the indicator has handed the loop to narrow mode by itself and the last ten reference
    cycles are within 10 degrees and 100 ppm, checked every 20 ns from 400 ns after the release.
-   lock_deg, lock_ppm and narrow_start_us come from this run.
+   From that check the run holds for 1 us more (two Rz Cz of the narrow filter) before the
+   reference step of the model comparison. The rows of this run are listed below.
 4. Transistor run. Every block in transistors, from the power-up state with the preset released,
    started beside the fitting run. Two ideal holds (10 S each, stand-ins that are not
    part of the design) keep VCTRL and the Cz node at a set voltage, from VCTRL where earlier
@@ -65,6 +66,32 @@ target `loop-full`, outside CI.
    (tr_correction_mv, positive when the correction has the right sign), the largest phase error
    over the ten cycles (tr_lock_deg), power_mw over the same cycles, and lv_vmax_v and
    hbt_vce_max_v over the whole run.
+
+The settling run prints these figures, all at the narrow PFD (ref100 against fb100) unless
+named otherwise:
+
+| Figure | Row | What it is |
+|---|---|---|
+| lock_deg | lock_phase, lock_tt_phase | largest phase error of the worst ten-cycle window over the hold |
+| lock_ppm | lock_freq, lock_tt_freq | mean frequency error of fb200 in the worst ten-cycle window over the hold |
+| lock_mean_ps | loop_static_phase_error | mean phase error over every ref100 edge of the hold, magnitude |
+| lock_mean_signed_ps | none | the same with its sign, positive while fb100 lags |
+| lock_first_deg, lock_first_ppm | none | the first window that met the limits |
+| lock_windows, lock_hold_us | none | windows in the hold, and the hold from the lock check to the step |
+| narrow_start_us | loop_handover | the indicator's handover, from the release |
+| wide_error_ns | loop_wide_error | the opening error at the wide PFD (ref200 against fb200) |
+| pull_in_error_ns | loop_pull_in_error | largest error at the wide PFD from the release to the handover |
+| pull_in_slips | loop_pull_in_slips | ref200 cycles that fb200 has lost or gained by the handover |
+
+The hold runs from the first ref100 edge of the first window that met the limits to the step, and
+a window starts at every ref100 edge in it, so a loop that meets the limits once and leaves them
+later fails the lock rows. The worst phase and the worst frequency can come from different
+windows. For the pull-in, each ref200 edge after the release is paired with the fb200 edge as
+many edges on from the one nearest the first, so that the error is not folded back at half a
+period. The slips are the last error before the handover in whole ref200 periods. The tri-state
+wide PFD slips a cycle once its error passes one ref200 period (5 ns), and loop_pull_in_error
+holds it to half of that. `make loop-full` keeps the old end of the run, at the first window
+that meets the limits, and prints no hold figures.
 
 The fitting and transistor runs start together after the power-up, the settling run follows the
 fit, and the model's deck runs follow the transistor run, one after another, so that no more than
@@ -154,9 +181,9 @@ fitted at that corner, and the model rows come from the model.
 | model_err_pct, % | 10.769 | 5.856 | 18.633 |
 
 The largest phase error of the transistor run is its opening error in every case. The lv figure
-comes from tspc_div678's dynamic nodes and is listed in signoff/pending. The settling run's
-lock figures are those of the first check at which the last ten cycles hold, checked every
-20 ns, so lock_ppm reads wherever the loop first passes 100 ppm at a check (27 ppm at slow in
+comes from tspc_div678's dynamic nodes and is listed in signoff/pending. That run stopped the
+settling run at the first check at which the last ten cycles held, so its lock figures are that
+window's, and lock_ppm read wherever the loop first passed 100 ppm at a check (27 ppm at slow in
 this run, 95 ppm in the CI run of commit 99397c3 and 43 ppm in that of commit 5cb94ab). The
 static tspc_div2 of commit 99397c3 is about 35 ps slower than the TSPC cell it replaced, which
 shows in the fitted ref100 delay (155.9 to 190.9 ps at fast), and the ring-to-fb200 delay of
@@ -168,6 +195,41 @@ fell from 0.70, 2.41 and 0.83 degrees to 0.20, 1.76 and 0.42 degrees at tt, slow
 with the pfdcp bench's static phase error (18.2, 20.9 and 9.4 ps to 13.3, 14.7 and 5.4 ps). The
 model's match to the settling run's step at tt moved from 8.5% to 10.8%, and to the transistor run
 at fast from 19.5% to 18.6%.
+
+## Hold after the first lock
+
+These come from `signoff sim signoff/mostrel.toml loop --corner CORNER --out build/loop_CORNER_hold
+-j 2` on commit a3cf4a1 at tt (27 C) and slow (125 C), schematic with the settling run's fitted
+ring and dividers. The first window's figures are to the last digit those that the bench
+printed before the hold (the CI run of commit 8653e37 at tt, and the same command on commit
+f478c6a at slow).
+
+| Figure | tt | slow |
+|---|---|---|
+| First window, largest phase error, deg | 0.2001 | 1.7560 |
+| First window, frequency error, ppm | 51.37 | 26.65 |
+| Worst window over the hold, phase, deg (lock_deg) | 0.5104 | 1.7560 |
+| Worst window over the hold, frequency, ppm (lock_ppm) | 51.37 | 47.66 |
+| Mean phase error over the hold, ps (lock_mean_signed_ps) | +7.67 | +38.46 |
+| Windows in the hold | 101 | 101 |
+| Largest wide error from release to handover, ns | 0.987 | 2.576 |
+| ref200 cycles slipped | 0 | 0 |
+| Model against the settling run's step, % | 9.925 | 3.570 |
+
+At tt the worst phase window came 1.56 us after the release, near the end of the hold, and the
+worst frequency window was the first one. At slow the first window was the worst in phase and
+the worst frequency window came 50 ns after it. Over the hold the means of ten cycles at slow
+fell from 44 to 37 ps and then stayed within 1 ps. At tt they rose from -1 to +13 ps and were
+still rising about 1.3 ps every 100 ns at the end, on the filter zero's tail, so the mean at tt
+reads low against a longer hold, though far inside 60 ps. The pull-in error at tt
+is the opening error itself. At slow it passes half a ref200 period with no cycle slipped, since
+the preset leaves fb200 about 10% slow while the 3.2 GHz channel locks near 0.97 V (FL-3), and
+loop_pull_in_error is listed in signoff/pending. model_err_settle_pct now compares the step at
+the end of the hold, and moved from 10.769% to 9.925% at tt and from 5.856% to 3.570% at slow.
+
+The mean error over the hold is the loop's own static phase error, with the narrow pump at the
+loop's own lock point. The pfdcp bench's static_phase_error_corners measures the PFD and pump
+alone at set VCTRL points (13.3 and 14.7 ps at tt and slow in the CI run of commit 8653e37).
 
 ## Model against the transistor run at fast
 
@@ -243,6 +305,25 @@ ngspice runs at once where it had five (two since the priority change), but 20 m
 for a longer fit. The runs at slow and fast went on beside other runs on all 8 cores,
 and the same run's CPU time moves by up to half with that load (the settling run ran 54 steps a
 second at fast against 94 at tt), so the corners are not compared here with the CI run's.
+
+The 1 us hold adds 639 s of CPU to the settling run at tt and 490 s at slow (settle_hold_cpu_s
+in the runs of Hold after the first lock), about a quarter of the bench, and 714 s at slow in
+the replay below, which shared the machine with more runs. The power-up, fit and settling run
+now set the bench's wall time at both corners: 27.2 minutes and 2,391 s of CPU at tt, and 24.8
+minutes and 2,205 s at slow, where the same command on commit f478c6a, before the hold, took
+17.6 minutes and 1,886 s (/usr/bin/time around signoff, with other runs on the machine). The
+hold lies on that chain, so each corner's bench is about as much longer as the hold's own CPU
+time, 8 to 12 minutes. fast was not run here. If it is like tt, CI takes about 30 CPU minutes
+more.
+
+A coarser time step does not pay for the hold. ngspice fixes a run's step limit when it starts,
+so only the whole settling run could take one. We replayed the settling run alone at slow on the
+power-up and fit of the run on commit f478c6a, with the hold, at the bench's 50 ps and at 200 ps,
+side by side. The steps are set by the edges of the transistor blocks (30 a nanosecond at 50 ps,
+25 at 200 ps), so 200 ps cut the CPU to the handover by only 10% (482 s against 533 s), and it
+moved the figures: 3.12 degrees in the first window, 166 ppm as the hold's worst, and 7.5 to
+86.8 ps of error over the hold against 34.0 to 48.8 ps. The 50 ps replay gave the bench's
+figures above to the last digit. The step stays at 50 ps.
 
 ## Full transistor lock at tt
 
