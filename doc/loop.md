@@ -78,6 +78,8 @@ named otherwise:
 | lock_mean_signed_ps | none | the same with its sign, positive while fb100 lags |
 | lock_first_deg, lock_first_ppm | none | the first window that met the limits |
 | lock_windows, lock_hold_us | none | windows in the hold, and the hold from the lock check to the step |
+| lock_worst_deg_us, lock_worst_ppm_us | none | start of each worst window, from the release |
+| settle_hold_cpu_s | none | CPU time of the hold |
 | narrow_start_us | loop_handover | the indicator's handover, from the release |
 | wide_error_ns | loop_wide_error | the opening error at the wide PFD (ref200 against fb200) |
 | pull_in_error_ns | loop_pull_in_error | largest error at the wide PFD from the release to the handover |
