@@ -613,6 +613,20 @@ can give.
   after its power-up run with no node file. ngspice lowercases a deck's control lines, so
   wrnodev wrote to a folder that did not exist. Every file that the loop's decks and sessions
   write is now named within the run folder, where ngspice starts.
+- The settling run stopped at the first check at which ten cycles met 10 degrees and 100 ppm, so
+  the lock rows could fail only if the run reached its 3 us cap, while fb100 still drifted on
+  the filter zero's tail (design review, RP-1). The run now holds 1 us after that check and the
+  rows take the worst ten-cycle window over the hold. At slow the first window read 1.756
+  degrees and 26.65 ppm and the worst over the hold 1.756 degrees and 47.7 ppm, with a mean
+  error of +38.5 ps (the settling run alone at slow on the power-up and fit of a `signoff sim`
+  run of commit f478c6a, schematic with the fitted ring and dividers).
+- A 200 ps time step over the whole settling run, tried to pay for the hold's 490 to 714 s of
+  CPU a corner, cut the CPU to the handover by only 10% and moved the lock figures (3.12 degrees
+  and 166 ppm at slow, same replay, Loop bench notes, CPU time). The step stays at 50 ps.
+- At slow the wide loop's phase error reaches 2.576 ns between the release and the handover, over
+  half a ref200 period, with no cycle slipped (same replay). The preset leaves VCTRL at VMID
+  while the 3.2 GHz channel locks near 0.97 V at slow, so fb200 starts about 10% slow (FL-3).
+  loop_pull_in_error stays listed until the ring's second pass centres the channel.
 
 ## Measurement scripts
 
