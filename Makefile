@@ -83,10 +83,14 @@ check: $(VENV)/ready
 unit: $(VENV)/ready
 	$(PY) -m pytest -q tests
 
+# The configurations run side by side, since the models run ends on the loop bench's long chain
+# while cores stand idle, and each log is printed whole once both have ended.
 signoff: $(VENV)/ready layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 pending:

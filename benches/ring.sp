@@ -115,26 +115,71 @@ foreach run 1 2 3
           end
         end
 
-        * lv devices: VCTRL devices and band switches of every stage
+        * lv devices: VCTRL shares and band switches of every stage
         let x = vecmax(abs(v(vctrl)))
         let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+        let x = vecmax(abs(v(xring.vshift)))
+        let lvmax = (lvmax + x + abs(lvmax - x)) / 2
         foreach s 0 1 2
-          foreach k 0 1 2 3
+          foreach k 0 1 2 3 4 5 6 7
             let x = vecmax(abs(v(xring.e$s$k)))
             let lvmax = (lvmax + x + abs(lvmax - x)) / 2
-            let x = vecmax(abs(v(xring.e$s$k) - v(vctrl)))
+            let x = vecmax(abs(v(xring.d$s$k)))
             let lvmax = (lvmax + x + abs(lvmax - x)) / 2
-            let x = vecmax(abs(v(vctrl) - v(xring.d$s$k)))
+            let x = vecmax(abs(v(xring.e$s$k) - v(xring.vshift)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.e$s$k) - v(xring.d$s$k)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.vshift) - v(xring.d$s$k)))
             let lvmax = (lvmax + x + abs(lvmax - x)) / 2
           end
-          foreach k 1 2 3
+          * units 6 and 7 have no direct share
+          foreach k 0 1 2 3 4 5
+            let x = vecmax(abs(v(xring.e$s$k) - v(vctrl)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.f$s$k)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.e$s$k) - v(xring.f$s$k)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(vctrl) - v(xring.f$s$k)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+          end
+          foreach k 1 2 3 4 5 6 7
             let x = vecmax(abs(v(xring.sw$s$k)))
             let lvmax = (lvmax + x + abs(lvmax - x)) / 2
-            let x = vecmax(abs(v(b0) - v(xring.sw$s$k)))
+            let x = vecmax(abs(v(xring.sw$s$k) - v(b0)))
             let lvmax = (lvmax + x + abs(lvmax - x)) / 2
-            let x = vecmax(abs(v(b1) - v(xring.sw$s$k)))
+            let x = vecmax(abs(v(xring.sw$s$k) - v(b1)))
             let lvmax = (lvmax + x + abs(lvmax - x)) / 2
-            let x = vecmax(abs(v(b2) - v(xring.sw$s$k)))
+            let x = vecmax(abs(v(xring.sw$s$k) - v(b2)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+          end
+          foreach k 3 5 6 7
+            let x = vecmax(abs(v(xring.m$s$k)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.m$s$k) - v(b0)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.m$s$k) - v(b1)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.m$s$k) - v(b2)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+          end
+          foreach k 7
+            let x = vecmax(abs(v(xring.n$s$k)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.n$s$k) - v(b0)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.n$s$k) - v(b1)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+            let x = vecmax(abs(v(xring.n$s$k) - v(b2)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+          end
+          foreach k 3 5 6 7
+            let x = vecmax(abs(v(xring.sw$s$k) - v(xring.m$s$k)))
+            let lvmax = (lvmax + x + abs(lvmax - x)) / 2
+          end
+          foreach k 7
+            let x = vecmax(abs(v(xring.m$s$k) - v(xring.n$s$k)))
             let lvmax = (lvmax + x + abs(lvmax - x)) / 2
           end
         end
@@ -144,8 +189,14 @@ foreach run 1 2 3
         let hbtmax = (hbtmax + x + abs(hbtmax - x)) / 2
         let x = vecmax(v(xring.mirror))
         let hbtmax = (hbtmax + x + abs(hbtmax - x)) / 2
+        let x = vecmax(v(xring.stack) - v(xring.stackr))
+        let hbtmax = (hbtmax + x + abs(hbtmax - x)) / 2
         foreach s 0 1 2
-          foreach k 0 1 2 3
+          foreach side p n
+            let x = vecmax(v(vreg) - v(xring.cd$s$side))
+            let hbtmax = (hbtmax + x + abs(hbtmax - x)) / 2
+          end
+          foreach k 0 1 2 3 4 5 6 7
             let x = vecmax(v(xring.tail$s) - v(xring.e$s$k))
             let hbtmax = (hbtmax + x + abs(hbtmax - x)) / 2
           end
