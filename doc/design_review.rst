@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before the first circuits were drawn, by reviewers who had only the
 requirements and the plan, and the plan was then fixed. A second reading of the plan and the
 specification added the cases R2-1 to R2-3, a review of the first loop added FL-1 to FL-14, and a
-review of the logic, model and corners added LM-1 to LM-12.
+review of the logic, model and corners added LM-1 to LM-12, and a review of the CI, logic and
+divider repairs added RP-1 to RP-6. The ring's second pass changed its tail bank and VCTRL path,
+and that change was reviewed against the requirements and the changed plan alone, by reading and
+hand calculation, which gave RB-1 to RB-7.
 The loop filter's Rs switch then moved to the Cz side of Rs (Design failures, Pumps and loop
 filter). That change was reviewed the same way, by reading and hand calculation against the
 requirements and the changed plan, and gave CR-1 and CR-2. Each finding keeps its failing case, its severity, the
@@ -185,27 +188,40 @@ for a part that is not built yet (the corners in CI, the model or the logic).
    * - FL-3
      - At slow band 7 reaches 3.2 GHz only near VCTRL of 0.87 V.
      - blocks lock and drift margin at slow
-     - Re-centre the bands on the extracted ring.
-     - ring_half_window at both temperature ends. Waits for the ring's second pass.
+     - The ring's second pass: a thermometer-coded bank of eight units a stage, weighted for
+       8.5 to 10.5% band steps at VCTRL 0.6 V at every corner. Its change of plan was reviewed
+       again (RB-1 to RB-7 below).
+     - ring_half_window at both temperature ends, at least 7.4% (ring bench at tt, slow and
+       fast, schematic, runs of commit 07d5593), and the model's drift rows at every corner. The
+       model at tt puts the three channels at 0.50, 0.72 and 0.57 V and holds them between 0.46
+       and 0.60 V after a search at the other end of the junction range (CI run of commit
+       ca952c5, model). Runs in CI. The extracted ring waits for the layout of the second pass.
    * - FL-4
      - At slow and -40 C VCTRL from 0.3 to 0.45 V moves the ring by 1.9%.
      - blocks bw_narrow when cold
-     - Lower the VCTRL device's threshold share.
-     - ring_kvco_f_min at both temperature ends. Waits for the ring's second pass.
+     - VCTRL is lifted by an hv PMOS and an hv NMOS follower onto the tail devices' gates
+       (vshift), about 0.26 V at 0.3 V and 0.1 V at 0.9 V, so the NMOS and PMOS thresholds
+       cancel over process and temperature. A direct share on VCTRL adds gain in the upper half.
+     - ring_kvco_f_min at both temperature ends: 0.229 per volt at worst (ring bench at tt, slow
+       and fast, schematic, runs of commit 07d5593), where slow and -40 C read 0.078 before.
+       Runs in CI.
    * - FL-5
      - Kvco/f of 0.412 per volt at fast puts the narrow bandwidth near its ceiling.
      - risks bw_narrow and bw_wide
-     - Cut the base unit's VCTRL share. The model carries the ring's VCTRL capacitance.
-     - ring_kvco_f_max (listed), and the model bench's bandwidth rows, which take the ring's
-       VCTRL load on Cp (0.29 pF at tt by AC) and its tables at both temperature ends of the
-       corner. Run in CI. The cut of the base unit's VCTRL share waits for the ring's second
-       pass.
+     - The VCTRL shares were split between the lifted and the direct devices so that Kvco/f
+       stays at or under 0.377 per volt. The model carries the ring's VCTRL capacitance.
+     - ring_kvco_f_max at both temperature ends: 0.3727 per volt at fast and -40 C (ring bench,
+       schematic, run on the merged commit a874509), and the model bench's bandwidth rows at every
+       corner. Runs in CI.
    * - FL-6
      - npn13G2 Vce reaches 1.78 to 1.84 V when cold.
      - breaks the rating
-     - Lower the swing or shift the level.
-     - ring and chain rating rows at both temperature ends (listed). Waits for the ring's second
-       pass.
+     - cml_div2 takes 0.7 of the ring's swing through a divider to VREG, with bleeds on its
+       latch emitters, a common latch supply and lifted follower sources. The ring's own HBTs
+       stay at or under 1.37 V.
+     - ring_hbt_vce_max and chain_hbt_rating at both temperature ends: 1.431 and 1.432 V at tt
+       and fast (ring bench, schematic, runs of commit ca952c5 before CI), chain 1.462 to 1.468 V
+       (chain bench on commit 72c6da5). Runs in CI.
    * - FL-7
      - While WPFD_RST holds the wide PFD the indicator sees a quiet PFD and hands over.
      - breaks relock
@@ -306,8 +322,14 @@ for a part that is not built yet (the corners in CI, the model or the logic).
    * - LM-3
      - Static phase error at slow is 72 ps where the loop locks.
      - breaks static_phase_error
-     - pfdcp at the lock points, the narrow pump's up current held to the top lock point, FL-3.
-     - Not done yet.
+     - pfdcp is a command bench that finds the lock points from the ring's own tuning at both
+       temperature ends and holds one pump at each of them and at the window's ends. The narrow
+       pump's source is 26 fingers of 4u/0.5u, so its up current holds to 1.0 V at slow (57.8
+       against 59.1 uA down). The settling run prints its own mean phase error over a 1 us hold.
+     - static_phase_error 52.8 ps over ten mismatch samples at tt, static_phase_error_corners
+       16.8, 16.5 and 10.3 ps (pfdcp bench on the first-pass ring, schematic, commit a946248),
+       and loop_static_phase_error, the settling run's mean over the hold, 7.7, 38.5 and 9.0 ps at
+       tt, slow and fast (loop bench on the first-pass ring, commit a3cf4a1). Runs in CI.
    * - LM-4
      - lsi_held_clr read S while CLR held it low, and ldo_band_recovery timed into the dip rows'
        own 1% band, so neither could fail.
@@ -355,8 +377,13 @@ for a part that is not built yet (the corners in CI, the model or the logic).
    * - LM-9
      - The tail bias line sets random jitter at slow.
      - risks rj after extraction
-     - Filter the stack line below the narrow bandwidth.
-     - Not done yet.
+     - An 80 kohm and 9.6 pF filter (about 200 kHz) in the gate of the stack's PMOS copy, and of
+       the VCTRL followers' source, ahead of the tails' path.
+     - The stack's noise at 1 MHz at slow fell from 108 to 29 nV/rtHz, and rj at slow from 4.30
+       to 2.25 ps with the line at 1.19 ps (model bench at slow on the first-pass ring, commit
+       72c6da5, estimate). The line settles within 25 ns after a band step and within 1% by
+       9.6 us of power-up at slow. rj on the second-pass ring, with the VCTRL shift line as a
+       source of its own, is in Random-jitter estimate. Runs in CI.
    * - LM-10
      - TSPC dynamic nodes held 0.15 to 0.32 V past the rail.
      - breaks the lv rating
@@ -376,8 +403,15 @@ for a part that is not built yet (the corners in CI, the model or the logic).
    * - LM-11
      - The ring's frequency settles for tens of ns after a VCTRL step.
      - tables and model off by up to 1%
-     - Step response to 200 ns, tables from settled points.
-     - Not done yet.
+     - The cause is the stack line (2.4 pF on the stack diode, about 9.3 ns), not self-heating:
+       a copy with self-heating off moved the same, and one with the line held did not. The
+       ring bench steps VCTRL by 25 mV and prints the settling time and the slow part. The
+       model carries the slow part, the model bench reads the lock bands settled, and the loop's
+       fit is inverted for it.
+     - ring_step_settle and ring_step_slow at every corner (28 ns and +0.6% at tt on the
+       second-pass ring, ring bench, schematic, commit ca952c5), and model_match. Runs in CI. The
+       ring bench's own sweep still reads 2.5 to 7 ns after its start, which moved its rows by
+       under 0.6% against a settled read at slow, for 4.4 times the CPU.
    * - LM-12
      - README results came from several runs and commits, and the main job printed nothing for
        24 minutes and rewrote a committed plot.
@@ -388,3 +422,96 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        commit 99397c3, with its lock plot. `make` on a clean clone of commit 2199ae0 with an
        empty HOME printed each run's start and end as it went, took 21.4 minutes beside a CI run,
        and left the committed plots unchanged.
+   * - RP-1
+     - The lock rows were read at the first ten-cycle window that met them, while the phase
+       still moved on the filter's zero.
+     - rows that fail only by time-out
+     - The settling run holds 1 us after its first passing window and reports the worst window
+       over the hold and the mean phase error over it.
+     - lock_phase, lock_freq and loop_static_phase_error over the hold at every corner, and a
+       unit test in which a record leaves the limits after its first window and fails. Runs in
+       CI.
+   * - RP-2
+     - The model's narrow pump charge comes from an idealised deck at 0.6 V.
+     - model_match and the fast rows on a wrong gain
+     - The deck at lock of the spur bench.
+     - Not done yet.
+   * - RP-3
+     - Rating rows are read at a step that moves them by more than their margin.
+     - pass or fail on the integrator
+     - Converged steps and 15 mV of margin at fast.
+     - Not done yet.
+   * - RP-4
+     - The wide loop slipped cycles at slow before it pulled in.
+     - relock time and the indicator at risk
+     - The ring's second pass (FL-3).
+     - loop_pull_in_error (at most 2.5 ns, half a ref200 period) and loop_pull_in_slips at every
+       corner. On the first-pass ring the settling run at slow peaked at 2.576 ns with no slip
+       (loop bench, commit a3cf4a1). Runs in CI.
+   * - RP-5
+     - The narrow pump mirror fault reran the whole model bench at every corner.
+     - 36 of CI's 262 CPU minutes
+     - The fault is caught by the cp bench's cpn_up_current row.
+     - The faults check in CI.
+   * - RP-6
+     - The logic bench misses three status paths.
+     - wrong status passes
+     - Cases for each path.
+     - Not done yet.
+   * - RB-1
+     - A channel can sit half of a 10.5% step plus one count (5.9%) under its band's VMID
+       frequency, where Kvco/f is lowest (0.23 to 0.25 per volt). Calibrated at -40 C and held
+       at 125 C, the ring runs 2.6 to 2.7% faster at slow, and VCTRL would need about 0.23 V.
+     - high
+     - Open. The fix offered is a search point near 0.65 V, where the two half-windows are
+       equal, a final count over 128 cycles, and the drift held under 2%.
+     - The model bench's drift rows (search at one end of the junction range, lock held at the
+       other) at every corner, on the second-pass ring in CI. At tt the model holds the
+       three channels between 0.46 and 0.60 V both ways (CI run of commit ca952c5, model).
+   * - RB-2
+     - Ten npn13G2 copies of IB_RING under an hv PMOS mirror would see 1.8 to 2.6 V of Vce from
+       VDD33 and run away by avalanche.
+     - none
+     - No fix. The mirror, the stack and both VCTRL followers run from VREG (2.5 V), which the
+       changed plan did not say, so the copies see VREG less the PMOS's Vsg, about 1.3 V.
+     - The ring bench rates xqcopy (node mirror) in every run within ring_hbt_vce_max, at every
+       corner and both temperature ends. Runs in CI.
+   * - RB-3
+     - The stack's 200 uA PMOS and the VCTRL followers would carry VDD33 ripple past the
+       regulator into the tails, 30 to 60 MHz/V.
+     - medium
+     - Partly void, since these devices sit on VREG behind the regulator, with the follower
+       PMOS's well on its own source and the NMOS follower's drain on VREG. The path from VREG
+       through xpcopy's drain junction into the stack stays and is counted by the ring's
+       pushing row.
+     - ring_pushing (VREG stepped 50 mV each way) in CI, at most 139 MHz/V at slow and -40 C (ring bench,
+       schematic, commit 07d5593). The supply-ripple row dj
+       waits for the ldo_ring bench.
+   * - RB-4
+     - The band switches' gates sit on VDD12, and up to three switches in series drop 25 mV, so
+       VDD12 ripple moves band 7's tail current by 5 to 7% per volt (75 to 100 MHz/V).
+     - medium
+     - Open. One switch per unit sized for 5 mV, or gates from a quiet level.
+     - Not built yet: the ring bench has no pushing run from the band lines.
+   * - RB-5
+     - The 18 direct shares' gates sit on VCTRL beside Cp and add a load that changes with VCTRL,
+       which costs narrow-mode phase margin.
+     - medium
+     - The model takes the ring's VCTRL charge per volt from its own deck at each corner and puts
+       it on Cp, as for FL-5.
+     - peaking_narrow, bw_narrow and bw_wide from the model bench at every corner in CI. At tt
+       peaking_narrow is at most 0.97 dB (CI run of commit ca952c5, model).
+   * - RB-6
+     - The vshift line cannot roll off near 880 MHz with the followers' gm of 0.8 to 1.7 mS into
+       3 pF. The pole is nearer 70 to 130 MHz and costs 5 to 9 degrees at the wide crossover.
+     - low
+     - Open. The pole is to be measured and carried by the model.
+     - Not built yet: an AC run from VCTRL to vshift at every corner.
+   * - RB-7
+     - At start-up the band search could run before the filtered bias gate (80 kohm, 9.6 pF)
+       settles, and pick a band too high.
+     - medium
+     - Open. In the loop bench's power-up deck the stack comes within 1% at 9.6 us at slow and
+       7.2 us at tt, ahead of power good at 13.1 and 10.0 us (schematic, run on its own), but
+       not within the 3 mV that one count needs.
+     - Not built yet: a logic case with power good 0.5 us after the bias starts.

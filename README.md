@@ -98,8 +98,9 @@ flow, the ldo_ring and spur benches, the drawn ring and the datasheet are not bu
 ## Set-up and use
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Python 3 with
-venv (the Makefile installs numpy, scipy, matplotlib, pytest and cocotb into .venv), and
-`signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed
+venv (the Makefile installs numpy, scipy, matplotlib, pytest, cocotb and gdstk into .venv), a
+Python with KLayout's module named by $PYTHON_EXE (the ring's layout script draws the kit's PCells
+through it), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine these two commands do all the set-up:
@@ -114,7 +115,9 @@ The main job shows each run of the loop bench as it starts and ends, with its CP
 bench. The clean-clone run of commit 8653e37 took 43.9 minutes and 286.0 CPU minutes on 8 cores
 (CI time).
 
-`make tables` regenerates the kit tables and `make plots` the ring's tuning curves. `make logic`
+`make layout` draws the ring from layout/ring.py into build/layout/, and `make check` does so
+before it runs the configurations. `make tables` regenerates the kit tables and `make plots` the
+ring's tuning curves. `make logic`
 runs the logic's bench alone. `make loop-full` runs the whole loop in transistors at tt through
 the handover, which takes hours and stays outside CI. model/tt_params.toml, slow_params.toml and
 fast_params.toml, the parameter sets that the logic bench uses, are written by the model bench at
