@@ -88,12 +88,13 @@ of the junction range. The full transistor lock at tt is outside CI (`make loop-
 run, on the netlists of commit a9c3c29, handed over 0.505 us after the release and locked within
 0.75 degrees and 70.7 ppm with 49.4 mW (Loop bench notes, doc/lock_transient_full_tt.png).
 
-The open rows, with their reasons, are in signoff/pending: the lv rating of tspc_div678's dynamic
-nodes (tspc, chain and the loop), band overlap at slow (24% at -40 C), Kvco/f at fast (0.41 per
-volt), the HBT Vce of cml_div2's followers, the regulator's recovery after a band step (90 to 195 ns
-against 60 ns), the 3.2 GHz channel above 0.9 V at slow (the model's drift rows) and the wide
-loop's pull-in error at slow (2.58 ns against 2.5 ns, with no cycle slipped). The logic's
-flow, the ldo_ring and spur benches, the drawn ring and the datasheet are not built yet.
+The open rows, with their reasons, are in signoff/pending. The ring's second pass (a
+thermometer-coded tail bank and a lifted VCTRL path) and cml_div2's new input met the ring's
+overlap, Kvco/f and HBT rows at both ends of the junction range, so the table's ring rows above
+predate it. Still open are the lv rating of tspc_div678's dynamic nodes (tspc, chain and the
+loop), the regulator's recovery after a band step, the model bench's pump deck at fast and its
+noise estimate at slow, and the drawn ring, whose layout still shows the first-pass ring. The
+logic's flow, the ldo_ring and spur benches and the datasheet are not built yet.
 
 ## Set-up and use
 

@@ -501,6 +501,20 @@ can give.
 - The first flicker treatment used the white formula (-89 dBc/Hz at 1 MHz). The Gamma_dc form
   gives -91.6 dBc/Hz.
 
+- In the clean-clone CI run of commit ca952c5 the model bench stopped at two corners. At fast its
+  pump deck (the currents against VCTRL, a DC sweep of OUT in 20 mV steps) met "singular matrix"
+  at xndn.dnx near OUT 0.72 V in the down-only sweep of the second-pass narrow pump. ngspice
+  recovered by gmin stepping, but the bench fails any run whose log names a singular matrix. The
+  same sweep gave no warning with the pump's old source or its old replica amplifier alone
+  (DC runs of that deck on the CI run's header and cells, schematic), so it is the two changes
+  together. The loop bench at fast runs the same deck after its transistor run. Both are listed
+  until the sweep runs clean.
+- In the same run the noise estimate at slow lost the operating point of its stack_up sense run
+  (timestep too small, the self-heating of the ring copy's xqref), so the bench printed no rj_ps
+  and every model row at slow went unmeasured. The fix to take is a deck of its own for each
+  sense step with retries at a larger gmin, as the bias points already have, together with the
+  VCTRL shift line as a noise source of its own.
+
 ## Closing the loop
 
 - The first behavioural trial never handed over, because the stand-in indicator's clamp also
