@@ -8,6 +8,18 @@ of every process it waited for, a CPU table by bench, and how many ngspice proce
 once. The table is sampled from /proc every 2 s by `scripts/cpu_use.py`, so runs shorter than a
 sample are partly missed, and it adds up to a little less than the total.
 
+## The run of ca952c5
+
+A clean-clone `env -u HOME CI=true bash .ci/run` of commit ca952c5 (the ring's second pass, the
+settled ring points, pfdcp at the lock points, the 1 us lock hold and the drawn ring's
+configuration) took 75.0 minutes and 494.4 CPU minutes on 8 cores, beside other runs on the
+machine for its first hour, and ended SIGNOFF FAIL on rows that signoff/pending did not list yet.
+The two configurations ran side by side, with at most 18 ngspice processes at once. The spec
+check took 4,358 s and the faults check 84 s, with 9 of 9 faults caught. The loop bench took 150
+CPU minutes, the model 91, the ring 91 and pfdcp 69. The ring bench's corner runs and the model
+bench at slow ran past their time limits under that load, so their limits are now 45 and 90
+minutes. This is over the hour, and the run needs to be shortened.
+
 ## The run of 5cb94ab
 
 These figures come from the clean-clone CI run of commit 5cb94ab (`env -u HOME CI=true bash
