@@ -510,8 +510,8 @@ can give.
   together. The loop bench at fast runs the same deck after its transistor run. Both are listed
   until the sweep runs clean.
 - In the same run the noise estimate at slow lost the operating point of its stack_up sense run
-  (timestep too small, the self-heating of the ring copy's xqref), so the bench printed no rj_ps
-  and every model row at slow went unmeasured. The fix to take is a deck of its own for each
+  (timestep too small at the initial point, trouble with the ring copy's xqref), and the bench ran
+  past its 40 minutes under the run's load, so every model row at slow went unmeasured. The fix to take is a deck of its own for each
   sense step with retries at a larger gmin, as the bias points already have, together with the
   VCTRL shift line as a noise source of its own.
 
