@@ -30,16 +30,7 @@ def main():
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    try:
-        values, table = figures(folder)
-    except ring_post.BenchError as error:
-        print(f"ring_bench_post: {error}", file=sys.stderr)
-        return 1
-    np.savetxt(os.path.join(folder, "ring_tuning.txt"), table / 1e9, fmt="%.4f",
-               header="GHz; rows are bands 0 to 7, columns VCTRL " + " ".join(map(str, SWEEP_VCTRL)))
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return ring_post.report(folder, figures, SWEEP_VCTRL, "ring_bench_post")
 
 
 if __name__ == "__main__":

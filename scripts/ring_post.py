@@ -322,13 +322,18 @@ def main():
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    return report(folder, figures, SWEEP_VCTRL, "ring_post")
+
+
+def report(folder, read, vctrls, tag):
+    """Writes the tuning table beside the run and prints its figures; 1 when the run can't be read."""
     try:
-        values, table = figures(folder)
+        values, table = read(folder)
     except BenchError as error:
-        print(f"ring_post: {error}", file=sys.stderr)
+        print(f"{tag}: {error}", file=sys.stderr)
         return 1
     np.savetxt(os.path.join(folder, "ring_tuning.txt"), table / 1e9, fmt="%.4f",
-               header="GHz; rows are bands 0 to 7, columns VCTRL " + " ".join(map(str, SWEEP_VCTRL)))
+               header="GHz; rows are bands 0 to 7, columns VCTRL " + " ".join(map(str, vctrls)))
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     return 0
