@@ -15,7 +15,8 @@ N_CHANNEL = 32
 # ring output pairs, first stage to last
 STAGES = [("out1p", "out1n"), ("out2p", "out2n"), ("ring_p", "ring_n")]
 RING_NODES = [node for pair in STAGES for node in pair]
-PROBE_PORTS = ["out1p", "out1n", "out2p", "out2n", "stack"]
+HELD_LINES = ["stack", "vshift"]  # tail bias line and lifted VCTRL, held in the ring's noise decks
+PROBE_PORTS = ["out1p", "out1n", "out2p", "out2n"] + HELD_LINES
 
 # kick plan
 KICK_COUNT = 24
@@ -35,6 +36,9 @@ BIAS_POINTS = 16
 # sensitivity runs
 VREG_STEP_V = 0.025
 STACK_STEP_V = 0.01
+VSHIFT_STEP_V = 0.01
+SENSE_RUNS = ["base", "stack_up", "stack_down", "vshift_up", "vshift_down", "vreg_up", "vreg_down"]
+LINE_SOURCES = {"stack": "tail bias", "vshift": "VCTRL shift line"}
 SENSE_STOP_S = 5e-9
 SENSE_WINDOW_S = 2.5e-9
 
@@ -363,7 +367,7 @@ Ibuf 0 ib_buf 20u
 Ic2c 0 ib_c2c 20u
 
 * RING AND ITS LOADS
-xring vreg 0 vctrl b0 b1 b2 ib_ring ring_p ring_n out1p out1n out2p out2n stack ring_probe
+xring vreg 0 vctrl b0 b1 b2 ib_ring ring_p ring_n out1p out1n out2p out2n stack vshift ring_probe
 xdiv vreg 0 ib_div ring_p ring_n div_p div_n cml_div2
 xc2c vreg vdd12 0 ib_c2c div_p div_n fb1600 cml2cmos
 * tspc_div678 has no DC operating point of its own, so its clock gates stand as a capacitor
@@ -386,7 +390,7 @@ def isf_deck(title, files, vctrl, band, kicks, charge_c, stop_s, data_name, save
         f"Ik{index} 0 {node} pwl(0 0 {time_s:.6e} 0 {time_s + KICK_EDGE_S:.6e} {peak * scale:.6e} "
         f"{time_s + 2 * KICK_EDGE_S:.6e} 0)"
         for index, (node, time_s, scale) in enumerate(kicks))
-    saved = RING_NODES + (["stack"] if save_all else [])
+    saved = RING_NODES + (HELD_LINES if save_all else [])
     columns = " ".join(f"v({node})" for node in saved)
     return f"""* {title}
 .include "{files['header']}"
@@ -413,27 +417,34 @@ wrdata {data_name} {columns}
 """
 
 
-def sense_deck(files, vctrl, band, stack_v):
-    """Ring frequency with the tail bias line held and stepped, then with VREG stepped."""
-    runs = [("base", stack_v, 2.5), ("stack_up", stack_v + STACK_STEP_V, 2.5),
-            ("stack_down", stack_v - STACK_STEP_V, 2.5), ("vreg_up", stack_v, 2.5 + VREG_STEP_V),
-            ("vreg_down", stack_v, 2.5 - VREG_STEP_V)]
+def sense_deck(files, vctrl, band, held):
+    """Ring frequency with the tail bias line and the VCTRL shift line held at the voltages in held,
+    each stepped in turn, then with VREG stepped."""
+    stack_v, vshift_v = held["stack"], held["vshift"]
+    runs = [("base", stack_v, vshift_v, 2.5),
+            ("stack_up", stack_v + STACK_STEP_V, vshift_v, 2.5),
+            ("stack_down", stack_v - STACK_STEP_V, vshift_v, 2.5),
+            ("vshift_up", stack_v, vshift_v + VSHIFT_STEP_V, 2.5),
+            ("vshift_down", stack_v, vshift_v - VSHIFT_STEP_V, 2.5),
+            ("vreg_up", stack_v, vshift_v, 2.5 + VREG_STEP_V), ("vreg_down", stack_v, vshift_v, 2.5 - VREG_STEP_V)]
     body = []
-    for name, stack, vreg in runs:
+    for name, stack, vshift, vreg in runs:
         body.append(f"""alter vstack dc = {stack:.6f}
+alter vvshift dc = {vshift:.6f}
 alter vreg dc = {vreg:.6f}
 tran 1p {SENSE_STOP_S:.3e} {SENSE_STOP_S - SENSE_WINDOW_S:.3e} 1p
 let d = v(ring_p) - v(ring_n)
 wrdata sense_{name}.txt d""")
     control = "\n\n".join(body)
-    return f"""* Ring sensitivity to the tail bias line and to VREG
+    return f"""* Ring sensitivity to the tail bias line, the VCTRL shift line and VREG
 .include "{files['header']}"
 .include "{files['netlist']}"
 .include "{files['probe']}"
 
 {_ring_with_loads(vctrl, band)}
-* BIAS LINE HOLD
+* BIAS LINE HOLDS
 Vstack stack 0 {stack_v:.6f}
+Vvshift vshift 0 {vshift_v:.6f}
 
 * START-UP KICK
 Istart ring_p 0 pulse(0 1m 0.1n 20p 20p 100p)
@@ -450,12 +461,13 @@ option numdgt=12
 
 
 def bias_point_deck(files, vctrl, band, values, name, capacitance=False):
-    """Noise current into every ring output at one sampled bias point, with every output and the
-    tail bias line held by a source, so that each node sees the devices that feed it and no loop.
-    values maps each node to its voltage, stack included. Each current is sensed by a CCVS of
-    1 V/A, and the currents of p, of n and of p minus n (d) are separate noise runs for every stage."""
+    """Noise current into every ring output at one sampled bias point, with every output, the tail
+    bias line and the VCTRL shift line held by a source, so that each node sees the devices that
+    feed it and no loop. values maps each node to its voltage, the held lines included. Each current
+    is sensed by a CCVS of 1 V/A, and the currents of p, of n and of p minus n (d) are separate noise
+    runs for every stage."""
     holds = []
-    for node in RING_NODES + ["stack"]:
+    for node in RING_NODES + HELD_LINES:
         ac = " ac 1" if node == "ring_p" else ""
         holds.append(f"Vh_{node} {node} 0 dc {values[node]:.6f}{ac}")
     for node in RING_NODES:
@@ -490,12 +502,12 @@ option numdgt=12
 
 
 def support_deck(files, vctrl, band, means, ring_current_a):
-    """Bandgap, bias, regulator and narrow pump at lock, for the noise of the tail bias line, VREG
-    and the pump output."""
+    """Bandgap, bias, regulator and narrow pump at lock, for the noise of the tail bias line, the
+    VCTRL shift line, VREG and the pump output."""
     levels = _band_levels(band)
     holds = "\n".join(f"Vh_{node} {node} 0 {means[node]:.6f}" for node in RING_NODES)
     rest_ohm = 2.5 / max(20e-3 - ring_current_a, 2e-3)
-    return f"""* Noise of the bias line, VREG and the narrow pump at lock
+    return f"""* Noise of the bias lines, VREG and the narrow pump at lock
 .include "{files['header']}"
 .include "{files['netlist']}"
 .include "{files['probe']}"
@@ -533,7 +545,7 @@ Vt_cpw ib_cpw 0 0.6
 Vt_lsi ib_lsi 0 0.6
 
 * RING AT ITS CYCLE MEAN
-xring vreg 0 vctrl b0 b1 b2 ib_ring ring_p ring_n out1p out1n out2p out2n stack ring_probe
+xring vreg 0 vctrl b0 b1 b2 ib_ring ring_p ring_n out1p out1n out2p out2n stack vshift ring_probe
 {holds}
 Rrest vreg 0 {rest_ohm:.3f} $ divider, buffer and converter current
 
@@ -550,14 +562,21 @@ set wr_vecnames
 option numdgt=12
 op
 let stack_v = v(stack)
+let vshift_v = v(vshift)
 let vreg_v = v(vreg)
 echo "support_stack_v = $&stack_v"
+echo "support_vshift_v = $&vshift_v"
 echo "support_vreg_v = $&vreg_v"
 destroy all
 
 noise v(stack) vnoise dec 10 1k 1g
 setplot noise1
 wrdata support_stack.txt onoise_spectrum
+destroy all
+
+noise v(vshift) vnoise dec 10 1k 1g
+setplot noise1
+wrdata support_vshift.txt onoise_spectrum
 destroy all
 
 noise v(vreg) vnoise dec 10 1k 1g
@@ -708,9 +727,12 @@ def cycle_samples(ref, phases):
     time_s = ref["time"]
     start, period = last_cycle(ref)
     points = start + np.asarray(phases, dtype=float) * period
-    samples = {node: np.interp(points, time_s, ref[f"v({node})"]) for node in RING_NODES + ["stack"]}
+    missing = [node for node in RING_NODES + HELD_LINES if f"v({node})" not in ref]
+    if missing:
+        raise NoiseError(f"the run without kicks holds no {', '.join(missing)}")
+    samples = {node: np.interp(points, time_s, ref[f"v({node})"]) for node in RING_NODES + HELD_LINES}
     window = (time_s >= start) & (time_s <= start + period)
-    means = {node: float(np.mean(ref[f"v({node})"][window])) for node in RING_NODES + ["stack"]}
+    means = {node: float(np.mean(ref[f"v({node})"][window])) for node in RING_NODES + HELD_LINES}
     swing = float(np.ptp(ref["v(ring_p)"][window]))
     return samples, node_offsets(ref, start, period), means, swing
 
@@ -727,6 +749,29 @@ def read_spectrum(path):
     if np.any(amplitude < 0) or np.any(np.diff(freq) <= 0):
         raise NoiseError(f"{Path(path).name} is not a noise spectrum")
     return freq, amplitude ** 2
+
+
+def line_gain(frequencies, line, step_v):
+    """Ring gain (Hz/V) from a line, from the runs with it stepped step_v up and down."""
+    try:
+        up, down = frequencies[f"{line}_up"], frequencies[f"{line}_down"]
+    except KeyError:
+        raise NoiseError(f"no runs with {line} stepped") from None
+    if not (math.isfinite(up) and math.isfinite(down) and up > 0 and down > 0) or not step_v > 0:
+        raise NoiseError(f"the runs with {line} stepped give no usable frequency")
+    return (up - down) / (2 * step_v)
+
+
+def line_levels(workdir, grid, gains, to_output):
+    """L(f) at the output from the noise of each held line, by source name: the line's density from
+    the support deck, the ring's gain from the line (Hz/V) and the loop's shaping to_output."""
+    levels = {}
+    for line, source in LINE_SOURCES.items():
+        if line not in gains:
+            raise NoiseError(f"no gain from {line}")
+        freq, density = read_spectrum(Path(workdir) / f"support_{line}.txt")
+        levels[source] = fm_phase_noise(grid, gains[line], on_grid(freq, density, grid)) * to_output
+    return levels
 
 
 def on_grid(freq, density, grid):
@@ -824,9 +869,10 @@ def run_decks(setup, corner):
                                                        KICK_SMALL_C, stop, "isf_kick.txt", save_all=True))}
         try:
             jobs["isf_ref"].result()
-            ref = read_table(workdir / "isf_ref.txt", len(RING_NODES) + 2)
+            ref = read_table(workdir / "isf_ref.txt", len(RING_NODES) + len(HELD_LINES) + 1)
             _, _, means, _ = cycle_samples(ref, [0.0])
-            jobs["sense"] = start("sense", sense_deck(files, vctrl, band, means["stack"]))
+            setup["held"] = {line: means[line] for line in HELD_LINES}
+            jobs["sense"] = start("sense", sense_deck(files, vctrl, band, means))
             setup["points"] = [None] * (BIAS_POINTS // 2)
             for point in range(BIAS_POINTS // 2):
                 jobs[f"bp_{point}"] = pool.submit(_bias_point, setup, ref, point)
@@ -875,8 +921,8 @@ def analyse(params, setup, corner, closed_loop=None):
     logs = {name: (workdir / f"{name}.log").read_text() for name in ("bp_0", "gate", "support")}
 
     # ring: sensitivity and noise currents over the cycle
-    ref = read_table(workdir / "isf_ref.txt", len(RING_NODES) + 2)
-    kicked = read_table(workdir / "isf_kick.txt", len(RING_NODES) + 2)
+    ref = read_table(workdir / "isf_ref.txt", len(RING_NODES) + len(HELD_LINES) + 1)
+    kicked = read_table(workdir / "isf_kick.txt", len(RING_NODES) + len(HELD_LINES) + 1)
     isf = isf_from_runs(ref, kicked, plan)
     _, offsets, _, swing = cycle_samples(ref, [0.0])
     grid = np.geomspace(F_LOW_HZ, F_HIGH_HZ, 400)
@@ -906,14 +952,11 @@ def analyse(params, setup, corner, closed_loop=None):
     gamma = q_max * eval_isf(isf["isf"], unit)
 
     # ring gains from the sensitivity runs
-    f_sense = {name: frequency_of(workdir / f"sense_{name}.txt")
-               for name in ("base", "stack_up", "stack_down", "vreg_up", "vreg_down")}
-    k_stack = (f_sense["stack_up"] - f_sense["stack_down"]) / (2 * STACK_STEP_V)
-    k_vreg = (f_sense["vreg_up"] - f_sense["vreg_down"]) / (2 * VREG_STEP_V)
+    f_sense = {name: frequency_of(workdir / f"sense_{name}.txt") for name in SENSE_RUNS}
+    gains = {"stack": line_gain(f_sense, "stack", STACK_STEP_V), "vshift": line_gain(f_sense, "vshift", VSHIFT_STEP_V)}
+    k_vreg = line_gain(f_sense, "vreg", VREG_STEP_V)
 
-    # support noise: bias line, VREG and the narrow pump
-    freq, stack_density = read_spectrum(workdir / "support_stack.txt")
-    stack_density = on_grid(freq, stack_density, grid)
+    # support noise: VREG and the narrow pump
     freq, vreg_density = read_spectrum(workdir / "support_vreg.txt")
     vreg_density = on_grid(freq, vreg_density, grid)
     freq, pump_density = read_spectrum(workdir / "support_pump.txt")
@@ -937,7 +980,7 @@ def analyse(params, setup, corner, closed_loop=None):
 
     levels = {
         "ring": ring_free * to_output_ring,
-        "tail bias": fm_phase_noise(grid, k_stack, stack_density) * to_output_ring,
+        **line_levels(workdir, grid, gains, to_output_ring),
         "regulator": fm_phase_noise(grid, k_vreg, vreg_density) * to_output_ring,
         "Rz": fm_phase_noise(grid, kvco, rz_density) * to_output_ring,
         "narrow pump": to_output_ref * pump_input / 2,
@@ -952,7 +995,10 @@ def analyse(params, setup, corner, closed_loop=None):
                "gamma_rms": float(math.sqrt(np.mean(gamma ** 2))), "gamma_dc": float(np.mean(gamma)),
                "kvco_hz_per_v": kvco, "ring_held_hz": f_sense["base"],
                "support_stack_v": echoed(logs["support"], "support_stack_v"),
-               "support_vreg_v": echoed(logs["support"], "support_vreg_v"), "k_stack_hz_per_v": k_stack, "k_vreg_hz_per_v": k_vreg,
+               "support_vshift_v": echoed(logs["support"], "support_vshift_v"),
+               "support_vreg_v": echoed(logs["support"], "support_vreg_v"), "held_stack_v": setup["held"]["stack"],
+               "held_vshift_v": setup["held"]["vshift"], "k_stack_hz_per_v": gains["stack"],
+               "k_vshift_hz_per_v": gains["vshift"], "k_vreg_hz_per_v": k_vreg,
                "icp_a": icp, "pump_duty": duty, "sigma_gate_s": sigma_gate, "sigma_reference_s": sigma_ref,
                "sigma_feedback_s": sigma_fb, "ring_free_dbc_1mhz": float(to_dbc(np.interp(1e6, grid, ring_free))),
                "ring_white_dbc_1mhz": float(to_dbc(np.interp(1e6, grid, ring_white))),

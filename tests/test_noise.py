@@ -228,12 +228,16 @@ def test_header_values():
 
 
 def test_probe_cell_brings_out_inner_nodes():
-    text = ".subckt ring VREG VSS\n+ OUTP OUTN\nR1 out1p stack 1k\nR2 out1n out2p 1k\nR3 out2n VSS 1k\n.ends ring\n"
+    text = (".subckt ring VREG VSS\n+ OUTP OUTN\nR1 out1p stack 1k\nR2 out1n out2p 1k\nR3 out2n VSS 1k\n"
+            "M1 e00 vshift d00 VSS sg13_lv_nmos w=1u l=0.26u\n.ends ring\n")
     probe = noise.probe_cell(text)
     assert probe.split("\n")[0].split() == [".subckt", "ring_probe", "VREG", "VSS", "OUTP", "OUTN"] + noise.PROBE_PORTS
     assert probe.rstrip().endswith(".ends ring_probe")
+    assert noise.PROBE_PORTS[-2:] == ["stack", "vshift"]
     with pytest.raises(noise.NoiseError):
         noise.probe_cell(text.replace("stack", "stacked"))
+    with pytest.raises(noise.NoiseError):
+        noise.probe_cell(text.replace(" vshift ", " vctrl "))
     with pytest.raises(noise.NoiseError):
         noise.probe_cell(text.replace(".subckt ring", ".subckt rings"))
 
@@ -283,7 +287,7 @@ def ring_tables(plan, charge, step=0.5e-12):
         step = known_isf(own) * charge * scale
         phase = phase + step * (time_s >= kick)
         shift += step
-    table = {"time": time_s, "v(stack)": np.full(time_s.size, 1.3)}
+    table = {"time": time_s, "v(stack)": np.full(time_s.size, 1.3), "v(vshift)": np.full(time_s.size, 0.85)}
     for node, offset in OFFSETS.items():
         table[f"v({node})"] = 2.0 + 0.25 * np.sin(phase - 2 * math.pi * offset)
     return table
@@ -317,7 +321,17 @@ def test_cycle_samples_and_offsets():
         assert offsets[node] == pytest.approx(offset, abs=1e-3)
     assert samples["ring_p"][4] == pytest.approx(2.25, abs=1e-3)
     assert means["out1n"] == pytest.approx(2.0, abs=1e-3)
+    assert means["vshift"] == pytest.approx(0.85, abs=1e-6)
+    assert samples["vshift"][4] == pytest.approx(0.85, abs=1e-6)
     assert swing == pytest.approx(0.5, abs=1e-3)
+
+
+def test_cycle_samples_need_both_held_lines():
+    plan = noise.kick_plan(PERIOD, OFFSETS, 5.3 * PERIOD)
+    table = ring_tables(plan, 0.0)
+    del table["v(vshift)"]
+    with pytest.raises(noise.NoiseError, match="vshift"):
+        noise.cycle_samples(table, [0.0])
 
 
 # SMALL READERS AND RUNS
@@ -367,3 +381,97 @@ def test_rz_noise_at_vctrl_in_both_limits():
     assert low == pytest.approx(thermal * (50 / 51.5) ** 2, rel=1e-4, abs=0)
     high = noise.resistor_at_vctrl(2e9, 300, 9e3, 50e-12, 1.5e-12)
     assert high == pytest.approx(thermal / (2 * math.pi * 2e9 * 9e3 * 1.5e-12) ** 2, rel=1e-3, abs=0)
+
+
+# HELD LINES
+
+FILES = {"header": "h.spice", "netlist": "n.spice", "probe": "p.spice"}
+HELD = {"stack": 1.25, "vshift": 0.85}
+
+
+def control_runs(deck):
+    """The sense deck's runs, as a dict of data file -> {source: dc value} set by its alter lines."""
+    runs, values = {}, {}
+    for line in deck.split("\n"):
+        fields = line.split()
+        if fields[:1] == ["alter"]:
+            values[fields[1]] = float(fields[-1])
+        elif fields[:1] == ["wrdata"]:
+            runs[fields[1]] = dict(values)
+    return runs
+
+
+def test_sense_deck_steps_each_held_line_alone():
+    deck = noise.sense_deck(FILES, 0.6, 3, HELD)
+    assert "Vvshift vshift 0 0.850000" in deck
+    runs = control_runs(deck)
+    assert sorted(runs) == sorted(f"sense_{name}.txt" for name in noise.SENSE_RUNS)
+    base = {"vstack": 1.25, "vvshift": 0.85, "vreg": 2.5}
+    expected = {"base": {}, "stack_up": {"vstack": 1.26}, "stack_down": {"vstack": 1.24},
+                "vshift_up": {"vvshift": 0.86}, "vshift_down": {"vvshift": 0.84},
+                "vreg_up": {"vreg": 2.525}, "vreg_down": {"vreg": 2.475}}
+    for name, change in expected.items():
+        assert runs[f"sense_{name}.txt"] == pytest.approx(base | change, abs=1e-9)
+
+
+def test_bias_point_and_support_decks_treat_vshift_as_a_line():
+    values = {node: 2.0 for node in noise.RING_NODES} | HELD
+    deck = noise.bias_point_deck(FILES, 0.6, 3, values, "bp_0")
+    assert "Vh_vshift vshift 0 dc 0.850000" in deck
+    assert "Vh_stack stack 0 dc 1.250000" in deck
+    assert "Hs_vshift" not in deck
+    support = noise.support_deck(FILES, 0.6, 3, values, 12e-3)
+    assert "Vh_vshift" not in support
+    assert "noise v(vshift) vnoise dec 10 1k 1g\nsetplot noise1\nwrdata support_vshift.txt onoise_spectrum" in support
+    assert 'echo "support_vshift_v = $&vshift_v"' in support
+    transient = noise.isf_deck("t", FILES, 0.6, 3, [], 0.0, 1e-9, "x.txt", save_all=True)
+    assert "wrdata x.txt v(out1p) v(out1n) v(out2p) v(out2n) v(ring_p) v(ring_n) v(stack) v(vshift)" in transient
+    for deck in (transient, deck, support):
+        assert "out2p out2n stack vshift ring_probe" in deck
+
+
+@pytest.mark.parametrize("up, down, gain", [(3.21e9, 3.19e9, 1e9), (3.19e9, 3.21e9, -1e9)])
+def test_line_gain_known_answer_with_sign(up, down, gain):
+    frequencies = {"vshift_up": up, "vshift_down": down}
+    assert noise.line_gain(frequencies, "vshift", 0.01) / 1e6 == pytest.approx(gain / 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("frequencies", [{"vshift_up": 3.2e9}, {"vshift_up": 3.2e9, "vshift_down": np.nan},
+                                         {"vshift_up": 3.2e9, "vshift_down": 0.0}])
+def test_line_gain_refuses_missing_or_garbled_runs(frequencies):
+    with pytest.raises(noise.NoiseError):
+        noise.line_gain(frequencies, "vshift", 0.01)
+
+
+def write_flat_spectrum(path, amplitude):
+    rows = "\n".join(f" {freq:.6e} {amplitude:.6e}" for freq in np.geomspace(1e3, 1e9, 19))
+    path.write_text(" frequency onoise_spectrum\n" + rows + "\n")
+
+
+def test_line_levels_known_answer(tmp_path):
+    # 10 nV/rtHz on vshift at 1 GHz/V gives L = 50 / f^2, 4.973 ps from 10 kHz to 40 MHz at 3.2 GHz
+    write_flat_spectrum(tmp_path / "support_vshift.txt", 10e-9)
+    write_flat_spectrum(tmp_path / "support_stack.txt", 5e-9)
+    grid = np.geomspace(noise.F_LOW_HZ, noise.F_HIGH_HZ, 400)
+    levels = noise.line_levels(tmp_path, grid, {"stack": -0.5e9, "vshift": 1e9}, np.ones_like(grid))
+    assert sorted(levels) == ["VCTRL shift line", "tail bias"]
+    assert levels["VCTRL shift line"] * grid ** 2 == pytest.approx(np.full(400, 50.0), rel=1e-9, abs=0)
+    assert levels["tail bias"] * grid ** 2 == pytest.approx(np.full(400, 12.5 / 4), rel=1e-9, abs=0)
+    jitter_ps = noise.integrated_jitter_s(grid, noise.to_dbc(levels["VCTRL shift line"]), 3.2e9) * 1e12
+    assert jitter_ps == pytest.approx(1e12 * math.sqrt(100 * (1 / 10e3 - 1 / 40e6)) / (2 * math.pi * 3.2e9), rel=1e-3)
+    assert jitter_ps == pytest.approx(4.973, abs=0.005)
+    shaped = noise.line_levels(tmp_path, grid, {"stack": -0.5e9, "vshift": 1e9}, np.full(400, 0.25))
+    assert shaped["VCTRL shift line"] * grid ** 2 == pytest.approx(np.full(400, 12.5), rel=1e-9, abs=0)
+
+
+def test_line_levels_fail_without_the_vshift_spectrum_or_gain(tmp_path):
+    grid = np.geomspace(noise.F_LOW_HZ, noise.F_HIGH_HZ, 10)
+    write_flat_spectrum(tmp_path / "support_stack.txt", 5e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.line_levels(tmp_path, grid, {"stack": 1e9, "vshift": 1e9}, np.ones_like(grid))
+    write_flat_spectrum(tmp_path / "support_vshift.txt", 10e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.line_levels(tmp_path, grid, {"stack": 1e9}, np.ones_like(grid))
+    (tmp_path / "support_vshift.txt").write_text(" frequency onoise_spectrum\n 1e3 garbled\n")
+    with pytest.raises(noise.NoiseError):
+        noise.line_levels(tmp_path, grid, {"stack": 1e9, "vshift": 1e9}, np.ones_like(grid))
