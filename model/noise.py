@@ -37,6 +37,7 @@ BIAS_POINTS = 16
 VREG_STEP_V = 0.025
 STACK_STEP_V = 0.01
 VSHIFT_STEP_V = 0.01
+SENSE_GMIN = [None, 1e-11, 1e-10]  # retries of a sense run whose operating point fails
 SENSE_RUNS = ["base", "stack_up", "stack_down", "vshift_up", "vshift_down", "vreg_up", "vreg_down"]
 LINE_SOURCES = {"stack": "tail bias", "vshift": "VCTRL shift line"}
 SENSE_STOP_S = 5e-9
@@ -417,34 +418,29 @@ wrdata {data_name} {columns}
 """
 
 
-def sense_deck(files, vctrl, band, held):
-    """Ring frequency with the tail bias line and the VCTRL shift line held at the voltages in held,
-    each stepped in turn, then with VREG stepped."""
+def sense_levels(held):
+    """Stack, vshift and VREG of every sense run, by name. Each line is stepped alone."""
     stack_v, vshift_v = held["stack"], held["vshift"]
-    runs = [("base", stack_v, vshift_v, 2.5),
-            ("stack_up", stack_v + STACK_STEP_V, vshift_v, 2.5),
-            ("stack_down", stack_v - STACK_STEP_V, vshift_v, 2.5),
-            ("vshift_up", stack_v, vshift_v + VSHIFT_STEP_V, 2.5),
-            ("vshift_down", stack_v, vshift_v - VSHIFT_STEP_V, 2.5),
-            ("vreg_up", stack_v, vshift_v, 2.5 + VREG_STEP_V), ("vreg_down", stack_v, vshift_v, 2.5 - VREG_STEP_V)]
-    body = []
-    for name, stack, vshift, vreg in runs:
-        body.append(f"""alter vstack dc = {stack:.6f}
-alter vvshift dc = {vshift:.6f}
-alter vreg dc = {vreg:.6f}
-tran 1p {SENSE_STOP_S:.3e} {SENSE_STOP_S - SENSE_WINDOW_S:.3e} 1p
-let d = v(ring_p) - v(ring_n)
-wrdata sense_{name}.txt d""")
-    control = "\n\n".join(body)
-    return f"""* Ring sensitivity to the tail bias line, the VCTRL shift line and VREG
+    return {"base": (stack_v, vshift_v, 2.5),
+            "stack_up": (stack_v + STACK_STEP_V, vshift_v, 2.5), "stack_down": (stack_v - STACK_STEP_V, vshift_v, 2.5),
+            "vshift_up": (stack_v, vshift_v + VSHIFT_STEP_V, 2.5),
+            "vshift_down": (stack_v, vshift_v - VSHIFT_STEP_V, 2.5),
+            "vreg_up": (stack_v, vshift_v, 2.5 + VREG_STEP_V), "vreg_down": (stack_v, vshift_v, 2.5 - VREG_STEP_V)}
+
+
+def sense_deck(files, vctrl, band, held, name, gmin=None):
+    """Ring frequency with the tail bias line and the VCTRL shift line held, in the sense run name."""
+    stack, vshift, vreg = sense_levels(held)[name]
+    option = f"option gmin={gmin:.0e}\n" if gmin else ""
+    return f"""* Ring frequency with the bias lines held, {name}
 .include "{files['header']}"
 .include "{files['netlist']}"
 .include "{files['probe']}"
 
 {_ring_with_loads(vctrl, band)}
 * BIAS LINE HOLDS
-Vstack stack 0 {stack_v:.6f}
-Vvshift vshift 0 {vshift_v:.6f}
+Vstack stack 0 {held['stack']:.6f}
+Vvshift vshift 0 {held['vshift']:.6f}
 
 * START-UP KICK
 Istart ring_p 0 pulse(0 1m 0.1n 20p 20p 100p)
@@ -454,7 +450,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-{control}
+{option}alter vstack dc = {stack:.6f}
+alter vvshift dc = {vshift:.6f}
+alter vreg dc = {vreg:.6f}
+tran 1p {SENSE_STOP_S:.3e} {SENSE_STOP_S - SENSE_WINDOW_S:.3e} 1p
+let d = v(ring_p) - v(ring_n)
+wrdata sense_{name}.txt d
 .endc
 .end
 """
@@ -872,7 +873,8 @@ def run_decks(setup, corner):
             ref = read_table(workdir / "isf_ref.txt", len(RING_NODES) + len(HELD_LINES) + 1)
             _, _, means, _ = cycle_samples(ref, [0.0])
             setup["held"] = {line: means[line] for line in HELD_LINES}
-            jobs["sense"] = start("sense", sense_deck(files, vctrl, band, means))
+            for name in SENSE_RUNS:
+                jobs[f"sense_{name}"] = pool.submit(_sense_run, setup, name)
             setup["points"] = [None] * (BIAS_POINTS // 2)
             for point in range(BIAS_POINTS // 2):
                 jobs[f"bp_{point}"] = pool.submit(_bias_point, setup, ref, point)
@@ -904,6 +906,18 @@ def _bias_point(setup, ref, point):
         setup["points"][point] = phase
         return log
     raise NoiseError(f"bias point {point} did not run")
+
+
+def _sense_run(setup, name):
+    """One sense run. Where its operating point fails (the same npn13G2 self-heating NaN as in the
+    bias points), it runs again at a larger gmin, because the held voltages must not move."""
+    for gmin in SENSE_GMIN:
+        text = sense_deck(setup["files"], setup["vctrl"], setup["band"], setup["held"], name, gmin)
+        try:
+            return run_ngspice(_write(setup["workdir"], f"sense_{name}", text))
+        except NoiseError:
+            if gmin == SENSE_GMIN[-1]:
+                raise
 
 
 def _write(workdir, name, text):

@@ -401,17 +401,20 @@ def control_runs(deck):
     return runs
 
 
-def test_sense_deck_steps_each_held_line_alone():
-    deck = noise.sense_deck(FILES, 0.6, 3, HELD)
-    assert "Vvshift vshift 0 0.850000" in deck
-    runs = control_runs(deck)
-    assert sorted(runs) == sorted(f"sense_{name}.txt" for name in noise.SENSE_RUNS)
+def test_sense_decks_step_each_held_line_alone():
     base = {"vstack": 1.25, "vvshift": 0.85, "vreg": 2.5}
     expected = {"base": {}, "stack_up": {"vstack": 1.26}, "stack_down": {"vstack": 1.24},
                 "vshift_up": {"vvshift": 0.86}, "vshift_down": {"vvshift": 0.84},
                 "vreg_up": {"vreg": 2.525}, "vreg_down": {"vreg": 2.475}}
+    assert sorted(expected) == sorted(noise.SENSE_RUNS)
     for name, change in expected.items():
-        assert runs[f"sense_{name}.txt"] == pytest.approx(base | change, abs=1e-9)
+        deck = noise.sense_deck(FILES, 0.6, 3, HELD, name)
+        assert "Vvshift vshift 0 0.850000" in deck
+        assert "gmin" not in deck
+        assert control_runs(deck) == {f"sense_{name}.txt": pytest.approx(base | change, abs=1e-9)}
+    assert "option gmin=1e-11\n" in noise.sense_deck(FILES, 0.6, 3, HELD, "vshift_up", 1e-11)
+    with pytest.raises(KeyError):
+        noise.sense_deck(FILES, 0.6, 3, {"stack": 1.25}, "base")
 
 
 def test_bias_point_and_support_decks_treat_vshift_as_a_line():
@@ -475,3 +478,26 @@ def test_line_levels_fail_without_the_vshift_spectrum_or_gain(tmp_path):
     (tmp_path / "support_vshift.txt").write_text(" frequency onoise_spectrum\n 1e3 garbled\n")
     with pytest.raises(noise.NoiseError):
         noise.line_levels(tmp_path, grid, {"stack": 1e9, "vshift": 1e9}, np.ones_like(grid))
+
+
+def test_sense_run_retries_at_larger_gmin_then_fails(tmp_path, monkeypatch):
+    setup = {"files": FILES, "vctrl": 0.6, "band": 3, "held": HELD, "workdir": tmp_path}
+    tried = []
+
+    def fails_without_gmin(path):
+        text = path.read_text()
+        tried.append("gmin=1e-11" in text)
+        if "gmin=1e-11" not in text:
+            raise noise.NoiseError("operating point failed")
+        return "done"
+
+    monkeypatch.setattr(noise, "run_ngspice", fails_without_gmin)
+    assert noise._sense_run(setup, "vshift_down") == "done"
+    assert tried == [False, True]
+
+    def always_fails(path):
+        raise noise.NoiseError("operating point failed")
+
+    monkeypatch.setattr(noise, "run_ngspice", always_fails)
+    with pytest.raises(noise.NoiseError):
+        noise._sense_run(setup, "vshift_down")
