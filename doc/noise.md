@@ -17,8 +17,8 @@ bench then prints no `rj_ps`. `model.noise.plot_phase_noise` draws the result by
 
 ### Deck
 
-The ring is a copy of the `ring` cell with its inner outputs (out1p to out2n) and the tail
-bias line (stack) brought out as ports. It drives cml_div2 into cml2cmos and cml_buf into
+The ring is a copy of the `ring` cell with its inner outputs (out1p to out2n), the tail
+bias line (stack) and the VCTRL shift line (vshift) brought out as ports. It drives cml_div2 into cml2cmos and cml_buf into
 100 fF each side, with the top level's wire loads on its outputs and on VCTRL. The
 divide-by-6/7/8 is left out because its dynamic nodes have no DC operating point, and a
 12 fF capacitor stands for its clock gates on the converter's output. VREG (2.5 V) and the
@@ -49,8 +49,8 @@ take as the node capacitance times the single-ended peak-to-peak swing.
 
 ### Noise currents over the cycle
 
-At 8 points over the first half of the last cycle of the run without kicks, every ring output
-and the stack line are held by sources at their sampled voltages, and the other nodes find
+At 8 points over the first half of the last cycle of the run without kicks, every ring output,
+the stack line and the vshift line are held by sources at their sampled voltages, and the other nodes find
 their own operating point. A current-controlled source of 1 V/A senses each held current, and
 .noise (1 kHz to 1 GHz) gives the noise current into p, into n and into p minus n for each
 stage. This is the current that the stage's own devices, its tail and the next stage's inputs
@@ -60,6 +60,8 @@ low-frequency noise.
 
 Where an operating point fails (the npn13G2 self-heating can turn NaN while Newton searches),
 the point moves by a quarter of a step and runs once more. A second failure stops the estimate.
+The sense runs below hold their voltages exactly, so a failed one runs again at gmin 1e-11 and
+then 1e-10 instead.
 
 The free-running ring's phase noise is found as follows, with g the sensitivity in rad/C and S
 the single-sided current densities.
@@ -78,10 +80,15 @@ Journal of Solid-State Circuits, 1998), written in the sensitivity, so q_max dro
 | Source | How it is found |
 |---|---|
 | Tail bias line | .noise of the stack node with the bandgap, bias and regulator in place and the ring's outputs held at their cycle means, times the ring's gain from stack, from two runs with stack held 10 mV each way |
+| VCTRL shift line | .noise of the vshift node from the same deck, with VCTRL held at the lock point, so it carries the two followers, xpsrc and what reaches them from pgate and VREG, times the ring's gain from vshift, from two runs with vshift held 10 mV each way |
 | Regulator | .noise of VREG from the same deck (regulator with the ring and a resistor for the other 8 mA of VREG load), times the ring's pushing from two runs with VREG 25 mV each way |
 | Rz | 4kTRz, carried to VCTRL by Cp plus the ring's gate capacitance against Rz and Cz, times Kvco |
 | Narrow pump | .noise of cp_narrow's output current with UP and DN on, OUT held at the lock VCTRL and its bias from the bias block, seen only during the reset pulse (its share of the 10 ns period), referred to the input by 2 pi / Icp |
 | Reference path and feedback dividers | per-edge jitter of one kit inverter transition (sg13g2_inv_1 between two of its kind, 10 fF of wire), from the noise current at its switching point over the current that moves the node, times the square root of the transitions in each path (10 and 15) |
+
+Every sense run holds both lines at their cycle means in the run without kicks and steps one
+quantity alone. Each is a deck of its own (5 ns, the last 2.5 ns read). The ring's gain from VCTRL
+(Kvco, for Rz) comes from the ring bench's table and so includes the path through vshift.
 
 The pump's output noise is gated by the reset pulse, so its low-frequency part passes by the
 duty squared and the white floor by the duty. Edge jitter is white and sampled at 100 MHz.
@@ -89,7 +96,7 @@ duty squared and the white floor by the duty. Edge jitter is white and sampled a
 ## Loop shaping
 
 `model.loop.closed_loop` gives h_ref and h_vco of the sampled narrow loop at the lock band and
-VCTRL. The ring, tail bias line, regulator and Rz are shaped by |h_vco|^2, and the pump,
+VCTRL. The ring, tail bias line, VCTRL shift line, regulator and Rz are shaped by |h_vco|^2, and the pump,
 reference and feedback edges, as phase at the PFD, by |32 h_ref|^2. Each L(f) is integrated
 from 10 kHz to 40 MHz as 2 times the integral of L, and the rms phase becomes time at 3.2 GHz.
 The total is the integral of the sum.
@@ -221,8 +228,11 @@ Two more runs check the filter against the loop's timing (schematic).
   through the tail bias line and the pushing, each as a frequency modulation below the ring's
   rate. With the bias block in place the stack line sits at 1.235 V against 1.296 V with the
   ideal current, and the gains are taken at the latter.
-- VREG noise reaches the ring directly and through the stack line's mirror. The two parts are
-  added as if independent.
+- VREG noise reaches the ring directly, through the stack line's mirror and through the
+  followers onto vshift. The three parts are added as if independent, and the pushing is taken
+  with both lines held.
+- The vshift and stack lines share xpsrc's and xpcopy's gate (pgate), so what the filter leaves
+  of the mirror's noise is correlated between them. This correlation is not carried.
 - The TSPC dividers, the kit flip-flops and the CML divider are not simulated edge by edge. Their
   jitter is the inverter transition's times a count of transitions.
 - The pump's noise while both switches are off, the flicker noise of Rz and the noise of Cz, Cp
