@@ -96,8 +96,8 @@ duty squared and the white floor by the duty. Edge jitter is white and sampled a
 ## Loop shaping
 
 `model.loop.closed_loop` gives h_ref and h_vco of the sampled narrow loop at the lock band and
-VCTRL. The ring, tail bias line, VCTRL shift line, regulator and Rz are shaped by |h_vco|^2, and the pump,
-reference and feedback edges, as phase at the PFD, by |32 h_ref|^2. Each L(f) is integrated
+VCTRL. The ring, tail bias line, VCTRL shift line, regulator and Rz are shaped by |h_vco|^2,
+and the pump, reference and feedback edges, as phase at the PFD, by |32 h_ref|^2. Each L(f) is integrated
 from 10 kHz to 40 MHz as 2 times the integral of L, and the rms phase becomes time at 3.2 GHz.
 The total is the integral of the sum.
 
@@ -110,8 +110,9 @@ of wall time. The breakdown by source and doc/phase_noise_slow.png come from `.v
 model.noise PARAMS --header HEADER --netlist NETLIST --workdir build/noise_slow --corner slow
 --plot build/phase_noise_slow.png`, with that run's params.toml, header and cell netlist
 (spec/model/slow), and the plot copied into doc/. It runs the same decks again and gave the
-same total, 2.253 ps, in 3.0 minutes. The ring in these runs is the present one, whose second pass is under way, so the
-figure holds for this ring only.
+same total, 2.253 ps, in 3.0 minutes. The ring of these runs had its tail gates on VCTRL and
+no shift line, so the figures hold for that ring only and carry no row for the VCTRL shift line.
+No estimate of the present ring, with the shift line as a source, has completed yet.
 
 The other two columns are the estimate of commit 691b65b, before the tail line's filter, from
 `.venv/bin/python -m model.noise` as above with PARAMS from the model bench's own runs and the
