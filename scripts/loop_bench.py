@@ -277,8 +277,8 @@ class Session:
                 raise BenchError(f"ngspice took over {limit_s:.0f} s; see {self.log_path}")
             time.sleep(0.5)
         self.seen += len(raw)
-        if errors := re.findall(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted).*$", text):
-            raise BenchError(f"ngspice: {errors[0].strip()}; see {self.log_path}")
+        if failed := model_bench.failed_line(text):
+            raise BenchError(f"ngspice: {failed}; see {self.log_path}")
         return text
 
     def start(self, step, stop, longest, limit_s=3600):
@@ -334,7 +334,7 @@ def batch(path, limit_s, chain=False):
             time.sleep(0.5)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    if process.returncode or re.search(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted)", text):
+    if process.returncode or model_bench.failed_line(text):
         raise BenchError(f"ngspice failed on {path.name}; see {log_path}")
     return usage.ru_utime + usage.ru_stime
 

@@ -248,6 +248,9 @@ def lock_bands(table):
     return {n: loop.channel(table, n)[:2] for n in CHANNELS}
 
 
+PUMP_SWEEP_POINTS = 61  # OUT from 0 to 1.2 V in 20 mV steps
+
+
 def pump_deck(context, data):
     """Pump currents against OUT from dc sweeps, each pump loaded by the filter."""
     pumps = []
@@ -503,6 +506,18 @@ def run(path, limit_s=1800, variants=(), niceness=0):
     raise BenchError(f"no operating point for {path.name} in {len(variants) + 1} tries")
 
 
+# A run fails on any of these lines. A "singular matrix" warning alone is not one: ngspice prints it
+# while gmin stepping finds the operating point, and a point that stepping cannot find ends in
+# "aborted" or an error; a sweep cut short is caught where its table is read.
+FAILED_RUN = re.compile(r"(?im)^.*(?:\berror\b|timestep too small|aborted|solution failed).*$")
+
+
+def failed_line(log):
+    """The first line of an ngspice log that marks a failed run, or None."""
+    found = FAILED_RUN.search(log)
+    return found.group(0).strip() if found else None
+
+
 def run_once(path, limit_s, niceness=0):
     started = time.time()
     try:
@@ -512,7 +527,7 @@ def run_once(path, limit_s, niceness=0):
         raise BenchError(f"ngspice took over {limit_s} s on {path.name}") from None
     log = done.stdout + done.stderr
     path.with_suffix(".log").write_text(log)
-    if done.returncode or re.search(r"(?im)^.*(?:\berror\b|timestep too small|singular matrix|aborted)", log):
+    if done.returncode or failed_line(log):
         raise BenchError(f"ngspice failed on {path.name}; see {path.with_suffix('.log')}")
     return log, time.time() - started
 
@@ -558,6 +573,10 @@ def pump_results(folder):
     pumps = {}
     for name in ("nup", "ndn", "wup", "wdn"):
         columns = read_columns(folder / f"pumps_{name}.dat", [f"i(vo_{name})"])
+        sweep = np.asarray(columns["scale"])
+        if len(sweep) != PUMP_SWEEP_POINTS or abs(sweep[0]) > 1e-6 or abs(sweep[-1] - 1.2) > 1e-6:
+            raise BenchError(f"pumps_{name}.dat: the sweep of OUT from 0 to 1.2 V has {len(sweep)} points, "
+                             f"not {PUMP_SWEEP_POINTS}")
         pumps[name] = (columns["scale"], columns[f"i(vo_{name})"])
     return pumps
 

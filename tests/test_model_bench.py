@@ -339,3 +339,47 @@ def test_settled_shift_keeps_the_largest_with_its_sign(order):
     table = model_bench.with_settled(quick, settled)
     assert table[5, 1] == pytest.approx(3e9 * (1 - 800e-6), abs=1)
     assert table[4, 1] == 3e9
+
+
+# RUN LOGS
+def test_singular_matrix_during_gmin_stepping_is_not_a_failure():
+    log = ("Warning: singular matrix:  check node xndn.dnx\n"
+           "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 61\n")
+    assert model_bench.failed_line(log) is None
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "Error: no such vector i(vo_nup)",
+    "run simulation(s) aborted",
+    "DC solution failed",
+])
+def test_failed_runs_are_caught(line):
+    log = f"Warning: singular matrix:  check node x.n\n{line}\n"
+    assert model_bench.failed_line(log) == line
+
+
+def write_sweep(path, points, stop=1.2):
+    rows = "\n".join(f" {v:.4f} {1e-6 * v:.6e}" for v in np.linspace(0.0, stop, points))
+    path.write_text(" v-sweep  i(vo_x)\n" + rows + "\n")
+
+
+def test_pump_results_reads_full_sweeps(tmp_path):
+    for name in ("nup", "ndn", "wup", "wdn"):
+        write_sweep(tmp_path / f"pumps_{name}.dat", 61)
+        (tmp_path / f"pumps_{name}.dat").write_text((tmp_path / f"pumps_{name}.dat").read_text()
+                                                    .replace("i(vo_x)", f"i(vo_{name})"))
+    pumps = model_bench.pump_results(tmp_path)
+    assert len(pumps["ndn"][0]) == 61
+    assert pumps["wup"][1][-1] * 1e6 == pytest.approx(1.2, abs=0)
+
+
+@pytest.mark.parametrize("points, stop", [(40, 0.78), (61, 1.0)])
+def test_pump_results_cut_sweep_fails(tmp_path, points, stop):
+    for name in ("nup", "ndn", "wup", "wdn"):
+        cut = name == "ndn"
+        write_sweep(tmp_path / f"pumps_{name}.dat", points if cut else 61, stop if cut else 1.2)
+        (tmp_path / f"pumps_{name}.dat").write_text((tmp_path / f"pumps_{name}.dat").read_text()
+                                                    .replace("i(vo_x)", f"i(vo_{name})"))
+    with pytest.raises(model_bench.BenchError, match="pumps_ndn"):
+        model_bench.pump_results(tmp_path)
