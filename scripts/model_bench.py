@@ -961,6 +961,11 @@ def main():
                 raise BenchError("the noise runs' band and VCTRL differ from the full model's")
             result = noise_model.analyse(params, setup, context["corner"])
             lines.append(f"rj_ps = {result['rj_ps']:.4f}")
+            for name, value in result["by_source"].items():
+                lines.append(f"rj_source_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps = {value:.4f}")
+            noise_model.plot_phase_noise(result, context["folder"] / "phase_noise.png",
+                                         f"Phase noise by source at {context['corner']}: estimate from the "
+                                         "schematic and the model")
         except Exception as error:  # the estimate's own runs; any failure voids rj_ps
             print(f"model bench: random-jitter estimate failed: {error}", file=sys.stderr)
             failed = True
