@@ -655,6 +655,12 @@ can give.
   in ps, fC and fF or with abs=0. Two tests had passed only on that tolerance: the step
   capacitance test's own stimulus left 0.4 of a ripple cycle in one window (275 fF read against
   300 fF), and split_white's floor reads 1.2e-6 high from its log-log interpolation.
+- The model and loop benches stopped at fast on their pump deck (CI runs of ca952c5 and c361ec3),
+  because their log check refused any "singular matrix" line. With the second-pass narrow pump
+  ngspice prints that warning for node xndn.dnx while gmin stepping finds the DC sweep's first
+  point, and the four sweeps then complete with all 61 points. The check now fails a run on an
+  error, a timestep too small, a failed solution or an abort, as the noise estimate's does, and
+  the pump tables must hold the whole sweep from 0 to 1.2 V.
 
 ## Ring layout
 
