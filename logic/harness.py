@@ -85,7 +85,7 @@ class DirectFeedback:
 
 class Loop:
     """One ref100 cycle at a time: the logic clocks, its outputs go to the feedback source, and
-    the fb200 and fb100 edges that the source returns are driven onto FB200 and FB100."""
+    the fb200 edges that the source returns are driven onto FB200. fb100 is only counted."""
 
     def __init__(self, dut):
         self.dut = dut
@@ -121,7 +121,7 @@ class Loop:
         self.origin_fs = origin
         for name, value in (("CFG_CLK", 0), ("RST_N", 0), ("CFG_WE", 0), ("CFG_ADDR", 0),
                             ("CFG_WDATA", 0), ("PGOOD_N", 0 if pgood else 1), ("NARROW", 0),
-                            ("FB200", 0), ("FB100", 0)):
+                            ("FB200", 0)):
             getattr(dut, name).value = value
         self.source = source or PlantFeedback(params, n=n)
         self.source.origin_fs = origin
@@ -184,8 +184,6 @@ class Loop:
         # EVENTS OF THIS CYCLE
         events = [(max(x, t + 1), "FB200", 1) for x in rises]
         events += [(max(x, t + 1), "FB200", 0) for x in falls]
-        events += [(max(x, t + 1), "FB100", 1) for x in fb100]
-        events += [(max(x + REF_PERIOD_FS // 2 - 1_000_000, t + 1), "FB100", 0) for x in fb100]
         if clocked:
             events.append((t + REF_PERIOD_FS // 2, "CFG_CLK", 0))
             events.append((t + REF_PERIOD_FS // 2, "INPUTS", None))
@@ -194,7 +192,7 @@ class Loop:
         events += self.later
         self.later = [event for event in events if event[0] > end]
         events = [event for event in events if event[0] <= end]
-        events.sort(key=lambda event: (event[0], event[1] == "FB100"))
+        events.sort(key=lambda event: event[0])
 
         for when, name, level in events:
             now = get_sim_time("fs")

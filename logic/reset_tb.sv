@@ -4,7 +4,6 @@ module reset_tb;
 
   logic       cfg_clk = 1'b0;
   logic       fb200 = 1'b0;
-  logic       fb100 = 1'b0;
   logic       rst_n = 1'b1;
   logic       cfg_we = 1'b0;
   logic [1:0] cfg_addr = 2'd0;
@@ -21,14 +20,13 @@ module reset_tb;
     .CFG_WDATA(cfg_wdata), .CFG_RDATA(cfg_rdata), .LOCK(lock), .LOSS_OF_LOCK(loss_of_lock),
     .CAL_FAIL(cal_fail), .SEL0(sel0), .SEL1(sel1), .B0(b0), .B1(b1), .B2(b2),
     .DIVRST(divrst), .WPFD_RST(wpfd_rst), .PRESET(preset), .CLR(clr), .FORCE_W(force_w),
-    .FORCE_N(force_n), .PGOOD_N(pgood_n), .NARROW(narrow), .FB200(fb200), .FB100(fb100)
+    .FORCE_N(force_n), .PGOOD_N(pgood_n), .NARROW(narrow), .FB200(fb200)
   );
 
   // CLOCKS
   // The feedback clocks run off the reference's grid so the fb domains see unaligned edges
   always #5     cfg_clk = ~cfg_clk;
   always #2.37  fb200 = ~fb200;
-  always #4.91  fb100 = ~fb100;
 
   // OUTPUT CHECK
   // Each output bit counts once, however often it is found unknown

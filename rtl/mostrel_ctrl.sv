@@ -34,8 +34,7 @@ module mostrel_ctrl #(
   output logic       FORCE_N,
   input  logic       PGOOD_N,
   input  logic       NARROW,
-  input  logic       FB200,
-  input  logic       FB100
+  input  logic       FB200
 );
 
   localparam logic [7:0] SEARCH_TARGET = 8'(2 * SEARCH_WINDOW);

@@ -1,5 +1,6 @@
 * Mostrel analog core. The logic (mostrel_ctrl) drives the pins from SEL0 to FORCE_N and reads
-* PGOOD_N, NARROW, FB200 and FB100.
+* PGOOD_N, NARROW and FB200. FB100 goes to no logic input, and the loop bench measures the narrow
+* PFD's phase on it.
 .subckt mostrel VDD33 VDD12 VSS REF_CLK CLK_OUT_P CLK_OUT_N CFG_CLK
 + SEL0 SEL1 B0 B1 B2 DIVRST WPFD_RST PRESET CLR FORCE_W FORCE_N
 + PGOOD_N NARROW FB200 FB100

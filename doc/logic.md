@@ -26,7 +26,6 @@ watchdog_run), which RST_N clears too.
 | PGOOD_N | input | regulator power good, active low |
 | NARROW | input | mode_ctl's mode, read in STATUS only |
 | FB200 | input | feedback clock, for the counter and the watchdog |
-| FB100 | input | feedback clock, not used inside |
 
 ## Sequencer
 
