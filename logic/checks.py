@@ -5,6 +5,8 @@ import xml.etree.ElementTree as ElementTree
 
 import numpy as np
 
+from model.plant import Plant
+
 FS = 1e-15
 REF_PERIOD_FS = 10_000_000
 FB200_PERIOD_FS = 5_000_000
@@ -157,6 +159,28 @@ def scaled_table(params, factors):
     table = params.ring_hz * factors[:, None]
     return dataclasses.replace(params, ring_hz=table, ring_hz_cold=None, ring_hz_hot=None,
                                _tables={})
+
+
+class BiasStartPlant(Plant):
+    """The model's plant with the ring slowed by a bias line that starts at the plant's time 0:
+    every band runs at (1 - exp(-t / bias_tau_s)) of its table frequency."""
+
+    def __init__(self, params, bias_tau_s, **options):
+        if not bias_tau_s > 0:
+            raise BenchError("the bias line needs a positive time constant")
+        super().__init__(params, **options)
+        self.bias_tau_s = float(bias_tau_s)
+
+    def _paths(self, current):
+        vctrl_at, pushing = super()._paths(current)
+        curve, start, tau = self.curve, self.t, self.bias_tau_s
+
+        def settling(times):
+            times = np.asarray(times, float)
+            deficit = np.asarray(curve(vctrl_at(times)), float) * np.exp(-(start + times) / tau)
+            return pushing(times) - deficit
+
+        return vctrl_at, settling
 
 
 # DIRECT FB200 DRIVE

@@ -30,9 +30,9 @@ def status_flags(value):
 class PlantFeedback:
     """fb200 and fb100 from the model's plant, which follows the logic's outputs."""
 
-    def __init__(self, params, n=24, band=4):
-        self.plant = Plant(params, n=n, band=band, preset=True, wpfd_rst=True, divrst=True,
-                           clr=True)
+    def __init__(self, params, n=24, band=4, plant=Plant, **options):
+        self.plant = plant(params, n=n, band=band, preset=True, wpfd_rst=True, divrst=True,
+                           clr=True, **options)
         self.origin_fs = 0
         self.applied = {}
 

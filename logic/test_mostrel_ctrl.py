@@ -4,9 +4,9 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from checks import AlignedFeedback, expected_bands, scaled_table
+from checks import AlignedFeedback, BiasStartPlant, expected_bands, scaled_table
 from harness import (BAND, CTRL, LAST_COUNT, STATE_PRESET, STATE_RUN, STATE_SEARCH, STATUS,
-                     DirectFeedback, Loop, ctrl_word, expect)
+                     DirectFeedback, Loop, PlantFeedback, ctrl_word, expect)
 from model.params import load_params
 
 ROOT = Path(os.environ.get("MOSTREL_ROOT", Path(__file__).resolve().parents[1]))
@@ -15,6 +15,7 @@ SEL_CODE = {24: 0, 28: 1, 32: 2}
 STATE_WAIT = 0
 STATE_FINE = (3, 4)
 REF_PERIOD_NS = 10
+BIAS_TAU_S = 80e3 * 9.6e-12  # the ring's bias gate filter
 
 
 def corner_params(corner):
@@ -231,6 +232,30 @@ async def overflow_low_still_locks(dut):
     await finish(loop)
 
 
+@cocotb.test()
+async def relock_clears_overflow(dut):
+    """A lock beyond band 7 and one beyond band 0, each followed by a relock to a channel
+    that a band reaches: the relock must clear both overflow flags."""
+    low_scale = 2.4e9 / float(PARAMS.ring(0)(0.45))
+    cases = ((band7_params(3.2e9, 0.74), 32, 24, "OVF_HIGH"),
+             (scaled_table(PARAMS, np.full(PARAMS.bands, low_scale)), 24, 32, "OVF_LOW"))
+    for params, n_from, n_to, flag in cases:
+        loop = await start(dut, params=params, n=n_from)
+        await lock_within(loop, 10, f"N = {n_from} beyond the end band")
+        flags = await loop.status()
+        expect(flags[flag], f"N = {n_from}, band {loop.band}: {flag} is not set, {flags}")
+        await loop.write(CTRL, ctrl_word(n_to))
+        took = await lock_within(loop, 10, f"relock to N = {n_to}")
+        bands = expected_bands(params, n_to)
+        expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
+        flags = await loop.status()
+        raised = [name for name in ("OVF_LOW", "OVF_HIGH", "CAL_FAIL") if flags[name]]
+        expect(not raised, f"{' '.join(raised)} set after the relock to N = {n_to}")
+        loop.log.info("%s at N = %d, relock to N = %d in %.2f us, band %d, flags clear", flag,
+                      n_from, n_to, took, loop.band)
+        await finish(loop)
+
+
 async def cal_fail_after_search(loop, search):
     """Band 7 kept with OVF_HIGH, and CAL_FAIL 20 us after the search ends. Returns that time."""
     ok = await loop.run_us(6, until=lambda l: l.pin("PRESET") == 0)
@@ -340,6 +365,84 @@ async def vdd33_late(dut):
     await finish(loop)
 
 
+@cocotb.test()
+async def power_lost_in_lock(dut):
+    """PGOOD_N rising in lock: LOCK must fall and LOSS_OF_LOCK set on the third ref100 edge
+    (two synchroniser flops, then the status flops), the sequencer must wait, and
+    LOSS_OF_LOCK must stay set through the relock that the return of power good starts."""
+    loop = await start(dut, n=32)
+    await lock_within(loop, 10, "first lock")
+    await loop.run_us(1)
+    loop.pgood(False)
+    cycles = 0
+
+    def lock_gone(l):
+        nonlocal cycles
+        cycles += 1
+        return not l.pin("LOCK")
+
+    expect(await loop.run(6, until=lock_gone), "LOCK held 60 ns after PGOOD_N rose")
+    expect(cycles == 3, f"LOCK fell on the ref100 edge {cycles} after PGOOD_N rose")
+    expect(loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not set as LOCK fell")
+    lol_set = loop.first_change("LOSS_OF_LOCK", 1)
+    await loop.run(4)
+    safe = all(loop.pin(name) for name in ("PRESET", "CLR", "WPFD_RST", "DIVRST"))
+    expect(safe and loop.state == STATE_WAIT, "the sequence did not stop without power good")
+    flags = await loop.status()
+    expect(flags["LOSS_OF_LOCK"] and not (flags["LOCK"] or flags["PGOOD"]), f"{flags}")
+
+    await loop.run_us(1)
+    loop.pgood(True)
+    restored = loop.now_us()
+    took = await lock_within(loop, 10, "relock on power good")
+    searched = [t for t, state, _, _ in loop.windows if state == STATE_SEARCH and loop.at_us(t) > restored]
+    expect(searched, "the relock ran no search")
+    expect(loop.band in expected_bands(PARAMS, 32), f"band {loop.band}")
+    expect(loop.first_change("LOSS_OF_LOCK", 0, lol_set) is None and loop.pin("LOSS_OF_LOCK"),
+           "LOSS_OF_LOCK cleared during the relock")
+    await loop.write(STATUS, 0x02)
+    expect(not loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not clear on a write of 1")
+    loop.log.info("LOCK fell %d cycles after PGOOD_N rose, relock %.2f us after power good",
+                  cycles, took)
+    await finish(loop)
+
+
+@cocotb.test()
+async def power_good_early_in_bias_start(dut):
+    """Power good 0.5 us after the ring's bias line starts, with every band running at
+    1 - exp(-t / 0.77 us) of its frequency, the gate filter's own time constant. The logic has
+    no view of the bias, so the search must start on power good, and the sequence must end in
+    LOCK or in CAL_FAIL 20 us after the search."""
+    loop = Loop(dut)
+    source = PlantFeedback(PARAMS, plant=BiasStartPlant, bias_tau_s=BIAS_TAU_S)
+    await loop.start(source=source, pgood=False)
+    await loop.write(CTRL, ctrl_word(32))
+    await loop.run(int(round(50 - loop.now_us() * 100)))
+    loop.pgood(True)
+    loop.t_start = loop.now_us()
+    expect(await loop.run_us(1, until=in_search), "no search within 1 us of power good")
+    waited = loop.now_us() - loop.t_start
+    expect(waited < 0.25, f"the search started {waited:.2f} us after power good")
+    expect(await loop.run_us(8, until=lambda l: l.pin("PRESET") == 0), "the search did not end")
+    search_end = loop.now_us()
+    kept = loop.band
+    nearer = sorted(expected_bands(PARAMS, 32))
+    ended = await loop.run_us(21, until=lambda l: l.pin("LOCK") or l.pin("CAL_FAIL"))
+    expect(ended, "neither LOCK nor CAL_FAIL 21 us after the search")
+    flags = await loop.status()
+    if flags["CAL_FAIL"]:
+        after = loop.now_us() - search_end
+        expect(19.9 <= after <= 20.1, f"CAL_FAIL {after:.3f} us after the search")
+    windows = [f"band {band} {count} at {loop.at_us(t):.2f}" for t, state, band, count in loop.windows
+               if state != STATE_RUN]
+    loop.log.info("bias start: search from %.2f to %.2f us, %s", loop.t_start + waited, search_end,
+                  "; ".join(windows))
+    loop.log.info("bias start: band %d kept, nearer bands once settled %s, %s at %.2f us with "
+                  "VCTRL %.3f V", kept, nearer, "CAL_FAIL" if flags["CAL_FAIL"] else "LOCK",
+                  loop.now_us(), loop.source.plant.vctrl)
+    await finish(loop)
+
+
 # LOCK WINDOW
 @cocotb.test()
 async def lock_window_jittered_edges(dut):
@@ -381,9 +484,9 @@ async def lock_after_second_exact_window(dut):
     await finish(loop)
 
 
-async def window_off_by_one(dut, edit):
-    """One fb200 pulse added or left out in the middle of a lock window."""
-    loop = await start(dut, n=32, ctrl=ctrl_word(32, auto_relock=True))
+async def miss_one_window(loop, edit):
+    """Lock, then add or leave out one fb200 pulse in the middle of a lock window. Returns the
+    time of the edit and the window's count."""
     await lock_within(loop, 10, "first lock")
     await loop.run_us(1)
     expect(await loop.run(100, until=lambda l: int(l.dut.window_en.value) == 1), "no lock window")
@@ -396,6 +499,12 @@ async def window_off_by_one(dut, edit):
     expect(ok, f"LOCK held through the window that counted {counts[:1]}")
     expect(counts[:1] == [128 + (1 if edit == "add" else -1)], f"the window counted {counts[:1]}")
     expect(loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not set with the missed window")
+    return edited_at, counts[0]
+
+
+async def window_off_by_one(dut, edit):
+    loop = await start(dut, n=32, ctrl=ctrl_word(32, auto_relock=True))
+    edited_at, count = await miss_one_window(loop, edit)
 
     took = await lock_within(loop, 10, "automatic relock")
     searched = [t for t, state, _, _ in loop.windows if state == STATE_SEARCH and t > edited_at]
@@ -406,7 +515,7 @@ async def window_off_by_one(dut, edit):
     expect(flags["LOSS_OF_LOCK"], "LOSS_OF_LOCK does not read back")
     await loop.write(STATUS, 0x02)
     expect(not loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not clear on a write of 1")
-    loop.log.info("window of %d: relock %.2f us later", counts[0], took)
+    loop.log.info("window of %d: relock %.2f us later", count, took)
     await finish(loop)
 
 
@@ -418,6 +527,29 @@ async def lock_lost_extra_edge(dut):
 @cocotb.test()
 async def lock_lost_missing_edge(dut):
     await window_off_by_one(dut, "drop")
+
+
+@cocotb.test()
+async def lock_lost_without_auto_relock(dut):
+    """With AUTO_RELOCK = 0 a missed window must start no relock: the sequencer stays in RUN
+    on its band, and LOSS_OF_LOCK holds through a write of 0 to its bit until a 1 is written."""
+    loop = await start(dut, n=32)
+    edited_at, count = await miss_one_window(loop, "drop")
+    band = loop.band
+    states = set()
+    await loop.run_us(3, until=lambda l: states.add(l.state))
+    expect(states == {STATE_RUN}, f"states {sorted(states)} after the missed window")
+    expect(loop.first_change("PRESET", 1, edited_at) is None, "PRESET rose after the missed window")
+    expect(loop.band == band, f"band {loop.band}, {band} before")
+    expect(loop.pin("LOCK"), "LOCK did not return after two exact windows")
+    await loop.write(STATUS, 0xFD)
+    expect(loop.pin("LOSS_OF_LOCK") and (await loop.status())["LOSS_OF_LOCK"],
+           "LOSS_OF_LOCK cleared on a write of 0 to its bit")
+    await loop.write(STATUS, 0x02)
+    expect(not loop.pin("LOSS_OF_LOCK") and not (await loop.status())["LOSS_OF_LOCK"],
+           "LOSS_OF_LOCK did not clear on a write of 1")
+    loop.log.info("window of %d with AUTO_RELOCK = 0: no relock, LOCK back in band %d", count, band)
+    await finish(loop)
 
 
 # RESET AND WRITES MID-SEQUENCE

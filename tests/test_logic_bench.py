@@ -8,10 +8,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "logic")]
 
-from checks import (AlignedFeedback, BenchError, clear_gaps, expected_band, expected_bands,  # noqa: E402
-                    edit_pulse, from_gray, gray_step_error, order_violations, preset_leads,
-                    read_reset_count, read_results, scaled_table)
+from checks import (AlignedFeedback, BenchError, BiasStartPlant, clear_gaps, expected_band,  # noqa: E402
+                    expected_bands, edit_pulse, from_gray, gray_step_error, order_violations,
+                    preset_leads, read_reset_count, read_results, scaled_table)
 from model.params import load_params  # noqa: E402
+from model.plant import Plant  # noqa: E402
 
 NS = 1_000_000
 
@@ -266,3 +267,38 @@ def test_committed_parameter_sets_name_their_corner():
         path = ROOT / "model" / f"{corner}_params.toml"
         assert load_params(path).corner == corner
         assert f"model/{corner}_params.toml is this file from a {corner} run" in path.read_text()
+
+
+# RING ON A STARTING BIAS LINE
+HELD = {"preset": True, "wpfd_rst": True, "clr": True}
+TAU_S = 800e-9
+
+
+def ring_cycles_after(plant, t_s):
+    plant.advance(t_s)
+    return plant.cycles
+
+
+def test_bias_start_known_answer():
+    params = load_params(ROOT / "model" / "tt_params.toml")
+    settled = ring_cycles_after(Plant(params, n=32, **HELD), TAU_S)
+    starting = ring_cycles_after(BiasStartPlant(params, TAU_S, n=32, **HELD), TAU_S)
+    # the settled ring runs f0 T, the starting one f0 (T - tau (1 - exp(-T / tau))), 1/e of it at T = tau
+    assert math.isclose(starting, settled * math.exp(-1), rel_tol=1e-6)
+
+
+def test_bias_start_counts_from_its_own_start():
+    params = load_params(ROOT / "model" / "tt_params.toml")
+    plant = BiasStartPlant(params, TAU_S, n=32, **HELD)
+    before = ring_cycles_after(plant, TAU_S)
+    window = ring_cycles_after(plant, 2 * TAU_S) - before
+    settled = ring_cycles_after(Plant(params, n=32, **HELD), TAU_S)
+    # over tau to 2 tau the ring runs f0 (tau - tau (exp(-1) - exp(-2)))
+    assert math.isclose(window, settled * (1 - math.exp(-1) + math.exp(-2)), rel_tol=1e-6)
+
+
+def test_bias_start_needs_a_time_constant():
+    params = load_params(ROOT / "model" / "tt_params.toml")
+    for tau in (0.0, -TAU_S):
+        with pytest.raises(BenchError):
+            BiasStartPlant(params, tau, n=32, **HELD)
