@@ -37,8 +37,8 @@ xfb2_fw vdd 0 clk400 divrst fb200_fw tspc_div2
 * OVERRIDE TO WIDE
 * FORCE_W rises at twide on the S and FORCE_N groups, once all of them are narrow and 3 ns after
 * the last first UP pulse has ended at slow. The run stops 3 ns later, past the slowest fall of
-* NARROW that the row accepts. twide keeps the phase against clk400 at which the dividers'
-* dynamic nodes reach their highest voltage as FBRST rises.
+* NARROW that the row accepts. twide keeps the clk400 phase chosen for the earlier dynamic fb100
+* dividers, whose nodes peaked as FBRST rose. The static tspc_div2 drives or holds every node.
 vfwa fwa_s 0 pwl(0 0 {twide} 0 {twide+50p} {vdd})
 rfwa fwa_s fwa 50
 
@@ -177,8 +177,8 @@ cw_wide_fw1 wide_fw1 0 20f
 cw_wide_fw2 wide_fw2 0 20f
 cw_wide_fw3 wide_fw3 0 20f
 
-* The step stays at 20 ps. At 50 ps the dividers' dynamic nodes peaked 30 mV higher, which the
-* rating row reads.
+* The step stays at 20 ps, because the rating row reads single-step peaks. At 50 ps the earlier
+* dynamic dividers peaked 30 mV higher.
 .tran 20p {twide+3n}
 * Device-internal nodes of the compact models are left out of the raw file, which is a sixth
 * of the size without them; every node of the netlist and its subcircuits is kept.

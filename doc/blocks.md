@@ -59,7 +59,14 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
 - tspc_div2: RST holds OUT low. OUT toggles on each rising CLK edge, 137 ps after it at fast,
   183 ps at tt and 250 ps at slow (tspc bench, schematic, on the cell of commit 99397c3).
   Despite its name it is a static master-slave flip-flop, while tspc_div678 is a dynamic TSPC
-  counter.
+  counter. If CLK stops low with OUT high, RST takes effect only at the next rising CLK edge,
+  because XMsr is weaker than the slave's keeper. In a one-cell deck at tt (schematic, run on
+  its own) OUT stayed at 1.2 V through 7.5 ns of RST with CLK low, with s held at 0.31 V
+  between XMsr and the keeper, and fell at the next rising edge. The core needs no more. Only
+  xfb2 is reset (by FBRST), and FBRST can fall only in RUN. fb200 stops only in WAIT and
+  ALIGN, and from either the logic reaches RUN through HOLD, eight ref100 cycles with fb200
+  running and FBRST high, so xfb2 has been clocked in reset before every handover. The
+  reference dividers have RST tied to VSS.
 - pfd: UP is high while REF leads FB. RST holds both flip-flops cleared.
 - cp_narrow (65 uA) and cp_wide (340 uA): OUT sources while UP is high and sinks while DN
   is high, only while EN is high. With EN low the output is high impedance.
