@@ -456,8 +456,16 @@ for a part that is not built yet (the corners in CI, the model or the logic).
    * - RP-6
      - The logic bench misses three status paths.
      - wrong status passes
-     - Cases for each path.
-     - Not done yet.
+     - Cases for each path (relock_clears_overflow, power_lost_in_lock and
+       lock_lost_without_auto_relock). The RTL took all three paths right and needed no change.
+     - After locks with OVF_HIGH at N = 32 and OVF_LOW at N = 24, relocks to N = 24 and 32 lock
+       in bands 3 and 2 with both flags clear. PGOOD_N rising in lock drops LOCK and sets
+       LOSS_OF_LOCK on the third ref100 edge, and LOSS_OF_LOCK stays set through the relock.
+       With AUTO_RELOCK = 0 a window of 127 starts no relock, and LOSS_OF_LOCK holds through a
+       write of 0 to its bit until a 1 is written (logic bench, RTL against the model at tt,
+       commit d8e1f73). The faults overflow_kept_across_relock, power_loss_not_flagged and
+       relock_without_auto_relock each fail their own case and no other (the same bench on
+       patched copies). Runs in CI, the faults in the faults check.
    * - RB-1
      - A channel can sit half of a 10.5% step plus one count (5.9%) under its band's VMID
        frequency, where Kvco/f is lowest (0.23 to 0.25 per volt). Calibrated at -40 C and held
@@ -511,7 +519,13 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - At start-up the band search could run before the filtered bias gate (80 kohm, 9.6 pF)
        settles, and pick a band too high.
      - medium
-     - Open. In the loop bench's power-up deck the stack comes within 1% at 9.6 us at slow and
+     - Open. The logic cannot see the bias, and power good alone starts the search 0.19 us
+       later. In the loop bench's power-up deck the stack comes within 1% at 9.6 us at slow and
        7.2 us at tt, ahead of power good at 13.1 and 10.0 us (schematic, run on its own), but
        not within the 3 mV that one count needs.
-     - Not built yet: a logic case with power good 0.5 us after the bias starts.
+     - Case power_good_early_in_bias_start (logic bench, RTL against the model at tt, commit
+       d8e1f73) with power good 0.5 us after the bias starts and every band at
+       1 - exp(-t / 0.77 us) of its frequency, quicker than the schematic's start. The search
+       does not wait. It runs from 0.69 to 3.52 us on a slow ring, keeps band 7 where the
+       settled ring needs band 5, and the model's loop locks at 5.19 us with VCTRL at 0.247 V,
+       under the lock window, with no flag raised. Runs in CI.

@@ -476,6 +476,12 @@ can give.
   review, LM-6), because no case made a locked loop miss a window, and none checked the order of
   PRESET and WPFD_RST or the gray code. Written as patches under tests/faults/, all six still
   pass that bench and each fails the present one (Control logic, Faults).
+- With power good 0.5 us after the ring's bias starts, in a stand-in where every band runs at
+  1 - exp(-t / 0.77 us) of its frequency, the search keeps band 7 where the settled ring needs
+  band 5, and the model's loop locks with VCTRL at 0.247 V and no flag raised (case
+  power_good_early_in_bias_start, logic bench at tt, commit d8e1f73). The logic cannot see the
+  bias, so the start-up relies on power good coming after the bias line settles (design review,
+  RB-7). There is no fix yet.
 
 ## Loop model and jitter estimate
 

@@ -34,6 +34,13 @@ state. Power good, a write of a new N or a write of START begins the relock sequ
 a START during a relock restarts it. The analog controls are decoded from the state and
 registered once more, so every pin changes one ref100 cycle after its state and never glitches.
 
+Losing power good in lock clears LOCK and sets LOSS_OF_LOCK on the third ref100 edge after
+PGOOD_N rises (two synchroniser flops, then the status flops), and LOSS_OF_LOCK stays set
+through the relock that the return of power good starts. The logic cannot see the ring's bias,
+so power good alone starts the search, 0.19 us later. A power good that came while the bias
+line still settles would have the search count a slow ring and keep a band too high (design
+review, RB-7).
+
 | State | PRESET | CLR | WPFD_RST | DIVRST | FORCE_N | Length |
 |---|---|---|---|---|---|---|
 | WAIT | 1 | 1 | 1 | 1 | 0 | until power good |
@@ -80,7 +87,9 @@ cycles from ALIGN). A new relock clears CAL_FAIL, OVF_LOW and OVF_HIGH.
 In RUN the same window engine counts fb200 over windows of 64 cycles, with 14 cycles between
 windows. LOCK is asserted after two windows in a row with exactly 128 counts. A later window
 that misses by one count or more clears LOCK and sets LOSS_OF_LOCK, which stays set until a 1
-is written to its STATUS bit. With AUTO_RELOCK set, a loss of lock starts a relock.
+is written to its STATUS bit. With AUTO_RELOCK set, a loss of lock starts a relock. Without
+it the sequencer stays in RUN on its band, and LOCK returns after two exact windows while
+LOSS_OF_LOCK stays set.
 
 The counter counts falling edges of fb200. The window enable leaves a ref100 flop just after
 a rising ref100 edge and passes two flops on the falling edge of fb200. At lock, fb200 rises on
@@ -163,12 +172,16 @@ The cocotb bench (logic/test_mostrel_ctrl.py, cocotb 2.1 with Icarus 13) closes 
 around model.plant.Plant with model/tt_params.toml, and with model/slow_params.toml and
 model/fast_params.toml in the two corner cases. `make model-params` writes all three from the
 model bench at each corner. At every rising edge of ref100 the bench reads the logic's pins,
-passes them to the plant, advances the plant by one reference period and drives the fb200 and
-fb100 edges that it returns onto FB200 and FB100 at their times, at 1 fs resolution. Its own
-CFG_CLK rises at k x 10 ns, as the plant assumes. Cases that need a target between bands or
-beyond band 7 scale the ring table in a copy of the parameters. To make a locked loop miss a
-window, the bench adds a 0.5 ns pulse to FB200 0.5 ns after a falling edge, or leaves one pulse
-out, without telling the plant.
+passes them to the plant, advances the plant by one reference period and drives the fb200
+edges that it returns onto FB200 at their times, at 1 fs resolution. The logic has no fb100
+input, and the bench only counts fb100's edges. Its own CFG_CLK rises at k x 10 ns, as the
+plant assumes. Cases that need a target between bands or beyond band 7 scale the ring table in
+a copy of the parameters. To make a locked loop miss a window, the bench adds a 0.5 ns pulse to
+FB200 0.5 ns after a falling edge, or leaves one pulse out, without telling the plant. For the
+start-up case the plant's ring runs at 1 - exp(-t / 0.77 us) of its table frequency from the
+plant's time 0, the time constant of the ring's bias gate filter (80 kohm and 9.6 pF). This is
+a stand-in, quicker than the schematic's power-up, in which the stack comes within 1% at 7.2 us
+at tt (Random-jitter estimate, The tail bias line).
 
 Every case also checks three rules over its whole run:
 
@@ -178,14 +191,16 @@ Every case also checks three rules over its whole run:
   clears while count_run is low. The bench reads it before each edge it drives, and a case
   whose code never changed fails.
 
-The reset test (logic/reset_tb.sv) drives every input to a known level with all three clocks
+The reset test (logic/reset_tb.sv) drives every input to a known level with both clocks
 running, asserts RST_N for five cycles and releases it, and counts the output bits that are x
 or z from the assertion on, over all four register addresses, before and after power good.
 
 scripts/logic_bench.py runs both as the command bench `logic` and prints logic.cases,
 logic.failures, logic.reset_unknowns and the CPU time of the script and its simulators
 (logic.cpu_s). The results below are from the run named above (28 cases, 0 failures, 0 unknown
-outputs, 63.6 s of CPU).
+outputs, 63.6 s of CPU). The last four cases were added later, and their results come from
+`signoff sim signoff/mostrel.toml logic` on commit d8e1f73 (32 cases, 0 failures, 0 unknown
+outputs, 75.8 s of CPU, beside other runs on the machine).
 
 | Case | Drives | Expected | Result |
 |---|---|---|---|
@@ -211,11 +226,22 @@ outputs, 63.6 s of CPU).
 | rate_change_forced_narrow | MODE_OVR = 2 in lock at N = 24, then N = 32 | FORCE_N and NARROW low through the relock until CLR falls, a band within one count of the nearest, FORCE_N back in RUN, LOCK | pass, 246 cycles wide, band 5 |
 | reserved_n_refused | N_SEL 3 in lock at N = 28 | N kept, reads back 28, lock undisturbed | pass |
 | clear_order_every_relock | cold start, START, N = 28, N = 32 | four releases, CLR 50 ns or more after WPFD_RST, PRESET 20 ns before it | pass, 80 ns and 20 ns each |
+| relock_clears_overflow | lock at N = 32 with band 7 giving 3.2 GHz at 0.74 V, relock to N = 24; lock at N = 24 with band 0 giving 2.4 GHz at 0.45 V, relock to N = 32 | OVF_HIGH, then OVF_LOW, before each relock, a band within one count of the nearest after it, OVF_LOW, OVF_HIGH and CAL_FAIL clear | pass, band 3 after 4.03 us, band 2 after 4.33 us |
+| power_lost_in_lock | PGOOD_N rising 1 us after LOCK at N = 32, power good again 1 us later | LOCK low and LOSS_OF_LOCK high on the third ref100 edge, every control asserted in WAIT, a relock with a search, LOSS_OF_LOCK set until a write of 1 | pass, LOCK 4.06 us after power good |
+| lock_lost_without_auto_relock | one FB200 pulse left out mid-window in lock, AUTO_RELOCK = 0 | LOCK falls, LOSS_OF_LOCK sets, RUN and the band held 3 us with PRESET low, LOCK back, LOSS_OF_LOCK kept through a write of 0xFD to STATUS and cleared by 0x02 | pass, window of 127, LOCK back in band 5 |
+| power_good_early_in_bias_start | power good 0.5 us after the ring's bias starts, N = 32, the bias stand-in above | the search starts within 0.25 us of power good, then LOCK, or CAL_FAIL 19.9 to 20.1 us after the search | pass, see below |
 
 The RTL before the fixes to FORCE_N and the watchdog fails two of these cases (same bench): in
 rate_change_forced_narrow FORCE_N or NARROW was high in all 54 cycles of the relock that the
 bench checked, and in reference_lost_forced_wide LOCK was still high 400 ns after the reference
 stopped.
+
+In power_good_early_in_bias_start the search runs from 0.69 to 3.52 us after the bias starts,
+while the ring is still slow. Bands 4 to 7 count 20, 25, 29 and 32 of 32, and the final
+comparison keeps band 7 (132 against 133 for band 6), where the settled ring needs band 5. The
+model's loop then locks at 5.19 us with VCTRL at 0.247 V, under the 0.3 V bottom of the lock
+window, and no flag is raised. The logic does not wait for the bias, so the start-up relies on
+power good coming after the bias line has settled (design review, RB-7).
 
 ## Faults
 
@@ -224,16 +250,22 @@ and run with the bench above (signoff's [[fault]] entries in the logic part do t
 
 | Patch | Bug | Cases that fail | Failures |
 |---|---|---|---|
-| band_search_wrong_way | the search steps away from the target | the cold starts, relocks, ties, band targets and others | 16 of 28 |
+| band_search_wrong_way | the search steps away from the target | the cold starts, relocks, ties, band targets and others | 18 of 32 |
 | lock_after_one_window | LOCK after one exact window | lock_after_second_exact_window | 1 |
 | lock_window_129_good | a window of 129 counts taken as good | lock_lost_extra_edge | 1 |
-| loss_of_lock_clears_itself | an exact window in lock clears LOSS_OF_LOCK | lock_lost_extra_edge, lock_lost_missing_edge | 2 |
+| loss_of_lock_clears_itself | an exact window in lock clears LOSS_OF_LOCK | lock_lost_extra_edge, lock_lost_missing_edge, lock_lost_without_auto_relock | 3 |
 | cal_timer_kept_across_relock | the CAL_FAIL timer not cleared by a relock | calibration_fails_after_a_lock (CAL_FAIL after 18.333 us) | 1 |
-| preset_with_wpfd_rst | PRESET released with WPFD_RST | every case, by the PRESET rule | 28 of 28 |
-| gray_crossing_binary | the count crosses into ref100 in binary | every case, by the gray code rule | 28 of 28 |
+| preset_with_wpfd_rst | PRESET released with WPFD_RST | every case, by the PRESET rule | 32 of 32 |
+| gray_crossing_binary | the count crosses into ref100 in binary | every case, by the gray code rule | 32 of 32 |
+| overflow_kept_across_relock | a relock leaves OVF_LOW and OVF_HIGH as they were | relock_clears_overflow | 1 |
+| power_loss_not_flagged | losing power good in lock does not set LOSS_OF_LOCK | power_lost_in_lock | 1 |
+| relock_without_auto_relock | a loss of lock relocks whatever AUTO_RELOCK holds | lock_lost_without_auto_relock | 1 |
 
-The six patches below band_search_wrong_way were also run with the previous bench (logic/ and
-scripts/logic_bench.py of commit b323eeb, 20 cases), and each passed it with no failures.
+The failures above are from the bench of commit d8e1f73, run alone on a patched copy of logic/,
+model/, rtl/ and scripts/ for each patch. The six patches from lock_after_one_window to
+gray_crossing_binary were also run with an earlier bench (logic/ and scripts/logic_bench.py of
+commit b323eeb, 20 cases), and each passed it with no failures. Each of the last three fails
+only its own new case, so the 28 cases before them let it pass.
 
 ## Open points
 
