@@ -417,7 +417,7 @@ async def power_good_early_in_bias_start(dut):
     source = PlantFeedback(PARAMS, plant=BiasStartPlant, bias_tau_s=BIAS_TAU_S)
     await loop.start(source=source, pgood=False)
     await loop.write(CTRL, ctrl_word(32))
-    await loop.run(int(round(50 - loop.now_us() * 100)))
+    await loop.run_us(0.5 - loop.now_us())
     loop.pgood(True)
     loop.t_start = loop.now_us()
     expect(await loop.run_us(1, until=in_search), "no search within 1 us of power good")
