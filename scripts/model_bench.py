@@ -945,7 +945,8 @@ def main():
               f"block_spice_s = {cpu:.0f}"]
 
     # RANDOM JITTER
-    failed = False
+    # A failed estimate leaves rj_ps out, which fails the rj row, while the bench's other figures,
+    # which do not depend on it, are still printed and judged.
     if context["corner"] not in RJ_CORNERS:
         print(f"model bench: random jitter is judged at {', '.join(RJ_CORNERS)} only; rj_ps not printed at "
               f"{context['corner']}", file=sys.stderr)
@@ -967,13 +968,10 @@ def main():
                                          f"Phase noise by source at {context['corner']}: estimate from the "
                                          "schematic and the model")
         except Exception as error:  # the estimate's own runs; any failure voids rj_ps
-            print(f"model bench: random-jitter estimate failed: {error}", file=sys.stderr)
-            failed = True
+            print(f"model bench: random-jitter estimate failed, rj_ps not printed: {error}", file=sys.stderr)
     lines.append(f"bench_wall_s = {time.time() - started:.0f}")
 
     print("\n".join(lines))
-    if failed:
-        sys.exit(1)
 
 
 if __name__ == "__main__":
