@@ -56,9 +56,9 @@ module reset_tb;
       #1 cfg_addr = 2'(cycle);
     end
 
-    // power good, so the sequencer starts from its reset state
+    // power good, then the bias wait and the first search windows
     pgood_n = 1'b0;
-    for (int cycle = 0; cycle < 200; cycle++) begin
+    for (int cycle = 0; cycle < 800; cycle++) begin
       @(posedge cfg_clk);
       #1 cfg_addr = 2'(cycle);
     end

@@ -14,8 +14,12 @@ PARAMS = load_params(ROOT / "model" / "tt_params.toml")
 SEL_CODE = {24: 0, 28: 1, 32: 2}
 STATE_WAIT = 0
 STATE_FINE = (3, 4)
+STATE_BIAS_WAIT = 9
 REF_PERIOD_NS = 10
 BIAS_TAU_S = 80e3 * 9.6e-12  # the ring's bias gate filter
+BIAS_WAIT_CYCLES = 500
+LOCK_WINDOW_V = (0.3, 0.9)
+HELD = ("PRESET", "CLR", "WPFD_RST", "DIVRST")
 
 
 def corner_params(corner):
@@ -32,27 +36,59 @@ def in_search(loop):
     return loop.state == STATE_SEARCH
 
 
+async def bias_wait(loop, write=None, within=3):
+    """From power good or the release of RST_N to the end of the bias wait. The sequencer must
+    enter the wait within `within` cycles, stay in it exactly BIAS_WAIT_CYCLES cycles with every
+    analog control asserted and no window, and then preset. `write` is queued 100 cycles in.
+    Returns the time to the preset in us."""
+    t0 = loop.now_us()
+    before, waited, loose = 0, 0, []
+    windows = len(loop.windows)
+    for cycle in range(within + BIAS_WAIT_CYCLES + 2):
+        if write is not None and cycle == 100:
+            loop.writes.append(write)
+        await loop.run()
+        if loop.state == STATE_BIAS_WAIT:
+            waited += 1
+            loose += [name for name in HELD if not loop.pin(name)]
+        elif waited:
+            break
+        else:
+            before += 1
+    expect(0 < before <= within, f"the bias wait began {before} cycles after power good")
+    expect(waited == BIAS_WAIT_CYCLES, f"the bias wait lasted {waited} cycles")
+    expect(loop.state == STATE_PRESET, f"state {loop.state} after the bias wait")
+    expect(not loose, f"released during the bias wait: {sorted(set(loose))}")
+    expect(len(loop.windows) == windows, "a window ran during the bias wait")
+    return loop.now_us() - t0
+
+
 async def start(dut, params=PARAMS, n=24, ctrl=None, pgood=True, source=None):
-    """Reset, configure with the regulator still down, then report power good."""
+    """Reset, configure with the regulator still down, then report power good and run through
+    the bias wait. The cases' times start when the wait ends."""
     loop = Loop(dut)
     await loop.start(params, n=24, pgood=False, source=source)
     if n != 24 or ctrl is not None:
         await loop.write(CTRL, ctrl if ctrl is not None else ctrl_word(n))
+    loop.waited_us = None
     if pgood:
         loop.pgood(True)
+        loop.waited_us = await bias_wait(loop)
     loop.t_start = loop.now_us()
     return loop
 
 
-async def lock_within(loop, limit_us, what):
+async def lock_within(loop, limit_us, what, states=None):
+    """Time to LOCK; `states` collects the sequencer states on the way."""
     t0 = loop.now_us()
-    ok = await loop.run_us(limit_us, until=locked)
+    seen = states if states is not None else set()
+    ok = await loop.run_us(limit_us, until=lambda l: seen.add(l.state) or locked(l))
     expect(ok, f"{what}: no LOCK within {limit_us} us")
     return loop.now_us() - t0
 
 
 def log_timeline(loop, label):
-    """Pin changes and window counts, in us from power good."""
+    """Pin changes and window counts, in us from the end of the bias wait."""
     names = ("PRESET", "DIVRST", "WPFD_RST", "CLR", "NARROW", "LOCK")
     events = [f"{name} {level} at {loop.at_us(t) - loop.t_start:.2f}"
               for t, name, level in loop.changes
@@ -84,7 +120,8 @@ async def cold_start(dut, n):
     await loop.run_us(2)
     expect(loop.pin("LOCK") and not loop.pin("LOSS_OF_LOCK"), "LOCK did not hold")
     log_timeline(loop, f"cold start N = {n}")
-    loop.log.info("LOCK %.2f us after power good, band %d", took, loop.band)
+    loop.log.info("LOCK %.2f us after the bias wait, which ended %.2f us after power good, "
+                  "band %d", took, loop.waited_us, loop.band)
     await finish(loop)
 
 
@@ -109,12 +146,14 @@ async def relock(dut, n_from, n_to, params=PARAMS):
     took = await lock_within(loop, 10, f"first lock at N = {n_from}")
     bands = expected_bands(params, n_from)
     expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
-    loop.log.info("cold start at N = %d: LOCK %.2f us after power good, band %d", n_from, took,
-                  loop.band)
+    loop.log.info("cold start at N = %d: LOCK %.2f us after the bias wait, band %d", n_from,
+                  took, loop.band)
     await loop.write(CTRL, ctrl_word(n_to))
     expect(not loop.pin("LOCK"), "LOCK stayed high after the N write")
     expect(loop.n == n_to, f"SEL gives N = {loop.n}")
-    took = await lock_within(loop, 10, f"relock to N = {n_to}")
+    states = set()
+    took = await lock_within(loop, 10, f"relock to N = {n_to}", states)
+    expect(STATE_BIAS_WAIT not in states, "the relock waited for the bias")
     bands = expected_bands(params, n_to)
     expect(loop.band in bands, f"band {loop.band}, the nearer bands are {sorted(bands)}")
     expect(not loop.pin("LOSS_OF_LOCK"), "a deliberate relock set LOSS_OF_LOCK")
@@ -343,23 +382,26 @@ async def reference_lost_forced_wide(dut):
 async def vdd33_late(dut):
     loop = await start(dut, pgood=False)
     await loop.run_us(3)
-    safe = all(loop.pin(name) for name in ("PRESET", "CLR", "WPFD_RST", "DIVRST"))
+    safe = all(loop.pin(name) for name in HELD)
     expect(safe and loop.state == STATE_WAIT, "the sequencer moved before power good")
     expect(loop.first_change("WPFD_RST", 0) is None, "WPFD_RST fell before power good")
     flags = await loop.status()
     expect(flags["BUSY"] and not flags["PGOOD"], f"{flags}")
 
     loop.pgood(True)
-    expect(await loop.run_us(2, until=in_search), "no search after power good")
+    await bias_wait(loop)
+    expect(await loop.run_us(1, until=in_search), "no search after the bias wait")
     await loop.run(40)
     loop.pgood(False)
     await loop.run(6)
-    safe = all(loop.pin(name) for name in ("PRESET", "CLR", "WPFD_RST", "DIVRST"))
+    safe = all(loop.pin(name) for name in HELD)
     expect(safe and loop.state == STATE_WAIT, "PGOOD_N rising mid-search did not stop the sequence")
     await loop.run_us(2)
     expect(loop.state == STATE_WAIT, "the sequencer left the wait without power good")
 
+    # a START during the wait must not cut it short
     loop.pgood(True)
+    await bias_wait(loop, write=(CTRL, ctrl_word(24, start=True)))
     await lock_within(loop, 10, "lock after the late regulator")
     expect(loop.band in expected_bands(PARAMS, 24), f"band {loop.band}")
     await finish(loop)
@@ -386,7 +428,7 @@ async def power_lost_in_lock(dut):
     expect(loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not set as LOCK fell")
     lol_set = loop.first_change("LOSS_OF_LOCK", 1)
     await loop.run(4)
-    safe = all(loop.pin(name) for name in ("PRESET", "CLR", "WPFD_RST", "DIVRST"))
+    safe = all(loop.pin(name) for name in HELD)
     expect(safe and loop.state == STATE_WAIT, "the sequence did not stop without power good")
     flags = await loop.status()
     expect(flags["LOSS_OF_LOCK"] and not (flags["LOCK"] or flags["PGOOD"]), f"{flags}")
@@ -394,6 +436,7 @@ async def power_lost_in_lock(dut):
     await loop.run_us(1)
     loop.pgood(True)
     restored = loop.now_us()
+    await bias_wait(loop)
     took = await lock_within(loop, 10, "relock on power good")
     searched = [t for t, state, _, _ in loop.windows if state == STATE_SEARCH and loop.at_us(t) > restored]
     expect(searched, "the relock ran no search")
@@ -402,7 +445,7 @@ async def power_lost_in_lock(dut):
            "LOSS_OF_LOCK cleared during the relock")
     await loop.write(STATUS, 0x02)
     expect(not loop.pin("LOSS_OF_LOCK"), "LOSS_OF_LOCK did not clear on a write of 1")
-    loop.log.info("LOCK fell %d cycles after PGOOD_N rose, relock %.2f us after power good",
+    loop.log.info("LOCK fell %d cycles after PGOOD_N rose, relock %.2f us after the bias wait",
                   cycles, took)
     await finish(loop)
 
@@ -410,36 +453,37 @@ async def power_lost_in_lock(dut):
 @cocotb.test()
 async def power_good_early_in_bias_start(dut):
     """Power good 0.5 us after the ring's bias line starts, with every band running at
-    1 - exp(-t / 0.77 us) of its frequency, the gate filter's own time constant. The logic has
-    no view of the bias, so the search must start on power good, and the sequence must end in
-    LOCK or in CAL_FAIL 20 us after the search."""
+    1 - exp(-t / 0.77 us) of its frequency, the gate filter's own time constant. After the bias
+    wait the search must keep a band that is right for the settled ring and the loop must lock
+    inside the lock window."""
     loop = Loop(dut)
     source = PlantFeedback(PARAMS, plant=BiasStartPlant, bias_tau_s=BIAS_TAU_S)
     await loop.start(source=source, pgood=False)
     await loop.write(CTRL, ctrl_word(32))
     await loop.run_us(0.5 - loop.now_us())
     loop.pgood(True)
-    loop.t_start = loop.now_us()
-    expect(await loop.run_us(1, until=in_search), "no search within 1 us of power good")
-    waited = loop.now_us() - loop.t_start
-    expect(waited < 0.25, f"the search started {waited:.2f} us after power good")
+    good = loop.now_us()
+    expect(await loop.run_us(6, until=in_search), "no search within 6 us of power good")
+    search_start = loop.now_us()
     expect(await loop.run_us(8, until=lambda l: l.pin("PRESET") == 0), "the search did not end")
     search_end = loop.now_us()
     kept = loop.band
     nearer = sorted(expected_bands(PARAMS, 32))
-    ended = await loop.run_us(21, until=lambda l: l.pin("LOCK") or l.pin("CAL_FAIL"))
-    expect(ended, "neither LOCK nor CAL_FAIL 21 us after the search")
-    flags = await loop.status()
-    if flags["CAL_FAIL"]:
-        after = loop.now_us() - search_end
-        expect(19.9 <= after <= 20.1, f"CAL_FAIL {after:.3f} us after the search")
     windows = [f"band {band} {count} at {loop.at_us(t):.2f}" for t, state, band, count in loop.windows
                if state != STATE_RUN]
-    loop.log.info("bias start: search from %.2f to %.2f us, %s", loop.t_start + waited, search_end,
-                  "; ".join(windows))
-    loop.log.info("bias start: band %d kept, nearer bands once settled %s, %s at %.2f us with "
-                  "VCTRL %.3f V", kept, nearer, "CAL_FAIL" if flags["CAL_FAIL"] else "LOCK",
-                  loop.now_us(), loop.source.plant.vctrl)
+    loop.log.info("bias start: power good at %.2f us, search from %.2f to %.2f us, %s", good,
+                  search_start, search_end, "; ".join(windows))
+    expect(kept in nearer, f"band {kept} kept, the settled ring needs {nearer}")
+    waited = search_start - good
+    expect(5.15 <= waited <= 5.25, f"the search started {waited:.2f} us after power good")
+
+    await lock_within(loop, 10, "lock after the bias wait")
+    flags = await loop.status()
+    vctrl = loop.source.plant.vctrl
+    expect(not (flags["CAL_FAIL"] or flags["OVF_LOW"] or flags["OVF_HIGH"]), f"flags {flags}")
+    expect(LOCK_WINDOW_V[0] <= vctrl <= LOCK_WINDOW_V[1], f"LOCK with VCTRL at {vctrl:.3f} V")
+    loop.log.info("bias start: band %d kept, nearer bands once settled %s, LOCK at %.2f us with "
+                  "VCTRL %.3f V", kept, nearer, loop.now_us(), vctrl)
     await finish(loop)
 
 
@@ -454,6 +498,7 @@ async def lock_window_jittered_edges(dut):
         await loop.start(source=DirectFeedback(generator), pgood=False)
         await loop.write(CTRL, ctrl_word(24, band_man=True))
         loop.pgood(True)
+        await bias_wait(loop)
         await loop.run_us(8)
         counts = [count for _, state, _, count in loop.windows if state == STATE_RUN]
         expect(len(counts) >= 8, f"only {len(counts)} lock windows")
@@ -473,6 +518,7 @@ async def lock_after_second_exact_window(dut):
     await loop.start(source=DirectFeedback(generator), pgood=False)
     await loop.write(CTRL, ctrl_word(24, band_man=True))
     loop.pgood(True)
+    await bias_wait(loop)
     expect(await loop.run_us(4, until=locked), "no LOCK")
     run = [(t, count) for t, state, _, count in loop.windows if state == STATE_RUN]
     counts = [count for _, count in run]
@@ -566,6 +612,7 @@ async def reset_mid_search(dut):
     expect(not wrong, f"in reset: {wrong}")
     expect(loop.n == 24 and loop.band == 4, f"in reset: N = {loop.n}, band {loop.band}")
     dut.RST_N.value = 1
+    await bias_wait(loop, within=6)
     await lock_within(loop, 10, "lock after the reset")
     expect(loop.n == 24 and loop.band in expected_bands(PARAMS, 24), f"N {loop.n}, band {loop.band}")
     await finish(loop)
@@ -596,6 +643,7 @@ async def manual_band_skips_search(dut):
     await loop.write(BAND, 5)
     await loop.write(CTRL, ctrl_word(32, band_man=True))
     loop.pgood(True)
+    await bias_wait(loop)
     await lock_within(loop, 10, "lock in the manual band")
     searched = [window for window in loop.windows if window[1] != STATE_RUN]
     expect(not searched, f"search windows ran: {searched}")

@@ -1,5 +1,6 @@
 // Mostrel control logic, clocked by ref100 (CFG_CLK).
 module mostrel_ctrl #(
+  parameter int BIAS_WAIT_CYCLES = 500,  // 6.5 time constants of the ring's bias gate filter
   parameter int PRESET_CYCLES   = 15,    // 5 time constants of Cz through the preset switch
   parameter int SETTLE_CYCLES   = 6,     // regulator recovery after a band step
   parameter int SEARCH_WINDOW   = 16,
@@ -39,6 +40,7 @@ module mostrel_ctrl #(
 
   localparam logic [7:0] SEARCH_TARGET = 8'(2 * SEARCH_WINDOW);
   localparam logic [7:0] LOCK_TARGET   = 8'(2 * LOCK_WINDOW);
+  localparam int         BIAS_BITS     = $clog2(BIAS_WAIT_CYCLES);
 
   function automatic logic [7:0] to_gray(input logic [7:0] value);
     return value ^ (value >> 1);
@@ -264,11 +266,12 @@ module mostrel_ctrl #(
   // SEQUENCER
   typedef enum logic [3:0] {
     ST_WAIT, ST_PRESET, ST_SEARCH, ST_FINE_CURRENT, ST_FINE_PREVIOUS, ST_FINAL_SETTLE,
-    ST_ALIGN, ST_HOLD, ST_RUN
+    ST_ALIGN, ST_HOLD, ST_RUN, ST_BIAS_WAIT
   } state_t;
 
   state_t      state;
   logic [4:0]  timer;
+  logic [BIAS_BITS-1:0] bias_timer;
   logic [2:0]  band, prev_band, fine_band;
   logic        search_first, search_above;
   logic [7:0]  fine_count;
@@ -293,7 +296,7 @@ module mostrel_ctrl #(
   assign window_exact = state == ST_RUN && meas_done && meas_count == LOCK_TARGET;
   assign window_miss  = state == ST_RUN && meas_done && meas_count != LOCK_TARGET;
   assign lock_lost    = (window_miss && lock_flag) || ref_lost_event;
-  assign relock_now   = power_good &&
+  assign relock_now   = power_good && state != ST_BIAS_WAIT &&
                         (state == ST_WAIT || relock_request || (auto_relock && lock_lost));
 
   // The nearer count wins and a tie keeps the lower band
@@ -305,6 +308,7 @@ module mostrel_ctrl #(
     if (!rst_n) begin
       state        <= ST_WAIT;
       timer        <= '0;
+      bias_timer   <= '0;
       band         <= START_BAND;
       prev_band    <= START_BAND;
       fine_band    <= START_BAND;
@@ -343,9 +347,17 @@ module mostrel_ctrl #(
         lock_flag    <= 1'b0;
         good_windows <= '0;
 
+      // The ring's bias gate filter charges from VREG, so it can still be settling when power
+      // good arrives. A start from WAIT therefore waits for it first, and a write of N or START
+      // during that wait only updates the registers, because the search follows anyway.
       end else if (relock_now) begin
-        state        <= ST_PRESET;
-        timer        <= 5'(PRESET_CYCLES - 1);
+        if (state == ST_WAIT) begin
+          state      <= ST_BIAS_WAIT;
+          bias_timer <= BIAS_BITS'(BIAS_WAIT_CYCLES - 1);
+        end else begin
+          state <= ST_PRESET;
+          timer <= 5'(PRESET_CYCLES - 1);
+        end
         band         <= band_man ? band_manual : START_BAND;
         ovf_low      <= 1'b0;
         ovf_high     <= 1'b0;
@@ -364,6 +376,15 @@ module mostrel_ctrl #(
 
         case (state)
           ST_WAIT: ;
+
+          ST_BIAS_WAIT:
+            if (bias_timer != 0) begin
+              bias_timer <= bias_timer - 1'b1;
+            end else begin
+              state <= ST_PRESET;
+              timer <= 5'(PRESET_CYCLES - 1);
+              band  <= band_man ? band_manual : START_BAND;
+            end
 
           ST_PRESET:
             if (timer != 0) begin
@@ -496,7 +517,7 @@ module mostrel_ctrl #(
       preset_q   <= state != ST_ALIGN && state != ST_HOLD && state != ST_RUN;
       clr_q      <= state != ST_RUN;
       wpfd_rst_q <= state != ST_HOLD && state != ST_RUN;
-      divrst_q   <= state == ST_WAIT || state == ST_ALIGN;
+      divrst_q   <= state == ST_WAIT || state == ST_BIAS_WAIT || state == ST_ALIGN;
       force_w_q  <= mode_ovr[0];
       force_n_q  <= mode_ovr[1] && state == ST_RUN;
     end
