@@ -519,13 +519,15 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - At start-up the band search could run before the filtered bias gate (80 kohm, 9.6 pF)
        settles, and pick a band too high.
      - medium
-     - Open. The logic cannot see the bias, and power good alone starts the search 0.19 us
-       later. In the loop bench's power-up deck the stack comes within 1% at 9.6 us at slow and
-       7.2 us at tt, ahead of power good at 13.1 and 10.0 us (schematic, run on its own), but
-       not within the 3 mV that one count needs.
+     - The logic cannot see the bias, and the filter charges from VREG, so a start from WAIT
+       (power-up, the return of power good, the release of RST_N) now waits 500 ref100 cycles
+       (5 us, 6.5 time constants) with every control asserted before the preset. A relock by a
+       write or a loss of lock does not wait. In the loop bench's power-up deck the stack comes
+       within 1% at 9.6 us at slow and 7.2 us at tt, ahead of power good at 13.1 and 10.0 us
+       (schematic, run on its own).
      - Case power_good_early_in_bias_start (logic bench, RTL against the model at tt, commit
-       d8e1f73) with power good 0.5 us after the bias starts and every band at
+       065b258) with power good 0.5 us after the bias starts and every band at
        1 - exp(-t / 0.77 us) of its frequency, quicker than the schematic's start. The search
-       does not wait. It runs from 0.69 to 3.52 us on a slow ring, keeps band 7 where the
-       settled ring needs band 5, and the model's loop locks at 5.19 us with VCTRL at 0.247 V,
-       under the lock window, with no flag raised. Runs in CI.
+       runs from 5.69 to 7.92 us, keeps band 5, and the model's loop locks at 9.59 us with
+       VCTRL at 0.584 V. The RTL without the wait (commit cf19542) keeps band 7 and fails the
+       case, and the fault bias_wait_skipped fails it the same way. Runs in CI.

@@ -480,8 +480,10 @@ can give.
   1 - exp(-t / 0.77 us) of its frequency, the search keeps band 7 where the settled ring needs
   band 5, and the model's loop locks with VCTRL at 0.247 V and no flag raised (case
   power_good_early_in_bias_start, logic bench at tt, commit d8e1f73). The logic cannot see the
-  bias, so the start-up relies on power good coming after the bias line settles (design review,
-  RB-7). There is no fix yet.
+  bias (design review, RB-7). A start from WAIT now waits 500 ref100 cycles (5 us, 6.5 time
+  constants of the filter) before the preset, and the same case keeps band 5 and locks with
+  VCTRL at 0.584 V (commit 065b258). A check of VCTRL after the lock was not taken, because the
+  logic has no view of VCTRL and a lock below the window still counts exactly 128.
 
 ## Loop model and jitter estimate
 

@@ -34,16 +34,29 @@ state. Power good, a write of a new N or a write of START begins the relock sequ
 a START during a relock restarts it. The analog controls are decoded from the state and
 registered once more, so every pin changes one ref100 cycle after its state and never glitches.
 
+A start from WAIT first spends 500 ref100 cycles (5 us, BIAS_WAIT_CYCLES) in BIAS_WAIT, with
+every analog control asserted, before the preset. The ring's bias gate filter (80 kohm and
+9.6 pF, 0.77 us) charges from VREG, so it can still be settling when power good arrives, and a
+search that counts a slow ring keeps a band too high (design review, RB-7). The logic cannot see
+the bias line, so it waits 6.5 time constants from power good. A line that starts charging at
+power good is then within 0.15% of its final value when the first window opens. That is a fifth
+of one count of the final comparison, which starts at least 0.6 us later still. The search
+therefore starts about 5.2 us after power good.
+
+The wait applies to power-up, to the return of power good and to the release of RST_N, which all
+leave WAIT. Every other relock (a write, or a loss of lock with AUTO_RELOCK) goes straight to
+PRESET, because the bias has settled by then. A write of N or START during the wait updates the
+registers but neither restarts nor shortens it, since the search that follows uses the new N
+anyway.
+
 Losing power good in lock clears LOCK and sets LOSS_OF_LOCK on the third ref100 edge after
 PGOOD_N rises (two synchroniser flops, then the status flops), and LOSS_OF_LOCK stays set
-through the relock that the return of power good starts. The logic cannot see the ring's bias,
-so power good alone starts the search, 0.19 us later. A power good that came while the bias
-line still settles would have the search count a slow ring and keep a band too high (design
-review, RB-7).
+through the relock that the return of power good starts.
 
 | State | PRESET | CLR | WPFD_RST | DIVRST | FORCE_N | Length |
 |---|---|---|---|---|---|---|
 | WAIT | 1 | 1 | 1 | 1 | 0 | until power good |
+| BIAS_WAIT | 1 | 1 | 1 | 1 | 0 | 500 cycles, after WAIT only |
 | PRESET | 1 | 1 | 1 | 0 | 0 | 15 cycles |
 | SEARCH, FINE_CURRENT, FINE_PREVIOUS, FINAL_SETTLE | 1 | 1 | 1 | 0 | 0 | search |
 | ALIGN | 0 | 1 | 1 | 1 | 0 | 2 cycles |
@@ -140,26 +153,27 @@ BAND takes effect at the next relock with BAND_MAN set. BUSY is high outside RUN
 
 ## Relock timeline
 
-Cold start at N = 32, from the logic bench's run in the clean-clone CI run of commit 99397c3
-(`signoff sim signoff/mostrel.toml logic` runs the same bench alone, as `make logic` does): the
-RTL in Icarus with its loops closed around the model's plant and model/tt_params.toml. Times are
-from the moment PGOOD_N falls.
+Cold start at N = 32, from `signoff sim signoff/mostrel.toml logic` on commit 065b258, the
+logic bench alone as `make logic` runs it: the RTL in Icarus with its loops closed around the
+model's plant and model/tt_params.toml. Times are from the moment PGOOD_N falls. The bench logs
+them from the end of the bias wait, which came 5.03 us after it.
 
 | Event | Time, us |
 |---|---|
-| power good seen, PRESET state, divider runs | 0.04 |
-| band 4 counts 31 of 32 | 0.47 |
-| band 5 counts 32 of 32 | 0.77 |
-| final comparison, band 5 counts 129 and band 4 counts 123 of 128 | 1.55, 2.33 |
-| search ends, PRESET falls, divider held | 2.41 |
-| divider and wide PFD released, two cycles later | 2.43 |
-| CLR falls | 2.51 |
-| NARROW rises | 3.00 |
-| LOCK | 4.06 |
+| power good seen, BIAS_WAIT state | 0.03 |
+| PRESET state, divider runs | 5.03 |
+| band 4 counts 31 of 32 | 5.46 |
+| band 5 counts 32 of 32 | 5.77 |
+| final comparison, band 5 counts 129 and band 4 counts 123 of 128 | 6.55, 7.32 |
+| search ends, PRESET falls, divider held | 7.41 |
+| divider and wide PFD released, two cycles later | 7.43 |
+| CLR falls | 7.50 |
+| NARROW rises | 7.99 |
+| LOCK | 9.06 |
 
-The search ended at 2.41 us at N = 28 too, and at 3.01 us at N = 24, which needs three steps
-from band 4 (LOCK at 4.66 us). A relock from 24 to 32 reached LOCK 4.03 us after the write, and
-one from 32 to 24 after 4.63 us.
+The search ended at 7.41 us at N = 28 too, and at 8.00 us at N = 24, which needs three steps
+from band 4 (LOCK at 9.66 us). A relock by a write has no bias wait. From 24 to 32 it reached
+LOCK 4.03 us after the write, and from 32 to 24 after 4.63 us, as before the wait was added.
 
 The same bench runs the relock from 24 to 32 with the model's slow and fast parameter sets. At
 slow the band counts at VMID fall short of the target up to band 7 (25, 27, 28 and 29 of 32 in
@@ -183,6 +197,11 @@ plant's time 0, the time constant of the ring's bias gate filter (80 kohm and 9.
 a stand-in, quicker than the schematic's power-up, in which the stack comes within 1% at 7.2 us
 at tt (Random-jitter estimate, The tail bias line).
 
+Every start from power good or from the release of RST_N runs through the bias wait first, and
+the bench checks it there. The sequencer must enter BIAS_WAIT within three cycles (six after
+RST_N), stay in it exactly 500 cycles with PRESET, CLR, WPFD_RST and DIVRST high and no window,
+and then go to PRESET. The times in the case table count from the end of that wait.
+
 Every case also checks three rules over its whole run:
 
 - CLR falls at least 50 ns after each fall of WPFD_RST.
@@ -193,19 +212,19 @@ Every case also checks three rules over its whole run:
 
 The reset test (logic/reset_tb.sv) drives every input to a known level with both clocks
 running, asserts RST_N for five cycles and releases it, and counts the output bits that are x
-or z from the assertion on, over all four register addresses, before and after power good.
+or z from the assertion on, over all four register addresses, before and for 800 cycles after
+power good, which takes it through the bias wait into the search.
 
 scripts/logic_bench.py runs both as the command bench `logic` and prints logic.cases,
 logic.failures, logic.reset_unknowns and the CPU time of the script and its simulators
-(logic.cpu_s). The results below are from the run named above (28 cases, 0 failures, 0 unknown
-outputs, 63.6 s of CPU). The last four cases were added later, and their results come from
-`signoff sim signoff/mostrel.toml logic` on commit d8e1f73 (32 cases, 0 failures, 0 unknown
-outputs, 75.8 s of CPU, beside other runs on the machine).
+(logic.cpu_s). The results below are from the run named above (32 cases, 0 failures, 0 unknown
+outputs, 89.2 s of CPU beside another Icarus run). The same command took 77.5 s of CPU on
+commit cf19542, before the bias wait, so the wait costs about 6 to 12 s of CPU a run.
 
 | Case | Drives | Expected | Result |
 |---|---|---|---|
-| cold_start_n24, n28, n32 | power good at each N | LOCK within 10 us, a band within one count of the nearest, no flags | pass, LOCK at 4.66, 4.06, 4.06 us |
-| relock_24_to_32, relock_32_to_24 | cold start, then an N write in lock | each lock within 10 us in a band within one count of the nearest, LOCK drops at the write, no LOSS_OF_LOCK | pass, 4.03 and 4.63 us |
+| cold_start_n24, n28, n32 | power good at each N | the bias wait, then LOCK within 10 us, a band within one count of the nearest, no flags | pass, LOCK 4.63, 4.03, 4.03 us after the wait |
+| relock_24_to_32, relock_32_to_24 | cold start, then an N write in lock | each lock within 10 us in a band within one count of the nearest, LOCK drops at the write, no bias wait, no LOSS_OF_LOCK | pass, 4.03 and 4.63 us |
 | relock_24_to_32_slow, relock_24_to_32_fast | the same with the slow and fast parameter sets | as above | pass, 3.01 us in band 7 with OVF_HIGH, 4.33 us in band 2 |
 | tie_searching_down, tie_searching_up | N = 32 midway between bands 2 and 3, and 5 and 6 (123 and 133 counts) | the lower band, LOCK, LAST_COUNT the last count | pass |
 | targets_near_band_centres | N = 32 at 1.6% and 6% either side of band 2 and band 5 | a band whose count lies within one count of the nearest, LOCK | pass, 8 of 8 |
@@ -215,11 +234,11 @@ outputs, 75.8 s of CPU, beside other runs on the machine).
 | calibration_fails_after_a_lock | band 7 tops out at 3.1 GHz, lock at N = 24, then N = 32 | OVF_HIGH, no LOCK, CAL_FAIL 19.9 to 20.1 us after the relock's search | pass, 19.994 us |
 | reference_lost_and_restored | reference stopped in lock, then restarted, AUTO_RELOCK | LOCK low and LOSS_OF_LOCK high within 32 fb200 cycles, relock, LOSS_OF_LOCK sticky until written | pass, 17 fb200 cycles |
 | reference_lost_forced_wide | the same with MODE_OVR = 1, fb100 held | LOCK holds in wide mode, then as above | pass, 17 fb200 cycles |
-| vdd33_late | PGOOD_N high 3 us, then rising again mid-search | waits with every control asserted, stops mid-search, locks once good | pass |
+| vdd33_late | PGOOD_N high 3 us, then rising again mid-search, START written 1 us into the second bias wait | waits with every control asserted, stops mid-search, the second wait lasts its full 500 cycles, locks once good | pass |
 | lock_window_jittered_edges | FB200 driven on the ref200 grid, +-100 ps on every edge, high for 2.5, 2.14 and 2.86 ns | every lock window counts 128, LOCK, no LOSS_OF_LOCK | pass, 9 windows each |
 | lock_after_second_exact_window | FB200 driven on the ref200 grid, BAND_MAN | LOCK rises on the cycle after the second window of RUN, both 128 | pass, 10 ns after it |
 | lock_lost_extra_edge, lock_lost_missing_edge | one FB200 pulse added or left out mid-window in lock, AUTO_RELOCK | the window counts 129 or 127, LOCK falls, LOSS_OF_LOCK sets, a relock with a search locks within 10 us, LOSS_OF_LOCK still set 3 us after that and clear after a write of 1 | pass, relock 4.03 us |
-| reset_mid_search | RST_N during the search | reset values on every pin, then LOCK at N = 24 | pass |
+| reset_mid_search | RST_N during the search | reset values on every pin, then the bias wait and LOCK at N = 24 | pass |
 | writes_mid_search | START, then N = 32, during the search | each restarts the sequence, START clears itself, LOCK at N = 32 | pass |
 | manual_band_skips_search | BAND_MAN with band 5 | no search window, band 5, LOCK | pass |
 | mode_overrides | MODE_OVR 1, 2, 3, 0 in lock | FORCE_W and FORCE_N follow, NARROW follows with FORCE_W winning, no relock | pass |
@@ -227,21 +246,27 @@ outputs, 75.8 s of CPU, beside other runs on the machine).
 | reserved_n_refused | N_SEL 3 in lock at N = 28 | N kept, reads back 28, lock undisturbed | pass |
 | clear_order_every_relock | cold start, START, N = 28, N = 32 | four releases, CLR 50 ns or more after WPFD_RST, PRESET 20 ns before it | pass, 80 ns and 20 ns each |
 | relock_clears_overflow | lock at N = 32 with band 7 giving 3.2 GHz at 0.74 V, relock to N = 24; lock at N = 24 with band 0 giving 2.4 GHz at 0.45 V, relock to N = 32 | OVF_HIGH, then OVF_LOW, before each relock, a band within one count of the nearest after it, OVF_LOW, OVF_HIGH and CAL_FAIL clear | pass, band 3 after 4.03 us, band 2 after 4.33 us |
-| power_lost_in_lock | PGOOD_N rising 1 us after LOCK at N = 32, power good again 1 us later | LOCK low and LOSS_OF_LOCK high on the third ref100 edge, every control asserted in WAIT, a relock with a search, LOSS_OF_LOCK set until a write of 1 | pass, LOCK 4.06 us after power good |
+| power_lost_in_lock | PGOOD_N rising 1 us after LOCK at N = 32, power good again 1 us later | LOCK low and LOSS_OF_LOCK high on the third ref100 edge, every control asserted in WAIT, the bias wait, a relock with a search, LOSS_OF_LOCK set until a write of 1 | pass, LOCK 4.03 us after the wait |
 | lock_lost_without_auto_relock | one FB200 pulse left out mid-window in lock, AUTO_RELOCK = 0 | LOCK falls, LOSS_OF_LOCK sets, RUN and the band held 3 us with PRESET low, LOCK back, LOSS_OF_LOCK kept through a write of 0xFD to STATUS and cleared by 0x02 | pass, window of 127, LOCK back in band 5 |
-| power_good_early_in_bias_start | power good 0.5 us after the ring's bias starts, N = 32, the bias stand-in above | the search starts within 0.25 us of power good, then LOCK, or CAL_FAIL 19.9 to 20.1 us after the search | pass, see below |
+| power_good_early_in_bias_start | power good 0.5 us after the ring's bias starts, N = 32, the bias stand-in above | a band within one count of the settled ring's nearest, the search 5.15 to 5.25 us after power good, LOCK within 10 us with VCTRL inside 0.3 to 0.9 V, no flags | pass, band 5, VCTRL 0.584 V, see below |
 
 The RTL before the fixes to FORCE_N and the watchdog fails two of these cases (same bench): in
 rate_change_forced_narrow FORCE_N or NARROW was high in all 54 cycles of the relock that the
 bench checked, and in reference_lost_forced_wide LOCK was still high 400 ns after the reference
 stopped.
 
-In power_good_early_in_bias_start the search runs from 0.69 to 3.52 us after the bias starts,
-while the ring is still slow. Bands 4 to 7 count 20, 25, 29 and 32 of 32, and the final
-comparison keeps band 7 (132 against 133 for band 6), where the settled ring needs band 5. The
-model's loop then locks at 5.19 us with VCTRL at 0.247 V, under the 0.3 V bottom of the lock
-window, and no flag is raised. The logic does not wait for the bias, so the start-up relies on
-power good coming after the bias line has settled (design review, RB-7).
+In power_good_early_in_bias_start the search runs from 5.69 to 7.92 us after the bias starts,
+once the wait has ended. Band 4 counts 31 and band 5 32 of 32, and the final comparison keeps
+band 5 (129 against 123 for band 4), the same counts as the cold start at N = 32. The model's
+loop locks at 9.59 us with VCTRL at 0.584 V.
+
+The RTL of commit cf19542, which has no wait, fails this case on its band, run with the bench
+of commit 065b258 on a copy. Its search runs from 0.69 to 3.52 us while the ring is still slow,
+bands 4 to 7 count 20, 25, 29 and 32 of 32, and the final comparison keeps band 7 (132 against
+133 for band 6) where the settled ring needs band 5. With the earlier bench of commit d8e1f73,
+which did not check the band, that RTL went on to lock at 5.19 us with VCTRL at 0.247 V, under
+the 0.3 V bottom of the lock window, and no flag was raised. Every other case fails on that
+copy as well, in the bias wait check.
 
 ## Faults
 
@@ -260,12 +285,20 @@ and run with the bench above (signoff's [[fault]] entries in the logic part do t
 | overflow_kept_across_relock | a relock leaves OVF_LOW and OVF_HIGH as they were | relock_clears_overflow | 1 |
 | power_loss_not_flagged | losing power good in lock does not set LOSS_OF_LOCK | power_lost_in_lock | 1 |
 | relock_without_auto_relock | a loss of lock relocks whatever AUTO_RELOCK holds | lock_lost_without_auto_relock | 1 |
+| bias_wait_skipped | power good goes straight to the preset, with no bias wait | power_good_early_in_bias_start by its band (7 kept where 5 is needed), every other case by the bias wait check | 32 of 32 |
 
 The failures above are from the bench of commit d8e1f73, run alone on a patched copy of logic/,
 model/, rtl/ and scripts/ for each patch. The six patches from lock_after_one_window to
 gray_crossing_binary were also run with an earlier bench (logic/ and scripts/logic_bench.py of
-commit b323eeb, 20 cases), and each passed it with no failures. Each of the last three fails
-only its own new case, so the 28 cases before them let it pass.
+commit b323eeb, 20 cases), and each passed it with no failures. Each of power_loss_not_flagged,
+overflow_kept_across_relock and relock_without_auto_relock fails only its own new case, so the
+28 cases before them let it pass.
+
+The bias wait moved lines that four patches touch (lock_window_129_good, preset_with_wpfd_rst,
+overflow_kept_across_relock and relock_without_auto_relock), so they were made again against the
+RTL of commit 065b258 with the same bugs. With the bench of that commit, on a patched copy of
+the whole clone each, they fail the same cases as above, and bias_wait_skipped fails as listed.
+The other six patches apply unchanged and were not run again.
 
 ## Open points
 

@@ -95,7 +95,8 @@ released 8 cycles (80 ns) later, as the logic does. The loop then acquires, hand
 and is locked when ten consecutive ref100 cycles are within 10 degrees of 100 MHz and their mean
 frequency within 100 ppm. relock_us runs from the write of the new N to the end of those ten
 cycles. The bench locks N = 24 from VMID in band 4 first and then relocks to N = 32 from that
-state.
+state. The logic waits for the ring's bias only after power good. A relock by a write of N has
+no such wait, so the model's sequence still matches the logic's.
 
 ## Parameters
 
