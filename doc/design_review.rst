@@ -447,7 +447,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - The ring's second pass (FL-3).
      - loop_pull_in_error (at most 2.5 ns, half a ref200 period) and loop_pull_in_slips at every
        corner. On the first-pass ring the settling run at slow peaked at 2.576 ns with no slip
-       (loop bench, commit a3cf4a1). Runs in CI.
+       (loop bench, commit a3cf4a1). On the second-pass ring it peaks at 0.986 ns at tt and
+       0.977 ns at slow (CI run of commit ca952c5) and 1.322 ns at fast (loop bench at fast,
+       commit 322b238), with no slip. Runs in CI.
    * - RP-5
      - The narrow pump mirror fault reran the whole model bench at every corner.
      - 36 of CI's 262 CPU minutes
