@@ -62,11 +62,37 @@ def read_blocks(path, columns):
 
 
 def rising_crossings(time, signal):
+    """Rising zero crossings, each the root of the cubic through the four samples around it.
+    A straight line between two samples 5 ps apart misplaced the crossings of the cold fast
+    ring by up to 0.06 ps, in a pattern that followed the time grid and moved 5 ns windows of
+    the frequency by up to 8 ppm."""
     if np.ptp(signal) < MIN_SWING_V:
         raise BenchError("no oscillation")
+    if len(signal) < 4:
+        raise BenchError("fewer than four samples")
     index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    first = np.clip(index - 1, 0, len(signal) - 4)
+    nodes = np.stack([time[first + k] for k in range(4)], axis=1)
+    values = np.stack([signal[first + k] for k in range(4)], axis=1)
+
+    def cubic(at):
+        total = np.zeros_like(at)
+        for k in range(4):
+            weight = np.ones_like(at)
+            for j in range(4):
+                if j != k:
+                    weight *= (at - nodes[:, j]) / (nodes[:, k] - nodes[:, j])
+            total += weight * values[:, k]
+        return total
+
+    # bisection inside the bracketing interval, where the samples change sign
+    low, high = time[index].copy(), time[index + 1].copy()
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        below = cubic(middle) < 0
+        low = np.where(below, middle, low)
+        high = np.where(below, high, middle)
+    return 0.5 * (low + high)
 
 
 def frequency(time, signal, cycles=MIN_CYCLES):

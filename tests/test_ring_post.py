@@ -77,6 +77,26 @@ def test_frequency_of_a_known_sine():
     assert ring_post.frequency(TIME, signal) == pytest.approx(2.5e9, rel=1e-3)
 
 
+# A ring edge with curvature at the crossing: sin(x) (1 + 0.5 sin(x)) crosses zero where sin(x)
+# does, and a straight line between samples 5 ps apart misses those crossings by up to 60 fs.
+def curved_ring(time, frequency=3.2457e9, phase=0.2):
+    wave = np.sin(2 * np.pi * frequency * time + phase)
+    return wave * (1 + 0.5 * wave)
+
+
+def test_crossings_of_a_curved_edge_on_a_coarse_grid():
+    time = np.arange(0, 20e-9, 5e-12)
+    found = ring_post.rising_crossings(time, curved_ring(time))
+    exact = (np.arange(1, len(found) + 1) - 0.2 / (2 * np.pi)) / 3.2457e9
+    assert len(found) == int(20e-9 * 3.2457e9)
+    assert np.max(np.abs(found - exact)) * 1e12 == pytest.approx(0, abs=1e-3)
+
+
+def test_too_few_samples_are_refused():
+    with pytest.raises(ring_post.BenchError):
+        ring_post.rising_crossings(np.array([0, 1e-12, 2e-12]), np.array([-0.3, 0.3, 0.2]))
+
+
 def test_flat_signal_is_refused():
     with pytest.raises(ring_post.BenchError):
         ring_post.frequency(TIME, 0.01 * np.sin(2 * np.pi * 2.5e9 * TIME))
@@ -220,6 +240,17 @@ def test_late_departure_sets_the_settling_time(bump_at):
     phase = np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
     settle, _ = ring_post.step_response(time, vctrl, 0.4 * np.sin(2 * np.pi * phase))
     assert bump_at + 3e-9 < settle < bump_at + 8.5e-9
+
+
+def test_step_on_a_coarse_grid_settles_within_a_window():
+    time, vctrl, _ = step_record(slow=0.0, time=np.arange(35e-9, 261e-9, 5e-12))
+    after = time - STEP_AT
+    frequency = 3.2457e9 + (after >= 0) * 24e6
+    phase = np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    wave = np.sin(2 * np.pi * phase + 0.2)
+    settle, found = ring_post.step_response(time, vctrl, 0.4 * wave * (1 + 0.5 * wave))
+    assert 1e9 * settle == pytest.approx(5.0, abs=0.01)
+    assert found == pytest.approx(0.0, abs=0.02)
 
 
 def test_step_the_wrong_way_fails():
