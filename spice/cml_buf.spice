@@ -15,8 +15,9 @@ Cw_bias bias VSS 3f $ 30 um Metal2
 * OUTPUT PAIR
 xqp OUTN INP tail VSS npn13G2 Nx=4 $ Nx 4 near peak fT at 0.7 mA an emitter
 xqn OUTP INN tail VSS npn13G2 Nx=4 $ same as xqp
-* The shared 50 ohm keeps the pair's Vce under 1.5 V when a 1 V ring swing drags the tail down.
-xrcm VREG top VSS rppd w=4u l=0.65u b=0 $ 50 ohm, 0.14 V, high level still within 0.15 V of VREG
+* The shared 95 ohm keeps the pair's Vce under 1.5 V when the start-up kick drags both ring
+* outputs and the tail down. The pair's base-collector junction then sees up to 0.36 V.
+xrcm VREG top VSS rppd w=4u l=1.2u b=0 $ 95 ohm, 0.27 V at 2.8 mA
 xrp top OUTP VSS rppd w=2u l=0.8u b=0 $ 140 ohm, 0.39 V swing at 2.8 mA
 xrn top OUTN VSS rppd w=2u l=0.8u b=0 $ same as xrp
 * 0.37 V over the tail resistor keeps the tail's Vce under 1.5 V at slow
