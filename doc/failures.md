@@ -134,6 +134,40 @@ The slow part is the change after the 2 to 5 ns window over the whole change, ne
 ring gives part of the step back. A window of 5 ns is the shortest settling time the measurement
 can give.
 
+- The step runs of the ring bench at fast on commit 322b238 (`signoff sim` of bench ring, run
+  folder build/base_fast, schematic, stopped before its 27 C run) gave ring_step_settle 105.0 ns
+  at -40 C and 40.0 ns at 125 C through the post's own step figures. At -40 C the 5 ns
+  windows came within 0.1% of the change about 13 ns after the step, then
+  wandered by up to 0.1% either way (8 ppm of the ring's frequency) until 120 ns after it, as
+  they had before the step. The ring's period there (308.1 ps) is 61.6 steps of the deck's 5 ps
+  grid. A straight line between the two samples around each zero crossing put the crossing up to
+  0.06 ps off, in a pattern that repeats about every eight cycles and that a window of 15 or 16
+  periods does not average out. The post now places each crossing on the cubic through the four
+  nearest samples. On the same waveforms it reads 15.5 ns at -40 C and 38.0 ns at 125 C, and the
+  sweep's frequencies move by at most 9 ppm. An ideal ring stepped by 24 MHz and sampled every
+  5 ps now reads 5.0 ns, where the straight lines read 160 ns (unit test).
+- We also tried a stack line of half the impedance: a second 200 uA copy beside xpcopy, xqstack
+  with Nx=2 and xrstack 2 um wide (1.97 kohm), for the same 0.79 V. In a step-only copy of the
+  ring bench's deck at slow and 125 C (band 7, VCTRL 0.9 V, schematic, cubic crossings) the ring
+  settled in 20 ns with a slow part of -2.24% and a 5.0 ns time constant. But the tails' base
+  currents there are about 38 uA, a fifth of the line's current, so the line's DC droop halved
+  too, and the stack rose from 1.403 to 1.487 V at that point (operating point of the ring
+  alone). A sweep-only copy of the deck at slow and 125 C then put band 7 2.3% higher at VMID
+  and the band 5 to 6 and 6 to 7 steps at 11.5 and 11.4%, where the unchanged ring gives 10.5
+  and 10.1% (ring bench at slow, run folder build/final_ring, with the same cml_buf). The band
+  search needs narrower steps, not wider ones, so the stack line stays as it was. A lower line
+  impedance needs units 6 and 7 resized with it.
+- The chain bench on commit 322b238 (`signoff sim` of bench chain at tt, schematic) gave
+  chain_hbt_rating 1.536 V at -40 C, on cml_buf's xqp 0.25 ns into the run. The start-up kick
+  pulls ring_p down from the balanced start, and as the outputs swing back they cross near
+  1.67 V. The buffer's tail then falls to 0.80 V while OUTN is still at the top node, 2.33 V. Later in the run the pair peaks at 1.43 V, with its base-collector junction at most
+  0.25 V forward. The common load xrcm is now 95 ohm (it was 60 ohm, not the 50 ohm its comment
+  gave), which lowers the top node by about 0.1 V. The chain bench then gives 1.440, 1.393 and
+  1.435 V at tt, slow and fast, each the worse of -40 and 125 C (runs build/chain_tt_b1 and
+  build/chain_fs_b1, schematic). The junction reaches 0.36 V forward at tt and -40 C, and the
+  buffer still swings 0.41 V at -40 C and 0.37 V at 125 C at the chain's 4.58 GHz (tt, read
+  from the raw files).
+
 ## Dividers and cml2cmos
 
 - The divide-by-6 counted 7 at slow and 2.75 GHz, because a feedback gate with three PMOS in
