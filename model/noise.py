@@ -28,6 +28,7 @@ KICK_SMALL_C = 2e-15
 KICK_LARGE_C = 4e-15
 SETTLE_CYCLES = 2
 PROBE_STOP_S = 6e-9
+SNAPSHOT_WINDOW_S = 2e-9  # every node of the probe run is kept over its last 2 ns only
 TRIM_HZ = 5e6
 STEP_S = 1e-12
 ISF_HARMONICS = 6
@@ -38,6 +39,8 @@ VREG_STEP_V = 0.025
 STACK_STEP_V = 0.01
 VSHIFT_STEP_V = 0.01
 SENSE_GMIN = [None, 1e-11, 1e-10]  # retries of a sense run whose operating point fails
+BIAS_SHIFTS = [0.0, 0.25]  # a bias point whose operating point fails moves by a quarter step, once
+FIXED_NODES = {"vreg", "vdd12", "vctrl", "b0", "b1", "b2", "nin", "0"}  # set by the bench's sources
 SENSE_RUNS = ["base", "stack_up", "stack_down", "vshift_up", "vshift_down", "vreg_up", "vreg_down"]
 LINE_SOURCES = {"stack": "tail bias", "vshift": "VCTRL shift line"}
 SENSE_STOP_S = 5e-9
@@ -281,6 +284,37 @@ def read_table(path, columns):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
+def read_raw(path):
+    """A binary ngspice raw file of real vectors, as a dict of lower-case name -> array."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path.name} was not written")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise NoiseError(f"{path.name} is not a binary raw file")
+    lines = data[:marker].decode(errors="replace").split("\n")
+    fields = {}
+    for line in lines:
+        name, _, value = line.partition(":")
+        fields.setdefault(name.strip(), value.strip())
+    if "complex" in fields.get("Flags", ""):
+        raise NoiseError(f"{path.name} holds complex data")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise NoiseError(f"{path.name} has a garbled header") from None
+    body = data[marker + len(b"Binary:\n"):]
+    if count < 1 or points < 1 or len(body) < 8 * count * points:
+        raise NoiseError(f"{path.name} holds fewer than {points} points of {count} vectors")
+    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise NoiseError(f"{path.name} holds non-finite values")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 def probe_cell(netlist_text, cell="ring", name="ring_probe", ports=PROBE_PORTS):
     """A copy of a subcircuit with some inner nodes brought out as extra ports."""
     lines = netlist_text.split("\n")
@@ -382,9 +416,10 @@ Cw_vctrl vctrl 0 20f
 """
 
 
-def isf_deck(title, files, vctrl, band, kicks, charge_c, stop_s, data_name, save_all=False):
+def isf_deck(title, files, vctrl, band, kicks, charge_c, stop_s, data_name, save_all=False, snapshot=None):
     """Transient of the ring with a charge kick of scale times charge_c on each (node, time, scale) of
-    kicks. A charge of zero keeps the same breakpoints for the run without kicks."""
+    kicks. A charge of zero keeps the same breakpoints for the run without kicks. With a snapshot
+    name, every node is kept over the last SNAPSHOT_WINDOW_S and written to that raw file."""
     peak = charge_c / KICK_EDGE_S
     # PWL, because a pulse with no width holds its peak to the end of the run
     sources = "\n".join(
@@ -393,6 +428,9 @@ def isf_deck(title, files, vctrl, band, kicks, charge_c, stop_s, data_name, save
         for index, (node, time_s, scale) in enumerate(kicks))
     saved = RING_NODES + (HELD_LINES if save_all else [])
     columns = " ".join(f"v({node})" for node in saved)
+    save = f".save {columns}" if snapshot is None else ""
+    begin = 0 if snapshot is None else stop_s - SNAPSHOT_WINDOW_S
+    write = "" if snapshot is None else f"set filetype=binary\nwrite {snapshot}\n"
     return f"""* {title}
 .include "{files['header']}"
 .include "{files['netlist']}"
@@ -405,15 +443,15 @@ Istart ring_p 0 pulse(0 1m 0.1n 20p 20p 100p)
 * CHARGE KICKS
 {sources}
 
-.save {columns}
+{save}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran {STEP_S:.3e} {stop_s:.6e} 0 {STEP_S:.3e}
+tran {STEP_S:.3e} {stop_s:.6e} {begin:.6e} {STEP_S:.3e}
 wrdata {data_name} {columns}
-.endc
+{write}.endc
 .end
 """
 
@@ -461,12 +499,15 @@ wrdata sense_{name}.txt d
 """
 
 
-def bias_point_deck(files, vctrl, band, values, name, capacitance=False):
+def bias_point_deck(files, vctrl, band, values, name, capacitance=False, guesses=None):
     """Noise current into every ring output at one sampled bias point, with every output, the tail
     bias line and the VCTRL shift line held by a source, so that each node sees the devices that
     feed it and no loop. values maps each node to its voltage, the held lines included. Each current
     is sensed by a CCVS of 1 V/A, and the currents of p, of n and of p minus n (d) are separate noise
-    runs for every stage."""
+    runs for every stage. guesses maps other nodes to a starting voltage (.nodeset)."""
+    held = set(RING_NODES + HELD_LINES)
+    starts = "\n".join(f".nodeset v({node})={value:.6f}" for node, value in sorted((guesses or {}).items())
+                       if node not in held)
     holds = []
     for node in RING_NODES + HELD_LINES:
         ac = " ac 1" if node == "ring_p" else ""
@@ -490,12 +531,18 @@ def bias_point_deck(files, vctrl, band, values, name, capacitance=False):
 * HOLDS AND CURRENT SENSES
 {chr(10).join(holds)}
 
+* STARTING POINT
+{starts}
+
 {NOISE_INPUT}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* The transient fallback of the operating point is switched off: it runs for minutes here and its
+* end state need not be a DC solution.
+optran 1 1 1 0 10u 0
 {chr(10).join(lines)}
 .endc
 .end
@@ -738,6 +785,23 @@ def cycle_samples(ref, phases):
     return samples, node_offsets(ref, start, period), means, swing
 
 
+def snapshot_guesses(snapshot, phase):
+    """Voltage of every circuit node of the snapshot at the given phase (cycles) of its last whole
+    cycle of ring_p, leaving out the nodes that the bench's sources set and the devices' own nodes."""
+    start, period = last_cycle(snapshot)
+    time_s = start + phase * period
+    guesses = {}
+    for name, values in snapshot.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node is None or "#" in node or node in FIXED_NODES:
+            continue
+        guesses[node] = float(np.interp(time_s, snapshot["time"], values))
+    missing = [node for node in RING_NODES + HELD_LINES if node not in guesses]
+    if missing:
+        raise NoiseError(f"the snapshot holds no {', '.join(missing)}")
+    return guesses
+
+
 def split_white(freq, density, white_hz=200e6):
     """White floor (the level at white_hz) and the excess over it, which is taken as flicker."""
     white = float(np.exp(np.interp(math.log(white_hz), np.log(freq), np.log(density))))
@@ -849,8 +913,10 @@ def run_decks(setup, corner):
     logs = {}
     for attempt in ("isf_probe", "isf_probe_trim"):
         logs[attempt] = run_ngspice(_write(workdir, attempt, isf_deck(
-            f"Ring start-up, {corner}", files, setup["vctrl"], band, [], 0.0, PROBE_STOP_S, f"{attempt}.txt")))
+            f"Ring start-up, {corner}", files, setup["vctrl"], band, [], 0.0, PROBE_STOP_S, f"{attempt}.txt",
+            snapshot=f"{attempt}.raw")))
         probe = read_table(workdir / f"{attempt}.txt", len(RING_NODES) + 1)
+        setup["snapshot"] = workdir / f"{attempt}.raw"
         anchor, period = last_cycle(probe)
         miss_hz = CHANNEL_HZ - 1 / period
         if abs(miss_hz) < TRIM_HZ or attempt == "isf_probe_trim":
@@ -871,13 +937,14 @@ def run_decks(setup, corner):
         try:
             jobs["isf_ref"].result()
             ref = read_table(workdir / "isf_ref.txt", len(RING_NODES) + len(HELD_LINES) + 1)
+            snapshot = read_raw(setup["snapshot"])
             _, _, means, _ = cycle_samples(ref, [0.0])
             setup["held"] = {line: means[line] for line in HELD_LINES}
             for name in SENSE_RUNS:
                 jobs[f"sense_{name}"] = pool.submit(_sense_run, setup, name)
             setup["points"] = [None] * (BIAS_POINTS // 2)
             for point in range(BIAS_POINTS // 2):
-                jobs[f"bp_{point}"] = pool.submit(_bias_point, setup, ref, point)
+                jobs[f"bp_{point}"] = pool.submit(_bias_point, setup, ref, snapshot, point)
             jobs["support"] = start("support", support_deck(files, vctrl, band, means, RING_SHARE_A))
             jobs["gate"] = start("gate", gate_deck(files, setup["vdd"]))
         finally:
@@ -886,26 +953,27 @@ def run_decks(setup, corner):
     return logs
 
 
-def _bias_point(setup, ref, point):
-    """One bias point of the first half cycle. Where the operating point fails (the npn13G2
-    self-heating can turn NaN while Newton searches), the point moves by a quarter of a step
-    and runs once more. The phase used is kept in setup["points"]."""
-    workdir = setup["workdir"]
-    for shift in (0.0, 0.25):
+def _bias_point(setup, ref, snapshot, point):
+    """One bias point of the first half cycle. Newton starts from the probe run's nodes at the same
+    phase, because from the kit's default start the npn13G2 self-heating turns NaN. Where the
+    operating point still fails, the point moves by a quarter of a step and runs once more. The
+    phase used is kept in setup["points"]."""
+    workdir, name = setup["workdir"], f"bp_{point}"
+    failures = []
+    for shift in BIAS_SHIFTS:
         phase = (point + shift) / BIAS_POINTS
         samples, *_ = cycle_samples(ref, [phase])
         values = {node: float(samples[node][0]) for node in samples}
-        name = f"bp_{point}"
-        text = bias_point_deck(setup["files"], setup["vctrl"], setup["band"], values, name, capacitance=point == 0)
+        text = bias_point_deck(setup["files"], setup["vctrl"], setup["band"], values, name, capacitance=point == 0,
+                               guesses=snapshot_guesses(snapshot, phase))
         try:
             log = run_ngspice(_write(workdir, name, text))
-        except NoiseError:
-            if shift:
-                raise
+        except NoiseError as error:
+            failures.append(f"phase {phase:.4f}: {error}")
             continue
         setup["points"][point] = phase
         return log
-    raise NoiseError(f"bias point {point} did not run")
+    raise NoiseError(f"bias point {point} found no operating point ({'; '.join(failures)})")
 
 
 def _sense_run(setup, name):

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -501,3 +502,98 @@ def test_sense_run_retries_at_larger_gmin_then_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "run_ngspice", always_fails)
     with pytest.raises(noise.NoiseError):
         noise._sense_run(setup, "vshift_down")
+
+
+# OPERATING POINTS OF THE BIAS POINTS
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_raw_known_answer():
+    # 1k over 3k, swept 0 to 1 V in steps of 0.25 V
+    raw = noise.read_raw(CASES / "divider.raw")
+    assert sorted(raw) == ["i(v1)", "v(a)", "v(b)", "v(v-sweep)"]
+    assert raw["v(a)"] == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0], abs=1e-12)
+    assert raw["v(b)"] * 1e3 == pytest.approx(750 * raw["v(a)"], abs=1e-6)
+    assert raw["i(v1)"] * 1e6 == pytest.approx(-250 * raw["v(a)"], abs=1e-6)
+
+
+def test_read_raw_refuses_missing_truncated_or_text_files(tmp_path):
+    data = (CASES / "divider.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-8])
+    (tmp_path / "text.raw").write_bytes(data.replace(b"Binary:\n", b"Values:\n"))
+    (tmp_path / "header.raw").write_bytes(data.replace(b"No. Points: 5", b"No. Points: x"))
+    for name in ("short.raw", "text.raw", "header.raw", "missing.raw"):
+        with pytest.raises(noise.NoiseError):
+            noise.read_raw(tmp_path / name)
+
+
+def snapshot_table():
+    plan = noise.kick_plan(PERIOD, OFFSETS, 5.3 * PERIOD)
+    table = ring_tables(plan, 0.0)
+    table["v(xring.mirror)"] = 1e9 * table["time"]
+    table["v(n.xring.xpcopy.nsg13_hv_pmos#bi)"] = np.full(table["time"].size, 0.5)
+    table["v(vreg)"] = np.full(table["time"].size, 2.5)
+    table["i(vreg)"] = np.full(table["time"].size, -0.02)
+    return table
+
+
+def test_snapshot_guesses_take_every_circuit_node_at_the_phase():
+    table = snapshot_table()
+    start, period = noise.last_cycle(table)
+    guesses = noise.snapshot_guesses(table, 0.25)
+    assert sorted(guesses) == sorted(noise.RING_NODES + noise.HELD_LINES + ["xring.mirror"])
+    assert guesses["ring_p"] == pytest.approx(2.25, abs=1e-4)
+    assert guesses["ring_n"] == pytest.approx(1.75, abs=1e-4)
+    assert guesses["xring.mirror"] == pytest.approx(1e9 * (start + 0.25 * period), abs=1e-6)
+    assert noise.snapshot_guesses(table, 0.75)["ring_p"] == pytest.approx(1.75, abs=1e-4)
+    del table["v(stack)"]
+    with pytest.raises(noise.NoiseError, match="stack"):
+        noise.snapshot_guesses(table, 0.25)
+
+
+def test_bias_point_deck_starts_from_the_guesses_and_keeps_the_holds():
+    values = {node: 2.0 for node in noise.RING_NODES} | HELD
+    guesses = {"xring.mirror": 1.2345, "ring_p": 1.5, "stack": 1.0}
+    deck = noise.bias_point_deck(FILES, 0.6, 3, values, "bp_0", guesses=guesses)
+    assert ".nodeset v(xring.mirror)=1.234500" in deck
+    assert deck.count(".nodeset") == 1
+    assert "Vh_ring_p ring_p 0 dc 2.000000 ac 1" in deck
+    assert "Vh_stack stack 0 dc 1.250000" in deck
+    assert "optran 1 1 1 0 10u 0\nnoise v(s_out1p)" in deck
+
+
+def test_bias_point_moves_once_then_fails_plainly(tmp_path, monkeypatch):
+    table = snapshot_table()
+    setup = {"files": FILES, "vctrl": 0.6, "band": 3, "workdir": tmp_path, "points": [None] * 8}
+    decks = []
+
+    def fails_first(path):
+        decks.append(path.read_text())
+        if len(decks) == 1:
+            raise noise.NoiseError("operating point failed")
+        return "done"
+
+    monkeypatch.setattr(noise, "run_ngspice", fails_first)
+    assert noise._bias_point(setup, table, table, 2) == "done"
+    assert setup["points"][2] == pytest.approx(2.25 / 16, abs=0)
+    assert all(".nodeset v(xring.mirror)=" in deck for deck in decks)
+    assert decks[0] != decks[1]
+
+    def always_fails(path):
+        raise noise.NoiseError("operating point failed")
+
+    monkeypatch.setattr(noise, "run_ngspice", always_fails)
+    setup["points"] = [None] * 8
+    with pytest.raises(noise.NoiseError, match="bias point 3 found no operating point"):
+        noise._bias_point(setup, table, table, 3)
+    assert setup["points"][3] is None
+
+
+def test_probe_snapshot_keeps_every_node_over_its_last_window():
+    deck = noise.isf_deck("t", FILES, 0.6, 3, [], 0.0, 6e-9, "p.txt", snapshot="p.raw")
+    assert ".save" not in deck
+    assert "tran 1.000e-12 6.000000e-09 4.000000e-09 1.000e-12\n" in deck
+    assert "wrdata p.txt v(out1p)" in deck and "write p.raw\n" in deck
+    plain = noise.isf_deck("t", FILES, 0.6, 3, [], 0.0, 6e-9, "p.txt")
+    assert ".save v(out1p)" in plain and "write" not in plain.replace("wrdata", "")
