@@ -39,7 +39,7 @@ VREG_STEP_V = 0.025
 STACK_STEP_V = 0.01
 VSHIFT_STEP_V = 0.01
 SENSE_GMIN = [None, 1e-11, 1e-10]  # retries of a sense run whose operating point fails
-BIAS_SHIFTS = [0.0, 0.25]  # a bias point whose operating point fails moves by a quarter step, once
+BIAS_TRIES = [(0.0, None), (0.0, 1e-11), (0.25, None), (0.25, 1e-11)]  # (phase shift in steps, gmin) in turn
 FIXED_NODES = {"vreg", "vdd12", "vctrl", "b0", "b1", "b2", "nin", "0"}  # set by the bench's sources
 SENSE_RUNS = ["base", "stack_up", "stack_down", "vshift_up", "vshift_down", "vreg_up", "vreg_down"]
 LINE_SOURCES = {"stack": "tail bias", "vshift": "VCTRL shift line"}
@@ -499,12 +499,13 @@ wrdata sense_{name}.txt d
 """
 
 
-def bias_point_deck(files, vctrl, band, values, name, capacitance=False, guesses=None):
+def bias_point_deck(files, vctrl, band, values, name, capacitance=False, guesses=None, gmin=None):
     """Noise current into every ring output at one sampled bias point, with every output, the tail
     bias line and the VCTRL shift line held by a source, so that each node sees the devices that
     feed it and no loop. values maps each node to its voltage, the held lines included. Each current
     is sensed by a CCVS of 1 V/A, and the currents of p, of n and of p minus n (d) are separate noise
     runs for every stage. guesses maps other nodes to a starting voltage (.nodeset)."""
+    option = f"option gmin={gmin:.0e}\n" if gmin else ""
     held = set(RING_NODES + HELD_LINES)
     starts = "\n".join(f".nodeset v({node})={value:.6f}" for node, value in sorted((guesses or {}).items())
                        if node not in held)
@@ -540,9 +541,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* The transient fallback of the operating point is switched off: it runs for minutes here and its
-* end state need not be a DC solution.
+{option}* The transient fallback of the operating point is switched off: it runs for minutes here and its
+* end state need not be a DC solution. A failed operating point ends the run at once rather than
+* failing again in each of the noise runs.
 optran 1 1 1 0 10u 0
+set strict_errorhandling
 {chr(10).join(lines)}
 .endc
 .end
@@ -956,20 +959,20 @@ def run_decks(setup, corner):
 def _bias_point(setup, ref, snapshot, point):
     """One bias point of the first half cycle. Newton starts from the probe run's nodes at the same
     phase, because from the kit's default start the npn13G2 self-heating turns NaN. Where the
-    operating point still fails, the point moves by a quarter of a step and runs once more. The
-    phase used is kept in setup["points"]."""
+    operating point still fails, the point runs again at a larger gmin, then a quarter of a step
+    later, as BIAS_TRIES lists. The phase used is kept in setup["points"]."""
     workdir, name = setup["workdir"], f"bp_{point}"
     failures = []
-    for shift in BIAS_SHIFTS:
+    for shift, gmin in BIAS_TRIES:
         phase = (point + shift) / BIAS_POINTS
         samples, *_ = cycle_samples(ref, [phase])
         values = {node: float(samples[node][0]) for node in samples}
         text = bias_point_deck(setup["files"], setup["vctrl"], setup["band"], values, name, capacitance=point == 0,
-                               guesses=snapshot_guesses(snapshot, phase))
+                               guesses=snapshot_guesses(snapshot, phase), gmin=gmin)
         try:
             log = run_ngspice(_write(workdir, name, text))
         except NoiseError as error:
-            failures.append(f"phase {phase:.4f}: {error}")
+            failures.append(f"phase {phase:.4f}, gmin {gmin or 'default'}: {error}")
             continue
         setup["points"][point] = phase
         return log

@@ -560,33 +560,38 @@ def test_bias_point_deck_starts_from_the_guesses_and_keeps_the_holds():
     assert deck.count(".nodeset") == 1
     assert "Vh_ring_p ring_p 0 dc 2.000000 ac 1" in deck
     assert "Vh_stack stack 0 dc 1.250000" in deck
-    assert "optran 1 1 1 0 10u 0\nnoise v(s_out1p)" in deck
+    assert "optran 1 1 1 0 10u 0\nset strict_errorhandling\nnoise v(s_out1p)" in deck
+    assert "gmin" not in deck
+    assert "option gmin=1e-11\n" in noise.bias_point_deck(FILES, 0.6, 3, values, "bp_0", gmin=1e-11)
 
 
-def test_bias_point_moves_once_then_fails_plainly(tmp_path, monkeypatch):
+def test_bias_point_tries_gmin_then_moves_then_fails_plainly(tmp_path, monkeypatch):
     table = snapshot_table()
     setup = {"files": FILES, "vctrl": 0.6, "band": 3, "workdir": tmp_path, "points": [None] * 8}
     decks = []
 
-    def fails_first(path):
+    def fails_twice(path):
         decks.append(path.read_text())
-        if len(decks) == 1:
+        if len(decks) <= 2:
             raise noise.NoiseError("operating point failed")
         return "done"
 
-    monkeypatch.setattr(noise, "run_ngspice", fails_first)
+    monkeypatch.setattr(noise, "run_ngspice", fails_twice)
     assert noise._bias_point(setup, table, table, 2) == "done"
     assert setup["points"][2] == pytest.approx(2.25 / 16, abs=0)
-    assert all(".nodeset v(xring.mirror)=" in deck for deck in decks)
-    assert decks[0] != decks[1]
+    assert ["option gmin=1e-11\n" in deck for deck in decks] == [False, True, False]
+    assert all(".nodeset v(xring.mirror)=" in deck and "set strict_errorhandling" in deck for deck in decks)
+    assert decks[0].split("* STARTING")[0] == decks[1].split("* STARTING")[0] != decks[2].split("* STARTING")[0]
 
     def always_fails(path):
+        decks.append(path.read_text())
         raise noise.NoiseError("operating point failed")
 
     monkeypatch.setattr(noise, "run_ngspice", always_fails)
-    setup["points"] = [None] * 8
+    setup["points"], decks[:] = [None] * 8, []
     with pytest.raises(noise.NoiseError, match="bias point 3 found no operating point"):
         noise._bias_point(setup, table, table, 3)
+    assert len(decks) == len(noise.BIAS_TRIES) == 4
     assert setup["points"][3] is None
 
 

@@ -520,6 +520,15 @@ can give.
   past its 40 minutes under the run's load, so every model row at slow went unmeasured. The fix to take is a deck of its own for each
   sense step with retries at a larger gmin, as the bias points already have, together with the
   VCTRL shift line as a noise source of its own.
+- With the sense runs fixed, the bias points bp_0 and bp_1 at slow each ran 19 to 27 minutes and
+  then lost their operating point (NaN at the npn13G2 mirror nodes of the ring, cml_div2 and
+  cml_buf), so the estimate could not finish inside the bench's 90 minutes. From ngspice's
+  default start, Newton, gmin and source stepping all failed in about 4 s, and the transient
+  fallback then spent the rest. Each bias point now sets every free node from the start-up run at
+  the same phase (.nodeset) and switches the transient fallback off. All eight points then
+  converged at slow, in about 6.5 s of gmin stepping for each of their ten operating points, and
+  at fast in 0.5 to 2 s. At tt one of eight still failed from its nodeset, and converged at gmin
+  1e-11, so a failed point now runs again at that gmin before it moves by a quarter step.
 
 ## Closing the loop
 

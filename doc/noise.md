@@ -10,8 +10,27 @@ loop.
 The model bench calls `model.noise.rj_estimate(params, header=..., netlist=..., workdir=...,
 corner=...)` with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints its total as
 `rj_ps`. The function runs its own decks in `workdir`, two ngspice processes at a time
-(NOISE_JOBS), and took about 7 minutes at slow beside other runs on the machine. Any failed run, missing file or unread line raises, and the
-bench then prints no `rj_ps`. `model.noise.plot_phase_noise` draws the result by source.
+(NOISE_JOBS). Any failed run, missing file or unread line raises, and the bench then prints no
+`rj_ps`. `model.noise.plot_phase_noise` draws the result by source.
+
+At slow the estimate's 27 ngspice runs took 16.8 minutes of CPU and 16.5 minutes of wall time in
+the model bench run of the Results below, beside the bench's block runs and about ten other
+simulations on the 8 cores (load average near 12). The CPU time was sampled from /proc once a
+second for each run.
+
+| Runs | CPU each, s | Wall each under that load, s |
+|---|---|---|
+| Start-up (isf_probe, isf_probe_trim) | 22 to 24 | 48 |
+| Kicked and unkicked transients (isf_kick, isf_ref) | 148 to 150 | 381 to 390 |
+| Seven sense runs | 18 to 27 | 38 to 47 |
+| Eight bias points | 56 to 78 | 76 to 111 |
+| Support and gate decks | 7 and 0.3 | 8 and under 1 |
+
+Each bias point solves its operating point ten times (nine .noise runs and one .ac), and at slow
+each solve takes about 6.5 s of gmin stepping. At tt and fast the same operating points were run
+alone as a check (start-up run and eight .op decks at the corners' own band and VCTRL from
+model/tt_params.toml and model/fast_params.toml, schematic). All eight converged at both corners,
+in 0.5 to 2 s each at fast.
 
 ## The ring
 
@@ -58,10 +77,17 @@ put into the node, with no loop around the ring. The second half of the cycle is
 with p and n swapped. The level at 200 MHz is taken as white, and the excess over it as
 low-frequency noise.
 
-Where an operating point fails (the npn13G2 self-heating can turn NaN while Newton searches),
-the point moves by a quarter of a step and runs once more. A second failure stops the estimate.
-The sense runs below hold their voltages exactly, so a failed one runs again at gmin 1e-11 and
-then 1e-10 instead.
+From ngspice's default start these operating points fail at slow: the npn13G2 self-heating
+turns NaN at the mirror nodes while Newton searches, and the transient fallback then runs for
+20 minutes or more before it gives up. Each bias point therefore starts from a snapshot. The
+start-up run keeps every node over its last 2 ns, and every node that no source holds gets a
+.nodeset from that run at the same phase of its last whole cycle. The held voltages themselves
+still come from the run without kicks. The transient fallback is switched off (`optran` with a
+step of zero), because its end state need not be a DC solution. The search is then bounded by
+ngspice's own Newton, gmin and source stepping, and a point that still fails moves by a quarter
+of a step and runs once more. A second failure stops the estimate with the reason for both
+phases. The sense runs below hold their voltages exactly, so a failed one runs again at gmin
+1e-11 and then 1e-10 instead.
 
 The free-running ring's phase noise is found as follows, with g the sensitivity in rad/C and S
 the single-sided current densities.
@@ -104,53 +130,53 @@ The total is the integral of the sum.
 ## Results
 
 These are estimates from the schematic netlists with their wire loads, shaped by the model. The
-slow column comes from the model bench, `signoff sim signoff/mostrel.toml model --corner slow
---out build/model_slow -j 2`, on commit 72c6da5, which printed rj_ps = 2.2528 after 9.2 minutes
-of wall time. The breakdown by source and doc/phase_noise_slow.png come from `.venv/bin/python -m
-model.noise PARAMS --header HEADER --netlist NETLIST --workdir build/noise_slow --corner slow
---plot build/phase_noise_slow.png`, with that run's params.toml, header and cell netlist
-(spec/model/slow), and the plot copied into doc/. It runs the same decks again and gave the
-same total, 2.253 ps, in 3.0 minutes. The ring of these runs had its tail gates on VCTRL and
-no shift line, so the figures hold for that ring only and carry no row for the VCTRL shift line.
-No estimate of the present ring, with the shift line as a source, has completed yet.
+first column comes from the model bench, `signoff sim signoff/mostrel.toml model --corner slow
+--out build/model_slow -j 2`, on commit 4565bf6, the second-pass ring with the VCTRL shift line.
+It printed rj_ps = 2.3239 and the rj_source lines in the table, and doc/phase_noise_slow.png is
+its plot. The bench took 30.6 minutes of wall time in all. Every bias point converged at its
+planned phase. The intermediate figures below come from the same run's noise folder and
+params.toml, read again by `model.noise.analyse` with no new ngspice runs, which gives the same
+total.
 
-The other two columns are the estimate of commit 691b65b, before the tail line's filter, from
-`.venv/bin/python -m model.noise` as above with PARAMS from the model bench's own runs and the
-ring table from the ring bench (the model bench's ring runs did not complete at slow then), and
-at tt with model/tt_params.toml. Besides the filter, the two slow runs differ in cml_div2, which
-now loads the ring through its input divider, and in their ring tables, which put the lock
-point at 0.847 V in place of 0.876 V. The ring's own share rose between them, and no run
-separates these causes.
+The other columns are older runs of rings without the shift line. The 72c6da5 column came from
+the model bench at slow, and its breakdown from `.venv/bin/python -m model.noise` on that run's
+params.toml, header and cell netlist. The 691b65b columns are the estimate before the tail line's
+filter, from `.venv/bin/python -m model.noise` with PARAMS from the model bench's own runs and
+the ring table from the ring bench at slow, and with model/tt_params.toml at tt. Between
+691b65b and 72c6da5 cml_div2 changed too, and no run separates that from the filter.
 
-| Source | slow, 72c6da5, ps rms | slow, 691b65b, ps rms | tt, 691b65b, ps rms |
-|---|---|---|---|
-| Tail bias line (stack) | 1.19 | 3.93 | 0.14 |
-| Ring devices | 1.74 | 1.52 | 1.71 |
-| Narrow pump | 0.55 | 0.56 | 0.55 |
-| Rz | 0.54 | 0.57 | 0.43 |
-| Regulator | 0.19 | 0.18 | 0.19 |
-| Feedback dividers | 0.10 | 0.11 | 0.05 |
-| Reference path | 0.08 | 0.09 | 0.04 |
-| Total | 2.25 | 4.30 | 1.86 |
+| Source | slow, 4565bf6, ps rms | slow, 72c6da5, ps rms | slow, 691b65b, ps rms | tt, 691b65b, ps rms |
+|---|---|---|---|---|
+| Ring devices | 1.69 | 1.74 | 1.52 | 1.71 |
+| Tail bias line (stack) | 1.18 | 1.19 | 3.93 | 0.14 |
+| Narrow pump | 0.71 | 0.55 | 0.56 | 0.55 |
+| Rz | 0.56 | 0.54 | 0.57 | 0.43 |
+| VCTRL shift line | 0.46 | | | |
+| Regulator | 0.31 | 0.19 | 0.18 | 0.19 |
+| Feedback dividers | 0.10 | 0.10 | 0.11 | 0.05 |
+| Reference path | 0.08 | 0.08 | 0.09 | 0.04 |
+| Total | 2.32 | 2.25 | 4.30 | 1.86 |
 
-The total at slow is 2.25 ps against the specification's 8 ps and the stretch 6 ps. The tail
-bias line gives 1.19 ps of it, 28% of the jitter power, against 84% before the filter.
+The total at slow is 2.32 ps against the specification's 8 ps and the stretch 6 ps. The tail
+bias line gives 1.18 ps of it, 25.9% of the jitter power, and the ring's own devices 52.7%. The
+VCTRL shift line adds 4.0%.
 
-| Intermediate figure at slow, 72c6da5 | Value |
+| Intermediate figure at slow, 4565bf6 | Value |
 |---|---|
-| Band and VCTRL of the estimate | band 7, 0.847 V after the start-up trim (0.897 V from the bench's ring table) |
-| Ring in the deck | 3.191 GHz |
-| Node capacitance and swing (ring_p) | 297 fF, 0.543 V peak-to-peak |
-| Gamma_rms and Gamma_dc | 0.91 and -0.10 |
-| Kicks: 4 fC against 2 fC, rms difference | 3.9% of the rms sensitivity |
-| Kicks: scatter about the six-harmonic fit | 7.0% |
-| Free-running ring, L(1 MHz) | -91.4 dBc/Hz (white alone -91.4 dBc/Hz) |
-| Gain from the stack line | 0.94 GHz/V |
-| Pushing on VREG with stack held | -67 MHz/V |
-| Stack line noise at 10 kHz, 1 MHz, 100 MHz | 287, 29.0, 2.9 nV/rtHz |
+| Band and VCTRL of the estimate | band 7, 0.5905 V after the start-up trim (0.6405 V from the bench's ring table) |
+| Ring in the deck | 3.224 GHz |
+| Node capacitance and swing (ring_p) | 297 fF, 0.531 V peak-to-peak |
+| Gamma_rms and Gamma_dc | 0.92 and -0.087 |
+| Kicks: 4 fC against 2 fC, rms difference | 3.8% of the rms sensitivity |
+| Kicks: scatter about the six-harmonic fit | 7.3% |
+| Free-running ring, L(1 MHz) | -91.2 dBc/Hz (white alone -91.3 dBc/Hz) |
+| Gain from the stack line, from the vshift line | 0.87 GHz/V, 0.93 GHz/V |
+| Pushing on VREG with both lines held | -119 MHz/V |
+| Stack line noise at 10 kHz, 1 MHz, 100 MHz | 342, 34.3, 2.9 nV/rtHz |
+| Vshift line noise at 10 kHz, 1 MHz, 100 MHz | 136, 12.5, 6.9 nV/rtHz |
 | VREG noise at 10 kHz, 1 MHz, 100 MHz | 521, 67, 1.5 nV/rtHz |
-| Narrow pump current noise with both switches on, at 10 kHz, 1 MHz, 100 MHz | 68, 12, 8.0 pA/rtHz |
-| Narrow pump current and noise duty | 53.7 uA, 2.98% |
+| Narrow pump current noise with both switches on, at 10 kHz, 1 MHz, 100 MHz | 83, 14, 10.0 pA/rtHz |
+| Narrow pump current and noise duty | 53.9 uA, 2.98% |
 | One inverter transition, rms | 0.084 ps |
 
 ## The tail bias line
@@ -179,9 +205,9 @@ and takes about 3 s of CPU. Before the filter, on the support deck of the CI run
 
 About 97% of that came from devices ahead of xpcopy's gate. The ring now has 80 kohm of rppd
 from the mirror diode to xpcopy's gate and 9.6 pF of cap_cmim from the gate to VREG, a corner
-near 200 kHz, 16 times under the least narrow bandwidth at slow (3.38 MHz in the same run). The tails do not draw through the
-filter, and the capacitor to VREG keeps xpcopy's Vsg when VREG moves. On the support deck of the
-run above (72c6da5) the same copy gives 29.0 nV/rtHz in all:
+near 200 kHz, 16 times under the least narrow bandwidth at slow (3.38 MHz in the 72c6da5 run).
+The tails do not draw through the filter, and the capacitor to VREG keeps xpcopy's Vsg when VREG
+moves. On the support deck of the 72c6da5 run the same copy gives 29.0 nV/rtHz in all:
 
 | Device | nV/rtHz at 1 MHz | Share of the power |
 |---|---|---|
@@ -196,8 +222,8 @@ run above (72c6da5) the same copy gives 29.0 nV/rtHz in all:
 
 Near the narrow bandwidth, where the line's share of rj is made, the filter leaves about
 18 nV/rtHz (19.1 at 3.2 MHz, 18.0 at 4.6 MHz), set by xpcopy, xrstack, the cascodes and what
-xqref leaves through the filter. The estimate before this run had scaled the density down to
-about 0.6 ps, and the run gives 1.19 ps.
+xqref leaves through the filter. The estimate before the 72c6da5 run had scaled the density down
+to about 0.6 ps, and that run gave 1.19 ps (1.18 ps on 4565bf6, with 34.3 nV/rtHz at 1 MHz).
 
 Two more runs check the filter against the loop's timing (schematic).
 
