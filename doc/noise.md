@@ -27,10 +27,14 @@ second for each run.
 | Support and gate decks | 7 and 0.3 | 8 and under 1 |
 
 Each bias point solves its operating point ten times (nine .noise runs and one .ac), and at slow
-each solve takes about 6.5 s of gmin stepping. At tt and fast the same operating points were run
-alone as a check (start-up run and eight .op decks at the corners' own band and VCTRL from
-model/tt_params.toml and model/fast_params.toml, schematic). All eight converged at both corners,
-in 0.5 to 2 s each at fast.
+each solve takes about 6.5 s of gmin stepping. The bias points were also run at tt and fast as a
+check, at each corner's own band and VCTRL from model/tt_params.toml and model/fast_params.toml
+(schematic), with the start-up run's own last cycle standing in for the run without kicks. The
+tt header for this check was written with the kit's typical sections at 27 C, 1.2 V and 3.3 V,
+and the fast one taken from a model bench run at fast. At
+fast, eight .op decks converged in 0.5 to 2 s each. At tt, the eight whole bias point decks of
+commit cd831aa took 217 s of wall time two at a time. Seven converged at the default gmin and
+bp_1 at gmin 1e-11 after its first try failed.
 
 ## The ring
 
@@ -78,16 +82,17 @@ with p and n swapped. The level at 200 MHz is taken as white, and the excess ove
 low-frequency noise.
 
 From ngspice's default start these operating points fail at slow: the npn13G2 self-heating
-turns NaN at the mirror nodes while Newton searches, and the transient fallback then runs for
-20 minutes or more before it gives up. Each bias point therefore starts from a snapshot. The
+turns NaN at the mirror nodes while Newton searches, and with the transient fallback each
+failed try took about two minutes, so a bias point deck ran 19 to 27 minutes before it failed. Each bias point therefore starts from a snapshot. The
 start-up run keeps every node over its last 2 ns, and every node that no source holds gets a
 .nodeset from that run at the same phase of its last whole cycle. The held voltages themselves
 still come from the run without kicks. The transient fallback is switched off (`optran` with a
 step of zero), because its end state need not be a DC solution. The search is then bounded by
-ngspice's own Newton, gmin and source stepping, and a point that still fails moves by a quarter
-of a step and runs once more. A second failure stops the estimate with the reason for both
-phases. The sense runs below hold their voltages exactly, so a failed one runs again at gmin
-1e-11 and then 1e-10 instead.
+ngspice's own Newton, gmin and source stepping, and the deck stops at the first operating point
+that fails. A point that fails runs again at gmin 1e-11, and then a quarter of a step later at
+both gmin values. A fourth failure stops the estimate with the reason for each try. The sense
+runs below hold their voltages exactly, so a failed one runs again at gmin 1e-11 and then 1e-10
+instead.
 
 The free-running ring's phase noise is found as follows, with g the sensitivity in rad/C and S
 the single-sided current densities.
