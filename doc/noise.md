@@ -13,28 +13,29 @@ corner=...)` with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints i
 (NOISE_JOBS). Any failed run, missing file or unread line raises, and the bench then prints no
 `rj_ps`. `model.noise.plot_phase_noise` draws the result by source.
 
-At slow the estimate's 27 ngspice runs took 16.8 minutes of CPU and 16.5 minutes of wall time in
-the model bench run of the Results below, beside the bench's block runs and about ten other
-simulations on the 8 cores (load average near 12). The CPU time was sampled from /proc once a
-second for each run.
+At slow the estimate's 21 ngspice runs took 16.3 minutes of CPU and 13.9 minutes of wall time in
+the model bench run of the Results below, beside the bench's block runs and other simulations
+on the 8 cores (load average near 11). The CPU time was sampled from /proc once a second for each
+run. An earlier run of the same decks on commit 4565bf6, at a load average near 12, took 16.8
+minutes of CPU and 16.5 minutes of wall time.
 
 | Runs | CPU each, s | Wall each under that load, s |
 |---|---|---|
-| Start-up (isf_probe, isf_probe_trim) | 22 to 24 | 48 |
-| Kicked and unkicked transients (isf_kick, isf_ref) | 148 to 150 | 381 to 390 |
-| Seven sense runs | 18 to 27 | 38 to 47 |
-| Eight bias points | 56 to 78 | 76 to 111 |
-| Support and gate decks | 7 and 0.3 | 8 and under 1 |
+| Start-up (isf_probe, isf_probe_trim) | 23 to 26 | 52 to 55 |
+| Kicked and unkicked transients (isf_kick, isf_ref) | 155 to 157 | 327 |
+| Seven sense runs | 17 to 19 | 21 to 41 |
+| Eight bias points | 55 to 71 | 57 to 71 |
+| Support and gate decks | 7 and 0.6 | 7 and under 1 |
 
 Each bias point solves its operating point ten times (nine .noise runs and one .ac), and at slow
 each solve takes about 6.5 s of gmin stepping. The bias points were also run at tt and fast as a
 check, at each corner's own band and VCTRL from model/tt_params.toml and model/fast_params.toml
 (schematic), with the start-up run's own last cycle standing in for the run without kicks. The
 tt header for this check was written with the kit's typical sections at 27 C, 1.2 V and 3.3 V,
-and the fast one taken from a model bench run at fast. At
-fast, eight .op decks converged in 0.5 to 2 s each. At tt, the eight whole bias point decks of
-commit cd831aa took 217 s of wall time two at a time. Seven converged at the default gmin and
-bp_1 at gmin 1e-11 after its first try failed.
+and the fast one taken from a model bench run at fast. At fast, eight .op decks converged in
+0.5 to 2 s each. At tt, the eight whole bias point decks of commit cd831aa took 217 s of wall
+time two at a time. Seven converged at the default gmin and bp_1 at gmin 1e-11 after its first
+try failed.
 
 ## The ring
 
@@ -136,12 +137,12 @@ The total is the integral of the sum.
 
 These are estimates from the schematic netlists with their wire loads, shaped by the model. The
 first column comes from the model bench, `signoff sim signoff/mostrel.toml model --corner slow
---out build/model_slow -j 2`, on commit 4565bf6, the second-pass ring with the VCTRL shift line.
+--out build/model_slow -j 2`, on commit cd831aa, the second-pass ring with the VCTRL shift line.
 It printed rj_ps = 2.3239 and the rj_source lines in the table, and doc/phase_noise_slow.png is
-its plot. The bench took 30.6 minutes of wall time in all. Every bias point converged at its
-planned phase. The intermediate figures below come from the same run's noise folder and
-params.toml, read again by `model.noise.analyse` with no new ngspice runs, which gives the same
-total.
+its plot. The bench took 24.0 minutes of wall time in all. Every bias point converged at its
+planned phase and the default gmin. The run of 4565bf6 gave the same figures and plot. The
+intermediate figures below come from the same run's noise folder and params.toml, read again by
+`model.noise.analyse` with no new ngspice runs, which gives the same total.
 
 The other columns are older runs of rings without the shift line. The 72c6da5 column came from
 the model bench at slow, and its breakdown from `.venv/bin/python -m model.noise` on that run's
@@ -150,7 +151,7 @@ filter, from `.venv/bin/python -m model.noise` with PARAMS from the model bench'
 the ring table from the ring bench at slow, and with model/tt_params.toml at tt. Between
 691b65b and 72c6da5 cml_div2 changed too, and no run separates that from the filter.
 
-| Source | slow, 4565bf6, ps rms | slow, 72c6da5, ps rms | slow, 691b65b, ps rms | tt, 691b65b, ps rms |
+| Source | slow, cd831aa, ps rms | slow, 72c6da5, ps rms | slow, 691b65b, ps rms | tt, 691b65b, ps rms |
 |---|---|---|---|---|
 | Ring devices | 1.69 | 1.74 | 1.52 | 1.71 |
 | Tail bias line (stack) | 1.18 | 1.19 | 3.93 | 0.14 |
@@ -166,7 +167,7 @@ The total at slow is 2.32 ps against the specification's 8 ps and the stretch 6 
 bias line gives 1.18 ps of it, 25.9% of the jitter power, and the ring's own devices 52.7%. The
 VCTRL shift line adds 4.0%.
 
-| Intermediate figure at slow, 4565bf6 | Value |
+| Intermediate figure at slow, cd831aa | Value |
 |---|---|
 | Band and VCTRL of the estimate | band 7, 0.5905 V after the start-up trim (0.6405 V from the bench's ring table) |
 | Ring in the deck | 3.224 GHz |
@@ -228,7 +229,7 @@ moves. On the support deck of the 72c6da5 run the same copy gives 29.0 nV/rtHz i
 Near the narrow bandwidth, where the line's share of rj is made, the filter leaves about
 18 nV/rtHz (19.1 at 3.2 MHz, 18.0 at 4.6 MHz), set by xpcopy, xrstack, the cascodes and what
 xqref leaves through the filter. The estimate before the 72c6da5 run had scaled the density down
-to about 0.6 ps, and that run gave 1.19 ps (1.18 ps on 4565bf6, with 34.3 nV/rtHz at 1 MHz).
+to about 0.6 ps, and that run gave 1.19 ps (1.18 ps on cd831aa, with 34.3 nV/rtHz at 1 MHz).
 
 Two more runs check the filter against the loop's timing (schematic).
 
