@@ -14,6 +14,13 @@ MIN_CYCLES = 5
 MIN_DIVIDED_CYCLES = 2
 MIN_SWING_V = 0.1
 
+# START STATE
+# A run that starts from the still operating point is read only after STILL_LEAD. Read from
+# 19.5 ns, band 7 at 0.9 V was 277 ppm over its settled frequency at slow and -40 C.
+HELD_START = 1.0
+STILL_START = 0.0
+STILL_LEAD = 19e-9
+
 # VCTRL STEP
 STEP_V = 0.025
 STEP_SPAN = 200e-9  # record after the step
@@ -164,6 +171,17 @@ def label(block):
     return int(round(band)), round(float(block[0, 2]), 3), round(float(block[0, 3]), 3)
 
 
+def settled_start(block):
+    """Refuses a run read soon after a start from the still operating point, or with a start
+    column that is not one of the two kinds."""
+    kind = block[0, 5]
+    if not np.all(block[:, 5] == kind) or kind not in (HELD_START, STILL_START):
+        raise BenchError(f"run {label(block)}: start column {kind} is not 0 or 1 throughout")
+    if kind == STILL_START and block[0, 0] < STILL_LEAD:
+        raise BenchError(f"run {label(block)} started still and was read from {block[0, 0] * 1e9:.1f} ns, "
+                         f"before {STILL_LEAD * 1e9:.0f} ns")
+
+
 def ring_runs(blocks):
     runs = {}
     for block in blocks:
@@ -289,7 +307,9 @@ def ratings(path):
 
 
 def figures(folder):
-    wave_blocks = read_blocks(os.path.join(folder, "ring_waves.txt"), 5)
+    wave_blocks = read_blocks(os.path.join(folder, "ring_waves.txt"), 6)
+    for block in wave_blocks:
+        settled_start(block)
     runs = ring_runs(wave_blocks)
     table = tuning_table(runs)
     low, high = covered_range(table)

@@ -42,7 +42,12 @@ def write_step(folder, record=None):
         write_block(handle, ["v(vctrl)", "d"], [vctrl, signal], time)
 
 
-def write_bench(folder, frequency=band_frequency, divide=2.0, swing=0.38, lv=1.17, hbt=1.40):
+def held(key):
+    return 1.0, TIME
+
+
+def write_bench(folder, frequency=band_frequency, divide=2.0, swing=0.38, lv=1.17, hbt=1.40, start=held):
+    """start(key) gives a run's start column and its record's time."""
     runs = [(band, vctrl, 2.5) for band in range(8) for vctrl in ring_post.SWEEP_VCTRL]
     runs.append((7, 1.1, 2.5))
     pushed = int(np.argmin([abs(frequency(band, 0.6) - 3.2e9) for band in range(8)]))
@@ -51,9 +56,11 @@ def write_bench(folder, frequency=band_frequency, divide=2.0, swing=0.38, lv=1.1
             open(os.path.join(folder, "ring_divider.txt"), "w") as divider:
         for band, vctrl, vreg in runs:
             ring = frequency(band, vctrl, vreg)
+            kind, time = start((band, vctrl, vreg))
+            write_block(waves, ["bandcol", "vctrlcol", "vregcol", "d", "startcol"],
+                        [np.full_like(time, value) for value in (band, vctrl, vreg)]
+                        + [0.5 * np.sin(2 * np.pi * ring * time + 0.3), np.full_like(time, kind)], time)
             labels = [np.full_like(TIME, value) for value in (band, vctrl, vreg)]
-            write_block(waves, ["bandcol", "vctrlcol", "vregcol", "d"],
-                        labels + [0.5 * np.sin(2 * np.pi * ring * TIME + 0.3)])
             write_block(divider, ["bandcol", "vctrlcol", "vregcol", "swingcol", "dd"],
                         labels + [np.full_like(TIME, swing),
                                   0.4 * np.sin(2 * np.pi * ring / divide * TIME + 1.1)])
@@ -157,7 +164,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_row_fails(tmp_path):
     write_bench(tmp_path)
     with open(tmp_path / "ring_waves.txt", "a") as handle:
-        handle.write("1.0e-9 3 0.6 nonsense 0.1\n")
+        handle.write("1.0e-9 3 0.6 nonsense 0.1 1\n")
     code, values = run_script(tmp_path)
     assert code != 0
     assert values == {}
@@ -273,3 +280,61 @@ def test_two_step_runs_fail(tmp_path):
 def test_slow_time_constant_of_a_known_ring(tau):
     found = ring_post.slow_time_constant(*step_record(tau=tau))
     assert found * 1e9 == pytest.approx(tau * 1e9, rel=0.05)
+
+
+FIRST = (0, 0.9, 2.5)
+
+
+def still_first(lead, kind=0.0):
+    """The first run starts still and is read from lead; every other run starts held."""
+    def start(key):
+        if key == FIRST:
+            return kind, lead + np.arange(0, 4.5e-9, 4e-12)
+        return 1.0, TIME
+    return start
+
+
+def test_still_start_read_after_its_lead_is_kept(tmp_path):
+    write_bench(tmp_path, frequency=lambda band, vctrl, vreg=2.5: 2 * band_frequency(band, vctrl, vreg),
+                start=still_first(19.5e-9))
+    code, values = run_script(tmp_path)
+    assert code == 0
+    assert values["cover_lo_ghz"] == pytest.approx(4.0, rel=2e-3)
+    table = np.loadtxt(tmp_path / "ring_tuning.txt")
+    assert table[0, 4] == pytest.approx(2 * band_frequency(*FIRST) / 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("lead", [2.5e-9, 9.75e-9, 18.9e-9])
+def test_still_start_read_early_fails(tmp_path, lead):
+    write_bench(tmp_path, start=still_first(lead))
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+@pytest.mark.parametrize("kind", [0.5, 2.0, -1.0])
+def test_start_column_of_neither_kind_fails(tmp_path, kind):
+    write_bench(tmp_path, start=still_first(19.5e-9, kind))
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_start_column_that_changes_inside_a_run_fails():
+    time = np.arange(3e-9, 8e-9, 4e-12)
+    block = np.column_stack([time, np.full_like(time, 2), np.full_like(time, 0.6), np.full_like(time, 2.5),
+                             0.5 * np.sin(2 * np.pi * 2.5e9 * time), (time > 5e-9).astype(float)])
+    with pytest.raises(ring_post.BenchError):
+        ring_post.settled_start(block)
+    block[:, 5] = 1.0
+    ring_post.settled_start(block)
+
+
+def test_five_column_waves_fail(tmp_path):
+    write_bench(tmp_path)
+    lines = open(tmp_path / "ring_waves.txt").read().splitlines()
+    with open(tmp_path / "ring_waves.txt", "w") as handle:
+        handle.write("\n".join(" ".join(line.split()[:5]) for line in lines) + "\n")
+    code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}

@@ -134,6 +134,30 @@ The slow part is the change after the 2 to 5 ns window over the whole change, ne
 ring gives part of the step back. A window of 5 ns is the shortest settling time the measurement
 can give.
 
+- The ring bench's sweep still read every point from 2.5 to 7 ns after a still start. Against
+  one long run from the still point at the same point (read from 95.5 to 100 ns, trial decks
+  at slow, schematic), the bench's band 7 at 0.9 V read 696 ppm fast at 125 C and 956 ppm fast
+  at -40 C, and band 0 at 0.3 V read -3 and -64 ppm (`signoff sim` of bench ring at slow, run
+  folder `build/before_ring_slow`). Reading every point after 20 ns would have cost 4.4 times
+  the sweep. The sweep now starts every run but the first with the stack line and the 73 HBT
+  thermal nodes held at their running values, estimated from the run before, and keeps the
+  2.5 to 7 ns window.
+- The first try held those nodes through the tran's operating point and let them go at 10 ps.
+  With the values from the end of a 60 ns run at the same point (band 7, 0.9 V, slow, 125 C),
+  the ring still read 1,238 ppm fast, and the stack line rose by 3.5 mV in the run: the tails
+  kick the line as the ring starts. Holding the nodes until 1.5 ns, past the start, brought the
+  same run to -33 ppm. The held operating point also failed to converge in 6 of about 28 held
+  starts in trial decks, and one failure left NaN in every node. The holds now ramp in over
+  the first 0.3 ns from the still operating point, which converges as before, and no run
+  failed in the bench runs below.
+- Each run starts from the running values of the run before, moved by the step of each node's
+  still operating point between the two points, and the sweep snakes through VCTRL. The
+  estimate lags where the offsets grow with VCTRL. At slow the bench now reads band 7 at 0.9 V
+  180 ppm under the long run at 125 C and 336 ppm under it at -40 C, and band 0 at 0.3 V 16
+  and 14 ppm over it (`signoff sim` of bench ring at slow, run folder `build/ring_slow`). The
+  top band at 1.1 V, which starts 0.2 V away from the run before, still drifts by 493 ppm
+  between the halves of its window at -40 C.
+
 ## Dividers and cml2cmos
 
 - The divide-by-6 counted 7 at slow and 2.75 GHz, because a feedback gate with three PMOS in
