@@ -270,6 +270,12 @@ and 6 for the loop bench's three, about 53 in all. A lead-in of 20 ns before eve
 ring bench's sweep would have cost 4.4 times the sweep (12 minutes a run at slow) and moved its
 rows by under 0.6% (pushing by 5%), so the sweep keeps its 2.5 ns.
 
+The sweep now starts every run but the first with its slow nodes held at their running values
+(Design failures, Ring), which adds a full operating point to every run. The ring bench's three
+`signoff sim` runs took 2,282 s of CPU at slow (1,591 s before) and 2,273 s at fast, where the old
+deck's sweep and step at -40 C, run beside them, took 563 s a run against 758 s. The bench is
+about 35 to 43% dearer until the extra operating point is removed.
+
 ## Left for the 30-minute aim
 
 The extracted ring, the dj, spur and flow benches are still to come. Places where time can

@@ -157,6 +157,17 @@ can give.
   and 14 ppm over it (`signoff sim` of bench ring at slow, run folder `build/ring_slow`). The
   top band at 1.1 V, which starts 0.2 V away from the run before, still drifts by 493 ppm
   between the halves of its window at -40 C.
+- Over the tables the held start moved the rows little. Cover, overlap, Kvco/f and half-window
+  moved by at most 0.005 GHz, 0.08 points, 0.0021 per volt and 0.015 points at slow and fast
+  (both temperature ends; `build/ring_slow`, `build/ring_fast`, and the old deck's sweep at fast
+  in trial decks). The pushing moved from 52.8 to 58.7 MHz/V at fast and -40 C and from 35.3 to
+  44.4 MHz/V at fast and 125 C (and by +2.9 and -1.5 MHz/V at slow), because its first run
+  starts from the top band's run, 0.5 V and up to five bands away. A warm-up run at the pushing point would remove that.
+- The held start costs CPU. The bench's three runs at slow took 2,282 s of CPU against 1,591 s
+  before, and at fast 758 s a run against 563 s for the old deck's sweep and step at -40 C, run
+  beside it. Every run now does one more full operating point (with gmin stepping) to find its
+  still values before the tran does its own. Reading the still values from the tran's own
+  operating point, with the holds set while it is stopped, would remove that.
 
 ## Dividers and cml2cmos
 
