@@ -273,8 +273,10 @@ rows by under 0.6% (pushing by 5%), so the sweep keeps its 2.5 ns.
 The sweep now starts every run but the first with its slow nodes held at their running values
 (Design failures, Ring), which adds a full operating point to every run. The ring bench's three
 `signoff sim` runs took 2,282 s of CPU at slow (1,591 s before) and 2,273 s at fast, where the old
-deck's sweep and step at -40 C, run beside them, took 563 s a run against 758 s. The bench is
-about 35 to 43% dearer until the extra operating point is removed.
+deck's sweep and step at -40 C, run beside them, took 563 s a run against 758 s. Bands 6 and 7
+with the top and pushing runs alone, the two decks side by side at slow and 125 C, took 86 s
+(old) and 124 s (new), a third of that for the first run's longer lead. The bench is about 35 to
+43% dearer until the extra operating point is removed.
 
 ## Left for the 30-minute aim
 
