@@ -275,7 +275,7 @@ The sweep now starts every run but the first with its slow nodes held at their r
 `signoff sim` runs took 2,282 s of CPU at slow (1,591 s before) and 2,273 s at fast, where the old
 deck's sweep and step at -40 C, run beside them, took 563 s a run against 758 s. Bands 6 and 7
 with the top and pushing runs alone, the two decks side by side at slow and 125 C, took 86 s
-(old) and 124 s (new), a third of that for the first run's longer lead. The bench is about 35 to
+(old) and 124 s (new), of which about 16 s is the first run's longer lead. The bench is about 35 to
 43% dearer until the extra operating point is removed.
 
 ## Left for the 30-minute aim
