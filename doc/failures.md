@@ -167,6 +167,40 @@ can give.
   build/chain_fs_b1, schematic). The junction reaches 0.36 V forward at tt and -40 C, and the
   buffer still swings 0.41 V at -40 C and 0.37 V at 125 C at the chain's 4.58 GHz (tt, read
   from the raw files).
+- The ring bench's sweep still read every point from 2.5 to 7 ns after a still start. Against
+  one long run from the still point at the same point (read from 95.5 to 100 ns, trial decks
+  at slow, schematic), the bench's band 7 at 0.9 V read 696 ppm fast at 125 C and 956 ppm fast
+  at -40 C, and band 0 at 0.3 V read -3 and -64 ppm (`signoff sim` of bench ring at slow, run
+  folder `build/before_ring_slow`). Reading every point after 20 ns would have cost 4.4 times
+  the sweep. The sweep now starts every run but the first with the stack line and the 73 HBT
+  thermal nodes held at their running values, estimated from the run before, and keeps the
+  2.5 to 7 ns window.
+- The first try held those nodes through the tran's operating point and let them go at 10 ps.
+  With the values from the end of a 60 ns run at the same point (band 7, 0.9 V, slow, 125 C),
+  the ring still read 1,238 ppm fast, and the stack line rose by 3.5 mV in the run: the tails
+  kick the line as the ring starts. Holding the nodes until 1.5 ns, past the start, brought the
+  same run to -33 ppm. The held operating point also failed to converge in 6 of about 28 held
+  starts in trial decks, and one failure left NaN in every node. The holds now ramp in over
+  the first 0.3 ns from the still operating point, which converges as before, and no run
+  failed in the bench runs below.
+- Each run starts from the running values of the run before, moved by the step of each node's
+  still operating point between the two points, and the sweep snakes through VCTRL. The
+  estimate lags where the offsets grow with VCTRL. At slow the bench now reads band 7 at 0.9 V
+  180 ppm under the long run at 125 C and 336 ppm under it at -40 C, and band 0 at 0.3 V 16
+  and 14 ppm over it (`signoff sim` of bench ring at slow, run folder `build/ring_slow`). The
+  top band at 1.1 V, which starts 0.2 V away from the run before, still drifts by 493 ppm
+  between the halves of its window at -40 C.
+- Over the tables the held start moved the rows little. Cover, overlap, Kvco/f and half-window
+  moved by at most 0.005 GHz, 0.08 points, 0.0021 per volt and 0.015 points at slow and fast
+  (both temperature ends; `build/ring_slow`, `build/ring_fast`, and the old deck's sweep at fast
+  in trial decks). The pushing moved from 52.8 to 58.7 MHz/V at fast and -40 C and from 35.3 to
+  44.4 MHz/V at fast and 125 C (and by +2.9 and -1.5 MHz/V at slow), because its first run
+  starts from the top band's run, 0.5 V and up to five bands away. A warm-up run at the pushing point would remove that.
+- The held start costs CPU. The bench's three runs at slow took 2,282 s of CPU against 1,591 s
+  before, and at fast 758 s a run against 563 s for the old deck's sweep and step at -40 C, run
+  beside it. Every run now does one more full operating point (with gmin stepping) to find its
+  still values before the tran does its own. Reading the still values from the tran's own
+  operating point, with the holds set while it is stopped, would remove that.
 
 ## Dividers and cml2cmos
 
