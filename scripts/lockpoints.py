@@ -26,6 +26,7 @@ class LockPoint(NamedTuple):
     band: int
     vctrl_v: float
     overflow: str
+    kvco_hz_per_v: float = math.nan
 
 
 class BandRing:
@@ -63,10 +64,10 @@ def search(rings, channels=CHANNELS):
     points = []
     for temp_c, ring in rings.items():
         for n in channels:
-            band, vctrl, _, overflow = loop.channel(ring, n)
+            band, vctrl, gain, overflow = loop.channel(ring, n)
             if not math.isfinite(vctrl):
                 raise model_bench.BenchError(f"no lock point for N = {n} at {temp_c:g} C")
-            points.append(LockPoint(temp_c, n, band, float(vctrl), overflow))
+            points.append(LockPoint(temp_c, n, band, float(vctrl), overflow, float(gain)))
     return points
 
 

@@ -162,3 +162,10 @@ def test_ring_run_that_never_passes_fails(tmp_path):
     measure = lockpoints.ring_measure(dict(folder=tmp_path), 125.0, [ring_job(tmp_path)], run_once)
     with pytest.raises(BenchError):
         measure(3)
+
+
+def test_lock_points_carry_the_ring_gain():
+    # f = c (1 + 0.3 (v - 0.6)), so Kvco is 0.3 c: 0.72 GHz/V in band 2 and 0.945 GHz/V in band 7
+    found = {p.n: p for p in lockpoints.search({25.0: ring(STEPS)[0]})}
+    assert found[24].kvco_hz_per_v / 1e6 == pytest.approx(720.0, abs=0.5)
+    assert found[32].kvco_hz_per_v / 1e6 == pytest.approx(945.0, abs=0.5)

@@ -642,6 +642,35 @@ can give.
   while the 3.2 GHz channel locks near 0.97 V at slow, so fb200 starts about 10% slow (FL-3).
   loop_pull_in_error stays listed until the ring's second pass centres the channel.
 
+## Spur bench
+
+Hand runs of the spur deck at tt and 27 C, one point at VCTRL 0.6 V, before the bench ran
+through signoff.
+
+- The first deck kept the bandgap. Its operating point was found only by source stepping, and
+  with fb200's start moved from 60 to 300 ps later the same deck stopped with "timestep too
+  small" at the bandgap's Q1. The bandgap's 40 HBTs with their thermal nodes also took much of
+  the transient's time (353 s for a 300 ns run at a 10 ps step). The bench now gives the bias
+  block the VBG of the bandgap's own operating point at the corner and temperature.
+- fb200 must start in ref200's phase, which the reference divider takes at the operating point.
+  A behavioural current that copied ref200 onto a capacitor until 1 ns made the operating point
+  singular at that node. A sampling switch with its capacitor replaced it.
+- With VBG from a source, gmin and source stepping still failed (NaN in the bias block's
+  follower), as they did with gmin at 1e-10, with rshunt at 1e12 and with nodesets for the bias
+  nodes from a converged run.
+- A start from 0 V with uic did not work either. The .ic on VCTRL and Cz did not reach the inner
+  node of their cap_cmim, and the narrow pump's bias (IB_CPN) still moved by 30% at 100 ns.
+- The deck held VCTRL and Cz by .ic. ngspice's transient operating point (optran) then failed
+  with "timestep too small". VCTRL and Cz are now held at the point through a 1 S hold that
+  opens at 8 ns, before narrow mode, and gmin stepping finds the operating point.
+- The first whole run at tt (`signoff sim signoff/mostrel.toml spur --corner tt`, schematic) read
+  -78.8 to -81.8 dBc at the six lock points, but the bench stopped on its own settling check: at
+  three points the 100 MHz sideband moved by 0.3 to 6.5 dB between the last two windows of four
+  cycles (160 to 200 ns). fb200 followed the Cz node alone, which sees the pump's charge one Rz Cp
+  (11 ns) late, so the loop kept 0.65 of its phase error each cycle, and a residual of a few
+  tenths of a ps still moves the 100 MHz ripple by some uV. fb200 now follows the charge on Cz
+  and on VCTRL together, which takes out half of the error each cycle.
+
 ## Measurement scripts
 
 - cml2cmos_post averaged the supply currents and the input common mode over samples, but ngspice
