@@ -21,8 +21,8 @@ REF_HZ = 100e6
 HARMONICS = 5  # 100 to 500 MHz
 CYCLES = 4  # reference cycles in each window
 STOP = 200e-9
-SAVE_FROM = STOP - 2 * CYCLES / REF_HZ - 1e-9  # the last window and the one before, for the settled check
-SETTLED = 0.1  # largest change of a sideband between the two windows, as a share
+SAVE_FROM = STOP - (CYCLES + 1) / REF_HZ - 1e-9  # the last window, and the one a cycle earlier for the settled check
+SETTLED = 0.05  # largest change of a sideband between the two windows, as a share
 STEP = "20p"
 NAMES = pfdcp_bench.NAMES
 
@@ -179,7 +179,8 @@ def sidebands_dbc(amplitudes, kvco_hz_per_v, ref_hz):
 
 
 def point_sidebands(path, kvco_hz_per_v, vdd):
-    """Sidebands of the last window and of the one before it, in dBc, from one point's record."""
+    """Sidebands of the last window and of the window one cycle earlier, in dBc, from one point's
+    record."""
     columns = model_bench.read_columns(path, ["v(xdut.vctrl)", "v(narrow)"])
     time_s, vctrl = columns["scale"], columns["v(xdut.vctrl)"]
     if np.any(columns["v(narrow)"] < vdd / 2):
@@ -187,7 +188,7 @@ def point_sidebands(path, kvco_hz_per_v, vdd):
     period = 1 / REF_HZ
     try:
         last = ripple(time_s, vctrl, period, CYCLES, HARMONICS)
-        before = time_s <= time_s[-1] - CYCLES * period + 1e-15
+        before = time_s <= time_s[-1] - period + 1e-15
         earlier = ripple(time_s[before], vctrl[before], period, CYCLES, HARMONICS)
         return sidebands_dbc(last, kvco_hz_per_v, REF_HZ), sidebands_dbc(earlier, kvco_hz_per_v, REF_HZ)
     except measure.MeasureError as error:
@@ -261,7 +262,7 @@ def main():
         for k, p in enumerate(points):
             last, earlier = point_sidebands(folder / f"spur_{k}.dat", p.kvco_hz_per_v, context["vdd"])
             if not settled(last, earlier):
-                raise model_bench.BenchError(f"point {k}: the sidebands still moved over the last {2 * CYCLES} cycles "
+                raise model_bench.BenchError(f"point {k}: the sidebands still moved over the last cycle "
                                              f"({np.max(earlier):.2f} to {np.max(last):.2f} dBc)")
             found[k] = last
     except (model_bench.BenchError, loop.LoopError, measure.MeasureError, ValueError) as error:

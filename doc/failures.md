@@ -670,6 +670,10 @@ through signoff.
   (11 ns) late, so the loop kept 0.65 of its phase error each cycle, and a residual of a few
   tenths of a ps still moves the 100 MHz ripple by some uV. fb200 now follows the charge on Cz
   and on VCTRL together, which takes out half of the error each cycle.
+- With that feedback a hand run at -40 C and 0.5312 V (tt) still failed the check, -84.04 against
+  -81.23 dBc, because the earlier window (120 to 160 ns) itself sat in the loop's settling, while
+  the 100 MHz ripple over the last two cycles moved by 0.5% from 190 to 200 ns. The check now
+  compares the last window with the one a cycle earlier (150 to 190 ns), within 5%.
 
 ## Measurement scripts
 
