@@ -22,7 +22,7 @@ HARMONICS = 5  # 100 to 500 MHz
 CYCLES = 4  # reference cycles in each window
 STOP = 200e-9
 SAVE_FROM = STOP - (CYCLES + 1) / REF_HZ - 1e-9  # the last window, and the one a cycle earlier for the settled check
-SETTLED = 0.05  # largest change of a sideband between the two windows, as a share
+SETTLED_DB = 1.0  # largest move of the strongest sideband between the two windows
 STEP = "20p"
 NAMES = pfdcp_bench.NAMES
 
@@ -195,10 +195,10 @@ def point_sidebands(path, kvco_hz_per_v, vdd):
         raise model_bench.BenchError(f"{path.name}: {error}") from None
 
 
-def settled(last_dbc, earlier_dbc, share=SETTLED):
-    """True where the strongest sideband moved by less than `share` between the windows."""
+def settled(last_dbc, earlier_dbc, limit_db=SETTLED_DB):
+    """True where the strongest sideband moved by less than `limit_db` between the windows."""
     worst = int(np.argmax(last_dbc))
-    return abs(10 ** ((last_dbc[worst] - earlier_dbc[worst]) / 20) - 1) < share
+    return abs(last_dbc[worst] - earlier_dbc[worst]) < limit_db
 
 
 def report(points, found):

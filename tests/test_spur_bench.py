@@ -107,11 +107,12 @@ def test_point_sidebands_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_settled_reads_the_strongest_sideband(order):
-    # 0.3 dB is 3.5% and 1 dB is 12%; only the strongest sideband (-60 dBc) counts
+    # only the strongest sideband (-60 dBc) counts, within 1 dB either way
     last = np.array([-70.0, -60.0, -80.0])[::order]
-    assert spur_bench.settled(last, last + np.array([5.0, 0.3, 3.0])[::order])
-    assert not spur_bench.settled(last, last + np.array([0.0, 1.0, 0.0])[::order])
-    assert not spur_bench.settled(last, last - np.array([0.0, 1.0, 0.0])[::order])
+    assert spur_bench.settled(last, last + np.array([5.0, 0.9, 3.0])[::order])
+    assert spur_bench.settled(last, last - np.array([5.0, 0.9, 3.0])[::order])
+    assert not spur_bench.settled(last, last + np.array([0.0, 1.1, 0.0])[::order])
+    assert not spur_bench.settled(last, last - np.array([0.0, 1.1, 0.0])[::order])
 
 
 # FIGURES

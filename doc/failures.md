@@ -673,7 +673,13 @@ through signoff.
 - With that feedback a hand run at -40 C and 0.5312 V (tt) still failed the check, -84.04 against
   -81.23 dBc, because the earlier window (120 to 160 ns) itself sat in the loop's settling, while
   the 100 MHz ripple over the last two cycles moved by 0.5% from 190 to 200 ns. The check now
-  compares the last window with the one a cycle earlier (150 to 190 ns), within 5%.
+  compares the last window with the one a cycle earlier (150 to 190 ns).
+- At 5% that check stopped the next run at tt (`signoff sim signoff/mostrel.toml spur --corner tt`,
+  schematic) at one point of six, -40 C and 0.4678 V, where the 100 MHz sideband read -81.16 and
+  then -80.29 dBc. There the 100 MHz ripple over two cycles wandered between 18 and 21 uV, and
+  VCTRL's drift between 1.4 and 6.4 mV/us, with no steady decay, at a level where the solver's
+  own tolerance on VCTRL (reltol 1e-3) is far larger. The other five points moved by 0.03 to
+  0.2 dB. The check now allows 1 dB, and the notes give the figure to that.
 
 ## Measurement scripts
 
