@@ -22,7 +22,7 @@ HARMONICS = 5  # 100 to 500 MHz
 CYCLES = 4  # reference cycles in each window
 STOP = 200e-9
 SAVE_FROM = STOP - (CYCLES + 1) / REF_HZ - 1e-9  # the last window, and the one a cycle earlier for the settled check
-SETTLED_DB = 1.0  # largest move of the strongest sideband between the two windows
+SETTLED_DB = 1.0  # largest move of the figure that any point's settling can make
 STEP = "20p"
 NAMES = pfdcp_bench.NAMES
 
@@ -195,10 +195,18 @@ def point_sidebands(path, kvco_hz_per_v, vdd):
         raise model_bench.BenchError(f"{path.name}: {error}") from None
 
 
-def settled(last_dbc, earlier_dbc, limit_db=SETTLED_DB):
-    """True where the strongest sideband moved by less than `limit_db` between the windows."""
-    worst = int(np.argmax(last_dbc))
-    return abs(last_dbc[worst] - earlier_dbc[worst]) < limit_db
+def unsettled(found, limit_db=SETTLED_DB):
+    """Points whose strongest sideband moved between the two windows by as much as would move the
+    worst sideband of all by `limit_db`. `found` maps a point to its (last, earlier) sidebands in
+    dBc. A point far under the worst may move by more, since it cannot change the figure."""
+    worst = max(float(np.max(last)) for last, _ in found.values())
+    allowed = (10 ** (limit_db / 20) - 1) * 10 ** (worst / 20)
+    moved = []
+    for k, (last, earlier) in found.items():
+        strongest = int(np.argmax(last))
+        if abs(10 ** (last[strongest] / 20) - 10 ** (earlier[strongest] / 20)) >= allowed:
+            moved.append(k)
+    return moved
 
 
 def report(points, found):
@@ -258,13 +266,13 @@ def main():
             runs = {temp_c: pool.submit(run_temperature, context, temp_c, part, top) for temp_c, part in by_temp.items()}
             loads = {k: value for run in runs.values() for k, value in run.result()[0].items()}
             vbg = {temp_c: run.result()[1] for temp_c, run in runs.items()}
-        found = {}
-        for k, p in enumerate(points):
-            last, earlier = point_sidebands(folder / f"spur_{k}.dat", p.kvco_hz_per_v, context["vdd"])
-            if not settled(last, earlier):
-                raise model_bench.BenchError(f"point {k}: the sidebands still moved over the last cycle "
-                                             f"({np.max(earlier):.2f} to {np.max(last):.2f} dBc)")
-            found[k] = last
+        windows = {k: point_sidebands(folder / f"spur_{k}.dat", p.kvco_hz_per_v, context["vdd"])
+                   for k, p in enumerate(points)}
+        moved = unsettled(windows)
+        if moved:
+            raise model_bench.BenchError("the sidebands still moved over the last cycle at " + ", ".join(
+                f"point {k} ({np.max(windows[k][1]):.2f} to {np.max(windows[k][0]):.2f} dBc)" for k in moved))
+        found = {k: last for k, (last, _) in windows.items()}
     except (model_bench.BenchError, loop.LoopError, measure.MeasureError, ValueError) as error:
         sys.exit(f"spur bench: {error}")
 

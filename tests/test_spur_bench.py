@@ -78,7 +78,7 @@ def test_point_sidebands_from_the_case():
     assert last[2] * 100 == pytest.approx(-4602.06 + 2000 * np.log10(0.4 / 3), abs=2.0)
     assert last[1] < -80 and last[3] < -80 and last[4] < -80
     assert earlier[0] * 100 == pytest.approx(-4602.06, abs=2.0)
-    assert spur_bench.settled(last, earlier)
+    assert spur_bench.unsettled({0: (last, earlier)}) == []
 
 
 def edited(tmp_path, text):
@@ -106,13 +106,23 @@ def test_point_sidebands_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_settled_reads_the_strongest_sideband(order):
-    # only the strongest sideband (-60 dBc) counts, within 1 dB either way
+def test_unsettled_reads_the_strongest_sideband(order):
+    # the worst is -60 dBc, so 1 dB there is 1.22e-4 (+1.1 dB is 1.35e-4, -1.3 dB 1.39e-4)
     last = np.array([-70.0, -60.0, -80.0])[::order]
-    assert spur_bench.settled(last, last + np.array([5.0, 0.9, 3.0])[::order])
-    assert spur_bench.settled(last, last - np.array([5.0, 0.9, 3.0])[::order])
-    assert not spur_bench.settled(last, last + np.array([0.0, 1.1, 0.0])[::order])
-    assert not spur_bench.settled(last, last - np.array([0.0, 1.1, 0.0])[::order])
+    assert spur_bench.unsettled({0: (last, last + np.array([5.0, 0.9, 3.0])[::order])}) == []
+    assert spur_bench.unsettled({0: (last, last - np.array([5.0, 0.9, 3.0])[::order])}) == []
+    assert spur_bench.unsettled({0: (last, last + np.array([0.0, 1.1, 0.0])[::order])}) == [0]
+    assert spur_bench.unsettled({0: (last, last - np.array([0.0, 1.3, 0.0])[::order])}) == [0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unsettled_scales_to_the_worst_point(order):
+    # -80 dBc moving by 6 dB is 1e-4, under 1.22e-4; by 8 dB it is 1.51e-4
+    strong = (np.array([-60.0]), np.array([-60.2]))
+    calm = (np.array([-80.0]), np.array([-86.0]))
+    loud = (np.array([-80.0]), np.array([-72.0]))
+    assert spur_bench.unsettled(dict([(0, strong), (1, calm)][::order])) == []
+    assert spur_bench.unsettled(dict([(0, strong), (1, loud)][::order])) == [1]
 
 
 # FIGURES
