@@ -46,7 +46,7 @@ xrcd0n cd0n out1p VSS rppd w=0.5u l=0.9u b=0 $ same as its p side
 xql0p out1n out1p latch0 VSS npn13G2 Nx=2 $ latch, slows the stage as the input current falls
 xql0n out1p out1n latch0 VSS npn13G2 Nx=2 $ latch
 xqls0 latch0 stack latche0 VSS npn13G2 Nx=2 $ latch tail, outside the band bank
-xrls0 latche0 VSS VSS rppd w=0.425u l=2.84u b=0 $ 0.43 mA latch current from the raised stack
+xrls0 latche0 VSS VSS rppd w=0.5u l=3.38u b=0 $ 0.43 mA latch current from the raised stack; 1.86 kohm as at 0.425 um wide, from 260 ohm/sq and 35 ohm um an end
 xcl0p out1n VSS cap_cmim w=10.55u l=10.55u $ sets the delay, 170 fF
 xcl0n out1p VSS cap_cmim w=10.55u l=10.55u $ 170 fF
 Cw_out1n out1n VSS 10f $ 100 um Metal2
@@ -134,7 +134,7 @@ xrcd1n cd1n out2p VSS rppd w=0.5u l=0.9u b=0 $ same as its p side
 xql1p out2n out2p latch1 VSS npn13G2 Nx=2 $ latch, slows the stage as the input current falls
 xql1n out2p out2n latch1 VSS npn13G2 Nx=2 $ latch
 xqls1 latch1 stack latche1 VSS npn13G2 Nx=2 $ latch tail, outside the band bank
-xrls1 latche1 VSS VSS rppd w=0.425u l=2.84u b=0 $ 0.43 mA latch current from the raised stack
+xrls1 latche1 VSS VSS rppd w=0.5u l=3.38u b=0 $ 0.43 mA latch current from the raised stack; 1.86 kohm as at 0.425 um wide, from 260 ohm/sq and 35 ohm um an end
 xcl1p out2n VSS cap_cmim w=10.55u l=10.55u $ sets the delay, 170 fF
 xcl1n out2p VSS cap_cmim w=10.55u l=10.55u $ 170 fF
 Cw_out2n out2n VSS 10f $ 100 um Metal2
@@ -217,7 +217,7 @@ xrcd2n cd2n OUTN VSS rppd w=0.5u l=0.9u b=0 $ same as its p side
 xql2p OUTP OUTN latch2 VSS npn13G2 Nx=2 $ latch, slows the stage as the input current falls
 xql2n OUTN OUTP latch2 VSS npn13G2 Nx=2 $ latch
 xqls2 latch2 stack latche2 VSS npn13G2 Nx=2 $ latch tail, outside the band bank
-xrls2 latche2 VSS VSS rppd w=0.425u l=2.84u b=0 $ 0.43 mA latch current from the raised stack
+xrls2 latche2 VSS VSS rppd w=0.5u l=3.38u b=0 $ 0.43 mA latch current from the raised stack; 1.86 kohm as at 0.425 um wide, from 260 ohm/sq and 35 ohm um an end
 xcl2p OUTP VSS cap_cmim w=10.55u l=10.55u $ sets the delay, 170 fF
 xcl2n OUTN VSS cap_cmim w=10.55u l=10.55u $ 170 fF
 Cw_outp OUTP VSS 10f $ 100 um Metal2
