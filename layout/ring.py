@@ -1,34 +1,16 @@
 import datetime
 import json
+import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
 
 import gdstk
 
-# SIZES
-PAIR_NX = 2
-LATCH_NX = 2
-LATCH_TAIL_NX = 2
-CLAMP_NX = 1
-BAND_NX = (5, 1, 3, 6)  # base unit, then bands 0 to 2
-LOAD_R = (0.85, 0.85)  # rppd w, l in um
-CLAMP_R = (0.5, 0.9)
-LATCH_R = (0.5, 2.59)  # the schematic's 0.425 um is under the kit's 0.5 um, so l keeps the squares
-FIXED_R = ((1.91, 5.95), (0.5, 7.77), (1.19, 7.3), (2.63, 7.3))  # band 0 widened from 0.47 um as LATCH_R
-DEGEN_R = ((1.91, 8.15), (0.5, 6.38), (1.19, 6.0), (2.63, 6.0))
-VCTRL_MOS = ((20.3, 0.26, 10), (7.7, 0.26, 2), (19.5, 0.26, 6), (43.2, 0.26, 12))  # w, l, ng
-SWITCH_MOS = ((3.7, 0.13, 2), (9.5, 0.13, 6), (21.1, 0.13, 12))
-DELAY_CAP = 10.55
-REF_NX = 1
-COPY_NX = 10
-STACK_NX = 1
-MIRROR_MOS = (40, 1, 4)
-STACK_R = (1, 12.2)
-STACK_CAP = 40
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "spice/ring.spice")
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
 # LAYERS
@@ -40,6 +22,7 @@ LABEL = 25
 # RULES
 NPN_PITCH = 6.7  # the kit cell's pSD rings abut
 GAP = 1.0
+WELL_GAP = 3.0  # an NWell keeps clear of the next device's diffusion and of other wells
 PIN_SPACE = 0.7
 WIRE = 0.3
 PAD = 0.4
@@ -77,6 +60,7 @@ class Device:
     left: float = 0.0
     right: float = 0.0
     npn: bool = False
+    well: bool = False
 
     def __post_init__(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
@@ -148,8 +132,59 @@ def shapes(cell, layer):
     return sorted((polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer), key=lambda box: box[0][0])
 
 
+# SCHEMATIC
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+    def microns(self, key):
+        text = self.params[key].lower()
+        units = {"u": 1.0, "n": 1e-3}
+        try:
+            return float(text[:-1]) * units[text[-1]] if text[-1] in units else float(text) * 1e6
+        except ValueError:
+            raise SystemExit(f"{self.name}: can't read {key}={self.params[key]}")
+
+    def count(self, key, default=1):
+        return int(self.params.get(key, default))
+
+
+def schematic(path=SCHEMATIC):
+    """The ring's ports and its instances by name. The C elements are wire estimates, left to the extraction."""
+    with open(path) as handle:
+        lines = []
+        for line in handle:
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    ports, instances, inside = None, {}, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[:2] == [".subckt", "ring"]:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            fixed = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instances[words[0]] = Instance(words[0], fixed[:-1], fixed[-1], params)
+        elif inside and words[0][0].lower() != "c":
+            raise SystemExit(f"{path}: can't draw {words[0]}")
+    if ports is None:
+        raise SystemExit(f"{path} holds no .subckt ring")
+    return ports, instances
+
+
 # DEVICES
 NPNS = {}
+MOS_PCELLS = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 
 def npn(kit, nx, sides):
@@ -177,42 +212,53 @@ def npn(kit, nx, sides):
     return NPNS[name]
 
 
-def resistor(kit, width, length):
+def resistor(kit, width, length, lying=False):
+    """A straight rppd. Lying, it is turned a quarter and both ends are pinned on its top edge."""
     name = kit.pcell(f"rppd_{width:g}_{length:g}", "rppd", w=float(width), l=float(length), b=0)
-    return lambda: Device(kit.made[name], [Pin("top", width / 2, length + 0.28, 1, "top"), Pin("bottom", width / 2, -0.28, 1, "bottom")])
-
-
-def capacitor(kit, size, plate_side):
-    """cap_cmim with its top plate (TopMetal1) brought out on one edge and its bottom plate (Metal5) on the other."""
-    name = kit.pcell(f"cmim_{size:g}", "cmim", w=float(size), l=float(size))
 
     def build():
-        cell = gdstk.Cell(f"cap_{size:g}_{plate_side}")
+        if not lying:
+            return Device(kit.made[name], [Pin("top", width / 2, length + 0.28, 1, "top"), Pin("bottom", width / 2, -0.28, 1, "bottom")])
+        cell = gdstk.Cell(f"{name}_lying")
+        cell.add(gdstk.Reference(kit.made[name], rotation=-math.pi / 2))
+        return Device(cell, [Pin("top", length + 0.28, -width / 2, 1, "top"), Pin("bottom", -0.28, -width / 2, 1, "top")])
+
+    return build
+
+
+def capacitor(kit, width, length, plate_side):
+    """cap_cmim with its top plate (TopMetal1) brought out on one edge and its bottom plate (Metal5) on the other."""
+    name = kit.pcell(f"cmim_{width:g}_{length:g}", "cmim", w=float(width), l=float(length))
+
+    def build():
+        cell = gdstk.Cell(f"{name}_{plate_side}")
         cell.add(gdstk.Reference(kit.made[name]))
-        centre = size / 2
+        centre = width / 2
         sign = 1 if plate_side == "top" else -1
-        edge = size + 0.6 if plate_side == "top" else -0.6
+        edge = length + 0.6 if plate_side == "top" else -0.6
         via = edge + sign * 0.9
-        inner = size - 0.5 if plate_side == "top" else 0.5
+        inner = length - 1.5 if plate_side == "top" else 1.5
         rect(cell, METAL[6], centre - 0.82, inner, centre + 0.82, via + sign * 0.82)
         square(cell, VIA[5], centre, via, 0.42)
         square(cell, METAL[5], centre, via, 1.0)
         square(cell, VIA[4], centre, via, VIA_SIZE)
         square(cell, METAL[4], centre, via, PAD)
-        other = -0.3 if plate_side == "top" else size + 0.3
+        other = -0.3 if plate_side == "top" else length + 0.3
         return Device(cell, [Pin("plate", centre, via, 4, plate_side),
                              Pin("bottom", centre, other, 5, "bottom" if plate_side == "top" else "top")])
 
     return build
 
 
-def mos(kit, kind, width, length, fingers, odd_side, tap=False):
+def mos(kit, kind, width, length, fingers, odd_side, tap=False, tap_side="bottom"):
     """A kit MOS with its gate strapped on top, even stripes joined below on Metal1 and odd ones on Metal2."""
     name = kit.pcell(f"{kind}_{width:g}_{length:g}_{fingers}", kind, w=float(width), l=float(length), ng=fingers)
+    if tap:
+        kit_tap = kit.pcell("ntap_1", "ntap1", w=1.0, l=1.0)
 
     def build():
         core = kit.made[name]
-        cell = gdstk.Cell(f"{name}_{odd_side}")
+        cell = gdstk.Cell(f"{name}_{odd_side}" + (f"_tap_{tap_side}" if tap else ""))
         cell.add(gdstk.Reference(core))
         stripes = [box for box in shapes(core, METAL[1])]
         gates = shapes(core, GATPOLY)
@@ -249,11 +295,9 @@ def mos(kit, kind, width, length, fingers, odd_side, tap=False):
             place = x1 + 0.9
             cell.add(gdstk.Reference(kit.made[kit_tap], (place, 0)))
             rect(cell, NWELL, x1 - 0.2, y0, place + 1.24, 1.24)
-            pins.append(Pin("tap", place + 0.5, 0.5, 1, "bottom"))
-        return Device(cell, pins)
+            pins.append(Pin("tap", place + 0.5, 0.5, 1, tap_side))
+        return Device(cell, pins, well=tap)
 
-    if tap:
-        kit_tap = kit.pcell("ntap_1", "ntap1", w=1.0, l=1.0)
     return build
 
 
@@ -262,106 +306,174 @@ def substrate_tap(kit):
     return lambda: Device(kit.made[name], [Pin("tap", 0.5, 0.5, 1, "bottom")])
 
 
+# ENTRIES
+# An entry is one schematic instance (or a substrate tie) in a row: a device to build once the
+# PCells exist, its terminals' nets, and whether it is mirrored about the row's centre.
+@dataclass
+class Entry:
+    key: str
+    build: object
+    nets: dict
+    flip: bool = False
+
+
+class Parts:
+    def __init__(self, kit, instances):
+        self.kit = kit
+        self.instances = instances
+        self.used = set()
+        self.built = {}
+
+    def get(self, name):
+        if name not in self.instances:
+            raise SystemExit(f"spice/ring.spice holds no {name}")
+        self.used.add(name)
+        return self.instances[name]
+
+    def bipolar(self, name, c="top", b="top", e="bottom"):
+        device = self.get(name)
+        if device.model != "npn13G2" or device.nodes[3] != "VSS":
+            raise SystemExit(f"{name}: an npn13G2 on VSS was expected")
+        sides = {"C": c, "B": b, "E": e}
+        nx = device.count("Nx")
+        return Entry(f"npn_{nx}_{c}_{b}_{e}", lambda: npn(self.kit, nx, sides), dict(zip("CBE", device.nodes[:3])))
+
+    def rppd(self, name, top=None, lying=False):
+        device = self.get(name)
+        if device.model != "rppd" or device.nodes[2] != "VSS" or device.count("b", 0) != 0:
+            raise SystemExit(f"{name}: a straight rppd over VSS was expected")
+        one, two = device.nodes[:2]
+        if top is not None and top not in (one, two):
+            raise SystemExit(f"{name} has no node {top}")
+        if top == two:
+            one, two = two, one
+        width, length = device.microns("w"), device.microns("l")
+        key = f"rppd_{width:g}_{length:g}_{lying}"
+        return Entry(key, resistor(self.kit, width, length, lying), {"top": one, "bottom": two})
+
+    def mim(self, name, plate_side):
+        device = self.get(name)
+        if device.model != "cap_cmim":
+            raise SystemExit(f"{name}: a cap_cmim was expected")
+        width, length = device.microns("w"), device.microns("l")
+        return Entry(f"cmim_{width:g}_{length:g}_{plate_side}", capacitor(self.kit, width, length, plate_side),
+                     {"plate": device.nodes[0], "bottom": device.nodes[1]})
+
+    def fet(self, name, odd, odd_side, flip=False, tap_side="bottom"):
+        """odd names the terminal ('d' or 's') on the odd stripes."""
+        device = self.get(name)
+        if device.model not in MOS_PCELLS:
+            raise SystemExit(f"{name}: {device.model} is not drawn")
+        drain, gate, source, bulk = device.nodes
+        pmos = "pmos" in device.model
+        if not pmos and bulk != "VSS":
+            raise SystemExit(f"{name}: an NMOS body off VSS is not drawn")
+        odd_net, even_net = (drain, source) if odd == "d" else (source, drain)
+        nets = {"odd": odd_net, "even": even_net, "gate": gate} | ({"tap": bulk} if pmos else {})
+        sizes = (device.microns("w"), device.microns("l"), device.count("ng"))
+        kind = MOS_PCELLS[device.model]
+        key = f"{kind}_{sizes}_{odd_side}_{tap_side}"
+        return Entry(key, mos(self.kit, kind, *sizes, odd_side, tap=pmos, tap_side=tap_side), nets, flip)
+
+    def tie(self):
+        return Entry("ptap", substrate_tap(self.kit), {"tap": "VSS"})
+
+    def realise(self, entry):
+        if entry.key not in self.built:
+            self.built[entry.key] = entry.build()
+        return self.built[entry.key]
+
+
+def shapes(cell, layer):
+    return sorted((polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer), key=lambda box: box[0][0])
+
+
 # FLOORPLAN
 # Rows from the top: delay caps and loads, pairs and latches, the tail bank's cascodes, its resistors
-# and VCTRL devices, its band switches, and the bias stack's capacitor. Each stage is a column, its p
-# half mirrored by its n half.
+# and VCTRL devices, its band switches, and the bias capacitors. Each stage is a column, its p half
+# mirrored by its n half, and the bias devices take a column of their own at the left.
 ROWS = ("loads", "pairs", "bank", "degeneration", "switches", "store")
 CLUSTER = ("loads", "pairs")
+UNIT = re.compile(r"x(qc|rf|mv|rd|mw|rg|ms)(\d)(\d)(\d?)$")
+DEGENERATION = ("rf", "mv", "rd", "mw", "rg")
 
 
-def stage_nets(stage):
-    # the last stage's collectors cross over, which makes the loop invert
-    out = {"outp": f"out{stage + 1}p", "outn": f"out{stage + 1}n"} if stage < 2 else {"outp": "OUTN", "outn": "OUTP"}
-    inputs = {"inp": "OUTP", "inn": "OUTN"} if stage == 0 else {"inp": f"out{stage}p", "inn": f"out{stage}n"}
-    local = {name: f"{name}{stage}" for name in ("tail", "latch", "latche")}
-    local |= {f"cd{side}": f"cd{stage}{side}" for side in "pn"}
-    local |= {f"{kind}{band}": f"{kind}{stage}{band}" for kind in ("e", "d", "sw") for band in range(4)}
-    return out | inputs | local
+def units(instances, stage):
+    """The stage's tail units by number, each a dict of role: [instance names]."""
+    found = {}
+    for name in instances:
+        match = UNIT.match(name)
+        if match and int(match[2]) == stage:
+            found.setdefault(int(match[3]), {}).setdefault(match[1], []).append(name)
+    return dict(sorted(found.items()))
 
 
-def stage(parts):
-    top_cap = parts["cap"]
+def switch_sides(parts, names, ground):
+    """Which terminal of each band switch lies on the odd stripes, and so on the row's top edge.
+
+    The unit's switched ground is on top, and the nets between two switches alternate sides down
+    each series string, so every net between switches stays on one edge."""
+    up, down, odd = {ground}, set(), {}
+    while len(odd) < len(names):
+        before = len(odd)
+        for name in names:
+            if name in odd:
+                continue
+            drain, _, source, _ = parts.get(name).nodes
+            for terminal, high, low in (("d", drain, source), ("s", source, drain)):
+                if high in up or low in down:
+                    if high in down or low in up:
+                        raise SystemExit(f"{name}: its nets can't keep to one edge each")
+                    odd[name] = terminal
+                    up |= {high} - {"VSS"}
+                    down |= {low} - {"VSS"}
+                    break
+        if len(odd) == before:
+            raise SystemExit(f"switches not joined to {ground}: {sorted(set(names) - set(odd))}")
+    return odd
+
+
+def stage(parts, index):
     rows = {row: [] for row in ROWS}
     for half in ("p", "n"):
-        other = "n" if half == "p" else "p"
-        loads = [(top_cap, {"plate": f"out{other}", "bottom": "VSS"}),
-                 (parts["load"], {"top": "VREG", "bottom": f"out{other}"}),
-                 (parts["clamp_r"], {"top": f"cd{half}", "bottom": f"out{other}"}),
-                 (parts["clamp"], {"C": "VREG", "B": "VREG", "E": f"cd{half}"})]
-        pairs = [(parts["latch"], {"C": f"out{other}", "B": f"out{half}", "E": "latch"}),
-                 (parts["pair"], {"C": f"out{other}", "B": f"in{half}", "E": "tail"})]
+        loads = [parts.mim(f"xcl{index}{half}", "bottom"), parts.rppd(f"xrl{index}{half}", top="VREG"),
+                 parts.rppd(f"xrcd{index}{half}", top=f"cd{index}{half}"), parts.bipolar(f"xqd{index}{half}", e="top")]
+        pairs = [parts.bipolar(f"xql{index}{half}"), parts.bipolar(f"xq{index}{half}")]
         if half == "n":
             loads, pairs = loads[::-1], pairs[::-1]
         rows["loads"] += loads
         rows["pairs"] += pairs
 
-    bank = [(parts["band"][band], {"C": "tail", "B": "stack", "E": f"e{band}"}) for band in range(4)]
-    rows["bank"] = bank[1:3] + [(parts["latch_tail"], {"C": "latch", "B": "stack", "E": "latche"}), bank[0], bank[3]]
-    for band in range(4):
-        ground = "VSS" if band == 0 else f"sw{band}"
-        rows["degeneration"] += [(parts["fixed"][band], {"top": f"e{band}", "bottom": ground}),
-                                 (parts["vctrl"][band], {"even": f"e{band}", "odd": f"d{band}", "gate": "VCTRL"}, True),
-                                 (parts["degen"][band], {"top": f"d{band}", "bottom": ground})]
-    rows["degeneration"].append((parts["latch_r"], {"top": "latche", "bottom": "VSS"}))
-    rows["switches"].append((parts["tap"], {"tap": "VSS"}))
-    for band in range(1, 4):
-        rows["switches"] += [(parts["switch"][band - 1], {"even": "VSS", "odd": f"sw{band}", "gate": f"B{band - 1}"}),
-                             (parts["tap"], {"tap": "VSS"})]
+    bank = units(parts.instances, index)
+    rows["bank"] = [parts.bipolar(roles["qc"][0], b="bottom") for roles in bank.values()]
+    rows["bank"].insert(len(rows["bank"]) // 2, parts.bipolar(f"xqls{index}", b="bottom"))
+    rows["switches"].append(parts.tie())
+    for unit, roles in bank.items():
+        ground = parts.get(roles["rf"][0]).nodes[1]
+        for role in DEGENERATION:
+            for name in roles.get(role, []):
+                if role.startswith("m"):
+                    rows["degeneration"].append(parts.fet(name, "s", "bottom", flip=True))
+                else:
+                    rows["degeneration"].append(parts.rppd(name, top=next(n for n in parts.get(name).nodes[:2] if n != ground)))
+        rows["degeneration"].append(parts.tie())
+        if "ms" in roles:
+            odd = switch_sides(parts, roles["ms"], ground)
+            rows["switches"] += [parts.fet(name, odd[name], "top") for name in roles["ms"]] + [parts.tie()]
+    rows["degeneration"].append(parts.rppd(f"xrls{index}", top=f"latche{index}"))
     return rows
 
 
 def bias(parts):
     rows = {row: [] for row in ROWS}
-    rows["pairs"] = [(parts["mirror_pmos"], {"even": "VREG", "odd": "mirror", "gate": "mirror", "tap": "VREG"}, True),
-                     (parts["mirror_pmos"], {"even": "VREG", "odd": "stack", "gate": "mirror", "tap": "VREG"}, True)]
-    rows["bank"] = [(parts["reference"], {"C": "IB_RING", "B": "IB_RING", "E": "VSS"}),
-                    (parts["copy"], {"C": "mirror", "B": "IB_RING", "E": "VSS"}),
-                    (parts["stack"], {"C": "stack", "B": "stack", "E": "stackr"})]
-    rows["degeneration"] = [(parts["stack_r"], {"top": "stackr", "bottom": "VSS"})]
-    rows["switches"] = [(parts["tap"], {"tap": "VSS"}), (parts["tap"], {"tap": "VSS"})]
-    rows["store"] = [(parts["stack_cap"], {"plate": "stack", "bottom": "VSS"})]
+    rows["pairs"] = [parts.fet("xpdiode", "d", "top"), parts.fet("xpcopy", "d", "top")]
+    rows["bank"] = [parts.bipolar("xqref"), parts.bipolar("xqcopy"), parts.bipolar("xqstack")]
+    rows["degeneration"] = [parts.rppd("xrstack", top="stackr"), parts.fet("xpsrc", "d", "top", flip=True),
+                            parts.fet("xmnf", "s", "top", flip=True), parts.tie(), parts.rppd("xrsink", top="VSS"),
+                            parts.fet("xmpf", "s", "top", flip=True, tap_side="top")]
+    rows["switches"] = [parts.tie(), parts.rppd("xrgate", top="pgate", lying=True), parts.tie()]
+    rows["store"] = [parts.mim("xcstack", "top"), parts.mim("xcgatea", "top"), parts.mim("xcgateb", "top")]
     return rows
-
-
-def parts(kit):
-    made = {
-        "cap": capacitor(kit, DELAY_CAP, "bottom"),
-        "load": resistor(kit, *LOAD_R),
-        "clamp_r": resistor(kit, *CLAMP_R),
-        "latch_r": resistor(kit, *LATCH_R),
-        "fixed": [resistor(kit, *size) for size in FIXED_R],
-        "degen": [resistor(kit, *size) for size in DEGEN_R],
-        "vctrl": [mos(kit, "nmos", *size, "bottom") for size in VCTRL_MOS],
-        "switch": [mos(kit, "nmos", *size, "top") for size in SWITCH_MOS],
-        "tap": substrate_tap(kit),
-        "mirror_pmos": mos(kit, "pmosHV", *MIRROR_MOS, "top", tap=True),
-        "stack_r": resistor(kit, *STACK_R),
-        "stack_cap": capacitor(kit, STACK_CAP, "top"),
-    }
-    kit.make()
-    built = {}
-
-    def realise(value):
-        if isinstance(value, list):
-            return [realise(one) for one in value]
-        key = id(value)
-        if key not in built:
-            built[key] = value()
-        return built[key]
-
-    made = {key: realise(value) for key, value in made.items()}
-    made |= {
-        "clamp": npn(kit, CLAMP_NX, {"C": "top", "B": "top", "E": "top"}),
-        "latch": npn(kit, LATCH_NX, {"C": "top", "B": "top", "E": "bottom"}),
-        "pair": npn(kit, PAIR_NX, {"C": "top", "B": "top", "E": "bottom"}),
-        "band": [npn(kit, nx, {"C": "top", "B": "bottom", "E": "bottom"}) for nx in BAND_NX],
-        "latch_tail": npn(kit, LATCH_TAIL_NX, {"C": "top", "B": "bottom", "E": "bottom"}),
-        "reference": npn(kit, REF_NX, {"C": "top", "B": "top", "E": "bottom"}),
-        "copy": npn(kit, COPY_NX, {"C": "top", "B": "top", "E": "bottom"}),
-        "stack": npn(kit, STACK_NX, {"C": "top", "B": "top", "E": "bottom"}),
-    }
-    return made
 
 
 # PLACEMENT AND WIRING
@@ -385,45 +497,50 @@ def pin_places(item, centre):
     return found
 
 
-def ports():
-    with open(os.path.join(ROOT, "spice/ring.spice")) as handle:
-        for line in handle:
-            words = line.split()
-            if words[:2] == [".subckt", "ring"]:
-                return words[2:]
-    raise SystemExit("spice/ring.spice holds no .subckt ring")
-
-
 def draw(build):
     kit = Kit(build)
-    made = parts(kit)
-    columns = [bias(made)] + [stage(made) for _ in range(3)]
-    nets_of = [None] + [stage_nets(index) for index in range(3)]
+    ports, instances = schematic()
+    parts = Parts(kit, instances)
+    columns = [bias(parts)] + [stage(parts, index) for index in range(3)]
+    left_out = set(instances) - parts.used
+    if left_out:
+        raise SystemExit(f"instances with no place: {sorted(left_out)}")
+    kit.make()
 
     # x of every device. The stages' loads and pairs are drawn side by side in the middle, over
     # their wider tail banks, to keep the outputs short.
     lines = []
-    for column, rename in zip(columns, nets_of):
+    for column in columns:
         lines.append({})
         for row in ROWS:
-            x, last_npn, line = 0.0, None, []
+            x, last, line = 0.0, None, []
             for entry in column[row]:
-                device, nets, flip = entry[0], entry[1], entry[2] if len(entry) > 2 else False
-                nets = {terminal: (rename or {}).get(net, net) for terminal, net in nets.items()}
-                if last_npn is not None:
-                    x += 0 if (last_npn and device.npn) else GAP
-                line.append(Placed(device, nets, flip, x - device.left))
+                device = parts.realise(entry)
+                if last is not None:
+                    x += 0 if (last.npn and device.npn) else WELL_GAP if (last.well or device.well) else GAP
+                line.append(Placed(device, entry.nets, entry.flip, x - device.left))
                 x += device.right - device.left
-                last_npn = device.npn
+                last = device
             lines[-1][row] = (line, x)
 
+    # nets that reach more than one channel take a trunk; channel k lies above row k
+    spread = {}
+    for column in lines:
+        for index, row in enumerate(ROWS):
+            for net, x, y, layer, side in [pin for p in column[row][0] for pin in pin_places(p, 0)]:
+                spread.setdefault(net, set()).add(index if side == "top" else index + 1)
+    trunked = sorted(net for net, where in spread.items() if len(where) > 1)
+    left_trunks = sum("left" in TRUNKS.get(net, ("left",)) for net in trunked)
+
     def put(row, line, shift):
+        # One rounded shift for the whole line, so abutting cells stay on the kit's 5 nm grid.
+        shift = grid(shift)
         for placed in line:
-            placed.x = grid(placed.x + shift)
+            placed.x = round((placed.x + shift) / 0.005) * 0.005
             rows[row].append(placed)
 
     rows = {row: [] for row in ROWS}
-    cursor = TRUNK_PITCH * 4 + GAP  # the left bay holds three trunks
+    cursor = TRUNK_PITCH * (left_trunks + 1) + GAP
     starts = []
     for index, column in enumerate(lines):
         starts.append(cursor)
@@ -458,20 +575,14 @@ def draw(build):
             target = channels[index] if side == "top" else channels[index + 1]
             target.pins.append((net, x, side == "top"))
 
-    # trunks for nets that reach more than one channel
-    spread = {}
-    for index, channel in enumerate(channels):
-        for net, *_ in channel.pins:
-            spread.setdefault(net, set()).add(index)
+    # trunks in the bays
     trunks = {}
     slots = {"left": 0, "right": 0}
-    for net in sorted(net for net, where in spread.items() if len(where) > 1):
+    for net in trunked:
         for bay in TRUNKS.get(net, ("left",)):
             x = (slots[bay] + 1) * TRUNK_PITCH if bay == "left" else right_bay + (slots[bay] + 0.5) * TRUNK_PITCH
             slots[bay] += 1
             trunks.setdefault(net, []).append(x)
-    if slots["left"] > 3 or slots["right"] > 1:
-        raise SystemExit(f"bays hold too few trunks: {slots}")
 
     # tracks by the left-edge rule
     for index, channel in enumerate(channels):
@@ -551,7 +662,7 @@ def draw(build):
         ys = [channel.y + channel.tracks[net][0] for channel in channels if net in channel.tracks]
         for x in places:
             rect(top, METAL[4], x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
-    missing = set(ports()) - labelled
+    missing = set(ports) - labelled
     if missing:
         raise SystemExit(f"ports with no wire: {sorted(missing)}")
 
