@@ -93,7 +93,8 @@ thermometer-coded tail bank and a lifted VCTRL path) and cml_div2's new input me
 overlap, Kvco/f and HBT rows at both ends of the junction range, so the table's ring rows above
 predate it. Still open are the lv rating of tspc_div678's dynamic nodes (tspc, chain and the
 loop), the regulator's recovery after a band step, the model bench's pump deck at fast and its
-noise estimate at slow, and the drawn ring, whose layout still shows the first-pass ring. The
+noise estimate at slow. The drawn ring follows the second-pass schematic and meets DRC, LVS
+and its extracted rows (Ring layout), but the loop does not run on its extraction yet. The
 logic's flow, the ldo_ring and spur benches and the datasheet are not built yet.
 
 ## Set-up and use

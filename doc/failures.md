@@ -673,3 +673,17 @@ signoff/ring.toml.
 - The schematic's 0.425 and 0.47 um rppd are under the kit's 0.5 um minimum, and the PCell
   draws them broken. The layout draws 0.5 um at equal squares, and LVS lists the nine
   resistors until the schematic takes those sizes.
+- The second-pass layout meets ring_cover_high at slow (3.299 GHz at 125 C in the spec check of
+  `signoff run signoff/ring.toml` on 2a3928a), with the first pass's delay capacitors kept.
+- The first DRC and LVS runs of the second-pass layout (`signoff run signoff/ring.toml --only
+  drc,lvs`) failed three ways. The gate filter's two 56.5 um MIMs had lost their top plates,
+  because the TopMetal1 strap stopped 0.5 um inside the plate's edge and the PCell insets that
+  size's TopMetal1 by 0.53 um (TM1.b twice, two unmatched nets). The strap now overlaps the
+  plate by 1.5 um. The clustered loads and pairs rows were shifted by an off-grid amount that
+  each device rounded on its own, which left three pSD.b notches, so the row now takes one
+  rounded shift. The 50 um tall degeneration row held lv NMOS with no substrate tie within 20 um
+  (LU.b, 43 places), so every unit now ends in a ptap1.
+- The second pass's latch-tail rppd (xrls0 to xrls2) were 0.425 um wide. They are now 0.5 um
+  wide and 3.38 um long. The kit's typical rppd (260 ohm/sq, 35 ohm um at each end) gives
+  1.856 kohm against 1.855 kohm at 27 C, and an ngspice operating point of both sizes gives
+  1.879 against 1.874 kohm at 125 C and 1.849 kohm for both at -40 C.

@@ -1,51 +1,70 @@
 # Ring layout
 
-The ring of spice/ring.spice, with its tail banks, tail resistors and bias stack, is drawn by
-layout/ring.py. The script places the kit's npn13G2 cell from sg13g2_pr.gds and the kit's PCells
-for rppd, cap_cmim, sg13_lv_nmos, sg13_hv_pmos, ptap1 and ntap1, wires them, and writes
-build/layout/ring.gds. The PCells come from KLayout's Python module ($PYTHON_EXE) through
-layout/pcells.py, so the drawn rppd carry EXTBlock and every device is one the kit's decks know.
-`make layout` draws it, and `make check` does so before every `signoff run`. No GDS is committed.
+The ring of spice/ring.spice is drawn by layout/ring.py, with its three stages, their
+thermometer tail banks and band switches, the cascode-base bias with its gate filter, and the
+VCTRL shift line. The script places the kit's npn13G2 cell from sg13g2_pr.gds and the kit's
+PCells for rppd, cap_cmim, sg13_lv_nmos, sg13_hv_nmos, sg13_hv_pmos, ptap1 and ntap1, wires
+them, and writes build/layout/ring.gds. The PCells come from KLayout's Python module
+($PYTHON_EXE) through layout/pcells.py, so the drawn rppd carry EXTBlock and every device is one
+the kit's decks know. `make layout` draws it, and `make check` does so before every
+`signoff run`. No GDS is committed.
+
+The script reads spice/ring.spice each time it runs. Every device's model, nets and sizes (w,
+l, ng, Nx, and the rppd and cap_cmim sizes) come from its instance line, so a new size or a
+rewired switch string is drawn without an edit to the script. Only the placement and routing
+are written by hand: which row each instance takes, its order in the row, and the edge that
+each terminal leaves from. The tail units are found by their names (xqc, xrf, xmv, xrd, xmw,
+xrg and xms, then the stage and unit digits). Each unit's switches have their terminals put on
+the row's edges by following the series strings down from the unit's switched ground, so every
+net between two switches stays on one edge. An instance that has no place stops the script
+with its name, and so does a device the script can't draw (an NMOS with its body off VSS, a
+bent rppd).
 
 ![Ring layout](ring_layout.png)
 
 ## Floorplan
 
-The block is 440.6 um by 132.2 um. Rows run from the top down:
+The block is 621.4 um by 189.0 um. Rows run from the top down:
 
 - loads: the delay capacitors, load resistors and soft clamps of each stage;
-- pairs: the latch and input pairs, p half and n half mirrored about the stage's centre;
-- bank: each stage's cascodes and latch tail, and the bias diodes and mirror;
-- degeneration: the fixed-share and degeneration rppd and the VCTRL devices;
-- switches: the band switches and the substrate ties;
-- store: the bias stack's 40 um capacitor.
+- pairs: the latch and input pairs, p half and n half mirrored about the stage's centre, and
+  the bias mirror's hv PMOS (xpdiode, xpcopy);
+- bank: each stage's eight cascodes with its latch tail in the middle, and the bias npn
+  (xqref, xqcopy, xqstack);
+- degeneration: each unit's fixed share, lifted share (xmv, xrd) and direct share (xmw, xrg),
+  with a substrate tie after every unit, then the latch-tail rppd; in the bias column xrstack
+  and the VCTRL shift line (xpsrc, xmnf, xrsink, xmpf);
+- switches: each unit's band switches, with a substrate tie between units, and in the bias
+  column the 158 um xrgate, laid on its side;
+- store: the stack capacitor and the two halves of the gate filter's capacitor.
 
 The bias devices take the left column and the three stages the next three, all alike. The
 stages' loads and pairs rows are drawn side by side in the middle of the block, over their wider
-tail banks, so the output wires stay short. The latch tails sit outside the band bank, as in the
-schematic.
+tail banks, so the output wires stay short. The degeneration row is as tall as the longest rppd
+(xrd02, 48.4 um). The hv PMOS keep 3 um from their neighbours, because xmpf's well is tied to
+vup and the others' to VREG. The substrate ties in the degeneration row keep every lv NMOS
+within the 20 um of LU.b.
 
 Every terminal is brought to the top or bottom edge of its row. Between two rows lies a channel
 of horizontal Metal3 tracks, one a net, packed by the left-edge rule. Pins of the row below
-reach their track on Metal2, pins of the row above on Metal4, so the stubs never meet. VREG, VSS
-and the stack line reach more than one channel, and join on Metal4 trunks at the block's sides.
-The cap_cmim top plates leave on TopMetal1 and their bottom plates on Metal5.
+reach their track on Metal2, pins of the row above on Metal4, so the stubs never meet. Nets that
+reach more than one channel (VSS, VREG, stack, mirror and pgate) join on Metal4 trunks at the
+block's left side, and VSS at its right side too. The cap_cmim top plates leave on TopMetal1 and
+their bottom plates on Metal5.
 
-The outputs run only in the channel under the loads row, 1 um apart. VCTRL and the band lines run
-only in the channel between the degeneration and switch rows, three rows away, and VCTRL keeps
-2 um from its neighbours. The extraction finds no capacitance between any output and VCTRL or a
-band line.
+The outputs run only in the channel under the loads row, 1 um apart. VCTRL, vshift, vup and the
+band lines run only in the channel between the degeneration and switch rows, with the switched
+grounds, and VCTRL keeps 2 um from its neighbours.
 
 Every net is labelled on each of its Metal3 tracks, with the schematic's name, so the ports are
 labelled on metal and benches can probe the inner nets of the drawn ring.
 
-The sizes are constants at the top of the script, and the devices are placed from one table a
-stage and one for the bias. A new band weight or device width needs an edit there only.
-
 ## Checks
 
 LVS reads spice/ring.spice without its estimated wire loads (the C elements), which the
-extraction replaces. `make layout` writes that copy to build/layout/ring.spice.
+extraction replaces. `make layout` writes that copy to build/layout/ring.spice. The schematic
+and the layout are drawn from one file, so LVS catches the script's wiring, not a netlist that
+has moved on.
 
 The drawn-ring configuration, signoff/ring.toml, has one bench. The analog kind holds every
 cell of a bench to its own layout, and cml_div2 and cml_buf are not drawn yet, so the bench
@@ -55,90 +74,88 @@ and the band overlap from these points with the functions of scripts/ring_post.p
 rows ask for both ends of the junction range at each of the three corners, so the bench runs six
 times.
 
-The stand-in is 44 fF a side. A trial deck ran the schematic ring twice side by side, once
-loaded by cml_div2 and cml_buf as in the ring bench and once by the stand-in, in bands 0, 3 and 7
-at VCTRL 0.3 and 0.9 V. At slow, band 0 at 0.3 V was too slow for the trial's eight
-crossings.
+The stand-in is 44 fF a side. It was set on the first-pass ring, whose schematic it held within
+1.1% of the ring loaded by cml_div2 and cml_buf in bands 0, 3 and 7. That trial
+has not been rerun on the second-pass ring.
 
-| Corner | Stand-in against the real loads |
-|---|---|
-| tt, 27 C, 45 fF | -0.5 to +0.2% |
-| slow, 125 C, 44 fF | +0.2 to +0.8% |
-| fast, -40 C, 44 fF | -1.1 to -0.4% |
+The configuration's fault, ring_tail_via_missing, leaves out the Via3 that joins the second
+stage's pair emitters to their tail track, and redraws the layout with `make layout`. LVS
+catches it: the pair's emitters form nets of their own.
 
 ## Results
 
-`signoff run signoff/ring.toml -j 2` on commit 9f4cb36 ended SIGNOFF OPEN, with the failing items
-listed in signoff/pending. Its spec figures equal those of the run on 7888f32, whose GDS has the
-same shapes.
+`signoff run signoff/ring.toml -j 1` on commit 2a3928a met every item. It ended SIGNOFF FAIL
+only because signoff/pending still listed ring_cover_high and ring_band_overlap, which this
+layout meets, so those rows are now dropped.
 
 | Check | Result |
 |---|---|
 | drc | clean |
-| lvs | 9 rppd differ in size, all else matches (below) |
-| pex | done, 620 capacitors |
-| spec | ring_cover_low met, ring_cover_high and ring_band_overlap missed |
-
-The schematic's xrls0 to xrls2 (0.425 um wide) and xrf01, xrd01 and their copies in the other
-stages (0.47 um) are narrower than the kit's 0.5 um rppd (Rppd.a), and the PCell draws a broken
-device at such a width. The layout draws them 0.5 um wide with the same squares (l of 2.59, 7.77
-and 6.38 um). With those three sizes put in a copy of the schematic, LVS matches every device
-and port. All figures below come from that copy's extraction, which is the netlist that the
-spec check also simulated.
+| lvs | 247 devices and 136 nets match |
+| pex | done, 1357 capacitors |
+| spec | ring_cover_low, ring_cover_high and ring_band_overlap met at every corner and temperature |
+| faults | ring_tail_via_missing caught by lvs |
 
 Extracted layout, stand-in loads (the spec check of that run):
 
 | Row | Limit | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
 |---|---|---|---|---|---|---|---|
-| ring_cover_low, GHz | at most 2.4 | 1.769 | 1.775 | 1.508 | 1.498 | 2.116 | 2.134 |
-| ring_cover_high, GHz | at least 3.2 | 3.710 | 3.722 | 3.106 | 3.076 | 4.482 | 4.511 |
-| ring_band_overlap, % | at least 30 | 34.51 | 32.23 | 24.66 | 29.70 | 42.14 | 34.53 |
+| ring_cover_low, GHz | at most 2.4 | 1.733 | 1.763 | 1.464 | 1.486 | 2.089 | 2.121 |
+| ring_cover_high, GHz | at least 3.2 | 3.960 | 4.002 | 3.324 | 3.299 | 4.770 | 4.860 |
+| ring_band_overlap, % | at least 30 | 47.12 | 42.72 | 45.34 | 42.55 | 48.59 | 43.05 |
 
-The overlap at slow and -40 C is short at the band 1 to 2 step, as on the schematic (24.13% in
-the project's results), so it is not the layout's doing. The top of the range at slow and 125 C
-falls to 3.076 GHz, against 3.243 GHz at slow in the project's results (schematic, real loads),
-because the drawn wiring is heavier than the schematic's estimates.
+The schematic with its wire estimates, loaded by cml_div2 and cml_buf, covered 1.869 to 4.293
+GHz at tt and -40 C and 1.924 to 4.376 GHz at tt and 125 C, with 46.84% and 42.49% of overlap
+(`signoff sim signoff/mostrel.toml ring --corner tt`, on the commit that widened xrls0 to
+xrls2). The extracted ring's range ends sit 7.3 to 8.5% lower. Part of that is the drawn
+wiring, and part may be the stand-in, which was not set on this ring.
 
-Tuning at tt and 27 C, from `signoff sim ... ring --corner tt --at temp=27`, with the stand-in
-loads in both. The schematic is spice/ring.spice with its wire estimates.
+Tuning of the extracted ring at tt, from the same run, in GHz:
 
-| Band | 0.3 V sch | 0.3 V ext | 0.6 V sch | 0.6 V ext | 0.9 V sch | 0.9 V ext | Change |
-|---|---|---|---|---|---|---|---|
-| 0 | 1.902 | 1.781 | 2.090 | 1.962 | 2.316 | 2.182 | -6.3 to -5.8% |
-| 1 | 2.136 | 2.007 | 2.344 | 2.209 | 2.591 | 2.451 | -6.1 to -5.4% |
-| 2 | 2.433 | 2.294 | 2.659 | 2.515 | 2.921 | 2.774 | -5.7 to -5.0% |
-| 3 | 2.599 | 2.456 | 2.832 | 2.685 | 3.099 | 2.949 | -5.5 to -4.8% |
-| 4 | 2.879 | 2.730 | 3.119 | 2.967 | 3.396 | 3.239 | -5.2 to -4.6% |
-| 5 | 2.997 | 2.846 | 3.239 | 3.085 | 3.540 | 3.373 | -5.0 to -4.7% |
-| 6 | 3.157 | 3.002 | 3.406 | 3.244 | 3.772 | 3.586 | -4.9% |
-| 7 | 3.251 | 3.094 | 3.517 | 3.348 | 3.930 | 3.732 | -5.0 to -4.8% |
+| Band | -40 C, 0.3 V | -40 C, 0.6 V | -40 C, 0.9 V | 125 C, 0.3 V | 125 C, 0.6 V | 125 C, 0.9 V |
+|---|---|---|---|---|---|---|
+| 0 | 1.733 | 1.908 | 2.091 | 1.763 | 1.910 | 2.056 |
+| 1 | 1.896 | 2.092 | 2.296 | 1.918 | 2.084 | 2.248 |
+| 2 | 2.084 | 2.305 | 2.531 | 2.096 | 2.285 | 2.469 |
+| 3 | 2.285 | 2.518 | 2.755 | 2.283 | 2.485 | 2.679 |
+| 4 | 2.494 | 2.744 | 2.993 | 2.482 | 2.700 | 2.909 |
+| 5 | 2.745 | 3.013 | 3.268 | 2.727 | 2.966 | 3.217 |
+| 6 | 3.021 | 3.293 | 3.579 | 3.007 | 3.295 | 3.612 |
+| 7 | 3.277 | 3.567 | 3.960 | 3.306 | 3.646 | 4.002 |
 
-Frequencies are in GHz. The wiring capacitance that the extraction adds, against the
-schematic's estimates:
+The wiring capacitance that the extraction adds, against the schematic's estimates
+(`signoff extract signoff/ring.toml` on the same GDS):
 
 | Net | Extracted, fF | Schematic estimate, fF |
 |---|---|---|
-| out1p, out1n | 24.9, 27.7 | 10 each |
-| out2p, out2n | 30.8, 31.4 | 10 each |
-| OUTP, OUTN | 34.4, 34.0 | 10 each |
-| tail0 to tail2 | 28.1 to 34.3 | 5 each |
-| latch0 to latch2 | 10.8 to 27.9 | 3 each |
-| stack | 206.8 | 20 |
-| VCTRL | 60.9 | 15 |
+| out1p, out1n | 25.9, 28.7 | 10 each |
+| out2p, out2n | 31.8, 32.4 | 10 each |
+| OUTP, OUTN | 35.4, 35.0 | 10 each |
+| tail0 to tail2 | 27.5 to 33.7 | 8 each |
+| latch0 to latch2 | 10.3 to 28.2 | 3 each |
+| stack | 235.9 | 20 |
+| VCTRL | 107.1 | 15 |
+| vshift | 201.9 | 30 |
+| vup | 28.2 | 3 |
+| pgate | 118.4 | 5 |
+| mirror | 53.3 | 3 |
 
-Of this, 6.5 to 9.9 fF lies between each output and its complement. The ring needs at least 4%
-more speed before the drawn ring can meet ring_cover_high at slow, for example from smaller
-delay capacitors.
+Of this, 6.9 to 10.3 fF lies between each output and its complement. The extraction finds no
+capacitance between any output and VCTRL, vshift or a band line. VCTRL couples to B1 by 8.8 fF,
+to B2 by 1.8 fF and to vshift by 12.7 fF, along the shared channel.
 
 ## Run time
 
 | Step | CPU time |
 |---|---|
+| `make layout` (PCells and GDS) | 1.2 s |
 | drc (`signoff run signoff/ring.toml --only drc`) | 18 s |
-| lvs | 2 s |
-| pex, or `signoff extract` | 2 s |
-| `make layout` (PCells and GDS) | 2 s |
-| one bench run, tt and 27 C, extracted | 155 s |
-| whole `signoff run signoff/ring.toml -j 2` | 17.5 and 18.2 min in two runs (10.9 and 10.8 min of wall time) |
+| lvs | 3 s |
+| pex, or `signoff extract` | 3 s |
+| one bench run of the extracted ring | 12 to 13 min |
+| whole `signoff run signoff/ring.toml -j 1` | 79.8 min (80.4 min of wall time) |
 
-The machine carried other simulations during these runs.
+The extracted second-pass ring holds every MOS finger as a device of its own, so one bench run
+takes about five times the 155 s of the first-pass ring. The three rows read only each band's
+lowest and highest frequency, at VCTRL 0.3 and 0.9 V, so the 0.6 V points could be left out to
+save a third. The machine carried other simulations during these runs.
