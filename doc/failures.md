@@ -687,3 +687,7 @@ signoff/ring.toml.
   wide and 3.38 um long. The kit's typical rppd (260 ohm/sq, 35 ohm um at each end) gives
   1.856 kohm against 1.855 kohm at 27 C, and an ngspice operating point of both sizes gives
   1.879 against 1.874 kohm at 125 C and 1.849 kohm for both at -40 C.
+  The ring bench (`signoff sim signoff/mostrel.toml ring --corner tt`, schematic, tt and -40 C)
+  gives the same covered range (1.869 to 4.293 GHz), overlap (46.84%), Kvco/f (0.2476 to
+  0.3499 per volt), half-window (8.218%) and HBT Vce (1.431 V) with either width. Only the
+  VCTRL step moved, from 24 to 28 ns of settling and from 0.39 to 0.53% of slow part.
