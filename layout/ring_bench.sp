@@ -32,7 +32,8 @@ let vddval = v(vdd)
 set vddval = "$&vddval"
 
 * Every point appends the tail of its waveform, labelled with band, VCTRL and VREG,
-* to ring_waves.txt, which the post script turns into frequencies.
+* to ring_waves.txt, which the post script turns into frequencies. The rows read only each
+* band's ends, so the sweep holds VCTRL at 0.3 and 0.9 V.
 foreach band 0 1 2 3 4 5 6 7
   let bit0 = $vddval * (($band % 2) ge 1)
   let bit1 = $vddval * ((floor($band / 2) % 2) ge 1)
@@ -40,7 +41,7 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb0 dc = $&bit0
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
-  foreach vc 0.3 0.6 0.9
+  foreach vc 0.3 0.9
     alter vctrl dc = $vc
     tran 5p 7n 2.5n 5p
     let d = v(ringp) - v(ringn)

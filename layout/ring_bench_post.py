@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import ring_post  # noqa: E402
 
 
-SWEEP_VCTRL = (0.3, 0.6, 0.9)
+SWEEP_VCTRL = (0.3, 0.9)  # the rows read only the ends of each band
 BANDS = 8
 
 

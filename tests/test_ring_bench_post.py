@@ -8,7 +8,7 @@ import pytest
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "ring_bench_post.py")
 TIME = np.arange(2.5e-9, 7e-9, 4e-12)
-SWEEP = (0.3, 0.6, 0.9)
+SWEEP = (0.3, 0.9)
 
 
 def band_frequency(band, vctrl):

@@ -69,7 +69,7 @@ has moved on.
 The drawn-ring configuration, signoff/ring.toml, has one bench. The analog kind holds every
 cell of a bench to its own layout, and cml_div2 and cml_buf are not drawn yet, so the bench
 loads the extracted ring with one capacitor a side in place of both cells' inputs. It runs the
-eight bands at VCTRL 0.3, 0.6 and 0.9 V, and layout/ring_bench_post.py takes the covered range
+eight bands at VCTRL 0.3 and 0.9 V, and layout/ring_bench_post.py takes the covered range
 and the band overlap from these points with the functions of scripts/ring_post.py. The locked
 rows ask for both ends of the junction range at each of the three corners, so the bench runs six
 times.
@@ -157,5 +157,6 @@ to B2 by 1.8 fF and to vshift by 12.7 fF, along the shared channel.
 
 The extracted second-pass ring holds every MOS finger as a device of its own, so one bench run
 takes about five times the 155 s of the first-pass ring. The three rows read only each band's
-lowest and highest frequency, at VCTRL 0.3 and 0.9 V, so the 0.6 V points could be left out to
-save a third. The machine carried other simulations during these runs.
+lowest and highest frequency, at VCTRL 0.3 and 0.9 V, so the bench has since left out the 0.6 V
+points, a third of its runs; the table above was run with them, and the 0.6 V column of the
+tuning table comes from those runs. The machine carried other simulations during these runs.
