@@ -285,6 +285,37 @@ can give.
   1.318 V at tt, slow and fast, every row met, with the worst device in the PFD at every corner
   (handover bench, schematic, one ngspice run a corner). The bench reset and the mode_ctl caps
   are now in, with the smaller pump load below.
+- pfd_lv_rating read 1.3181 V at fast with the bench's 10 ps steps, and 1.3195 and 1.3198 V at
+  5 and 2.5 ps. Three kinds of node sat 46 to 58 mV past a rail (pfd bench at fast, schematic).
+  both_b fell under VSS when up_rc and dn_rc fell together at the end of the clear, because the
+  NAND's NMOS stack gave its channel charge to both_b before its PMOS turned on. UP rose over
+  VDD12 as clr's sharp edge reached the NOR's gates, and the flip-flops' Q rose over VDD12 as
+  their output stage switched at the reset. The reset pulse at slow (284.5 ps against 300) left
+  no room for slower edges made with load. The attempts below ran on copies of the bench's deck
+  with the PFD replaced, at fast and slow with 10 ps steps (schematic). Pulse pairs give fast,
+  then slow.
+  - Smaller gates. nand2_1 for the NAND read 1.3184 V. inv_1 for clr brought UP to 1.3043 V but
+    both_b to 1.3245 V, because both_b lost the larger inverter's gate capacitance, and the
+    pulse at fast grew from 165.6 to 178.4 ps.
+  - Slower NAND inputs. An rppd of 20 um instead of 13 um read 1.3105 V, but the pulse at slow
+    grew to 345.7 ps. At 17 um without the capacitor on both_b it read 1.3139 V with pulses of
+    176.0 and 285.8 ps. A 7.3 fF capacitor on both_b read 1.3132 V at 315.6 ps at slow. 10 and
+    20 fF on rst_b changed nothing (1.3183 and 1.3184 V), because the flip-flop's inner stages
+    restore the reset edge.
+  - A NAND of our own devices with 0.3 um PMOS. Its stack node fell 0.25 V under VSS, 1.515 V
+    across the upper NMOS. PMOS pull-ups of 0.3 um on both_b, gated by Q, kept both_b inside the
+    rails and read 1.3109 V, set by UP, with pulses of 169.1 and 291.8 ps. With inv_1 for clr
+    and no capacitor on both_b they read 1.3061 V at 166.0 and 283.8 ps, but 1.3100 V at 5 ps,
+    where the Q overshoot is resolved.
+- The PFD now takes its reset delay from QN. An rppd of 22 um and the same 3.4 fF feed a NOR2
+  that gives clr directly, so the pulse loses two gate delays and carries more RC. The NOR's
+  series PMOS give clr a slower rising edge, which kicks UP less. Two 0.3 um NMOS on clr, gated
+  by QN, hold clr as the rc nodes rise at the end of the clear (clr reached 1.3101 V without
+  them). The unused Q reached 1.3406 V unloaded and carries 24 fF. The bench reads pfd_reset_pulse
+  180.3, 205.9 and 230.0 ps at fast, tt and slow (165.6, 213.4 and 284.5 ps before), pfd_up_1ns
+  1.164, 1.197 and 1.237 ns and pfd_lv_rating 1.2894, 1.229 and 1.1661 V, set at fast by QN at
+  the clock edge (pfd bench, schematic). At fast the rating reads 1.2907 and 1.2911 V with steps
+  of 5 and 2.5 ps.
 
 ## Pumps and loop filter
 
