@@ -178,7 +178,7 @@ cw_wide_fw2 wide_fw2 0 20f
 cw_wide_fw3 wide_fw3 0 20f
 
 * Steps of 5 ps. The kicks that set the rating row last 20 to 40 ps, and at fast the row read
-* 1.3135, 1.3146 and 1.3190 V at 20, 10 and 5 ps.
+* 1.3178, 1.3210 and 1.3261 V at 20, 10 and 5 ps.
 .tran 5p {twide+3n}
 * Device-internal nodes of the compact models are left out of the raw file, which is a sixth
 * of the size without them; every node of the netlist and its subcircuits is kept.

@@ -81,9 +81,9 @@ xlsh lsh vdd s_held vdd vdd 0 sg13g2_dlhrq_1
 
 .endif
 
-* Steps of 5 ps at most. At 10 ps the kick on clr_b from CLR's 50 ps edge reads 3.9 mV low at
-* fast, and at the default 0.1 ns the trapezoidal rule rings on the PFD's edges.
-.tran 0.1n {0.64u + 0.62u*held} 0 5p
+* Steps of 10 ps at most, as in the pfd bench. At the default 0.1 ns the trapezoidal rule rings
+* on the PFD's 20 to 30 ps edges and reads 0.13 V past the rail at fast.
+.tran 0.1n {0.64u + 0.62u*held} 0 10p
 * Device-internal nodes of the compact models are left out of the raw file, which is a sixth
 * of the size without them; every node of the netlist and its subcircuits is kept.
 .save nointernals

@@ -25,8 +25,8 @@ Python package model/. The notes under doc/ give the pins of every block (Blocks
 the logic (Control logic), the model (Loop model), the random-jitter estimate (Random-jitter
 estimate), the design review's findings and their tests (Design review), the failures met on the
 way (Design failures), how the closed loop is run (Loop bench notes), how the static phase
-error is read at every lock point (Static phase error bench), every row's figures
-(Results) and where CI's time goes (CI time).
+error is read at every lock point (Static phase error bench), the time steps at which the rating
+rows are read (Device ratings), every row's figures (Results) and where CI's time goes (CI time).
 
 ## Results
 

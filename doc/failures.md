@@ -307,15 +307,30 @@ can give.
     rails and read 1.3109 V, set by UP, with pulses of 169.1 and 291.8 ps. With inv_1 for clr
     and no capacitor on both_b they read 1.3061 V at 166.0 and 283.8 ps, but 1.3100 V at 5 ps,
     where the Q overshoot is resolved.
-- The PFD now takes its reset delay from QN. An rppd of 22 um and the same 3.4 fF feed a NOR2
-  that gives clr directly, so the pulse loses two gate delays and carries more RC. The NOR's
-  series PMOS give clr a slower rising edge, which kicks UP less. Two 0.3 um NMOS on clr, gated
-  by QN, hold clr as the rc nodes rise at the end of the clear (clr reached 1.3101 V without
-  them). The unused Q reached 1.3406 V unloaded and carries 24 fF. The bench reads pfd_reset_pulse
-  180.3, 205.9 and 230.0 ps at fast, tt and slow (165.6, 213.4 and 284.5 ps before), pfd_up_1ns
-  1.164, 1.197 and 1.237 ns and pfd_lv_rating 1.2894, 1.229 and 1.1661 V, set at fast by QN at
-  the clock edge (pfd bench, schematic). At fast the rating reads 1.2907 and 1.2911 V with steps
-  of 5 and 2.5 ps.
+- A PFD that takes its reset delay from QN met the rating but moved the static phase error. An
+  rppd of 22 um and the same 3.4 fF fed a NOR2 that gave clr directly, so the pulse lost two gate
+  delays and carried more RC. The NOR's series PMOS gave clr a slower rising edge, which kicked
+  UP less. Two 0.3 um NMOS on clr, gated by QN, held clr as the rc nodes rose at the end of the
+  clear (clr reached 1.3101 V without them), and the unused Q, which reached 1.3406 V unloaded,
+  carried 24 fF. The pfd bench read pfd_reset_pulse 180.3, 205.9 and 230.0 ps at fast, tt and
+  slow, and pfd_lv_rating 1.2894, 1.229 and 1.1661 V, with 1.2907 and 1.2911 V at fast at 5 and
+  2.5 ps. The lsi bench at fast read 1.2967 V at 10 ps and 1.3006 V at 5 ps (the held = 0 deck
+  cut at 60 ns). But the pfdcp bench read
+  static_phase_error_corners 20.74 ps at fast and 29.19 ps at tt, both at the window's 0.3 V
+  end, against 10.21 and 16.75 ps with the present PFD on the same decks (pfdcp bench and its
+  0.3 V deck, 20 ps steps, schematic), with 6.6 to 15.6 and 10.9 to 14.7 ps at the lock points.
+  The mismatch row read 52.82 ps against 60 (Static phase error bench), so the PFD stays as it
+  was. Without the 3.4 fF on QN and with a
+  second NOR beside the first, the 0.3 V deck read 8.03 ps at fast, and with the rppd cut to
+  17 um for the pulse (180.0 and 220.8 ps) 12.71 ps at fast and 27.26 ps at tt. The cause is not
+  found yet. The pump's UP and DN inputs pass different gates (nand2_2 against nand2_1 and
+  inv_2), so slower UP and DN edges are one candidate.
+- handover_lv_rating reads 1.3178, 1.3210 and 1.3261 V at fast with steps of 20, 10 and 5 ps
+  (handover bench, schematic), set at 5 ps by cp_narrow's upd at the end of a reset pulse. With
+  the PFD above it read 1.3135, 1.3146 and 1.3190 V, set at 5 ps by mode_ctl's s_sync as FORCE_W's
+  50 ps edge resets xsync, then the narrow PFD's rst_b as FBRST rises (1.3184 V), cp_narrow's upd
+  (1.3179 V), mode_ctl's nar_d (1.3151 V) and the PFD's DNB (1.3105 V). The bench now takes
+  5 ps steps, and the row is open.
 
 ## Pumps and loop filter
 

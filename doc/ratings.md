@@ -1,0 +1,53 @@
+# Device ratings
+
+The rating rows take the largest voltage across two terminals of an lv MOS device (1.32 V) or the
+largest Vce of an npn13G2 (1.5 V) over a bench's transient. Their peaks are kicks of 20 to 40 ps
+at sharp edges, so the figure depends on the integrator's step, and every bench uses the
+trapezoidal rule. Each row is read at a step where halving it moves the figure by under 2 mV. At
+fast the supply is 1.26 V, so 15 mV of margin leaves 45 mV of overshoot.
+
+## Steps
+
+Each figure below is the bench's own figure at its step and the same deck rerun with the step
+halved, at one corner (schematic). Where a bench's step had to change, the table gives the new
+step.
+
+| Bench | Step | Corner | Figure | Half the step | Moved by | Run |
+|---|---|---|---|---|---|---|
+| pfd | 10 ps | fast | 1.3181 V | 1.3195 V | 1.4 mV | the bench, then its deck at 5 and 2.5 ps (1.3198 V) |
+| lsi | 10 ps | fast | 1.3181 V | 1.3195 V | 1.4 mV | the held = 0 deck cut at 60 ns, at 10 and 5 ps |
+| handover | 5 ps (was 20 ps) | fast | 1.3261 V | not run | 5.1 mV from 10 ps | its deck at 20, 10 and 5 ps |
+| pfdcp | 20 ps | fast | 1.3162 V | 1.3181 V | 1.9 mV | its deck at VCTRL 0.3 V, at 20 and 10 ps |
+| tspc | 8 ps | fast | 1.5755 V | 1.5762 V | 0.7 mV | the bench, then its deck at 4 ps |
+| chain, lv | 2.5 ps | tt, -40 C | 1.5384 V | 1.5381 V | 0.3 mV | the bench, then its deck at 1.25 ps |
+| chain, HBT | 2.5 ps | tt, -40 C | 1.5362 V | 1.5363 V | 0.1 mV | same runs |
+| ring | 5 ps | | | | | not run |
+| loop | 6.25 ps (transistor run) | | | | | not run |
+
+- The pfd and lsi figures are set by the PFD's both_b node at every step.
+- The lsi comparison cuts the held = 0 deck at 60 ns. The full run reads the same 1.3181 V at
+  10 ps, and every later PFD event repeats the first ones.
+- The pfdcp deck at VCTRL 0.3 V reads the bench's own figure at 20 ps (1.3162 V). The step stays
+  at 20 ps, just inside the 2 mV.
+- The handover figure moved by 3.2 and 5.1 mV as the step went from 20 to 10 and then 5 ps. The
+  bench now takes 5 ps steps, where its row fails (signoff/pending), and a run at 2.5 ps is
+  still needed to show that 5 ps is converged.
+- The handover deck at fast took 724 s of CPU at 5 ps against 396 s at 10 ps (ngspice alone, on
+  a shared machine). Against 368 to 437 s a corner at 20 ps in earlier runs, CI's three handover
+  runs should grow by 15 to 20 CPU minutes. Its time-out is now 45 minutes.
+- The tspc and chain rows are open (signoff/pending), so their figures show only that the step
+  is converged.
+
+## Margins at fast
+
+| Row | Figure | Step | Margin |
+|---|---|---|---|
+| pfd_lv_rating | 1.3181 V | 10 ps | 1.9 mV |
+| lsi_lv_rating | 1.3181 V | 10 ps | 1.9 mV |
+| pfdcp_lv_rating | 1.3162 V | 20 ps | 3.8 mV |
+| handover_lv_rating | 1.3261 V | 5 ps | fails by 6.1 mV |
+
+None of these rows has the 15 mV asked for. The PFD attempts and the handover bench's worst nodes
+are in Design failures (PFD, lsi, mode_ctl). A PFD that took its reset delay from QN held every
+PFD node 30 mV inside the rating, but raised the static phase error at the window's 0.3 V end by
+10.5 ps at fast and 12.4 ps at tt, so it was not kept.
