@@ -441,7 +441,8 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - pass or fail on the integrator
      - Converged steps and 15 mV of margin at fast. The handover bench takes 5 ps steps.
      - At fast (schematic, Device ratings): pfd_lv_rating and lsi_lv_rating 1.3181 V at 10 ps
-       (1.3195 V at 5 ps), pfdcp_lv_rating 1.3162 V at 20 ps (1.3181 V at 10 ps) and
+       (1.3195 V at 5 ps), pfdcp_lv_rating 1.3162 V at 20 ps (1.3189 and 1.3223 V at 10 and
+       5 ps, with the static phase error up to 4 ps lower, bench step not changed yet) and
        handover_lv_rating 1.3261 V at 5 ps (1.3210 V at 10 ps), open. The tspc and chain steps
        move their open rows by under 1 mV. The ring and loop benches were not run. No row has
        15 mV yet. A PFD that held 30 mV raised the static phase error by 10 to 12 ps (Design

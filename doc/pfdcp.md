@@ -35,8 +35,9 @@ mismatch sample is one pump over all its lock points. The feedback is the refere
 10 ns for every volt that VCTRL sits above the point, so VCTRL stays within a few mV of it, and a
 1.5 pF capacitor stands for the filter. The pump's bias is the model bench's, 20 uA scaled by the
 kit's rppd sheet resistance as the bias block makes it (the former deck used a fixed 20 uA). Each
-run lasts 151 ns at a 20 ps step, and the error is the mean of reference edges 10 to 15. The
-points are split over two decks that run side by side. Their netlists are the same, so they hold
+run lasts 151 ns at a 20 ps step, and the error is the mean of reference edges 10 to 15. At 10 and
+5 ps the errors at fast read up to 4 ps lower, and the rating row is not converged (Device
+ratings). The points are split over two decks that run side by side. Their netlists are the same, so they hold
 the same mismatch: at tt with seed 3 both orders of two points gave 52.82 and 50.58 ps and the
 same lv figures (hand runs of the bench's decks, schematic).
 

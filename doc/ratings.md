@@ -1,9 +1,9 @@
 # Device ratings
 
 The rating rows take the largest voltage across two terminals of an lv MOS device (1.32 V) or the
-largest Vce of an npn13G2 (1.5 V) over a bench's transient. Their peaks are kicks of 20 to 40 ps
+largest Vce of an npn13G2 (1.5 V) over a bench's transient. Most peaks are kicks of 20 to 40 ps
 at sharp edges, so the figure depends on the integrator's step, and every bench uses the
-trapezoidal rule. Each row is read at a step where halving it moves the figure by under 2 mV. At
+trapezoidal rule. We read each row at a step where halving it moves the figure by under 2 mV. At
 fast the supply is 1.26 V, so 15 mV of margin leaves 45 mV of overshoot.
 
 ## Steps
@@ -17,7 +17,7 @@ step.
 | pfd | 10 ps | fast | 1.3181 V | 1.3195 V | 1.4 mV | the bench, then its deck at 5 and 2.5 ps (1.3198 V) |
 | lsi | 10 ps | fast | 1.3181 V | 1.3195 V | 1.4 mV | the held = 0 deck cut at 60 ns, at 10 and 5 ps |
 | handover | 5 ps (was 20 ps) | fast | 1.3261 V | not run | 5.1 mV from 10 ps | its deck at 20, 10 and 5 ps |
-| pfdcp | 20 ps | fast | 1.3162 V | 1.3181 V | 1.9 mV | its deck at VCTRL 0.3 V, at 20 and 10 ps |
+| pfdcp | 20 ps | fast | 1.3162 V | 1.3189 V | 2.7 mV | its two decks at 20, 10 and 5 ps (1.3223 V) |
 | tspc | 8 ps | fast | 1.5755 V | 1.5762 V | 0.7 mV | the bench, then its deck at 4 ps |
 | chain, lv | 2.5 ps | tt, -40 C | 1.5384 V | 1.5381 V | 0.3 mV | the bench, then its deck at 1.25 ps |
 | chain, HBT | 2.5 ps | tt, -40 C | 1.5362 V | 1.5363 V | 0.1 mV | same runs |
@@ -27,8 +27,12 @@ step.
 - The pfd and lsi figures are set by the PFD's both_b node at every step.
 - The lsi comparison cuts the held = 0 deck at 60 ns. The full run reads the same 1.3181 V at
   10 ps, and every later PFD event repeats the first ones.
-- The pfdcp deck at VCTRL 0.3 V reads the bench's own figure at 20 ps (1.3162 V). The step stays
-  at 20 ps, just inside the 2 mV.
+- The pfdcp decks held the eight lock points and window ends that the bench found at fast. At
+  20 ps they read the bench's own 1.3162 V, at 10 ps 1.3189 V and at 5 ps 1.3223 V, over the
+  rating. The static phase error moves with the step as well: at the 0.3 V end 10.21, 9.58 and
+  7.68 ps, and at one lock point 10.87, 8.19 and 6.90 ps. The bench still takes 20 ps steps. At
+  5 ps a deck of four points took 173 s of CPU against about 60 s at 20 ps, which over CI's 13
+  runs would add about 50 CPU minutes, so the change is left open.
 - The handover figure moved by 3.2 and 5.1 mV as the step went from 20 to 10 and then 5 ps. The
   bench now takes 5 ps steps, where its row fails (signoff/pending), and a run at 2.5 ps is
   still needed to show that 5 ps is converged.
@@ -44,7 +48,7 @@ step.
 |---|---|---|---|
 | pfd_lv_rating | 1.3181 V | 10 ps | 1.9 mV |
 | lsi_lv_rating | 1.3181 V | 10 ps | 1.9 mV |
-| pfdcp_lv_rating | 1.3162 V | 20 ps | 3.8 mV |
+| pfdcp_lv_rating | 1.3162 V | 20 ps | 3.8 mV, fails by 2.3 mV at 5 ps |
 | handover_lv_rating | 1.3261 V | 5 ps | fails by 6.1 mV |
 
 None of these rows has the 15 mV asked for. The PFD attempts and the handover bench's worst nodes
