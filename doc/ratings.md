@@ -51,7 +51,7 @@ step.
 | pfdcp_lv_rating | 1.3162 V | 20 ps | 3.8 mV, fails by 2.3 mV at 5 ps |
 | handover_lv_rating | 1.3261 V | 5 ps | fails by 6.1 mV |
 
-None of these rows has the 15 mV asked for. The PFD attempts and the handover bench's worst nodes
+None of these rows has 15 mV of margin. The PFD attempts and the handover bench's worst nodes
 are in Design failures (PFD, lsi, mode_ctl). A PFD that took its reset delay from QN held every
-PFD node 30 mV inside the rating, but raised the static phase error at the window's 0.3 V end by
+PFD node about 30 mV inside the rating, but raised the static phase error at the window's 0.3 V end by
 10.5 ps at fast and 12.4 ps at tt, so it was not kept.
