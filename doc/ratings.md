@@ -53,5 +53,5 @@ step.
 
 None of these rows has 15 mV of margin. The PFD attempts and the handover bench's worst nodes
 are in Design failures (PFD, lsi, mode_ctl). A PFD that took its reset delay from QN held every
-PFD node about 30 mV inside the rating, but raised the static phase error at the window's 0.3 V end by
-10.5 ps at fast and 12.4 ps at tt, so it was not kept.
+PFD node about 30 mV inside the rating, but raised the static phase error at the window's 0.3 V
+end by 10.5 ps at fast and 12.4 ps at tt, so it was not kept.
