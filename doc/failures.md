@@ -353,6 +353,52 @@ can give.
   1.318 V at tt, slow and fast, every row met, with the worst device in the PFD at every corner
   (handover bench, schematic, one ngspice run a corner). The bench reset and the mode_ctl caps
   are now in, with the smaller pump load below.
+- pfd_lv_rating read 1.3181 V at fast with the bench's 10 ps steps, and 1.3195 and 1.3198 V at
+  5 and 2.5 ps. Three kinds of node sat 46 to 58 mV past a rail (pfd bench at fast, schematic).
+  both_b fell under VSS when up_rc and dn_rc fell together at the end of the clear, because the
+  NAND's NMOS stack gave its channel charge to both_b before its PMOS turned on. UP rose over
+  VDD12 as clr's sharp edge reached the NOR's gates, and the flip-flops' Q rose over VDD12 as
+  their output stage switched at the reset. The reset pulse at slow (284.5 ps against 300) left
+  no room for slower edges made with load. The attempts below ran on copies of the bench's deck
+  with the PFD replaced, at fast and slow with 10 ps steps (schematic). Pulse pairs give fast,
+  then slow.
+  - Smaller gates. nand2_1 for the NAND read 1.3184 V. inv_1 for clr brought UP to 1.3043 V but
+    both_b to 1.3245 V, because both_b lost the larger inverter's gate capacitance, and the
+    pulse at fast grew from 165.6 to 178.4 ps.
+  - Slower NAND inputs. An rppd of 20 um instead of 13 um read 1.3105 V, but the pulse at slow
+    grew to 345.7 ps. At 17 um without the capacitor on both_b it read 1.3139 V with pulses of
+    176.0 and 285.8 ps. A 7.3 fF capacitor on both_b read 1.3132 V at 315.6 ps at slow. 10 and
+    20 fF on rst_b changed nothing (1.3183 and 1.3184 V), because the flip-flop's inner stages
+    restore the reset edge.
+  - A NAND of our own devices with 0.3 um PMOS. Its stack node fell 0.25 V under VSS, 1.515 V
+    across the upper NMOS. PMOS pull-ups of 0.3 um on both_b, gated by Q, kept both_b inside the
+    rails and read 1.3109 V, set by UP, with pulses of 169.1 and 291.8 ps. With inv_1 for clr
+    and no capacitor on both_b they read 1.3061 V at 166.0 and 283.8 ps, but 1.3100 V at 5 ps,
+    where the Q overshoot is resolved.
+- A PFD that takes its reset delay from QN met the rating but moved the static phase error. An
+  rppd of 22 um and the same 3.4 fF fed a NOR2 that gave clr directly, so the pulse lost two gate
+  delays and carried more RC. The NOR's series PMOS gave clr a slower rising edge, which kicked
+  UP less. Two 0.3 um NMOS on clr, gated by QN, held clr as the rc nodes rose at the end of the
+  clear (clr reached 1.3101 V without them), and the unused Q, which reached 1.3406 V unloaded,
+  carried 24 fF. The pfd bench read pfd_reset_pulse 180.3, 205.9 and 230.0 ps at fast, tt and
+  slow, and pfd_lv_rating 1.2894, 1.229 and 1.1661 V, with 1.2907 and 1.2911 V at fast at 5 and
+  2.5 ps. The lsi bench at fast read 1.2967 V at 10 ps and 1.3006 V at 5 ps (the held = 0 deck
+  cut at 60 ns). But the pfdcp bench read
+  static_phase_error_corners 20.74 ps at fast and 29.19 ps at tt, both at the window's 0.3 V
+  end, against 10.21 and 16.75 ps with the present PFD on the same decks (pfdcp bench and its
+  0.3 V deck, 20 ps steps, schematic), with 6.6 to 15.6 and 10.9 to 14.7 ps at the lock points.
+  The mismatch row read 52.82 ps against 60 (Static phase error bench), so the PFD stays as it
+  was. Without the 3.4 fF on QN and with a
+  second NOR beside the first, the 0.3 V deck read 8.03 ps at fast, and with the rppd cut to
+  17 um for the pulse (180.0 and 220.8 ps) 12.71 ps at fast and 27.26 ps at tt. The cause is not
+  found yet. The pump's UP and DN inputs pass different gates (nand2_2 against nand2_1 and
+  inv_2), so slower UP and DN edges are one candidate.
+- handover_lv_rating reads 1.3178, 1.3210 and 1.3261 V at fast with steps of 20, 10 and 5 ps
+  (handover bench, schematic), set at 5 ps by cp_narrow's upd at the end of a reset pulse. With
+  the PFD above it read 1.3135, 1.3146 and 1.3190 V, set at 5 ps by mode_ctl's s_sync as FORCE_W's
+  50 ps edge resets xsync, then the narrow PFD's rst_b as FBRST rises (1.3184 V), cp_narrow's upd
+  (1.3179 V), mode_ctl's nar_d (1.3151 V) and the PFD's DNB (1.3105 V). The bench now takes
+  5 ps steps, and the row is open.
 
 ## Pumps and loop filter
 
