@@ -435,7 +435,9 @@ for a part that is not built yet (the corners in CI, the model or the logic).
      - The model's narrow pump charge comes from an idealised deck at 0.6 V.
      - model_match and the fast rows on a wrong gain
      - The deck at lock of the spur bench.
-     - Not done yet.
+     - Partly done. The spur bench now holds the narrow PFD, pump and filter at every lock point
+       of both ends of the junction range (row ref_spur, Reference spur bench), but the model
+       bench still takes its narrow charge from the idealised deck.
    * - RP-3
      - Rating rows are read at a step that moves them by more than their margin.
      - pass or fail on the integrator
