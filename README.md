@@ -31,72 +31,78 @@ every row's figures (Results) and where CI's time goes (CI time).
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 8653e37
-(8 cores, empty HOME, CI=true), which ended SIGNOFF OPEN with every failing item listed in
-signoff/pending. Each cell is the worst value over that corner's runs (both ends of the junction
-range, mismatch samples, VREG points). From says whether the figure comes from the schematic,
-from the settling run's schematic with its fitted ring and dividers, from the sampled loop model
-fed by schematic block runs at that corner, or from the RTL. No figure comes from an extracted
-layout. The loop rows come from the loop bench's two runs in place of a full transistor lock: a
+Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 6315830
+(8 cores, empty HOME, CI=true). Its only failing item was a pending row for ring_step_settle
+that nothing failed under any more, so the row was then removed, and every other failing item
+was listed in signoff/pending. Each cell is the worst value over that corner's runs (both ends
+of the junction range, mismatch samples, VREG points). From says whether the figure comes from
+the schematic, from the settling run's schematic with its fitted ring and dividers, from the
+sampled loop model fed by schematic block runs at that corner, or from the RTL. No figure here
+comes from an extracted layout: the drawn ring's rows are judged by signoff/ring.toml (Ring
+layout). The loop rows come from the loop bench's two runs in place of a full transistor lock: a
 settling run with the ring and dividers up to fb200 as one behavioural stand-in fitted at the
-corner, and a ten-cycle run with every block in transistors (Loop bench notes). That CI run read
-the lock rows at the first ten cycles that met them. The settling run now holds 1 us after those
-and reads the worst ten cycles over the hold, and the hold's figures at tt and slow are in the
-Loop bench notes. Random jitter is an estimate. Every row of that run is in doc/results.md, and
-its lock plot is doc/lock_transient_tt.png.
+corner, which holds its lock for 1 us and reports the worst ten cycles of the hold, and a
+ten-cycle run with every block in transistors (Loop bench notes). The ring rows run at both ends
+of the junction range at every corner. Random jitter is an estimate. Every row of that run is
+in doc/results.md.
 
 | Row | Limit | Unit | tt | slow | fast | From | Open |
 |---|---|---|---|---|---|---|---|
-| ring_cover_low | at most 2.4 | GHz | 1.902 | 1.591 | 2.317 | schematic |  |
-| ring_cover_high | at least 3.2 | GHz | 3.903 | 3.243 | 4.757 | schematic |  |
-| ring_band_overlap | at least 30 | % | 31.79 | 24.13 | 34.02 | schematic | listed |
-| ring_kvco_f_min | at least 0.2175 | 1/V | 0.2179 | 0.2246 | 0.2433 | schematic |  |
-| ring_kvco_f_max | at most 0.377 | 1/V | 0.3655 | 0.3352 | 0.4119 | schematic | listed |
-| ring_pushing | at most 150 | MHz/V | 60.79 | 39.27 | 55.22 | schematic |  |
-| relock | at most 10 | us | 3.45 | 2.27 | 1.48 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 4.639 | 3.218 | 4.661 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.9341 | 0.8497 | 1.103 | model |  |
-| bw_wide | at most 20 | MHz | 18.09 | 17.41 | 18.52 | model |  |
-| rj | at most 8 | ps |  | 5.003 |  | model |  |
-| static_phase_error | at most 60 | ps | 45.79 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 13.32 | 14.67 | 5.447 | schematic |  |
+| ring_cover_low | at most 2.4 | GHz | 1.92 | 1.603 | 2.343 | schematic |  |
+| ring_cover_high | at least 3.2 | GHz | 4.288 | 3.566 | 5.225 | schematic |  |
+| ring_band_overlap | at least 30 | % | 42.58 | 42.44 | 42.87 | schematic |  |
+| ring_kvco_f_min | at least 0.2175 | 1/V | 0.2327 | 0.2303 | 0.2289 | schematic |  |
+| ring_kvco_f_max | at most 0.377 | 1/V | 0.349 | 0.3399 | 0.3738 | schematic |  |
+| ring_pushing | at most 150 | MHz/V | 81.26 | 144.7 | 58.88 | schematic |  |
+| relock | at most 10 | us | 1.84 | 1.9 | 3.15 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 3.293 | 3.364 | 2.937 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.9659 | 0.8127 | 1.234 | model |  |
+| bw_wide | at most 20 | MHz | 16.29 | 16.44 | 15.12 | model |  |
+| rj | at most 8 | ps |  | 2.328 |  | model |  |
+| static_phase_error | at most 60 | ps | 52.82 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 16.75 | 16.5 | 10.79 | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
 | lsi_delay_0ps | 0.3 to 0.6 | us | 0.4354 | 0.5209 | 0.35 | schematic |  |
-| handover_first_up | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
+| handover_first_up | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
 | lsi_lv_rating | at most 1.32 | V | 1.26 | 1.2 | 1.318 | schematic |  |
-| handover_lv_rating | at most 1.32 | V | 1.272 | 1.197 | 1.318 | schematic |  |
+| handover_lv_rating | at most 1.32 | V | 1.267 | 1.207 | 1.326 | schematic | listed |
 | tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
 | c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
-| chain_lv_rating | at most 1.32 | V | 1.521 | 1.481 | 1.567 | schematic | listed |
+| chain_lv_rating | at most 1.32 | V | 1.538 | 1.538 | 1.567 | schematic | listed |
 | loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
-| cpn_mismatch | at most 5 | % | 0.7592 | 1.098 | 1.403 | schematic |  |
+| cpn_mismatch | at most 5 | % | 0.8988 | 0.9422 | 1.975 | schematic |  |
 | ldo_vreg_full_load | 2.45 to 2.55 | V | 2.501 | 2.513 | 2.494 | schematic |  |
 | ldo_psrr | at least 14 | dB | 30.04 | 23.47 | 27.9 | schematic |  |
 | ldo_band_dip | at most 25 | mV | 12.59 | 13.78 | 12.02 | schematic |  |
 | ldo_band_recovery | at most 60 | ns | 132.4 | 195.2 | 89.72 | schematic | listed |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
-| power | at most 70 | mW | 49.55 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | settling run, fitted ring and dividers |  |
-| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | settling run, fitted ring and dividers |  |
-| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | settling run, fitted ring and dividers |  |
-| loop_transistor_phase | at most 10 | deg | 7.169 | 7.364 | 7.194 | schematic |  |
-| model_match | at most 20 | % | 10.77 | 5.856 | 18.63 | model |  |
+| power | at most 70 | mW | 49.83 |  |  | schematic |  |
+| lock_phase | at most 10 | deg | 0.938 | 1.514 | 1.134 | settling run, fitted ring and dividers |  |
+| lock_freq | at most 100 | ppm | 87.69 | 93.24 | 56.37 | settling run, fitted ring and dividers |  |
+| loop_handover | 0.2 to 1 | us | 0.4999 | 0.6001 | 0.4698 | settling run, fitted ring and dividers |  |
+| loop_transistor_phase | at most 10 | deg | 7.203 | 5.637 | 7.19 | schematic |  |
+| model_match | at most 20 | % | 9.862 | 16.73 | 10.39 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
+| ring_half_window | at least 5.1 | % | 7.663 | 7.486 | 7.634 | schematic |  |
+| ring_hbt_vce_max | at most 1.5 | V | 1.359 | 1.366 | 1.405 | schematic |  |
+| ring_step_settle | at most 100 | ns | 10 | 41 | 39.5 | schematic |  |
+| ref_spur | at most -35 | dBc | -80.49 | -74.62 | -85.55 | schematic |  |
+| loop_static_phase_error | at most 60 | ps | 13.19 | 27.69 | 19.5 | settling run, fitted ring and dividers |  |
+| loop_pull_in_error | at most 2.5 | ns | 0.996 | 0.98 | 1.342 | settling run, fitted ring and dividers |  |
 
 Temperatures are the corners' own (tt 27 C, slow 125 C, fast -40 C) unless a row runs both ends
 of the junction range. The full transistor lock at tt is outside CI (`make loop-full`). Its last
-run, on the netlists of commit a9c3c29, handed over 0.505 us after the release and locked within
-0.75 degrees and 70.7 ppm with 49.4 mW (Loop bench notes, doc/lock_transient_full_tt.png).
+run, on the netlists of commit a9c3c29 (first-pass ring), handed over 0.505 us after the release
+and locked within 0.75 degrees and 70.7 ppm with 49.4 mW (Loop bench notes,
+doc/lock_transient_full_tt.png).
 
-The open rows, with their reasons, are in signoff/pending. The ring's second pass (a
-thermometer-coded tail bank and a lifted VCTRL path) and cml_div2's new input met the ring's
-overlap, Kvco/f and HBT rows at both ends of the junction range, so the table's ring rows above
-predate it. Still open are the lv rating of tspc_div678's dynamic nodes (tspc, chain and the
-loop), the regulator's recovery after a band step, the model bench's pump deck at fast and its
-noise estimate at slow. The drawn ring follows the second-pass schematic and meets DRC, LVS
-and its extracted rows (Ring layout), but the loop does not run on its extraction yet. The
-logic's flow, the ldo_ring and spur benches and the datasheet are not built yet.
+The open rows, with their reasons, are in signoff/pending. Still open are the lv rating of
+tspc_div678's dynamic nodes (tspc, chain and the loop), the handover bench's rating at its 5 ps
+step, the regulator's recovery after a band step, the drift margin of two channels' tuning
+windows, and the pfdcp bench's time step. The drawn ring follows the second-pass schematic and
+meets DRC, LVS and its extracted rows (Ring layout), but the loop does not run on its extraction
+yet. The logic's flow, the ldo_ring bench and the datasheet are not built yet.
 
 ## Set-up and use
 
@@ -115,8 +121,8 @@ make check    # the test command: unit tests, signoff run on each configuration,
 
 The main job shows each run of the loop bench as it starts and ends, with its CPU time. CI runs
 `bash .ci/run`, which calls `make check` and prints its wall and CPU time with a table of CPU by
-bench. The clean-clone run of commit 8653e37 took 43.9 minutes and 286.0 CPU minutes on 8 cores
-(CI time).
+bench. The clean-clone run of commit 6315830 took 85.1 minutes and 621.6 CPU minutes on 8 cores,
+over the hour that CI is held to (CI time).
 
 `make layout` draws the ring from layout/ring.py into build/layout/, and `make check` does so
 before it runs the configurations. `make tables` regenerates the kit tables and `make plots` the

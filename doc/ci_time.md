@@ -8,6 +8,38 @@ of every process it waited for, a CPU table by bench, and how many ngspice proce
 once. The table is sampled from /proc every 2 s by `scripts/cpu_use.py`, so runs shorter than a
 sample are partly missed, and it adds up to a little less than the total.
 
+## The run of 6315830
+
+A clean-clone `env -u HOME CI=true bash .ci/run` of commit 6315830 took 85.1 minutes and 621.6
+CPU minutes on 8 cores, with nothing else running, and ended SIGNOFF FAIL on one pending row
+(ring_step_settle) that nothing failed under any more; the row was then removed. The spec check
+took 4,883 s and the faults check 148 s, with 13 of 13 faults caught, and the drawn ring's
+configuration ended SIGNOFF PASS beside it. On average 12.6 ngspice processes ran at once.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| ring (both configurations) | 6 + 6 | 161.6 |
+| loop | 3 | 125.7 |
+| model | 3 | 98.3 |
+| pfdcp | 13 | 68.1 |
+| spur | 3 | 49.2 |
+| handover | 3 | 34.8 |
+| lsi | 6 | 30.6 |
+| every other bench and fault | | 45.1 |
+
+This is 25 minutes over the hour, and CI has grown by new work the issues asked for rather than
+by waste: the drawn second-pass ring's extracted bench (every MOS finger is a device of its own,
+about 13 CPU minutes a run with three VCTRL points), the ring bench's held starts for settled
+tables, the spur bench at every lock point, and the handover bench's 5 ps step. Two changes came
+after the run. The drawn ring's bench now holds VCTRL at 0.3 and 0.9 V only, the points its rows
+read, which takes a third of its runs away. signoff starts benches in the order of the rows that
+ask for them, and in this run the loop bench, the longest chain, started only after 42 minutes,
+behind the ring, model and pfdcp runs; the configuration now includes the loop, model and pump
+parts ahead of the others. Neither change has been timed in a whole CI run yet. The mostrel ring
+bench already runs only at both ends of the junction range, since its base run at slow and fast
+repeated one of them. The remaining cuts in view are a pfdcp lock-point search that measures
+fewer bands, and fewer spur points.
+
 ## The run of ca952c5
 
 A clean-clone `env -u HOME CI=true bash .ci/run` of commit ca952c5 (the ring's second pass, the
