@@ -1,14 +1,15 @@
 # Results
 
-Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 8653e37 with an
-empty HOME and CI=true on this project's 8-core machine, which ended SIGNOFF OPEN with every
-failing item listed in signoff/pending. Each cell is the worst value of the row over that
+Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 6315830 with an
+empty HOME and CI=true on this project's 8-core machine. Its only failing item was a pending row
+(ring_step_settle) that nothing failed under any more, which was then removed, and every other
+failing item was listed in signoff/pending. Each cell is the worst value of the row over that
 corner's runs (both ends of the junction range, the mismatch samples, the VREG points). The
 From column says whether the figure comes from the schematic, from the settling run's
 schematic with its fitted ring and dividers, from the sampled loop model fed by schematic block
-runs at that corner, or from the RTL. The lock rows of that run are its first ten cycles that
-met them, before the settling run held its lock for 1 us (Loop bench notes). No figure comes
-from an extracted layout. Open marks the rows listed in signoff/pending. Stretch rows are left
+runs at that corner, or from the RTL. The lock rows are the worst ten cycles over the settling
+run's 1 us hold (Loop bench notes). No figure comes from an extracted layout; the drawn ring's
+rows are in Ring layout. Open marks the rows listed in signoff/pending. Stretch rows are left
 out.
 
 The table is written by `scripts/results_table.py` from that run's
@@ -16,55 +17,23 @@ build/signoff/mostrel/spec/values.csv.
 
 | Row | Limit | Unit | tt | slow | fast | From | Open |
 |---|---|---|---|---|---|---|---|
-| ring_cover_low | at most 2.4 | GHz | 1.902 | 1.591 | 2.317 | schematic |  |
-| ring_cover_high | at least 3.2 | GHz | 3.903 | 3.243 | 4.757 | schematic |  |
-| ring_band_overlap | at least 30 | % | 31.79 | 24.13 | 34.02 | schematic | listed |
-| relock | at most 10 | us | 3.45 | 2.27 | 1.48 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 4.639 | 3.218 | 4.661 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.9341 | 0.8497 | 1.103 | model |  |
-| bw_wide_ratio | at least 3 | x | 3.842 | 3.925 | 3.88 | model |  |
-| bw_wide | at most 20 | MHz | 18.09 | 17.41 | 18.52 | model |  |
-| rj | at most 8 | ps |  | 5.003 |  | model |  |
-| static_phase_error | at most 60 | ps | 45.79 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 13.32 | 14.67 | 5.447 | schematic |  |
-| power | at most 70 | mW | 49.55 |  |  | schematic |  |
-| lock_tt_phase | at most 10 | deg | 0.2001 |  |  | settling run, fitted ring and dividers |  |
-| lock_tt_freq | at most 100 | ppm | 51.37 |  |  | settling run, fitted ring and dividers |  |
-| lock_phase | at most 10 | deg | 0.2001 | 1.756 | 0.4244 | settling run, fitted ring and dividers |  |
-| lock_freq | at most 100 | ppm | 51.37 | 26.65 | 66.1 | settling run, fitted ring and dividers |  |
-| model_match | at most 20 | % | 10.77 | 5.856 | 18.63 | model |  |
-| logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
-| logic_cases | at least 6 | cases | 28 |  |  | RTL |  |
-| reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
-| ring_kvco_f_min | at least 0.2175 | 1/V | 0.2179 | 0.2246 | 0.2433 | schematic |  |
-| ring_kvco_f_max | at most 0.377 | 1/V | 0.3655 | 0.3352 | 0.4119 | schematic | listed |
-| ring_pushing | at most 150 | MHz/V | 60.79 | 39.27 | 55.22 | schematic |  |
-| ring_half_window | at least 5.1 | % | 7.368 | 7.313 | 7.797 | schematic |  |
-| ring_divider_error | at most 1 | % | 0.003066 | 0.00163 | 0.002966 | schematic |  |
-| ring_buffer_swing | at least 300 | mV | 386.9 | 382.5 | 367.2 | schematic |  |
-| ring_lv_vmax | at most 1.32 | V | 1.174 | 1.107 | 1.237 | schematic |  |
-| ring_hbt_vce_max | at most 1.5 | V | 1.657 | 1.455 | 1.743 | schematic | listed |
-| ring_div_fmax | at least 6 | GHz | 9 | 9 | 9 | schematic |  |
-| tspc_div6 | 6 to 6 | edges | 6 | 6 | 6 | schematic |  |
-| tspc_div7 | 7 to 7 | edges | 7 | 7 | 7 | schematic |  |
-| tspc_div8 | 8 to 8 | edges | 8 | 8 | 8 | schematic |  |
-| tspc_div2 | 2 to 2 | edges | 2 | 2 | 2 | schematic |  |
-| tspc_reset_latency | 1 to 1 | edges | 1 | 1 | 1 | schematic |  |
-| tspc_fmax | at least 2.1 | GHz | 3.178 | 2.586 | 3.178 | schematic |  |
-| tspc_fmax_fast | at least 2.75 | GHz |  |  | 3.178 | schematic |  |
-| tspc_div2_fmax | at least 0.46 | GHz | 2.772 | 1.973 | 3.252 | schematic |  |
-| tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
-| c2c_duty_low | at least 45 | % | 49.28 | 48.48 | 49.14 | schematic |  |
-| c2c_duty_high | at most 55 | % | 50.24 | 49.98 | 49.9 | schematic |  |
-| c2c_input_common_mode | 0.45 to 0.75 | V | 0.611 | 0.569 | 0.647 | schematic |  |
-| c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
-| c2c_hbt_rating | at most 1.5 | V | 0.756 | 0.737 | 0.828 | schematic |  |
-| chain_ring_per_fb | 16 to 16 | edges | 16 | 16 | 16 | schematic |  |
-| chain_lv_rating | at most 1.32 | V | 1.521 | 1.481 | 1.567 | schematic | listed |
-| chain_hbt_rating | at most 1.5 | V | 1.827 | 1.841 | 1.783 | schematic | listed |
-| cpn_mismatch | at most 5 | % | 0.7592 | 1.098 | 1.403 | schematic |  |
+| loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
+| loop_hbt_rating | at most 1.5 | V | 1.278 | 1.285 | 1.305 | schematic |  |
+| loop_handover | 0.2 to 1 | us | 0.4999 | 0.6001 | 0.4698 | settling run, fitted ring and dividers |  |
+| loop_static_phase_error | at most 60 | ps | 13.19 | 27.69 | 19.5 | settling run, fitted ring and dividers |  |
+| loop_pull_in_error | at most 2.5 | ns | 0.996 | 0.98 | 1.342 | settling run, fitted ring and dividers |  |
+| loop_pull_in_slips | 0 to 0 | cycles | 0 | 0 | 0 | settling run, fitted ring and dividers |  |
+| loop_wide_error | 0.8 to 1.2 | ns | 0.996 | 0.98 | 0.994 | settling run, fitted ring and dividers |  |
+| loop_transistor_count_min | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
+| loop_transistor_count_max | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
+| loop_transistor_opening | 150 to 250 | ps | 200.1 | 156.6 | 199.7 | schematic |  |
+| loop_transistor_correction | at least 0.01 | mV | 2.167 | 1.807 | 1.432 | schematic |  |
+| loop_transistor_phase | at most 10 | deg | 7.203 | 5.637 | 7.19 | schematic |  |
+| vctrl_drift_cold_to_hot | 0.3 to 0.9 | V | 0.4597 | 0.4738 | 0.4319 | model |  |
+| vctrl_drift_hot_to_cold | 0.3 to 0.9 | V | 0.4686 | 0.4632 | 0.5055 | model |  |
+| cpn_mismatch | at most 5 | % | 0.8988 | 0.9422 | 1.975 | schematic |  |
 | cpw_mismatch | at most 5 | % | 0.4666 | 0.4325 | 1.604 | schematic |  |
-| cpn_up_current | 52 to 78 | uA | 65.22 | 63.29 | 67.67 | schematic |  |
+| cpn_up_current | 52 to 78 | uA | 65.28 | 63.33 | 67.79 | schematic |  |
 | cpn_down_current | 52 to 78 | uA | 65.65 | 63.81 | 67.93 | schematic |  |
 | cpw_up_current | 272 to 408 | uA | 343.6 | 333.9 | 355.7 | schematic |  |
 | cpw_down_current | 272 to 408 | uA | 342.9 | 333.2 | 354.9 | schematic |  |
@@ -75,7 +44,18 @@ build/signoff/mostrel/spec/values.csv.
 | loop_filter_kick_fall | at most 5 | mV | 1.796 | 2.022 | 1.688 | schematic |  |
 | loop_filter_kick_rise | at most 5 | mV | 1.272 | 1.381 | 1.183 | schematic |  |
 | loop_filter_lv_rating | at most 1.32 | V | 1.245 | 1.189 | 1.303 | schematic |  |
-| pfdcp_lv_rating | at most 1.32 | V | 1.256 | 1.193 | 1.316 | schematic |  |
+| pfdcp_lv_rating | at most 1.32 | V | 1.253 | 1.192 | 1.316 | schematic |  |
+| ring_kvco_f_min | at least 0.2175 | 1/V | 0.2327 | 0.2303 | 0.2289 | schematic |  |
+| ring_kvco_f_max | at most 0.377 | 1/V | 0.349 | 0.3399 | 0.3738 | schematic |  |
+| ring_pushing | at most 150 | MHz/V | 81.26 | 144.7 | 58.88 | schematic |  |
+| ring_half_window | at least 5.1 | % | 7.663 | 7.486 | 7.634 | schematic |  |
+| ring_divider_error | at most 1 | % | 0.00118 | 0.003407 | 0.002879 | schematic |  |
+| ring_buffer_swing | at least 300 | mV | 364.4 | 380.7 | 339.3 | schematic |  |
+| ring_lv_vmax | at most 1.32 | V | 1.2 | 1.24 | 1.26 | schematic |  |
+| ring_hbt_vce_max | at most 1.5 | V | 1.359 | 1.366 | 1.405 | schematic |  |
+| ring_step_settle | at most 100 | ns | 10 | 41 | 39.5 | schematic |  |
+| ring_step_slow | -5 to 5 | % | -0.1501 | -3.279 | 1.204 | schematic |  |
+| ring_div_fmax | at least 6 | GHz | 10 | 9 | 10 | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
 | pfd_up_1ns | 1.1 to 1.35 | ns | 1.201 | 1.269 | 1.154 | schematic |  |
 | pfd_lv_rating | at most 1.32 | V | 1.26 | 1.198 | 1.318 | schematic |  |
@@ -84,11 +64,28 @@ build/signoff/mostrel/spec/values.csv.
 | lsi_holds_wide | at most 0.3 | V | 0.005792 | 0.005992 | 0.005906 | schematic |  |
 | lsi_held_release | at most 0.3 | V | 0.005998 | 0.006152 | 0.006405 | schematic |  |
 | lsi_lv_rating | at most 1.32 | V | 1.26 | 1.2 | 1.318 | schematic |  |
-| handover_first_up | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
-| handover_first_up_force_n | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
-| handover_first_up_force_w | at most 0.5 | ns | 0.2871 | 0.3803 | 0.2109 | schematic |  |
-| handover_force_w_wide | at most 2 | ns | 0.6564 | 0.9292 | 0.4773 | schematic |  |
-| handover_lv_rating | at most 1.32 | V | 1.272 | 1.197 | 1.318 | schematic |  |
+| handover_first_up | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
+| handover_first_up_force_n | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
+| handover_first_up_force_w | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
+| handover_force_w_wide | at most 2 | ns | 0.6538 | 0.9276 | 0.4727 | schematic |  |
+| handover_lv_rating | at most 1.32 | V | 1.267 | 1.207 | 1.326 | schematic | listed |
+| tspc_div6 | 6 to 6 | edges | 6 | 6 | 6 | schematic |  |
+| tspc_div7 | 7 to 7 | edges | 7 | 7 | 7 | schematic |  |
+| tspc_div8 | 8 to 8 | edges | 8 | 8 | 8 | schematic |  |
+| tspc_div2 | 2 to 2 | edges | 2 | 2 | 2 | schematic |  |
+| tspc_reset_latency | 1 to 1 | edges | 1 | 1 | 1 | schematic |  |
+| tspc_fmax | at least 2.1 | GHz | 3.178 | 2.586 | 3.178 | schematic |  |
+| tspc_fmax_fast | at least 3.07 | GHz |  |  | 3.178 | schematic |  |
+| tspc_div2_fmax | at least 0.46 | GHz | 2.772 | 1.973 | 3.252 | schematic |  |
+| tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
+| c2c_duty_low | at least 45 | % | 49.28 | 48.48 | 49.14 | schematic |  |
+| c2c_duty_high | at most 55 | % | 50.24 | 49.98 | 49.9 | schematic |  |
+| c2c_input_common_mode | 0.45 to 0.75 | V | 0.611 | 0.569 | 0.647 | schematic |  |
+| c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
+| c2c_hbt_rating | at most 1.5 | V | 0.756 | 0.737 | 0.828 | schematic |  |
+| chain_ring_per_fb | 16 to 16 | edges | 16 | 16 | 16 | schematic |  |
+| chain_lv_rating | at most 1.32 | V | 1.538 | 1.538 | 1.567 | schematic | listed |
+| chain_hbt_rating | at most 1.5 | V | 1.44 | 1.392 | 1.434 | schematic |  |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
 | bandgap_vbg_mismatch | 1.023 to 1.065 | V | 1.059 |  |  | schematic |  |
 | bandgap_startup | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
@@ -122,14 +119,24 @@ build/signoff/mostrel/spec/values.csv.
 | ldo_step_down_peak | at most 2.75 | V | 2.661 | 2.691 | 2.646 | schematic |  |
 | ldo_step_down_recovery | at most 1000 | ns | 198.1 | 276.7 | 144.6 | schematic |  |
 | ldo_step_pgood | at most 0.2 | V | 0.008154 | 0.0105 | 0.006851 | schematic |  |
-| loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
-| loop_hbt_rating | at most 1.5 | V | 1.379 | 1.391 | 1.323 | schematic |  |
-| loop_handover | 0.2 to 1 | us | 0.4999 | 0.7951 | 0.4298 | settling run, fitted ring and dividers |  |
-| loop_wide_error | 0.8 to 1.2 | ns | 0.987 | 0.982 | 0.99 | settling run, fitted ring and dividers |  |
-| loop_transistor_count_min | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
-| loop_transistor_count_max | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
-| loop_transistor_opening | 150 to 250 | ps | 199.1 | 204.6 | 199.8 | schematic |  |
-| loop_transistor_correction | at least 0.01 | mV | 2.135 | 2.36 | 1.271 | schematic |  |
-| loop_transistor_phase | at most 10 | deg | 7.169 | 7.364 | 7.194 | schematic |  |
-| vctrl_drift_cold_to_hot | 0.3 to 0.9 | V | 0.7293 | 0.9265 | 0.4572 | model | listed |
-| vctrl_drift_hot_to_cold | 0.3 to 0.9 | V | 0.7173 | 0.9282 | 0.5191 | model | listed |
+| ring_cover_low | at most 2.4 | GHz | 1.92 | 1.603 | 2.343 | schematic |  |
+| ring_cover_high | at least 3.2 | GHz | 4.288 | 3.566 | 5.225 | schematic |  |
+| ring_band_overlap | at least 30 | % | 42.58 | 42.44 | 42.87 | schematic |  |
+| relock | at most 10 | us | 1.84 | 1.9 | 3.15 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 3.293 | 3.364 | 2.937 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.9659 | 0.8127 | 1.234 | model |  |
+| bw_wide_ratio | at least 3 | x | 3.758 | 3.905 | 3.738 | model |  |
+| bw_wide | at most 20 | MHz | 16.29 | 16.44 | 15.12 | model |  |
+| rj | at most 8 | ps |  | 2.328 |  | model |  |
+| static_phase_error | at most 60 | ps | 52.82 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 16.75 | 16.5 | 10.79 | schematic |  |
+| ref_spur | at most -35 | dBc | -80.49 | -74.62 | -85.55 | schematic |  |
+| power | at most 70 | mW | 49.83 |  |  | schematic |  |
+| lock_tt_phase | at most 10 | deg | 0.938 |  |  | settling run, fitted ring and dividers |  |
+| lock_tt_freq | at most 100 | ppm | 87.69 |  |  | settling run, fitted ring and dividers |  |
+| lock_phase | at most 10 | deg | 0.938 | 1.514 | 1.134 | settling run, fitted ring and dividers |  |
+| lock_freq | at most 100 | ppm | 87.69 | 93.24 | 56.37 | settling run, fitted ring and dividers |  |
+| model_match | at most 20 | % | 9.862 | 16.73 | 10.39 | model |  |
+| logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
+| logic_cases | at least 6 | cases | 32 |  |  | RTL |  |
+| reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
