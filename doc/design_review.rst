@@ -10,9 +10,12 @@ and that change was reviewed against the requirements and the changed plan alone
 hand calculation, which gave RB-1 to RB-7.
 The loop filter's Rs switch then moved to the Cz side of Rs (Design failures, Pumps and loop
 filter). That change was reviewed the same way, by reading and hand calculation against the
-requirements and the changed plan, and gave CR-1 and CR-2. Each finding keeps its failing case, its severity, the
-fix, and the test or run that covers it. The last column says whether that test runs now or waits
-for a part that is not built yet (the corners in CI, the model or the logic).
+requirements and the changed plan, and gave CR-1 and CR-2. The bias wait at start-up (BIAS_WAIT,
+RB-7) was then worked through case by case, by hand on the requirements, the changed plan and
+the RTL with no simulation, and gave RW-1, in which no case failed. Each finding keeps its
+failing case, its severity, the fix, and the test or run that covers it. The last column says
+whether that test runs now or waits for a part that is not built yet (the corners in CI, the
+model or the logic).
 
 .. list-table::
    :header-rows: 1
@@ -541,3 +544,28 @@ for a part that is not built yet (the corners in CI, the model or the logic).
        runs from 5.69 to 7.92 us, keeps band 5, and the model's loop locks at 9.59 us with
        VCTRL at 0.584 V. The RTL without the wait (commit cf19542) keeps band 7 and fails the
        case, and the fault bias_wait_skipped fails it the same way. Runs in CI.
+   * - RW-1
+     - No failing case. The cases worked were power good as the bias line starts, at slow, where
+       the filter is about 0.95 us (rppd at its worst-case sheet resistance and 125 C, cap_cmim
+       10% high) and the wait is 5.3 time constants rather than 6.5, a PGOOD_N pulse and RST_N
+       during the wait, PGOOD_N rising in lock with AUTO_RELOCK set, writes of N and START
+       during the wait, a lost reference, and the relock and lock rows.
+     - none new
+     - No fix. At slow the gate ends the wait 0.5% (6 mV) short of its 1.2 V. xpcopy runs at
+       5 uA/um, past gm/ID of 5 per volt in the kit's hv PMOS table (tt, l = 0.9 um), so its
+       current is at most 3% short and the 3.95 kohm stack at most 25 mV. By the final
+       comparison, 0.75 us or more later, that is 11 mV or less, about 11 MHz at the slow
+       corner's 7 MHz for 7.4 mV (Design failures, Ring, cml_div2, cml_buf), or 0.45% at
+       2.4 GHz, near half a count (estimate). A target within that of the midpoint between two
+       bands can keep the farther band and lock up to 0.9% further from VMID, which adds to
+       RB-1's open case. PGOOD_N rising sends every state to WAIT ahead of any other branch.
+       Every start from WAIT enters BIAS_WAIT with the full count, whatever asked for it, and no
+       request is taken in BIAS_WAIT, so the return of power good waits with AUTO_RELOCK set,
+       and a START in the wait is dropped, not queued. Writes and losses of lock outside WAIT
+       never enter BIAS_WAIT, so the relock budget (6.4 us) stands. The loop bench's lock rows
+       start from preset codes after a 15 us power-up deck, without the logic.
+     - Logic bench cases power_good_early_in_bias_start (at 0.77 us, the tt value), vdd33_late
+       (START in the wait), power_lost_in_lock (AUTO_RELOCK clear), reset_mid_search and the
+       four relock cases, which fail if a write enters BIAS_WAIT. Run in CI, not run for this
+       row. Not built yet: PGOOD_N rising and RST_N falling during the wait, power lost in lock
+       with AUTO_RELOCK set, and the bias start at the slow time constant.
