@@ -534,7 +534,7 @@ model or the logic).
      - medium
      - The logic cannot see the bias, and the filter charges from VREG, so a start from WAIT
        (power-up, the return of power good, the release of RST_N) now waits 500 ref100 cycles
-       (5 us, 6.5 time constants) with every control asserted before the preset. A relock by a
+       (5 us, 6.5 time constants at tt and about 5.3 at slow) with every control asserted before the preset. A relock by a
        write or a loss of lock does not wait. In the loop bench's power-up deck the stack comes
        within 1% at 9.6 us at slow and 7.2 us at tt, ahead of power good at 13.1 and 10.0 us
        (schematic, run on its own).

@@ -1,6 +1,6 @@
 // Mostrel control logic, clocked by ref100 (CFG_CLK).
 module mostrel_ctrl #(
-  parameter int BIAS_WAIT_CYCLES = 500,  // 6.5 time constants of the ring's bias gate filter
+  parameter int BIAS_WAIT_CYCLES = 500,  // 6.5 time constants of the ring's bias gate filter at tt, 5.3 at slow
   parameter int PRESET_CYCLES   = 15,    // 5 time constants of Cz through the preset switch
   parameter int SETTLE_CYCLES   = 6,     // regulator recovery after a band step
   parameter int SEARCH_WINDOW   = 16,

@@ -38,10 +38,12 @@ A start from WAIT first spends 500 ref100 cycles (5 us, BIAS_WAIT_CYCLES) in BIA
 every analog control asserted, before the preset. The ring's bias gate filter (80 kohm and
 9.6 pF, 0.77 us) charges from VREG, so it can still be settling when power good arrives, and a
 search that counts a slow ring keeps a band too high (design review, RB-7). The logic cannot see
-the bias line, so it waits 6.5 time constants from power good. A line that starts charging at
-power good is then within 0.15% of its final value when the first window opens. That is a fifth
-of one count of the final comparison, which starts at least 0.6 us later still. The search
-therefore starts about 5.2 us after power good.
+the bias line, so it waits 5 us from power good: 6.5 time constants at tt and about 5.3 at slow,
+where the rppd, its temperature and the MIM spread make the filter near 0.95 us. At tt a line
+that starts charging at power good is then within 0.15% of its final value when the first
+window opens, a fifth of one count of the final comparison. At slow the residual is nearer half
+a count by a hand estimate (design review, RW-1). The search starts about 5.2 us after power
+good.
 
 The wait applies to power-up, to the return of power good and to the release of RST_N, which all
 leave WAIT. Every other relock (a write, or a loss of lock with AUTO_RELOCK) goes straight to
