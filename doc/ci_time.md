@@ -35,7 +35,7 @@ after the run. The drawn ring's bench now holds VCTRL at 0.3 and 0.9 V only, the
 read, which takes a third of its runs away. signoff starts benches in the order of the rows that
 ask for them, and in this run the loop bench, the longest chain, started only after 42 minutes,
 behind the ring, model and pfdcp runs; the configuration now includes the loop, model and pump
-parts ahead of the others. Neither change has been timed in a whole CI run yet. The mostrel ring
+parts ahead of the others. Neither change has been timed in a whole CI run yet. On its own, `signoff run signoff/ring.toml` of commit 7a0c5dc with the shorter sweep passed with a spec check of 544 s on the otherwise idle machine. The mostrel ring
 bench already runs only at both ends of the junction range, since its base run at slow and fast
 repeated one of them. The remaining cuts in view are a pfdcp lock-point search that measures
 fewer bands, and fewer spur points.
