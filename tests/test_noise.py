@@ -506,12 +506,26 @@ def test_sense_run_retries_at_larger_gmin_then_fails(tmp_path, monkeypatch):
 
 # OPERATING POINTS OF THE BIAS POINTS
 
-CASES = Path(__file__).parent / "cases"
+def divider_raw():
+    """An ngspice binary raw file of 1k over 3k, swept 0 to 1 V in steps of 0.25 V."""
+    header = ("Title: * divider for a raw file\nDate: Tue Dec 22 23:37:43  2026\n"
+              "Command: ngspice-45\nPlotname: DC transfer characteristic\nFlags: real\n"
+              "No. Variables: 4\nNo. Points: 5\nVariables:\n\t0\tv(v-sweep)\tvoltage\n"
+              "\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\n\t3\ti(v1)\tcurrent\nBinary:\n")
+    sweep = np.linspace(0.0, 1.0, 5)
+    points = np.column_stack([sweep, sweep, 0.75 * sweep, -250e-6 * sweep])
+    return header.encode() + points.astype("<f8").tobytes()
 
 
-def test_read_raw_known_answer():
-    # 1k over 3k, swept 0 to 1 V in steps of 0.25 V
-    raw = noise.read_raw(CASES / "divider.raw")
+@pytest.fixture
+def divider(tmp_path):
+    path = tmp_path / "divider.raw"
+    path.write_bytes(divider_raw())
+    return path
+
+
+def test_read_raw_known_answer(divider):
+    raw = noise.read_raw(divider)
     assert sorted(raw) == ["i(v1)", "v(a)", "v(b)", "v(v-sweep)"]
     assert raw["v(a)"] == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0], abs=1e-12)
     assert raw["v(b)"] * 1e3 == pytest.approx(750 * raw["v(a)"], abs=1e-6)
@@ -519,7 +533,7 @@ def test_read_raw_known_answer():
 
 
 def test_read_raw_refuses_missing_truncated_or_text_files(tmp_path):
-    data = (CASES / "divider.raw").read_bytes()
+    data = divider_raw()
     (tmp_path / "short.raw").write_bytes(data[:-8])
     (tmp_path / "text.raw").write_bytes(data.replace(b"Binary:\n", b"Values:\n"))
     (tmp_path / "header.raw").write_bytes(data.replace(b"No. Points: 5", b"No. Points: x"))

@@ -12,8 +12,22 @@ import spur_bench  # noqa: E402
 from model import measure  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
-# 1 mV at 100 MHz and 0.4 mV at 300 MHz on 0.6 V, rising 2 mV a microsecond, from 220 to 300 ns
-CASE = ROOT / "tests" / "cases" / "spur_ripple.dat"
+
+
+def ripple_record():
+    """A wrdata record of 1 mV at 100 MHz and 0.4 mV at 300 MHz on 0.6 V, rising 2 mV a
+    microsecond, from 220 to 300 ns in 50 ps steps, with the narrow-mode flag high."""
+    t = 220e-9 + 50e-12 * np.arange(1601)
+    v = 0.6 + 2e3 * (t - 220e-9) + 1e-3 * np.sin(2 * np.pi * 1e8 * t) + 4e-4 * np.cos(2 * np.pi * 3e8 * t)
+    rows = "".join(f" {a:.10e}  {b:.10e}  1.2000000000e+00 \n" for a, b in zip(t, v))
+    return " time              v(xdut.vctrl)     v(narrow)        \n" + rows
+
+
+@pytest.fixture
+def case(tmp_path):
+    path = tmp_path / "spur_case.dat"
+    path.write_text(ripple_record())
+    return path
 
 
 # RIPPLE
@@ -72,8 +86,8 @@ def test_sideband_bad_input_fails(amplitudes, kvco):
 
 
 # RECORDS
-def test_point_sidebands_from_the_case():
-    last, earlier = spur_bench.point_sidebands(CASE, 1e9, 1.2)
+def test_point_sidebands_from_the_case(case):
+    last, earlier = spur_bench.point_sidebands(case, 1e9, 1.2)
     assert last[0] * 100 == pytest.approx(-4602.06, abs=2.0)
     assert last[2] * 100 == pytest.approx(-4602.06 + 2000 * np.log10(0.4 / 3), abs=2.0)
     assert last[1] < -80 and last[3] < -80 and last[4] < -80
@@ -97,7 +111,7 @@ def edited(tmp_path, text):
 ])
 def test_point_sidebands_missing_or_garbled_fails(tmp_path, change):
     with pytest.raises(BenchError):
-        spur_bench.point_sidebands(edited(tmp_path, change(CASE.read_text())), 1e9, 1.2)
+        spur_bench.point_sidebands(edited(tmp_path, change(ripple_record())), 1e9, 1.2)
 
 
 def test_point_sidebands_missing_file_fails(tmp_path):
