@@ -9,7 +9,8 @@ fast the supply is 1.26 V, so 15 mV of margin leaves 45 mV of overshoot.
 ## Steps
 
 Each figure below is the bench's own figure at its step and the same deck rerun with the step
-halved, at one corner (schematic). Where a bench's step had to change, the table gives the new
+halved, at one corner, on the schematic netlists of commit 322b238 (runs of `signoff sim` and
+their decks rerun with ngspice). Where a bench's step had to change, the table gives the new
 step.
 
 | Bench | Step | Corner | Figure | Half the step | Moved by | Run |
