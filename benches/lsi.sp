@@ -81,12 +81,26 @@ xlsh lsh vdd s_held vdd vdd 0 sg13g2_dlhrq_1
 
 .endif
 
-* Steps of 10 ps at most, as in the pfd bench. At the default 0.1 ns the trapezoidal rule rings
-* on the PFD's 20 to 30 ps edges and reads 0.13 V past the rail at fast.
-.tran 0.1n {0.64u + 0.62u*held} 0 10p
-* Device-internal nodes of the compact models are left out of the raw file, which is a sixth
-* of the size without them; every node of the netlist and its subcircuits is kept.
-.save nointernals
+* SAVED NODES
+* The post reads the supply, CLR, WPFD_RST, S and the pins of every device in our own cells.
+* Kit cells' inner nodes stay out, which cuts the raw file to a third.
+.if (held == 0)
+.save vdd ref rst clr fb0 fb60 fb1n
+.save up0 upb0 dn0 dnb0 ib0 s0 xpfd0.rst_b xpfd0.up_q xpfd0.up_qn xpfd0.dn_q xpfd0.dn_qn xpfd0.up_rc xpfd0.dn_rc xpfd0.both_b xpfd0.clr xlsi0.sink xlsi0.pdiode xlsi0.source xlsi0.quiet xlsi0.va xlsi0.clr_b xlsi0.sp xlsi0.low_va xlsi0.sn xlsi0.high_va xlsi0.s_mid
+.save up60 upb60 dn60 dnb60 ib60 s60 xpfd60.rst_b xpfd60.up_q xpfd60.up_qn xpfd60.dn_q xpfd60.dn_qn xpfd60.up_rc xpfd60.dn_rc xpfd60.both_b xpfd60.clr xlsi60.sink xlsi60.pdiode xlsi60.source xlsi60.quiet xlsi60.va xlsi60.clr_b xlsi60.sp xlsi60.low_va xlsi60.sn xlsi60.high_va xlsi60.s_mid
+.save up1n upb1n dn1n dnb1n ib1n s1n xpfd1n.rst_b xpfd1n.up_q xpfd1n.up_qn xpfd1n.dn_q xpfd1n.dn_qn xpfd1n.up_rc xpfd1n.dn_rc xpfd1n.both_b xpfd1n.clr xlsi1n.sink xlsi1n.pdiode xlsi1n.source xlsi1n.quiet xlsi1n.va xlsi1n.clr_b xlsi1n.sp xlsi1n.low_va xlsi1n.sn xlsi1n.high_va xlsi1n.s_mid
+.else
+.save vdd ref fb1n
+.save wpfd_rst clr_held uph upbh dnh dnbh ibh s_held xpfdh.rst_b xpfdh.up_q xpfdh.up_qn xpfdh.dn_q xpfdh.dn_qn xpfdh.up_rc xpfdh.dn_rc xpfdh.both_b xpfdh.clr xlsih.sink xlsih.pdiode xlsih.source xlsih.quiet xlsih.va xlsih.clr_b xlsih.sp xlsih.low_va xlsih.sn xlsih.high_va xlsih.s_mid
+.endif
+
+* STEPS
+* The step follows the truncation error, with chgtol cut from 1e-14 to 1e-16 C so that the PFD's
+* 20 to 30 ps edges on fF nodes count. Steps fall to 5 to 10 ps at every edge and reach 100 ps
+* only while the PFD is held or between edges. At the default chgtol and 0.1 ns steps the
+* trapezoidal rule rang on those edges and read 0.13 V past the rail at fast.
+.tran 0.1n {0.64u + 0.62u*held} 0 100p
+.option chgtol=1e-16
 .control
 set filetype=binary
 run
