@@ -1,6 +1,6 @@
 Handover to narrow mode by S, FORCE_N and a released FORCE_W, each at four phases of ref100
 
-.param t0=20.9n
+.param t0=10.9n
 .param twide={t0+24.1n}
 
 vsup vdd 0 {vdd}
@@ -23,7 +23,8 @@ rrst divrst_s divrst 50
 * DIVIDERS
 * Each group of four handovers has its own reference and feedback dividers, so that every
 * divider carries the same load as in a single handover. At wide lock fb200 is aligned with
-* ref200, so it comes from a divider on the same clock. t0 is a rising edge of ref100 at tt.
+* ref200, so it comes from a divider on the same clock. t0 is the first rising edge of ref100
+* after the reset, at tt.
 xref2 vdd 0 clk400 divrst ref200 tspc_div2
 xref4 vdd 0 ref200 divrst ref100 tspc_div2
 xfb2 vdd 0 clk400 divrst fb200 tspc_div2
@@ -113,9 +114,9 @@ xcp_fn3 vdd 0 ib_fn3 narrow_fn3 upn_fn3 upnb_fn3 dnn_fn3 dnnb_fn3 vctrl cp_narro
 ib_fn3 0 ib_fn3 20u
 
 * HANDOVER BY RELEASING FORCE_W
-* FORCE_W is high from the start and S rises at 10 ns, which sets the latch. FORCE_W then falls
+* FORCE_W is high from the start and S rises at 7.5 ns, which sets the latch. FORCE_W then falls
 * at t0 plus 0, 2.5, 5 and 7.5 ns.
-vsfw sfw_s 0 pwl(0 0 10n 0 10.05n {vdd})
+vsfw sfw_s 0 pwl(0 0 7.5n 0 7.55n {vdd})
 rsfw sfw_s sfw 50
 vfw0 fw0_s 0 pwl(0 {vdd} {t0} {vdd} {t0+50p} 0)
 vfw1 fw1_s 0 pwl(0 {vdd} {t0+2.5n} {vdd} {t0+2.55n} 0)
@@ -178,8 +179,15 @@ cw_wide_fw2 wide_fw2 0 20f
 cw_wide_fw3 wide_fw3 0 20f
 
 * Steps of 5 ps. The kicks that set the rating row last 20 to 40 ps, and at fast the row read
-* 1.3178, 1.3210 and 1.3261 V at 20, 10 and 5 ps.
+* 1.3178, 1.3210 and 1.3261 V at 20, 10 and 5 ps. Steps set by the truncation error took half the
+* time but read the PFD's rst_b 22 mV low as FBRST rises.
 .tran 5p {twide+3n}
+
+* OPERATING POINT
+* gmin stepping is skipped. Both of its kinds fail on this deck before source stepping finds the
+* point, and they took 1600 of its 1900 iterations, about a minute of CPU.
+.option gminsteps=0
+
 * Device-internal nodes of the compact models are left out of the raw file, which is a sixth
 * of the size without them; every node of the netlist and its subcircuits is kept.
 .save nointernals
