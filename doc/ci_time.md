@@ -310,6 +310,47 @@ with the top and pushing runs alone, the two decks side by side at slow and 125 
 (old) and 124 s (new), of which about 16 s is the first run's longer lead. The bench is about 35 to
 43% dearer until the extra operating point is removed.
 
+## The lsi and handover benches
+
+In the clean-clone CI run of 6315830 the lsi bench's six runs took 30.6 CPU minutes and the
+handover bench's three 34.8, and the aim for them is about 12 and 15. We timed both alone
+with `signoff sim signoff/mostrel.toml BENCH --corner C -j 1`, one ngspice process for each
+bench, on the shared 8-core machine with other workers' runs beside them (load average 8 to 11),
+so a run's CPU time moves by about 15% with the load. CPU is ngspice's user and system time,
+from `/usr/bin/time -v` on signoff (with its posts) and from the ngspice process's counters for
+single runs.
+
+| Bench | Run | Corner | Before, CPU s | Before, wall | After, CPU s | After, wall |
+|---|---|---|---|---|---|---|
+| lsi | held = 0 | tt | 427 | | 399 | |
+| lsi | held = 1 | tt | 221 | | 138 | |
+| lsi | both, with posts | tt | 658 | 12:10 | 541 | 10:22 |
+| lsi | both, with posts | slow | | | 554 | 10:56 |
+| lsi | both, with posts | fast | | | 636 | 12:43 |
+| handover | | tt | 742 | 13:31 | 655 | 12:54 |
+| handover | | slow | | | 610 | 11:02 |
+| handover | | fast | | | 624 | 12:10 |
+
+- The lsi bench now takes steps set by the truncation error (Ratings notes). The held run gains,
+  since its PFD is reset for 0.6 us and the steps there reach 100 ps: 46960 points at tt instead
+  of 132053. The free run at held = 0 does not, because its three PFDs switch over half of every
+  5 ns period and the steps there fall to 6 to 12 ps, so it needs as many Newton iterations as
+  the fixed 10 ps did. The deck saves only the nodes that the post reads, and with the fewer
+  points its raw files at tt are 27.6 and 12.0 MB instead of 154 and 108 MB.
+- The handover bench keeps its 5 ps steps, because steps set by the truncation error, at half
+  the CPU, read some kicks up to 22 mV low (Design failures, PFD, lsi, mode_ctl). Its handovers
+  now start at the first ref100 edge after the divider reset, which takes 10 of the 48 ns off the
+  run (7836 points at tt instead of 9884) and leaves every row at every corner to the last
+  printed digit. The operating point skips gmin stepping, which failed twice at fast and took
+  about a minute there (1922 against 325 iterations, and 512 against 332 at tt). At tt the run
+  took 84 ms of CPU a point against 75 ms before, under the heavier load of the later runs, so
+  on an even machine it should save about a fifth.
+- Over the three corners the lsi bench takes 28.9 CPU minutes and the handover bench 31.5 on
+  this machine, against the aims of about 12 and 15. Both aims are missed. For lsi
+  the free run's iterations are the floor as long as its three 0.64 us cases and the kicks'
+  10 ps resolution stay. For handover a cheaper step needs a kick-aware limit that ngspice's
+  single tmax cannot give, and 5 ps is itself not shown to be converged.
+
 ## Left for the 30-minute aim
 
 The extracted ring, the dj, spur and flow benches are still to come. Places where time can
@@ -321,7 +362,8 @@ still be found:
   and could be split so that the settling run starts after the ring's curve alone;
 - the ring bench's nine runs (31 CPU minutes), of which two repeat conditions that the
   temperature rows already run (slow at 125 C, fast at -40 C);
-- the lsi bench, which takes steps of 10 ps at most over 0.64 and 1.26 us so that its lv figure
-  does not ring (38 CPU minutes);
+- the lsi bench's free run at held = 0, whose three PFDs need fine steps over half of every
+  period (about 7 CPU minutes a corner, The lsi and handover benches);
+- the handover bench, at fixed 5 ps steps over 38 ns (about 11 CPU minutes a corner);
 - the model bench's charge decks, which integrate the fourth comparison because the wide charge
   still moves by up to 11% between the second and the fourth (a trial at slow).

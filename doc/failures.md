@@ -399,6 +399,43 @@ can give.
   50 ps edge resets xsync, then the narrow PFD's rst_b as FBRST rises (1.3184 V), cp_narrow's upd
   (1.3179 V), mode_ctl's nar_d (1.3151 V) and the PFD's DNB (1.3105 V). The bench now takes
   5 ps steps, and the row is open.
+- The lsi and handover benches took 11 and 12 CPU minutes at tt with fixed steps of 10 and 5 ps
+  (lsi 427 and 221 s for held = 0 and 1, handover 742 s, `signoff sim` at tt beside other
+  workers' runs). The trials below ran ngspice on copies of the CI run's decks at fast
+  (schematic). The lsi held = 0 deck cut at 60 ns read lsi_lv_rating 1.3181 V in 18510 Newton
+  iterations at 10 ps and 1.3195 V in 32759 at 5 ps.
+  - Gear with steps of at most 100, 50 and 20 ps read 1.3054, 1.3054 and 1.3081 V in 9327, 10062
+    and 11502 iterations. Gear damps the 20 to 40 ps kicks, so it reads the rating low at every
+    step that saves time.
+  - Trapezoidal steps set by the truncation error, 100 ps at most, read 1.3164 V with trtol 1
+    (13004 iterations). At the default chgtol of 1e-14 C the error estimate passes over the fF
+    nodes, and the kick's peak falls between points.
+  - chgtol of 1e-15, 3e-16 and 1e-16 C read 1.3172, 1.3173 and 1.3180 V in 12857, 15617 and
+    18414 iterations, and 1e-16 with trtol 1, about half the step, read 1.3196 V. The lsi bench
+    now takes 1e-16 with 100 ps at most. Limits of 50 and 30 ps did not cut the iterations.
+  - Over the full held = 0 run these steps take as many iterations as the fixed 10 ps (196660,
+    445 s, delays 0.3500 and 0.3641 us as before), because the three PFDs switch over 1.0 to
+    3.0 ns of every 5 ns period and again at the falling edges, where the steps fall to 6 to
+    12 ps. Only the held run gains, since its PFD is reset for 0.6 us: 48134 points instead of
+    132053 and about half the iterations (135 s).
+  - Saving only the nodes that the post reads left the CPU time as it was (42.9 against 37.3 s
+    for the 60 ns deck, inside the shared machine's spread) and cut the raw file to a third. The
+    lsi deck keeps it.
+- The same steps on the handover bench at fast read handover_lv_rating 1.3257 V in 2328 points
+  against 9884 at 5 ps (353 s). Starting the handovers at the first ref100 edge after the divider
+  reset instead of the second took 10 ns off the 48 ns run and moved the rows by at most 1.2 ps
+  and 0.5 mV (first UP 0.2110 ns, force_w_wide 0.4739 ns, 1.3262 V, 292 s). With trtol 1, about
+  half the step, the rating read 1.3283 V (2.2 mV more, 583 s), so at fast it is still not read
+  to 2 mV, and it fails at every step tried. Against the 5 ps run, though, these steps read the
+  narrow PFD's rst_b as FBRST rises at 1.2962 V instead of 1.3184 V (4 mV under with trtol 1),
+  and the `signoff sim` run at tt (238 s of CPU against 742 s) read DNB 5.9 mV under it, which
+  moved the tt figure from 1.2672 to 1.2633 V. The likely cause is a kick that starts and ends
+  inside one long step, where the error estimate never sees it. The handover bench keeps its
+  fixed 5 ps steps and takes only the earlier start.
+- gmin stepping failed twice on the handover deck at fast before source stepping found the
+  operating point, and took 1600 of its 1900 iterations (89 s against 33 s with gminsteps=0, the
+  same point to 1 nV). At tt dynamic gmin stepping succeeds, in 512 iterations against 332 for
+  source stepping alone. The deck now skips gmin stepping.
 
 ## Pumps and loop filter
 
