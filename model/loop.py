@@ -5,8 +5,6 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
-from model.params import CHARGE_VCTRL_V
-
 GAUSS_X, GAUSS_W = np.polynomial.legendre.leggauss(6)
 
 
@@ -72,24 +70,32 @@ def ring_cycles(curve, vctrl_at, length, pushing=None):
     return 0.5 * length * float(np.dot(GAUSS_W, frequency))
 
 
+def table_charge(errors, charges, error):
+    """A charge table's charge at `error`, linear between its points and past its ends."""
+    if error < errors[0]:
+        return charges[0] + (error - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
+    if error > errors[-1]:
+        return charges[-1] + (error - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+    return float(np.interp(error, errors, charges))
+
+
 def pump_charge(params, mode, vctrl, error):
-    """Charge of one PFD comparison. With a measured table it is the table's charge at that error
-    (linear past its ends), scaled to VCTRL by the side's current. Without one, both pumps run
-    for the reset pulse, so only their mismatch adds to the correction."""
+    """Charge of one PFD comparison. With measured tables it is each table's charge at that error,
+    scaled from its VCTRL to `vctrl` by the side's current, taken linearly between the tables'
+    VCTRLs and from the nearest table outside them. Without one, both pumps run for the reset
+    pulse, so only their mismatch adds to the correction."""
     up, down = params.pump(mode, vctrl)
-    errors, charges = params.charge_table(mode)
-    if errors is None:
+    tables = params.charge_tables(mode)
+    if not tables:
         reset = params.pfd_reset_s
         return up * (max(error, 0.0) + reset) - down * (max(-error, 0.0) + reset)
 
-    if error < errors[0]:
-        charge = charges[0] + (error - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
-    elif error > errors[-1]:
-        charge = charges[-1] + (error - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
-    else:
-        charge = float(np.interp(error, errors, charges))
-    up_there, down_there = params.pump(mode, CHARGE_VCTRL_V)
-    return charge * (up / up_there if error >= 0 else down / down_there)
+    scaled = []
+    for there, errors, charges in tables:
+        up_there, down_there = params.pump(mode, there)
+        charge = table_charge(errors, charges, error)
+        scaled.append(charge * (up / up_there if error >= 0 else down / down_there))
+    return float(np.interp(vctrl, [there for there, _, _ in tables], scaled))
 
 
 def clamp(params, before, after, charge):

@@ -13,9 +13,10 @@ class ParamsError(ValueError):
 
 ARRAY_FIELDS = ("vctrl_points_v", "icp_narrow_up_a", "icp_narrow_dn_a", "icp_wide_up_a",
                 "icp_wide_dn_a", "ring_vctrl_v", "ring_hz", "ring_hz_cold", "ring_hz_hot",
-                "charge_narrow_error_s", "charge_narrow_c", "charge_wide_error_s", "charge_wide_c")
+                "charge_narrow_error_s", "charge_narrow_c", "charge_wide_error_s", "charge_wide_c",
+                "charge_narrow_vctrl_v")
 OPTIONAL_FIELDS = ("ring_hz_cold", "ring_hz_hot", "charge_narrow_error_s", "charge_narrow_c",
-                   "charge_wide_error_s", "charge_wide_c")
+                   "charge_wide_error_s", "charge_wide_c", "charge_narrow_vctrl_v")
 CHARGE_VCTRL_V = 0.6  # where the charge per comparison is measured
 SLOW_FIELDS = ("ring_slow_share", "ring_slow_tau_s")  # files from before the step run carry no slow part
 
@@ -32,9 +33,11 @@ class LoopParams:
     icp_wide_up_a: np.ndarray = None
     icp_wide_dn_a: np.ndarray = None
     pfd_reset_s: float = 213e-12
-    # net charge of one comparison against its error, VCTRL at CHARGE_VCTRL_V
+    # net charge of one comparison against its error, VCTRL at CHARGE_VCTRL_V, or one row for
+    # each VCTRL of charge_narrow_vctrl_v
     charge_narrow_error_s: np.ndarray = None
     charge_narrow_c: np.ndarray = None
+    charge_narrow_vctrl_v: np.ndarray = None
     charge_wide_error_s: np.ndarray = None
     charge_wide_c: np.ndarray = None
 
@@ -122,9 +125,15 @@ class LoopParams:
                 raise ParamsError(f"the {mode} charge table needs both its errors and its charges")
             if errors is None:
                 continue
-            if errors.ndim != 1 or errors.size < 3 or errors.shape != charges.shape:
-                raise ParamsError(f"the {mode} charge table needs one charge per error, three at least")
-            if np.any(np.diff(errors) <= 0) or np.any(np.diff(charges) <= 0):
+            vctrl = self.charge_narrow_vctrl_v if mode == "narrow" else None
+            rows = 1 if vctrl is None else vctrl.size
+            if vctrl is not None and (vctrl.ndim != 1 or vctrl.size < 1 or np.any(np.diff(vctrl) <= 0)):
+                raise ParamsError("charge_narrow_vctrl_v must rise")
+            if (errors.ndim != (1 if vctrl is None else 2) or errors.shape != charges.shape
+                    or errors.shape[-1] < 3 or np.atleast_2d(errors).shape[0] != rows):
+                raise ParamsError(f"the {mode} charge table needs one charge per error, three at least, "
+                                  "and one row for each of its VCTRLs")
+            if np.any(np.diff(errors, axis=-1) <= 0) or np.any(np.diff(charges, axis=-1) <= 0):
                 raise ParamsError(f"the {mode} charge must rise with the error")
         if self.rs_switch_ohm < 0:
             raise ParamsError("rs_switch_ohm cannot be negative")
@@ -166,6 +175,16 @@ class LoopParams:
         """Measured charge of one comparison against its error, or (None, None)."""
         self.resistance(mode)
         return getattr(self, f"charge_{mode}_error_s"), getattr(self, f"charge_{mode}_c")
+
+    def charge_tables(self, mode):
+        """(VCTRL, errors, charges) of each measured charge table, VCTRL rising; empty without one."""
+        errors, charges = self.charge_table(mode)
+        if errors is None:
+            return []
+        vctrl = self.charge_narrow_vctrl_v if mode == "narrow" else None
+        if vctrl is None:
+            return [(CHARGE_VCTRL_V, errors, charges)]
+        return list(zip(vctrl.tolist(), errors, charges))
 
     def table(self, which="nominal"):
         names = {"nominal": "ring_hz", "cold": "ring_hz_cold", "hot": "ring_hz_hot"}

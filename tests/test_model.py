@@ -454,6 +454,56 @@ def test_charge_table_must_rise():
         params.check()
 
 
+def two_table_params():
+    """Sloped pumps with narrow tables at 0.4 and 0.8 V, the second giving twice the first's charge."""
+    params = sloped_pump_params()
+    errors = np.array([-200e-12, -50e-12, 0.0, 50e-12, 200e-12])
+    charges = np.array([-12e-15, -3.5e-15, -0.5e-15, 2.5e-15, 8.5e-15])
+    params.charge_narrow_vctrl_v = np.array([0.4, 0.8])
+    params.charge_narrow_error_s = np.array([errors, errors + 10e-12])
+    params.charge_narrow_c = np.array([charges, 2 * charges])
+    params.check()
+    return params
+
+
+def test_pump_charge_between_tables_at_two_vctrls():
+    params = two_table_params()
+    up = {v: params.pump("narrow", v)[0] for v in (0.4, 0.6, 0.8)}
+    # each table alone at its own VCTRL
+    assert loop.pump_charge(params, "narrow", 0.4, 125e-12) * 1e15 == pytest.approx(5.5)
+    assert loop.pump_charge(params, "narrow", 0.8, 135e-12) * 1e15 == pytest.approx(11.0)
+    # halfway, the mean of both tables scaled to the current there
+    low = 5.5 * up[0.6] / up[0.4]
+    high = 2 * (2.5 + 6.0 * 65 / 150) * up[0.6] / up[0.8]
+    assert loop.pump_charge(params, "narrow", 0.6, 125e-12) * 1e15 == pytest.approx(0.5 * (low + high))
+    # outside, the nearest table scaled
+    assert loop.pump_charge(params, "narrow", 0.9, 135e-12) * 1e15 == pytest.approx(
+        11.0 * params.pump("narrow", 0.9)[0] / up[0.8])
+
+
+def test_charge_tables_need_a_row_for_each_vctrl():
+    params = two_table_params()
+    params.charge_narrow_vctrl_v = np.array([0.4, 0.6, 0.8])
+    with pytest.raises(ParamsError):
+        params.check()
+    params = two_table_params()
+    params.charge_narrow_vctrl_v = np.array([0.8, 0.4])
+    with pytest.raises(ParamsError):
+        params.check()
+    params = two_table_params()
+    params.charge_narrow_c = params.charge_narrow_c[:, ::-1].copy()
+    with pytest.raises(ParamsError):
+        params.check()
+
+
+def test_two_table_params_survive_the_file(tmp_path):
+    params = two_table_params()
+    save_params(params, tmp_path / "p.toml")
+    back = load_params(tmp_path / "p.toml")
+    assert back.charge_narrow_vctrl_v * 1e3 == pytest.approx([400.0, 800.0], abs=0)
+    assert back.charge_narrow_c * 1e15 == pytest.approx(params.charge_narrow_c * 1e15, abs=1e-9)
+
+
 # RING SLOW PART
 @pytest.mark.parametrize("share", [-0.05, 0.05])
 def test_wide_step_with_slow_part_known_answer(share):
