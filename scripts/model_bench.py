@@ -56,6 +56,11 @@ PUSH_VREG = (2.45, 2.55)
 # PUMP SWEEP
 PUMP_POINTS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 
+# NARROW CHARGE AT LOCK
+# Each lock VCTRL costs a narrow-path run of about 2.5 CPU minutes, so only the 3.2 GHz channel's
+# is measured and the model scales its table by the pump sweep's current elsewhere.
+NARROW_CHANNEL = 32
+
 # PUMP CHARGE PER COMPARISON
 # The charge grows more slowly than the error, so the table spans the loop's errors and its
 # smallest step gives the small-signal gain.
@@ -173,20 +178,64 @@ def with_gmin(text, gmin):
     return text.replace(".options method=trap\n", f".options method=trap gmin={gmin}\n")
 
 
+# HBTs whose thermal nodes are held at the start of a settled level, by instance and source prefix
+HELD_HBTS = {
+    "xring": ("hr", "xqref xqcopy xqstack xq0p xq0n xqd0p xqd0n xql0p xql0n xqls0 xqc00 xqc01 xqc02 xqc03 xqc04 "
+                    "xqc05 xqc06 xqc07 xq1p xq1n xqd1p xqd1n xql1p xql1n xqls1 xqc10 xqc11 xqc12 xqc13 xqc14 xqc15 "
+                    "xqc16 xqc17 xq2p xq2n xqd2p xqd2n xql2p xql2n xqls2 xqc20 xqc21 xqc22 xqc23 xqc24 xqc25 xqc26 "
+                    "xqc27"),
+    "xdiv": ("hd", "xqref xqcopy xqbias xqfp xqfn xqfsp xqfsn xqmdp xqmdn xqmhp xqmhn xqmcp xqmcn xqsdp xqsdn xqshp "
+                   "xqshn xqscp xqscn"),
+    "xbuf": ("hb", "xqref xqcopy xqbias xqp xqn xqt"),
+    "xc2c": ("hc", "xqd xqsp xqsn"),
+}
+HELD_STOP = 7e-9  # a held level runs this long, and is read over its last RING_SETTLED_WINDOW
+
+
+def held_nodes():
+    """(source name, node) of every node held at the start of a settled level."""
+    nodes = [("vh_stack", "xring.stack")]
+    for instance, (prefix, names) in HELD_HBTS.items():
+        nodes += [(f"v{prefix}_{name}", f"{instance}.{name}.t") for name in names.split()]
+    return nodes
+
+
 def settled_deck(context, band, header, data, gmin=None):
-    """The ring with its staircase deck's loads, every level from its own operating point, read
-    after RING_LEAD."""
-    stop = RING_LEAD + RING_SETTLED_WINDOW
+    """The ring with its staircase deck's loads, every level read after the ring has settled.
+
+    The first level starts still and is read after RING_LEAD. Each later level starts from the
+    still operating point at its own VCTRL, with the cascode base line and the HBT thermal nodes
+    pulled over the first 0.3 ns to the running values of the level before, each moved by the
+    step of its still operating point between the two levels, and let go at 1.5 ns. The hold is
+    off through the operating point, which it often stopped from converging."""
+    nodes = held_nodes()
+    holds = ["* START STATE", "Ven en 0 0", "Vrelease release 0 pwl(0 0 0.3n 1 1.5n 1 1.6n 0)",
+             "Bhold hold 0 v = v(en) * v(release)"]
+    for source, node in nodes:
+        net = source[1:]
+        holds += [f"B{net} {node} 0 i = v(hold) * (v({node}) - v({net}))", f"{source} {net} 0 0"]
     runs = []
     for k, level in enumerate(RING_LEVELS):
-        runs.append(f"""alter vctrl dc = {level}
-tran 5p {stop:.4e} {RING_LEAD:.4e} 5p
-let d = v(ringp) - v(ringn)
-let levelcol = 0 * time + {level}
-wrdata {data} levelcol d""")
+        runs += [f"alter vctrl dc = {level}", "alter ven dc = 0", "op"]
+        for source, node in nodes:
+            # dc carries the offset from the still point, acmag the still point itself
+            runs += [f"let y = @{source}[dc] + v({node})", f"alter {source} dc = $&y",
+                     f"let y = v({node})", f"alter {source} acmag = $&y"]
+        if k == 0:
+            runs.append(f"tran 5p {RING_LEAD + RING_SETTLED_WINDOW:.4e} {RING_LEAD:.4e} 5p")
+        else:
+            runs += ["alter ven dc = 1", f"tran 5p {HELD_STOP:.4e} {HELD_STOP - RING_SETTLED_WINDOW:.4e} 5p"]
+        runs += ["let d = v(ringp) - v(ringn)", f"let levelcol = 0 * time + {level}", f"wrdata {data} levelcol d"]
         if k == 0:
             runs.append("set appendwrite")
-    body = ring_body(band, "0.6") + f"""
+        if k < len(RING_LEVELS) - 1:
+            runs += ["let n = length(time)",
+                     "let weight = (time[1,n-1] - time[0,n-2]) * (time[1,n-1] gt (time[n-1] - 1n))"]
+            for source, node in nodes:
+                runs += [f"let y = v({node})", f"let y = mean(weight * y[1,n-1]) / mean(weight) - @{source}[acmag]",
+                         f"alter {source} dc = $&y"]
+    body = ring_body(band, "0.6") + "\n".join(holds) + f"""
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -587,11 +636,12 @@ def filter_results(folder):
             "wide": (columns["scale"], columns["wr"] + 1j * columns["wi"])}
 
 
-def charge_results(folder):
+def charge_results(folder, modes=tuple(CHARGE_ERRORS)):
     """Net charge of one comparison at each error of CHARGE_ERRORS, by mode. Charge into VCTRL
     reads positive on the holding source, so it must rise with the error."""
     tables = {}
-    for mode, errors in CHARGE_ERRORS.items():
+    for mode in modes:
+        errors = CHARGE_ERRORS[mode]
         path = folder / f"charge_{mode}.dat"
         try:
             text = path.read_text()
@@ -620,11 +670,14 @@ def charge_reset(folder, mode):
 
 
 def small_signal(table):
-    """Up and down charge per second of error over the table's smallest steps either side of zero."""
-    errors, charges = table
-    zero = int(np.flatnonzero(errors == 0.0)[0])
-    up = (charges[zero + 1] - charges[zero]) / errors[zero + 1]
-    down = (charges[zero] - charges[zero - 1]) / -errors[zero - 1]
+    """Up and down charge per second of error over the table's steps either side of the point
+    nearest zero."""
+    errors, charges = (np.asarray(x, float) for x in table)
+    zero = int(np.argmin(np.abs(errors)))
+    if not 0 < zero < errors.size - 1:
+        raise BenchError(f"the charge table has no point either side of {errors[zero] * 1e12:.0f} ps")
+    up = (charges[zero + 1] - charges[zero]) / (errors[zero + 1] - errors[zero])
+    down = (charges[zero] - charges[zero - 1]) / (errors[zero] - errors[zero - 1])
     return up, down
 
 
@@ -632,7 +685,18 @@ def small_results(folder):
     columns = read_columns(folder / "ring_load.dat", ["ci"])
     nearest = int(np.argmin(np.abs(columns["scale"] - 10e6)))
     return (pump_results(folder), filter_results(folder), float(columns["ci"][nearest]), float(columns["scale"][nearest]),
-            charge_results(folder))
+            charge_results(folder, ("wide",)))
+
+
+def narrow_charge_run(pool, context, header, locks):
+    """The narrow path's charge tables at the lock points `locks`, as a future of (tables, ring
+    loads, seconds)."""
+    import narrow_charge
+
+    found = re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", context["header_text"])
+    if not found:
+        raise BenchError("the corner's header sets no vdd")
+    return pool.submit(narrow_charge.measure_tables, context, header, locks, float(found.group(1)))
 
 
 def lsi_results(folder):
@@ -680,13 +744,23 @@ def nominal_table(ring, temp_c):
 # MODEL FIGURES
 def pump_and_filter(pumps, admittance, charges):
     """LoopParams fields from the pump sweeps, each scaled to the small-signal charge per second
-    of error at 0.6 V, the charge tables and the filter's admittance."""
+    of error of the charge tables, the charge tables and the filter's admittance. `charges` maps
+    the wide mode to its table at 0.6 V and the narrow mode to a list of (VCTRL, table), one for
+    each lock VCTRL. Between the narrow tables' VCTRLs the scale is taken linearly."""
     currents = {name: measure.pump_points(v, i, PUMP_POINTS) for name, (v, i) in pumps.items()}
     middle = PUMP_POINTS.index(0.6)
-    for mode in ("narrow", "wide"):
-        for side, gain in zip(("up", "dn"), small_signal(charges[mode])):
-            name = f"{mode[0]}{side}"
-            currents[name] = np.asarray(currents[name]) * gain / currents[name][middle]
+    for side, gain in zip(("up", "dn"), small_signal(charges["wide"])):
+        currents[f"w{side}"] = np.asarray(currents[f"w{side}"]) * gain / currents[f"w{side}"][middle]
+    narrow = sorted(charges["narrow"], key=lambda row: row[0])
+    there = [vctrl for vctrl, _ in narrow]
+    if np.any(np.diff(there) <= 0):
+        raise BenchError(f"the narrow charge tables' VCTRLs {there} are not distinct")
+    gains = [small_signal(table) for _, table in narrow]
+    for index, side in enumerate(("up", "dn")):
+        name = f"n{side}"
+        sweep = pumps[name]
+        scale = [gain[index] / measure.pump_points(*sweep, [vctrl])[0] for vctrl, gain in zip(there, gains)]
+        currents[name] = np.asarray(currents[name]) * np.interp(PUMP_POINTS, there, scale)
     high = min(measure.compliance(*pumps["nup"], 0.6, True), measure.compliance(*pumps["wup"], 0.6, True))
     low = max(measure.compliance(*pumps["ndn"], 0.6, False), measure.compliance(*pumps["wdn"], 0.6, False))
 
@@ -698,7 +772,9 @@ def pump_and_filter(pumps, admittance, charges):
                 icp_wide_up_a=currents["wup"], icp_wide_dn_a=currents["wdn"],
                 rz_ohm=rz, rs_ohm=rs, rs_switch_ohm=0.0, cz_f=cz, cp_f=cp,
                 vctrl_low_v=low, vctrl_high_v=high,
-                charge_narrow_error_s=charges["narrow"][0], charge_narrow_c=charges["narrow"][1],
+                charge_narrow_vctrl_v=np.array(there),
+                charge_narrow_error_s=np.array([table[0] for _, table in narrow]),
+                charge_narrow_c=np.array([table[1] for _, table in narrow]),
                 charge_wide_error_s=charges["wide"][0], charge_wide_c=charges["wide"][1])
 
 
@@ -743,6 +819,18 @@ def noise_decks(noise_model, ring_only, context):
     setup["vctrl_searched"] = setup["vctrl"]
     noise_model.run_decks(setup, context["corner"])
     return setup
+
+
+def narrow_lines(params):
+    """The narrow path's charge tables for the record, one set of lines for each lock VCTRL."""
+    lines = []
+    for index, (vctrl, errors, charges) in enumerate(params.charge_tables("narrow")):
+        up, down = small_signal((errors, charges))
+        lines += [f"narrow_{index}_vctrl_v = {vctrl:.4f}", f"narrow_{index}_gain_up_ua = {up * 1e6:.2f}",
+                  f"narrow_{index}_gain_dn_ua = {down * 1e6:.2f}"]
+        for k, (error, charge) in enumerate(zip(errors, charges)):
+            lines += [f"narrow_{index}_error_{k}_ps = {error * 1e12:.1f}", f"narrow_{index}_q_{k}_fc = {charge * 1e15:.3f}"]
+    return lines
 
 
 def loop_figures(params):
@@ -828,13 +916,11 @@ def main():
 
     try:
         # DECKS
-        small = [folder / "pumps.cir", folder / "filter.cir", folder / "ring_load.cir", folder / "charge_narrow.cir",
-                 folder / "charge_wide.cir"]
+        small = [folder / "pumps.cir", folder / "filter.cir", folder / "ring_load.cir", folder / "charge_wide.cir"]
         small[0].write_text(pump_deck(context, "pumps"))
         small[1].write_text(filter_deck(context, "filter.dat"))
         small[2].write_text(ring_load_deck(context, "ring_load.dat"))
-        small[3].write_text(charge_deck(context, "narrow"))
-        small[4].write_text(charge_deck(context, "wide"))
+        small[3].write_text(charge_deck(context, "wide"))
         lsi = folder / "lsi.cir"
         lsi.write_text(lsi_deck(context, "lsi.dat"))
         ldo = folder / "ldo.cir"
@@ -891,8 +977,13 @@ def main():
             noise_runs = None
             if noise_model is not None and context["corner"] in RJ_CORNERS:
                 noise_runs = beside.submit(noise_decks, noise_model, ring_only, context)
+
+            # The narrow pump's charge per comparison comes from the narrow path at the 3.2 GHz lock
+            locks = [lock_bands(ring_only)[NARROW_CHANNEL]]
+            narrow_run = narrow_charge_run(pool, context, header, locks)
             done = {path: future.result() for path, future in runs.items()}
-        cpu = sum(seconds for _, seconds in done.values())
+            narrow, ring_loads, narrow_s = narrow_run.result()
+        cpu = sum(seconds for _, seconds in done.values()) + narrow_s
         logs = {path: log for path, (log, _) in done.items()}
 
         # BLOCK FIGURES
@@ -901,6 +992,7 @@ def main():
         lsi_found = lsi_results(folder)
         ldo_found = ldo_results(folder, logs[ldo])
         step = ring_step_result(folder / "ring_step.dat")
+        small_found[4]["narrow"] = [(vctrl, table) for (_, vctrl), table in zip(locks, narrow)]
         params = build_params(context, ring, small_found, lsi_found, ldo_found, settled, step)
     except (BenchError, measure.MeasureError, ValueError) as error:
         sys.exit(f"model bench: {error}")
@@ -934,6 +1026,7 @@ def main():
               f"ldo_band_recovery_ns = {recovery * 1e9:.1f}", f"vmid_v = {vmid:.4f}",
               f"icp_narrow_ua = {params.pump('narrow', 0.6)[0] * 1e6:.2f}",
               f"icp_wide_ua = {params.pump('wide', 0.6)[0] * 1e6:.2f}",
+              *narrow_lines(params),
               f"rz_kohm = {params.rz_ohm / 1e3:.3f}", f"rs_kohm = {params.rs_ohm / 1e3:.3f}",
               f"cz_pf = {params.cz_f * 1e12:.3f}", f"cp_pf = {params.cp_f * 1e12:.4f}",
               f"c_ring_pf = {params.c_ring_f * 1e12:.4f}",
@@ -942,6 +1035,7 @@ def main():
               f"ring_slow_tau_ns = {params.ring_slow_tau_s * 1e9:.2f}",
               f"ring_step_settle_ns = {step[2] * 1e9:.1f}",
               f"ring_settled_shift_ppm = {settled_shift_ppm(quick, settled):.0f}",
+              *[f"narrow_{index}_ring_load_ff = {value * 1e15:.1f}" for index, value in enumerate(ring_loads)],
               f"block_spice_s = {cpu:.0f}"]
 
     # RANDOM JITTER
@@ -975,4 +1069,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # narrow_charge imports this file by name, and must get the same BenchError
+    sys.modules.setdefault("model_bench", sys.modules[__name__])
     main()
