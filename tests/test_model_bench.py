@@ -383,3 +383,56 @@ def test_pump_results_cut_sweep_fails(tmp_path, points, stop):
                                                     .replace("i(vo_x)", f"i(vo_{name})"))
     with pytest.raises(model_bench.BenchError, match="pumps_ndn"):
         model_bench.pump_results(tmp_path)
+
+
+# NARROW CHARGE AT LOCK
+def test_small_signal_about_the_point_nearest_zero():
+    errors = np.array([-493e-12, -193e-12, -43e-12, 7e-12, 57e-12, 207e-12, 507e-12])
+    charges = np.array([-25.0, -12.0, -4.5, -1.4, 2.0, 8.2, 21.8]) * 1e-15
+    up, down = model_bench.small_signal((errors, charges))
+    assert up * 1e6 == pytest.approx(68.0, abs=1e-9)
+    assert down * 1e6 == pytest.approx(62.0, abs=1e-9)
+    up, down = model_bench.small_signal((-errors[::-1], -charges[::-1]))
+    assert up * 1e6 == pytest.approx(62.0, abs=1e-9)
+    assert down * 1e6 == pytest.approx(68.0, abs=1e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.small_signal((errors[3:], charges[3:]))
+
+
+def sweep(current_ua, slope_ua_per_v):
+    out = np.linspace(0.0, 1.2, model_bench.PUMP_SWEEP_POINTS)
+    return out, (current_ua + slope_ua_per_v * (out - 0.6)) * 1e-6
+
+
+def test_pump_and_filter_scales_the_narrow_pump_to_its_lock_table(monkeypatch):
+    monkeypatch.setattr(measure, "fit_filter", lambda f, y: (1.3e-12, 9e3 if y == "narrow" else 2.8e3, 50e-12))
+    pumps = {"nup": sweep(60, -20), "ndn": sweep(58, 20), "wup": sweep(380, 0), "wdn": sweep(370, 0)}
+    errors = np.array([-500e-12, -50e-12, 0.0, 50e-12, 500e-12])
+    narrow = (errors, np.array([-33.0, -3.4, -0.2, 3.3, 30.0]) * 1e-15)
+    wide = (errors, np.array([-190.0, -19.0, 0.0, 19.0, 190.0]) * 1e-15)
+    fields = model_bench.pump_and_filter(pumps, {"narrow": ((), "narrow"), "wide": ((), "wide")}, {"narrow": [(0.8, narrow)], "wide": wide})
+    points = model_bench.PUMP_POINTS
+    up = np.interp(0.8, points, fields["icp_narrow_up_a"])
+    down = np.interp(0.8, points, fields["icp_narrow_dn_a"])
+    assert up * 1e6 == pytest.approx(70.0, abs=1e-6)
+    assert down * 1e6 == pytest.approx(64.0, abs=1e-6)
+    # the sweep's slope is kept, so the up current at 0.6 V is 60/56 of the one at 0.8 V
+    assert fields["icp_narrow_up_a"][points.index(0.6)] * 1e6 == pytest.approx(70.0 * 60 / 56, abs=1e-6)
+    assert fields["charge_narrow_vctrl_v"] * 1e3 == pytest.approx([800.0], abs=0)
+    assert fields["charge_narrow_c"].shape == (1, 5)
+    assert fields["icp_wide_up_a"][points.index(0.6)] * 1e6 == pytest.approx(380.0, abs=1e-6)
+
+
+def test_settled_deck_holds_every_later_level(tmp_path):
+    context = dict(header=tmp_path / "h.spice", netlist=tmp_path / "c.spice")
+    text = model_bench.settled_deck(context, 5, tmp_path / "h.spice", "s.dat")
+    nodes = model_bench.held_nodes()
+    assert len(nodes) == 1 + 48 + 19 + 6 + 3
+    for source, node in nodes:
+        assert f"B{source[1:]} {node} 0 i = v(hold) * (v({node}) - v({source[1:]}))" in text
+    levels = len(model_bench.RING_LEVELS)
+    assert text.count("alter ven dc = 0\nop") == levels
+    assert text.count("alter ven dc = 1\n") == levels - 1
+    assert text.count(f"tran 5p {model_bench.RING_LEAD + model_bench.RING_SETTLED_WINDOW:.4e}") == 1
+    assert text.count(f"tran 5p {model_bench.HELD_STOP:.4e}") == levels - 1
+    assert text.count("wrdata s.dat levelcol d") == levels
