@@ -20,7 +20,7 @@ from model import measure  # noqa: E402
 # inner nodes, which at tt still moved the charge by 1 fC three cycles after a 77 mV change, so
 # more than one VCTRL needs more settling comparisons or a run of its own.
 ERRORS = [0.0, -50e-12, 50e-12, -200e-12, 200e-12, -500e-12, 500e-12]
-SETTLE = 2  # comparisons without error at each VCTRL, the first one carrying any change
+SETTLE = 3  # comparisons without error at each VCTRL; the first one carries the start of narrow mode
 PERIOD = 10e-9  # narrow comparisons, at ref100
 FIND_STOP = 30e-9  # the short run that finds where narrow mode begins and ref100 rises
 AFTER_NARROW = 1e-9  # the first comparison at least this long after NARROW rises

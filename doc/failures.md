@@ -645,6 +645,27 @@ can give.
   converged at slow, in about 6.5 s of gmin stepping for each of their ten operating points, and
   at fast in 0.5 to 2 s. At tt one of eight still failed from its nodeset, and converged at gmin
   1e-11, so a failed point now runs again at that gmin before it moves by a quarter step.
+- To cut the model bench's CPU time we tried a 10 ps time step in its ring staircase deck
+  (band 5 at tt and 27 C, a hand run of the bench's deck on the tt run's netlist, schematic). It
+  ran in 10.8 s against 17.2 s but moved the seven frequencies by -883 to +361 ppm, so the ring
+  decks stay at 5 ps.
+- Reading the wide charge deck at its second or third comparison, which would have shortened it,
+  gave -176.5 and -165.2 fC at -500 ps against -154.6 fC at the fourth (a hand run of the deck at
+  tt with the extra readings, schematic), so the pairs have not settled by then and the deck
+  stays at four comparisons.
+- The first narrow-path charge deck held each error for two comparisons and let VCTRL move. VCTRL
+  wandered up to 15 mV from the lock value and the two comparisons at +500 ps gave 20.3 and
+  22.0 fC (tt, band 5, 0.5735 V, schematic). The deck now holds VCTRL and Cz at the lock value
+  between comparisons, which keeps every comparison at that VCTRL.
+- A single narrow-path run over the three lock VCTRLs of tt, with the hold stepping VCTRL between
+  them, did not settle. After the 77 mV step from 0.4966 to 0.5735 V the comparisons without
+  error gave +4.7, -2.2 and -1.2 fC over the next three cycles, and after the 145 mV step to
+  0.7179 V +11.9, +1.7 and -2.8 fC, against -1.36 to -1.39 fC at the first VCTRL, which started
+  at rest. The pump's inner nodes take several cycles to follow a change of VCTRL. A run for each
+  VCTRL costs about 2.5 CPU minutes, so the bench measures the 3.2 GHz lock only.
+- The narrow-path deck at 10 ps against 20 ps moved the charges by 0.15 fC at most and the
+  small-signal gains by 3 to 4% (tt, 0.4966 V), and took 390 s against 244 s. It runs at 20 ps,
+  as the spur bench does.
 
 ## Closing the loop
 

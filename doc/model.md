@@ -107,13 +107,14 @@ benches, so the temperature coefficient of the bias block's own rppd is not in t
 
 | Parameter | Deck | How |
 |---|---|---|
-| icp_narrow_up_a, icp_narrow_dn_a, icp_wide_up_a, icp_wide_dn_a | pumps, charge | dc sweep of OUT from 0 to 1.2 V with UP or DN held, each pump loaded by the filter, values at 0.3 to 0.9 V, each side scaled so that its value at 0.6 V is the charge per second of error over the charge table's smallest step |
-| charge_narrow_error_s, charge_narrow_c, charge_wide_error_s, charge_wide_c | charge | each PFD and pump pair at its own reference rate into VCTRL held at 0.6 V, the charge of the fourth comparison at 0, +-50, +-200 and +-500 ps of error (narrow) and 0, +-150, +-500 and +-2000 ps (wide) |
+| icp_narrow_up_a, icp_narrow_dn_a, icp_wide_up_a, icp_wide_dn_a | pumps, charge_narrow, charge_wide | dc sweep of OUT from 0 to 1.2 V with UP or DN held, each pump loaded by the filter, values at 0.3 to 0.9 V, each side scaled so that its value at the charge table's VCTRL (0.6 V for the wide pump) is the charge per second of error over the table's steps either side of its point nearest zero |
+| charge_narrow_vctrl_v, charge_narrow_error_s, charge_narrow_c | charge_narrow | the narrow path at the 3.2 GHz lock (below), one comparison at each of 0, +-50, +-200 and +-500 ps of lag, with the error read from the edges at the narrow PFD |
+| charge_wide_error_s, charge_wide_c | charge_wide | the wide PFD and pump pair at 200 MHz into VCTRL held at 0.6 V, the charge of the fourth comparison at 0, +-150, +-500 and +-2000 ps of error |
 | vctrl_low_v, vctrl_high_v | pumps | where the down or up current falls to half its value at 0.6 V |
 | cp_f, rz_ohm, cz_f, rs_ohm | filter | ac admittance at VCTRL 0.6 V, 1 kHz to 10 GHz, fitted to s Cp + 1/(R + 1/(s Cz)) in both modes (Rs includes its switch) |
 | c_ring_f | ring_load | ac current into VCTRL at 10 MHz, middle band |
 | ring_hz, ring_hz_cold, ring_hz_hot | ring | one transient a band and temperature, VCTRL stepped through 0.3, 0.4, 0.5, 0.6, 0.75, 0.9 and 1.1 V in 3 ns steps, frequency from the last 2 ns of each step, the ring loaded by cml_div2, cml2cmos with 12 fF for the divide-by-6/7/8's clock gates, and cml_buf into 100 fF |
-| ring_hz, lock bands | ring_settled | the bands that the search picks for N = 24, 28 and 32 at the corner's own temperature, read again with the same loads, each level from its own operating point from 20 to 22.5 ns, so that the slow part has settled |
+| ring_hz, lock bands | ring_settled | the bands that the search picks for N = 24, 28 and 32 at the corner's own temperature, read again with the same loads, the first level from its own operating point from 20 to 22.5 ns, each later level from a held start (below) from 4.5 to 7 ns, so that the slow part has settled |
 | ring_slow_share, ring_slow_tau_s | ring_step | VCTRL stepped by 25 mV at 60 ns at the 3.2 GHz lock point of the staircase table, run 201 ns past the step; the change after the 2 to 5 ns window over the whole change, and a single exponential fitted to the frequency from 2 to 80 ns |
 | pushing_hz_per_v | ring | band 4 at the corner's temperature, VREG at 2.45 and 2.55 V with VCTRL at 0.6 V |
 | pfd_reset_s | lsi | median UP pulse width of the wide PFD with the feedback in step |
@@ -137,6 +138,14 @@ divide-by-6/7/8 behind cml2cmos stands as 12 fF for its clock gates: its dynamic
 operating point of their own (fast and -40 C, band 1, failed on it), and a ring deck at slow,
 125 C and band 7 (a hand run of the bench's deck, schematic) gave the same seven frequencies to
 five digits with and without it, in two thirds of the time.
+
+A settled level after the first starts from the still operating point at its own VCTRL, and
+the ring's cascode base line and the thermal nodes of every HBT in the ring, divider, buffer and
+cml2cmos are pulled over the first 0.3 ns to the running values that the level before ended on,
+each moved by the step of its still operating point between the two levels, then let go at
+1.5 ns, as the ring bench does. At tt in band 5 (schematic, a hand run of the bench's deck on the
+tt run's netlist) the levels from 0.3 to 0.9 V read within 13 ppm of the 20 ns lead and the
+1.1 V level 67 ppm low, in 64 s against 138 s of CPU time.
 
 The PFD's reset pulse of the loop bench's model comes from the wide charge run, where the PFD
 drives its pump, rather than from the indicator run, which the loop bench does not repeat.
