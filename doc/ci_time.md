@@ -310,6 +310,43 @@ with the top and pushing runs alone, the two decks side by side at slow and 125 
 (old) and 124 s (new), of which about 16 s is the first run's longer lead. The bench is about 35 to
 43% dearer until the extra operating point is removed.
 
+## The model bench's cost
+
+In the CI run of 6315830 the model bench took 94 to 98 CPU minutes over its three corners and 25
+to 34 minutes of wall time a corner. The runs below are `signoff sim signoff/mostrel.toml model
+--corner CORNER` on this machine with two ngspice processes, beside up to six other helpers'
+runs, so their CPU times carry the machine's load (a load average of about 5 to 7 for the run
+before, 8 to 10 for the runs after).
+
+| Corner | Before, CPU / wall, min | After, CPU / wall, min |
+|---|---|---|
+| tt | 22.9 / 13.1 | 21.7 / 13.1 |
+| slow | not timed alone here | see below |
+| fast | not timed alone here | see below |
+
+Where the tt run's time went, by the wall time of each ngspice run (two at a time), from the
+run folders' file times:
+
+| Runs | Before, s | After, s |
+|---|---|---|
+| 24 ring staircases (8 bands at 27, -40 and 125 C) | about 520 | about 665 |
+| 3 settled lock bands | 414 | 159 |
+| ring step at the 3.2 GHz lock | 231 | 184 |
+| narrow charge: the ideal deck, or the narrow path's short and main runs | 151 | 163 (52 + 111) |
+| wide charge | 100 | 111 |
+| lsi | 135 | 128 |
+| ldo, pumps, filter, ring load | about 12 | about 12 |
+
+- The settled lock bands now start every level but the first from held running values (Loop
+  model, Parameters), so a band runs 64.5 ns of transient in place of 157.5 ns.
+- The narrow charge now comes from the narrow path at lock (Loop model, Narrow charge at lock).
+  It costs about what the ideal deck did, of which the short run that finds ref100's phase is a
+  third. A table at each of the three lock VCTRLs would cost about 5 CPU minutes more a corner.
+- Tried and left: a 10 ps step in the ring decks and a shorter wide charge deck moved their
+  figures past their noise (Design failures, Loop model and jitter estimate).
+- The ring staircases took about 145 s longer under the heavier load, so the measured saving at
+  tt is 1.2 CPU minutes where the settled runs alone saved about 4.
+
 ## Left for the 30-minute aim
 
 The extracted ring, the dj, spur and flow benches are still to come. Places where time can

@@ -663,6 +663,10 @@ can give.
   0.7179 V +11.9, +1.7 and -2.8 fC, against -1.36 to -1.39 fC at the first VCTRL, which started
   at rest. The pump's inner nodes take several cycles to follow a change of VCTRL. A run for each
   VCTRL costs about 2.5 CPU minutes, so the bench measures the 3.2 GHz lock only.
+- In the model bench's first run with the narrow-path deck (tt, schematic) the first comparison,
+  2.3 ns after NARROW rose, gave -9.1 fC without error against -1.15 and -1.20 fC for the next
+  two, and the bench stopped on its settling check. Three comparisons without error now come
+  ahead of the read ones.
 - The narrow-path deck at 10 ps against 20 ps moved the charges by 0.15 fC at most and the
   small-signal gains by 3 to 4% (tt, 0.4966 V), and took 390 s against 244 s. It runs at 20 ps,
   as the spur bench does.

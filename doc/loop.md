@@ -285,7 +285,10 @@ edges into the PFD, its own bias current and VCTRL held at 0.6 V, is off in the 
 by sign. These are replays of the model, in Python with no new simulation, on the data of the
 bench's runs at the three corners on the working tree over commit 5167146 (`--out
 /tmp/loopwork/after_CORNER`). Which of the deck's stand-ins causes it is not known yet, and the fix
-belongs in the model bench's charge deck.
+belongs in the model bench's charge deck. The model bench now takes its narrow table from the narrow path at lock
+(Loop model, Narrow charge at lock), which gives the down side 13 to 59% more charge than the
+ideal deck at tt and the up side 0.77 to 1.01 of it. This bench's own model, and so
+model_match, still uses the ideal deck.
 
 A Python replay of the settling run's stand-in (d_osc half periods set by VCTRL read three
 quarters into each, and the 543 ps buffer) against the model's own ring, both on the tt run's

@@ -150,6 +150,56 @@ tt run's netlist) the levels from 0.3 to 0.9 V read within 13 ppm of the 20 ns l
 The PFD's reset pulse of the loop bench's model comes from the wide charge run, where the PFD
 drives its pump, rather than from the indicator run, which the loop bench does not repeat.
 
+## Narrow charge at lock
+
+The narrow pump's charge per comparison comes from the narrow path at lock, which is the spur
+bench's deck: the top level with both PFDs, both pumps, the loop filter, mode_ctl, the bias block
+and the reference dividers in transistors, the ring's VCTRL input as its capacitance at the lock
+point, and VBG from the bandgap's own operating point at the corner. The model bench builds it
+with the spur bench's deck builder at the lock band and VCTRL of the 3.2 GHz channel in its
+settled table, and changes three things:
+
+- the feedback stand-in's own correction is replaced by a lag schedule, so that fb200 runs a set
+  time behind its lock phase;
+- VCTRL and Cz are held at the lock VCTRL except from 2 ns before to 3 ns after each comparison,
+  so that every comparison starts from that VCTRL at rest;
+- both pumps' outputs reach VCTRL through a 0 V source, whose current is integrated over the
+  reference period centred on each ref100 edge.
+
+A short run up to 30 ns finds where NARROW rises and the phase of ref100, which the dividers'
+operating point sets. The main run then makes three comparisons without error, of which the last
+two must agree within 0.3 fC, and one at each of 0, +-50, +-200 and +-500 ps of lag. The error of
+each comparison is read from the ref100 and fb100 edges at the narrow PFD, so the table's errors
+carry the dividers' own offset. The step is 20 ps, as in the spur bench.
+
+The model scales the table from its VCTRL to any other by the pump sweep's current on the side
+that the error drives, as it did from 0.6 V before, and the pump sweep is scaled so that its
+current at the table's VCTRL is the table's small-signal charge per second of error. Tables at
+more lock VCTRLs would be taken linearly in VCTRL (charge_narrow_vctrl_v), but each needs a run
+of its own (Design failures, Loop model and jitter estimate), so only the 3.2 GHz lock is
+measured.
+
+At tt the table came out as below (bench run at tt, `--out build/modelcut_after`, schematic),
+against the ideal deck's table at 0.6 V of the run before (`--out build/modelcut_before`),
+interpolated at the same errors. The errors carry the dividers' offset of +6.3 ps.
+
+| Error at the narrow PFD, ps | Narrow path at 0.5734 V, fC | Ideal deck at 0.6 V, fC | Ratio |
+|---|---|---|---|
+| -493.1 | -25.220 | -22.245 | 1.134 |
+| -193.8 | -12.737 | -10.401 | 1.225 |
+| -43.0 | -4.559 | -2.869 | 1.589 |
+| 6.3 | -1.165 | 0.218 | |
+| 57.0 | 2.356 | 3.055 | 0.771 |
+| 206.3 | 9.089 | 9.422 | 0.965 |
+| 506.3 | 21.973 | 21.704 | 1.012 |
+| small-signal gain, up / down, uA | 69.34 / 68.91 | 58.08 / 63.29 | |
+
+The narrow path gives a net downward charge of about 1.2 fC at zero error, and a down side that
+is 13 to 22% stronger than the ideal deck's at 200 to 500 ps, while its up side stays within
+4%. That is the shape that the Loop bench notes (section Model against the transistor run at
+fast) inferred from the transistor run at tt: the upward side matched the ideal table and the
+downward side was about 10% stronger. Both sides' small-signal gains rise, by 19% up and 9% down.
+
 ## Results
 
 Every figure below comes from the model fed by schematic block runs, all made in one run of the
