@@ -57,8 +57,8 @@ PUSH_VREG = (2.45, 2.55)
 PUMP_POINTS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 
 # NARROW CHARGE AT LOCK
-# Each lock VCTRL costs a narrow-path run of about 2.5 CPU minutes, so only the 3.2 GHz channel's
-# is measured and the model scales its table by the pump sweep's current elsewhere.
+# Each lock VCTRL costs narrow-path runs of 2.7 minutes at tt and 5 at slow, so only the 3.2 GHz
+# channel's is measured and the model scales its table by the pump sweep's current elsewhere.
 NARROW_CHANNEL = 32
 
 # PUMP CHARGE PER COMPARISON

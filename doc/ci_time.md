@@ -321,7 +321,7 @@ before, 8 to 10 for the runs after).
 | Corner | Before, CPU / wall, min | After, CPU / wall, min |
 |---|---|---|
 | tt | 22.9 / 13.1 | 21.7 / 13.1 |
-| slow | not timed alone here | see below |
+| slow, noise estimate included | CI run of 6315830 only: 2,068 s of wall time under CI's load | 38.0 / 23.1 |
 | fast | not timed alone here | see below |
 
 Where the tt run's time went, by the wall time of each ngspice run (two at a time), from the
@@ -341,7 +341,12 @@ run folders' file times:
   model, Parameters), so a band runs 64.5 ns of transient in place of 157.5 ns.
 - The narrow charge now comes from the narrow path at lock (Loop model, Narrow charge at lock).
   It costs about what the ideal deck did, of which the short run that finds ref100's phase is a
-  third. A table at each of the three lock VCTRLs would cost about 5 CPU minutes more a corner.
+  third. At slow the same runs took 299 s beside the noise estimate. A table at each of the three
+  lock VCTRLs would cost 5 to 10 minutes more a corner.
+- At slow the settled lock bands took 269 s, the step 272 s and the narrow path 299 s, and the
+  noise estimate's 21 runs went on beside the block runs from 6.8 to 23 minutes into the bench.
+  The noise estimate's points were not changed here, and they are most of what is left above
+  the block runs at slow.
 - Tried and left: a 10 ps step in the ring decks and a shorter wide charge deck moved their
   figures past their noise (Design failures, Loop model and jitter estimate).
 - The ring staircases took about 145 s longer under the heavier load, so the measured saving at

@@ -662,7 +662,8 @@ can give.
   error gave +4.7, -2.2 and -1.2 fC over the next three cycles, and after the 145 mV step to
   0.7179 V +11.9, +1.7 and -2.8 fC, against -1.36 to -1.39 fC at the first VCTRL, which started
   at rest. The pump's inner nodes take several cycles to follow a change of VCTRL. A run for each
-  VCTRL costs about 2.5 CPU minutes, so the bench measures the 3.2 GHz lock only.
+  VCTRL took 2.7 minutes at tt and 5 at slow in the bench's runs, so the bench measures the
+  3.2 GHz lock only.
 - In the model bench's first run with the narrow-path deck (tt, schematic) the first comparison,
   2.3 ns after NARROW rose, gave -9.1 fC without error against -1.15 and -1.20 fC for the next
   two, and the bench stopped on its settling check. Three comparisons without error now come

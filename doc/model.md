@@ -200,6 +200,53 @@ is 13 to 22% stronger than the ideal deck's at 200 to 500 ps, while its up side 
 fast) inferred from the transistor run at tt: the upward side matched the ideal table and the
 downward side was about 10% stronger. Both sides' small-signal gains rise, by 19% up and 9% down.
 
+At slow the lock VCTRL of the 3.2 GHz channel is 0.6403 V and the dividers' offset is -108.2 ps,
+so the lag schedule's points fall at -607.5 to +391.8 ps of error and the point nearest zero is
+-57.4 ps (bench run at slow, `--out build/modelcut_slow`, schematic, against the ideal deck of the
+CI run of 6315830 at slow, extended linearly past its ends).
+
+| Error at the narrow PFD, ps (slow) | Narrow path at 0.6403 V, fC | Ideal deck at 0.6 V, fC | Ratio |
+|---|---|---|---|
+| -607.5 | -25.495 | -23.134 | 1.102 |
+| -308.1 | -15.297 | -13.289 | 1.151 |
+| -157.3 | -9.992 | -7.716 | 1.295 |
+| -108.2 | -7.861 | -5.397 | 1.457 |
+| -57.4 | -5.044 | -2.997 | 1.683 |
+| 91.8 | 4.302 | 4.364 | 0.986 |
+| 391.8 | 15.085 | 15.702 | 0.961 |
+| small-signal gain, up / down, uA | 62.67 / 55.42 | 52.03 / 55.94 | |
+
+The same shape holds: the down side is 10 to 30% stronger and the up side within 4%. The
+small-signal gains at slow come from steps of 149 and 51 ps around -57.4 ps, since the schedule
+does not yet allow for the offset. Shifting the lag by the offset that the short run can read at
+its first comparison in narrow mode would put the points at 0, +-50, +-200 and +-500 ps of error
+at every corner.
+
+The model's rows before and after, all from the model fed by schematic block runs of the bench
+(tt: `--out build/modelcut_before` and `build/modelcut_after`; slow and fast: the CI run of
+6315830 and `build/modelcut_slow`, `build/modelcut_fast`). The drift rows read the staircase
+tables alone and did not move.
+
+| Row | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| bw_narrow, MHz | 3.293 to 4.268 | 3.803 to 4.948 | 3.364 to 4.158 | 3.704 to 4.580 | FAST_BW |
+| peaking_narrow, dB | 0.814 to 0.966 | 0.741 to 0.877 | 0.708 to 0.813 | 0.666 to 0.763 | FAST_PK |
+| bw_wide_ratio | 3.758 to 3.818 | 3.254 to 3.293 | 3.905 to 3.955 | 3.545 to 3.590 | FAST_RATIO |
+| bw_wide, MHz | 12.375 to 16.294 | 12.375 to 16.294 | 13.137 to 16.443 | 13.130 to 16.443 | FAST_WIDE |
+| relock, us | 1.84 | 3.20 | 1.90 | 1.84 | FAST_RELOCK |
+| first lock, us | 3.28 | 3.24 | 1.30 | 1.16 | FAST_FIRST |
+| vctrl_drift_cold_to_hot, V | 0.4597 to 0.6034 | 0.4597 to 0.6034 | 0.4738 to 0.6344 | 0.4738 to 0.6344 | FAST_DRIFT1 |
+| vctrl_drift_hot_to_cold, V | 0.4686 to 0.5880 | 0.4686 to 0.5880 | 0.4632 to 0.6629 | 0.4632 to 0.6629 | FAST_DRIFT2 |
+| rj, ps | | | 2.3276 | 2.2235 | | |
+
+The narrow rows move with the new table, by about as much as its small-signal gain, and
+bw_wide_ratio falls with the higher narrow bandwidth. Relock at tt moved from 1.84 to 3.20 us
+because the search's short count in band 5 came out 33 against 32, so it took the two long
+counts (a replay of the after run's parameters with the old table gives 1.84 us and the exact
+count). The held start moved the settled lock points by at most 0.6 mV of VCTRL and 0.24% of
+Kvco (slow, N = 32), which moved bw_wide there by 0.28% (14.915 to 14.873 MHz) and by under
+0.02% at tt.
+
 ## Results
 
 Every figure below comes from the model fed by schematic block runs, all made in one run of the
