@@ -315,14 +315,14 @@ with the top and pushing runs alone, the two decks side by side at slow and 125 
 In the CI run of 6315830 the model bench took 94 to 98 CPU minutes over its three corners and 25
 to 34 minutes of wall time a corner. The runs below are `signoff sim signoff/mostrel.toml model
 --corner CORNER` on this machine with two ngspice processes, beside up to six other helpers'
-runs, so their CPU times carry the machine's load (a load average of about 5 to 7 for the run
+runs, so their CPU times carry the machine's load (a load average of about 4 to 7 for the run
 before, 8 to 10 for the runs after).
 
 | Corner | Before, CPU / wall, min | After, CPU / wall, min |
 |---|---|---|
 | tt | 22.9 / 13.1 | 21.7 / 13.1 |
 | slow, noise estimate included | CI run of 6315830 only: 2,068 s of wall time under CI's load | 38.0 / 23.1 |
-| fast | not timed alone here | see below |
+| fast | CI run of 6315830 only: 1,549 s of wall time under CI's load | 20.4 / 11.9 |
 
 Where the tt run's time went, by the wall time of each ngspice run (two at a time), from the
 run folders' file times:

@@ -222,6 +222,27 @@ does not yet allow for the offset. Shifting the lag by the offset that the short
 its first comparison in narrow mode would put the points at 0, +-50, +-200 and +-500 ps of error
 at every corner.
 
+At fast the lock VCTRL is 0.5277 V and the offset +87.7 ps (`--out build/modelcut_fast`,
+schematic, against the ideal deck of the CI run of 6315830 at fast).
+
+| Error at the narrow PFD, ps (fast) | Narrow path at 0.5277 V, fC | Ideal deck at 0.6 V, fC | Ratio |
+|---|---|---|---|
+| -412.3 | -24.735 | -22.014 | 1.124 |
+| -112.5 | -9.629 | -7.171 | 1.343 |
+| 38.0 | 1.041 | 2.183 | 0.477 |
+| 87.7 | 3.755 | 4.735 | 0.793 |
+| 137.7 | 6.269 | 7.112 | 0.882 |
+| 287.4 | 12.434 | 14.386 | 0.864 |
+| 587.4 | 31.641 | 29.190 | 1.084 |
+| small-signal gain, up / down, uA | 54.59 / 70.94 | 63.41 / 73.24 | |
+
+At fast the narrow path gives the up side 0.79 to 0.88 of the ideal deck's charge from 88 to
+287 ps and 0.86 of its small-signal gain. The Loop bench notes (section Model against the
+transistor run at fast) found that the model met the transistor run when the table's positive
+side was scaled by 0.7, so the narrow path at lock moves the up side most of the way from the
+ideal deck toward what the transistor run delivers, but not all of it. The loop bench's own model
+was not rerun on the new table here, so model_match has not been judged on it.
+
 The model's rows before and after, all from the model fed by schematic block runs of the bench
 (tt: `--out build/modelcut_before` and `build/modelcut_after`; slow and fast: the CI run of
 6315830 and `build/modelcut_slow`, `build/modelcut_fast`). The drift rows read the staircase
@@ -229,14 +250,14 @@ tables alone and did not move.
 
 | Row | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| bw_narrow, MHz | 3.293 to 4.268 | 3.803 to 4.948 | 3.364 to 4.158 | 3.704 to 4.580 | FAST_BW |
-| peaking_narrow, dB | 0.814 to 0.966 | 0.741 to 0.877 | 0.708 to 0.813 | 0.666 to 0.763 | FAST_PK |
-| bw_wide_ratio | 3.758 to 3.818 | 3.254 to 3.293 | 3.905 to 3.955 | 3.545 to 3.590 | FAST_RATIO |
-| bw_wide, MHz | 12.375 to 16.294 | 12.375 to 16.294 | 13.137 to 16.443 | 13.130 to 16.443 | FAST_WIDE |
-| relock, us | 1.84 | 3.20 | 1.90 | 1.84 | FAST_RELOCK |
-| first lock, us | 3.28 | 3.24 | 1.30 | 1.16 | FAST_FIRST |
-| vctrl_drift_cold_to_hot, V | 0.4597 to 0.6034 | 0.4597 to 0.6034 | 0.4738 to 0.6344 | 0.4738 to 0.6344 | FAST_DRIFT1 |
-| vctrl_drift_hot_to_cold, V | 0.4686 to 0.5880 | 0.4686 to 0.5880 | 0.4632 to 0.6629 | 0.4632 to 0.6629 | FAST_DRIFT2 |
+| bw_narrow, MHz | 3.293 to 4.268 | 3.803 to 4.948 | 3.364 to 4.158 | 3.704 to 4.580 | 2.937 to 3.949 | 2.737 to 3.660 |
+| peaking_narrow, dB | 0.814 to 0.966 | 0.741 to 0.877 | 0.708 to 0.813 | 0.666 to 0.763 | 1.005 to 1.234 | 1.058 to 1.299 |
+| bw_wide_ratio | 3.758 to 3.818 | 3.254 to 3.293 | 3.905 to 3.955 | 3.545 to 3.590 | 3.738 to 3.829 | 4.011 to 4.130 |
+| bw_wide, MHz | 12.375 to 16.294 | 12.375 to 16.294 | 13.137 to 16.443 | 13.130 to 16.443 | 10.979 to 15.119 | 10.979 to 15.117 |
+| relock, us | 1.84 | 3.20 | 1.90 | 1.84 | 3.15 | 3.19 |
+| first lock, us | 3.28 | 3.24 | 1.30 | 1.16 | 1.97 | 2.01 |
+| vctrl_drift_cold_to_hot, V | 0.4597 to 0.6034 | 0.4597 to 0.6034 | 0.4738 to 0.6344 | 0.4738 to 0.6344 | 0.4319 to 0.6877 | 0.4319 to 0.6877 |
+| vctrl_drift_hot_to_cold, V | 0.4686 to 0.5880 | 0.4686 to 0.5880 | 0.4632 to 0.6629 | 0.4632 to 0.6629 | 0.5055 to 0.6910 | 0.5055 to 0.6910 |
 | rj, ps | | | 2.3276 | 2.2235 | | |
 
 The narrow rows move with the new table, by about as much as its small-signal gain, and
