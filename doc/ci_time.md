@@ -350,6 +350,47 @@ single runs.
   the free run's iterations are the floor as long as its three 0.64 us cases and the kicks'
   10 ps resolution stay. For handover a cheaper step needs a kick-aware limit that ngspice's
   single tmax cannot give, and 5 ps is itself not shown to be converged.
+## The model bench's cost
+
+In the CI run of 6315830 the model bench took 94 to 98 CPU minutes over its three corners and 25
+to 34 minutes of wall time a corner. The runs below are `signoff sim signoff/mostrel.toml model
+--corner CORNER` on this machine with two ngspice processes, beside up to six other helpers'
+runs, so their CPU times carry the machine's load (a load average of about 4 to 7 for the run
+before, 8 to 10 for the runs after).
+
+| Corner | Before, CPU / wall, min | After, CPU / wall, min |
+|---|---|---|
+| tt | 22.9 / 13.1 | 21.7 / 13.1 |
+| slow, noise estimate included | CI run of 6315830 only: 2,068 s of wall time under CI's load | 38.0 / 23.1 |
+| fast | CI run of 6315830 only: 1,549 s of wall time under CI's load | 20.4 / 11.9 |
+
+Where the tt run's time went, by the wall time of each ngspice run (two at a time), from the
+run folders' file times:
+
+| Runs | Before, s | After, s |
+|---|---|---|
+| 24 ring staircases (8 bands at 27, -40 and 125 C) | about 520 | about 665 |
+| 3 settled lock bands | 414 | 159 |
+| ring step at the 3.2 GHz lock | 231 | 184 |
+| narrow charge: the ideal deck, or the narrow path's short and main runs | 151 | 163 (52 + 111) |
+| wide charge | 100 | 111 |
+| lsi | 135 | 128 |
+| ldo, pumps, filter, ring load | about 12 | about 12 |
+
+- The settled lock bands now start every level but the first from held running values (Loop
+  model, Parameters), so a band runs 64.5 ns of transient in place of 157.5 ns.
+- The narrow charge now comes from the narrow path at lock (Loop model, Narrow charge at lock).
+  It costs about what the ideal deck did, of which the short run that finds ref100's phase is a
+  third. At slow the same runs took 299 s beside the noise estimate. A table at each of the three
+  lock VCTRLs would cost 5 to 10 minutes more a corner.
+- At slow the settled lock bands took 269 s, the step 272 s and the narrow path 299 s, and the
+  noise estimate's 21 runs went on beside the block runs from 6.8 to 23 minutes into the bench.
+  The noise estimate's points were not changed here, and they are most of what is left above
+  the block runs at slow.
+- Tried and left: a 10 ps step in the ring decks and a shorter wide charge deck moved their
+  figures past their noise (Design failures, Loop model and jitter estimate).
+- The ring staircases took about 145 s longer under the heavier load, so the measured saving at
+  tt is 1.2 CPU minutes where the settled runs alone saved about 4.
 
 ## Left for the 30-minute aim
 

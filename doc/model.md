@@ -107,13 +107,14 @@ benches, so the temperature coefficient of the bias block's own rppd is not in t
 
 | Parameter | Deck | How |
 |---|---|---|
-| icp_narrow_up_a, icp_narrow_dn_a, icp_wide_up_a, icp_wide_dn_a | pumps, charge | dc sweep of OUT from 0 to 1.2 V with UP or DN held, each pump loaded by the filter, values at 0.3 to 0.9 V, each side scaled so that its value at 0.6 V is the charge per second of error over the charge table's smallest step |
-| charge_narrow_error_s, charge_narrow_c, charge_wide_error_s, charge_wide_c | charge | each PFD and pump pair at its own reference rate into VCTRL held at 0.6 V, the charge of the fourth comparison at 0, +-50, +-200 and +-500 ps of error (narrow) and 0, +-150, +-500 and +-2000 ps (wide) |
+| icp_narrow_up_a, icp_narrow_dn_a, icp_wide_up_a, icp_wide_dn_a | pumps, charge_narrow, charge_wide | dc sweep of OUT from 0 to 1.2 V with UP or DN held, each pump loaded by the filter, values at 0.3 to 0.9 V, each side scaled so that its value at the charge table's VCTRL (0.6 V for the wide pump) is the charge per second of error over the table's steps either side of its point nearest zero |
+| charge_narrow_vctrl_v, charge_narrow_error_s, charge_narrow_c | charge_narrow | the narrow path at the 3.2 GHz lock (below), one comparison at each of 0, +-50, +-200 and +-500 ps of lag, with the error read from the edges at the narrow PFD |
+| charge_wide_error_s, charge_wide_c | charge_wide | the wide PFD and pump pair at 200 MHz into VCTRL held at 0.6 V, the charge of the fourth comparison at 0, +-150, +-500 and +-2000 ps of error |
 | vctrl_low_v, vctrl_high_v | pumps | where the down or up current falls to half its value at 0.6 V |
 | cp_f, rz_ohm, cz_f, rs_ohm | filter | ac admittance at VCTRL 0.6 V, 1 kHz to 10 GHz, fitted to s Cp + 1/(R + 1/(s Cz)) in both modes (Rs includes its switch) |
 | c_ring_f | ring_load | ac current into VCTRL at 10 MHz, middle band |
 | ring_hz, ring_hz_cold, ring_hz_hot | ring | one transient a band and temperature, VCTRL stepped through 0.3, 0.4, 0.5, 0.6, 0.75, 0.9 and 1.1 V in 3 ns steps, frequency from the last 2 ns of each step, the ring loaded by cml_div2, cml2cmos with 12 fF for the divide-by-6/7/8's clock gates, and cml_buf into 100 fF |
-| ring_hz, lock bands | ring_settled | the bands that the search picks for N = 24, 28 and 32 at the corner's own temperature, read again with the same loads, each level from its own operating point from 20 to 22.5 ns, so that the slow part has settled |
+| ring_hz, lock bands | ring_settled | the bands that the search picks for N = 24, 28 and 32 at the corner's own temperature, read again with the same loads, the first level from its own operating point from 20 to 22.5 ns, each later level from a held start (below) from 4.5 to 7 ns, so that the slow part has settled |
 | ring_slow_share, ring_slow_tau_s | ring_step | VCTRL stepped by 25 mV at 60 ns at the 3.2 GHz lock point of the staircase table, run 201 ns past the step; the change after the 2 to 5 ns window over the whole change, and a single exponential fitted to the frequency from 2 to 80 ns |
 | pushing_hz_per_v | ring | band 4 at the corner's temperature, VREG at 2.45 and 2.55 V with VCTRL at 0.6 V |
 | pfd_reset_s | lsi | median UP pulse width of the wide PFD with the feedback in step |
@@ -138,8 +139,134 @@ operating point of their own (fast and -40 C, band 1, failed on it), and a ring 
 125 C and band 7 (a hand run of the bench's deck, schematic) gave the same seven frequencies to
 five digits with and without it, in two thirds of the time.
 
+A settled level after the first starts from the still operating point at its own VCTRL, and
+the ring's cascode base line and the thermal nodes of every HBT in the ring, divider, buffer and
+cml2cmos are pulled over the first 0.3 ns to the running values that the level before ended on,
+each moved by the step of its still operating point between the two levels, then let go at
+1.5 ns, as the ring bench does. At tt in band 5 (schematic, a hand run of the bench's deck on the
+tt run's netlist) the levels from 0.3 to 0.9 V read within 13 ppm of the 20 ns lead and the
+1.1 V level 67 ppm low, in 64 s against 138 s of CPU time.
+
 The PFD's reset pulse of the loop bench's model comes from the wide charge run, where the PFD
 drives its pump, rather than from the indicator run, which the loop bench does not repeat.
+
+## Narrow charge at lock
+
+The narrow pump's charge per comparison comes from the narrow path at lock, which is the spur
+bench's deck: the top level with both PFDs, both pumps, the loop filter, mode_ctl, the bias block
+and the reference dividers in transistors, the ring's VCTRL input as its capacitance at the lock
+point, and VBG from the bandgap's own operating point at the corner. The model bench builds it
+with the spur bench's deck builder at the lock band and VCTRL of the 3.2 GHz channel in its
+settled table, and changes three things:
+
+- the feedback stand-in's own correction is replaced by a lag schedule, so that fb200 runs a set
+  time behind its lock phase;
+- VCTRL and Cz are held at the lock VCTRL except from 2 ns before to 3 ns after each comparison,
+  so that every comparison starts from that VCTRL at rest;
+- both pumps' outputs reach VCTRL through a 0 V source, whose current is integrated over the
+  reference period centred on each ref100 edge.
+
+A short run up to 30 ns finds where NARROW rises and the phase of ref100, which the dividers'
+operating point sets. The main run then makes three comparisons without error, of which the last
+two must agree within 0.3 fC, and one at each of 0, +-50, +-200 and +-500 ps of lag. The error of
+each comparison is read from the ref100 and fb100 edges at the narrow PFD, so the table's errors
+carry the dividers' own offset. The step is 20 ps, as in the spur bench.
+
+The model scales the table from its VCTRL to any other by the pump sweep's current on the side
+that the error drives, as it did from 0.6 V before, and the pump sweep is scaled so that its
+current at the table's VCTRL is the table's small-signal charge per second of error. Tables at
+more lock VCTRLs would be taken linearly in VCTRL (charge_narrow_vctrl_v), but each needs a run
+of its own (Design failures, Loop model and jitter estimate), so only the 3.2 GHz lock is
+measured.
+
+At tt the table came out as below (bench run at tt, `--out build/modelcut_after`, schematic),
+against the ideal deck's table at 0.6 V of the run before (`--out build/modelcut_before`),
+interpolated at the same errors. The errors carry the dividers' offset of +6.3 ps.
+
+| Error at the narrow PFD, ps | Narrow path at 0.5734 V, fC | Ideal deck at 0.6 V, fC | Ratio |
+|---|---|---|---|
+| -493.1 | -25.220 | -22.245 | 1.134 |
+| -193.8 | -12.737 | -10.401 | 1.225 |
+| -43.0 | -4.559 | -2.869 | 1.589 |
+| 6.3 | -1.165 | 0.218 | |
+| 57.0 | 2.356 | 3.055 | 0.771 |
+| 206.3 | 9.089 | 9.422 | 0.965 |
+| 506.3 | 21.973 | 21.704 | 1.012 |
+| small-signal gain, up / down, uA | 69.34 / 68.91 | 58.08 / 63.29 | |
+
+The narrow path gives a net downward charge of about 1.2 fC at zero error, and a down side that
+is 13 to 22% stronger than the ideal deck's at 200 to 500 ps, while its up side stays within
+4%. That is the shape that the Loop bench notes (section Model against the transistor run at
+fast) inferred from the transistor run at tt: the upward side matched the ideal table and the
+downward side was about 10% stronger. Both sides' small-signal gains rise, by 19% up and 9% down.
+
+At slow the lock VCTRL of the 3.2 GHz channel is 0.6403 V and the dividers' offset is -108.2 ps,
+so the lag schedule's points fall at -607.5 to +391.8 ps of error and the point nearest zero is
+-57.4 ps (bench run at slow, `--out build/modelcut_slow`, schematic, against the ideal deck of the
+CI run of 6315830 at slow, extended linearly past its ends).
+
+| Error at the narrow PFD, ps (slow) | Narrow path at 0.6403 V, fC | Ideal deck at 0.6 V, fC | Ratio |
+|---|---|---|---|
+| -607.5 | -25.495 | -23.134 | 1.102 |
+| -308.1 | -15.297 | -13.289 | 1.151 |
+| -157.3 | -9.992 | -7.716 | 1.295 |
+| -108.2 | -7.861 | -5.397 | 1.457 |
+| -57.4 | -5.044 | -2.997 | 1.683 |
+| 91.8 | 4.302 | 4.364 | 0.986 |
+| 391.8 | 15.085 | 15.702 | 0.961 |
+| small-signal gain, up / down, uA | 62.67 / 55.42 | 52.03 / 55.94 | |
+
+The same shape holds: the down side is 10 to 30% stronger and the up side within 4%. The
+small-signal gains at slow come from steps of 149 and 51 ps around -57.4 ps, since the schedule
+does not yet allow for the offset. Shifting the lag by the offset that the short run can read at
+its first comparison in narrow mode would put the points at 0, +-50, +-200 and +-500 ps of error
+at every corner.
+
+At fast the lock VCTRL is 0.5277 V and the offset +87.7 ps (`--out build/modelcut_fast`,
+schematic, against the ideal deck of the CI run of 6315830 at fast).
+
+| Error at the narrow PFD, ps (fast) | Narrow path at 0.5277 V, fC | Ideal deck at 0.6 V, fC | Ratio |
+|---|---|---|---|
+| -412.3 | -24.735 | -22.014 | 1.124 |
+| -112.5 | -9.629 | -7.171 | 1.343 |
+| 38.0 | 1.041 | 2.183 | 0.477 |
+| 87.7 | 3.755 | 4.735 | 0.793 |
+| 137.7 | 6.269 | 7.112 | 0.882 |
+| 287.4 | 12.434 | 14.386 | 0.864 |
+| 587.4 | 31.641 | 29.190 | 1.084 |
+| small-signal gain, up / down, uA | 54.59 / 70.94 | 63.41 / 73.24 | |
+
+At fast the narrow path gives the up side 0.79 to 0.88 of the ideal deck's charge from 88 to
+287 ps and 0.86 of its small-signal gain. The Loop bench notes (section Model against the
+transistor run at fast) found that the model met the transistor run when the table's positive
+side was scaled by 0.7, so the narrow path at lock moves the up side most of the way from the
+ideal deck toward what the transistor run delivers, but not all of it. The loop bench's own model
+was not rerun on the new table here, so model_match has not been judged on it.
+
+The model's rows before and after, all from the model fed by schematic block runs of the bench
+(tt: `--out build/modelcut_before` and `build/modelcut_after`; slow and fast: the CI run of
+6315830 and `build/modelcut_slow`, `build/modelcut_fast`). The drift rows read the staircase
+tables alone and did not move.
+
+| Row | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| bw_narrow, MHz | 3.293 to 4.268 | 3.803 to 4.948 | 3.364 to 4.158 | 3.704 to 4.580 | 2.937 to 3.949 | 2.737 to 3.660 |
+| peaking_narrow, dB | 0.814 to 0.966 | 0.741 to 0.877 | 0.708 to 0.813 | 0.666 to 0.763 | 1.005 to 1.234 | 1.058 to 1.299 |
+| bw_wide_ratio | 3.758 to 3.818 | 3.254 to 3.293 | 3.905 to 3.955 | 3.545 to 3.590 | 3.738 to 3.829 | 4.011 to 4.130 |
+| bw_wide, MHz | 12.375 to 16.294 | 12.375 to 16.294 | 13.137 to 16.443 | 13.130 to 16.443 | 10.979 to 15.119 | 10.979 to 15.117 |
+| relock, us | 1.84 | 3.20 | 1.90 | 1.84 | 3.15 | 3.19 |
+| first lock, us | 3.28 | 3.24 | 1.30 | 1.16 | 1.97 | 2.01 |
+| vctrl_drift_cold_to_hot, V | 0.4597 to 0.6034 | 0.4597 to 0.6034 | 0.4738 to 0.6344 | 0.4738 to 0.6344 | 0.4319 to 0.6877 | 0.4319 to 0.6877 |
+| vctrl_drift_hot_to_cold, V | 0.4686 to 0.5880 | 0.4686 to 0.5880 | 0.4632 to 0.6629 | 0.4632 to 0.6629 | 0.5055 to 0.6910 | 0.5055 to 0.6910 |
+| rj, ps | | | 2.3276 | 2.2235 | | |
+
+The narrow rows move with the new table, by about as much as its small-signal gain, and
+bw_wide_ratio falls with the higher narrow bandwidth. Relock at tt moved from 1.84 to 3.20 us
+because the search's short count in band 5 came out 33 against 32, so it took the two long
+counts (a replay of the after run's parameters with the old table gives 1.84 us and the exact
+count). The held start moved the settled lock points by at most 0.6 mV of VCTRL and 0.24% of
+Kvco (slow, N = 32), which moved bw_wide there by 0.28% (14.915 to 14.873 MHz) and by under
+0.02% at tt.
 
 ## Results
 
