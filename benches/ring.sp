@@ -187,7 +187,13 @@ Vhb_xqn hb_xqn 0 0
 Bhb_xqt xbuf.xqt.t 0 i = v(hold) * (v(xbuf.xqt.t) - v(hb_xqt))
 Vhb_xqt hb_xqt 0 0
 
-.options method=trap
+* junction temperature, read by the control block
+Btemp tsense 0 v = temper
+
+* KLU, and no device internals saved, gave the same figures as Sparse with every vector saved,
+* for less CPU time (CI time, The ring benches)
+.options method=trap klu
+.save nointernals
 .control
 set wr_singlescale
 set wr_vecnames
@@ -196,6 +202,8 @@ option numdgt=7
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
+let tempc = v(tsense)
+set tempc = "$&tempc"
 * running figures live in variables, because each tran opens a new plot
 set lvs = 0
 set hbts = 0
@@ -543,59 +551,62 @@ wrdata ring_ratings.txt lvcol hbtcol
 
 * Run 4 steps VCTRL by 25 mV at 30 ns at the sweep point nearest 3.2 GHz and runs 201 ns
 * past the step. It starts held like the sweep. From the still point, a 40 ns lead still
-* moved the slow part by 0.2 points at slow.
-let bit0 = $vddval * (($stepband % 2) ge 1)
-let bit1 = $vddval * ((floor($stepband / 2) % 2) ge 1)
-let bit2 = $vddval * ((floor($stepband / 4) % 2) ge 1)
-alter vb0 dc = $&bit0
-alter vb1 dc = $&bit1
-alter vb2 dc = $&bit2
-alter vctrl dc = $stepvc
-alter vreg dc = 2.5
-* still operating point, then the held start
-alter ven dc = 0
-op
-let y = @vh_stack[dc] + v(xring.stack)
-alter vh_stack dc = $&y
-let y = v(xring.stack)
-alter vh_stack acmag = $&y
-foreach dev $ringhbts
-  let y = @vhr_{$dev}[dc] + v(xring.{$dev}.t)
-  alter vhr_$dev dc = $&y
-  let y = v(xring.{$dev}.t)
-  alter vhr_$dev acmag = $&y
-end
-foreach dev $divhbts
-  let y = @vhd_{$dev}[dc] + v(xdiv.{$dev}.t)
-  alter vhd_$dev dc = $&y
-  let y = v(xdiv.{$dev}.t)
-  alter vhd_$dev acmag = $&y
-end
-foreach dev $bufhbts
-  let y = @vhb_{$dev}[dc] + v(xbuf.{$dev}.t)
-  alter vhb_$dev dc = $&y
-  let y = v(xbuf.{$dev}.t)
-  alter vhb_$dev acmag = $&y
-end
-alter ven dc = $started
-set start = $started
-set before = "$curplot"
-tran 5p 231n 5n 5p
-* a run whose operating point fails is tried again at a larger gmin, and then without the
-* hold, which the post refuses for a table point
-strcmp same "$curplot" "$before"
-if $same = 0
-  option gmin=1e-10
-  tran 5p 231n 5n 5p
-  option gmin=1e-12
-end
-strcmp same "$curplot" "$before"
-if $same = 0
+* moved the slow part by 0.2 points at slow. It runs at the hot end only, where the stack
+* line's base currents and so the slow part are largest.
+if $tempc > 100
+  let bit0 = $vddval * (($stepband % 2) ge 1)
+  let bit1 = $vddval * ((floor($stepband / 2) % 2) ge 1)
+  let bit2 = $vddval * ((floor($stepband / 4) % 2) ge 1)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vctrl dc = $stepvc
+  alter vreg dc = 2.5
+  * still operating point, then the held start
   alter ven dc = 0
-  set start = 0
+  op
+  let y = @vh_stack[dc] + v(xring.stack)
+  alter vh_stack dc = $&y
+  let y = v(xring.stack)
+  alter vh_stack acmag = $&y
+  foreach dev $ringhbts
+    let y = @vhr_{$dev}[dc] + v(xring.{$dev}.t)
+    alter vhr_$dev dc = $&y
+    let y = v(xring.{$dev}.t)
+    alter vhr_$dev acmag = $&y
+  end
+  foreach dev $divhbts
+    let y = @vhd_{$dev}[dc] + v(xdiv.{$dev}.t)
+    alter vhd_$dev dc = $&y
+    let y = v(xdiv.{$dev}.t)
+    alter vhd_$dev acmag = $&y
+  end
+  foreach dev $bufhbts
+    let y = @vhb_{$dev}[dc] + v(xbuf.{$dev}.t)
+    alter vhb_$dev dc = $&y
+    let y = v(xbuf.{$dev}.t)
+    alter vhb_$dev acmag = $&y
+  end
+  alter ven dc = $started
+  set start = $started
+  set before = "$curplot"
   tran 5p 231n 5n 5p
+  * a run whose operating point fails is tried again at a larger gmin, and then without the
+  * hold, which the post refuses for a table point
+  strcmp same "$curplot" "$before"
+  if $same = 0
+    option gmin=1e-10
+    tran 5p 231n 5n 5p
+    option gmin=1e-12
+  end
+  strcmp same "$curplot" "$before"
+  if $same = 0
+    alter ven dc = 0
+    set start = 0
+    tran 5p 231n 5n 5p
+  end
+  let d = v(ringp) - v(ringn)
+  wrdata ring_step.txt v(vctrl) d
 end
-let d = v(ringp) - v(ringn)
-wrdata ring_step.txt v(vctrl) d
 .endc
 .end

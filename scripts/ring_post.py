@@ -31,6 +31,7 @@ STEP_WINDOW = 5e-9  # frequency windows for the settling time, sliding by STEP_S
 STEP_STRIDE = 0.5e-9
 STEP_TOLERANCE = 1e-3  # of the whole change
 STEP_FIT = (2e-9, 80e-9, 2.5e-9)  # slow part's time constant from windows over this span
+STEP_HOT_C = 100  # the deck steps VCTRL above this junction temperature only
 
 
 class BenchError(Exception):
@@ -186,6 +187,16 @@ def step_figures(path):
     block = blocks[0]
     settle, slow = step_response(block[:, 0], block[:, 1], block[:, 2])
     return {"step_settle_ns": 1e9 * settle, "step_slow_pct": slow}
+
+
+def junction_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise BenchError("SIGNOFF_TEMP is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP {text!r} is not a temperature")
 
 
 def label(block):
@@ -345,7 +356,9 @@ def figures(folder):
         raise BenchError("top band run missing")
     divider_blocks = read_blocks(os.path.join(folder, "ring_divider.txt"), 6)
     lv_max, hbt_max = ratings(os.path.join(folder, "ring_ratings.txt"))
-    step = step_figures(os.path.join(folder, "ring_step.txt"))
+    step = {}
+    if junction_temperature() > STEP_HOT_C:
+        step = step_figures(os.path.join(folder, "ring_step.txt"))
     return {
         "cover_lo_ghz": low / 1e9,
         "cover_hi_ghz": high / 1e9,

@@ -69,8 +69,10 @@ def write_bench(folder, frequency=band_frequency, divide=2.0, swing=0.38, lv=1.1
     write_step(folder)
 
 
-def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+def run_script(folder, temperature="125"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature)
+    if temperature is None:
+        del environment["SIGNOFF_TEMP"]
     result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
     values = {}
     for line in result.stdout.splitlines():
@@ -284,6 +286,31 @@ def test_missing_step_file_fails(tmp_path):
     write_bench(tmp_path)
     os.remove(tmp_path / "ring_step.txt")
     code, values = run_script(tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_cold_run_has_no_step(tmp_path):
+    write_bench(tmp_path)
+    os.remove(tmp_path / "ring_step.txt")
+    code, values = run_script(tmp_path, "-40")
+    assert code == 0
+    assert "step_settle_ns" not in values
+    assert "step_slow_pct" not in values
+    assert values["kvco_f_min"] == pytest.approx((1 - np.exp(-0.29 * 0.15)) / 0.15, rel=1e-2)
+
+
+def test_hot_run_reads_its_step(tmp_path):
+    write_bench(tmp_path)
+    code, values = run_script(tmp_path, "125.0")
+    assert code == 0
+    assert values["step_settle_ns"] == pytest.approx(41.5, abs=0.6)
+
+
+@pytest.mark.parametrize("temperature", [None, "hot", ""])
+def test_unknown_temperature_fails(tmp_path, temperature):
+    write_bench(tmp_path)
+    code, values = run_script(tmp_path, temperature)
     assert code != 0
     assert values == {}
 
