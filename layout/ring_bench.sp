@@ -21,7 +21,10 @@ Cloadn ringn 0 44f
 * start-up kick, repeated at the start of every run
 Ikick ringp 0 pulse(0 1m 0.1n 20p 20p 100p)
 
-.options method=trap
+* KLU, and no device internals saved, gave the same figures as Sparse with every vector saved,
+* for less CPU time (CI time, The ring benches)
+.options method=trap klu
+.save nointernals
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,7 +36,9 @@ set vddval = "$&vddval"
 
 * Every point appends the tail of its waveform, labelled with band, VCTRL and VREG,
 * to ring_waves.txt, which the post script turns into frequencies. The rows read only each
-* band's ends, so the sweep holds VCTRL at 0.3 and 0.9 V.
+* band's ends, so the sweep holds VCTRL at 0.3 and 0.9 V. Each band up runs 0.25 ns shorter,
+* so that no record at slow and -40 C holds fewer periods than band 0's 6.6, where the post
+* needs six rising crossings.
 foreach band 0 1 2 3 4 5 6 7
   let bit0 = $vddval * (($band % 2) ge 1)
   let bit1 = $vddval * ((floor($band / 2) % 2) ge 1)
@@ -41,9 +46,11 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb0 dc = $&bit0
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
+  let stop = (7 - 0.25 * $band) * 1e-9
+  set stop = "$&stop"
   foreach vc 0.3 0.9
     alter vctrl dc = $vc
-    tran 5p 7n 2.5n 5p
+    tran 5p $stop 2.5n 5p
     let d = v(ringp) - v(ringn)
     let bandcol = 0 * time + $band
     let vctrlcol = 0 * time + $vc
