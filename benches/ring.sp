@@ -190,9 +190,8 @@ Vhb_xqt hb_xqt 0 0
 * junction temperature, read by the control block
 Btemp tsense 0 v = temper
 
-* KLU, and no device internals saved, gave the same figures as Sparse with every vector saved,
-* for less CPU time (CI time, The ring benches)
-.options method=trap klu
+* no device internals, which no line reads
+.options method=trap
 .save nointernals
 .control
 set wr_singlescale

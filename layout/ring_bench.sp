@@ -21,9 +21,8 @@ Cloadn ringn 0 44f
 * start-up kick, repeated at the start of every run
 Ikick ringp 0 pulse(0 1m 0.1n 20p 20p 100p)
 
-* KLU, and no device internals saved, gave the same figures as Sparse with every vector saved,
-* for less CPU time (CI time, The ring benches)
-.options method=trap klu
+* no device internals, which no line reads
+.options method=trap
 .save nointernals
 .control
 set wr_singlescale

@@ -70,7 +70,10 @@ The drawn-ring configuration, signoff/ring.toml, has one bench. The analog kind 
 cell of a bench to its own layout, and cml_div2 and cml_buf are not drawn yet, so the bench
 loads the extracted ring with one capacitor a side in place of both cells' inputs. It runs the
 eight bands at VCTRL 0.3 and 0.9 V, and layout/ring_bench_post.py takes the covered range
-and the band overlap from these points with the functions of scripts/ring_post.py. The locked
+and the band overlap from these points with the functions of scripts/ring_post.py. Each run
+starts from the still operating point and is read from 2.5 ns to its end, 7 ns in band 0 and
+0.25 ns earlier for each band up, which leaves every record at slow and -40 C at least the 6.6
+periods of band 0. The locked
 rows ask for both ends of the junction range at each of the three corners, so the bench runs six
 times.
 
