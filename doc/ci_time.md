@@ -310,6 +310,76 @@ with the top and pushing runs alone, the two decks side by side at slow and 125 
 (old) and 124 s (new), of which about 16 s is the first run's longer lead. The bench is about 35 to
 43% dearer until the extra operating point is removed.
 
+## The ring benches
+
+In the CI run of 6315830 the mostrel ring bench (six runs, both ends of the junction range at
+each corner) and the drawn ring's bench took about 150 to 160 CPU minutes between them, about 25
+CPU minutes for each mostrel run. We timed the parts of one run from marks in a copy of the deck
+that reads the ngspice process's CPU time from /proc at each step and is otherwise unchanged. Each
+run below is one ngspice process of `signoff sim` (schematic), two at a time, beside other work
+on the 8 cores (load average 5 to 11), so CPU times from runs under different loads compare only
+roughly.
+
+| Part, tt and 125 C | Before (run build/base), CPU s | After (run build/final_tt), CPU s |
+|---|---|---|
+| first run, still start, 24 ns | 16.6 | 20.8 |
+| 40 sweep points, still operating points and holds | 59.7 | 35.8 |
+| 40 sweep points, transients of 7 ns | 247.4 | 278.3 |
+| 40 sweep points, ratings and writes | 128.7 | 29.4 |
+| top band and pushing pair | 45.7 | 25.4 |
+| step run, 231 ns | 168.7 | 196.1 |
+| whole run | 668 | 587 |
+
+The run at tt and -40 C took 708 s before, of which 204 s was the step run. The after run was made
+at a load average of 9 to 11 against 5 to 8 for the before run, which is why its transients read
+slower.
+
+We changed two things:
+
+- The step rows (ring_step_settle, ring_step_slow) are judged at 125 C only, and the deck runs the
+  step above 100 C only. The step's slow part comes from the stack line's base currents, which
+  are largest at 125 C. In the CI run of 6315830 the worst figures at slow (41 ns, -3.279%) and
+  at fast (39.5 ns, 1.204%) came from 125 C, and the 125 C runs below give them again.
+  At tt the settling time now reads 7.5 ns at 125 C, where the worst of both ends was 10 ns at
+  -40 C. Both are within a few ns of the 5 ns that the measurement's window allows. This takes
+  the step run (about 200 s) from each of the three -40 C runs.
+- The deck saves no device internals (`.save nointernals`). The ratings loops read their nodes
+  from a smaller plot, and at tt and 125 C they fell from 129 to 29 s a run.
+
+At tt and 125 C (build/final_tt) and at fast and 125 C (build/final_fast) the new deck gave the
+figures of the old one to the last printed digit. The runs at slow and at fast and -40 C
+(build/after_sf) were made with KLU, which is not kept. They gave the step figures of the CI run
+of 6315830 again, and its other rows within their noise (pushing at slow 144.8 against 144.7
+MHz/V). A run of the new deck at -40 C is the run at 125 C without its step, about 390 s at tt
+here. Estimated from the tt runs, the six runs take about 49 CPU minutes on this machine against
+about 69 before, 29% less, so the bench stays well over the 10 CPU minutes a run that CI needs.
+
+Trials that were not taken:
+
+- KLU in place of Sparse (runs build/expA and build/expC, tt) gave the same figures and took the
+  run at 125 C to 448 s at a lower load, but the still operating point of band 1 at 0.75 V failed
+  at fast and 125 C (build/after_sf), which voids the run.
+- A 10 ps step for the sweep and the step run (build/expB, tt and 125 C, with KLU) moved the top
+  band from 4.582 to 4.562 GHz, Kvco/f at most from 0.331 to 0.3287 per volt and the settling
+  time from 7.5 to 54 ns.
+- Reading the sweep to 6 ns in place of 7 ns, worked on the waveforms of build/base, moved the
+  sweep points by at most 23 ppm (125 C) and 35 ppm (-40 C) and the pushing by 0.44 and 0.26
+  MHz/V. It would save about a seventh of the sweep's transients, but band 0 at 0.3 V at slow and
+  -40 C (1.562 GHz) would hold 5.5 periods in the 3.5 ns window, and the post needs six rising
+  crossings.
+- Fewer VCTRL points: Kvco/f at 0.3, 0.6 and 0.9 V comes from the neighbours at 0.45 and 0.75 V,
+  and the half window and the band picks read 0.6 V, so every row needs all five. The tuning
+  table is read only by scripts/plot_tuning.py, and the model bench runs its own ring deck.
+
+The drawn ring's bench runs the extracted ring, which has every finger as a device (693
+sg13_lv_nmos, 48 npn13G2 and 1,357 capacitors). At tt and 125 C (`signoff sim signoff/ring.toml
+ring --corner tt --at temp=125`, run build/dbase) it took 492 s of CPU, a 5.7 s operating point
+and about 29 s for each of its 16 runs. With KLU it took 353 s with the same table (build/dklu),
+but KLU was dropped with the mostrel bench's. The bench now saves no device internals and each
+band up runs 0.25 ns shorter (7 ns in band 0, 5.25 ns in band 7). Read that way, the waveforms
+of build/dbase gave the same range and overlap to the printed digit, with every point within 20
+ppm. That is 12.5% less simulated time.
+
 ## Left for the 30-minute aim
 
 The extracted ring, the dj, spur and flow benches are still to come. Places where time can
