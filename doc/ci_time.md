@@ -380,6 +380,16 @@ band up runs 0.25 ns shorter (7 ns in band 0, 5.25 ns in band 7). Read that way,
 of build/dbase gave the same range and overlap to the printed digit, with every point within 20
 ppm. That is 12.5% less simulated time.
 
+`signoff run signoff/ring.toml -j 2` on the new deck (run build/ringcut_drawn, load average 10 to
+12) passed its spec check in 1,768 s of wall time. Its six runs took 522 and 456 s of CPU at tt
+(-40 and 125 C), 480 and 466 s at slow and 532 and about 457 s at fast, about 49 CPU minutes in
+all, and gave the range and overlap of the table in Ring layout, Results
+within 0.001 GHz and 0.01 points. At that load the run at tt and 125 C took 456 s against 492 s
+for the old deck at a lower load, so the drawn ring stays about three times over its 15 CPU
+minutes. Its cost is the 693 MOS fingers at every 5 ps step of 16 runs at each of the six
+corner and temperature cases that its locked rows ask for, and the cuts left are a coarser step,
+which moves the frequencies, or fewer devices in the extracted netlist.
+
 ## Left for the 30-minute aim
 
 The extracted ring, the dj, spur and flow benches are still to come. Places where time can
