@@ -190,8 +190,8 @@ Vhb_xqt hb_xqt 0 0
 * junction temperature, read by the control block
 Btemp tsense 0 v = temper
 
-* no device internals, which no line reads
 .options method=trap
+* device internals are never read
 .save nointernals
 .control
 set wr_singlescale

@@ -21,8 +21,8 @@ Cloadn ringn 0 44f
 * start-up kick, repeated at the start of every run
 Ikick ringp 0 pulse(0 1m 0.1n 20p 20p 100p)
 
-* no device internals, which no line reads
 .options method=trap
+* device internals are never read
 .save nointernals
 .control
 set wr_singlescale
