@@ -350,9 +350,12 @@ At tt and 125 C (build/final_tt) and at fast and 125 C (build/final_fast) the ne
 figures of the old one to the last printed digit. The runs at slow and at fast and -40 C
 (build/after_sf) were made with KLU, which is not kept. They gave the step figures of the CI run
 of 6315830 again, and its other rows within their noise (pushing at slow 144.8 against 144.7
-MHz/V). A run of the new deck at -40 C is the run at 125 C without its step, about 390 s at tt
-here. Estimated from the tt runs, the six runs take about 49 CPU minutes on this machine against
-about 69 before, 29% less, so the bench stays well over the 10 CPU minutes a run that CI needs.
+MHz/V). The closing `signoff sim signoff/mostrel.toml ring --corner tt` of the new deck (run
+build/ringcut, both temperatures side by side, load average about 10) gave the figures of
+build/base to the last printed digit at both ends, in 331 s of CPU at -40 C and about 515 s at
+125 C, against 708 and 668 s before. Estimated from these tt runs, the six runs take about 42
+CPU minutes on this machine against about 69 before, 39% less, so the bench stays over the 10
+CPU minutes a run that CI needs.
 
 Trials that were not taken:
 
