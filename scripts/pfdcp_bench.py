@@ -1,4 +1,4 @@
-import os
+import math
 import re
 import resource
 import sys
@@ -16,23 +16,29 @@ import model_bench  # noqa: E402
 from model import loop  # noqa: E402
 
 DECKS = 2  # points split over this many decks, run side by side
-EDGES = range(10, 16)  # reference edges averaged, once the loop has settled
+# The loop takes out a fixed share of its error each cycle (0.6 to 0.8 of it stays), so the settled
+# error is the geometric limit of three successive edges. At tt the limit from edges 7 to 9 came
+# within 0.12 ps of that from edges 13 to 15, where the former mean of edges 10 to 15 read 0.04 to
+# 0.36 ps low.
+EDGES = (7, 8, 9)
+SETTLED_PS = 0.02  # a last step under this is taken as settled
+RATIO_MAX = 0.9
 # The stop time is kept off the 20 ps grid. After a reset, a stop on it left a last step of
 # 2.5e-23 s, which ngspice reported as too small in 5 of the 20 decks of a mismatch run at tt.
-STOP = 151.01e-9
+STOP = 85.01e-9
 NAMES = {lockpoints.TEMPS_C[0]: "cold", lockpoints.TEMPS_C[1]: "hot"}
 PUMP_NETS = ("np", "nn", "dummy", "vbp")
 
 
 # DECK
 def point_lines(k, vctrl):
-    """One run with the loop held at `vctrl`, printing spe<k> and lv<k>. Every lv bulk sits on a
-    rail, so the rating is the largest voltage of a listed net to either rail."""
+    """One run with the loop held at `vctrl`, printing the error at each of EDGES as d<k>_<edge>
+    in ps, and lv<k>. Every lv bulk sits on a rail, so the rating is the largest voltage of a
+    listed net to either rail."""
     lines = [f"alterparam vset={vctrl:.4f}", "reset", f"tran 20p {STOP:.4e} 0 20p", "let vhalf = 0.5*v(vdd)[0]"]
-    lines += [f"meas tran d{k}_{e} trig v(ref) val=$&vhalf rise={e} targ v(fb) val=$&vhalf rise={e}"
-              for e in EDGES]
-    total = "+".join(f"d{k}_{e}" for e in EDGES)
-    lines += [f"let spe{k} = ({total})/{len(EDGES)}*1e12", f"print spe{k}"]
+    for e in EDGES:
+        lines += [f"meas tran d{k}_{e} trig v(ref) val=$&vhalf rise={e} targ v(fb) val=$&vhalf rise={e}",
+                  f"let d{k}_{e}_ps = d{k}_{e}*1e12", f"print d{k}_{e}_ps"]
 
     nets = ["v(vc)", "v(up)", "v(dn)"] + [f"v(xcp.{net})" for net in PUMP_NETS]
     lines += ["let vhi = v(vdd)", "let vlo = 0*v(vdd)"]
@@ -88,6 +94,24 @@ def printed(log, name):
     return value
 
 
+def settled_error(errors_ps):
+    """Static phase error from the errors at three successive edges, in ps: the limit of a
+    sequence whose steps shrink by a fixed ratio (Aitken's delta-squared)."""
+    first, second, third = errors_ps
+    step, last_step = second - first, third - second
+    if abs(last_step) < SETTLED_PS:
+        return third
+    ratio = last_step / step if step else math.inf
+    if not 0 <= ratio < RATIO_MAX:
+        raise model_bench.BenchError(f"the error at edges {', '.join(f'{e:.2f}' for e in errors_ps)} ps does not "
+                                     "settle geometrically")
+    return third + last_step * ratio / (1 - ratio)
+
+
+def point_error(log, k):
+    return settled_error([printed(log, f"d{k}_{e}_ps") for e in EDGES])
+
+
 def groups(values, count=DECKS):
     indexed = list(enumerate(values))
     return [indexed[first::count] for first in range(count) if indexed[first::count]]
@@ -111,28 +135,12 @@ def report(points, values, errors, lv):
     return lines
 
 
-def bench_context():
-    try:
-        context = dict(header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                       folder=Path(os.environ["SIGNOFF_DIR"]), corner=os.environ["SIGNOFF_CORNER"])
-        context["header_text"] = context["header"].read_text()
-        context["netlist"].read_text()
-    except (KeyError, OSError) as error:
-        sys.exit(f"pfdcp bench: no signoff context ({error})")
-    context["folder"].mkdir(parents=True, exist_ok=True)
-    return context
-
-
 def main():
-    context = bench_context()
-    folder = context["folder"]
     started = time.time()
     try:
         # LOCK POINTS
-        points, measured = lockpoints.find(context)
-        for p in points:
-            print(f"pfdcp bench: N = {p.n} at {p.temp_c:g} C locks in band {p.band}{' ' + p.overflow if p.overflow else ''}"
-                  f" at {p.vctrl_v:.4f} V", file=sys.stderr)
+        context, points, measured = lockpoints.open_bench("pfdcp")
+        folder = context["folder"]
         values = lockpoints.bench_points(points)
 
         # STATIC PHASE ERROR
@@ -144,7 +152,7 @@ def main():
             paths.append(path)
         with ThreadPoolExecutor(len(paths)) as pool:
             logs = [log for log, _ in pool.map(model_bench.run, paths)]
-        errors = [printed(log, f"spe{k}") for part, log in zip(parts, logs) for k, _ in part]
+        errors = [point_error(log, k) for part, log in zip(parts, logs) for k, _ in part]
         lv = max(printed(log, f"lv{k}") for part, log in zip(parts, logs) for k, _ in part)
     except (model_bench.BenchError, loop.LoopError, ValueError) as error:
         sys.exit(f"pfdcp bench: {error}")

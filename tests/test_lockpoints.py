@@ -1,4 +1,4 @@
-import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,72 +10,212 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import lockpoints  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
-LEVELS = [0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.1]
-
-
-def linear_ring(centres_ghz, slope=0.3):
-    """Bands whose frequency at 0.6 V is centres_ghz and rises by `slope` of it a volt."""
-    asked = []
-
-    def measure(band):
-        asked.append(band)
-        return [centres_ghz[band] * 1e9 * (1 + slope * (v - 0.6)) for v in LEVELS]
-
-    return measure, asked
-
-
-def ring(centres_ghz, slope=0.3):
-    measure, asked = linear_ring(centres_ghz, slope)
-    return lockpoints.BandRing(measure, LEVELS, len(centres_ghz)), asked
-
-
 STEPS = [2.1 + 0.15 * band for band in range(8)]  # 2.1 to 3.15 GHz at 0.6 V
 
 
-# SEARCH
-def test_known_lock_points():
-    rings = {25.0: ring(STEPS)[0]}
-    found = {p.n: p for p in lockpoints.search(rings)}
+def linear(centres_ghz, slope=0.3, bend=0.0):
+    """f(band, VCTRL) in Hz: centres_ghz at 0.6 V, rising by `slope` of it a volt, with a
+    quadratic `bend` of it a volt squared."""
+    def frequency(band, vctrl):
+        dv = vctrl - 0.6
+        return centres_ghz[band] * 1e9 * (1 + slope * dv + bend * dv * dv)
+    return frequency
+
+
+def write_record(path, frequencies, ends, step=5e-12):
+    """A differential ring output that runs at frequencies[k] from the end of step k - 1 to ends[k]."""
+    time = np.arange(0, ends[-1] + step / 2, step)
+    index = np.searchsorted(np.asarray(ends), time)
+    rate = np.asarray(frequencies)[np.minimum(index, len(frequencies) - 1)]
+    phase = 2 * np.pi * np.cumsum(rate) * step
+    path.write_text(" time d\n" + "".join(f" {t:.6e} {v:.6e}\n" for t, v in zip(time, np.sin(phase))))
+
+
+def fake_ngspice(frequency, runs):
+    """run_once for tuning decks: reads the band and levels from the deck's title and writes the
+    record that `frequency` gives."""
+    def run_once(path, limit_s):
+        text = path.read_text()
+        found = re.match(r"\* Ring tuning, band (\d) at VCTRL (.*)\n", text)
+        band, levels = int(found.group(1)), [float(v) for v in found.group(2).split(", ")]
+        runs.append((band, levels))
+        data = re.search(r"(?m)^wrdata (\S+) d$", text).group(1)
+        ends = lockpoints.step_ends(len(levels))
+        write_record(path.parent / data, [frequency(band, v) for v in levels], ends)
+    return run_once
+
+
+def find(tmp_path, frequency, channels=(24, 28, 32)):
+    runs = []
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    context = dict(folder=tmp_path, netlist=tmp_path / "cells.spice", header_text=".temp 27\n")
+    points, bands = lockpoints.find_at(context, 25.0, channels, fake_ngspice(frequency, runs))
+    return {p.n: p for p in points}, bands, runs
+
+
+# LOCK POINTS
+def test_known_lock_points(tmp_path):
+    found, _, _ = find(tmp_path, linear(STEPS))
     assert [found[n].band for n in (24, 28, 32)] == [2, 5, 7]
-    assert found[24].vctrl_v * 1e3 == pytest.approx(600.0, abs=0.01)
-    assert found[28].vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + (2.8 / 2.85 - 1) / 0.3), abs=0.01)
-    assert found[32].vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + (3.2 / 3.15 - 1) / 0.3), abs=0.01)
     assert [found[n].overflow for n in (24, 28, 32)] == ["", "", "high"]
+    assert found[24].vctrl_v * 1e3 == pytest.approx(600.0, abs=0.3)
+    assert found[28].vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + (2.8 / 2.85 - 1) / 0.3), abs=0.3)
+    assert found[32].vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + (3.2 / 3.15 - 1) / 0.3), abs=0.3)
+    # f = c (1 + 0.3 (v - 0.6)), so Kvco is 0.3 c: 720 MHz/V in band 2 and 945 MHz/V in band 7
+    assert found[24].kvco_hz_per_v / 1e6 == pytest.approx(720.0, abs=1.0)
+    assert found[32].kvco_hz_per_v / 1e6 == pytest.approx(945.0, abs=1.0)
 
 
-def test_lock_point_follows_the_slope():
-    steep = {p.n: p.vctrl_v for p in lockpoints.search({25.0: ring(STEPS, 0.6)[0]})}
-    assert (steep[28] - 0.6) * 1e3 == pytest.approx(1e3 * (2.8 / 2.85 - 1) / 0.6, abs=0.01)
+def test_bent_curve_gives_the_root_and_its_slope(tmp_path):
+    slope, bend = 0.3, -0.4
+    found, _, _ = find(tmp_path, linear(STEPS, slope, bend), channels=(28,))
+    point = found[28]
+    assert point.band == 5
+    # root of 2.85 (1 + 0.3 dv - 0.4 dv^2) = 2.8
+    dv = (-slope + np.sqrt(slope ** 2 + 4 * bend * (2.8 / 2.85 - 1))) / (2 * bend)
+    # the line through a 50 mV bracket misses by f'' (v - a)(b - v) / 2 Kvco, 0.7 mV at this bend
+    assert point.vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + dv), abs=1.0)
+    assert point.kvco_hz_per_v / 1e6 == pytest.approx(2850 * (slope + 2 * bend * dv), abs=15.0)
 
 
-def test_lock_point_past_the_window_is_kept():
+def test_steep_band_is_bracketed_again(tmp_path):
+    found, _, runs = find(tmp_path, linear(STEPS, 0.08), channels=(28,))
+    # the guess at Kvco/f = 0.3 lands 46 mV short of the lock point, so a second bracket is run
+    assert found[28].vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + (2.8 / 2.85 - 1) / 0.08), abs=0.5)
+    assert len([run for run in runs if len(run[1]) == 2]) == 2
+
+
+def test_lock_point_past_the_window_is_kept(tmp_path):
     slow = [centre * 0.9 for centre in STEPS]  # band 7 gives 2.835 GHz at 0.6 V
-    found = {p.n: p for p in lockpoints.search({125.0: ring(slow)[0]})}
-    assert found[32].band == 7
-    assert found[32].vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + (3.2 / 2.835 - 1) / 0.3), abs=0.01)
+    found, _, _ = find(tmp_path, linear(slow))
+    assert found[32].band == 7 and found[32].overflow == "high"
+    assert found[32].vctrl_v * 1e3 == pytest.approx(1e3 * (0.6 + (3.2 / 2.835 - 1) / 0.3), abs=0.5)
     assert found[32].vctrl_v > 0.9
-    assert max(lockpoints.bench_points(found.values())) == pytest.approx(found[32].vctrl_v, abs=0)
+    assert max(lockpoints.bench_points(found.values())) == found[32].vctrl_v
 
 
-def test_only_the_searched_bands_are_measured():
-    band_ring, asked = ring(STEPS)
-    lockpoints.search({25.0: band_ring}, channels=(24,))
-    assert sorted(set(asked)) == [2, 3, 4]
-    lockpoints.search({25.0: band_ring}, channels=(24, 28, 32))
-    assert band_ring.measured == [2, 3, 4, 5, 6, 7]
-    assert sorted(asked) == sorted(set(asked))
+def test_only_the_searched_bands_are_run(tmp_path):
+    _, bands, runs = find(tmp_path, linear(STEPS), channels=(24,))
+    assert bands == [2, 3, 4]
+    searched = [band for band, levels in runs if levels == [lockpoints.SEARCH_VCTRL_V]]
+    assert searched == [4, 3, 2]
+    assert [band for band, levels in runs if len(levels) == 2] == [2]
 
 
-def test_both_temperatures_in_either_order():
-    cold, hot = ring(STEPS)[0], ring([c * 0.95 for c in STEPS])[0]
-    forward = lockpoints.search({-40.0: cold, 125.0: hot})
-    backward = lockpoints.search({125.0: hot, -40.0: cold})
-    assert len(forward) == 6
-    assert sorted(forward) == sorted(backward)
-    assert lockpoints.bench_points(forward) == lockpoints.bench_points(backward)
-    top = max(forward, key=lambda p: p.vctrl_v)
-    assert (top.temp_c, top.n) == (125.0, 32)
-    assert top.vctrl_v in lockpoints.bench_points(forward)
+def test_search_counts_as_the_model_does():
+    at_vmid = {band: centre * 1e9 for band, centre in enumerate(STEPS)}
+    ring = lockpoints.SearchRing(lambda band: at_vmid[band])
+    assert [ring.pick(n) for n in (21, 24, 28, 32)] == [(0, ""), (2, ""), (5, ""), (7, "high")]
+    assert sorted(ring.at_vmid) == [0, 1, 2, 3, 4, 5, 6, 7]
+
+
+# GARBLED RING
+def test_unread_band_fails_when_the_search_needs_it():
+    ring = lockpoints.SearchRing(lambda band: None if band == 3 else STEPS[band] * 1e9)
+    with pytest.raises(BenchError):
+        ring.pick(24)
+    with pytest.raises(BenchError):
+        ring.ring(8)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((0.45, 2.8e9), (0.5, 2.8e9)),
+    ((0.45, 2.9e9), (0.5, 2.8e9)),
+    ((0.45, None), (0.5, 2.8e9)),
+    ((0.45, 0.0), (0.5, 2.8e9)),
+])
+def test_garbled_bracket_fails(low, high):
+    with pytest.raises(BenchError):
+        lockpoints.bracket_lock(low, high, 2.8e9)
+
+
+def test_bracket_in_either_order():
+    forward = lockpoints.bracket_lock((0.45, 2.7e9), (0.5, 2.75e9), 2.8e9)
+    backward = lockpoints.bracket_lock((0.5, 2.75e9), (0.45, 2.7e9), 2.8e9)
+    assert forward == backward
+    assert forward[0] * 1e3 == pytest.approx(550.0, abs=1e-6) and forward[1] / 1e6 == pytest.approx(1000.0, abs=1e-6)
+
+
+# STEP READING
+def test_step_frequencies_known_answer(tmp_path):
+    ends = lockpoints.step_ends(3)
+    write_record(tmp_path / "r.dat", [3.1e9, 2.4e9, 2.9e9], ends)
+    columns = np.loadtxt(tmp_path / "r.dat", skiprows=1)
+    found = lockpoints.step_frequencies(columns[:, 0], columns[:, 1], ends)
+    assert [f / 1e6 for f in found] == pytest.approx([3100.0, 2400.0, 2900.0], abs=1.0)
+
+
+def test_step_under_one_period_reads_none(tmp_path):
+    ends = lockpoints.step_ends(2)
+    write_record(tmp_path / "r.dat", [2.9e9, 0.6e9], ends)
+    columns = np.loadtxt(tmp_path / "r.dat", skiprows=1)
+    found = lockpoints.step_frequencies(columns[:, 0], columns[:, 1], ends)
+    assert found[0] / 1e6 == pytest.approx(2900.0, abs=1.0) and found[1] is None
+
+
+def test_short_record_fails(tmp_path):
+    ends = lockpoints.step_ends(3)
+    write_record(tmp_path / "r.dat", [3.1e9, 2.4e9], ends[:2])
+    columns = np.loadtxt(tmp_path / "r.dat", skiprows=1)
+    with pytest.raises(BenchError):
+        lockpoints.step_frequencies(columns[:, 0], columns[:, 1], ends)
+
+
+# DECK
+def test_deck_steps_vctrl_in_one_band():
+    context = dict(header="h.spice", netlist="n.spice")
+    text, ends = lockpoints.tuning_deck(context, 5, [0.45, 0.5], "h.spice", "x.dat")
+    assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 0" in text and "Vb2 b2 0 {vdd}" in text
+    assert f"Vctrl vctrl 0 PWL(0 0.45 {ends[0] - 100e-12:.4e} 0.45 {ends[0]:.4e} 0.5)" in text
+    assert f"tran 5p {ends[-1]:.4e} 0 5p" in text and "gmin" not in text
+    retry, retry_ends = lockpoints.tuning_deck(context, 5, [0.45, 0.5], "h.spice", "x.dat", 0.9, 1e-11)
+    assert "PWL(0 0.9 " in retry and "gmin=1e-11" in retry
+    assert retry_ends[0] - ends[0] == pytest.approx(lockpoints.STEP_SETTLE, abs=1e-15)
+
+
+# RING RUNS
+def test_ring_run_retried_until_one_passes(tmp_path):
+    runs = []
+
+    def run_once(path, limit_s):
+        runs.append(path.name)
+        if len(runs) < 3:
+            raise BenchError(f"ngspice failed on {path.name}")
+        ends = lockpoints.step_ends(1, first_step=True)
+        write_record(tmp_path / "tuning_+25_band4.dat", [2.9e9], ends)
+
+    context = dict(folder=tmp_path, netlist=tmp_path / "cells.spice")
+    found = lockpoints.run_steps(context, "h.spice", "tuning_+25_band4", 4, [0.6], run_once)
+    assert runs == ["tuning_+25_band4.cir", "tuning_+25_band4_retry1.cir", "tuning_+25_band4_retry2.cir"]
+    assert "PWL(0 0.9 " in (tmp_path / "tuning_+25_band4_retry2.cir").read_text()
+    assert found[0] / 1e6 == pytest.approx(2900.0, abs=1.0)
+
+
+def test_restart_that_passed_is_tried_first(tmp_path):
+    runs = []
+
+    def run_once(path, limit_s):
+        runs.append(path.name)
+        if "retry3" not in path.name:
+            raise BenchError(f"ngspice failed on {path.name}")
+        write_record(path.parent / re.search(r"(?m)^wrdata (\S+) d$", path.read_text()).group(1), [2.9e9],
+                     lockpoints.step_ends(1, first_step=True))
+
+    context = dict(folder=tmp_path, netlist=tmp_path / "cells.spice")
+    restart = [0]
+    lockpoints.run_steps(context, "h.spice", "tuning_+125_band4", 4, [0.6], run_once, restart)
+    assert restart == [3] and len(runs) == 4
+    lockpoints.run_steps(context, "h.spice", "tuning_+125_band3", 3, [0.6], run_once, restart)
+    assert runs[4:] == ["tuning_+125_band3_retry3.cir"]
+
+
+def test_ring_run_that_never_passes_fails(tmp_path):
+    def run_once(path, limit_s):
+        raise BenchError(f"ngspice failed on {path.name}")
+
+    context = dict(folder=tmp_path, netlist=tmp_path / "cells.spice")
+    with pytest.raises(BenchError):
+        lockpoints.run_steps(context, "h.spice", "tuning_+25_band4", 4, [0.6], run_once)
 
 
 # BENCH POINTS
@@ -93,79 +233,24 @@ def test_bench_points_merge_within_a_millivolt():
     assert kept == [0.3, 0.6, 0.6015, 0.9]
 
 
-# GARBLED RING
-@pytest.mark.parametrize("table", [
-    [2.4e9] * 6,
-    [2.0e9, 2.1e9, math.nan, 2.3e9, 2.4e9, 2.5e9, 2.6e9],
-    [2.0e9, 2.1e9, 2.2e9, 2.15e9, 2.4e9, 2.5e9, 2.6e9],
-    [0.0, 2.1e9, 2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9],
-])
-def test_garbled_ring_table_fails(table):
-    band_ring = lockpoints.BandRing(lambda band: table, LEVELS, 8)
-    with pytest.raises(BenchError):
-        lockpoints.search({25.0: band_ring}, channels=(24,))
+# BENCH OPENING
+def signoff_env(monkeypatch, tmp_path, header):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
 
 
-def test_failed_ring_run_fails():
-    def measure(band):
-        raise BenchError(f"ngspice failed on band {band}")
-
-    with pytest.raises(BenchError):
-        lockpoints.search({25.0: lockpoints.BandRing(measure, LEVELS, 8)})
+def test_bench_context_reads_the_corner_supply(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path, ".temp 125\n.param vdd=1.14\n.param vdd33=3.135\n")
+    context = lockpoints.bench_context("spur")
+    assert context["vdd"] * 1e3 == pytest.approx(1140.0, abs=1e-9) and (tmp_path / "run").is_dir()
 
 
-def test_band_outside_the_bank_fails():
-    with pytest.raises(BenchError):
-        ring(STEPS)[0].ring(8)
-    with pytest.raises(BenchError):
-        ring(STEPS)[0].ring(2, "cold")
-
-
-# RING RUNS
-def ring_job(tmp_path, band=3):
-    """A ring job as measure_ring gives it, whose deck writes a known staircase when it runs."""
-    ends = [4e-9 + 3e-9 * (k + 1) for k in range(len(LEVELS))]
-    return (125.0, band, False, tmp_path / f"ring_+125_{band}.cir", f"ring_+125_{band}.dat", ends,
-            ["first retry", "second retry"])
-
-
-def write_staircase(path, frequencies):
-    step = 5e-12
-    time = np.arange(0, 25e-9 + step / 2, step)
-    level = np.clip(((time - 4e-9) // 3e-9).astype(int), 0, len(frequencies) - 1)
-    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[level]) * step
-    path.write_text(" time d\n" + "".join(f" {t:.6e} {v:.6e}\n" for t, v in zip(time, np.sin(phase))))
-
-
-def test_ring_run_retried_until_one_passes(tmp_path):
-    job = ring_job(tmp_path)
-    frequencies = [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9, 2.7e9, 2.8e9]
-    runs = []
-
-    def run_once(path, limit_s):
-        runs.append(path.name)
-        if len(runs) < 3:
-            raise BenchError(f"ngspice failed on {path.name}")
-        write_staircase(tmp_path / job[4], frequencies)
-
-    measure = lockpoints.ring_measure(dict(folder=tmp_path), 125.0, [job], run_once)
-    table = measure(3)
-    assert runs == ["ring_+125_3.cir", "ring_+125_3_retry1.cir", "ring_+125_3_retry2.cir"]
-    assert (tmp_path / "ring_+125_3_retry2.cir").read_text() == "second retry"
-    assert np.allclose(np.asarray(table) / 1e9, np.asarray(frequencies) / 1e9, rtol=2e-3, atol=0)
-
-
-def test_ring_run_that_never_passes_fails(tmp_path):
-    def run_once(path, limit_s):
-        raise BenchError(f"ngspice failed on {path.name}")
-
-    measure = lockpoints.ring_measure(dict(folder=tmp_path), 125.0, [ring_job(tmp_path)], run_once)
-    with pytest.raises(BenchError):
-        measure(3)
-
-
-def test_lock_points_carry_the_ring_gain():
-    # f = c (1 + 0.3 (v - 0.6)), so Kvco is 0.3 c: 0.72 GHz/V in band 2 and 0.945 GHz/V in band 7
-    found = {p.n: p for p in lockpoints.search({25.0: ring(STEPS)[0]})}
-    assert found[24].kvco_hz_per_v / 1e6 == pytest.approx(720.0, abs=0.5)
-    assert found[32].kvco_hz_per_v / 1e6 == pytest.approx(945.0, abs=0.5)
+@pytest.mark.parametrize("header", [".temp 125\n.param vdd33=3.135\n", ".temp 125\n.param vdd={x}\n"])
+def test_bench_context_without_a_supply_fails(monkeypatch, tmp_path, header):
+    signoff_env(monkeypatch, tmp_path, header)
+    with pytest.raises(SystemExit):
+        lockpoints.bench_context("spur")

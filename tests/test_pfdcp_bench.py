@@ -33,8 +33,9 @@ def test_printed_missing_or_garbled(log):
 def test_deck_holds_each_point_on_one_pump():
     context = dict(header="h.spice", netlist="n.spice")
     text = pfdcp_bench.pfdcp_deck(context, [(0, 0.3), (5, 0.9712)])
-    assert text.index("alterparam vset=0.3000") < text.index("print spe0") < text.index("alterparam vset=0.9712")
-    assert text.index("alterparam vset=0.9712") < text.index("print spe5") < text.index("print lv5")
+    assert text.index("alterparam vset=0.3000") < text.index("print d0_9_ps") < text.index("alterparam vset=0.9712")
+    assert text.index("alterparam vset=0.9712") < text.index("print d5_7_ps") < text.index("print lv5")
+    assert "rise=7 targ v(fb) val=$&vhalf rise=7" in text and "rise=10" not in text
     assert text.count("reset\n") == 2 and text.count("tran 20p") == 2
     assert "(v(vc)-{vset})" in text and ".ic v(vc)={vset}" in text
     assert text.count("xpfd") == 1 and text.count("cp_narrow") == 1 and "error" not in text.lower()
@@ -78,3 +79,35 @@ def test_report_takes_the_largest_magnitude(order):
     assert found["vctrl_n32_hot_v"] == 0.9712 and found["band_n32_hot"] == 7
     assert found["spe_window_low_ps"] == 5.0 and found["spe_window_high_ps"] == 12.0
     assert found["vctrl_lock_max_v"] == 0.9712 and found["lv_vmax_v"] == 1.25
+
+
+# SETTLED ERROR
+def geometric(limit, start, ratio, edges=pfdcp_bench.EDGES):
+    return [limit - (limit - start) * ratio ** (e - 2) for e in edges]
+
+
+@pytest.mark.parametrize("limit, start, ratio", [(17.04, 0.0, 0.66), (-9.72, 0.0, 0.8), (5.0, 9.0, 0.5)])
+def test_settled_error_is_the_geometric_limit(limit, start, ratio):
+    assert pfdcp_bench.settled_error(geometric(limit, start, ratio)) * 1e3 == pytest.approx(limit * 1e3, abs=1.0)
+
+
+def test_settled_error_from_the_tt_run():
+    # edges 7 to 9 of the 0.3 V point at tt; edges 13 to 15 of the same run give 17.05 ps
+    assert pfdcp_bench.settled_error([14.96, 15.65, 16.11]) * 1e3 == pytest.approx(17030.0, abs=10.0)
+
+
+def test_settled_error_keeps_a_settled_point():
+    assert pfdcp_bench.settled_error([6.95, 6.96, 6.965]) == 6.965
+
+
+@pytest.mark.parametrize("errors", [[5.0, 6.0, 7.0], [5.0, 6.0, 5.5], [6.0, 6.0, 6.5], [5.0, 6.0, 6.95]])
+def test_settled_error_that_does_not_converge_fails(errors):
+    with pytest.raises(BenchError):
+        pfdcp_bench.settled_error(errors)
+
+
+def test_point_error_reads_its_three_edges():
+    log = "d3_7_ps = 1.4960000000e+01\nd3_8_ps = 1.5650000000e+01\nd3_9_ps = 1.6110000000e+01\n"
+    assert pfdcp_bench.point_error(log, 3) * 1e3 == pytest.approx(17030.0, abs=10.0)
+    with pytest.raises(BenchError):
+        pfdcp_bench.point_error(log.replace("d3_8_ps", "d3_6_ps"), 3)
