@@ -18,7 +18,7 @@ from model import loop, measure  # noqa: E402
 REF_HZ = 100e6
 HARMONICS = 5  # 100 to 500 MHz
 CYCLES = 2  # reference cycles in each window
-STOP = 90e-9
+STOP = 92e-9  # 70 ns after the hold
 SETTLED_DB = 1.0  # largest move of the figure that any point's settling can make
 STEP = "20p"
 NAMES = pfdcp_bench.NAMES
@@ -42,13 +42,15 @@ REF_CLK_PERIOD = 2.5e-9
 DIVIDER_DELAY = 300e-12  # ref200 behind REF_CLK, one tspc_div2 and its load at tt
 CLEAR_UNTIL = 2.5e-9
 FORCE_AT = 4e-9
-# VCTRL and Cz are held at the lock point through the handover (12.7 ns at tt) and the first narrow
-# comparison 2.6 ns later, whose up and down pulses differed by 140 to 260 ps in hand runs at tt.
-# The former hold, released at 8 ns ahead of the handover, let the wide pump move VCTRL by up to
-# 19 mV and left the loop still settling at 200 ns. The hold ends halfway to the second
-# comparison, and NARROW must rise by NARROW_BY for the first one to fall inside it.
-HOLD_UNTIL = 20e-9
-NARROW_BY = 15e-9
+# VCTRL and Cz are held at the lock point through the handover and the first narrow comparison
+# 2.6 ns after it, whose up and down pulses differed by 140 to 260 ps in hand runs at tt. The
+# former hold, released at 8 ns ahead of the handover, let the wide pump move VCTRL by up to 19 mV
+# and left the loop still settling at 200 ns. The reference dividers start in any of their phases,
+# so NARROW can rise at any of four instants from about 10.4 to 17.9 ns (12.7 ns seen at tt, 12.9
+# and 15.4 ns at slow). The hold ends between the latest first comparison and the earliest second
+# one, and NARROW must rise inside NARROW_WINDOW.
+HOLD_UNTIL = 22e-9
+NARROW_WINDOW = (9.5e-9, 18.5e-9)
 # Where gmin and source stepping fail, the transient operating point runs at a 1 ns step, which
 # found it for this netlist without the filter hold where the default 100 ns step did not
 OPERATING_POINT = "optran 1 1 1 1n 2u 0"
@@ -191,8 +193,9 @@ def point_sidebands(path, kvco_hz_per_v, vdd):
     if time_s[-1] < STOP - 1e-12:
         raise model_bench.BenchError(f"{path.name}: the record stops at {time_s[-1] * 1e9:.2f} ns")
     narrow = columns["v(narrow)"] >= vdd / 2
-    if not np.any(narrow) or time_s[np.argmax(narrow)] > NARROW_BY:
-        raise model_bench.BenchError(f"{path.name}: NARROW did not rise by {NARROW_BY * 1e9:g} ns")
+    if not np.any(narrow) or not NARROW_WINDOW[0] <= time_s[np.argmax(narrow)] <= NARROW_WINDOW[1]:
+        raise model_bench.BenchError(f"{path.name}: NARROW did not rise between {NARROW_WINDOW[0] * 1e9:g} and "
+                                     f"{NARROW_WINDOW[1] * 1e9:g} ns")
     if not np.all(narrow[np.argmax(narrow):]):
         raise model_bench.BenchError(f"{path.name}: the loop left narrow mode")
     period = 1 / REF_HZ

@@ -117,11 +117,18 @@ def test_point_sidebands_missing_or_garbled_fails(tmp_path, change):
         spur_bench.point_sidebands(edited(tmp_path, change(ripple_record())), 1e9, 1.2)
 
 
+@pytest.mark.parametrize("narrow_from", [10e-9, 15.4e-9, 18e-9])
+def test_point_sidebands_take_any_handover_in_the_window(tmp_path, narrow_from):
+    last, _ = spur_bench.point_sidebands(edited(tmp_path, ripple_record(narrow_from)), 1e9, 1.2)
+    assert last[0] * 100 == pytest.approx(-4602.06, abs=2.0)
+
+
 @pytest.mark.parametrize("record", [
-    ripple_record(narrow_from=16e-9),
+    ripple_record(narrow_from=19e-9),
+    ripple_record(narrow_from=9e-9),
     ripple_record(narrow_from=90e-9),
     ripple_record(dropout=(40e-9, 41e-9)),
-    ripple_record(dropout=(84e-9, 86e-9)),
+    ripple_record(dropout=(89e-9, 91e-9)),
 ])
 def test_point_sidebands_late_or_broken_narrow_mode_fails(tmp_path, record):
     with pytest.raises(BenchError):
@@ -180,7 +187,7 @@ def test_deck_runs_each_point_with_its_load():
     assert "alterparam cring=3.5000e-13" in text and text.count("reset\n") == 2 and "vbg=1.044300" in text
     assert "5.0000e-11*(v(xdut.xlf.nz) - {vset}) + 1.5000e-12*(v(xdut.vctrl) - {vset})" in text
     assert "I = v(hold_g) * (v(xdut.vctrl) - {vset})" in text and "I = v(hold_g) * (v(xdut.xlf.nz) - {vset})" in text
-    assert "Vhold_g hold_g 0 PWL(0 1 2.0000e-08 1 2.0050e-08 0)" in text and text.count("tran 20p 9.0000e-08 0 20p") == 2
+    assert "Vhold_g hold_g 0 PWL(0 1 2.2000e-08 1 2.2050e-08 0)" in text and text.count("tran 20p 9.2000e-08 0 20p") == 2
 
 
 def test_top_drops_the_oscillator_and_keeps_the_narrow_path():
