@@ -17,7 +17,9 @@ from model import loop, measure  # noqa: E402
 
 REF_HZ = 100e6
 HARMONICS = 5  # 100 to 500 MHz
-CYCLES = 2  # reference cycles in each window
+# At tt, -40 C and 0.4682 V the ripple over two cycles wandered by 2 dB from one cycle to the next
+# at 92 ns, where three cycles moved by 0.35 dB.
+CYCLES = 3  # reference cycles in each window
 STOP = 92e-9  # 70 ns after the hold
 SETTLED_DB = 1.0  # largest move of the figure that any point's settling can make
 STEP = "20p"
