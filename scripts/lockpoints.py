@@ -62,11 +62,11 @@ def vctrl_wave(levels, ends, first):
     """PWL for VCTRL: `first` at the operating point, then each level from the end of the step
     before, with 100 ps ramps."""
     starts = [START_LEAD if first != levels[0] else 0.0] + list(ends[:-1])
-    points = [f"0 {first}"]
+    points = [f"0 {first:.6f}"]
     held = first
     for start, level in zip(starts, levels):
         if start > 0:
-            points.append(f"{start - 100e-12:.4e} {held} {start:.4e} {level}")
+            points.append(f"{start - 100e-12:.4e} {held:.6f} {start:.4e} {level:.6f}")
         held = level
     return "PWL(" + " ".join(points) + ")"
 
@@ -207,7 +207,7 @@ def find_at(context, temp_c, channels=CHANNELS, run_once=model_bench.run_once):
     for attempt in range(BRACKET_PASSES):
         for band in sorted({picked[n][0] for n in channels if n not in found}):
             open_channels = [n for n in channels if n not in found and picked[n][0] == band]
-            levels = [centres[n] + side * BRACKET_V for n in open_channels for side in (-1, 1)]
+            levels = [round(centres[n] + side * BRACKET_V, 6) for n in open_channels for side in (-1, 1)]
             frequencies = run_steps(context, header, f"tuning_{tag}_lock{band}_{attempt}", band, levels, run_once,
                                     restart)
             for k, n in enumerate(open_channels):

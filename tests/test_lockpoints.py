@@ -166,10 +166,10 @@ def test_deck_steps_vctrl_in_one_band():
     context = dict(header="h.spice", netlist="n.spice")
     text, ends = lockpoints.tuning_deck(context, 5, [0.45, 0.5], "h.spice", "x.dat")
     assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 0" in text and "Vb2 b2 0 {vdd}" in text
-    assert f"Vctrl vctrl 0 PWL(0 0.45 {ends[0] - 100e-12:.4e} 0.45 {ends[0]:.4e} 0.5)" in text
+    assert f"Vctrl vctrl 0 PWL(0 0.450000 {ends[0] - 100e-12:.4e} 0.450000 {ends[0]:.4e} 0.500000)" in text
     assert f"tran 5p {ends[-1]:.4e} 0 5p" in text and "gmin" not in text
     retry, retry_ends = lockpoints.tuning_deck(context, 5, [0.45, 0.5], "h.spice", "x.dat", 0.9, 1e-11)
-    assert "PWL(0 0.9 " in retry and "gmin=1e-11" in retry
+    assert "PWL(0 0.900000 " in retry and "gmin=1e-11" in retry
     assert retry_ends[0] - ends[0] == pytest.approx(lockpoints.STEP_SETTLE, abs=1e-15)
 
 
@@ -187,7 +187,7 @@ def test_ring_run_retried_until_one_passes(tmp_path):
     context = dict(folder=tmp_path, netlist=tmp_path / "cells.spice")
     found = lockpoints.run_steps(context, "h.spice", "tuning_+25_band4", 4, [0.6], run_once)
     assert runs == ["tuning_+25_band4.cir", "tuning_+25_band4_retry1.cir", "tuning_+25_band4_retry2.cir"]
-    assert "PWL(0 0.9 " in (tmp_path / "tuning_+25_band4_retry2.cir").read_text()
+    assert "PWL(0 0.900000 " in (tmp_path / "tuning_+25_band4_retry2.cir").read_text()
     assert found[0] / 1e6 == pytest.approx(2900.0, abs=1.0)
 
 
