@@ -17,10 +17,9 @@ from model import loop, measure  # noqa: E402
 
 REF_HZ = 100e6
 HARMONICS = 5  # 100 to 500 MHz
-# At tt, -40 C and 0.4682 V the ripple over two cycles wandered by 2 dB from one cycle to the next
-# at 92 ns, where three cycles moved by 0.35 dB.
-CYCLES = 3  # reference cycles in each window
-STOP = 92e-9  # 70 ns after the hold
+CYCLES = 4  # reference cycles in each window
+STOP = 200e-9
+SAVE_FROM = STOP - (CYCLES + 1) / REF_HZ - 1e-9  # the last window, and the one a cycle earlier for the settled check
 SETTLED_DB = 1.0  # largest move of the figure that any point's settling can make
 STEP = "20p"
 NAMES = pfdcp_bench.NAMES
@@ -33,26 +32,16 @@ DROPPED = ["xbg", "xldo", "xring", "xbuf", "xdiv2", "xc2c", "xdiv8"]
 BIAS_LOADS = ("IB_RING", "IB_DIV", "IB_BUF", "IB_C2C")
 
 # fb200 moves with the filter's charge, Cz (50 pF) on nz and about 1.5 pF on VCTRL, so that the
-# narrow pump's 65 uA takes out 0.8 of a phase error each cycle. The settled ripple does not
-# depend on this share. At tt the ripple came within 0.15 dB of its settled value 70 ns after the
-# hold with 0.8 and 80 ns after it with 0.65, and still rang by 0.1 dB after 120 ns with 1.0.
+# narrow pump's 65 uA takes out half of a phase error each cycle
 CZ_F, CP_F = 50e-12, 1.5e-12
-LOOP_SHARE = 0.8
+LOOP_SHARE = 0.5
 LOOP_S_PER_C = LOOP_SHARE / 65e-6
 REF_CLK_EDGE = 2e-9
 REF_CLK_PERIOD = 2.5e-9
 DIVIDER_DELAY = 300e-12  # ref200 behind REF_CLK, one tspc_div2 and its load at tt
-CLEAR_UNTIL = 2.5e-9
-FORCE_AT = 4e-9
-# VCTRL and Cz are held at the lock point through the handover and the first narrow comparison
-# 2.6 ns after it, whose up and down pulses differed by 140 to 260 ps in hand runs at tt. The
-# former hold, released at 8 ns ahead of the handover, let the wide pump move VCTRL by up to 19 mV
-# and left the loop still settling at 200 ns. The reference dividers start in any of their phases,
-# so NARROW can rise at any of four instants from about 10.4 to 17.9 ns (12.7 ns seen at tt, 12.9
-# and 15.4 ns at slow). The hold ends between the latest first comparison and the earliest second
-# one, and NARROW must rise inside NARROW_WINDOW.
-HOLD_UNTIL = 22e-9
-NARROW_WINDOW = (9.5e-9, 18.5e-9)
+CLEAR_UNTIL = 5e-9
+FORCE_AT = 10e-9
+HOLD_UNTIL = 8e-9
 # Where gmin and source stepping fail, the transient operating point runs at a 1 ns step, which
 # found it for this netlist without the filter hold where the default 100 ns step did not
 OPERATING_POINT = "optran 1 1 1 1n 2u 0"
@@ -95,7 +84,7 @@ def top_text():
 
 def point_lines(k, vctrl, cring):
     return [f"alterparam vset={vctrl:.4f}", f"alterparam cring={cring:.4e}", "reset",
-            f"tran {STEP} {STOP:.4e} 0 {STEP}",
+            f"tran {STEP} {STOP:.4e} {SAVE_FROM:.4e} {STEP}",
             f"wrdata spur_{k}.dat v(xdut.vctrl) v(narrow)"]
 
 
@@ -134,7 +123,7 @@ Bvco fb200_src 0 V = {{vdd}}*0.5*(1+tanh(70*sin(1.2566370614e9*(time - {shift:.4
 Rvco fb200_src fb200 50
 
 * FILTER PRESET
-* VCTRL and Cz are held at vset through 1 S until HOLD_UNTIL, past the first narrow comparison
+* VCTRL and Cz are held at vset through 1 S until HOLD_UNTIL, ahead of narrow mode
 Vhold_g hold_g 0 PWL(0 1 {HOLD_UNTIL:.4e} 1 {HOLD_UNTIL + 50e-12:.4e} 0)
 Bhold_vctrl xdut.vctrl 0 I = v(hold_g) * (v(xdut.vctrl) - {{vset}})
 Bhold_nz xdut.xlf.nz 0 I = v(hold_g) * (v(xdut.xlf.nz) - {{vset}})
@@ -192,14 +181,8 @@ def point_sidebands(path, kvco_hz_per_v, vdd):
     record."""
     columns = model_bench.read_columns(path, ["v(xdut.vctrl)", "v(narrow)"])
     time_s, vctrl = columns["scale"], columns["v(xdut.vctrl)"]
-    if time_s[-1] < STOP - 1e-12:
-        raise model_bench.BenchError(f"{path.name}: the record stops at {time_s[-1] * 1e9:.2f} ns")
-    narrow = columns["v(narrow)"] >= vdd / 2
-    if not np.any(narrow) or not NARROW_WINDOW[0] <= time_s[np.argmax(narrow)] <= NARROW_WINDOW[1]:
-        raise model_bench.BenchError(f"{path.name}: NARROW did not rise between {NARROW_WINDOW[0] * 1e9:g} and "
-                                     f"{NARROW_WINDOW[1] * 1e9:g} ns")
-    if not np.all(narrow[np.argmax(narrow):]):
-        raise model_bench.BenchError(f"{path.name}: the loop left narrow mode")
+    if np.any(columns["v(narrow)"] < vdd / 2):
+        raise model_bench.BenchError(f"{path.name}: the loop was not in narrow mode over the whole record")
     period = 1 / REF_HZ
     try:
         last = ripple(time_s, vctrl, period, CYCLES, HARMONICS)

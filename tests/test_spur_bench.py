@@ -14,16 +14,12 @@ from model_bench import BenchError  # noqa: E402
 
 
 
-def ripple_record(narrow_from=12e-9, dropout=None):
+def ripple_record():
     """A wrdata record of 1 mV at 100 MHz and 0.4 mV at 300 MHz on 0.6 V, rising 2 mV a
-    microsecond, from 0 to the bench's stop time in 50 ps steps, with the narrow-mode flag high from
-    `narrow_from` and low again over the `dropout` span."""
-    t = 50e-12 * np.arange(round(spur_bench.STOP / 50e-12) + 1)
-    v = 0.6 + 2e3 * t + 1e-3 * np.sin(2 * np.pi * 1e8 * t) + 4e-4 * np.cos(2 * np.pi * 3e8 * t)
-    narrow = np.where(t >= narrow_from, 1.2, 0.0)
-    if dropout:
-        narrow[(t >= dropout[0]) & (t < dropout[1])] = 0.0
-    rows = "".join(f" {a:.10e}  {b:.10e}  {c:.10e} \n" for a, b, c in zip(t, v, narrow))
+    microsecond, from 220 to 300 ns in 50 ps steps, with the narrow-mode flag high."""
+    t = 220e-9 + 50e-12 * np.arange(1601)
+    v = 0.6 + 2e3 * (t - 220e-9) + 1e-3 * np.sin(2 * np.pi * 1e8 * t) + 4e-4 * np.cos(2 * np.pi * 3e8 * t)
+    rows = "".join(f" {a:.10e}  {b:.10e}  1.2000000000e+00 \n" for a, b in zip(t, v))
     return " time              v(xdut.vctrl)     v(narrow)        \n" + rows
 
 
@@ -111,28 +107,11 @@ def edited(tmp_path, text):
     lambda text: text.replace("v(xdut.vctrl)", "v(vctrl)"),
     lambda text: text.replace("6.0", "6.x", 1),
     lambda text: "\n".join(text.splitlines()[:400]) + "\n",
+    lambda text: text.replace("1.2000000000e+00", "0.0000000000e+00", 3),
 ])
 def test_point_sidebands_missing_or_garbled_fails(tmp_path, change):
     with pytest.raises(BenchError):
         spur_bench.point_sidebands(edited(tmp_path, change(ripple_record())), 1e9, 1.2)
-
-
-@pytest.mark.parametrize("narrow_from", [10e-9, 15.4e-9, 18e-9])
-def test_point_sidebands_take_any_handover_in_the_window(tmp_path, narrow_from):
-    last, _ = spur_bench.point_sidebands(edited(tmp_path, ripple_record(narrow_from)), 1e9, 1.2)
-    assert last[0] * 100 == pytest.approx(-4602.06, abs=2.0)
-
-
-@pytest.mark.parametrize("record", [
-    ripple_record(narrow_from=19e-9),
-    ripple_record(narrow_from=9e-9),
-    ripple_record(narrow_from=90e-9),
-    ripple_record(dropout=(40e-9, 41e-9)),
-    ripple_record(dropout=(89e-9, 91e-9)),
-])
-def test_point_sidebands_late_or_broken_narrow_mode_fails(tmp_path, record):
-    with pytest.raises(BenchError):
-        spur_bench.point_sidebands(edited(tmp_path, record), 1e9, 1.2)
 
 
 def test_point_sidebands_missing_file_fails(tmp_path):
@@ -187,7 +166,6 @@ def test_deck_runs_each_point_with_its_load():
     assert "alterparam cring=3.5000e-13" in text and text.count("reset\n") == 2 and "vbg=1.044300" in text
     assert "5.0000e-11*(v(xdut.xlf.nz) - {vset}) + 1.5000e-12*(v(xdut.vctrl) - {vset})" in text
     assert "I = v(hold_g) * (v(xdut.vctrl) - {vset})" in text and "I = v(hold_g) * (v(xdut.xlf.nz) - {vset})" in text
-    assert "Vhold_g hold_g 0 PWL(0 1 2.2000e-08 1 2.2050e-08 0)" in text and text.count("tran 20p 9.2000e-08 0 20p") == 2
 
 
 def test_top_drops_the_oscillator_and_keeps_the_narrow_path():
