@@ -248,7 +248,7 @@ def main():
     started = time.time()
     try:
         # LOCK POINTS
-        context, points, _ = lockpoints.open_bench("spur")
+        context, points, _ = lockpoints.open_bench("spur", lockpoints.find_staircase)
         folder = context["folder"]
         top = folder / "top_spur.spice"
         top.write_text(top_text())
