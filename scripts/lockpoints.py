@@ -250,7 +250,7 @@ def bench_points(points, window=WINDOW_V, merge_v=MERGE_V):
 
 # STAIRCASE SEARCH
 # The spur bench keeps the former search. Its point at tt, -40 C and 2.8 GHz, whose ripple wanders
-# by about 1 dB from cycle to cycle, failed the deck's settled check at the bracket's 0.4682 V
+# by 1 to 2 dB from cycle to cycle, failed the deck's settled check at the bracket's 0.4682 V
 # where it had passed at the staircase's 0.4686 V.
 class BandRing:
     """The ring at one temperature, each band measured only when the band search or the lock

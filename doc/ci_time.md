@@ -40,6 +40,37 @@ bench already runs only at both ends of the junction range, since its base run a
 repeated one of them. The remaining cuts in view are a pfdcp lock-point search that measures
 fewer bands, and fewer spur points.
 
+## The pfdcp and spur benches
+
+Both benches find the lock points of the three channels at -40 and 125 C from the ring's own
+tuning (`open_bench` in `scripts/lockpoints.py`) and then run the narrow path in transistors at
+them. The figures below were measured alone on the machine, with `/usr/bin/time` around `signoff
+sim signoff/mostrel.toml BENCH --corner CORNER --samples 0 -j 2` (schematic). The former benches
+ran at commit 9cb70b0, pfdcp at commit dcf637c and spur at commit 02c7cda, whose figures at tt
+matched the former run line for line.
+
+| Bench | Corner | Former CPU, s | Former wall, s | CPU, s | Wall, s |
+|---|---|---|---|---|---|
+| pfdcp | tt | 303 | 185 | 106 | 56 |
+| pfdcp | slow | | | 98 | 51 |
+| pfdcp | fast | | | 106 | 55 |
+| spur | tt | 994 | 602 | 1,035 | 549 |
+
+- pfdcp's lock-point search ran a 25 ns staircase of seven VCTRL levels for every band that the
+  search visited, eight or nine runs of about 24 CPU seconds, two thirds of a run. It now runs each
+  searched band at 0.6 V for 2.2 ns and brackets each lock point between two VCTRL steps of its
+  band in 3.9 ns, about 45 CPU seconds over both temperatures.
+- pfdcp's decks stop at 85 ns in place of 151 ns and take the geometric limit of edges 7 to 9.
+- The spur bench keeps the staircase search and its deck of six points of 200 ns at about 130
+  CPU seconds each. A deck that held VCTRL and Cz through the handover and ran 92 ns a point
+  passed at tt in 470 CPU seconds with the new lock points, but failed at slow where the reference
+  dividers started in their other phase, and the former deck failed at tt with the new lock points
+  (Design failures, Spur bench).
+
+Over CI's 13 runs pfdcp should take about 25 CPU minutes, against 67 in the CI run of commit
+6315830. That is still above 1.5 CPU minutes a run, because of the tuning runs' start-up and the
+two decks of 85 ns. The spur bench is unchanged at about 16 CPU minutes a corner.
+
 ## The run of ca952c5
 
 A clean-clone `env -u HOME CI=true bash .ci/run` of commit ca952c5 (the ring's second pass, the
@@ -279,6 +310,7 @@ minute in all, overlapped its first minutes.
 | lsi bench: the held case runs alone | 699 to 369 s at tt |
 | handover bench: 48 ns instead of 105 | 600 to 437 s at tt |
 | model bench: noise runs beside the block runs | 10.4 to 6.7 minutes of wall time at slow |
+| pfdcp bench: short tuning runs for the lock points, decks of 85 ns | 303 to 106 CPU seconds at tt, run alone |
 
 The fit's figure at slow compares the CI run of commit 86fef14, stopped once its settling runs
 had started, with this run. The settling run at slow then took 1,107 s of wall time for 1,078 s

@@ -815,6 +815,44 @@ through signoff.
   moved from -87.85 to -88.99 dBc, 2.3 dB under the worst point's -85.51 dBc. A point now counts as
   unsettled only where its move would shift the worst sideband of all by 1 dB, since a point well
   under the worst cannot change the figure.
+- The bench's CPU time was then cut (about 16 CPU minutes a corner, most of it in six points of
+  200 ns). Hand runs of one point at tt, -40 C and 0.5323 V (schematic) with the whole record
+  written showed why the points were long. The hold opened at 8 ns, the wide pump moved VCTRL by
+  up to 19 mV before the handover, and the first three narrow comparisons had up pulses 437, 260
+  and 180 ps longer than their down pulses, so the 100 MHz sideband still moved by 0.27 dB a cycle
+  at 200 ns. With VCTRL and Cz held through the handover, the first comparison alone still differed
+  by 140 to 260 ps.
+- A hold that opened as NARROW rose (conductance 1 - v(narrow)/vdd) settled to -78.8 dBc against
+  -81.2 dBc for every hold that opened at a fixed time. NARROW sits a little under vdd, so the
+  hold kept leaking into VCTRL and the loop held up and down pulses of equal width against it. The
+  hold now opens at a fixed time.
+- With the hold to 20 ns, CLR and FORCE_N moved earlier (handover at 12.7 ns) and fb200 taking out
+  the whole of the phase error each cycle, the first bench run at tt stopped on the settling check
+  at two points of six (-74.27 against -83.49 dBc and -76.75 against -80.69 dBc at 85 ns). The loop
+  overshot and rang, by 0.1 dB still after 120 ns in a hand run. At 0.8 of the error it came within
+  0.15 dB of its settled -81.2 dBc by 90 ns.
+- The run at slow with that deck (`signoff sim signoff/mostrel.toml spur --corner slow`,
+  schematic) stopped on its check that NARROW rises by 15 ns: at one point of six it rose at
+  15.4 ns, against 12.9 ns at the others, because the reference dividers start in either phase
+  from the operating point. The hold now ends at 22 ns, between the latest first narrow
+  comparison and the earliest second one, and NARROW may rise from 9.5 to 18.5 ns.
+- The next run at tt with that deck stopped on the settling check at -40 C and 0.4682 V, the point
+  whose ripple already wandered in the 200 ns deck: over two cycles the 100 MHz sideband read
+  -80.82 and then -78.65 dBc, and it had moved by 2.4 dB over the cycle before as well. Over three
+  cycles the same record moved by 0.35 dB. With three cycles the run at tt passed at -79.72 dBc
+  (-80.49 before) in 470 CPU seconds (994 before).
+- The run at slow with three cycles then stopped on the settling check at 125 C and 0.6379 V
+  (-41.48 against -46.61 dBc). That point alone started its reference dividers in their other
+  phase (NARROW at 15.4 ns), its pump ran for over 1 ns at the second narrow comparison, and VCTRL
+  ran to 0.696 V before it came back towards the lock point. In the former deck the wide loop
+  lines fb200 up with ref200 between 8 ns and the handover, which the longer hold prevents. The
+  bench went back to the former deck (hold to 8 ns, half the error a cycle, four cycles read at
+  200 ns). The shorter deck needs fb200 lined up for both phases of the dividers before it can
+  come back.
+- The former deck with the bracket's lock points then stopped on the settling check at tt, at
+  -40 C and 0.4682 V (-78.72 against -80.34 dBc), where the staircase's 0.4686 V had passed at
+  -80.49 dBc. That point's ripple wanders by 1 to 2 dB from cycle to cycle, so a 0.4 mV move was
+  enough. The spur bench keeps the staircase search for now.
 
 ## Measurement scripts
 

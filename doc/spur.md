@@ -12,6 +12,11 @@ band that the relock search picks from the ring's own tuning at the corner. Kvco
 slope of that band's tuning curve there, on the same monotone cubic that gives the lock VCTRL. The
 window's ends are not run, because the loop never rests there.
 
+The pfdcp bench has moved to short tuning runs and a two-step bracket for each lock point, which
+moved the points by about 1 mV at tt. The spur bench keeps the staircase (`find_staircase`, opened
+through the same `open_bench`): at the bracket's 0.4682 V in place of 0.4686 V, the point at -40 C
+and 2.8 GHz, whose ripple wanders (Design failures, Spur bench), failed the settled check at tt.
+
 ## Deck
 
 Each temperature has one deck, which holds its three lock points in turn (alterparam and reset).
