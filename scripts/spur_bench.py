@@ -1,5 +1,3 @@
-import math
-import re
 import resource
 import sys
 import time
@@ -247,16 +245,11 @@ def run_temperature(context, temp_c, points, top):
 
 
 def main():
-    context = pfdcp_bench.bench_context()
-    context["vdd"] = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", context["header_text"]).group(1))
-    folder = context["folder"]
     started = time.time()
     try:
         # LOCK POINTS
-        points, _ = lockpoints.find(context)
-        for p in points:
-            print(f"spur bench: N = {p.n} at {p.temp_c:g} C locks in band {p.band} at {p.vctrl_v:.4f} V, "
-                  f"Kvco {p.kvco_hz_per_v / 1e6:.1f} MHz/V", file=sys.stderr)
+        context, points, _ = lockpoints.open_bench("spur", lockpoints.find_staircase)
+        folder = context["folder"]
         top = folder / "top_spur.spice"
         top.write_text(top_text())
 
