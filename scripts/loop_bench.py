@@ -58,6 +58,13 @@ FIT_DROPPED = ["xldo", "xcpw", "xlsi", "xcpn", "xlf"]
 
 # SETTLING RUN
 SETTLE_STEP = "50p"
+# ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is in it. The
+# pull-in runs at the default 7, which gave the same handover and pull-in figures at trtol 3. From
+# the first lock check on, the run goes back to 1, since the narrow loop's figures move with it:
+# the mean error over the hold read 13.2, 17.1 and 27.8 ps at trtol 1, 3 and 7 (settling runs at
+# tt, schematic).
+PULL_IN_XTRTOL = 7
+LOCK_XTRTOL = 1
 CLEAR_HOLD = 80e-9  # the logic holds CLR eight ref100 cycles after WPFD_RST falls
 PRESET_END = 12e-9
 SLICE_START = 15e-9
@@ -83,13 +90,11 @@ TRANSISTOR_STEP = "6.25p"
 DIVIDER_RELEASE = 1e-9
 PHASE_FIND = 30e-9  # the ring settles within about 25 ns of the start at slow
 CYCLES = 10
-# The transistor run starts beside the fitting run, from VCTRL where earlier transistor runs of
-# the whole netlist gave 3.2 GHz (tt and fast: commit 3de0538; slow: a run with the hold below).
-# It holds VCTRL and the Cz node there until the loop closes, measures the ring, and moves the
-# hold, first by the fit's Kvco and then by the slope between its own last two measurements, up
-# to HOLD_STEPS times, until the ring is within HOLD_TOLERANCE of 3.2 GHz. The ring follows a
-# move of the hold within 2 ns (slow, schematic).
-START_VCTRL = {"tt": 0.584, "slow": 0.943, "fast": 0.608}
+# The transistor run starts once the fitting run has ended, from the fit's VCTRL for 3.2 GHz. It
+# holds VCTRL and the Cz node there until the loop closes, measures the ring, and moves the hold,
+# first by the fit's Kvco and then by the slope between its own last two measurements, up to
+# HOLD_STEPS times, until the ring is within HOLD_TOLERANCE of 3.2 GHz. The ring follows a move of
+# the hold within 2 ns (slow, schematic).
 HOLD_STEPS = 3
 HOLD_TOLERANCE = 2e-4
 HOLD_SETTLE = 1e-9  # from a move of the hold to the window over which the ring is measured
@@ -281,9 +286,9 @@ class Session:
             raise BenchError(f"ngspice: {failed}; see {self.log_path}")
         return text
 
-    def start(self, step, stop, longest, limit_s=3600):
-        return self.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"stop when time > {stop:.6e}",
-                          f"tran {step} {longest:.6e}"], limit_s)
+    def start(self, step, stop, longest, limit_s=3600, settings=()):
+        return self.send(["set wr_singlescale", "set wr_vecnames", *settings, "option numdgt=10",
+                          f"stop when time > {stop:.6e}", f"tran {step} {longest:.6e}"], limit_s)
 
     def run_to(self, stop, limit_s=3600):
         return self.send(["delete all", f"stop when time > {stop:.6e}", "resume"], limit_s)
@@ -345,10 +350,10 @@ def progress(context, message):
 
 
 def chain_priority():
-    """Raises the priority of a run on the bench's longest chain (power-up, fit, settling run).
+    """Raises the priority of the power-up, fit, settling and transistor runs.
 
-    The transistor run and the model's decks run beside that chain, and three corners of this bench
-    share the machine with the other benches, so the chain sets the bench's wall time. Without
+    The model's decks run beside them, and three corners of this bench share the machine with the
+    other benches, so these runs set the bench's wall time. Without
     the right to raise a priority the run keeps the usual one, which changes no figure."""
     try:
         os.nice(CHAIN_NICE)
@@ -585,7 +590,11 @@ def settle(context, nodes, fitted, full=False):
     with Session(path, chain=True) as session:
 
         # preset and the feedback phase
-        session.start(step, SLICE_START, LONGEST + (0 if full else HOLD + STEP_CYCLES * REF_PERIOD + 3 * REF_CLK_PERIOD))
+        text = session.start(step, SLICE_START,
+                             LONGEST + (0 if full else HOLD + STEP_CYCLES * REF_PERIOD + 3 * REF_CLK_PERIOD),
+                             settings=() if full else [f"set xtrtol={PULL_IN_XTRTOL}"])
+        if not full:
+            taken_trtol(text, PULL_IN_XTRTOL, session)
         cpu_start = session.cpu_s()
         rows_start = session.waves(data_path, ["v(fb200)"])["time"].size
         session.run_to(SLICE_END)
@@ -613,6 +622,8 @@ def settle(context, nodes, fitted, full=False):
         # chunks until the last ten reference cycles hold
         stop = release + FIRST_CHECK
         session.run_to(stop)
+        if not full:
+            session.send([f"set xtrtol={LOCK_XTRTOL}"], 600)
         handed_over = False
         while True:
             data = session.waves(data_path, watched)
@@ -625,13 +636,15 @@ def settle(context, nodes, fitted, full=False):
                 cpu_at_lock = session.cpu_s()
                 break
             stop = min(stop + CHUNK, LONGEST)
-            session.run_to(stop)
+            text = session.run_to(stop)
+            if not full:
+                taken_trtol(text, LOCK_XTRTOL, session)
 
         # the hold and the phase step, in the settling run only
         stepped, first = None, dict(figures)
         if not full and figures["locked"]:
             stepped = start + np.ceil((stop + HOLD + 1e-9 - start - STEP_AT) / REF_CLK_PERIOD) * REF_CLK_PERIOD + STEP_AT
-            session.run_to(stepped)
+            taken_trtol(session.run_to(stepped), LOCK_XTRTOL, session)
             hold_cpu = session.cpu_s()
             data = session.waves(data_path, watched)
             held = hold_figures(data, vdd, figures["window_start_s"], stepped)
@@ -640,7 +653,7 @@ def settle(context, nodes, fitted, full=False):
                               f"{held['lock_deg']:.3f} deg and {held['lock_ppm']:.1f} ppm, {cpu_text(hold_cpu, started)}")
             session.send([f"alter @vref_clk[pulse] = [ 0 {vdd} {start + STEP_ERROR:.6e} 50p 50p 1.2n {REF_CLK_PERIOD:.4e} ]"],
                          600)
-            session.run_to(stepped + STEP_CYCLES * REF_PERIOD)
+            taken_trtol(session.run_to(stepped + STEP_CYCLES * REF_PERIOD), LOCK_XTRTOL, session)
             data = session.waves(data_path, watched)
         cpu = session.cpu_s()
         session.quit()
@@ -657,6 +670,19 @@ def settle(context, nodes, fitted, full=False):
     if stepped is not None:
         figures.update(hold_cpu_s=hold_cpu - cpu_at_lock)
     return figures, data
+
+
+def xspice_trtol(text):
+    """The trtol that ngspice reports taking for a circuit with XSPICE devices."""
+    found = set(re.findall(r"(?m)^(?:Override|Reducing) trtol to (\d+) for xspice 'A' devices", text))
+    if len(found) != 1:
+        raise BenchError(f"ngspice reported {len(found)} trtol values for its XSPICE devices, not one")
+    return int(found.pop())
+
+
+def taken_trtol(text, trtol, session):
+    if xspice_trtol(text) != trtol:
+        raise BenchError(f"ngspice did not take trtol {trtol} for the settling run; see {session.log_path}")
 
 
 def hold_figures(data, vdd, start, end):
@@ -730,14 +756,14 @@ Bhold_nz xdut.xlf.nz 0 I = {HOLD_SIEMENS:g} * v(hold_g) * (v(xdut.xlf.nz) - v(ho
 
 def transistor(context, nodes, fitted):
     """Ten reference cycles on transistors, started in narrow mode where the ring gives 3.2 GHz with
-    200 ps of phase error at the narrow PFD. `fitted` is the future of the fitting run, which goes
-    on beside this run's start and gives its Kvco and the dividers' delays."""
+    200 ps of phase error at the narrow PFD. The fitting run gives the starting VCTRL, its Kvco and
+    the dividers' delays."""
     folder, corner, vdd = context["folder"], context["corner"], context["vdd"]
     text = (context["root"] / "spice/mostrel.spice").read_text()
     waves = levels(corner)
     waves.update(ref_clk=f"PULSE(0 {{vdd}} {NEVER} 50p 50p 1.2n {REF_CLK_PERIOD:.4e})",
                  divrst=held_until(DIVIDER_RELEASE, "{vdd}", 0), preset="0", force_n=held_until(NEVER, 0, "{vdd}"))
-    vctrl = START_VCTRL[corner]
+    vctrl = fitted["vctrl_32"]
     path = transistor_deck(context, nodes, vctrl, waves, "transistor", hold=True)
 
     found = netflat.devices(netflat.parse(Path(context["netlist"]).read_text() + "\n" + text), "mostrel", "xdut", PORTS,
@@ -750,7 +776,7 @@ def transistor(context, nodes, fitted):
     data_path = folder / "transistor.dat"
     started = time.time()
     progress(context, "transistor run started")
-    with Session(path) as session:
+    with Session(path, chain=True) as session:
 
         # The ring starts with VCTRL held and both PFDs held, and the hold moves until the ring runs
         # at 3.2 GHz. fb200's last edge and the ring's last frequency give fb200's phase and period.
@@ -765,7 +791,7 @@ def transistor(context, nodes, fitted):
             found.append((vctrl, found_hz))
             if abs(found_hz / TARGET_HZ - 1) <= HOLD_TOLERANCE or move == HOLD_STEPS:
                 break
-            slope = fitted.result()["kvco_f"] * TARGET_HZ
+            slope = fitted["kvco_f"] * TARGET_HZ
             if len(found) > 1 and found[-1][0] != found[-2][0]:
                 measured = (found[-1][1] - found[-2][1]) / (found[-1][0] - found[-2][0])
                 slope = measured if measured > 0 else slope
@@ -778,7 +804,7 @@ def transistor(context, nodes, fitted):
         if rises.size == 0:
             raise BenchError(f"no fb200 edge from {(now - HOLD_WINDOW) * 1e9:.0f} to {now * 1e9:.0f} ns")
         period = FB200_RATIO / found_hz
-        delays = fitted.result()
+        delays = fitted
 
         # The reference starts so that each ref200 rise leads fb200's by as much as makes ref100
         # lead the first fb100 edge by 200 ps. FORCE_N is then taken on a falling ref200 edge, and
@@ -868,8 +894,7 @@ def model_blocks(context):
 
 def ring_slow_part(context, fitted):
     """The ring's slow part from a 25 mV VCTRL step at the fitted 3.2 GHz point in the preset band,
-    in the model bench's ring deck (ideal bias, the ring's own loads). It runs on the chain after
-    the settling run, which leaves time before the transistor branch ends."""
+    in the model bench's ring deck (ideal bias, the ring's own loads)."""
     folder = context["folder"] / "model"
     folder.mkdir(exist_ok=True)
     model_context = {"header": Path(context["header"]), "netlist": Path(context["netlist"]), "folder": folder,
@@ -879,7 +904,7 @@ def ring_slow_part(context, fitted):
                                                model_context["header"], "ring_step.dat"))
     started = time.time()
     progress(context, "ring step run started")
-    cpu = batch(path, 1800, chain=True)
+    cpu = batch(path, 1800)
     progress(context, f"ring step run done, {cpu_text(cpu, started)}")
     try:
         share, tau, settle = model_bench.ring_step_result(folder / "ring_step.dat")
@@ -1014,20 +1039,19 @@ def context_from_environment(root):
 
 def substitute(context):
     corner = context["corner"]
-    # Two ngspice runs at a time. The power-up, the fit and the settling run are the longest chain
-    # and run at a raised priority. The transistor run starts beside the fit, takes the fit's Kvco
-    # and delays when it reaches them, and the model's block runs follow it.
-    def transistor_and_model(nodes, fitted):
-        return transistor(context, nodes, fitted), model_blocks(context)
-
-    nodes, power_up_cpu = power_up(context)
+    # Two ngspice runs at a time, taken in the order submitted. The model's block runs need no
+    # power-up, so they go beside it and the fit. The settling and transistor runs both wait for
+    # the fit, and the ring step run takes the place of whichever of them ends first.
     with ThreadPoolExecutor(2) as pool:
+        blocks = pool.submit(model_blocks, context)
+        nodes, power_up_cpu = power_up(context)
         fitted = pool.submit(fit, context, nodes)
-        beside = pool.submit(transistor_and_model, nodes, fitted)
-        settled, settle_data = settle(context, nodes, fitted.result())
-        slow = ring_slow_part(context, fitted.result())
-        (tran, tran_data), blocks = beside.result()
-        fitted = fitted.result()
+        settling = pool.submit(lambda: settle(context, nodes, fitted.result()))
+        beside = pool.submit(lambda: transistor(context, nodes, fitted.result()))
+        stepped = pool.submit(lambda: ring_slow_part(context, fitted.result()))
+        settled, settle_data = settling.result()
+        tran, tran_data = beside.result()
+        slow, blocks, fitted = stepped.result(), blocks.result(), fitted.result()
     if settled["narrow_s"] is None:
         raise BenchError("the settling run never moved to narrow mode")
     params = model_params(context, blocks, fitted, nodes, slow)

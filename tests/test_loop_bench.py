@@ -134,3 +134,18 @@ def test_printed_lock_figures_are_magnitudes(capsys):
     assert printed["pull_in_slips"] == "1" and printed["pull_in_error_ns"] == "2.600"
     assert printed["narrow_start_us"] == "0.5000" and printed["lock_hold_us"] == "1.0025"
     assert printed["lock_deg"] == "1.5000" and printed["lock_first_deg"] == "0.9000"
+
+
+def test_the_trtol_that_ngspice_took_is_read_from_its_log():
+    assert loop_bench.xspice_trtol("Circuit: x\nOverride trtol to 7 for xspice 'A' devices\nDoing analysis\n") == 7
+    assert loop_bench.xspice_trtol("Reducing trtol to 1 for xspice 'A' devices\n") == 1
+    twice = "Override trtol to 3 for xspice 'A' devices\n" * 2
+    assert loop_bench.xspice_trtol(twice) == 3
+
+
+@pytest.mark.parametrize("log", ["Doing analysis at TEMP = 27\n",
+                                 "Override trtol to 7 for xspice 'A' devices\nReducing trtol to 1 for xspice 'A' devices\n",
+                                 "Override trtol to seven for xspice 'A' devices\n"])
+def test_a_log_without_one_trtol_fails(log):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.xspice_trtol(log)

@@ -15,9 +15,9 @@ target `loop-full`, outside CI.
    voltage (.ic without uic). The whole netlist has no operating point of its own. At slow, once
    the ring runs, an npn13G2's self-heating in cml2cmos turned NaN on grids of 3, 4 and 5 ns and
    not on 6, 8 and 10 ns, so a failed power-up is run again on a 8, 10 and then 6 ns grid, and
-   at slow the first grid is 8 ns. After the transistor run, the model bench's narrow charge,
-   pump and filter decks run one after another at the same corner for the model comparison
-   below. The PFD's reset pulse for the model comes from the narrow charge deck.
+   at slow the first grid is 8 ns. Beside the power-up and the fit, the model bench's narrow
+   charge, pump and filter decks run one after another at the same corner for the model
+   comparison below. The PFD's reset pulse for the model comes from the narrow charge deck.
 2. Fitting run. The ring, cml_buf, cml_div2, cml2cmos, the divide-by-6/7/8 (set to 8), the
    reference and feedback divide-by-2 stages, both PFDs, mode_ctl, the bandgap and the bias run
    with VREG held at its power-up value and VCTRL stepped from 0.2 to 1.1 V in 6 ns steps, in the
@@ -44,15 +44,16 @@ target `loop-full`, outside CI.
    until the indicator has handed the loop to narrow mode by itself and the last ten reference
    cycles are within 10 degrees and 100 ppm, checked every 20 ns from 400 ns after the release.
    From that check the run holds for 1 us more (two Rz Cz of the narrow filter) before the
-   reference step of the model comparison. The rows of this run are listed below.
+   reference step of the model comparison. The rows of this run are listed below. ngspice lowers
+   trtol from 7 to 1 for the whole circuit once an XSPICE device is in it. The run sets trtol 7
+   (`set xtrtol`) up to the first lock check and 1 from there on (Settling run's trtol, below).
 4. Transistor run. Every block in transistors, from the power-up state with the preset released,
-   started beside the fitting run. Two ideal holds (10 S each, stand-ins that are not
-   part of the design) keep VCTRL and the Cz node at a set voltage, from VCTRL where earlier
-   transistor runs of the whole netlist gave 3.2 GHz (0.584, 0.943 and 0.608 V at tt, slow and
-   fast). fb200's period is taken over the last 10 ns of the first 40 ns, once the ring has
-   settled from its starting state, and the hold moves by the fitting run's Kvco and is measured
-   again 14 ns later, up to three times, until fb200 is within 0.02% of 200 MHz. It does not move
-   when the first measurement is already within that. The ring inside the whole netlist runs up
+   started once the fitting run has ended. Two ideal holds (10 S each, stand-ins that are not
+   part of the design) keep VCTRL and the Cz node at a set voltage, first at the fitting run's
+   VCTRL for 3.2 GHz. The ring's frequency is taken over the last 4 ns of the first 30 ns, once
+   the ring has settled from its starting state, and the hold moves by the fitting run's Kvco and
+   is measured again 5 ns later, up to three times, until the ring is within 0.02% of 3.2 GHz. It
+   does not move when the first measurement is already within that. The ring inside the whole netlist runs up
    to 0.9% off the fitting run's curve, so VCTRL is set where the ring in this run gives 3.2 GHz
    (tr_vctrl_v, tr_found_ghz, tr_hold_moves). The holds let go over the last nanosecond before
    FORCE_N and carry no current afterwards. fb200's phase and period come from the last window.
@@ -95,12 +96,13 @@ wide PFD slips a cycle once its error passes one ref200 period (5 ns), and loop_
 holds it to half of that. `make loop-full` keeps the old end of the run, at the first window
 that meets the limits, and prints no hold figures.
 
-The fitting and transistor runs start together after the power-up, the settling run follows the
-fit, and the model's deck runs follow the transistor run, one after another, so that no more than
-two ngspice runs of the bench go at once, each with one thread. The power-up, the fit and the
-settling run are the bench's longest chain, and they run at a raised priority (nice -5) where
-the bench may raise it, so that the chain keeps its core while three corners of this bench and
-the other benches share the machine. The priority changes no figure. The
+No more than two ngspice runs of the bench go at once, each with one thread. The model's deck
+runs go first, beside the power-up and then the fit. The settling and transistor runs both start
+once the fit has ended, side by side, and the ring step run (Model against the runs) follows
+whichever of them ends first. The power-up, fitting, settling and transistor runs set the bench's
+wall time, and they run at a raised priority (nice -5) where the bench may raise it, so that they
+keep their cores while three corners of this bench and the other benches share the machine. The
+priority changes no figure. The
 bench prints each run's start and end with its CPU time on stderr as it goes (signoff keeps
 them in the run's command.log), and the CPU time of the power-up, fitting, settling,
 transistor and model runs and of the whole bench as figures. The mean frequency of the
@@ -141,8 +143,7 @@ bench run at slow, with a slow part of -3.6% and 9.3 ns). The readings are linea
 staircase with the slow part's share and time constant. These come from a ring step run: the
 model bench's ring deck at the corner, in the preset band at the fit's VCTRL for 3.2 GHz, VCTRL
 stepped by 25 mV at 60 ns and run 201 ns past it (ring_slow_pct, ring_slow_tau_ns,
-ring_step_settle_ns). It runs on the chain after the settling run, which ends earlier than the
-transistor run and its model decks. The model comparison with the transistor run takes the
+ring_step_settle_ns). The model comparison with the transistor run takes the
 settled curve and the slow part. The settling run's d_osc stand-in has the fitted readings as they
 are and no slow part, so the comparison with its step takes a model of the stand-in itself
 (the readings' curve, no slow part). model_vctrl_32_v and model_kvco_f_per_v print the settled
@@ -267,6 +268,70 @@ the end of the hold, and moved from 10.769% to 9.925% at tt and from 5.856% to 3
 The mean error over the hold is the loop's own static phase error, with the narrow pump at the
 loop's own lock point. The pfdcp bench's static_phase_error_corners measures the PFD and pump
 alone at set VCTRL points (13.3 and 14.7 ps at tt and slow in the CI run of commit 8653e37).
+
+### Why lock_ppm sits near its limit
+
+In the local CI run of commit 6315830 (schematic, settling run with the fitted stand-in) lock_ppm
+read 87.7 ppm at tt and 93.2 ppm at slow against the 100 ppm limit, and 56.4 ppm at fast. A
+replay of the hold's windows in Python on that run's settle.dat shows that the worst window
+comes at the start of the hold in the first two cases, while the loop still settles from the
+handover, and that the loop's steady lock sits well inside the limit.
+
+| Window of the hold (settling run, CI run of 6315830) | tt | slow | fast |
+|---|---|---|---|
+| Handover to the first window's start, ns | 52 | 12 | 22 |
+| First window (lock_first_ppm), ppm | 87.7 | 41.0 | 44.6 |
+| Worst window (lock_ppm), ppm | 87.7 | 93.2 | 56.4 |
+| Worst window's place, windows after the first | 0 | 3 | 16 |
+| Worst after the first 10 windows, ppm | 41.2 | 47.5 | 56.4 |
+| Worst after the first 20 windows, ppm | 41.2 | 22.9 | 48.3 |
+
+- At tt the mean frequency error falls by about 30 ppm a reference cycle as the narrow loop pulls
+  in (191, 174, 148, 117, 88 and 62 ppm in windows one cycle apart). The lock check runs every
+  20 ns, two cycles, so the first window to pass is the first one under 100 ppm on that grid,
+  here 87.7 ppm, and it stays the hold's worst. Where it lands between about 40 and 100 ppm is set
+  by the phase of the check grid, so a change that moves the handover by a few nanoseconds can
+  move lock_ppm by tens of ppm with no change in the loop.
+- At slow the first check after the handover already passes (41 ppm), and the mean frequency
+  error then rises to 93.2 ppm three cycles later on the handover's own transient, and falls
+  under 30 ppm about 120 ns after the first window.
+
+The rows keep their definition, which includes these first windows.
+
+## Settling run's trtol
+
+With the d_osc and its bridges in the deck, ngspice lowers trtol from 7 to 1 for the whole
+circuit, so every transistor block of the settling run ran with seven times the truncation
+accuracy of the project's other runs. We ran the settling run alone with `set xtrtol` at 3 and 7,
+two runs side by side, on the power-up state, fit and model decks of the local CI run of commit
+6315830 at tt (schematic, the bench's own settle function driven from a script outside the
+project). The files are the same to the last byte as those of the `signoff sim` run before the
+change, whose settling run stands in the first column.
+
+| Settling run at tt | trtol 1 | trtol 3 | trtol 7 |
+|---|---|---|---|
+| CPU, s | 1,191 | 879 | 719 |
+| CPU to the handover, s | 344 | 238 | 194 |
+| CPU of the hold, s | 569 | 437 | 371 |
+| Time points | 68,520 | 49,025 | 42,528 |
+| wide_error_ns | 0.996 | 0.984 | 0.982 |
+| narrow_start_us | 0.4999 | 0.5000 | 0.5000 |
+| pull_in_error_ns, slips | 0.996, 0 | 0.984, 0 | 0.982, 0 |
+| Lock check that passed, us after the release | 0.66 | 0.68 | 0.62 |
+| lock_first_ppm | 87.69 | 54.87 | 6.514 |
+| lock_deg | 0.9380 | 0.9710 | 1.0985 |
+| lock_ppm | 87.69 | 88.07 | 106.4 |
+| lock_mean_ps | 13.19 | 17.11 | 27.80 |
+| model_err_settle_pct | 9.862 | 13.274 | 11.395 |
+
+The handover time stays within 0.1 ns, and the pull-in error is the opening error in all three,
+which the bench sets from the slice before the release (0.982 to 0.996 ns). Everything after the
+handover moves with trtol. The mean error over the hold rises from 13.2 to 17.1 and 27.8 ps, and
+at trtol 7 the first window that passes starts 12 ns after the handover, after which the mean
+frequency error rises to 106.4 ppm 13 cycles later, over the limit. So the run takes trtol 7 only
+up to its first lock check, 400 ns after the release and ahead of the handover at every corner
+(0.47 to 0.60 us in the CI run), and trtol 1 from there on. Whether trtol 1 itself has converged
+is not known, since ngspice takes xtrtol as a whole number.
 
 ## Model against the transistor run at fast
 
