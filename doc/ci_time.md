@@ -256,6 +256,42 @@ Its values.csv is the same as that of the run of 8653e37 to the last digit, and 
 under build/. Short runs of the pfdcp and cp benches at slow and one 2 s noise deck, under a
 minute in all, overlapped its first minutes.
 
+## The loop bench's cost
+
+The loop bench runs seven ngspice decks at each corner, at most two at a time: the power-up, the
+fitting run, the settling run, the transistor run, the model bench's narrow charge, pump and
+filter decks (three decks, one after another) and the ring step run (Loop bench notes). The
+figures below come from `signoff sim signoff/mostrel.toml loop --corner tt --out DIR -j 2`, the
+bench alone but beside other workers' runs on the machine (load 5 to 9 on 8 cores), before
+(commit 9cb70b0) and after the change (commit e2010ed), schematic. Each run's CPU and wall time
+come from the bench's progress lines, the whole bench's wall time from its command.log.
+
+| Run at tt, CPU s (steps a second) | Before | After |
+|---|---|---|
+| Power-up, 15 us at 5 ns | 55 | 73 |
+| Fitting run, 66 ns at 5 ps | 244 (56) | 246 (55) |
+| Settling run, 2.02 us | 1,191 (58) | 1,152 (55) |
+| Of which the 1 us hold after the first lock | 569 | 620 |
+| Transistor run, 175 and 170 ns at 6.25 ps | 627 (45) | 630 (43) |
+| Model block decks | 126 | 155 |
+| Ring step run, 261 ns at 5 ps | 182 | 187 |
+| Whole bench, CPU | 2,430 | 2,448 |
+| Whole bench, wall | 27.9 min | 26.5 min |
+
+The settling run's time points (68,520 before, 62,944 after) and the transistor run's (28,075 and
+27,287) are the bench's cost. The settling run's pull-in now runs at trtol 7 instead of 1 (Loop bench notes, Settling run's trtol), which took its
+CPU to the handover from 344 to 224 s, and the transistor run starts at the fit's VCTRL for
+3.2 GHz, which saved its one move of the hold at tt (175.3 to 170.4 ns). The machine was more
+loaded in the run after the change: the same power-up deck took 73 s against 55 s, and the model
+decks 155 s against 126 s, so the whole bench's CPU time did not fall. The settling run, 1,152 s
+after a 55 s power-up and a 246 s fit, sets the bench's wall time. The transistor run and the
+ring step run end within it, and the model decks finish during the fit.
+
+The rest of the settling run keeps trtol 1, because its lock figures move with trtol (lock_mean_ps
+13.2, 17.1 and 27.8 ps at trtol 1, 3 and 7, and lock_ppm 106.4 ppm at 7), and the transistor
+run keeps its 6.25 ps step over all its 170 ns, of which the ten reference cycles are 100 ns. The
+bench's goal of 25 CPU minutes and 20 minutes of wall time a corner is not met.
+
 ## Where the time goes
 
 - The loop bench at its three corners is 32% of the CPU, and its settling and transistor runs
@@ -279,6 +315,9 @@ minute in all, overlapped its first minutes.
 | lsi bench: the held case runs alone | 699 to 369 s at tt |
 | handover bench: 48 ns instead of 105 | 600 to 437 s at tt |
 | model bench: noise runs beside the block runs | 10.4 to 6.7 minutes of wall time at slow |
+| Loop bench: the settling run's pull-in at trtol 7, up to its first lock check | settling run's CPU to the handover 344 to 224 s at tt |
+| Loop bench: the transistor run from the fit's VCTRL for 3.2 GHz | 175.3 to 170.4 ns of run at tt, one move of the hold fewer |
+| Loop bench: the model decks beside the power-up and fit, and the settling and transistor runs side by side after the fit | 27.9 to 26.5 minutes of wall time at tt, beside other workers' runs |
 
 The fit's figure at slow compares the CI run of commit 86fef14, stopped once its settling runs
 had started, with this run. The settling run at slow then took 1,107 s of wall time for 1,078 s
@@ -315,8 +354,11 @@ with the top and pushing runs alone, the two decks side by side at slow and 125 
 The extracted ring, the dj, spur and flow benches are still to come. Places where time can
 still be found:
 
-- the transistor run, now the longest single run (910 to 1,136 s of CPU), whose first 60 ns hold
-  VCTRL while the ring settles and the reference dividers start;
+- the settling run after its first lock check, which needs trtol 1 and is about half the
+  bench's CPU (Loop bench notes, Settling run's trtol);
+- the transistor run (627 to 1,136 s of CPU), whose first 70 ns, where the ring settles at the
+  fit's VCTRL and the reference dividers start, run at the same 6.25 ps step as its ten
+  reference cycles;
 - the fitting run, which costs about twice what it did since it carries both PFDs and mode_ctl,
   and could be split so that the settling run starts after the ring's curve alone;
 - the ring bench's nine runs (31 CPU minutes), of which two repeat conditions that the

@@ -359,6 +359,10 @@ do not cause the 9.0% at tt.
 
 ## CPU time
 
+The run order and the settling run's trtol changed after the runs of this section. CI time (The
+loop bench's cost) gives each run's CPU time at tt before and after the change, from `signoff
+sim` runs of the bench alone.
+
 In the clean-clone CI run of commit 8653e37 (CI time), the run of the figures above, with two
 ngspice runs at a time and the chain at nice -5, each run's CPU and wall time came from the
 bench's progress lines. The whole bench's wall time is taken from the times of the first and
