@@ -302,11 +302,11 @@ The rows keep their definition, which includes these first windows.
 
 With the d_osc and its bridges in the deck, ngspice lowers trtol from 7 to 1 for the whole
 circuit, so every transistor block of the settling run ran with seven times the truncation
-accuracy of the project's other runs. We ran the settling run alone with `set xtrtol` at 3 and 7,
-two runs side by side, on the power-up state, fit and model decks of the local CI run of commit
-6315830 at tt (schematic, the bench's own settle function driven from a script outside the
-project). The files are the same to the last byte as those of the `signoff sim` run before the
-change, whose settling run stands in the first column.
+accuracy of the project's other runs. We ran the settling run alone with `set xtrtol` at 3 and 7
+over the whole run, two runs side by side, on the power-up state, fit and model decks of the
+local CI run of commit 6315830 at tt (schematic, the bench's own settle function driven from a
+script outside the project). The files are the same to the last byte as those of the `signoff
+sim` run before the change, whose settling run stands in the first column.
 
 | Settling run at tt | trtol 1 | trtol 3 | trtol 7 |
 |---|---|---|---|
