@@ -772,6 +772,13 @@ can give.
   half a ref200 period, with no cycle slipped (same replay). The preset leaves VCTRL at VMID
   while the 3.2 GHz channel locks near 0.97 V at slow, so fb200 starts about 10% slow (FL-3).
   loop_pull_in_error stays listed until the ring's second pass centres the channel.
+- ngspice lowers trtol to 1 for the whole circuit once the settling run's d_osc is in it. With
+  trtol 7 over the whole settling run at tt its CPU fell from 1,191 to 719 s, but the mean error
+  over the hold rose from 13.2 to 27.8 ps and lock_ppm reached 106.4 ppm, over the limit (17.1 ps
+  and 88.1 ppm at trtol 3). The run now takes trtol 7 only up to its first lock check, which cut
+  its CPU to the handover from 344 to 224 s, and gave 13.34 ps and 97.0 ppm against 13.19 ps and
+  87.7 ppm (settling runs at tt alone and the `signoff sim` runs before and after, Loop bench
+  notes, Settling run's trtol).
 
 ## Spur bench
 
