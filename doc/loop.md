@@ -291,7 +291,11 @@ handover, and that the loop's steady lock sits well inside the limit.
   20 ns, two cycles, so the first window to pass is the first one under 100 ppm on that grid,
   here 87.7 ppm, and it stays the hold's worst. Where it lands between about 40 and 100 ppm is set
   by the phase of the check grid, so a change that moves the handover by a few nanoseconds can
-  move lock_ppm by tens of ppm with no change in the loop.
+  move lock_ppm by tens of ppm with no change in the loop. After the pull-in's trtol change
+  (Settling run's trtol) the same check passed at tt, with the handover at the same time and an
+  opening error of 0.982 ns instead of 0.996 ns, and its first window read 97.0 ppm, the windows
+  before it 10 to 20 ppm higher than before (205, 213, 196, 168 and 130 ppm; `signoff sim` run
+  after the change, schematic).
 - At slow the first check after the handover already passes (41 ppm), and the mean frequency
   error then rises to 93.2 ppm three cycles later on the handover's own transient, and falls
   under 30 ppm about 120 ns after the first window.
