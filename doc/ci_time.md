@@ -287,6 +287,20 @@ decks 155 s against 126 s, so the whole bench's CPU time did not fall. The settl
 after a 55 s power-up and a 246 s fit, sets the bench's wall time. The transistor run and the
 ring step run end within it, and the model decks finish during the fit.
 
+At slow and fast the bench after the change ran from a copy of the tree whose bench took its
+runs one at a time, in the same order, so that both corners could run side by side within two
+ngspice processes (`signoff sim ... --corner slow` and `--corner fast`, schematic, load 9 to 12
+on 8 cores). The order changes no figure. Their CPU times against the local CI run of commit
+6315830 are below, as far as the runs had gone when these notes were written.
+
+| Run, CPU s | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| Power-up | 32 | 51 | 46 | 66 |
+| Fitting run | 260 | 299 | 290 | 354 |
+| Settling run | 976 | 1,133 | 1,205 | 1,267 |
+| Of which to the handover | 323 | 328 | 332 | 253 |
+| Model block decks | 129 | 159 | 114 | 139 |
+
 The rest of the settling run keeps trtol 1, because its lock figures move with trtol (lock_mean_ps
 13.2, 17.1 and 27.8 ps at trtol 1, 3 and 7, and lock_ppm 106.4 ppm at 7), and the transistor
 run keeps its 6.25 ps step over all its 170 ns, of which the ten reference cycles are 100 ns. The

@@ -295,7 +295,12 @@ handover, and that the loop's steady lock sits well inside the limit.
   (Settling run's trtol) the same check passed at tt, with the handover at the same time and an
   opening error of 0.982 ns instead of 0.996 ns, and its first window read 97.0 ppm, the windows
   before it 10 to 20 ppm higher than before (205, 213, 196, 168 and 130 ppm; `signoff sim` run
-  after the change, schematic).
+  after the change, schematic). At fast the first check passed one check earlier than before, with its window
+  starting 2 ns after the handover at 90.2 ppm, and every later window read at most 53.4 ppm
+  (lock_ppm 90.2 against 56.4 before). At slow the check and the handover came at the same times
+  as before, and the worst window read 85.9 ppm two windows in (93.2 ppm three windows in
+  before). The slow and fast figures come from runs of the bench after the change that took one
+  ngspice run at a time, so that both corners could run side by side (CI time).
 - At slow the first check after the handover already passes (41 ppm), and the mean frequency
   error then rises to 93.2 ppm three cycles later on the handover's own transient, and falls
   under 30 ppm about 120 ns after the first window.
@@ -336,6 +341,18 @@ frequency error rises to 106.4 ppm 13 cycles later, over the limit. So the run t
 up to its first lock check, 400 ns after the release and ahead of the handover at every corner
 (0.47 to 0.60 us in the CI run), and trtol 1 from there on. Whether trtol 1 itself has converged
 is not known, since ngspice takes xtrtol as a whole number.
+
+The settling run's lock figures after the change, against the local CI run of commit 6315830
+(schematic; tt from the `signoff sim` run after the change, slow and fast from the one-lane runs
+of CI time, The loop bench's cost, whose mean error is a Python replay of the bench's hold
+figures on their settle.dat, since those runs had not ended):
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| lock_deg | 0.9380 | 0.8516 | 1.5144 | 1.5741 | 1.1342 | 1.1475 |
+| lock_ppm | 87.69 | 96.97 | 93.24 | 85.93 | 56.37 | 90.18 |
+| lock_mean_ps | 13.19 | 13.34 | 27.69 | 27.69 | 19.50 | 18.76 |
+| narrow_start_us | 0.4999 | 0.4999 | 0.6001 | 0.600 | 0.4698 | 0.470 |
 
 ## Model against the transistor run at fast
 
