@@ -300,6 +300,16 @@ on 8 cores). The order changes no figure. Their CPU times against the local CI r
 | Settling run | 976 | 1,133 | 1,205 | 1,267 |
 | Of which to the handover | 323 | 328 | 332 | 253 |
 | Model block decks | 129 | 159 | 114 | 139 |
+| Transistor run | 761 | 716 | 942 | not ended |
+| Ring step run | 196 | 195 | 230 | not ended |
+| Whole bench, CPU | 2,360 | 2,559 | 2,833 | not ended |
+
+At slow the transistor run now starts at the fit's 0.6373 V and moved its hold once (three times
+before, from 0.943 V), so it ran 174.9 ns instead of 187.3 ns, and its opening error came to
+202.1 ps against 156.6 ps before. tr_lock_deg, the opening itself, read 7.275 degrees (5.637),
+tr_correction_mv 2.610 mV (1.807) and model_err_transistor_pct 6.712% (16.733%), so model_err_pct
+at slow is now the settling run's 9.877%. Every other printed figure at slow is within the table
+of Loop bench notes or the same to the last digit.
 
 The rest of the settling run keeps trtol 1, because its lock figures move with trtol (lock_mean_ps
 13.2, 17.1 and 27.8 ps at trtol 1, 3 and 7, and lock_ppm 106.4 ppm at 7), and the transistor
