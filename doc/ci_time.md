@@ -308,8 +308,9 @@ At slow the transistor run now starts at the fit's 0.6373 V and moved its hold o
 before, from 0.943 V), so it ran 174.9 ns instead of 187.3 ns, and its opening error came to
 202.1 ps against 156.6 ps before. tr_lock_deg, the opening itself, read 7.275 degrees (5.637),
 tr_correction_mv 2.610 mV (1.807) and model_err_transistor_pct 6.712% (16.733%), so model_err_pct
-at slow is now the settling run's 9.877%. Every other printed figure at slow is within the table
-of Loop bench notes or the same to the last digit.
+at slow is now the settling run's 9.877%. The fit's and the ring step run's figures are the same
+to the last digit, power_mw read 48.273 mW (48.363), lv_vmax_v 1.4032 V (1.4033), and the lock
+figures are in Loop bench notes (Settling run's trtol).
 
 The rest of the settling run keeps trtol 1, because its lock figures move with trtol (lock_mean_ps
 13.2, 17.1 and 27.8 ps at trtol 1, 3 and 7, and lock_ppm 106.4 ppm at 7), and the transistor
