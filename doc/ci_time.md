@@ -300,7 +300,7 @@ on 8 cores). The order changes no figure. Their CPU times against the local CI r
 | Settling run | 976 | 1,133 | 1,205 | 1,267 |
 | Of which to the handover | 323 | 328 | 332 | 253 |
 | Model block decks | 129 | 159 | 114 | 139 |
-| Transistor run | 761 | 716 | 942 | not ended |
+| Transistor run | 761 | 716 | 942 | 849 |
 | Ring step run | 196 | 195 | 230 | not ended |
 | Whole bench, CPU | 2,360 | 2,559 | 2,833 | not ended |
 
@@ -311,6 +311,9 @@ tr_correction_mv 2.610 mV (1.807) and model_err_transistor_pct 6.712% (16.733%),
 at slow is now the settling run's 9.877%. The fit's and the ring step run's figures are the same
 to the last digit, power_mw read 48.273 mW (48.363), lv_vmax_v 1.4032 V (1.4033), and the lock
 figures are in Loop bench notes (Settling run's trtol).
+At fast the transistor run started at the fit's 0.8123 V and did not move its hold (three moves
+before, from 0.608 V), so it ran 170.4 ns instead of 186.6 ns. Its printed figures, and those of
+the model comparison at fast, were not yet out when these notes were written.
 
 The rest of the settling run keeps trtol 1, because its lock figures move with trtol (lock_mean_ps
 13.2, 17.1 and 27.8 ps at trtol 1, 3 and 7, and lock_ppm 106.4 ppm at 7), and the transistor
