@@ -52,7 +52,7 @@ SENSE_WINDOW_S = 2.5e-9
 REFERENCE_TRANSITIONS = 3 + 3 + 4
 FEEDBACK_TRANSITIONS = 2 + 2 + 4 + 3 + 4
 
-RUN_LIMIT_S = 1800  # a guard against a hung run only; runs under load take several times their usual time
+RUN_LIMIT_S = 5400  # a guard against a hung run only; under a full CI load runs take several times their time alone
 NOISE_JOBS = 2  # ngspice runs at a time, one thread each
 
 # ring's share of the 20 mA on VREG, the rest being a resistor in the support deck

@@ -311,7 +311,7 @@ def ring_measure(context, temp_c, jobs, run_once=model_bench.run_once):
                 path = job[3].with_name(f"{job[3].stem}_retry{attempt}.cir")
                 path.write_text(text)
             try:
-                run_once(path, 1800)
+                run_once(path, model_bench.RUN_GUARD_S)
                 break
             except model_bench.BenchError as error:
                 failures.append(str(error))

@@ -58,12 +58,10 @@ FIT_DROPPED = ["xldo", "xcpw", "xlsi", "xcpn", "xlf"]
 
 # SETTLING RUN
 SETTLE_STEP = "50p"
-# ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is in it. The
-# pull-in runs at the default 7, which gave the same handover and pull-in figures at trtol 3. From
-# the first lock check on, the run goes back to 1, since the narrow loop's figures move with it:
-# the mean error over the hold read 13.2, 17.1 and 27.8 ps at trtol 1, 3 and 7 (settling runs at
-# tt, schematic).
-PULL_IN_XTRTOL = 7
+# ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is in it. The bench
+# sets it explicitly and checks that ngspice took it. A pull-in at trtol 7 saved 120 s of CPU at
+# tt but moved the first window of the hold from 87.7 to 97.0 ppm, so the whole run stays at 1.
+PULL_IN_XTRTOL = 1
 LOCK_XTRTOL = 1
 CLEAR_HOLD = 80e-9  # the logic holds CLR eight ref100 cycles after WPFD_RST falls
 PRESET_END = 12e-9
@@ -286,11 +284,11 @@ class Session:
             raise BenchError(f"ngspice: {failed}; see {self.log_path}")
         return text
 
-    def start(self, step, stop, longest, limit_s=3600, settings=()):
+    def start(self, step, stop, longest, limit_s=model_bench.RUN_GUARD_S, settings=()):
         return self.send(["set wr_singlescale", "set wr_vecnames", *settings, "option numdgt=10",
                           f"stop when time > {stop:.6e}", f"tran {step} {longest:.6e}"], limit_s)
 
-    def run_to(self, stop, limit_s=3600):
+    def run_to(self, stop, limit_s=model_bench.RUN_GUARD_S):
         return self.send(["delete all", f"stop when time > {stop:.6e}", "resume"], limit_s)
 
     def waves(self, path, names):
@@ -395,7 +393,7 @@ wrnodev {nodes.name}
         path.write_text(bench(f"Mostrel power-up, {corner}", context["header"], context["netlist"], top,
                               ramped(levels(corner)), body))
         try:
-            cpu += batch(path, 1800, chain=True)
+            cpu += batch(path, model_bench.RUN_GUARD_S, chain=True)
             break
         except BenchError as error:
             failures.append(str(error))
@@ -445,7 +443,7 @@ Rpg pgood_n 0 10k
     path.write_text(bench(f"Mostrel loop fit, {corner}", context["header"], context["netlist"], top, waves, body))
     started = time.time()
     progress(context, "fitting run started")
-    cpu = batch(path, 1800, chain=True)
+    cpu = batch(path, model_bench.RUN_GUARD_S, chain=True)
     progress(context, f"fitting run done, {cpu_text(cpu, started)}")
     data = lockmeas.read_wrdata(data_path, names)
     t = data["time"]
@@ -830,7 +828,7 @@ def transistor(context, nodes, fitted):
         session.run_to(end)
         cpu = session.cpu_s()
         data = session.waves(data_path, watched)
-        log = session.send(rating_lines or ["echo no devices"], 1800)
+        log = session.send(rating_lines or ["echo no devices"], model_bench.RUN_GUARD_S)
         session.quit()
     progress(context, f"transistor run done, {cpu_text(cpu, started)}")
     lv_max, vce_max = netflat.read_ratings(log, lv_count, hbt_count)
@@ -881,7 +879,7 @@ def model_blocks(context):
     progress(context, "model block runs started")
     for name, text in decks.items():
         (folder / name).write_text(text)
-        cpu += batch(folder / name, 1800)
+        cpu += batch(folder / name, model_bench.RUN_GUARD_S)
     progress(context, f"model block runs done, {cpu_text(cpu, started)}")
     try:
         parts = narrow_parts(model_bench.pump_results(folder), model_bench.filter_results(folder),
@@ -904,7 +902,7 @@ def ring_slow_part(context, fitted):
                                                model_context["header"], "ring_step.dat"))
     started = time.time()
     progress(context, "ring step run started")
-    cpu = batch(path, 1800)
+    cpu = batch(path, model_bench.RUN_GUARD_S)
     progress(context, f"ring step run done, {cpu_text(cpu, started)}")
     try:
         share, tau, settle = model_bench.ring_step_result(folder / "ring_step.dat")

@@ -45,6 +45,9 @@ RING_SETTLED_WINDOW = 2.5e-9
 RING_STEP_AT = 60e-9  # 25 mV VCTRL step, after the start has settled
 RING_STEP_SPAN = 201e-9
 GMIN_RETRIES = [1e-11, 1e-10]
+# Each ngspice run is guarded against a hang only. Under a full CI load a run takes several times
+# its time alone, so the guard is the longest bench's own time-out and that time-out decides.
+RUN_GUARD_S = 5400
 
 # The ring's operating point can stall in its reference HBT, and which bands and temperatures
 # fail moves with gmin and with the starting VCTRL (at tt, bands 1 and 2 at 27 C failed at both
@@ -539,7 +542,7 @@ def temperature_header(context, temp_c):
     return path
 
 
-def run(path, limit_s=1800, variants=(), niceness=0):
+def run(path, limit_s=None, variants=(), niceness=0):
     """One ngspice run; where its operating point fails, the next of `variants` (deck texts). The
     run's priority is lowered by `niceness`."""
     for attempt, text in enumerate([None, *variants]):
@@ -547,7 +550,7 @@ def run(path, limit_s=1800, variants=(), niceness=0):
             path = path.with_name(f"{path.stem.split('_try')[0]}_try{attempt}.cir")
             path.write_text(text)
         try:
-            return run_once(path, limit_s, niceness)
+            return run_once(path, limit_s or RUN_GUARD_S, niceness)
         except BenchError:
             log = path.with_suffix(".log")
             if not log.exists() or "op failed" not in log.read_text():

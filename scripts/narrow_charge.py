@@ -233,5 +233,5 @@ def measure_tables(context, header, points, vdd):
     deck = folder / "charge_narrow.cir"
     text = charge_deck(context, header, top, vctrls, load, vbg, "charge_narrow.dat", edge)
     deck.write_text(text)
-    seconds += model_bench.run(deck, 1800, [model_bench.with_gmin(text, g) for g in model_bench.GMIN_RETRIES])[1]
+    seconds += model_bench.run(deck, model_bench.RUN_GUARD_S, [model_bench.with_gmin(text, g) for g in model_bench.GMIN_RETRIES])[1]
     return read_tables(folder / "charge_narrow.dat", vdd, edge, vctrls), cring, seconds

@@ -240,7 +240,7 @@ def run_temperature(context, temp_c, points, top):
     deck = folder / f"spur_{tag}.cir"
     text = spur_deck(context, header, top, [(k, p.vctrl_v, loads[k]) for k, p in points], vbg)
     deck.write_text(text)
-    _, spur_seconds = model_bench.run(deck, 1800, [model_bench.with_gmin(text, gmin) for gmin in model_bench.GMIN_RETRIES])
+    _, spur_seconds = model_bench.run(deck, model_bench.RUN_GUARD_S, [model_bench.with_gmin(text, gmin) for gmin in model_bench.GMIN_RETRIES])
     return loads, vbg, seconds + spur_seconds
 
 

@@ -310,8 +310,9 @@ come from the bench's progress lines, the whole bench's wall time from its comma
 | Whole bench, wall | 27.9 min | 26.5 min |
 
 The settling run's time points (68,520 before, 62,944 after) and the transistor run's (28,075 and
-27,287) are the bench's cost. The settling run's pull-in now runs at trtol 7 instead of 1 (Loop bench notes, Settling run's trtol), which took its
-CPU to the handover from 344 to 224 s, and the transistor run starts at the fit's VCTRL for
+27,287) are the bench's cost. In that run the settling run's pull-in ran at trtol 7 instead of 1 (Loop bench notes, Settling run's trtol), which took its
+CPU to the handover from 344 to 224 s. The bench went back to trtol 1, because lock_ppm at tt
+and fast came within 3 and 10 ppm of its limit. The transistor run starts at the fit's VCTRL for
 3.2 GHz, which saved its one move of the hold at tt (175.3 to 170.4 ns). The machine was more
 loaded in the run after the change: the same power-up deck took 73 s against 55 s, and the model
 decks 155 s against 126 s, so the whole bench's CPU time did not fall. The settling run, 1,152 s
@@ -375,7 +376,6 @@ bench's goal of 25 CPU minutes and 20 minutes of wall time a corner is not met.
 | handover bench: 48 ns instead of 105 | 600 to 437 s at tt |
 | model bench: noise runs beside the block runs | 10.4 to 6.7 minutes of wall time at slow |
 | pfdcp bench: short tuning runs for the lock points, decks of 85 ns | 303 to 106 CPU seconds at tt, run alone |
-| Loop bench: the settling run's pull-in at trtol 7, up to its first lock check | settling run's CPU to the handover 344 to 224 s at tt |
 | Loop bench: the transistor run from the fit's VCTRL for 3.2 GHz | 175.3 to 170.4 ns of run at tt, one move of the hold fewer |
 | Loop bench: the model decks beside the power-up and fit, and the settling and transistor runs side by side after the fit | 27.9 to 26.5 minutes of wall time at tt, beside other workers' runs |
 

@@ -45,8 +45,8 @@ target `loop-full`, outside CI.
    cycles are within 10 degrees and 100 ppm, checked every 20 ns from 400 ns after the release.
    From that check the run holds for 1 us more (two Rz Cz of the narrow filter) before the
    reference step of the model comparison. The rows of this run are listed below. ngspice lowers
-   trtol from 7 to 1 for the whole circuit once an XSPICE device is in it. The run sets trtol 7
-   (`set xtrtol`) up to the first lock check and 1 from there on (Settling run's trtol, below).
+   trtol from 7 to 1 for the whole circuit once an XSPICE device is in it. The run sets trtol 1
+   (`set xtrtol`) and checks that ngspice took it (Settling run's trtol, below).
 4. Transistor run. Every block in transistors, from the power-up state with the preset released,
    started once the fitting run has ended. Two ideal holds (10 S each, stand-ins that are not
    part of the design) keep VCTRL and the Cz node at a set voltage, first at the fitting run's
@@ -337,12 +337,14 @@ The handover time stays within 0.1 ns, and the pull-in error is the opening erro
 which the bench sets from the slice before the release (0.982 to 0.996 ns). Everything after the
 handover moves with trtol. The mean error over the hold rises from 13.2 to 17.1 and 27.8 ps, and
 at trtol 7 the first window that passes starts 12 ns after the handover, after which the mean
-frequency error rises to 106.4 ppm 13 cycles later, over the limit. So the run takes trtol 7 only
-up to its first lock check, 400 ns after the release and ahead of the handover at every corner
-(0.47 to 0.60 us in the CI run), and trtol 1 from there on. Whether trtol 1 itself has converged
+frequency error rises to 106.4 ppm 13 cycles later, over the limit. A pull-in at trtol 7 up to the
+first lock check, 400 ns after the release, and trtol 1 from there on kept the handover and the
+pull-in figures, and saved 120 s of CPU at tt. But it moved the first window of the hold at tt
+from 87.7 to 97.0 ppm and lock_ppm at fast from 56.4 to 90.2 ppm (table below), close to the
+100 ppm limit, so the bench keeps trtol 1 over the whole run. Whether trtol 1 itself has converged
 is not known, since ngspice takes xtrtol as a whole number.
 
-The settling run's lock figures after the change, against the local CI run of commit 6315830
+The settling run's lock figures with the trtol 7 pull-in, which the bench no longer uses, against the local CI run of commit 6315830
 (schematic; tt from the `signoff sim` run after the change, slow and fast from the one-lane runs
 of CI time, The loop bench's cost, whose mean error is a Python replay of the bench's hold
 figures on their settle.dat, since those runs had not ended):
@@ -383,7 +385,7 @@ do not cause the 9.0% at tt.
 
 ## CPU time
 
-The run order and the settling run's trtol changed after the runs of this section. CI time (The
+The run order changed after the runs of this section. CI time (The
 loop bench's cost) gives each run's CPU time at tt before and after the change, from `signoff
 sim` runs of the bench alone.
 
