@@ -84,14 +84,10 @@ unit: $(VENV)/ready
 	$(PY) -m pytest -q tests
 
 # The configurations run side by side, since the models run ends on the loop bench's long chain
-# while cores stand idle, and each log is printed whole once both have ended. signoff starts bench
-# runs in the order of the locked rows, which puts the loop bench after 25 runs of the ring, model,
-# pfdcp and spur benches. At 16 runs at a time it starts within minutes, and its chain runs at a
-# raised priority.
+# while cores stand idle, and each log is printed whole once both have ended.
 signoff: $(VENV)/ready layout
 	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
-	  jobs=8; case $$config in */mostrel.toml) jobs=16;; esac; \
-	  signoff run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \

@@ -8,6 +8,37 @@ of every process it waited for, a CPU table by bench, and how many ngspice proce
 once. The table is sampled from /proc every 2 s by `scripts/cpu_use.py`, so runs shorter than a
 sample are partly missed, and it adds up to a little less than the total.
 
+## The run of c6cb645
+
+A clean-clone `env -u HOME CI=true bash .ci/run` of commit c6cb645 took 69.0 minutes and 527.3
+CPU minutes on 8 cores, with nothing else running, and ended SIGNOFF OPEN: 118 of 129 spec items
+passed, every failing item is in signoff/pending, and 13 of 13 faults were caught. The drawn
+ring's configuration ended SIGNOFF PASS beside it. On average 13.8 ngspice processes ran at once.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| loop | 3 | 141.2 |
+| ring (both configurations) | 6 + 6 | 106.5 |
+| model | 3 | 84.3 |
+| spur | 3 | 58.0 |
+| handover | 3 | 29.1 |
+| lsi | 6 | 27.9 |
+| pfdcp | 13 | 23.1 |
+| every other bench and fault | | 48.0 |
+
+The ring benches, pfdcp, lsi and handover lost 125 CPU minutes against the run of 6315830
+(sections below). The loop bench took 15 more, all of it from a busier machine while it ran,
+since its runs are the same. signoff starts bench runs in the order of the locked rows, so the
+loop bench, whose rows come after those of the ring, model, pfdcp and spur benches, started only
+26 minutes in and ended 14 minutes before the run. The project's CI machine ran the commit before
+these cuts in 93.4 minutes and 720.7 CPU minutes, 16% more CPU than here, so this run would take
+about 80 minutes there. A clean-clone run of the next commit with 16 bench runs at a time in the
+models configuration started the loop bench 9 minutes in, but kept 30 to 33 processes on the 8
+cores, and every run slowed with it: the loop bench's fitting runs took 303 to 382 s of CPU
+against 231 to 257 s, and its transistor run at tt 1,126 s of wall against 760 s. The run had not
+ended 43 minutes in, with the loop, model, spur, lsi and both ring benches still running, so the
+configuration keeps signoff's 8 runs at a time.
+
 ## The run of 6315830
 
 A clean-clone `env -u HOME CI=true bash .ci/run` of commit 6315830 took 85.1 minutes and 621.6
@@ -585,8 +616,10 @@ still be found:
   reference cycles;
 - the fitting run, which costs about twice what it did since it carries both PFDs and mode_ctl,
   and could be split so that the settling run starts after the ring's curve alone;
-- the ring bench's nine runs (31 CPU minutes), of which two repeat conditions that the
-  temperature rows already run (slow at 125 C, fast at -40 C);
+- the ring bench's 5 ps transients of its 40 sweep points at each end of the junction range,
+  and the drawn ring's 693 MOS fingers at every step (The ring benches);
+- the spur bench's deck, about 15 CPU minutes a temperature end, which settles from the
+  handover at every lock point (The pfdcp and spur benches);
 - the lsi bench's free run at held = 0, whose three PFDs need fine steps over half of every
   period (about 7 CPU minutes a corner, The lsi and handover benches);
 - the handover bench, at fixed 5 ps steps over 38 ns (about 11 CPU minutes a corner);
