@@ -31,10 +31,9 @@ every row's figures (Results) and where CI's time goes (CI time).
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit 6315830
-(8 cores, empty HOME, CI=true). Its only failing item was a pending row for ring_step_settle
-that nothing failed under any more, so the row was then removed, and every other failing item
-was listed in signoff/pending. Each cell is the worst value over that corner's runs (both ends
+Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit c6cb645
+(8 cores, empty HOME, CI=true), which ended SIGNOFF OPEN with every failing item listed in
+signoff/pending. Each cell is the worst value over that corner's runs (both ends
 of the junction range, mismatch samples, VREG points). From says whether the figure comes from
 the schematic, from the settling run's schematic with its fitted ring and dividers, from the
 sampled loop model fed by schematic block runs at that corner, or from the RTL. No figure here
@@ -54,17 +53,17 @@ in doc/results.md.
 | ring_kvco_f_min | at least 0.2175 | 1/V | 0.2327 | 0.2303 | 0.2289 | schematic |  |
 | ring_kvco_f_max | at most 0.377 | 1/V | 0.349 | 0.3399 | 0.3738 | schematic |  |
 | ring_pushing | at most 150 | MHz/V | 81.26 | 144.7 | 58.88 | schematic |  |
-| relock | at most 10 | us | 1.84 | 1.9 | 3.15 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 3.293 | 3.364 | 2.937 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.9659 | 0.8127 | 1.234 | model |  |
+| relock | at most 10 | us | 3.2 | 1.84 | 3.19 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 4.948 | 4.58 | 2.737 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.8772 | 0.763 | 1.299 | model |  |
 | bw_wide | at most 20 | MHz | 16.29 | 16.44 | 15.12 | model |  |
-| rj | at most 8 | ps |  | 2.328 |  | model |  |
-| static_phase_error | at most 60 | ps | 52.82 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 16.75 | 16.5 | 10.79 | schematic |  |
+| rj | at most 8 | ps |  | 2.224 |  | model |  |
+| static_phase_error | at most 60 | ps | 53.44 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 16.98 | 18.94 | 10.86 | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
-| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4354 | 0.5209 | 0.35 | schematic |  |
+| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4356 | 0.5213 | 0.35 | schematic |  |
 | handover_first_up | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
-| lsi_lv_rating | at most 1.32 | V | 1.26 | 1.2 | 1.318 | schematic |  |
+| lsi_lv_rating | at most 1.32 | V | 1.259 | 1.199 | 1.318 | schematic |  |
 | handover_lv_rating | at most 1.32 | V | 1.267 | 1.207 | 1.326 | schematic | listed |
 | tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
 | c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
@@ -80,13 +79,13 @@ in doc/results.md.
 | lock_phase | at most 10 | deg | 0.938 | 1.514 | 1.134 | settling run, fitted ring and dividers |  |
 | lock_freq | at most 100 | ppm | 87.69 | 93.24 | 56.37 | settling run, fitted ring and dividers |  |
 | loop_handover | 0.2 to 1 | us | 0.4999 | 0.6001 | 0.4698 | settling run, fitted ring and dividers |  |
-| loop_transistor_phase | at most 10 | deg | 7.203 | 5.637 | 7.19 | schematic |  |
-| model_match | at most 20 | % | 9.862 | 16.73 | 10.39 | model |  |
+| loop_transistor_phase | at most 10 | deg | 7.211 | 7.275 | 7.209 | schematic |  |
+| model_match | at most 20 | % | 9.862 | 10.98 | 9.803 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
 | ring_half_window | at least 5.1 | % | 7.663 | 7.486 | 7.634 | schematic |  |
 | ring_hbt_vce_max | at most 1.5 | V | 1.359 | 1.366 | 1.405 | schematic |  |
-| ring_step_settle | at most 100 | ns | 10 | 41 | 39.5 | schematic |  |
+| ring_step_settle | at most 100 | ns | 7.5 | 41 | 39.5 | schematic |  |
 | ref_spur | at most -35 | dBc | -80.49 | -74.62 | -85.55 | schematic |  |
 | loop_static_phase_error | at most 60 | ps | 13.19 | 27.69 | 19.5 | settling run, fitted ring and dividers |  |
 | loop_pull_in_error | at most 2.5 | ns | 0.996 | 0.98 | 1.342 | settling run, fitted ring and dividers |  |
@@ -121,7 +120,7 @@ make check    # the test command: unit tests, signoff run on each configuration,
 
 The main job shows each run of the loop bench as it starts and ends, with its CPU time. CI runs
 `bash .ci/run`, which calls `make check` and prints its wall and CPU time with a table of CPU by
-bench. The clean-clone run of commit 6315830 took 85.1 minutes and 621.6 CPU minutes on 8 cores,
+bench. The clean-clone run of commit c6cb645 took 69.0 minutes and 527.3 CPU minutes on 8 cores,
 over the hour that CI is held to (CI time).
 
 `make layout` draws the ring from layout/ring.py into build/layout/, and `make check` does so

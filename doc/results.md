@@ -1,9 +1,8 @@
 # Results
 
-Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit 6315830 with an
-empty HOME and CI=true on this project's 8-core machine. Its only failing item was a pending row
-(ring_step_settle) that nothing failed under any more, which was then removed, and every other
-failing item was listed in signoff/pending. Each cell is the worst value of the row over that
+Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit c6cb645 with an
+empty HOME and CI=true on this project's 8-core machine. It ended SIGNOFF OPEN, and every failing
+item was listed in signoff/pending. Each cell is the worst value of the row over that
 corner's runs (both ends of the junction range, the mismatch samples, the VREG points). The
 From column says whether the figure comes from the schematic, from the settling run's
 schematic with its fitted ring and dividers, from the sampled loop model fed by schematic block
@@ -18,7 +17,7 @@ build/signoff/mostrel/spec/values.csv.
 | Row | Limit | Unit | tt | slow | fast | From | Open |
 |---|---|---|---|---|---|---|---|
 | loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
-| loop_hbt_rating | at most 1.5 | V | 1.278 | 1.285 | 1.305 | schematic |  |
+| loop_hbt_rating | at most 1.5 | V | 1.278 | 1.284 | 1.305 | schematic |  |
 | loop_handover | 0.2 to 1 | us | 0.4999 | 0.6001 | 0.4698 | settling run, fitted ring and dividers |  |
 | loop_static_phase_error | at most 60 | ps | 13.19 | 27.69 | 19.5 | settling run, fitted ring and dividers |  |
 | loop_pull_in_error | at most 2.5 | ns | 0.996 | 0.98 | 1.342 | settling run, fitted ring and dividers |  |
@@ -26,9 +25,9 @@ build/signoff/mostrel/spec/values.csv.
 | loop_wide_error | 0.8 to 1.2 | ns | 0.996 | 0.98 | 0.994 | settling run, fitted ring and dividers |  |
 | loop_transistor_count_min | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
 | loop_transistor_count_max | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
-| loop_transistor_opening | 150 to 250 | ps | 200.1 | 156.6 | 199.7 | schematic |  |
-| loop_transistor_correction | at least 0.01 | mV | 2.167 | 1.807 | 1.432 | schematic |  |
-| loop_transistor_phase | at most 10 | deg | 7.203 | 5.637 | 7.19 | schematic |  |
+| loop_transistor_opening | 150 to 250 | ps | 200.3 | 202.1 | 200.2 | schematic |  |
+| loop_transistor_correction | at least 0.01 | mV | 2.173 | 2.61 | 1.433 | schematic |  |
+| loop_transistor_phase | at most 10 | deg | 7.211 | 7.275 | 7.209 | schematic |  |
 | vctrl_drift_cold_to_hot | 0.3 to 0.9 | V | 0.4597 | 0.4738 | 0.4319 | model |  |
 | vctrl_drift_hot_to_cold | 0.3 to 0.9 | V | 0.4686 | 0.4632 | 0.5055 | model |  |
 | cpn_mismatch | at most 5 | % | 0.8988 | 0.9422 | 1.975 | schematic |  |
@@ -44,7 +43,7 @@ build/signoff/mostrel/spec/values.csv.
 | loop_filter_kick_fall | at most 5 | mV | 1.796 | 2.022 | 1.688 | schematic |  |
 | loop_filter_kick_rise | at most 5 | mV | 1.272 | 1.381 | 1.183 | schematic |  |
 | loop_filter_lv_rating | at most 1.32 | V | 1.245 | 1.189 | 1.303 | schematic |  |
-| pfdcp_lv_rating | at most 1.32 | V | 1.253 | 1.192 | 1.316 | schematic |  |
+| pfdcp_lv_rating | at most 1.32 | V | 1.254 | 1.192 | 1.316 | schematic |  |
 | ring_kvco_f_min | at least 0.2175 | 1/V | 0.2327 | 0.2303 | 0.2289 | schematic |  |
 | ring_kvco_f_max | at most 0.377 | 1/V | 0.349 | 0.3399 | 0.3738 | schematic |  |
 | ring_pushing | at most 150 | MHz/V | 81.26 | 144.7 | 58.88 | schematic |  |
@@ -53,17 +52,17 @@ build/signoff/mostrel/spec/values.csv.
 | ring_buffer_swing | at least 300 | mV | 364.4 | 380.7 | 339.3 | schematic |  |
 | ring_lv_vmax | at most 1.32 | V | 1.2 | 1.24 | 1.26 | schematic |  |
 | ring_hbt_vce_max | at most 1.5 | V | 1.359 | 1.366 | 1.405 | schematic |  |
-| ring_step_settle | at most 100 | ns | 10 | 41 | 39.5 | schematic |  |
+| ring_step_settle | at most 100 | ns | 7.5 | 41 | 39.5 | schematic |  |
 | ring_step_slow | -5 to 5 | % | -0.1501 | -3.279 | 1.204 | schematic |  |
 | ring_div_fmax | at least 6 | GHz | 10 | 9 | 10 | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
 | pfd_up_1ns | 1.1 to 1.35 | ns | 1.201 | 1.269 | 1.154 | schematic |  |
 | pfd_lv_rating | at most 1.32 | V | 1.26 | 1.198 | 1.318 | schematic |  |
-| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4354 | 0.5209 | 0.35 | schematic |  |
-| lsi_delay_60ps | 0.3 to 0.6 | us | 0.4489 | 0.5322 | 0.364 | schematic |  |
-| lsi_holds_wide | at most 0.3 | V | 0.005792 | 0.005992 | 0.005906 | schematic |  |
-| lsi_held_release | at most 0.3 | V | 0.005998 | 0.006152 | 0.006405 | schematic |  |
-| lsi_lv_rating | at most 1.32 | V | 1.26 | 1.2 | 1.318 | schematic |  |
+| lsi_delay_0ps | 0.3 to 0.6 | us | 0.4356 | 0.5213 | 0.35 | schematic |  |
+| lsi_delay_60ps | 0.3 to 0.6 | us | 0.449 | 0.5325 | 0.3641 | schematic |  |
+| lsi_holds_wide | at most 0.3 | V | 0.005141 | 0.00616 | 0.00574 | schematic |  |
+| lsi_held_release | at most 0.3 | V | 0.005442 | 0.006234 | 0.006059 | schematic |  |
+| lsi_lv_rating | at most 1.32 | V | 1.259 | 1.199 | 1.318 | schematic |  |
 | handover_first_up | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
 | handover_first_up_force_n | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
 | handover_first_up_force_w | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
@@ -122,21 +121,21 @@ build/signoff/mostrel/spec/values.csv.
 | ring_cover_low | at most 2.4 | GHz | 1.92 | 1.603 | 2.343 | schematic |  |
 | ring_cover_high | at least 3.2 | GHz | 4.288 | 3.566 | 5.225 | schematic |  |
 | ring_band_overlap | at least 30 | % | 42.58 | 42.44 | 42.87 | schematic |  |
-| relock | at most 10 | us | 1.84 | 1.9 | 3.15 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 3.293 | 3.364 | 2.937 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.9659 | 0.8127 | 1.234 | model |  |
-| bw_wide_ratio | at least 3 | x | 3.758 | 3.905 | 3.738 | model |  |
+| relock | at most 10 | us | 3.2 | 1.84 | 3.19 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 4.948 | 4.58 | 2.737 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.8772 | 0.763 | 1.299 | model |  |
+| bw_wide_ratio | at least 3 | x | 3.254 | 3.545 | 4.011 | model |  |
 | bw_wide | at most 20 | MHz | 16.29 | 16.44 | 15.12 | model |  |
-| rj | at most 8 | ps |  | 2.328 |  | model |  |
-| static_phase_error | at most 60 | ps | 52.82 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 16.75 | 16.5 | 10.79 | schematic |  |
+| rj | at most 8 | ps |  | 2.224 |  | model |  |
+| static_phase_error | at most 60 | ps | 53.44 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 16.98 | 18.94 | 10.86 | schematic |  |
 | ref_spur | at most -35 | dBc | -80.49 | -74.62 | -85.55 | schematic |  |
 | power | at most 70 | mW | 49.83 |  |  | schematic |  |
 | lock_tt_phase | at most 10 | deg | 0.938 |  |  | settling run, fitted ring and dividers |  |
 | lock_tt_freq | at most 100 | ppm | 87.69 |  |  | settling run, fitted ring and dividers |  |
 | lock_phase | at most 10 | deg | 0.938 | 1.514 | 1.134 | settling run, fitted ring and dividers |  |
 | lock_freq | at most 100 | ppm | 87.69 | 93.24 | 56.37 | settling run, fitted ring and dividers |  |
-| model_match | at most 20 | % | 9.862 | 16.73 | 10.39 | model |  |
+| model_match | at most 20 | % | 9.862 | 10.98 | 9.803 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | logic_cases | at least 6 | cases | 32 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
