@@ -569,3 +569,8 @@ model or the logic).
        four relock cases, which fail if a write enters BIAS_WAIT. Run in CI, not run for this
        row. Not built yet: PGOOD_N rising and RST_N falling during the wait, power lost in lock
        with AUTO_RELOCK set, and the bias start at the slow time constant.
+   * - PG-1
+     - While VDD33 ramps, PGOOD_N pulses low before VREG rises.
+     - none, the sequencer returns to WAIT
+     - The ldo's pin text and the Mg3 comment say so.
+     - None new.

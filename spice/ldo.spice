@@ -53,8 +53,9 @@ XRbl VREG VSS VSS rppd w=4u l=152u b=0 $ 0.25 mA bleeder, keeps the loop stable 
 Cw_vreg VREG VSS 100f $ 1 mm Metal3 to the blocks
 
 * POWER-GOOD COMPARATOR
-* tap reaches VBG when VREG passes 2.3 V. Mg3 holds pgate low whenever the comparator is not
-* biased, so a missing VDD33 reads as not good.
+* tap reaches VBG when VREG passes 2.3 V. Mg3 holds pgate low with VDD33 at 0 V. While VDD33
+* ramps up, Mg1 can lift pgate before Mg3 conducts and the comparator is biased, so PGOOD_N can
+* pull low for a short pulse before VREG rises.
 XMc1 cx pb VDD33 VDD33 sg13_hv_pmos w=5u l=2u ng=1 $ 3.3 uA tail
 XMc2 cd VBG cx VDD33 sg13_hv_pmos w=10u l=2u ng=1 $ input pair
 XMc3 c1 tapf cx VDD33 sg13_hv_pmos w=10u l=2u ng=1 $ input pair

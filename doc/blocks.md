@@ -48,8 +48,10 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
   buffer runs only while PRESET is high and settles within 50 ns of the rising edge. With
   PRESET low the buffer draws under 0.1 uA and VMID floats.
 - ldo: VREG is 2.5 V at up to 20 mA. PGOOD_N is an sg13_hv open drain with an rppd
-  pull-up to VDD12. It pulls low only while VREG is within its window, so a missing VDD33
-  reads as not good.
+  pull-up to VDD12. It pulls low while VREG is within its window, and reads as not good with
+  VDD33 at 0 V. While VDD33 ramps up it can also pull low for a short pulse before VREG rises,
+  so a reader outside the logic must filter it. The sequencer returns to WAIT when PGOOD_N rises
+  again.
 - ring: B2 B1 B0 is the band, 0 the slowest. VCTRL tunes from 0.3 to 0.9 V, faster as it
   rises.
 - cml2cmos: OUT follows INP at CMOS levels. INN has no output of its own. Its half of the
