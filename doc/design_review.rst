@@ -569,6 +569,12 @@ model or the logic).
        four relock cases, which fail if a write enters BIAS_WAIT. Run in CI, not run for this
        row. Not built yet: PGOOD_N rising and RST_N falling during the wait, power lost in lock
        with AUTO_RELOCK set, and the bias start at the slow time constant.
+   * - PC-1
+     - With the top level's drive and loads the error reached 78 ps at 0.3 V, as the pump's
+       dummy collapsed.
+     - blocks static_phase_error
+     - 1 pF on dummy, stronger dummy buffer, DN switch delayed, pump at 55 uA.
+     - pfdcp bench, in CI.
    * - PG-1
      - While VDD33 ramps, PGOOD_N pulses low before VREG rises.
      - none, the sequencer returns to WAIT

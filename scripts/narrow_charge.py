@@ -29,6 +29,7 @@ RAMP_FROM, RAMP_TO = 3e-9, 6e-9  # the lag moves after a comparison, well clear 
 EDGE = 20e-12
 STEP = "20p"  # 10 ps moved the charges by 0.15 fC at most
 AGREE_C = 0.3e-15  # largest move between the last two comparisons without error at one VCTRL
+EDGE_TRIES = 3
 
 
 def slots(vctrls, errors=ERRORS, settle=SETTLE):
@@ -109,7 +110,7 @@ def charge_deck(context, header, top, vctrls, cring, vbg, data, edge=None):
                   for k, (vctrl, _) in enumerate(plan)]
         vset = pwl(held(edge, levels, ENGAGE + 0.5e-9, ENGAGE + 0.6e-9))
         stop = edge + (len(plan) - 0.5) * PERIOD + 0.5e-9
-        control = [f"tran {STEP} {stop:.4e} {edge - PERIOD:.4e} {STEP}",
+        control = [f"tran {STEP} {stop:.4e} 0 {STEP}",
                    f"wrdata {data} v(cfg_clk) v(fb100) v(narrow) i(v.xdut.vprobe) v(xdut.vctrl)"]
     text = replaced(text, "* FILTER PRESET\n", f"Vlag lag 0 {lag}\nVvset vset_node 0 {vset}\n\n* FILTER PRESET\n")
     hold_line = next((line for line in text.split("\n") if line.startswith("Vhold_g hold_g 0 ")), None)
@@ -230,8 +231,16 @@ def measure_tables(context, header, points, vdd):
     find.write_text(text)
     seconds += model_bench.run(find, 1200, [model_bench.with_gmin(text, g) for g in model_bench.GMIN_RETRIES])[1]
     edge = first_edge(folder / "charge_narrow_find.dat", vdd)
+
+    # The dividers' operating point can settle in the other phase in the main run, whose sources
+    # differ after the start. The run is then made again on the edge that it gave itself.
     deck = folder / "charge_narrow.cir"
-    text = charge_deck(context, header, top, vctrls, load, vbg, "charge_narrow.dat", edge)
-    deck.write_text(text)
-    seconds += model_bench.run(deck, model_bench.RUN_GUARD_S, [model_bench.with_gmin(text, g) for g in model_bench.GMIN_RETRIES])[1]
-    return read_tables(folder / "charge_narrow.dat", vdd, edge, vctrls), cring, seconds
+    for _ in range(EDGE_TRIES):
+        text = charge_deck(context, header, top, vctrls, load, vbg, "charge_narrow.dat", edge)
+        deck.write_text(text)
+        seconds += model_bench.run(deck, model_bench.RUN_GUARD_S, [model_bench.with_gmin(text, g) for g in model_bench.GMIN_RETRIES])[1]
+        found = first_edge(folder / "charge_narrow.dat", vdd)
+        if abs(found - edge) < PERIOD / 4:
+            return read_tables(folder / "charge_narrow.dat", vdd, edge, vctrls), cring, seconds
+        edge = found
+    raise model_bench.BenchError(f"the narrow path's first comparison moved in each of {EDGE_TRIES} runs")

@@ -4,15 +4,15 @@
 * 20 uA in, four 5 uA fingers
 xmbias IB_CPN IB_CPN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ unit finger 1u/1u, 2x min L for the mirror
 xmtn tailn IB_CPN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA tail, amplifier n pairs
-xmtn2 tailn2 IB_CPN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA tail, buffer n pair
+xmtn2 tailn2 IB_CPN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ 20 uA tail, buffer n pair
 xmpb0 pbias IB_CPN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ 5 uA into the p tail diode
 xmpbd pbias pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ p tail diode
 xmtp tailp pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA tail, amplifier p pair
-xmtp2 tailp2 pbias VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA tail, buffer p pair
+xmtp2 tailp2 pbias VDD12 VDD12 sg13_lv_pmos w=8u l=1u ng=4 $ 20 uA tail, buffer p pair
 
 * MAIN SOURCE AND SINK
-xmsink nn IB_CPN VSS VSS sg13_lv_nmos w=13u l=1u ng=13 $ 13 fingers for 65 uA
-xmsrc np vbp VDD12 VDD12 sg13_lv_pmos w=104u l=0.5u ng=26 $ 26 fingers of 4u/0.5u, full current with 0.1 V across it at OUT 1.0 V and slow
+xmsink nn IB_CPN VSS VSS sg13_lv_nmos w=11u l=1u ng=11 $ 11 fingers for 55 uA, so that the charge per ps of error at lock stays near 69 uA
+xmsrc np vbp VDD12 VDD12 sg13_lv_pmos w=88u l=0.5u ng=22 $ 22 fingers of 4u/0.5u, full current with 0.1 V across it at OUT 1.0 V and slow
 Cw_np np VSS 4f $ 40 um Metal2
 Cw_nn nn VSS 4f $ 40 um Metal2
 
@@ -25,10 +25,10 @@ Cw_out OUT VSS 6f $ 60 um Metal3
 
 * REPLICA
 * Four fingers of each main device, switches held on, node rep held at OUT
-xmsinkr nnr IB_CPN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ 4/13 of the sink
-xmsrcr npr vbp VDD12 VDD12 sg13_lv_pmos w=32u l=0.5u ng=8 $ 4/13 of the source
-xmupr npr VSS rep VDD12 sg13_lv_pmos w=1.23u l=0.13u ng=1 $ 4/13 of the output switch
-xmdnr rep VDD12 nnr VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 $ 4/13 of the output switch
+xmsinkr nnr IB_CPN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ 4/11 of the sink
+xmsrcr npr vbp VDD12 VDD12 sg13_lv_pmos w=32u l=0.5u ng=8 $ 4/11 of the source
+xmupr npr VSS rep VDD12 sg13_lv_pmos w=1.45u l=0.13u ng=1 $ 4/11 of the output switch
+xmdnr rep VDD12 nnr VSS sg13_lv_nmos w=0.73u l=0.13u ng=1 $ 4/11 of the output switch
 xcmil vbp rep cap_cmim w=14u l=14u $ Miller, 0.3 pF
 
 * REPLICA AMPLIFIER
@@ -45,16 +45,23 @@ xmapl2 vbp ap1 VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ matches xmapl1
 Cw_vbp vbp VSS 5f $ 50 um Metal2
 
 * DUMMY BUFFER
-* Holds dummy at OUT, so the steered branch sees no step when it returns
-xmbn1 bn1 OUT tailn2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ n pair as in the replica amplifier
-xmbn2 dummy dummy tailn2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xmbn1
-xmbl1 bn1 bn1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ long load for gain
-xmbl2 dummy bn1 VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1 $ matches xmbl1
-xmbp1 bp1 OUT tailp2 VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ p pair as in the replica amplifier
-xmbp2 dummy dummy tailp2 VDD12 sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xmbp1
-xmbpl1 bp1 bp1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ long load for gain
-xmbpl2 dummy bp1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matches xmbpl1
+* Holds dummy at OUT, so the steered branch sees no step when it returns. The up and down
+* currents' difference flows into dummy between pulses, and the buffer's output resistance turns
+* it into an offset that the steered nodes carry into OUT. The buffer runs at 20 uA a pair, four
+* times the replica amplifier's, to cut that offset.
+xmbn1 bn1 OUT tailn2 VSS sg13_lv_nmos w=8u l=0.5u ng=4 $ n pair, the replica amplifier's density
+xmbn2 dummy dummy tailn2 VSS sg13_lv_nmos w=8u l=0.5u ng=4 $ matches xmbn1
+xmbl1 bn1 bn1 VDD12 VDD12 sg13_lv_pmos w=8u l=1u ng=4 $ long load for gain
+xmbl2 dummy bn1 VDD12 VDD12 sg13_lv_pmos w=8u l=1u ng=4 $ matches xmbl1
+xmbp1 bp1 OUT tailp2 VDD12 sg13_lv_pmos w=16u l=0.5u ng=8 $ p pair, the replica amplifier's density
+xmbp2 dummy dummy tailp2 VDD12 sg13_lv_pmos w=16u l=0.5u ng=8 $ matches xmbp1
+xmbpl1 bp1 bp1 VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ long load for gain
+xmbpl2 dummy bp1 VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ matches xmbpl1
 Cw_dummy dummy VSS 4f $ 40 um Metal2
+* While only one side is steered to OUT, the other side's whole current flows into dummy, which
+* the buffer's 5 uA tail cannot hold. The capacitor holds dummy within a few mV for the error's
+* duration, so the steered node does not collapse and take charge back from OUT when its switch closes.
+xcdummy dummy VSS cap_cmim w=26u l=26u $ 1 pF, 55 uA for 100 ps moves it 5.5 mV
 
 * SWITCH DRIVE
 * Both output switches follow UP and DN, which leave the PFD with equal delays; UPB and DNB come
@@ -70,6 +77,6 @@ xdnon dnon dnx VDD12 VSS sg13g2_inv_2
 xdnd dnd dnon VDD12 VSS sg13g2_inv_1
 xcupd upd VSS cap_cmim w=1.63u l=1.63u $ 4 fF, the least that holds upd in its rating at fast
 xcdnd dnd VSS cap_cmim w=2.6u l=2.6u $ 10 fF, several times the off dummy gate's overlap
-xcdnon dnon VSS cap_cmim w=2u l=2u $ 6 fF, under xcdnd because it delays the DN switch itself
+xcdnon dnon VSS cap_cmim w=3.16u l=3.16u $ 15 fF, delays the DN switch to match the UP switch's single gate
 
 .ends cp_narrow

@@ -70,8 +70,11 @@ device to VSS, so the node never rises above a diode drop, even with a supply mi
   running and FBRST high, so xfb2 has been clocked in reset before every handover. The
   reference dividers have RST tied to VSS.
 - pfd: UP is high while REF leads FB. RST holds both flip-flops cleared.
-- cp_narrow (65 uA) and cp_wide (340 uA): OUT sources while UP is high and sinks while DN
-  is high, only while EN is high. With EN low the output is high impedance.
+- cp_narrow (55 uA) and cp_wide (340 uA): OUT sources while UP is high and sinks while DN
+  is high, only while EN is high. With EN low the output is high impedance. Near lock the
+  narrow pump delivers about 72 uA of charge per second of phase error, more than its DC
+  current, from the switching of its steered nodes (tt, VCTRL 0.5734 V, +-50 ps, a hand run of
+  the static phase error bench's deck, schematic), and the narrow loop was set on that figure.
 - loop_filter: Rz 9 kohm in series with Cz 50 pF, and Cp 1.25 pF, from VCTRL to VSS. WIDE
   puts Rs 4.0 kohm across Rz, through a switch on the Cz side of Rs, so that the charge it
   releases at the handover lands on Cz (under 2.1 mV on VCTRL). PRESET ties VCTRL and the Cz

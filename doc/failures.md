@@ -541,6 +541,46 @@ can give.
   matrix, and the model bench's runner retries only a failed operating point. The lock-point
   module now reruns any failed ring deck from the deck's own restarts.
 
+- The static phase error bench drove the PFD from two ideal sources with identical edges, left
+  out the wire loads on UP and DN and the dividers that drive ref100 and fb100, and biased the
+  pump from an ideal source. With the PFD and pump driven and loaded as the top level does, tt
+  and VCTRL 0.3 V read 39 to 42 ps without mismatch and up to 78 ps with it. Two causes added
+  up. While only one side of the pump was steered to OUT, the other side's whole current flowed
+  into the dummy node, which the buffer's 5 uA tail could not hold, so dummy and that side's
+  drain collapsed and took charge back from OUT when its switch closed. That cut the charge per
+  ps of error at 0.3 V to 28 to 46 uA and doubled the spread with mismatch. The top level's slower
+  edges on UPN and DNN then moved the UP and DN switches unequally, about 10 ps at 0.3 V. The
+  former bench's decks also read the error short by up to 7 ps where the loop settled slowly,
+  because their geometric limit assumed a single time constant (hand runs of 150 ns at tt).
+- A 1 pF capacitor on dummy (as cp_wide already has) brought tt and 0.3 V in the top level to
+  21.6 ps, and 2 pF to 20.5 ps. Without the UPN and DNN wire loads it read 11.5 ps. An always-on
+  transmission gate after the UP nand2 made it 58 ps, a nand2_2 for DN 25.5 ps, and four times
+  the gate area of the current sources 25.5 ps. Loads of 10, 15 and 20 fF on dnon gave 14.3, 6.1
+  and -2.9 ps at 0.3 V and 5.9, -4.3 and -14.8 ps at 0.9 V (hand runs of the top-level deck,
+  schematic, no mismatch). With the capacitor in place and ideal drive at 0.3 V, the mismatch of
+  the PFD, of the sinks and of the sources each gave about 6 ps of sigma, of the switches 3.6 ps
+  and of the rest under 2.2 ps (hand runs with mismatch kept in one group of devices at a time,
+  eight seeds).
+- The capacitor raised the charge per ps of error at lock from 66.2 to 82.9 uA (tt, 0.5734 V,
+  +-50 ps), which would have widened the narrow loop past 5.5 MHz and taken bw_wide_ratio under
+  3. With 11 sink and 22 source fingers (55.6 uA at tt, 54.0 uA at slow) it gave 71.6 uA there,
+  and the narrow loop 5.195 MHz at most and a ratio of 3.103 at tt (model bench at tt,
+  schematic).
+- With that pump the ten mismatch samples at tt read up to 52.05 ps, at 0.9 V in sample 5, where
+  slow and fast read 56.85 and 46.46 ps (pfdcp bench with mismatch at each corner, schematic).
+  The up and down currents' difference flows into dummy between pulses, and the dummy buffer's
+  output resistance turned it into an offset that the steered nodes carried into OUT. The
+  buffer now runs at 20 uA a pair, four times its former size, and sample 5 at tt read -25.3 ps
+  at 0.9 V and -1.7 ps at 0.3 V (-52.0 and -12.3 ps before, hand runs of the bench's deck). The
+  charge per ps at lock fell to 68.4 uA (hand run, tt, 0.5734 V).
+- The first mismatch run of the new bench failed in one sample at tt: the latch that sets fb200's
+  phase kept ref200's level at the operating point, and ref200 then skipped its first edge, so
+  the servo started 1.7 ns off and was still 47 ps away when it handed over. The latch now takes
+  ref200's level between its second and third edges.
+- The model bench's narrow-charge run found its first comparison in a short run whose dividers
+  settled in the other phase from the main run's after the pump changed, and then found no edges
+  where it looked. The main run is now made again on the edge that it gave itself.
+
 ## Bandgap, bias, ldo
 
 - With R1 on the diode side, the bandgap core latched at high current with its PMOS mirror out of
