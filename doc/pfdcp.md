@@ -1,9 +1,11 @@
 # Static phase error bench
 
-The pfdcp bench (`scripts/pfdcp_bench.py`, a command bench) closes the narrow PFD and cp_narrow
-around an ideal voltage-controlled delay at every VCTRL where the loop can lock at the corner,
-and reads the static phase error there. Its rows are static_phase_error (ten mismatch samples at
-tt) and static_phase_error_corners, both on pfdcp.spe_ps, and pfdcp_lv_rating on pfdcp.lv_vmax_v.
+The pfdcp bench (`scripts/pfdcp_bench.py`, a command bench) holds the narrow PFD and cp_narrow in
+the top level as it is wired, with VCTRL held by a source at every VCTRL where the loop can lock
+at the corner and at both ends of the window, and reads the static phase error there. Its rows
+are static_phase_error (ten mismatch samples at tt), static_phase_error_corners and
+static_phase_error_window_low (ten mismatch samples at tt, VCTRL 0.3 V alone), on pfdcp.spe_ps and
+pfdcp.spe_low_ps, and pfdcp_lv_rating on pfdcp.lv_vmax_v.
 
 ## Lock points
 
@@ -43,111 +45,98 @@ differ only where a count sits on a boundary.
 
 ## Static phase error decks
 
-One PFD and pump is held at each point in turn (alterparam and reset in one ngspice run), so a
-mismatch sample is one pump over all its lock points. The feedback is the reference delayed by
-10 ns for every volt that VCTRL sits above the point, so VCTRL stays within a few mV of it, and a
-1.5 pF capacitor stands for the filter. The pump's bias is the model bench's, 20 uA scaled by the
-kit's rppd sheet resistance as the bias block makes it (the former deck used a fixed 20 uA). Each
-run lasts 85 ns at a 20 ps step. The error at reference edges 7, 8 and 9 is printed, and the
-static phase error is the limit of that sequence (Aitken's delta-squared), since the loop leaves
-a fixed share of its error, 0.6 to 0.8, from one edge to the next. A last step under 0.02 ps is
-taken as settled, and a sequence whose share is negative or 0.9 and over fails the bench. At 10 and
-5 ps the errors at fast read up to 4 ps lower, and the rating row is not converged (Device
-ratings). The points are split over two decks that run side by side. Their netlists are the same, so they hold
-the same mismatch: at tt with seed 3 both orders of two points gave 52.82 and 50.58 ps and the
-same lv figures (hand runs of the bench's decks, schematic).
+The deck includes the top level with the ring, its dividers down to fb200, the regulator and the
+filter left out, and VCTRL held by a source. So ref100 (CFG_CLK) and fb100 reach the narrow PFD
+from their own tspc_div2 cells with the top level's wire loads, UPN and DNN carry theirs,
+mode_ctl drives the pump's EN and the PFD's FBRST, and the pump is biased from the bias block,
+whose VBG is the bandgap's own operating point at the corner. The wide PFD, its pump and the
+indicator are left out as well. In narrow mode the wide pump's switches are gated off, and its
+leakage onto VCTRL (1.6 nA at slow in the cp bench) moves the error by about 0.2 ps.
 
-The bench prints the largest magnitude as spe_ps, and for the record the band, VCTRL and error of
-each channel and temperature (`spe_n32_hot_ps` and so on), the error at both window ends, the
-bands run at each temperature and its own CPU time (bench_cpu_s).
+- REF_CLK is 400 MHz with 40 ps edges through 50 ohm. CLR is released and FORCE_N raised at
+  1.5 ns, so mode_ctl enters narrow mode at its first aligned instant (7.7 to 15.2 ns).
+- fb200 comes from an ideal 200 MHz source through a kit inverter. ref200 runs in either phase of
+  REF_CLK, so a latch keeps ref200's level midway between its second and third edges and fb200
+  runs a REF_CLK period later where it is high. Its level at the operating point did not serve,
+  because in one mismatch sample ref200 skipped the first edge.
+- Up to 40.75 ns a servo moves fb200 by the charge that the pump puts into VCTRL, about 1 ps for
+  each 70 aC, so the lag lands within a few ps of the balance. It then holds, and two segments
+  of 20 ns add -15 and +15 ps. Every change falls midway between REF_CLK edges.
+- In each segment the charge into VCTRL over the last whole reference cycle (3 ns before the
+  ref100 edge to 7 ns after it) is read with the lag of fb100 behind ref100 at the PFD's pins, at
+  VDD12/2. The static phase error is the lag at which that charge is zero, on the line through
+  the two segments' readings. A line that rises by under 20 uA or over 200 uA, or a balance over
+  30 ps outside the two lags, fails the bench.
 
-The former decks ran 151 ns and took the mean of edges 10 to 15, which still rose by 0.2 to 0.5
-ps a cycle at 0.3 V and slow and so read about 1 ps under the settled value there. In a hand run
-of the tt decks with every edge printed (commit 9cb70b0, schematic, 27 C), the limit from edges 7
-to 9 came within 0.12 ps of the limit from edges 13 to 15 at all eight points, and lay 0.04 to
-0.36 ps above the mean of edges 10 to 15. At 0.3 V the three read 16.98, 17.05 and 16.75 ps.
+With the lag held, the charge per cycle settles within one cycle. At tt and 0.3 V three fixed-lag
+runs of 150 ns read -0.618, +0.697 and +1.630 fC at 13.75, 30.58 and 45.17 ps from their third
+cycle to their last, and the balance on the first two, 21.66 ps, is the one that the segments
+gave (22.0 ps) within 0.4 ps (hand runs, schematic, the pump before its present delay on DN).
+At a 10 ps step the same point read 1.9 ps lower, so the figure is not converged in the step
+(pending key pfdcp-step).
+
+One netlist holds every point in turn (alterparam and reset in one ngspice run), so a mismatch
+sample is one PFD, pump and divider set over all its lock points. The points are split over two
+decks that run side by side, with the same netlist and so the same mismatch. The bench prints
+the largest magnitude as spe_ps, the magnitude at 0.3 V as spe_low_ps, and for the record the
+band, VCTRL and error of each channel and temperature (`spe_n32_hot_ps` and so on), the error at
+both window ends, the smallest charge gain of the points (gain_min_ua), VBG and its own CPU time
+(bench_cpu_s).
 
 ## Results
 
-Each figure below is from `signoff sim signoff/mostrel.toml pfdcp --corner CORNER --samples 0 -j 2`
-on the schematic at commit dcf637c, run alone on the machine. VCTRL is in volts and the error in
-ps, positive when the feedback lags.
+Each figure below is from `signoff sim signoff/mostrel.toml pfdcp` on the schematic at commit
+d21f5c3: at tt with its ten mismatch samples (`--corner tt -j 5`), and at slow and fast without
+mismatch (`--corner slow --samples 0`, `--corner fast --samples 0`), beside other runs on the
+machine. VCTRL is in volts and the error in ps, positive when fb100 lags ref100.
 
 | Corner | Channel | -40 C band | -40 C VCTRL | -40 C error | 125 C band | 125 C VCTRL | 125 C error |
 |---|---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 2 | 0.5325 | 10.41 | 2 | 0.5083 | 5.38 |
-| tt | 2.8 GHz | 4 | 0.4682 | 7.00 | 4 | 0.4606 | 10.02 |
-| tt | 3.2 GHz | 5 | 0.5891 | 7.98 | 5 | 0.6036 | 5.60 |
-| slow | 2.4 GHz | 4 | 0.5612 | -0.71 | 4 | 0.5723 | 3.86 |
-| slow | 2.8 GHz | 6 | 0.4632 | 3.19 | 6 | 0.4739 | -1.19 |
-| slow | 3.2 GHz | 7 (top) | 0.6637 | -1.40 | 7 (top) | 0.6379 | -0.90 |
-| fast | 2.4 GHz | 0 (bottom) | 0.5054 | 8.67 | 0 (bottom) | 0.4331 | 9.29 |
-| fast | 2.8 GHz | 1 | 0.6916 | 2.68 | 1 | 0.6873 | 8.89 |
-| fast | 3.2 GHz | 3 | 0.5286 | 10.86 | 3 | 0.5200 | 2.62 |
+| tt | 2.4 GHz | 2 | 0.5325 | 3.92 | 2 | 0.5083 | -1.33 |
+| tt | 2.8 GHz | 4 | 0.4682 | 1.28 | 4 | 0.4606 | 3.64 |
+| tt | 3.2 GHz | 5 | 0.5891 | 2.17 | 5 | 0.6036 | -0.81 |
+| slow | 2.4 GHz | 4 | 0.5612 | -13.05 | 4 | 0.5723 | -7.16 |
+| slow | 2.8 GHz | 6 | 0.4632 | -7.52 | 6 | 0.4739 | -10.58 |
+| slow | 3.2 GHz | 7 (top) | 0.6637 | -12.41 | 7 (top) | 0.6379 | -10.26 |
+| fast | 2.4 GHz | 0 (bottom) | 0.5054 | 7.33 | 0 (bottom) | 0.4331 | 8.28 |
+| fast | 2.8 GHz | 1 | 0.6916 | 0.78 | 1 | 0.6873 | 7.69 |
+| fast | 3.2 GHz | 3 | 0.5286 | 10.88 | 3 | 0.5200 | 0.61 |
 
-| Corner | Error at 0.3 V | Error at 0.9 V | spe_ps | lv_vmax_v | Former spe_ps | Former lv_vmax_v |
+| Corner | Error at 0.3 V | Error at 0.9 V | spe_ps | lv_vmax_v | gain_min_ua | bench_cpu_s |
 |---|---|---|---|---|---|---|
-| tt | 16.98 | 9.05 | 16.98 | 1.2535 | 16.75 | 1.2534 |
-| slow | 18.94 | 12.54 | 18.94 | 1.1919 | 16.50 | 1.1923 |
-| fast | 10.29 | 3.92 | 10.86 | 1.3162 | 10.79 | 1.3162 |
+| tt | 9.63 | -6.27 | 9.63 | 1.2234 | 66.7 | 443 |
+| slow | -2.35 | -9.12 | 13.05 | 1.1625 | 61.4 | 341 |
+| fast | 16.78 | -6.23 | 16.78 | 1.2834 | 73.6 | 441 |
 
-The former figures are those of the bench before the change, from a run of commit 9cb70b0 at tt
-(run alone, as above) and from the CI run of commit 6315830 at slow and fast. The bands are the
-same at every point. The lock points moved by 1.2 mV or less, except at slow, 125 C and 3.2 GHz,
-where the top band's point moved from 0.6344 to 0.6379 V. static_phase_error_corners rose at
-slow by 2.44 ps, all of it at the 0.3 V end. There the loop leaves 0.83 of its error from one edge
-to the next, and the mean of edges 10 to 15 read the error still rising. The geometric model from
-edges 7 to 9 gives that same mean (16.55 ps against 16.50), so the new figure is the settled one
-that the former read short of.
+The mismatch samples at tt, each with the lock points of its own ring:
 
-At slow the 3.2 GHz channel searches up to band 7 and still counts low. In the runs of commit
-a946248 it locked above the window there (FL-3 of the design review), and in the loop bench's
-settling run the same channel held at 0.9727 V, from the ring fitted inside the whole netlist (CI
-run of commit 8653e37, Loop bench notes). The pump must therefore hold its up current to at least
-1.0 V at slow (Design failures, Pumps and loop filter).
+| Sample | Lock VCTRL, V | Error at the lock points | Error at 0.3 V | Error at 0.9 V | spe_ps |
+|---|---|---|---|---|---|
+| 1 | 0.4783 to 0.6342 | -6.84 to -2.64 | 2.71 | -7.94 | 7.94 |
+| 2 | 0.4572 to 0.7007 | -16.41 to -9.05 | -4.84 | -18.99 | 18.99 |
+| 3 | 0.5145 to 0.6579 | 0.21 to 4.40 | 14.53 | 4.53 | 14.53 |
+| 4 | 0.4852 to 0.6464 | -7.32 to -1.40 | 5.50 | -11.98 | 11.98 |
+| 5 | 0.4509 to 0.5922 | -10.60 to -5.28 | -1.70 | -25.30 | 25.30 |
+| 6 | 0.5418 to 0.6784 | -7.46 to -2.24 | 5.57 | -12.96 | 12.96 |
+| 7 | 0.5482 to 0.6798 | -9.70 to -4.13 | 5.38 | -8.66 | 9.70 |
+| 8 | 0.5444 to 0.6826 | -8.89 to -5.36 | 3.33 | -9.15 | 9.15 |
+| 9 | 0.5163 to 0.6569 | -8.19 to -2.12 | 4.12 | -15.54 | 15.54 |
+| 10 | 0.5471 to 0.6767 | -5.09 to -0.45 | 7.31 | -9.93 | 9.93 |
 
-The mismatch run at tt of the former bench (`signoff sim signoff/mostrel.toml pfdcp --corner tt -j 1`,
-ten samples, schematic) gave the figures below. Each sample finds its own lock points, with the mismatch of
-its own ring. The errors are in ps.
+static_phase_error reads 25.30 ps (sample 5, at 0.9 V) and static_phase_error_window_low 14.53
+ps (sample 3) against 60 ps. The mismatch samples at slow and fast are outside the rows. With
+the dummy buffer at its former size and the pump otherwise as now, they read at most 56.85 and
+46.46 ps, both in sample 5 at 0.9 V, where tt read 52.05 ps (the same `signoff sim` runs on the
+working tree before that change, Design failures, Pumps and loop filter).
 
-| Sample | Lock VCTRL, V | Error at the lock points | Error at 0.3 V | Error at 0.9 V | spe_ps | lv_vmax_v | bench_cpu_s |
-|---|---|---|---|---|---|---|---|
-| 1 | 0.5349 to 0.7976 | 27.24 to 46.60 | 47.46 | 35.35 | 47.46 | 1.2522 | 257 |
-| 2 | 0.6157 to 0.7556 | -3.98 to -1.06 | 11.98 | -5.91 | 11.98 | 1.2531 | 253 |
-| 3 | 0.6105 to 0.7940 | 18.11 to 34.77 | 52.82 | 50.58 | 52.82 | 1.2546 | 242 |
-| 4 | 0.6450 to 0.7942 | -6.14 to -4.96 | 9.09 | -4.22 | 9.09 | 1.2537 | 224 |
-| 5 | 0.5522 to 0.7205 | 11.94 to 13.03 | 34.97 | 24.10 | 34.97 | 1.2550 | 194 |
-| 6 | 0.5572 to 0.6924 | 8.19 to 9.16 | 24.02 | 23.94 | 24.02 | 1.2551 | 209 |
-| 7 | 0.6406 to 0.7824 | -31.05 to -24.58 | -18.87 | -35.16 | 35.16 | 1.2537 | 589 |
-| 8 | 0.6287 to 0.7633 | 6.91 to 9.11 | 20.18 | 19.33 | 20.18 | 1.2562 | 221 |
-| 9 | 0.6103 to 0.7437 | -23.73 to -18.02 | -8.17 | -27.74 | 27.74 | 1.2537 | 220 |
-| 10 | 0.6016 to 0.7470 | -19.58 to -15.76 | -1.61 | -23.86 | 23.86 | 1.2572 | 242 |
-
-static_phase_error reads 52.82 ps, at the window's low end in sample 3, against 60 ps. Over the
-lock points alone the worst is 46.60 ps (sample 1). The former bench read 45.8 ps in the CI run
-of commit 8653e37, but it gave each of its three points a pump of its own (Design failures, Pumps
-and loop filter). In sample 7 every ring deck at 125 C (bands 1 to 6) passed only at its fifth or
-sixth restart, those with gmin at 1e-10, which more than doubled that run's CPU time.
-
-A run of the new bench with two samples at commit dcf637c (`signoff sim signoff/mostrel.toml
-pfdcp --corner tt --samples 2 -j 1`, schematic) read 47.55 ps in sample 1 (47.46 before) and 12.80
-ps in sample 2 (11.98 before), both at a window end, and found the same bands as the former bench
-in both samples.
+Driven as the top level drives it, the former pump read 41.8 ps at tt and 0.3 V without
+mismatch (hand run of an earlier version of this deck, schematic), where the former bench's
+ideal drive gave 16.98 ps.
 
 ## CPU time
 
-Measured alone on the machine with `/usr/bin/time` around `signoff sim signoff/mostrel.toml pfdcp
---corner CORNER --samples 0 -j 2` (schematic), the bench took these CPU and wall times.
-
-| Corner | Commit | CPU, s | Wall, s |
-|---|---|---|---|
-| tt, former bench | 9cb70b0 | 303 | 185 |
-| tt | dcf637c | 106 | 56 |
-| slow | dcf637c | 98 | 51 |
-| fast | dcf637c | 106 | 55 |
-
-In the former bench the ring decks took about 200 of the 303 s: eight or nine runs of 25 ns at a 5
-ps step, about 24 s each. The tuning runs now take about 45 s over both temperatures, and the two
-static phase error decks about 60 s. The two mismatch samples took 117 and 134 s (bench_cpu_s)
-beside other jobs. Over the 13 runs of CI the bench should take about 25 CPU minutes, against 67 in
-the CI run of commit 6315830.
+A run of the bench takes 280 to 450 CPU seconds (bench_cpu_s above, beside other runs), against
+about 100 for the former bench with its ideal drive. The tuning runs for the lock points take
+about 45 s of it, and each point's deck about 40 to 60 s: 81 ns of the top level's narrow path at
+a 20 ps step. Over CI's 13 runs the bench takes about 75 CPU minutes, against 23.1 in the CI run
+of commit c6cb645.
