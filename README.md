@@ -31,7 +31,7 @@ every row's figures (Results) and where CI's time goes (CI time).
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit c6cb645
+Every figure in this table comes from one clean-clone CI run, `bash .ci/run` on commit d21f5c3
 (8 cores, empty HOME, CI=true), which ended SIGNOFF OPEN with every failing item listed in
 signoff/pending. Each cell is the worst value over that corner's runs (both ends
 of the junction range, mismatch samples, VREG points). From says whether the figure comes from
@@ -53,42 +53,43 @@ in doc/results.md.
 | ring_kvco_f_min | at least 0.2175 | 1/V | 0.2327 | 0.2303 | 0.2289 | schematic |  |
 | ring_kvco_f_max | at most 0.377 | 1/V | 0.349 | 0.3399 | 0.3738 | schematic |  |
 | ring_pushing | at most 150 | MHz/V | 81.26 | 144.7 | 58.88 | schematic |  |
-| relock | at most 10 | us | 3.2 | 1.84 | 3.19 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 4.948 | 4.58 | 2.737 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.8772 | 0.763 | 1.299 | model |  |
+| relock | at most 10 | us | 3.16 | 1.83 | 3.1 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 5.221 | 4.713 | 3.097 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.8477 | 0.7491 | 1.188 | model |  |
 | bw_wide | at most 20 | MHz | 16.29 | 16.44 | 15.12 | model |  |
-| rj | at most 8 | ps |  | 2.224 |  | model |  |
-| static_phase_error | at most 60 | ps | 53.44 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 16.98 | 18.94 | 10.86 | schematic |  |
+| rj | at most 8 | ps |  | 2.176 |  | model |  |
+| static_phase_error | at most 60 | ps | 25.3 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 9.63 | 13.05 | 16.78 | schematic |  |
+| static_phase_error_window_low | at most 60 | ps | 14.53 |  |  | schematic |  |
 | pfd_reset_pulse | 150 to 300 | ps | 213.4 | 284.5 | 165.6 | schematic |  |
 | lsi_delay_0ps | 0.3 to 0.6 | us | 0.4356 | 0.5213 | 0.35 | schematic |  |
 | handover_first_up | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
 | lsi_lv_rating | at most 1.32 | V | 1.259 | 1.199 | 1.318 | schematic |  |
-| handover_lv_rating | at most 1.32 | V | 1.267 | 1.207 | 1.326 | schematic | listed |
+| handover_lv_rating | at most 1.32 | V | 1.267 | 1.207 | 1.325 | schematic | listed |
 | tspc_lv_rating | at most 1.32 | V | 1.518 | 1.445 | 1.576 | schematic | listed |
 | c2c_lv_rating | at most 1.32 | V | 1.239 | 1.181 | 1.299 | schematic |  |
 | chain_lv_rating | at most 1.32 | V | 1.538 | 1.538 | 1.567 | schematic | listed |
 | loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
-| cpn_mismatch | at most 5 | % | 0.8988 | 0.9422 | 1.975 | schematic |  |
+| cpn_mismatch | at most 5 | % | 0.973 | 0.7823 | 2.028 | schematic |  |
 | ldo_vreg_full_load | 2.45 to 2.55 | V | 2.501 | 2.513 | 2.494 | schematic |  |
 | ldo_psrr | at least 14 | dB | 30.04 | 23.47 | 27.9 | schematic |  |
 | ldo_band_dip | at most 25 | mV | 12.59 | 13.78 | 12.02 | schematic |  |
 | ldo_band_recovery | at most 60 | ns | 132.4 | 195.2 | 89.72 | schematic | listed |
 | bandgap_vbg | 1.023 to 1.065 | V | 1.044 | 1.05 | 1.041 | schematic |  |
-| power | at most 70 | mW | 49.83 |  |  | schematic |  |
-| lock_phase | at most 10 | deg | 0.938 | 1.514 | 1.134 | settling run, fitted ring and dividers |  |
-| lock_freq | at most 100 | ppm | 87.69 | 93.24 | 56.37 | settling run, fitted ring and dividers |  |
+| power | at most 70 | mW | 49.87 |  |  | schematic |  |
+| lock_phase | at most 10 | deg | 0.7952 | 0.4575 | 0.9418 | settling run, fitted ring and dividers |  |
+| lock_freq | at most 100 | ppm | 58.23 | 65.26 | 72.59 | settling run, fitted ring and dividers |  |
 | loop_handover | 0.2 to 1 | us | 0.4999 | 0.6001 | 0.4698 | settling run, fitted ring and dividers |  |
-| loop_transistor_phase | at most 10 | deg | 7.211 | 7.275 | 7.209 | schematic |  |
-| model_match | at most 20 | % | 9.862 | 10.98 | 9.803 | model |  |
+| loop_transistor_phase | at most 10 | deg | 7.21 | 7.275 | 7.209 | schematic |  |
+| model_match | at most 20 | % | 6.58 | 7.74 | 12.72 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
 | ring_half_window | at least 5.1 | % | 7.663 | 7.486 | 7.634 | schematic |  |
 | ring_hbt_vce_max | at most 1.5 | V | 1.359 | 1.366 | 1.405 | schematic |  |
 | ring_step_settle | at most 100 | ns | 7.5 | 41 | 39.5 | schematic |  |
-| ref_spur | at most -35 | dBc | -80.49 | -74.62 | -85.55 | schematic |  |
-| loop_static_phase_error | at most 60 | ps | 13.19 | 27.69 | 19.5 | settling run, fitted ring and dividers |  |
-| loop_pull_in_error | at most 2.5 | ns | 0.996 | 0.98 | 1.342 | settling run, fitted ring and dividers |  |
+| ref_spur | at most -35 | dBc | -78.51 | -73.06 | -81.81 | schematic |  |
+| loop_static_phase_error | at most 60 | ps | 8.96 | 9.11 | 3.94 | settling run, fitted ring and dividers |  |
+| loop_pull_in_error | at most 2.5 | ns | 0.984 | 0.98 | 1.34 | settling run, fitted ring and dividers |  |
 
 Temperatures are the corners' own (tt 27 C, slow 125 C, fast -40 C) unless a row runs both ends
 of the junction range. The full transistor lock at tt is outside CI (`make loop-full`). Its last
@@ -120,7 +121,7 @@ make check    # the test command: unit tests, signoff run on each configuration,
 
 The main job shows each run of the loop bench as it starts and ends, with its CPU time. CI runs
 `bash .ci/run`, which calls `make check` and prints its wall and CPU time with a table of CPU by
-bench. The clean-clone run of commit c6cb645 took 69.0 minutes and 527.3 CPU minutes on 8 cores,
+bench. The clean-clone run of commit d21f5c3 took 77.2 minutes and 579.8 CPU minutes on 8 cores,
 over the hour that CI is held to (CI time).
 
 `make layout` draws the ring from layout/ring.py into build/layout/, and `make check` does so

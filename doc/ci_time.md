@@ -8,6 +8,29 @@ of every process it waited for, a CPU table by bench, and how many ngspice proce
 once. The table is sampled from /proc every 2 s by `scripts/cpu_use.py`, so runs shorter than a
 sample are partly missed, and it adds up to a little less than the total.
 
+## The run of d21f5c3
+
+A clean-clone `env -u HOME CI=true bash .ci/run` of commit d21f5c3 took 77.2 minutes and 579.8
+CPU minutes on 8 cores, and ended SIGNOFF OPEN: 119 of 130 spec items passed, every failing item
+is in signoff/pending, and 13 of 13 faults were caught. The drawn ring's configuration ended
+SIGNOFF PASS. A pfdcp mismatch run and a handover run of the change's own checks were still
+running beside it for its first 7 minutes.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| loop | 3 | 138.1 |
+| ring | 6 | 103.8 |
+| model | 3 | 83.7 |
+| pfdcp | 14 | 74.9 |
+| spur | 3 | 57.1 |
+| handover | 3 | 31.9 |
+| lsi | 6 | 28.4 |
+
+The pfdcp bench now runs the narrow PFD and pump in the top level (Static phase error bench) and
+took 51.8 CPU minutes more than in the run of c6cb645. Its rows come before the loop bench's, so
+the loop bench started between 34 and 45 minutes in (its folder was first seen then), against
+26, and the run took 8.2 minutes longer.
+
 ## The run of c6cb645
 
 A clean-clone `env -u HOME CI=true bash .ci/run` of commit c6cb645 took 69.0 minutes and 527.3

@@ -1,6 +1,6 @@
 # Results
 
-Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit c6cb645 with an
+Every figure here comes from one clean-clone CI run, `bash .ci/run` on commit d21f5c3 with an
 empty HOME and CI=true on this project's 8-core machine. It ended SIGNOFF OPEN, and every failing
 item was listed in signoff/pending. Each cell is the worst value of the row over that
 corner's runs (both ends of the junction range, the mismatch samples, the VREG points). The
@@ -19,31 +19,32 @@ build/signoff/mostrel/spec/values.csv.
 | loop_lv_rating | at most 1.32 | V | 1.491 | 1.403 | 1.565 | schematic | listed |
 | loop_hbt_rating | at most 1.5 | V | 1.278 | 1.284 | 1.305 | schematic |  |
 | loop_handover | 0.2 to 1 | us | 0.4999 | 0.6001 | 0.4698 | settling run, fitted ring and dividers |  |
-| loop_static_phase_error | at most 60 | ps | 13.19 | 27.69 | 19.5 | settling run, fitted ring and dividers |  |
-| loop_pull_in_error | at most 2.5 | ns | 0.996 | 0.98 | 1.342 | settling run, fitted ring and dividers |  |
+| loop_static_phase_error | at most 60 | ps | 8.96 | 9.11 | 3.94 | settling run, fitted ring and dividers |  |
+| loop_pull_in_error | at most 2.5 | ns | 0.984 | 0.98 | 1.34 | settling run, fitted ring and dividers |  |
 | loop_pull_in_slips | 0 to 0 | cycles | 0 | 0 | 0 | settling run, fitted ring and dividers |  |
-| loop_wide_error | 0.8 to 1.2 | ns | 0.996 | 0.98 | 0.994 | settling run, fitted ring and dividers |  |
+| loop_wide_error | 0.8 to 1.2 | ns | 0.984 | 0.98 | 0.994 | settling run, fitted ring and dividers |  |
 | loop_transistor_count_min | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
 | loop_transistor_count_max | 32 to 32 | cycles | 32 | 32 | 32 | schematic |  |
 | loop_transistor_opening | 150 to 250 | ps | 200.3 | 202.1 | 200.2 | schematic |  |
-| loop_transistor_correction | at least 0.01 | mV | 2.173 | 2.61 | 1.433 | schematic |  |
-| loop_transistor_phase | at most 10 | deg | 7.211 | 7.275 | 7.209 | schematic |  |
+| loop_transistor_correction | at least 0.01 | mV | 2.459 | 2.862 | 1.584 | schematic |  |
+| loop_transistor_phase | at most 10 | deg | 7.21 | 7.275 | 7.209 | schematic |  |
 | vctrl_drift_cold_to_hot | 0.3 to 0.9 | V | 0.4597 | 0.4738 | 0.4319 | model |  |
 | vctrl_drift_hot_to_cold | 0.3 to 0.9 | V | 0.4686 | 0.4632 | 0.5055 | model |  |
-| cpn_mismatch | at most 5 | % | 0.8988 | 0.9422 | 1.975 | schematic |  |
+| cpn_mismatch | at most 5 | % | 0.973 | 0.7823 | 2.028 | schematic |  |
 | cpw_mismatch | at most 5 | % | 0.4666 | 0.4325 | 1.604 | schematic |  |
-| cpn_up_current | 52 to 78 | uA | 65.28 | 63.33 | 67.79 | schematic |  |
-| cpn_down_current | 52 to 78 | uA | 65.65 | 63.81 | 67.93 | schematic |  |
+| cpn_up_current | 52 to 78 | uA | 55.59 | 53.97 | 57.68 | schematic |  |
+| cpn_down_current | 52 to 78 | uA | 55.84 | 54.29 | 57.73 | schematic |  |
 | cpw_up_current | 272 to 408 | uA | 343.6 | 333.9 | 355.7 | schematic |  |
 | cpw_down_current | 272 to 408 | uA | 342.9 | 333.2 | 354.9 | schematic |  |
-| cp_off_leakage | at most 50 | nA | 0.01569 | 1.605 | 0.03764 | schematic |  |
+| cp_off_leakage | at most 50 | nA | 0.01582 | 1.605 | 0.03764 | schematic |  |
 | cp_lv_rating | at most 1.32 | V | 1.2 | 1.14 | 1.26 | schematic |  |
 | rs_switch_resistance | at most 200 | ohm | 76.46 | 124.5 | 50.49 | schematic |  |
 | preset_switch_resistance | at most 200 | ohm | 81.88 | 133.7 | 54.31 | schematic |  |
 | loop_filter_kick_fall | at most 5 | mV | 1.796 | 2.022 | 1.688 | schematic |  |
 | loop_filter_kick_rise | at most 5 | mV | 1.272 | 1.381 | 1.183 | schematic |  |
 | loop_filter_lv_rating | at most 1.32 | V | 1.245 | 1.189 | 1.303 | schematic |  |
-| pfdcp_lv_rating | at most 1.32 | V | 1.254 | 1.192 | 1.316 | schematic |  |
+| static_phase_error_window_low | at most 60 | ps | 14.53 |  |  | schematic |  |
+| pfdcp_lv_rating | at most 1.32 | V | 1.223 | 1.163 | 1.283 | schematic |  |
 | ring_kvco_f_min | at least 0.2175 | 1/V | 0.2327 | 0.2303 | 0.2289 | schematic |  |
 | ring_kvco_f_max | at most 0.377 | 1/V | 0.349 | 0.3399 | 0.3738 | schematic |  |
 | ring_pushing | at most 150 | MHz/V | 81.26 | 144.7 | 58.88 | schematic |  |
@@ -67,7 +68,7 @@ build/signoff/mostrel/spec/values.csv.
 | handover_first_up_force_n | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
 | handover_first_up_force_w | at most 0.5 | ns | 0.2861 | 0.3803 | 0.2105 | schematic |  |
 | handover_force_w_wide | at most 2 | ns | 0.6538 | 0.9276 | 0.4727 | schematic |  |
-| handover_lv_rating | at most 1.32 | V | 1.267 | 1.207 | 1.326 | schematic | listed |
+| handover_lv_rating | at most 1.32 | V | 1.267 | 1.207 | 1.325 | schematic | listed |
 | tspc_div6 | 6 to 6 | edges | 6 | 6 | 6 | schematic |  |
 | tspc_div7 | 7 to 7 | edges | 7 | 7 | 7 | schematic |  |
 | tspc_div8 | 8 to 8 | edges | 8 | 8 | 8 | schematic |  |
@@ -121,21 +122,21 @@ build/signoff/mostrel/spec/values.csv.
 | ring_cover_low | at most 2.4 | GHz | 1.92 | 1.603 | 2.343 | schematic |  |
 | ring_cover_high | at least 3.2 | GHz | 4.288 | 3.566 | 5.225 | schematic |  |
 | ring_band_overlap | at least 30 | % | 42.58 | 42.44 | 42.87 | schematic |  |
-| relock | at most 10 | us | 3.2 | 1.84 | 3.19 | model |  |
-| bw_narrow | 2.5 to 5.5 | MHz | 4.948 | 4.58 | 2.737 | model |  |
-| peaking_narrow | at most 1.5 | dB | 0.8772 | 0.763 | 1.299 | model |  |
-| bw_wide_ratio | at least 3 | x | 3.254 | 3.545 | 4.011 | model |  |
+| relock | at most 10 | us | 3.16 | 1.83 | 3.1 | model |  |
+| bw_narrow | 2.5 to 5.5 | MHz | 5.221 | 4.713 | 3.097 | model |  |
+| peaking_narrow | at most 1.5 | dB | 0.8477 | 0.7491 | 1.188 | model |  |
+| bw_wide_ratio | at least 3 | x | 3.088 | 3.446 | 3.545 | model |  |
 | bw_wide | at most 20 | MHz | 16.29 | 16.44 | 15.12 | model |  |
-| rj | at most 8 | ps |  | 2.224 |  | model |  |
-| static_phase_error | at most 60 | ps | 53.44 |  |  | schematic |  |
-| static_phase_error_corners | at most 60 | ps | 16.98 | 18.94 | 10.86 | schematic |  |
-| ref_spur | at most -35 | dBc | -80.49 | -74.62 | -85.55 | schematic |  |
-| power | at most 70 | mW | 49.83 |  |  | schematic |  |
-| lock_tt_phase | at most 10 | deg | 0.938 |  |  | settling run, fitted ring and dividers |  |
-| lock_tt_freq | at most 100 | ppm | 87.69 |  |  | settling run, fitted ring and dividers |  |
-| lock_phase | at most 10 | deg | 0.938 | 1.514 | 1.134 | settling run, fitted ring and dividers |  |
-| lock_freq | at most 100 | ppm | 87.69 | 93.24 | 56.37 | settling run, fitted ring and dividers |  |
-| model_match | at most 20 | % | 9.862 | 10.98 | 9.803 | model |  |
+| rj | at most 8 | ps |  | 2.176 |  | model |  |
+| static_phase_error | at most 60 | ps | 25.3 |  |  | schematic |  |
+| static_phase_error_corners | at most 60 | ps | 9.63 | 13.05 | 16.78 | schematic |  |
+| ref_spur | at most -35 | dBc | -78.51 | -73.06 | -81.81 | schematic |  |
+| power | at most 70 | mW | 49.87 |  |  | schematic |  |
+| lock_tt_phase | at most 10 | deg | 0.7952 |  |  | settling run, fitted ring and dividers |  |
+| lock_tt_freq | at most 100 | ppm | 58.23 |  |  | settling run, fitted ring and dividers |  |
+| lock_phase | at most 10 | deg | 0.7952 | 0.4575 | 0.9418 | settling run, fitted ring and dividers |  |
+| lock_freq | at most 100 | ppm | 58.23 | 65.26 | 72.59 | settling run, fitted ring and dividers |  |
+| model_match | at most 20 | % | 6.58 | 7.74 | 12.72 | model |  |
 | logic_failures | at most 0 | cases | 0 |  |  | RTL |  |
 | logic_cases | at least 6 | cases | 32 |  |  | RTL |  |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |  |
