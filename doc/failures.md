@@ -564,8 +564,9 @@ can give.
 - The capacitor raised the charge per ps of error at lock from 66.2 to 82.9 uA (tt, 0.5734 V,
   +-50 ps), which would have widened the narrow loop past 5.5 MHz and taken bw_wide_ratio under
   3. With 11 sink and 22 source fingers (55.6 uA at tt, 54.0 uA at slow) it gave 71.6 uA there,
-  and the narrow loop 5.195 MHz at most and a ratio of 3.103 at tt (model bench at tt,
-  schematic).
+  and the narrow loop 5.195 MHz at most and a ratio of 3.103 at tt (model bench at tt on the
+  working tree of that step, schematic). In the CI run of d21f5c3, with the buffer below, they
+  read 5.221 MHz and 3.088.
 - With that pump the ten mismatch samples at tt read up to 52.05 ps, at 0.9 V in sample 5, where
   slow and fast read 56.85 and 46.46 ps (pfdcp bench with mismatch at each corner, schematic).
   The up and down currents' difference flows into dummy between pulses, and the dummy buffer's
