@@ -52,8 +52,8 @@ STOP = SERVO_END + len(OFFSETS) * SEGMENT + 0.01e-9
 # is read from 3 ns before the ref100 edge to 7 ns after it, which holds the whole pump pulse.
 PERIOD = 10e-9
 BEFORE_EDGE = 3e-9
-# The servo takes out about this much charge per second of error, so it lands within a few ps
-# of the balance in three cycles whatever the dividers' offset.
+# The servo takes out about this much charge per second of error. From the 25 ps or so at which
+# the first comparison starts at tt, it lands within a few ps of the balance in three cycles.
 SERVO_GAIN_A = 70e-6
 SERVO_C = 1e-12
 GAIN_RANGE_A = (20e-6, 200e-6)

@@ -53,13 +53,13 @@ xmbn1 bn1 OUT tailn2 VSS sg13_lv_nmos w=8u l=0.5u ng=4 $ n pair, the replica amp
 xmbn2 dummy dummy tailn2 VSS sg13_lv_nmos w=8u l=0.5u ng=4 $ matches xmbn1
 xmbl1 bn1 bn1 VDD12 VDD12 sg13_lv_pmos w=8u l=1u ng=4 $ long load for gain
 xmbl2 dummy bn1 VDD12 VDD12 sg13_lv_pmos w=8u l=1u ng=4 $ matches xmbl1
-xmbp1 bp1 OUT tailp2 VDD12 sg13_lv_pmos w=16u l=0.5u ng=8 $ p pair, the replica amplifier's density
+xmbp1 bp1 OUT tailp2 VDD12 sg13_lv_pmos w=16u l=0.5u ng=8 $ p pair, four times its former 4u/0.5u with the current
 xmbp2 dummy dummy tailp2 VDD12 sg13_lv_pmos w=16u l=0.5u ng=8 $ matches xmbp1
 xmbpl1 bp1 bp1 VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ long load for gain
 xmbpl2 dummy bp1 VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ matches xmbpl1
 Cw_dummy dummy VSS 4f $ 40 um Metal2
 * While only one side is steered to OUT, the other side's whole current flows into dummy, which
-* the buffer's 5 uA tail cannot hold. The capacitor holds dummy within a few mV for the error's
+* the buffer's tail cannot supply. The capacitor holds dummy within a few mV for the error's
 * duration, so the steered node does not collapse and take charge back from OUT when its switch closes.
 xcdummy dummy VSS cap_cmim w=26u l=26u $ 1 pF, 55 uA for 100 ps moves it 5.5 mV
 

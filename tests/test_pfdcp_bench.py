@@ -163,8 +163,11 @@ def test_balance_extrapolates_a_little():
     assert zero * 1e12 == pytest.approx(-10.0, abs=1e-6)
 
 
+def test_balance_keeps_a_plain_line():
+    assert pfdcp_bench.balance([(0.0, -1e-15), (30e-12, 1e-15)])[0] * 1e12 == pytest.approx(15.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("readings", [
-    [(0.0, -1e-15), (30e-12, 1e-15)],  # 67 uA, kept
     [(0.0, 1e-15), (30e-12, -1e-15)],  # charge falling with lag
     [(0.0, -0.2e-15), (30e-12, 0.2e-15)],  # 13 uA
     [(0.0, -30e-15), (30e-12, 30e-15)],  # 2 mA
@@ -172,9 +175,6 @@ def test_balance_extrapolates_a_little():
     [(10e-12, -1e-15), (10e-12, 1e-15)],  # no spread
 ])
 def test_balance_refuses_a_wrong_line(readings):
-    if readings == [(0.0, -1e-15), (30e-12, 1e-15)]:
-        assert pfdcp_bench.balance(readings)[0] * 1e12 == pytest.approx(15.0, abs=1e-6)
-        return
     with pytest.raises(measure.MeasureError):
         pfdcp_bench.balance(readings)
 
