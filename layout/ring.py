@@ -24,6 +24,7 @@ NPN_PITCH = 6.7  # the kit cell's pSD rings abut
 GAP = 1.0
 WELL_GAP = 3.0  # an NWell keeps clear of the next device's diffusion and of other wells
 PIN_SPACE = 0.7
+LU_REACH = 19.0  # LU.b asks 20 um from N+ Activ in the substrate to a tie; 1 um is left for the row's height
 WIRE = 0.3
 PAD = 0.4
 VIA_SIZE = 0.19
@@ -61,6 +62,8 @@ class Device:
     right: float = 0.0
     npn: bool = False
     well: bool = False
+    nplus: bool = False  # holds N+ Activ in the substrate, which LU.b keeps near a tie
+    tie: bool = False
 
     def __post_init__(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
@@ -296,14 +299,14 @@ def mos(kit, kind, width, length, fingers, odd_side, tap=False, tap_side="bottom
             cell.add(gdstk.Reference(kit.made[kit_tap], (place, 0)))
             rect(cell, NWELL, x1 - 0.2, y0, place + 1.24, 1.24)
             pins.append(Pin("tap", place + 0.5, 0.5, 1, tap_side))
-        return Device(cell, pins, well=tap)
+        return Device(cell, pins, well=tap, nplus=not tap)
 
     return build
 
 
 def substrate_tap(kit):
     name = kit.pcell("ptap_1", "ptap1", w=1.0, l=1.0)
-    return lambda: Device(kit.made[name], [Pin("tap", 0.5, 0.5, 1, "bottom")])
+    return lambda: Device(kit.made[name], [Pin("tap", 0.5, 0.5, 1, "bottom")], tie=True)
 
 
 # ENTRIES
@@ -497,6 +500,53 @@ def pin_places(item, centre):
     return found
 
 
+def gap(last, device):
+    if last is None:
+        return 0.0
+    return 0 if (last.npn and device.npn) else WELL_GAP if (last.well or device.well) else GAP
+
+
+def lay_row(parts, entries):
+    """A row's devices placed from x = 0, as (placed devices, width).
+
+    A substrate tie goes in before a device wherever a tie after that device would come too late:
+    where the row's own ties would leave part of an NMOS beyond LU_REACH of every tie. An NMOS
+    counts as N+ Activ over its whole width, pin pads included."""
+    x, last, line = 0.0, None, []
+    reached, loose = -math.inf, None  # x up to which the last tie reaches; leftmost x no tie reaches
+    owner = None  # the device that holds x = loose
+
+    def put(entry, device):
+        nonlocal x, last, reached, loose, owner
+        x += gap(last, device)
+        if device.tie:
+            if loose is not None and loose < x - LU_REACH:
+                raise SystemExit(f"{owner}: its N+ Activ at x = {loose:.2f} of its row is beyond LU.b of every substrate tie")
+            reached, loose = x + device.right - device.left + LU_REACH, None
+        elif device.nplus and x + device.right - device.left > reached and loose is None:
+            loose, owner = max(x, reached), entry.key
+        line.append(Placed(device, entry.nets, entry.flip, x - device.left))
+        x += device.right - device.left
+        last = device
+
+    tie_entry = parts.tie()
+    tie = parts.realise(tie_entry)
+    for entry in entries:
+        device = parts.realise(entry)
+        if not device.tie and not (last is not None and last.tie):
+            start = x + gap(last, device)
+            end = start + device.right - device.left
+            first = loose
+            if device.nplus and end > reached and loose is None:
+                first = max(start, reached)
+            if first is not None and end + gap(device, tie) - LU_REACH > first:
+                put(tie_entry, tie)
+        put(entry, device)
+    if loose is not None:
+        put(tie_entry, tie)
+    return line, x
+
+
 def draw(build):
     kit = Kit(build)
     ports, instances = schematic()
@@ -513,15 +563,7 @@ def draw(build):
     for column in columns:
         lines.append({})
         for row in ROWS:
-            x, last, line = 0.0, None, []
-            for entry in column[row]:
-                device = parts.realise(entry)
-                if last is not None:
-                    x += 0 if (last.npn and device.npn) else WELL_GAP if (last.well or device.well) else GAP
-                line.append(Placed(device, entry.nets, entry.flip, x - device.left))
-                x += device.right - device.left
-                last = device
-            lines[-1][row] = (line, x)
+            lines[-1][row] = lay_row(parts, column[row])
 
     # nets that reach more than one channel take a trunk; channel k lies above row k
     spread = {}
