@@ -1020,3 +1020,12 @@ signoff/ring.toml.
   gives the same covered range (1.869 to 4.293 GHz), overlap (46.84%), Kvco/f (0.2476 to
   0.3499 per volt), half-window (8.218%) and HBT Vce (1.431 V) with either width. Only the
   VCTRL step moved, from 24 to 28 ns of settling and from 0.39 to 0.53% of slow part.
+- A check of LU.b that holds each part of the N+ Activ to 20 um from a substrate tie, not each
+  whole N+ shape as the kit's deck does, found three places on commit 0f109ec: the middle of
+  the second of the last unit's three 14 um band switches in each stage (xms071, xms171,
+  xms271). The unit's ties stood about 47 um apart. layout/ring.py now adds a tie to a row
+  wherever one after the next device would come too late, which puts one between the second
+  and third switches of that unit and widens the block from 621.4 to 627.5 um. A KLayout
+  script run here on build/layout/ring.gds with that reading (N+ Activ in the substrate less
+  the ptap grown by 40 steps of 0.5 um, as the kit's deck grows it) finds no place left, and
+  the kit's deck, through `signoff run signoff/ring.toml --only drc,lvs,pex`, stays clean.

@@ -24,7 +24,7 @@ bent rppd).
 
 ## Floorplan
 
-The block is 621.4 um by 189.0 um. Rows run from the top down:
+The block is 627.5 um by 189.0 um. Rows run from the top down:
 
 - loads: the delay capacitors, load resistors and soft clamps of each stage;
 - pairs: the latch and input pairs, p half and n half mirrored about the stage's centre, and
@@ -34,16 +34,25 @@ The block is 621.4 um by 189.0 um. Rows run from the top down:
 - degeneration: each unit's fixed share, lifted share (xmv, xrd) and direct share (xmw, xrg),
   with a substrate tie after every unit, then the latch-tail rppd; in the bias column xrstack
   and the VCTRL shift line (xpsrc, xmnf, xrsink, xmpf);
-- switches: each unit's band switches, with a substrate tie between units, and in the bias
-  column the 158 um xrgate, laid on its side;
+- switches: each unit's band switches, with a substrate tie between units and one more between
+  the last unit's second and third switches, and in the bias column the 158 um xrgate, laid on
+  its side;
 - store: the stack capacitor and the two halves of the gate filter's capacitor.
 
 The bias devices take the left column and the three stages the next three, all alike. The
 stages' loads and pairs rows are drawn side by side in the middle of the block, over their wider
 tail banks, so the output wires stay short. The degeneration row is as tall as the longest rppd
 (xrd02, 48.4 um). The hv PMOS keep 3 um from their neighbours, because xmpf's well is tied to
-vup and the others' to VREG. The substrate ties in the degeneration row keep every lv NMOS
-within the 20 um of LU.b.
+vup and the others' to VREG.
+
+LU.b asks every part of an NMOS's N+ Activ to lie within 20 um of a substrate tie. The rows
+written in the script end each unit with a tie, and as the script lays a row out it adds a tie
+before any device after which a tie would come too late, keeping 19 um from a tie to each end
+of every NMOS, pin pads included. In the switch row this adds one tie a stage, between xms071
+and xms070 (and their like in the other stages): the last unit's three switches are 14 um wide
+each, and without it the middle of the second would lie more than 20 um from the ties at either
+end of the unit. A device too wide to be tied from both sides stops the script with its name.
+tests/test_ring_layout.py holds the rule to rows with known answers.
 
 Every terminal is brought to the top or bottom edge of its row. Between two rows lies a channel
 of horizontal Metal3 tracks, one a net, packed by the left-edge rule. Pins of the row below
@@ -87,9 +96,7 @@ catches it: the pair's emitters form nets of their own.
 
 ## Results
 
-`signoff run signoff/ring.toml -j 1` on commit 2a3928a met every item. It ended SIGNOFF FAIL
-only because signoff/pending still listed ring_cover_high and ring_band_overlap, which this
-layout meets, so those rows are now dropped.
+`signoff run signoff/ring.toml -j 6` on commit e7f34e6 ended SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -103,63 +110,66 @@ Extracted layout, stand-in loads (the spec check of that run):
 
 | Row | Limit | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
 |---|---|---|---|---|---|---|---|
-| ring_cover_low, GHz | at most 2.4 | 1.733 | 1.763 | 1.464 | 1.486 | 2.089 | 2.121 |
-| ring_cover_high, GHz | at least 3.2 | 3.960 | 4.002 | 3.324 | 3.299 | 4.770 | 4.860 |
-| ring_band_overlap, % | at least 30 | 47.12 | 42.72 | 45.34 | 42.55 | 48.59 | 43.05 |
+| ring_cover_low, GHz | at most 2.4 | 1.735 | 1.765 | 1.466 | 1.487 | 2.092 | 2.123 |
+| ring_cover_high, GHz | at least 3.2 | 3.963 | 4.004 | 3.327 | 3.301 | 4.774 | 4.863 |
+| ring_band_overlap, % | at least 30 | 47.10 | 42.71 | 45.32 | 42.53 | 48.56 | 43.04 |
 
 The schematic with its wire estimates, loaded by cml_div2 and cml_buf, covered 1.869 to 4.293
 GHz at tt and -40 C and 1.924 to 4.376 GHz at tt and 125 C, with 46.84% and 42.49% of overlap
 (`signoff sim signoff/mostrel.toml ring --corner tt`, on the commit that widened xrls0 to
-xrls2). The extracted ring's range ends sit 7.3 to 8.5% lower. Part of that is the drawn
+xrls2). The extracted ring's range ends sit 7.2 to 8.5% lower. Part of that is the drawn
 wiring, and part may be the stand-in, which was not set on this ring.
 
 Tuning of the extracted ring at tt, from the same run, in GHz:
 
-| Band | -40 C, 0.3 V | -40 C, 0.6 V | -40 C, 0.9 V | 125 C, 0.3 V | 125 C, 0.6 V | 125 C, 0.9 V |
-|---|---|---|---|---|---|---|
-| 0 | 1.733 | 1.908 | 2.091 | 1.763 | 1.910 | 2.056 |
-| 1 | 1.896 | 2.092 | 2.296 | 1.918 | 2.084 | 2.248 |
-| 2 | 2.084 | 2.305 | 2.531 | 2.096 | 2.285 | 2.469 |
-| 3 | 2.285 | 2.518 | 2.755 | 2.283 | 2.485 | 2.679 |
-| 4 | 2.494 | 2.744 | 2.993 | 2.482 | 2.700 | 2.909 |
-| 5 | 2.745 | 3.013 | 3.268 | 2.727 | 2.966 | 3.217 |
-| 6 | 3.021 | 3.293 | 3.579 | 3.007 | 3.295 | 3.612 |
-| 7 | 3.277 | 3.567 | 3.960 | 3.306 | 3.646 | 4.002 |
+| Band | -40 C, 0.3 V | -40 C, 0.9 V | 125 C, 0.3 V | 125 C, 0.9 V |
+|---|---|---|---|---|
+| 0 | 1.735 | 2.093 | 1.765 | 2.057 |
+| 1 | 1.898 | 2.299 | 1.919 | 2.249 |
+| 2 | 2.087 | 2.535 | 2.098 | 2.471 |
+| 3 | 2.288 | 2.759 | 2.285 | 2.682 |
+| 4 | 2.497 | 2.997 | 2.484 | 2.911 |
+| 5 | 2.748 | 3.272 | 2.729 | 3.219 |
+| 6 | 3.025 | 3.582 | 3.009 | 3.614 |
+| 7 | 3.280 | 3.963 | 3.308 | 4.004 |
 
 The wiring capacitance that the extraction adds, against the schematic's estimates
-(`signoff extract signoff/ring.toml` on the same GDS):
+(`signoff extract signoff/ring.toml` on the GDS of commit e7f34e6):
 
 | Net | Extracted, fF | Schematic estimate, fF |
 |---|---|---|
 | out1p, out1n | 25.9, 28.7 | 10 each |
 | out2p, out2n | 31.8, 32.4 | 10 each |
 | OUTP, OUTN | 35.4, 35.0 | 10 each |
-| tail0 to tail2 | 27.5 to 33.7 | 8 each |
-| latch0 to latch2 | 10.3 to 28.2 | 3 each |
-| stack | 235.9 | 20 |
-| VCTRL | 107.1 | 15 |
-| vshift | 201.9 | 30 |
+| tail0 to tail2 | 27.7 to 34.1 | 8 each |
+| latch0 to latch2 | 10.4 to 28.8 | 3 each |
+| stack | 236.6 | 20 |
+| VCTRL | 107.4 | 15 |
+| vshift | 202.6 | 30 |
 | vup | 28.2 | 3 |
 | pgate | 118.4 | 5 |
 | mirror | 53.3 | 3 |
 
 Of this, 6.9 to 10.3 fF lies between each output and its complement. The extraction finds no
-capacitance between any output and VCTRL, vshift or a band line. VCTRL couples to B1 by 8.8 fF,
+capacitance between any output and VCTRL, vshift or a band line. VCTRL couples to B1 by 8.9 fF,
 to B2 by 1.8 fF and to vshift by 12.7 fF, along the shared channel.
 
 ## Run time
 
-| Step | CPU time |
+| Step | Time |
 |---|---|
-| `make layout` (PCells and GDS) | 1.2 s |
-| drc (`signoff run signoff/ring.toml --only drc`) | 18 s |
+| `make layout` (PCells and GDS) | 1.2 s of CPU |
+| drc | 10 s |
 | lvs | 3 s |
 | pex, or `signoff extract` | 3 s |
-| one bench run of the extracted ring | 12 to 13 min |
-| whole `signoff run signoff/ring.toml -j 1` | 79.8 min (80.4 min of wall time) |
+| one bench run of the extracted ring | 12 to 13 min of CPU |
+| spec check, six bench runs with `-j 6` | 633 s of wall time |
+| whole `signoff run signoff/ring.toml -j 1`, with the 0.6 V points | 79.8 min of CPU (80.4 min of wall time) |
 
-The extracted second-pass ring holds every MOS finger as a device of its own, so one bench run
-takes about five times the 155 s of the first-pass ring. The three rows read only each band's
-lowest and highest frequency, at VCTRL 0.3 and 0.9 V, so the bench has since left out the 0.6 V
-points, a third of its runs; the table above was run with them, and the 0.6 V column of the
-tuning table comes from those runs. The machine carried other simulations during these runs.
+The drc, lvs, pex and spec times are those that `signoff run signoff/ring.toml -j 6` printed on
+commit e7f34e6; the layout and single-run CPU times and the whole serial run (commit 2a3928a)
+come from earlier runs of this block. The extracted second-pass ring holds every MOS finger as
+a device of its own, so one bench run takes about five times the 155 s of the first-pass ring.
+The three rows read only each band's lowest and highest frequency, at VCTRL 0.3 and 0.9 V, so
+the bench runs those points only; the serial run above still ran the 0.6 V points too, a third
+more runs. The machine carried other simulations during the serial run.
