@@ -8,6 +8,28 @@ of every process it waited for, a CPU table by bench, and how many ngspice proce
 once. The table is sampled from /proc every 2 s by `scripts/cpu_use.py`, so runs shorter than a
 sample are partly missed, and it adds up to a little less than the total.
 
+## The run of 176c4f6
+
+A clean-clone `env -u HOME CI=true bash .ci/run` of commit 176c4f6 took 96.1 minutes and 737.8
+CPU minutes on 8 cores, with nothing else running, and ended SIGNOFF OPEN: 119 of 130 spec items
+passed, every failing item is in signoff/pending, and 13 of 13 faults were caught. The drawn
+ring's configuration ended SIGNOFF PASS. At most 18 and on average 13.4 ngspice processes ran at
+once.
+
+| Bench | Runs | CPU, min |
+|---|---|---|
+| loop | 3 | 178.5 |
+| ring | 6 | 147.1 |
+| model | 3 | 109.5 |
+| pfdcp | 13 | 91.3 |
+| spur | 3 | 67.7 |
+| lsi | 6 | 36.8 |
+| handover | 3 | 36.2 |
+
+Against the run of d21f5c3 only the drawn ring's layout changed (three substrate ties), and no
+deck of the mostrel configuration. Yet every bench above took 19 to 42% more CPU, and the run 19
+minutes more. Why was not looked into.
+
 ## The run of d21f5c3
 
 A clean-clone `env -u HOME CI=true bash .ci/run` of commit d21f5c3 took 77.2 minutes and 579.8
