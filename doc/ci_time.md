@@ -26,9 +26,10 @@ once.
 | lsi | 6 | 36.8 |
 | handover | 3 | 36.2 |
 
-Against the run of d21f5c3 only the drawn ring's layout changed (three substrate ties), and no
-deck of the mostrel configuration. Yet every bench above took 19 to 42% more CPU, and the run 19
-minutes more. Why was not looked into.
+Between the run of d21f5c3 and this one, the drawn ring's layout gained three substrate ties, and
+the other commits changed docs, comments, one unit test and a fault patch's context lines; no
+device, deck or post script of the mostrel configuration changed. Yet every bench above took 19
+to 42% more CPU, and the run 19 minutes more. Why was not looked into.
 
 ## The run of d21f5c3
 
